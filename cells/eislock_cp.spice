@@ -1,0 +1,126 @@
+.subckt eislock_cp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn_boost vbp_boost out vdd vss
+* UNIT CURRENT INPUT
+* 6 fins, sets the trim unit
+Nunit iu iu vss vss nmos_lvt nfin=6
+* TRIM DAC
+* The DAC drains sit at the sourcing reference gate, above the unit diode, so DIBL
+* adds about 20 percent. Units of 5 fins against the 6-fin diode take it back out.
+* 16 units, always on
+Ndac_base vbp_source iu vss vss nmos_lvt nfin=80
+* 1 unit
+Ndac0 dac0 iu vss vss nmos_lvt nfin=5
+* 2 units
+Ndac1 dac1 iu vss vss nmos_lvt nfin=10
+* 4 units
+Ndac2 dac2 iu vss vss nmos_lvt nfin=20
+* 8 units
+Ndac3 dac3 iu vss vss nmos_lvt nfin=40
+* 16 units
+Ndac4 dac4 iu vss vss nmos_lvt nfin=80
+* switch fins scale with the segment
+Ntrim0 vbp_source trim0 dac0 vss nmos_lvt nfin=4
+* switch fins scale with the segment
+Ntrim1 vbp_source trim1 dac1 vss nmos_lvt nfin=7
+* switch fins scale with the segment
+Ntrim2 vbp_source trim2 dac2 vss nmos_lvt nfin=14
+* switch fins scale with the segment
+Ntrim3 vbp_source trim3 dac3 vss nmos_lvt nfin=28
+* switch fins scale with the segment
+Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
+* SOURCING REFERENCE
+* The gate of this leg is its own cascode drain. At ss and 125 C that leaves the cascode
+* in triode, which is harmless here because the booster still holds the source drain.
+* 96 fins, same density as the output
+Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=96
+* 48 fins, half the source
+Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
+* 8 fins, same as the output booster
+Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=8
+* 8 fins, same as the output load
+Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=8
+* SOURCING COPY INTO SINKING REFERENCE
+* This leg carries twice the pump current so that its mismatch counts half.
+* It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
+* 192 fins, twice the output
+Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=192
+* 96 fins, twice the output
+Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
+* 8 fins, same as the output booster
+Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=8
+* 8 fins, same as the output load
+Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=8
+* SINKING REFERENCE
+* 192 fins, twice the output
+Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=192
+* 96 fins, twice the output
+Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
+* 8 fins, same as the output booster
+Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=8
+* 8 fins, same as the output load
+Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=8
+* SOURCING OUTPUT
+* 96 fins, weak inversion for matching
+Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=96
+* 48 fins, light load for the booster
+Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
+* 8 fins, gate-source at the replica level
+Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=8
+* 8 fins, matches the replica diode
+Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=8
+* SINKING OUTPUT
+* 96 fins, weak inversion for matching
+Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=96
+* 48 fins, light load for the booster
+Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
+* 8 fins, gate-source at the replica level
+Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=8
+* 8 fins, matches the replica diode
+Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=8
+* STEERING
+* 56 fins, under 15 mV at 47 uA and out 0.45 V
+Nup_out out upb psteer vdd pmos_lvt nfin=56
+* 56 fins, matches the out switch
+Nup_dump dump up psteer vdd pmos_lvt nfin=56
+* 40 fins, under 15 mV at 47 uA and out 0.25 V
+Ndn_out out dn nsteer vss nmos_lvt nfin=40
+* 40 fins, matches the out switch
+Ndn_dump dump dnb nsteer vss nmos_lvt nfin=40
+* DUMP BUFFER
+* Unity follower that holds the dump node at out. Its systematic offset moves charge between
+* the steering nodes and out at every edge, so the load fins centre the mirror node in range.
+* 32 fins, low gate-source for out at 0.25 V
+Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=32
+* 32 fins, matches the input
+Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=32
+* 2 fins, mirror node near mid range
+Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=2
+* 2 fins, matches the diode
+Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=2
+* 32 fins, about 5 uA from the unit
+Nbuf_tail buf_tail iu vss vss nmos_lvt nfin=32
+Cdump dump vss {1p*cscale}
+* WIRE LOADS
+Cw_dac0 dac0 vss {cwire}
+Cw_dac1 dac1 vss {cwire}
+Cw_dac2 dac2 vss {cwire}
+Cw_dac3 dac3 vss {cwire}
+Cw_dac4 dac4 vss {cwire}
+Cw_vbp_source vbp_source vss {cwire}
+Cw_pref_drain pref_drain vss {cwire}
+Cw_pref_gate pref_gate vss {cwire}
+Cw_pcopy_drain pcopy_drain vss {cwire}
+Cw_pcopy_gate pcopy_gate vss {cwire}
+Cw_vbn_source vbn_source vss {cwire}
+Cw_nref_drain nref_drain vss {cwire}
+Cw_nref_gate nref_gate vss {cwire}
+Cw_psource_drain psource_drain vss {cwire}
+Cw_pcascode_gate pcascode_gate vss {cwire}
+Cw_psteer psteer vss {cwire}
+Cw_nsource_drain nsource_drain vss {cwire}
+Cw_ncascode_gate ncascode_gate vss {cwire}
+Cw_nsteer nsteer vss {cwire}
+Cw_dump dump vss {cwire}
+Cw_buf_mirror buf_mirror vss {cwire}
+Cw_buf_tail buf_tail vss {cwire}
+Cw_out out vss {cwire}
+.ends eislock_cp

@@ -1,0 +1,37 @@
+.subckt eislock_lf in preset vpreset vdd vss
+* LOOP FILTER
+R1 in zero_node {2.2k*rscale}
+C1 zero_node vss {30p*cscale}
+C2 in vss {0.85p*cscale}
+* PRESET INVERTER
+* 8 fins, drives 480 fins of switch gate
+Npreset_inv_p preset_b preset vdd vdd pmos_lvt nfin=8
+* 4 fins, drives 480 fins of switch gate
+Npreset_inv_n preset_b preset vss vss nmos_lvt nfin=4
+* PRESET SWITCH TO C1
+* Two transmission gates in series. When open, the middle node is held at in, which equals
+* zero_node at DC, so the inner gate sees almost no drain-source voltage.
+* 240 fins, 125 ohm in series at ss
+Nzero_outer_n vpreset preset zero_mid vss nmos_lvt nfin=240
+* 240 fins, carries the upper levels
+Nzero_outer_p vpreset preset_b zero_mid vdd pmos_lvt nfin=240
+* 240 fins, same as the outer gate
+Nzero_inner_n zero_mid preset zero_node vss nmos_lvt nfin=240
+* 240 fins, same as the outer gate
+Nzero_inner_p zero_mid preset_b zero_node vdd pmos_lvt nfin=240
+* 2 fins, carries leakage only
+Nzero_hold zero_mid preset_b in vss nmos_lvt nfin=2
+* PRESET SWITCH TO C2
+* C2 is small, so n-channel devices alone are fast enough.
+* 32 fins, a few kilohm
+Nin_outer vpreset preset in_mid vss nmos_lvt nfin=32
+* 32 fins, same as the outer device
+Nin_inner in_mid preset in vss nmos_lvt nfin=32
+* 1 fin, carries leakage only
+Nin_hold in_mid preset_b zero_node vss nmos_lvt nfin=1
+* WIRE LOADS
+Cw_zero_node zero_node vss {cwire}
+Cw_preset_b preset_b vss {cwire}
+Cw_zero_mid zero_mid vss {cwire}
+Cw_in_mid in_mid vss {cwire}
+.ends eislock_lf
