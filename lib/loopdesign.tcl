@@ -1,0 +1,222 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval loopdesign {
+    # Count window of the trim, in reference cycles
+    variable window 256
+    # Trim constant of code = round(K / dC) - 16, fixed by the loop design
+    variable constant 2690
+    # Internal node of the filter between R1 and C1
+    variable filter_node xlf.zero_node
+}
+
+proc loopdesign::filter_node {} {
+    variable filter_node
+    return $filter_node
+}
+
+# Band whose frequency at the middle preset lies nearest the target.
+proc loopdesign::nearest_band {frequencies target} {
+    if {[llength $frequencies] == 0} {
+        error "no band frequencies"
+    }
+    set best ""
+    set index 0
+    foreach f $frequencies {
+        set distance [expr {abs([measure::number $f frequency] - $target)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set band $index
+        }
+        incr index
+    }
+    return $band
+}
+
+# Feedback count difference between the two trim levels, and the pump code it gives.
+proc loopdesign::count_difference {low high divide fref} {
+    variable window
+    set low [measure::number $low "frequency at 0.25 V"]
+    set high [measure::number $high "frequency at 0.45 V"]
+    set difference [expr {round(($high - $low) / $divide / $fref * $window)}]
+    if {$difference <= 0} {
+        error "the band does not tune upwards: $low Hz at 0.25 V, $high Hz at 0.45 V"
+    }
+    return $difference
+}
+
+proc loopdesign::trim {low high divide fref} {
+    variable constant
+    set difference [count_difference $low $high $divide $fref]
+    return [expr {max(0, min(31, round(double($constant) / $difference) - 16))}]
+}
+
+# LOCK JUDGEMENT
+# Phase error for each reference cycle from the first compared edge, and the figures
+# of the first window of cycles that stays within 0.5 ps peak to peak (or the last window).
+proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
+    set level [expr {$vdd / 2.0}]
+    set end [lindex $times end]
+    set ref_edges {}
+    foreach edge [measure::crossings $times $ref $level rise [expr {$compare - $period / 4}]] {
+        if {$edge < $end - $period / 2} {
+            lappend ref_edges $edge
+        }
+    }
+    set fb_edges [measure::crossings $times $fb $level rise [expr {$compare - $period / 2}]]
+    set errors [measure::phase_errors $ref_edges $fb_edges $period]
+    if {[llength $errors] < $window + 1} {
+        error "only [llength $errors] compared cycles, fewer than a window of $window"
+    }
+    set first [measure::settled $errors $window 0.5e-12]
+    set settled [expr {$first >= 0}]
+    if {!$settled} {
+        set first [expr {[llength $errors] - $window - 1}]
+    }
+    set last [expr {$first + $window - 1}]
+    set here [lrange $errors $first $last]
+    set start [lindex $ref_edges $first]
+    set stop [lindex $ref_edges [expr {$last + 1}]]
+
+    set fb_first [expr {$start + [lindex $errors $first]}]
+    set fb_last [expr {[lindex $ref_edges $last] + [lindex $errors $last]}]
+    set frequency [expr {($window - 1) / ($fb_last - $fb_first)}]
+
+    set samples {}
+    foreach t $times v $vctrl {
+        if {$t >= $start && $t <= $stop} {
+            lappend samples $v
+        }
+    }
+    set power [expr {-$vdd * [measure::integral $times $supply $start $stop] / ($stop - $start)}]
+    if {$power <= 0} {
+        error "the supply delivers no power in the window"
+    }
+    return [dict create \
+        settled $settled \
+        error [measure::mean $here] \
+        initial [lindex $errors 0] \
+        settle [expr {$start - $compare}] \
+        ppm [expr {1e6 * ($frequency * $period - 1)}] \
+        vctrl [measure::mean $samples] \
+        ripple [measure::amplitude $samples] \
+        power $power]
+}
+
+# LOOP EQUATIONS
+# A loop is a dict of icp, kvco in Hz/V, ndiv, r1, c1, c2 and fref, with r1, c1 and c2
+# already scaled for the corner. The open loop is
+# Icp*Kvco/(N*(C1+C2)) * (1+s*tau2)/(s^2*(1+s*tau1)) * exp(-s*delay),
+# where the delay is half a reference period for the sampling of the detector unless
+# the dict gives its own.
+
+proc loopdesign::terms {loop} {
+    foreach name {icp kvco ndiv r1 c1 c2 fref} {
+        if {![dict exists $loop $name]} {
+            error "loop has no $name"
+        }
+        set $name [measure::number [dict get $loop $name] $name]
+        if {[set $name] <= 0} {
+            error "$name must be positive, got [set $name]"
+        }
+    }
+    set delay [expr {0.5 / $fref}]
+    if {[dict exists $loop delay]} {
+        set delay [measure::number [dict get $loop delay] delay]
+        if {$delay < 0} {
+            error "delay must not be negative, got $delay"
+        }
+    }
+    set tau2 [expr {$r1 * $c1}]
+    return [dict create \
+        gain [expr {$icp * $kvco / ($ndiv * ($c1 + $c2))}] \
+        tau2 $tau2 \
+        tau1 [expr {$tau2 * $c2 / ($c1 + $c2)}] \
+        delay $delay]
+}
+
+# Open loop magnitude, angle in radians
+proc loopdesign::response {terms frequency} {
+    dict with terms {}
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set magnitude [expr {$gain * hypot(1, $omega * $tau2) / ($omega * $omega * hypot(1, $omega * $tau1))}]
+    set angle [expr {-acos(-1) + atan($omega * $tau2) - atan($omega * $tau1) - $omega * $delay}]
+    return [list $magnitude $angle]
+}
+
+proc loopdesign::open_magnitude {terms frequency} {
+    return [lindex [response $terms $frequency] 0]
+}
+
+proc loopdesign::closed_magnitude {terms frequency} {
+    lassign [response $terms $frequency] magnitude angle
+    return [expr {$magnitude / hypot(1 + $magnitude * cos($angle), $magnitude * sin($angle))}]
+}
+
+# Frequency at which a falling response passes target, by geometric bisection.
+proc loopdesign::bisect {command target low high} {
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$command $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $middle
+}
+
+proc loopdesign::open_loop {loop frequency} {
+    return [response [terms $loop] [measure::number $frequency frequency]]
+}
+
+proc loopdesign::closed_loop {loop frequency} {
+    return [closed_magnitude [terms $loop] [measure::number $frequency frequency]]
+}
+
+proc loopdesign::zero {loop} {
+    return [expr {1.0 / (2 * acos(-1) * [dict get [terms $loop] tau2])}]
+}
+
+proc loopdesign::pole {loop} {
+    return [expr {1.0 / (2 * acos(-1) * [dict get [terms $loop] tau1])}]
+}
+
+proc loopdesign::crossover {loop} {
+    set terms [terms $loop]
+    if {[open_magnitude $terms 1e3] <= 1 || [open_magnitude $terms 1e10] >= 1} {
+        error "open loop does not cross unity gain between 1 kHz and 10 GHz"
+    }
+    return [bisect [list [namespace current]::open_magnitude $terms] 1.0 1e3 1e10]
+}
+
+# Margin in degrees
+proc loopdesign::phase_margin {loop} {
+    set angle [lindex [response [terms $loop] [crossover $loop]] 1]
+    return [expr {180 + $angle * 180 / acos(-1)}]
+}
+
+# Closed loop -3 dB frequency. The response peaks before it falls, so a 1% sweep
+# brackets the fall before the bisection.
+proc loopdesign::bandwidth {loop} {
+    set terms [terms $loop]
+    set target [expr {sqrt(0.5)}]
+    set frequency 1e3
+    while {[closed_magnitude $terms $frequency] >= $target} {
+        set frequency [expr {$frequency * 1.01}]
+        if {$frequency > 1e10} {
+            error "closed loop never falls 3 dB"
+        }
+    }
+    set command [list [namespace current]::closed_magnitude $terms]
+    return [bisect $command $target [expr {$frequency / 1.01}] $frequency]
+}
+
+# Closed loop peaking in dB, from a 1% sweep of 10 kHz to 1 GHz.
+proc loopdesign::peaking {loop} {
+    set terms [terms $loop]
+    set peak 0
+    for {set frequency 1e4} {$frequency < 1e9} {set frequency [expr {$frequency * 1.01}]} {
+        set peak [expr {max($peak, [closed_magnitude $terms $frequency])}]
+    }
+    return [expr {20 * log10($peak)}]
+}

@@ -1,0 +1,202 @@
+namespace eval ngspice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# SETTINGS
+
+proc ngspice::env {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "$name is not set; run the bench through signoff"
+    }
+    return $default
+}
+
+proc ngspice::osdi {} {
+    set path [file join [env PDK_ROOT /opt/pdk] asap7 models osdi bsimcmg.osdi]
+    if {![file readable $path]} {
+        error "BSIM-CMG model not found at $path"
+    }
+    return $path
+}
+
+# The header and the cells that signoff wrote for this corner.
+proc ngspice::preamble {} {
+    set lines {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set path [env $name]
+        if {![file readable $path]} {
+            error "$name names $path, which cannot be read"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
+proc ngspice::cell {name} {
+    variable root
+    return [file join $root cells $name]
+}
+
+# RUNS
+
+# Writes the deck into its own folder under dir and runs it in batch mode. Any error,
+# a time-out or a run that stopped short of the marker line raises an error.
+proc ngspice::run {dir name deck {minutes 30}} {
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nosdi [osdi]"
+    close $init
+    set out [open [file join $folder $name.sp] w]
+    puts $out $deck
+    close $out
+    set seconds [expr {int($minutes * 60)}]
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        exec timeout $seconds ngspice -b $name.sp -o $name.log </dev/null 2>@1
+    } result options]
+    cd $here
+    set log ""
+    if {[file readable [file join $folder $name.log]]} {
+        set in [open [file join $folder $name.log]]
+        set log [read $in]
+        close $in
+    }
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {$code == 124} {
+            error "ngspice $name timed out after $minutes minutes in $folder"
+        }
+        error "ngspice $name failed in $folder: $result"
+    }
+    foreach pattern {
+        {*Error*} {*error:*} {*aborted*} {*Timestep too small*} {*simulation(s) aborted*} {*singular matrix*}
+    } {
+        foreach line [split $log \n] {
+            if {[string match -nocase $pattern $line] && ![string match {*Warning*} $line]} {
+                error "ngspice $name reported '$line' in $folder"
+            }
+        }
+    }
+    if {[string first "RUN COMPLETE" $log] < 0} {
+        error "ngspice $name stopped before the end of its control block in $folder"
+    }
+    return $folder
+}
+
+# Columns written by wrdata: time value time value ... for each vector.
+proc ngspice::columns {path count} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set in [open $path]
+    set data [read $in]
+    close $in
+    for {set k 0} {$k <= $count} {incr k} {
+        set column($k) {}
+    }
+    set rows 0
+    foreach line [split $data \n] {
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $count} {
+            error "$path: expected [expr {2 * $count}] columns, got '$line'"
+        }
+        lappend column(0) [lindex $words 0]
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend column($k) [lindex $words [expr {2 * $k - 1}]]
+        }
+        incr rows
+    }
+    set result {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result $column($k)
+    }
+    if {$rows < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $result
+}
+
+# The last time point of a waveform must reach the stop time.
+proc ngspice::reached {times stop} {
+    set last [lindex $times end]
+    if {$last < $stop * (1 - 1e-6)} {
+        error "transient stopped at $last s, short of $stop s"
+    }
+}
+
+# Every "name = number" line that a deck echoed.
+proc ngspice::figures {log_path} {
+    set in [open $log_path]
+    set text [read $in]
+    close $in
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# SESSIONS
+# An interactive ngspice fed through a pipe, so that a long transient can be paused,
+# read and resumed. Every command is followed by a marker echo, read back before returning.
+
+proc ngspice::session {dir name deck {minutes 60}} {
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nosdi [osdi]"
+    close $init
+    set out [open [file join $folder $name.sp] w]
+    puts $out $deck
+    close $out
+    set here [pwd]
+    cd $folder
+    set chan [open "|timeout [expr {int($minutes * 60)}] ngspice -p $name.sp 2>@1" r+]
+    cd $here
+    fconfigure $chan -buffering line
+    set log [open [file join $folder $name.log] w]
+    return [dict create chan $chan log $log folder $folder name $name]
+}
+
+proc ngspice::send {session command} {
+    set chan [dict get $session chan]
+    set log [dict get $session log]
+    puts $chan $command
+    puts $chan "echo COMMAND DONE"
+    set lines {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            puts $log [join $lines \n]
+            flush $log
+            error "ngspice [dict get $session name] ended during '$command' in [dict get $session folder]"
+        }
+        if {[string trim $line] eq "COMMAND DONE"} {
+            break
+        }
+        lappend lines $line
+    }
+    puts $log [join $lines \n]
+    flush $log
+    foreach line $lines {
+        if {[regexp -nocase {error|aborted|timestep too small|singular matrix} $line] && ![string match {*->*} $line]
+            && ![string match {*Warning*} $line]} {
+            error "ngspice [dict get $session name] reported '$line' after '$command'"
+        }
+    }
+    return $lines
+}
+
+proc ngspice::finish {session} {
+    set chan [dict get $session chan]
+    catch {puts $chan quit}
+    catch {close $chan}
+    close [dict get $session log]
+}

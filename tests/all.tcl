@@ -1,0 +1,17 @@
+# Each test file runs in its own tclsh. A file that prints no summary counts as failed.
+set here [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+foreach path [lsort [glob -directory $here *.test]] {
+    set status [catch {exec tclsh $path 2>@1} output]
+    puts $output
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        incr passed $pass
+        incr failed [expr {$fail + $skip}]
+    } else {
+        puts "[file tail $path]: no summary, counted as one failure"
+        incr failed
+    }
+}
+puts "unit tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

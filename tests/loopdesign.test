@@ -1,0 +1,158 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib loopdesign.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A loop record sampled every 2 ps: reference edges every 2.5 ns from 1 ns, feedback edges
+# late by error(k), both with 20 ps ramps, a control voltage with a 400 MHz ripple and a
+# constant supply current.
+proc pulse {t start period} {
+    set rise [expr {($t - $start) / 20e-12}]
+    set fall [expr {($t - $start - $period / 2) / 20e-12}]
+    return [expr {0.7 * (max(0.0, min(1.0, $rise)) - max(0.0, min(1.0, $fall)))}]
+}
+
+proc record {errors amplitude current {offset 0.35}} {
+    set period 2.5e-9
+    set times {}
+    set ref {}
+    set fb {}
+    set vctrl {}
+    set supply {}
+    set cycles [llength $errors]
+    set stop [expr {1e-9 + $cycles * $period}]
+    for {set n 0} {$n * 2e-12 <= $stop} {incr n} {
+        set t [expr {$n * 2e-12}]
+        set k [expr {int(floor(($t - 1e-9 + $period / 2) / $period))}]
+        set k [expr {max(0, min($cycles - 1, $k))}]
+        set reference [expr {1e-9 + $k * $period}]
+        set late [expr {$reference + [lindex $errors $k]}]
+        lappend times $t
+        lappend ref [pulse $t $reference $period]
+        lappend fb [pulse $t $late $period]
+        lappend vctrl [expr {$offset + $amplitude * sin(2 * 3.141592653589793 * 400e6 * $t)}]
+        lappend supply $current
+    }
+    return [list $times $ref $fb $vctrl $supply]
+}
+
+proc decay {first final cycles} {
+    set errors {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend errors [expr {$final + ($first - $final) * exp(-$k / 6.0)}]
+    }
+    return $errors
+}
+
+test band-nearest {the band nearest the target, whichever end it lies at} -body {
+    list [loopdesign::nearest_band {7.1e9 6.5e9 6.0e9} 6.4e9] [loopdesign::nearest_band {6.0e9 6.5e9 7.1e9} 6.4e9]
+} -result {1 1}
+
+test band-garbled {a garbled frequency fails} -body {
+    loopdesign::nearest_band {7.1e9 abc} 6.4e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test count-known {a 1.28 GHz tuning span at N = 16 counts 51 in 256 cycles} -body {
+    loopdesign::count_difference 5.76e9 7.04e9 16 400e6
+} -result 51
+
+test count-sign {a band that tunes downwards fails} -body {
+    loopdesign::count_difference 7.04e9 5.76e9 16 400e6
+} -returnCodes error -match glob -result {*does not tune upwards*}
+
+test trim-law {code = round(K / dC) - 16, and half the tuning span gives a larger code} -body {
+    set constant $loopdesign::constant
+    set code [loopdesign::trim 5.76e9 7.04e9 16 400e6]
+    set wide [loopdesign::trim 5.76e9 8.32e9 16 400e6]
+    list [expr {$code == max(0, min(31, round($constant / 51.0) - 16))}] [expr {$code > $wide}]
+} -result {1 1}
+
+test trim-clamp {the code stays within 0 and 31 at both ends} -body {
+    list [loopdesign::trim 6.0e9 6.05e9 16 400e6] [loopdesign::trim 4e9 12e9 10 400e6]
+} -result {31 0}
+
+test judge-settled {a decaying error settles, with its mean, ripple and power} -body {
+    lassign [record [decay 30e-12 2e-12 60] 1e-3 -1e-3] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [dict get $result settled] \
+        [near [dict get $result error] 2e-12 0.3e-12] \
+        [near [dict get $result initial] 30e-12 0.2e-12] \
+        [near [dict get $result ripple] 1e-3 0.02e-3] \
+        [near [dict get $result power] 0.7e-3 1e-9] \
+        [near [dict get $result vctrl] 0.35 1e-4] \
+        [expr {abs([dict get $result ppm]) < 100}]
+} -result {1 1 1 1 1 1 1}
+
+test judge-sign {feedback that leads gives a negative error} -body {
+    lassign [record [decay -30e-12 -2e-12 60] 1e-3 -1e-3] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [near [dict get $result error] -2e-12 0.3e-12] [near [dict get $result initial] -30e-12 0.2e-12]
+} -result {1 1}
+
+test judge-ringing {an error that keeps moving is not settled} -body {
+    set errors {}
+    for {set k 0} {$k < 60} {incr k} {
+        lappend errors [expr {($k % 2 ? 1 : -1) * 2e-12}]
+    }
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    dict get [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20] settled
+} -result 0
+
+test judge-drift {a constant phase drift of 1 ps a cycle is 400 ppm} -body {
+    set errors {}
+    for {set k 0} {$k < 60} {incr k} {
+        lappend errors [expr {$k * 1e-12 - 20e-12}]
+    }
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [dict get $result settled] [near [dict get $result ppm] -400 1]
+} -result {0 1}
+
+test judge-short {too few compared cycles fails} -body {
+    lassign [record [decay 30e-12 2e-12 10] 1e-3 -1e-3] times ref fb vctrl supply
+    loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
+} -returnCodes error -match glob -result {*fewer than a window*}
+
+test judge-no-power {a supply that delivers nothing fails} -body {
+    lassign [record [decay 30e-12 2e-12 60] 1e-3 1e-3] times ref fb vctrl supply
+    loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
+} -returnCodes error -match glob -result {*no power*}
+
+# LOOP EQUATIONS
+
+set loop {icp 30.5e-6 kvco 10.69e9 ndiv 16 r1 2.2e3 c1 30e-12 c2 0.85e-12 fref 400e6}
+
+test loop-known {the loop of R1 2.2k, C1 30p, C2 0.85p, Icp 30.5 uA at N = 16} -body {
+    list [near [loopdesign::crossover $loop] 7.282e6 0.07e6] \
+        [near [loopdesign::phase_margin $loop] 63.65 0.64] \
+        [near [loopdesign::bandwidth $loop] 10.58e6 0.11e6]
+} -result {1 1 1}
+
+test loop-double {twice the pump current raises the crossover and moves the bandwidth} -body {
+    set double [dict replace $loop icp 61e-6]
+    set ratio [expr {[loopdesign::bandwidth $double] / [loopdesign::bandwidth $loop]}]
+    list [expr {[loopdesign::crossover $double] > [loopdesign::crossover $loop]}] [expr {abs($ratio - 1) > 0.2}]
+} -result {1 1}
+
+test loop-delay {without the sampling delay the margin grows by the delay's phase at crossover} -body {
+    set crossover [loopdesign::crossover $loop]
+    set gain [expr {[loopdesign::phase_margin [dict replace $loop delay 0]] - [loopdesign::phase_margin $loop]}]
+    list [expr {$gain > 0}] [near $gain [expr {360 * $crossover / (2 * 400e6)}] 0.01]
+} -result {1 1}
+
+test loop-garbled {a garbled capacitance fails} -body {
+    loopdesign::crossover [dict replace $loop c1 30pF]
+} -returnCodes error -match glob -result {*c1 is not a finite number*}
+
+test loop-negative {a negative capacitance fails} -body {
+    loopdesign::phase_margin [dict replace $loop c2 -0.85e-12]
+} -returnCodes error -match glob -result {*c2 must be positive*}
+
+test loop-missing {a loop without its divide fails} -body {
+    loopdesign::bandwidth [dict remove $loop ndiv]
+} -returnCodes error -match glob -result {loop has no ndiv}
+
+cleanupTests

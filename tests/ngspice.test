@@ -1,0 +1,105 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib ngspice.tcl]
+source [file join [file dirname [info script]] .. lib oscillator.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tests ngspice]
+file delete -force $scratch
+file mkdir $scratch
+
+test columns-known {two vectors are read into time and two value columns} -body {
+    lassign [ngspice::columns [file join $cases columns_two.txt] 2] t a b
+    list [llength $t] [lindex $a 2] [lindex $b 0]
+} -result {3 1.200000e-01 2.000000e-01}
+
+test columns-cut {a row cut short fails} -body {
+    ngspice::columns [file join $cases columns_cut.txt] 2
+} -returnCodes error -match glob -result {*expected 4 columns*}
+
+test columns-count {asking for the wrong number of vectors fails} -body {
+    ngspice::columns [file join $cases columns_two.txt] 1
+} -returnCodes error -match glob -result {*expected 2 columns*}
+
+test columns-missing {a missing file fails} -body {
+    ngspice::columns [file join $cases no_such_file.txt] 1
+} -returnCodes error -match glob -result {no waveform file*}
+
+test reached-short {a run that stopped early fails} -body {
+    ngspice::reached {0 1e-9 2e-9} 4e-9
+} -returnCodes error -match glob -result {*short of*}
+
+test reached-full {a run that reached its stop passes} -body {
+    ngspice::reached {0 1e-9 4e-9} 4e-9
+} -result {}
+
+test env-missing {a missing setting fails with its name} -body {
+    ngspice::env EISLOCK_NO_SUCH_SETTING
+} -returnCodes error -match glob -result {EISLOCK_NO_SUCH_SETTING is not set*}
+
+test bits-order {band code 5 is 0101 with the MSB first} -body {
+    oscillator::bits 5 4
+} -result {0 1 0 1}
+
+test run-rc {an RC deck runs to its end and its figure is read} -body {
+    set folder [ngspice::run $scratch rc {rc
+V1 in 0 pulse(0 1 0 10p 10p 1n 2n)
+R1 in out 1k
+C1 out 0 100f
+.control
+tran 1p 1n
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo "delay_ps = $&delay"
+echo RUN COMPLETE
+.endc
+.end}]
+    set delay [dict get [ngspice::figures [file join $folder rc.log]] delay_ps]
+    expr {abs($delay - 69.3e-12) < 2e-12}
+} -result 1
+
+test run-error {a deck with an unknown model fails} -body {
+    ngspice::run $scratch broken {broken
+V1 in 0 1
+Nm1 out in 0 0 no_such_model nfin=1
+.control
+op
+echo RUN COMPLETE
+.endc
+.end}
+} -returnCodes error -match glob -result {ngspice broken*}
+
+test run-unfinished {a deck that never reaches its marker fails} -body {
+    ngspice::run $scratch unfinished {unfinished
+V1 in 0 1
+R1 in 0 1k
+.control
+op
+.endc
+.end}
+} -returnCodes error -match glob -result {*stopped before the end*}
+
+test session-resume {a paused transient resumes to the same end as an unbroken one} -body {
+    set deck {resume
+V1 in 0 pulse(0 1 0 10p 10p 100p 250p)
+R1 in out 1k
+C1 out 0 50f
+.end}
+    set run [ngspice::session $scratch unbroken $deck 2]
+    ngspice::send $run "tran 0.5p 5n 0 1p"
+    ngspice::send $run "wrdata out.txt v(out)"
+    ngspice::finish $run
+    lassign [ngspice::columns [file join $scratch unbroken out.txt] 1] times values
+    set expected [list [llength $times] [lindex $values end]]
+    set run [ngspice::session $scratch paused $deck 2]
+    ngspice::send $run "stop when time > 2n"
+    ngspice::send $run "tran 0.5p 5n 0 1p"
+    ngspice::send $run "delete all"
+    ngspice::send $run "resume"
+    ngspice::send $run "wrdata out.txt v(out)"
+    ngspice::finish $run
+    lassign [ngspice::columns [file join $scratch paused out.txt] 1] times values
+    ngspice::reached $times 5e-9
+    expr {[list [llength $times] [lindex $values end]] eq $expected && [lindex $times end] > 4.99e-9}
+} -result 1
+
+cleanupTests
