@@ -1,0 +1,117 @@
+source [file join [file dirname [info script]] .. lib ngspice.tcl]
+source [file join [file dirname [info script]] .. lib measure.tcl]
+
+set dir [ngspice::env SIGNOFF_DIR]
+set vdd [ngspice::env SIGNOFF_VDD]
+set codes {0 16 31}
+set width 40e-12
+
+proc bits {code} {
+    set bits {}
+    for {set k 4} {$k >= 0} {incr k -1} {
+        lappend bits [expr {($code >> $k) & 1}]
+    }
+    return $bits
+}
+
+# The bias generator feeds the pump as in the loop. Logic levels come through 100 ohm.
+proc bench {} {
+    return {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 1
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 26p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Vout out 0 0.35
+Rup upsrc up 100
+Rupb upbsrc upb 100
+Rdn dnsrc dn 100
+Rdnb dnbsrc dnb 100
+Cup up 0 0.3f
+Cupb upb 0 0.3f
+Cdn dn 0 0.3f
+Cdnb dnb 0 0.3f
+}
+}
+
+# DC CURRENTS
+set lines [list "pump currents" [ngspice::preamble] [bench]]
+lappend lines "Vup upsrc 0 0" "Vupb upbsrc 0 $vdd" "Vdn dnsrc 0 0" "Vdnb dnbsrc 0 $vdd"
+foreach bit [bits 0] k {4 3 2 1 0} {
+    lappend lines "Vtrim$k trim$k 0 0"
+}
+lappend lines ".control"
+foreach code $codes {
+    foreach bit [bits $code] k {4 3 2 1 0} {
+        lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
+    foreach state {up down} {
+        set up [expr {$state eq "up"}]
+        lappend lines "alter Vup dc = [expr {$up * $vdd}]" "alter Vupb dc = [expr {(1 - $up) * $vdd}]"
+        lappend lines "alter Vdn dc = [expr {(1 - $up) * $vdd}]" "alter Vdnb dc = [expr {$up * $vdd}]"
+        lappend lines "dc Vout 0.25 0.45 0.01" "wrdata ${state}$code.txt i(Vout)" "destroy all"
+    }
+}
+lappend lines "echo RUN COMPLETE" ".endc" ".end"
+set currents [ngspice::run $dir currents [join $lines \n]]
+
+set worst {}
+foreach code $codes {
+    lassign [ngspice::columns [file join $currents up$code.txt] 1] vout up
+    lassign [ngspice::columns [file join $currents down$code.txt] 1] vout2 down
+    if {$vout ne $vout2 || [llength $vout] != 21} {
+        error "up and down sweeps of code $code do not cover the same 21 points"
+    }
+    set here {}
+    foreach iup $up idown $down {
+        lappend here [measure::mismatch_pct $iup [expr {-$idown}]]
+    }
+    lappend worst [measure::largest $here]
+    puts [format "mismatch_code%d_pct = %.3f" $code [measure::largest $here]]
+    puts [format "iup_code%d_ua = %.3f" $code [expr {[lindex $up 10] * 1e6}]]
+    puts [format "idown_code%d_ua = %.3f" $code [expr {-[lindex $down 10] * 1e6}]]
+    set current($code) [expr {([lindex $up 10] - [lindex $down 10]) / 2.0}]
+}
+puts [format "mismatch_pct = %.3f" [measure::largest $worst]]
+
+# CHARGE PER PULSE
+# Each case switches one side (or both) to the output for 40 ps, with 10 ps edges,
+# and integrates the output current from before the pulse until it has died away.
+set start 1.0e-9
+set stop 2.5e-9
+set high [format %g [expr {$width - 10e-12}]]
+foreach case {up down both} {
+    set up [expr {$case in {up both} ? $vdd : 0}]
+    set dn [expr {$case in {down both} ? $vdd : 0}]
+    set lines [list "pump charge, $case" [ngspice::preamble] [bench]]
+    foreach bit [bits 16] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+    }
+    lappend lines \
+        "Vup upsrc 0 pulse(0 $up 1.2n 10p 10p $high 10n)" \
+        "Vupb upbsrc 0 pulse($vdd [expr {$vdd - $up}] 1.2n 10p 10p $high 10n)" \
+        "Vdn dnsrc 0 pulse(0 $dn 1.2n 10p 10p $high 10n)" \
+        "Vdnb dnbsrc 0 pulse($vdd [expr {$vdd - $dn}] 1.2n 10p 10p $high 10n)" \
+        ".option method=trap" ".control" \
+        "tran 0.2p [format %g $stop] 0 0.5p" "wrdata $case.txt i(Vout)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    set folder($case) [ngspice::run $dir charge_$case [join $lines \n]]
+}
+
+foreach case {up down both} {
+    lassign [ngspice::columns [file join $folder($case) $case.txt] 1] times values
+    ngspice::reached $times $stop
+    set window [expr {$stop - $start}]
+    set rest [measure::integral $times $values 0.5e-9 $start]
+    set rest [expr {$rest / (0.5e-9)}]
+    set charge($case) [expr {[measure::integral $times $values $start $stop] - $rest * $window}]
+}
+set ideal [expr {$current(16) * $width}]
+puts [format "charge_up_fc = %.4f" [expr {$charge(up) * 1e15}]]
+puts [format "charge_down_fc = %.4f" [expr {-$charge(down) * 1e15}]]
+puts [format "charge_ideal_fc = %.4f" [expr {$ideal * 1e15}]]
+puts [format "charge_both_fc = %.4f" [expr {$charge(both) * 1e15}]]
+puts [format "charge_offset_ps = %.3f" [expr {$charge(both) / $current(16) * 1e12}]]
