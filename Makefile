@@ -1,0 +1,22 @@
+CORNER ?= tt
+N ?= 16
+CORNERS := tt ss ff
+DIVIDES := 10 12 14 16
+CONFIG := signoff/eislock.toml
+
+.PHONY: loop test unit arguments
+
+loop: arguments
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+arguments:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+	@case " $(DIVIDES) " in *" $(N) "*) ;; \
+	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
+
+unit:
+	tclsh tests/all.tcl
+
+test: unit
+	signoff run $(CONFIG)
