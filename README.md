@@ -1,0 +1,82 @@
+# Eislock
+
+Eislock is an integer-N clock PLL for the PHY of a wide stacked-memory interface. It multiplies a 400 MHz reference by N = 10, 12, 14 or 16 to 4.0, 4.8, 5.6 or 6.4 GHz for the clock spine. It is schematic-level IP on ASAP7 low-threshold FinFETs at 0.7 V ±5% from −40 to 125 °C, with ideal resistors and capacitors scaled over corners and 0.15 fF of wire on every local net.
+
+The pump is a gain-boosting charge pump: a single-transistor booster holds the drain of each current source, the sources never switch off, and their currents are steered either to the filter or to a dump node held at vctrl by a transistor buffer. The ring is current fed and banded, with a 4-bit capacitor bank and a 5-bit pump trim that holds the loop gain across bands and corners.
+
+```
+ ref ──►┌──────┐ up/upb ┌───────────┐ vctrl ┌─────┐   ┌──────────────────┐ vco   ┌─────┐ clkout
+        │ PFD  ├───────►│ boosted   ├───┬──►│ V2I ├──►│ 3-stage ring     ├──┬───►│ BUF ├──► spine repeater
+ fb ┌──►│ TSPC ├───────►│ pump      │   │   └─────┘   │ 4-bit cap bank   │  │    └──▲──┘
+    │   └──▲───┘ dn/dnb └─────▲─────┘ ┌─┴───────┐     └────────▲─────────┘  │       │ ref (bypass)
+    │      │ hold      trim[4:0]      │R1 C1 C2 │◄─ preset     │ band[3:0]  │
+    │                  ┌─────┴─────┐  └─▲───────┘              │      ┌─────▼────┐  ┌──────────┐
+    │                  │   bias    ├────┘ vpreset                      │ TSPC /2  ├─►│ /5 .. /8 ├──┐
+    │                  └───────────┘                                   └──────────┘  └────▲─────┘  │
+    │                                                                          nsel[1:0] │        │
+    └──────────────────────────────────────────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` (or `signoff sim` of the same bench and corner, which gives the same figures). Random jitter is not estimated yet.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Lowest band at 0.25 V (GHz) | osc | 2.266 | 1.955 | 3.044 | ≤ 4.0 |
+| Highest band at 0.45 V (GHz) | osc | 9.458 | 8.010 | 12.112 | ≥ 6.4 |
+| Least band overlap (% of span) | osc | 61.1 | 54.8 | 67.3 | ≥ 20 |
+| Kvco near 6.4 GHz (GHz/V) | osc | 10.79 | 8.45 | 12.08 | |
+| Ring ceiling, band 0 at vctrl = vdd (GHz), divider miscounts | osc | 10.94, 0 | CEIL_SS | CEIL_FF | |
+| Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.10 | 0.72 | 0.08 | ≤ 3 |
+| Net charge, up and down pulsed together (pump time, ps) | pump | 0.42 | 0.84 | 0.19 | |
+| Lock from a 30 ps step, N = 16 | loop | yes | yes | yes | |
+| Settling to 0.5 ps peak to peak over 20 cycles (ns) | loop | 185 | 327.5 | 197.5 | |
+| Static phase error, nominal devices (ps) | loop | 7.95 | 5.46 | 8.77 | ≤ 15 with 3σ |
+| Control ripple, half peak to peak (mV) | loop | 0.34 | 0.38 | 0.40 | |
+| Reference spur (dBc) | loop | −46.7 | −48.0 | −44.4 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 5.39 | 4.92 | 6.69 | ≤ 20 at tt |
+
+The static phase error row also needs the 3σ pump and detector mismatch term, which is not built yet. Bandwidth, phase margin, cold start, model agreement, jitter and the logic rows have no bench yet. signoff/pending lists every open row with its reason.
+
+## Use
+
+Two commands do all set-up and use on a machine of this kind:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It measures the oscillator, picks the band and trim, presets vctrl, applies a 30 ps phase error and prints lock, static phase error, control ripple, spur and power. About 12 minutes at tt. |
+| `make test` | Runs the unit tests of every measurement in lib/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it. |
+
+`signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
+
+Also needed: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest, and openvaf for the behavioural loop.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, and the top eislock_pll |
+| benches/ | osc.tcl, pump.tcl and loop.tcl, the command benches of signoff/eislock.toml |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl) and the ngspice runner (ngspice.tcl, oscillator.tcl) |
+| model/ | The behavioural loop: a Verilog-A phase-integrator oscillator, an XSPICE detector and divider, and its driver |
+| tests/ | Unit tests of lib/, with inputs in tests/cases/ |
+| signoff/ | The configuration, the specification's limits (a locked copy) and the pending list |
+| doc/ | design_review.rst and notes on each design failure |
+
+## Top-level ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref | in | 400 MHz reference |
+| band3 .. band0 | in | oscillator band, 0 is the fastest |
+| trim4 .. trim0 | in | pump current Icp = Iu·(16 + trim) |
+| nsel1, nsel0 | in | feedback divide by 2·(5 + nsel) |
+| hold | in | holds the detector in reset |
+| preset | in | ties both filter capacitors to vpreset |
+| vpreset_sel1, vpreset_sel0 | in | vpreset of 0.25, 0.35 or 0.45 V as supply fractions |
+| bypass | in | clkout follows ref |
+| en | in | bias enable |
+| clkout | out | to the spine repeater |
+| fb | out | feedback clock at the reference rate |
+| vdd, vss | supply | 0.7 V |
