@@ -149,28 +149,20 @@ proc measure::mismatch_pct {up down} {
     return [expr {200.0 * abs($up - $down) / ($up + $down)}]
 }
 
-proc measure::largest {values} {
+# The list sorted by value, every value checked as a number.
+proc measure::ordered {values} {
     if {[llength $values] == 0} {
-        error "largest of no values"
+        error "no values to compare"
     }
-    set best [number [lindex $values 0] value]
-    foreach v $values {
-        set v [number $v value]
-        if {$v > $best} {set best $v}
-    }
-    return $best
+    return [lsort -real [lmap v $values {number $v value}]]
+}
+
+proc measure::largest {values} {
+    return [lindex [ordered $values] end]
 }
 
 proc measure::smallest {values} {
-    if {[llength $values] == 0} {
-        error "smallest of no values"
-    }
-    set best [number [lindex $values 0] value]
-    foreach v $values {
-        set v [number $v value]
-        if {$v < $best} {set best $v}
-    }
-    return $best
+    return [lindex [ordered $values] 0]
 }
 
 # Overlap of two bands as a share of the wider band's span. Each band is {low high}.

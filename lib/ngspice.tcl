@@ -42,9 +42,8 @@ proc ngspice::cell {name} {
 
 # RUNS
 
-# Writes the deck into its own folder under dir and runs it in batch mode. Any error,
-# a time-out or a run that stopped short of the marker line raises an error.
-proc ngspice::run {dir name deck {minutes 30}} {
+# A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG.
+proc ngspice::folder {dir name deck} {
     set folder [file join $dir $name]
     file mkdir $folder
     set init [open [file join $folder .spiceinit] w]
@@ -53,6 +52,13 @@ proc ngspice::run {dir name deck {minutes 30}} {
     set out [open [file join $folder $name.sp] w]
     puts $out $deck
     close $out
+    return $folder
+}
+
+# Writes the deck into its own folder under dir and runs it in batch mode. Any error,
+# a time-out or a run that stopped short of the marker line raises an error.
+proc ngspice::run {dir name deck {minutes 30}} {
+    set folder [folder $dir $name $deck]
     set seconds [expr {int($minutes * 60)}]
     set here [pwd]
     cd $folder
@@ -149,14 +155,7 @@ proc ngspice::figures {log_path} {
 # read and resumed. Every command is followed by a marker echo, read back before returning.
 
 proc ngspice::session {dir name deck {minutes 60}} {
-    set folder [file join $dir $name]
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nosdi [osdi]"
-    close $init
-    set out [open [file join $folder $name.sp] w]
-    puts $out $deck
-    close $out
+    set folder [folder $dir $name $deck]
     set here [pwd]
     cd $folder
     set chan [open "|timeout [expr {int($minutes * 60)}] ngspice -p $name.sp 2>@1" r+]
