@@ -15,14 +15,7 @@ set started [clock milliseconds]
 # BAND, TRIM AND PRESET
 set middle [oscillator::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band 0.35}]]
 set band [loopdesign::nearest_band $middle $target]
-set fine {}
-for {set k 0} {$k <= 10} {incr k} {
-    lappend fine [list $band [expr {0.25 + 0.02 * $k}]]
-}
-set sweep {}
-foreach point $fine frequency [oscillator::sweep $dir fine $fine] {
-    lappend sweep [list [lindex $point 1] $frequency]
-}
+set sweep [oscillator::fine $dir fine $band]
 set trim [loopdesign::trim [lindex $sweep 0 1] [lindex $sweep end 1] $divide $fref]
 set vpreset [measure::solve $sweep $target]
 set kvco [measure::slope $sweep $vpreset]

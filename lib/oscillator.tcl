@@ -15,11 +15,11 @@ proc oscillator::bits {code width} {
 }
 
 # The oscillator with its two loads, the divide-by-two and the output buffer driving
-# the spine repeater. The repeater is its two-device equivalent (108 fins each).
-proc oscillator::deck {points vdd} {
-    variable stop
-    set lines [list "oscillator sweep" [ngspice::preamble]]
-    lappend lines {
+# the spine repeater. The repeater is its two-device equivalent (108 fins each). With
+# feedback, the divide-by-5-to-8 follows the divide-by-two and drives two inverters that
+# stand for the detector's input.
+proc oscillator::bench {feedback} {
+    set text {
 * BENCH
 * The supply ramps up so that the ring starts from a defined state.
 Vdd vdd 0 pwl(0 0 50p {vdd})
@@ -37,9 +37,25 @@ Cspine clkout 0 4f
 Nrepp spine clkout vdd vdd pmos_lvt nfin=108
 Nrepn spine clkout 0 0 nmos_lvt nfin=108
 Cspineout spine 0 2f
-.option method=trap
-.control
 }
+    if {$feedback} {
+        append text {
+* FEEDBACK
+Vnsel1 nsel1 0 0
+Vnsel0 nsel0 0 0
+Xdiv58 half nsel1 nsel0 fb vdd 0 eislock_div58
+Nfbp1 fbin fb vdd vdd pmos_lvt nfin=3
+Nfbn1 fbin fb 0 0 nmos_lvt nfin=2
+Nfbp2 fbin2 fb vdd vdd pmos_lvt nfin=3
+Nfbn2 fbin2 fb 0 0 nmos_lvt nfin=2
+}
+    }
+    return "$text.option method=trap"
+}
+
+proc oscillator::deck {points vdd} {
+    variable stop
+    set lines [list "oscillator sweep" [ngspice::preamble] [bench 0] ".control"]
     set index 0
     foreach point $points {
         lassign $point band vctrl
@@ -70,4 +86,53 @@ proc oscillator::sweep {dir name points} {
         lappend result [measure::frequency $edges]
     }
     return $result
+}
+
+# Frequency over 0.25 to 0.45 V in one band, as {vctrl frequency} points.
+proc oscillator::fine {dir name band} {
+    set points {}
+    for {set k 0} {$k <= 10} {incr k} {
+        lappend points [list $band [expr {0.25 + 0.02 * $k}]]
+    }
+    set sweep {}
+    foreach point $points frequency [sweep $dir $name $points] {
+        lappend sweep [list [lindex $point 1] $frequency]
+    }
+    return $sweep
+}
+
+# CEILING
+# Band 0 with the control at the supply is the fastest the ring can run. Every feedback
+# period there must hold exactly 2M oscillator periods, for each M. Returns the ring's
+# frequency and the number of feedback periods that held another count.
+proc oscillator::ceiling {dir name} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop 10e-9
+    set lines [list "dividers at the ring's ceiling" [ngspice::preamble] [bench 1] ".control"]
+    lappend lines "alter Vctrl dc = $vdd"
+    foreach modulus {5 6 7 8} {
+        lassign [bits [expr {$modulus - 5}] 2] high low
+        lappend lines "alter Vnsel1 dc = [expr {$high * $vdd}]" "alter Vnsel0 dc = [expr {$low * $vdd}]"
+        lappend lines "tran 0.5p [format %g $stop] 0 1p" "wrdata ceiling$modulus.txt v(vco) v(fb)" "destroy all"
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir $name [join $lines \n]]
+    set miscounts 0
+    set frequencies {}
+    foreach modulus {5 6 7 8} {
+        lassign [ngspice::columns [file join $folder ceiling$modulus.txt] 2] times vco fb
+        ngspice::reached $times $stop
+        set vco_edges [measure::crossings $times $vco [expr {$vdd / 2}] rise 1e-9]
+        set fb_edges [measure::crossings $times $fb [expr {$vdd / 2}] rise 3e-9]
+        if {[llength $fb_edges] < 4} {
+            error "only [llength $fb_edges] feedback edges at the ceiling with M = $modulus"
+        }
+        foreach count [measure::counts_between $vco_edges $fb_edges] {
+            if {$count != 2 * $modulus} {
+                incr miscounts
+            }
+        }
+        lappend frequencies [measure::frequency $vco_edges]
+    }
+    return [list [measure::smallest $frequencies] $miscounts]
 }
