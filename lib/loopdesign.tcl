@@ -67,7 +67,9 @@ proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
     if {[llength $errors] < $window + 1} {
         error "only [llength $errors] compared cycles, fewer than a window of $window"
     }
-    set first [measure::settled $errors $window 0.5e-12]
+    # The window's figures run to the reference edge after its last cycle, so the last
+    # compared cycle cannot close a window yet.
+    set first [measure::settled [lrange $errors 0 end-1] $window 0.5e-12]
     set settled [expr {$first >= 0}]
     if {!$settled} {
         set first [expr {[llength $errors] - $window - 1}]

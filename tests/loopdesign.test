@@ -92,6 +92,19 @@ test judge-sign {feedback that leads gives a negative error} -body {
     list [near [dict get $result error] -2e-12 0.3e-12] [near [dict get $result initial] -30e-12 0.2e-12]
 } -result {1 1}
 
+test judge-last-edge {a window that would end on the last compared cycle waits for the next edge} -body {
+    set errors {}
+    for {set k 0} {$k < 30} {incr k} {
+        lappend errors [expr {$k < 10 ? 30e-12 - $k * 1e-12 : 2e-12}]
+    }
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    set early [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    lappend errors 2e-12
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    set late [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [dict get $early settled] [dict get $late settled] [near [dict get $late error] 2e-12 1e-14]
+} -result {0 1 1}
+
 test judge-ringing {an error that keeps moving is not settled} -body {
     set errors {}
     for {set k 0} {$k < 60} {incr k} {
