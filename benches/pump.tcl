@@ -115,3 +115,34 @@ puts [format "charge_down_fc = %.4f" [expr {-$charge(down) * 1e15}]]
 puts [format "charge_ideal_fc = %.4f" [expr {$ideal * 1e15}]]
 puts [format "charge_both_fc = %.4f" [expr {$charge(both) * 1e15}]]
 puts [format "charge_offset_ps = %.3f" [expr {$charge(both) / $current(16) * 1e12}]]
+
+# WITH THE DETECTOR
+# The detector drives the pump from a reference and a feedback clock of equal phase. The
+# net charge in a cycle is the offset that the loop must cancel with a phase error.
+set stop 30e-9
+set lines [list "pump driven by the detector" [ngspice::preamble] [bench]]
+foreach bit [bits 16] k {4 3 2 1 0} {
+    lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+}
+lappend lines \
+    "Vrefclk refsource 0 pulse(0 $vdd 1n 20p 20p 1.23n 2.5n)" \
+    "Rrefclk refsource ref 50" \
+    "Vfbclk fbsource 0 pulse(0 $vdd 1n 20p 20p 1.23n 2.5n)" \
+    "Rfbclk fbsource fb 50" \
+    "Vhold hold 0 0" \
+    "Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd" \
+    ".option method=trap" ".control" \
+    "tran 0.5p [format %g $stop] 0 1p" "wrdata detector.txt i(Vout)" \
+    "echo RUN COMPLETE" ".endc" ".end"
+set deck [join $lines \n]
+# The detector replaces the pulse sources of the cases above.
+foreach name {Rup Rupb Rdn Rdnb} {
+    regsub -line "^$name .*$" $deck "" deck
+}
+set detector [ngspice::run $dir detector $deck]
+lassign [ngspice::columns [file join $detector detector.txt] 1] times values
+ngspice::reached $times $stop
+set cycles 4
+set net [expr {[measure::integral $times $values [expr {$stop - $cycles * 2.5e-9}] $stop] / $cycles}]
+puts [format "detector_charge_fc = %.4f" [expr {$net * 1e15}]]
+puts [format "detector_offset_ps = %.3f" [expr {$net / $current(16) * 1e12}]]
