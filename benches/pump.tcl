@@ -119,6 +119,7 @@ puts [format "charge_offset_ps = %.3f" [expr {$charge(both) / $current(16) * 1e1
 # WITH THE DETECTOR
 # The detector drives the pump from a reference and a feedback clock of equal phase. The
 # net charge in a cycle is the offset that the loop must cancel with a phase error.
+# The detector starts in hold, because its operating point is undefined at ff otherwise.
 set stop 30e-9
 set lines [list "pump driven by the detector" [ngspice::preamble] [bench]]
 foreach bit [bits 16] k {4 3 2 1 0} {
@@ -129,7 +130,7 @@ lappend lines \
     "Rrefclk refsource ref 50" \
     "Vfbclk fbsource 0 pulse(0 $vdd 1n 20p 20p 1.23n 2.5n)" \
     "Rfbclk fbsource fb 50" \
-    "Vhold hold 0 0" \
+    "Vhold hold 0 pwl(0 $vdd 0.5n $vdd 0.52n 0)" \
     "Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd" \
     ".option method=trap" ".control" \
     "tran 0.5p [format %g $stop] 0 1p" "wrdata detector.txt i(Vout)" \

@@ -48,13 +48,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The preset comes from a fine sweep of the same corner's oscillator, and the held loop's own feedback period corrects it to within 0.1% of N·fref.
      - loop bench rows lock, static_phase_error, model_agreement
-     - Built. The held loop starts 54 ppm (tt), 116 ppm (ss) and 35 ppm (ff) from N·fref (loop bench). model_agreement is open.
+     - Built. The held loop starts −41.5 ppm (tt), −78.9 ppm (ss) and −35.1 ppm (ff) from N·fref (loop bench). model_agreement is open.
    * - DR-7
      - The plan's own figures give 5.6 to 6.1 ps of systematic error, and 36-fin sources give 10 to 16 ps at 3σ. The open preset switch leaks one way into vctrl.
      - misses a row
      - Systematic at most 6 ps, 3σ at most 8 ps. Reset pulse 30 to 40 ps, pump sources of 80 fins or more, net leakage at most 5 nA at 125 °C through a T-type preset switch.
      - loop bench mismatch samples, static_phase_error at ss
-     - Built with 96-fin pump sources and a T-type preset switch. The nominal static error is 7.95, 5.46 and 8.77 ps at tt, ss and ff (loop bench), above the 6 ps systematic budget, and its source is not yet found. The mismatch samples are not built.
+     - Built with 96-fin pump sources and a T-type preset switch. The nominal static error is 7.92, 5.46 and 8.77 ps at tt, ss and ff (loop bench), above the 6 ps systematic budget. Driven by the detector at zero phase error the pump leaves −5.26, −4.74 and −4.82 ps of net charge (pump bench), so switch charge injection is most of it; it is not yet fixed. The mismatch samples are not built.
    * - DR-8
      - A 4-step binary search never counts both bands around the target, so it can pick a band a whole step away and settle near 0.48 V at ss.
      - misses a row

@@ -19,25 +19,26 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` (or `signoff sim` of the same bench and corner, which gives the same figures). Random jitter is not estimated yet.
+Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The pump figures at ff come from `signoff sim signoff/eislock.toml pump --corner ff` after a fix of that bench's start (doc/notes/pump-detector-start.md). Random jitter is not estimated yet.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Lowest band at 0.25 V (GHz) | osc | 2.266 | 1.955 | 3.044 | ≤ 4.0 |
 | Highest band at 0.45 V (GHz) | osc | 9.458 | 8.010 | 12.112 | ≥ 6.4 |
 | Least band overlap (% of span) | osc | 61.1 | 54.8 | 67.3 | ≥ 20 |
-| Kvco near 6.4 GHz (GHz/V) | osc | 10.79 | 8.45 | 12.08 | |
-| Ring ceiling, band 0 at vctrl = vdd (GHz), divider miscounts | osc | 10.94, 0 | CEIL_SS | CEIL_FF | |
+| Kvco near 6.4 GHz (GHz/V) | osc | 10.81 | 8.45 | 12.08 | |
+| Ring ceiling, band 0 at vctrl = vdd (GHz), divider miscounts | osc | 10.94, 0 | 8.67, 0 | 14.86, 0 | |
 | Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.10 | 0.72 | 0.08 | ≤ 3 |
 | Net charge, up and down pulsed together (pump time, ps) | pump | 0.42 | 0.84 | 0.19 | |
+| Net charge with the detector at zero phase error (pump time, ps) | pump | −5.26 | −4.74 | −4.82 | |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes | |
-| Settling to 0.5 ps peak to peak over 20 cycles (ns) | loop | 185 | 327.5 | 197.5 | |
-| Static phase error, nominal devices (ps) | loop | 7.95 | 5.46 | 8.77 | ≤ 15 with 3σ |
+| Settling to 0.5 ps peak to peak over 20 cycles (ns) | loop | 167.5 | 302.5 | 197.5 | |
+| Static phase error, nominal devices (ps) | loop | 7.92 | 5.46 | 8.77 | ≤ 15 with 3σ |
 | Control ripple, half peak to peak (mV) | loop | 0.34 | 0.38 | 0.40 | |
-| Reference spur (dBc) | loop | −46.7 | −48.0 | −44.4 | ≤ −32 |
+| Reference spur (dBc) | loop | −46.8 | −48.0 | −44.4 | ≤ −32 |
 | Supply power at 6.4 GHz with buffer (mW) | loop | 5.39 | 4.92 | 6.69 | ≤ 20 at tt |
 
-The static phase error row also needs the 3σ pump and detector mismatch term, which is not built yet. Bandwidth, phase margin, cold start, model agreement, jitter and the logic rows have no bench yet. signoff/pending lists every open row with its reason.
+The static phase error row also needs the 3σ pump and detector mismatch term, which is not built yet. Most of the nominal error is charge that the pump's steering switches inject with the detector's real edges (doc/notes/loop-static-error.md). Bandwidth, phase margin, cold start, model agreement, jitter and the logic rows have no bench yet. signoff/pending lists every open row with its reason.
 
 ## Use
 
