@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The pump figures at ff come from `signoff sim signoff/eislock.toml pump --corner ff` after a fix of that bench's start (doc/notes/pump-detector-start.md). Random jitter is not estimated yet.
+Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. Random jitter is not estimated yet.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
