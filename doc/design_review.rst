@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Bandwidth is read as the −3 dB figure with the sampling delay. fc near 7 MHz. Error stack at most ±20%.
      - model bench rows bandwidth and phase_margin at every N and corner
-     - Open. The model bench is not built. The loop equations of the behavioural loop give 10.6 MHz and 63.7° at tt for the filter in use.
+     - Open. The model bench is not built. The loop equations of the behavioural loop give 10.6 MHz and 63.7° at tt for the filter in use (model/run_loop.tcl).
    * - DR-3
      - Switches in the drain leg let the cascode drain swing to a rail while off. Its charge is dumped at turn-on and the weak-inversion booster needs about a nanosecond to recover, far longer than a 40 ps pulse. A DC bench sees none of it.
      - misses a row
@@ -72,22 +72,22 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - blocks lock
      - eislock_div2 and eislock_div58 count correctly up to the ring's ceiling at every corner.
      - divider bench at the ring's ceiling at ff
-     - Met at tt, ss and ff. Lowest band 2.27, 1.96 and 3.04 GHz, highest 9.46, 8.01 and 12.11 GHz, least overlap 61.1, 54.8 and 67.3% (osc bench). Top step 12.3% at tt. The crossing runs are not done.0
+     - Covered at each corner by the osc bench, which runs div2 and div58 with the ring at its ceiling for M = 5 to 8 and counts every feedback period. The ceiling is 10.94, 8.67 and 14.86 GHz at tt, ss and ff, with no miscount.
    * - DR-11
      - The loop bench of one corner is 30 to 45 minutes of one thread with about 300 devices.
      - wastes a review cycle
      - The loop deck stays near 200 devices and the run form is chosen from the measured time of the whole per-corner job.
      - CI log times of the loop bench
-     - Met at tt, ss and ff. Lowest band 2.27, 1.96 and 3.04 GHz, highest 9.46, 8.01 and 12.11 GHz, least overlap 61.1, 54.8 and 67.3% (osc bench). Top step 12.3% at tt. The crossing runs are not done.1
+     - Measured: the whole loop bench job takes 11.4 minutes of one thread at tt when run alone, and 12.5, 17.0 and 13.5 minutes at tt, ss and ff in the CI run with the other benches beside it (loop bench figures). The whole transistor loop is kept as the run form.
    * - DR-12
      - A ring of 4 mW at 125 °C with a 20 to 40 MHz flicker corner gives 3.5 to 5 ps of jitter from the oscillator alone.
      - misses a row
      - The oscillator may take up to 8 mW.
      - noise bench jitter row
-     - The ring takes 4.9 mW at 6.4 GHz at tt. The noise bench is not built.
+     - The whole loop takes 5.39 mW at tt (loop bench), and the ring took 4.9 mW at 6.4 GHz in a design run of the oscillator alone. The noise bench is not built.
    * - DR-13
      - With the zero at fc/5 and C1/C2 = 25 the phase error undershoots and then creeps back with the zero's time constant. The 20-cycle test of 0.5 ps passes on the flat floor of the undershoot, 70 ns after the step, while the error is still 3.8 ps from its final value (behavioural loop, 10 MHz bandwidth). Lock would be declared early and the static error read 3.8 ps off.
      - misses a row
      - Zero at fc/3 and C1/C2 = 35 (R1 2.2 kΩ, C1 30 pF, C2 0.85 pF at Icp 30.5 µA and Kvco 10.7 GHz/V). The tail goes, the test passes 195 ns after the step with the error 0.25 ps from its final value, and the loop equations give a phase margin of 61.4 to 65.0° and a bandwidth of 8.7 to 13.1 MHz for Icp from 24.4 to 38.1 µA (model/run_loop.tcl).
      - behavioural loop (model/run_loop.tcl), loop bench
-     - Met at tt, ss and ff. Lowest band 2.27, 1.96 and 3.04 GHz, highest 9.46, 8.01 and 12.11 GHz, least overlap 61.1, 54.8 and 67.3% (osc bench). Top step 12.3% at tt. The crossing runs are not done.3
+     - Built in eislock_lf. The transistor loop settles 167.5, 302.5 and 197.5 ns after the step at tt, ss and ff (loop bench).

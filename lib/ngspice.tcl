@@ -136,20 +136,6 @@ proc ngspice::reached {times stop} {
     }
 }
 
-# Every "name = number" line that a deck echoed.
-proc ngspice::figures {log_path} {
-    set in [open $log_path]
-    set text [read $in]
-    close $in
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
 # SESSIONS
 # An interactive ngspice fed through a pipe, so that a long transient can be paused,
 # read and resumed. Every command is followed by a marker echo, read back before returning.

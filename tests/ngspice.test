@@ -53,7 +53,9 @@ echo "delay_ps = $&delay"
 echo RUN COMPLETE
 .endc
 .end}]
-    set delay [dict get [ngspice::figures [file join $folder rc.log]] delay_ps]
+    set in [open [file join $folder rc.log]]
+    regexp -line {^delay_ps = (\S+)} [read $in] -> delay
+    close $in
     expr {abs($delay - 69.3e-12) < 2e-12}
 } -result 1
 
