@@ -38,13 +38,13 @@ Vsel1 vsel1 0 0
 Vsel0 vsel0 0 {vdd}
 Vbypass bypass 0 0
 }
-    foreach bit [oscillator::bits $band 4] k {3 2 1 0} {
+    foreach bit [ngspice::bits $band 4] k {3 2 1 0} {
         lappend lines "Vband$k band$k 0 [expr {$bit * $vdd}]"
     }
-    foreach bit [oscillator::bits $trim 5] k {4 3 2 1 0} {
+    foreach bit [ngspice::bits $trim 5] k {4 3 2 1 0} {
         lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
     }
-    foreach bit [oscillator::bits $nsel 2] k {1 0} {
+    foreach bit [ngspice::bits $nsel 2] k {1 0} {
         lappend lines "Vnsel$k nsel$k 0 [expr {$bit * $vdd}]"
     }
     set high [expr {$::period / 2 - 20e-12}]

@@ -6,26 +6,22 @@ set vdd [ngspice::env SIGNOFF_VDD]
 set codes {0 16 31}
 set width 40e-12
 
-proc bits {code} {
-    set bits {}
-    for {set k 4} {$k >= 0} {incr k -1} {
-        lappend bits [expr {($code >> $k) & 1}]
-    }
-    return $bits
-}
-
-# The bias generator feeds the pump as in the loop. Logic levels come through 100 ohm.
-proc bench {} {
-    return {
+# The bias generator feeds the pump as in the loop. Without the detector, the pump's
+# logic levels come from sources through 100 ohm.
+proc bench {sources} {
+    set text {
 * BENCH
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vsel1 sel1 0 0
-Vsel0 sel0 0 1
+Vsel0 sel0 0 {vdd}
 Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
 Cpreset vpreset 0 26p
 Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 Vout out 0 0.35
+}
+    if {$sources} {
+        append text {
 Rup upsrc up 100
 Rupb upbsrc upb 100
 Rdn dnsrc dn 100
@@ -35,17 +31,28 @@ Cupb upb 0 0.3f
 Cdn dn 0 0.3f
 Cdnb dnb 0 0.3f
 }
+    }
+    return $text
+}
+
+# A transient deck's head, with the trim at code 16.
+proc transient {title sources} {
+    set lines [list $title [ngspice::preamble] [bench $sources]]
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $::vdd}]"
+    }
+    return $lines
 }
 
 # DC CURRENTS
-set lines [list "pump currents" [ngspice::preamble] [bench]]
+set lines [list "pump currents" [ngspice::preamble] [bench 1]]
 lappend lines "Vup upsrc 0 0" "Vupb upbsrc 0 $vdd" "Vdn dnsrc 0 0" "Vdnb dnbsrc 0 $vdd"
-foreach bit [bits 0] k {4 3 2 1 0} {
+foreach bit [ngspice::bits 0 5] k {4 3 2 1 0} {
     lappend lines "Vtrim$k trim$k 0 0"
 }
 lappend lines ".control"
 foreach code $codes {
-    foreach bit [bits $code] k {4 3 2 1 0} {
+    foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
         lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
     }
     foreach state {up down} {
@@ -86,10 +93,7 @@ set high [format %g [expr {$width - 10e-12}]]
 foreach case {up down both} {
     set up [expr {$case in {up both} ? $vdd : 0}]
     set dn [expr {$case in {down both} ? $vdd : 0}]
-    set lines [list "pump charge, $case" [ngspice::preamble] [bench]]
-    foreach bit [bits 16] k {4 3 2 1 0} {
-        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
-    }
+    set lines [transient "pump charge, $case" 1]
     lappend lines \
         "Vup upsrc 0 pulse(0 $up 1.2n 10p 10p $high 10n)" \
         "Vupb upbsrc 0 pulse($vdd [expr {$vdd - $up}] 1.2n 10p 10p $high 10n)" \
@@ -121,10 +125,7 @@ puts [format "charge_offset_ps = %.3f" [expr {$charge(both) / $current(16) * 1e1
 # net charge in a cycle is the offset that the loop must cancel with a phase error.
 # The detector starts in hold, because its operating point is undefined at ff otherwise.
 set stop 30e-9
-set lines [list "pump driven by the detector" [ngspice::preamble] [bench]]
-foreach bit [bits 16] k {4 3 2 1 0} {
-    lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
-}
+set lines [transient "pump driven by the detector" 0]
 lappend lines \
     "Vrefclk refsource 0 pulse(0 $vdd 1n 20p 20p 1.23n 2.5n)" \
     "Rrefclk refsource ref 50" \
@@ -135,12 +136,7 @@ lappend lines \
     ".option method=trap" ".control" \
     "tran 0.5p [format %g $stop] 0 1p" "wrdata detector.txt i(Vout)" \
     "echo RUN COMPLETE" ".endc" ".end"
-set deck [join $lines \n]
-# The detector replaces the pulse sources of the cases above.
-foreach name {Rup Rupb Rdn Rdnb} {
-    regsub -line "^$name .*$" $deck "" deck
-}
-set detector [ngspice::run $dir detector $deck]
+set detector [ngspice::run $dir detector [join $lines \n]]
 lassign [ngspice::columns [file join $detector detector.txt] 1] times values
 ngspice::reached $times $stop
 set cycles 4

@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Systematic at most 6 ps, 3σ at most 8 ps. Reset pulse 30 to 40 ps, pump sources of 80 fins or more, net leakage at most 5 nA at 125 °C through a T-type preset switch.
      - loop bench mismatch samples, static_phase_error at ss
-     - Built with 96-fin pump sources and a T-type preset switch. The nominal static error is 7.92, 5.46 and 8.77 ps at tt, ss and ff (loop bench), above the 6 ps systematic budget. Driven by the detector at zero phase error the pump leaves −5.26, −4.74 and −4.82 ps of net charge (pump bench), so switch charge injection is most of it; it is not yet fixed. The mismatch samples are not built.
+     - Built with 96-fin pump sources and a T-type preset switch. The nominal static error is 7.92, 5.46 and 8.77 ps at tt, ss and ff (loop bench), above the 6 ps systematic budget. Driven by the detector at zero phase error the pump leaves −6.19, −5.99 and −5.65 ps of net charge (pump bench), so switch charge injection is most of it. It is not yet fixed. The mismatch samples are not built.
    * - DR-8
      - A 4-step binary search never counts both bands around the target, so it can pick a band a whole step away and settle near 0.48 V at ss.
      - misses a row

@@ -40,6 +40,15 @@ proc ngspice::cell {name} {
     return [file join $root cells $name]
 }
 
+# Bits of a code, most significant first, for the logic-level sources of a deck.
+proc ngspice::bits {code width} {
+    set bits {}
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
+        lappend bits [expr {($code >> $k) & 1}]
+    }
+    return $bits
+}
+
 # RUNS
 
 # A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG.

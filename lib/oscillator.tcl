@@ -6,14 +6,6 @@ namespace eval oscillator {
     variable stop 4.0e-9
 }
 
-proc oscillator::bits {code width} {
-    set bits {}
-    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
-        lappend bits [expr {($code >> $k) & 1}]
-    }
-    return $bits
-}
-
 # The oscillator with its two loads, the divide-by-two and the output buffer driving
 # the spine repeater. The repeater is its two-device equivalent (108 fins each). With
 # feedback, the divide-by-5-to-8 follows the divide-by-two and drives two inverters that
@@ -59,7 +51,7 @@ proc oscillator::deck {points vdd} {
     set index 0
     foreach point $points {
         lassign $point band vctrl
-        foreach bit [bits $band 4] name {Vb3 Vb2 Vb1 Vb0} {
+        foreach bit [ngspice::bits $band 4] name {Vb3 Vb2 Vb1 Vb0} {
             lappend lines "alter $name dc = [expr {$bit * $vdd}]"
         }
         lappend lines "alter Vctrl dc = $vctrl"
@@ -111,7 +103,7 @@ proc oscillator::ceiling {dir name} {
     set lines [list "dividers at the ring's ceiling" [ngspice::preamble] [bench 1] ".control"]
     lappend lines "alter Vctrl dc = $vdd"
     foreach modulus {5 6 7 8} {
-        lassign [bits [expr {$modulus - 5}] 2] high low
+        lassign [ngspice::bits [expr {$modulus - 5}] 2] high low
         lappend lines "alter Vnsel1 dc = [expr {$high * $vdd}]" "alter Vnsel0 dc = [expr {$low * $vdd}]"
         lappend lines "tran 0.5p [format %g $stop] 0 1p" "wrdata ceiling$modulus.txt v(vco) v(fb)" "destroy all"
     }

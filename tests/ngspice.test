@@ -1,7 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
-source [file join [file dirname [info script]] .. lib oscillator.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tests ngspice]
@@ -38,7 +37,7 @@ test env-missing {a missing setting fails with its name} -body {
 } -returnCodes error -match glob -result {EISLOCK_NO_SUCH_SETTING is not set*}
 
 test bits-order {band code 5 is 0101 with the MSB first} -body {
-    oscillator::bits 5 4
+    ngspice::bits 5 4
 } -result {0 1 0 1}
 
 test run-rc {an RC deck runs to its end and its figure is read} -body {

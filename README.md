@@ -29,8 +29,8 @@ Every figure below comes from the schematic, in the run `signoff run signoff/eis
 | Kvco near 6.4 GHz (GHz/V) | osc | 10.81 | 8.45 | 12.08 | |
 | Ring ceiling, band 0 at vctrl = vdd (GHz), divider miscounts | osc | 10.94, 0 | 8.67, 0 | 14.86, 0 | |
 | Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.10 | 0.72 | 0.08 | ≤ 3 |
-| Net charge, up and down pulsed together (pump time, ps) | pump | 0.42 | 0.84 | 0.19 | |
-| Net charge with the detector at zero phase error (pump time, ps) | pump | −5.26 | −4.74 | −4.82 | |
+| Net charge, up and down pulsed together (pump time, ps) | pump | 0.42 | 0.83 | 0.19 | |
+| Net charge with the detector at zero phase error (pump time, ps) | pump | −6.19 | −5.99 | −5.65 | |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes | |
 | Settling to 0.5 ps peak to peak over 20 cycles (ns) | loop | 167.5 | 302.5 | 197.5 | |
 | Static phase error, nominal devices (ps) | loop | 7.92 | 5.46 | 8.77 | ≤ 15 with 3σ |
