@@ -94,18 +94,17 @@ proc measure::phase_errors {ref_edges fb_edges period} {
     return $errors
 }
 
-proc measure::spread {values} {
+# The list sorted by value, every value checked as a number.
+proc measure::ordered {values} {
     if {[llength $values] == 0} {
-        error "spread of no values"
+        error "no values to compare"
     }
-    set low [lindex $values 0]
-    set high $low
-    foreach v $values {
-        set v [number $v value]
-        if {$v < $low} {set low $v}
-        if {$v > $high} {set high $v}
-    }
-    return [expr {$high - $low}]
+    return [lsort -real [lmap v $values {number $v value}]]
+}
+
+proc measure::spread {values} {
+    set sorted [ordered $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
 proc measure::mean {values} {
@@ -147,14 +146,6 @@ proc measure::mismatch_pct {up down} {
         error "pump currents must both be positive magnitudes, got $up and $down"
     }
     return [expr {200.0 * abs($up - $down) / ($up + $down)}]
-}
-
-# The list sorted by value, every value checked as a number.
-proc measure::ordered {values} {
-    if {[llength $values] == 0} {
-        error "no values to compare"
-    }
-    return [lsort -real [lmap v $values {number $v value}]]
 }
 
 proc measure::largest {values} {
