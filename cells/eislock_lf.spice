@@ -1,8 +1,8 @@
 .subckt eislock_lf in preset vpreset vdd vss
 * LOOP FILTER
-R1 in zero_node {2.2k*rscale}
-C1 zero_node vss {30p*cscale}
-C2 in vss {0.85p*cscale}
+R1 in zero_node {1.9k*rscale}
+C1 zero_node vss {45p*cscale}
+C2 in vss {1.3p*cscale}
 * PRESET INVERTER
 * 8 fins, drives 480 fins of switch gate
 Npreset_inv_p preset_b preset vdd vdd pmos_lvt nfin=8

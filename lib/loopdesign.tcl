@@ -1,10 +1,31 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval loopdesign {
+    variable package [file join [file dirname [file normalize [info script]]] .. rtl eislock_pkg.sv]
+}
+
+# A parameter of the logic's package, so the scripts and the logic share one value.
+proc loopdesign::package_constant {name {path ""}} {
+    if {$path eq ""} {
+        set path $loopdesign::package
+    }
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp -line "^\\s*parameter\\s+int\\s+unsigned\\s+$name\\s*=\\s*(\\d+)\\s*;" $text -> value]} {
+        error "$path has no parameter $name"
+    }
+    return $value
+}
+
+namespace eval loopdesign {
     # Count window of the trim, in reference cycles
     variable window 256
-    # Trim constant of code = round(K / dC) - 16, fixed by the loop design
-    variable constant 2690
+    # Trim constant of code = round(K / dC) - 16, read from the logic's package
+    variable constant [loopdesign::package_constant TrimConstant]
     # Internal node of the filter between R1 and C1
     variable filter_node xlf.zero_node
 }

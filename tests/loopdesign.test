@@ -168,4 +168,17 @@ test loop-missing {a loop without its divide fails} -body {
     loopdesign::bandwidth [dict remove $loop ndiv]
 } -returnCodes error -match glob -result {loop has no ndiv}
 
+
+test package-known {a parameter reads as written in the package} -body {
+    loopdesign::package_constant TrimConstant [file join [file dirname [info script]] cases package_constant.sv]
+} -result 1234
+
+test package-garbled {a parameter that is not a whole number fails} -body {
+    loopdesign::package_constant Garbled [file join [file dirname [info script]] cases package_constant.sv]
+} -returnCodes error -match glob -result {*has no parameter Garbled*}
+
+test package-missing {a missing package file fails} -body {
+    loopdesign::package_constant TrimConstant [file join [file dirname [info script]] cases no_such.sv]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

@@ -1,0 +1,57 @@
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bias {
+    # Select pins for the low, middle and high preset levels
+    variable selects {{0 0} {0 1} {1 0}}
+}
+
+# The three preset levels of the bias cell at this corner, low first, from one operating
+# point for each select code. The cell drives the filter's input capacitance alone, which
+# does not change a DC level.
+proc bias::levels {dir} {
+    variable selects
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set lines [list "preset levels" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Vunit iu 0 0.2
+Cpreset vpreset 0 46p
+} ".control"]
+    set index 0
+    foreach select $selects {
+        lassign $select high low
+        lappend lines "alter Vsel1 dc = [expr {$high * $vdd}]" "alter Vsel0 dc = [expr {$low * $vdd}]"
+        lappend lines "op" "let level = v(vpreset)" "echo \"level$index = \$&level\"" "destroy all"
+        incr index
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir levels [join $lines \n]]
+    return [read_levels [file join $folder levels.log] [llength $selects]]
+}
+
+# Levels echoed as "levelK = value", in order of K.
+proc bias::read_levels {path count} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set levels {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {![regexp -line "^level$k = (\\S+)\\s*\$" $text -> value]} {
+            error "$path gives no level$k"
+        }
+        lappend levels [measure::number $value "level $k"]
+    }
+    set sorted [lsort -real $levels]
+    if {$sorted ne $levels || [llength [lsort -unique -real $levels]] != $count} {
+        error "preset levels do not rise with the select code: $levels"
+    }
+    return $levels
+}
