@@ -3,17 +3,21 @@ N ?= 16
 CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
+# An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
+FSTEP ?=
 
 .PHONY: loop test unit arguments
 
 loop: arguments
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 	@case " $(DIVIDES) " in *" $(N) "*) ;; \
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
+	@case "$(FSTEP)" in *[!0-9.-]*) \
+	  echo "FSTEP must be a number of percent (got '$(FSTEP)')" >&2; exit 2;; esac
 
 unit:
 	tclsh tests/all.tcl

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
+source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
@@ -12,15 +13,34 @@ set period [expr {1.0 / $fref}]
 set target [expr {$divide * $fref}]
 set started [clock milliseconds]
 
-# BAND, TRIM AND PRESET
-set middle [oscillator::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band 0.35}]]
-set band [loopdesign::nearest_band $middle $target]
-set sweep [oscillator::fine $dir fine $band]
-set trim [loopdesign::trim [lindex $sweep 0 1] [lindex $sweep end 1] $divide $fref]
-set vpreset [measure::solve $sweep $target]
-set kvco [measure::slope $sweep $vpreset]
+# An acquisition run starts the held loop fstep percent above N fref and applies no
+# phase step. Without it the bench runs the phase step of the CI figures.
+set fstep [measure::number [ngspice::env SIGNOFF_FSTEP 0] "frequency step in percent"]
+set acquisition [expr {$fstep != 0}]
+if {abs($fstep) > 10} {
+    error "the frequency step must lie within 10%, not $fstep%"
+}
 
+# BAND, TRIM AND PRESET
+# As the logic does, the band is chosen at the middle preset level and the trim is set
+# from the feedback counts at the low and high levels of the bias cell at this corner.
+lassign [bias::levels $dir] low middle high
+set middle_sweep [oscillator::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+set band [loopdesign::nearest_band $middle_sweep $target]
+lassign [oscillator::sweep $dir trim [list [list $band $low] [list $band $high]]] low_frequency high_frequency
+set counts [loopdesign::count_difference $low_frequency $high_frequency $divide $fref]
+set trim [loopdesign::trim $low_frequency $high_frequency $divide $fref]
+set sweep [oscillator::fine $dir fine $band]
+set vlock [measure::solve $sweep $target]
+set kvco [measure::slope $sweep $vlock]
+set start_target [expr {$target * (1 + $fstep / 100.0)}]
+set vpreset [measure::solve $sweep $start_target]
+
+puts [format "vpreset_low_v = %.5f" $low]
+puts [format "vpreset_mid_v = %.5f" $middle]
+puts [format "vpreset_high_v = %.5f" $high]
 puts "band = $band"
+puts "count_difference = $counts"
 puts "trim = $trim"
 puts [format "kvco_ghz_per_v = %.4f" [expr {$kvco / 1e9}]]
 
@@ -66,7 +86,7 @@ Cspineout spine 0 2f
     lappend lines \
         ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]" \
         ".option method=trap" \
-        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)" \
+        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)[expr {$::acquisition ? { v(xpll.xcp.dump)} : {}}]" \
         ".end"
     return [join $lines \n]
 }
@@ -77,56 +97,86 @@ Cspineout spine 0 2f
 # feedback edge, so its first reference edge can be placed to lead the next feedback edge
 # by the chosen phase error. The dividers start from an arbitrary state, so the two runs
 # must not differ before the release.
-# Start-up moves the filter charge a little, so the preset is corrected from the
-# feedback period of the held run until the start lies within 0.1% of N fref.
-set step 30e-12
+# Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
+# for 8 consecutive feedback periods within 50 ppm, and the preset error is judged from
+# those cycles. Start-up moves the filter charge a little, so the preset is corrected from
+# them until the start lies within 0.1% of its target.
+set step [expr {$acquisition ? 0.0 : 30e-12}]
 set quiet 1e-6
+set steady_cycles 8
+set held_limit 150e-9
 for {set attempt 1} {1} {incr attempt} {
-    set run [ngspice::session $dir align$attempt [deck $vdd $band $trim $divide $vpreset $quiet $quiet 14e-9]]
-    ngspice::send $run "tran 2p 14n 0 2p"
-    ngspice::send $run "wrdata align.txt v(fb)"
-    ngspice::finish $run
-    lassign [ngspice::columns [file join $dir align$attempt align.txt] 1] times values
-    ngspice::reached $times 14e-9
-    set edges [measure::crossings $times $values [expr {$vdd / 2}] rise 4e-9]
-    if {[llength $edges] < 3} {
-        error "fewer than three feedback edges after 4 ns in the alignment run"
+    set name align$attempt
+    set run [ngspice::session $dir $name [deck $vdd $band $trim $divide $vpreset $quiet $quiet $held_limit]]
+    set first -1
+    set pause 10e-9
+    ngspice::send $run "stop when time > [format %g $pause]"
+    ngspice::send $run "tran 2p [format %g $held_limit] 0 2p"
+    while {1} {
+        ngspice::send $run "wrdata align.txt v(fb)"
+        lassign [ngspice::columns [file join $dir $name align.txt] 1] times values
+        ngspice::reached $times $pause
+        set edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
+        set first [loopdesign::steady [lrange $edges 0 end-1] $steady_cycles 50e-6]
+        if {$first >= 0 || $pause >= $held_limit - 1e-12} {
+            break
+        }
+        set pause [expr {$pause + 5e-9}]
+        ngspice::send $run "delete all"
+        ngspice::send $run "stop when time > [format %g $pause]"
+        ngspice::send $run "resume"
     }
-    set start [expr {[measure::frequency $edges] * $divide}]
-    set preset_ppm [expr {1e6 * ($start / $target - 1)}]
+    ngspice::finish $run
+    if {$first < 0} {
+        error "the held feedback period was not steady within 50 ppm over $steady_cycles cycles by [format %g $held_limit] s"
+    }
+    set window [lrange $edges $first [expr {$first + $steady_cycles}]]
+    set start [expr {[measure::frequency $window] * $divide}]
+    set preset_ppm [expr {1e6 * ($start / $start_target - 1)}]
     if {abs($preset_ppm) <= 1000 || $attempt == 3} {
         break
     }
-    set vpreset [expr {$vpreset + ($target - $start) / $kvco}]
+    set vpreset [expr {$vpreset + ($start_target - $start) / [measure::slope $sweep $vpreset]}]
 }
+set last_steady [expr {$first + $steady_cycles}]
+set release [expr {[lindex $edges $last_steady] + $period / 2}]
+set compare [expr {[lindex $edges [expr {$last_steady + 1}]] - $step}]
+set delay [expr {$compare - 10e-12}]
 puts [format "vctrl_preset_v = %.5f" $vpreset]
 puts [format "preset_error_ppm = %.1f" $preset_ppm]
-set release [expr {[lindex $edges 0] + $period / 2}]
-set compare [expr {[lindex $edges 1] - $step}]
-set delay [expr {$compare - 10e-12}]
+puts [format "release_ns = %.3f" [expr {$release * 1e9}]]
+puts "align_attempts = $attempt"
 
 # SETTLING RUN
-set stop 600e-9
+# The model comparison reads the first 100 cycles after the step, so the first judgement
+# waits for them.
+set compared 100
+set stop [expr {$compare + 600e-9}]
 set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release $stop]]
-set pauses {150e-9}
-for {set t 175e-9} {$t < $stop - 1e-12} {set t [expr {$t + 25e-9}]} {
+set pauses {}
+for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + 10 * $period}]} {
     lappend pauses $t
 }
 set window 20
-ngspice::send $run "stop when time > [format %g [lindex $pauses 0]]"
-ngspice::send $run "tran 2p [format %g $stop] 0 2p"
+set vectors "v(ref) v(fb) v(xpll.vctrl) i(vdd)"
+if {$acquisition} {
+    append vectors " v(xpll.xcp.dump)"
+}
+ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
+ngspice::send $run "tran 2p [format %.6g $stop] 0 2p"
 set index 0
 while {1} {
-    ngspice::send $run "wrdata loop.txt v(ref) v(fb) v(xpll.vctrl) i(vdd)"
-    lassign [ngspice::columns [file join $dir loop loop.txt] 4] times ref fb vctrl supply
+    ngspice::send $run "wrdata loop.txt $vectors"
+    set columns [ngspice::columns [file join $dir loop loop.txt] [llength $vectors]]
+    lassign $columns times ref fb vctrl supply dump
     set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window]
-    if {[dict get $result settled] || $index == [llength $pauses]} {
+    if {([dict get $result settled] && [llength [dict get $result errors]] > $compared) || $index == [llength $pauses]} {
         break
     }
     incr index
     ngspice::send $run "delete all"
     if {$index < [llength $pauses]} {
-        ngspice::send $run "stop when time > [format %g [lindex $pauses $index]]"
+        ngspice::send $run "stop when time > [format %.6g [lindex $pauses $index]]"
     }
     ngspice::send $run "resume"
 }
@@ -140,8 +190,9 @@ if {![dict get $result settled]} {
 set frequency_ppm [dict get $result ppm]
 set level [dict get $result vctrl]
 set locked [expr {[dict get $result settled] && abs($frequency_ppm) <= 100 && $level >= 0.25 && $level <= 0.45}]
+set nominal [dict get $result error]
 puts "locked = $locked"
-puts [format "static_phase_error_nominal_ps = %.3f" [expr {[dict get $result error] * 1e12}]]
+puts [format "static_phase_error_nominal_ps = %.3f" [expr {$nominal * 1e12}]]
 puts [format "initial_phase_error_ps = %.3f" [expr {[dict get $result initial] * 1e12}]]
 puts [format "settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
 puts [format "frequency_error_ppm = %.2f" $frequency_ppm]
@@ -156,5 +207,28 @@ foreach line $usage {
     if {[regexp {^Accepted timepoints = (\S+)} $line -> points]} {
         puts "loop_timepoints = $points"
     }
+}
+
+# ACQUISITION
+# The control and dump voltages after the release, for the record of the run.
+if {$acquisition} {
+    set vctrl_after {}
+    set dump_after {}
+    set apart {}
+    foreach t $times v $vctrl d $dump {
+        if {$t >= $release} {
+            lappend vctrl_after $v
+            lappend dump_after $d
+            lappend apart [expr {abs($d - $v)}]
+        }
+    }
+    puts [format "lock_time_ns = %.1f" [expr {([dict get $result settle] + $compare - $release) * 1e9}]]
+    puts [format "vctrl_min_v = %.4f" [measure::smallest $vctrl_after]]
+    puts [format "vctrl_max_v = %.4f" [measure::largest $vctrl_after]]
+    puts [format "dump_min_v = %.4f" [measure::smallest $dump_after]]
+    puts [format "dump_max_v = %.4f" [measure::largest $dump_after]]
+    puts [format "dump_apart_max_mv = %.2f" [expr {[measure::largest $apart] * 1e3}]]
+    puts [format "phase_error_min_ps = %.2f" [expr {[measure::smallest [dict get $result errors]] * 1e12}]]
+    puts [format "phase_error_max_ps = %.2f" [expr {[measure::largest [dict get $result errors]] * 1e12}]]
 }
 puts [format "job_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -53,14 +53,15 @@ proc loopdesign::nearest_band {frequencies target} {
     return $band
 }
 
-# Feedback count difference between the two trim levels, and the pump code it gives.
+# Feedback count difference between the low and high preset levels, and the pump code
+# it gives.
 proc loopdesign::count_difference {low high divide fref} {
     variable window
-    set low [measure::number $low "frequency at 0.25 V"]
-    set high [measure::number $high "frequency at 0.45 V"]
+    set low [measure::number $low "frequency at the low level"]
+    set high [measure::number $high "frequency at the high level"]
     set difference [expr {round(($high - $low) / $divide / $fref * $window)}]
     if {$difference <= 0} {
-        error "the band does not tune upwards: $low Hz at 0.25 V, $high Hz at 0.45 V"
+        error "the band does not tune upwards: $low Hz at the low level, $high Hz at the high level"
     }
     return $difference
 }
@@ -71,10 +72,61 @@ proc loopdesign::trim {low high divide fref} {
     return [expr {max(0, min(31, round(double($constant) / $difference) - 16))}]
 }
 
+# HELD LOOP
+# Index of the first of count + 1 consecutive edges whose count periods lie within
+# tolerance peak to peak, relative to their mean, or -1.
+proc loopdesign::steady {edges count tolerance} {
+    if {$count < 2} {
+        error "a steady run needs at least two periods"
+    }
+    set periods {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set period [expr {[measure::number $b edge] - [measure::number $a edge]}]
+        if {$period <= 0} {
+            error "edges do not rise in time at $a"
+        }
+        lappend periods $period
+    }
+    for {set k 0} {$k + $count <= [llength $periods]} {incr k} {
+        set here [lrange $periods $k [expr {$k + $count - 1}]]
+        if {[measure::spread $here] <= $tolerance * [measure::mean $here]} {
+            return $k
+        }
+    }
+    return -1
+}
+
+# SETTLING
+# First index from which two consecutive windows each lie within tolerance peak to peak
+# and their means agree within agreement, or -1. One window alone passes on the flat
+# floor of an undershoot while a slow tail is still creeping back.
+proc loopdesign::settled {values window tolerance agreement} {
+    if {$window < 2} {
+        error "window must hold at least two values"
+    }
+    for {set k 0} {$k + 2 * $window <= [llength $values]} {incr k} {
+        set early [lrange $values $k [expr {$k + $window - 1}]]
+        set late [lrange $values [expr {$k + $window}] [expr {$k + 2 * $window - 1}]]
+        if {[measure::spread $early] < $tolerance && [measure::spread $late] < $tolerance
+                && abs([measure::mean $early] - [measure::mean $late]) <= $agreement} {
+            return $k
+        }
+    }
+    return -1
+}
+
 # LOCK JUDGEMENT
-# Phase error for each reference cycle from the first compared edge, and the figures
-# of the first window of cycles that stays within 0.5 ps peak to peak (or the last window).
+# Phase error for each reference cycle from the first compared edge, and the figures of
+# the later of the first two windows that settle (or of the last window). The settling
+# time runs to the start of the earlier window.
+namespace eval loopdesign {
+    variable tolerance 0.5e-12
+    variable agreement 0.2e-12
+}
+
 proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
+    variable tolerance
+    variable agreement
     set level [expr {$vdd / 2.0}]
     set end [lindex $times end]
     set ref_edges {}
@@ -85,16 +137,17 @@ proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
     }
     set fb_edges [measure::crossings $times $fb $level rise [expr {$compare - $period / 2}]]
     set errors [measure::phase_errors $ref_edges $fb_edges $period]
-    if {[llength $errors] < $window + 1} {
-        error "only [llength $errors] compared cycles, fewer than a window of $window"
+    if {[llength $errors] < 2 * $window + 1} {
+        error "only [llength $errors] compared cycles, fewer than two windows of $window"
     }
     # The window's figures run to the reference edge after its last cycle, so the last
     # compared cycle cannot close a window yet.
-    set first [measure::settled [lrange $errors 0 end-1] $window 0.5e-12]
-    set settled [expr {$first >= 0}]
+    set earlier [settled [lrange $errors 0 end-1] $window $tolerance $agreement]
+    set settled [expr {$earlier >= 0}]
     if {!$settled} {
-        set first [expr {[llength $errors] - $window - 1}]
+        set earlier [expr {[llength $errors] - 2 * $window - 1}]
     }
+    set first [expr {$earlier + $window}]
     set last [expr {$first + $window - 1}]
     set here [lrange $errors $first $last]
     set start [lindex $ref_edges $first]
@@ -118,11 +171,36 @@ proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
         settled $settled \
         error [measure::mean $here] \
         initial [lindex $errors 0] \
-        settle [expr {$start - $compare}] \
+        errors $errors \
+        settle [expr {[lindex $ref_edges $earlier] - $compare}] \
         ppm [expr {1e6 * ($frequency * $period - 1)}] \
         vctrl [measure::mean $samples] \
         ripple [measure::amplitude $samples] \
         power $power]
+}
+
+# MODEL AGREEMENT
+# Largest difference between two phase-error trajectories, one value a reference cycle,
+# each referred to its own final value, over the first cycles, in percent of the step.
+proc loopdesign::agreement_pct {first first_final second second_final step {cycles 100}} {
+    set step [measure::number $step step]
+    if {$step == 0} {
+        error "the phase step must not be zero"
+    }
+    set first_final [measure::number $first_final "final value"]
+    set second_final [measure::number $second_final "final value"]
+    foreach trajectory [list $first $second] {
+        if {[llength $trajectory] < $cycles} {
+            error "a trajectory holds [llength $trajectory] cycles, fewer than $cycles"
+        }
+    }
+    set worst 0.0
+    foreach a [lrange $first 0 [expr {$cycles - 1}]] b [lrange $second 0 [expr {$cycles - 1}]] {
+        set a [measure::number $a "phase error"]
+        set b [measure::number $b "phase error"]
+        set worst [expr {max($worst, abs(($a - $first_final) - ($b - $second_final)))}]
+    }
+    return [expr {100.0 * $worst / abs($step)}]
 }
 
 # LOOP EQUATIONS

@@ -75,7 +75,7 @@ test trim-clamp {the code stays within 0 and 31 at both ends} -body {
 } -result {31 0}
 
 test judge-settled {a decaying error settles, with its mean, ripple and power} -body {
-    lassign [record [decay 30e-12 2e-12 60] 1e-3 -1e-3] times ref fb vctrl supply
+    lassign [record [decay 30e-12 2e-12 80] 1e-3 -1e-3] times ref fb vctrl supply
     set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
     list [dict get $result settled] \
         [near [dict get $result error] 2e-12 0.3e-12] \
@@ -83,18 +83,19 @@ test judge-settled {a decaying error settles, with its mean, ripple and power} -
         [near [dict get $result ripple] 1e-3 0.02e-3] \
         [near [dict get $result power] 0.7e-3 1e-9] \
         [near [dict get $result vctrl] 0.35 1e-4] \
-        [expr {abs([dict get $result ppm]) < 100}]
-} -result {1 1 1 1 1 1 1}
+        [expr {abs([dict get $result ppm]) < 100}] \
+        [llength [dict get $result errors]]
+} -result {1 1 1 1 1 1 1 80}
 
 test judge-sign {feedback that leads gives a negative error} -body {
-    lassign [record [decay -30e-12 -2e-12 60] 1e-3 -1e-3] times ref fb vctrl supply
+    lassign [record [decay -30e-12 -2e-12 80] 1e-3 -1e-3] times ref fb vctrl supply
     set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
     list [near [dict get $result error] -2e-12 0.3e-12] [near [dict get $result initial] -30e-12 0.2e-12]
 } -result {1 1}
 
 test judge-last-edge {a window that would end on the last compared cycle waits for the next edge} -body {
     set errors {}
-    for {set k 0} {$k < 30} {incr k} {
+    for {set k 0} {$k < 50} {incr k} {
         lappend errors [expr {$k < 10 ? 30e-12 - $k * 1e-12 : 2e-12}]
     }
     lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
@@ -105,9 +106,50 @@ test judge-last-edge {a window that would end on the last compared cycle waits f
     list [dict get $early settled] [dict get $late settled] [near [dict get $late error] 2e-12 1e-14]
 } -result {0 1 1}
 
-test judge-ringing {an error that keeps moving is not settled} -body {
+# An undershoot onto a floor 4.5 ps low that creeps back by 0.08 ps in 10 ns at first,
+# with a time constant of 250 cycles.
+proc tail {cycles} {
+    set errors {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend errors [expr {2e-12 + 28e-12 * exp(-$k / 4.0) - 5e-12 * exp(-$k / 250.0)}]
+    }
+    return $errors
+}
+
+test judge-tail {a slow tail passes one window of 20 cycles but is not settled} -body {
+    set errors [tail 100]
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [expr {[measure::settled [lrange $errors 0 end-1] 20 0.5e-12] >= 0}] [dict get $result settled]
+} -result {1 0}
+
+test judge-later-window {the figures come from the later of the two windows} -body {
     set errors {}
     for {set k 0} {$k < 60} {incr k} {
+        lappend errors [expr {$k < 20 ? 3.0e-12 : 3.15e-12}]
+    }
+    lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
+    list [dict get $result settled] [near [dict get $result error] 3.15e-12 1e-15] \
+        [near [dict get $result settle] 10e-12 1e-12]
+} -result {1 1 1}
+
+test settled-means {two flat windows whose means differ by more than 0.2 ps do not settle} -body {
+    set step {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend step [expr {$k < 20 ? 0.0 : 0.3e-12}]
+    }
+    list [loopdesign::settled $step 20 0.5e-12 0.2e-12] [loopdesign::settled [lreverse $step] 20 0.5e-12 0.2e-12] \
+        [loopdesign::settled [lrepeat 45 1e-12] 20 0.5e-12 0.2e-12]
+} -result {-1 -1 0}
+
+test settled-garbled {a garbled error fails} -body {
+    loopdesign::settled [concat [lrepeat 30 1e-12] abc [lrepeat 30 1e-12]] 20 0.5e-12 0.2e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test judge-ringing {an error that keeps moving is not settled} -body {
+    set errors {}
+    for {set k 0} {$k < 80} {incr k} {
         lappend errors [expr {($k % 2 ? 1 : -1) * 2e-12}]
     }
     lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
@@ -117,7 +159,7 @@ test judge-ringing {an error that keeps moving is not settled} -body {
 test judge-drift {a constant phase drift of 1 ps a cycle is 400 ppm} -body {
     set errors {}
     for {set k 0} {$k < 60} {incr k} {
-        lappend errors [expr {$k * 1e-12 - 20e-12}]
+        lappend errors [expr {$k * 1e-12 - 30e-12}]
     }
     lassign [record $errors 1e-3 -1e-3] times ref fb vctrl supply
     set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20]
@@ -125,14 +167,89 @@ test judge-drift {a constant phase drift of 1 ps a cycle is 400 ppm} -body {
 } -result {0 1}
 
 test judge-short {too few compared cycles fails} -body {
-    lassign [record [decay 30e-12 2e-12 10] 1e-3 -1e-3] times ref fb vctrl supply
+    lassign [record [decay 30e-12 2e-12 40] 1e-3 -1e-3] times ref fb vctrl supply
     loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
-} -returnCodes error -match glob -result {*fewer than a window*}
+} -returnCodes error -match glob -result {*fewer than two windows*}
 
 test judge-no-power {a supply that delivers nothing fails} -body {
-    lassign [record [decay 30e-12 2e-12 60] 1e-3 1e-3] times ref fb vctrl supply
+    lassign [record [decay 30e-12 2e-12 80] 1e-3 1e-3] times ref fb vctrl supply
     loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
 } -returnCodes error -match glob -result {*no power*}
+
+# HELD LOOP
+
+# Feedback edges whose period moves from 2.5 ns + change towards 2.5 ns with a
+# 10-cycle time constant.
+proc held {count {change 0.08e-9}} {
+    set edges {}
+    set t 1e-9
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges $t
+        set t [expr {$t + 2.5e-9 + $change * exp(-$k / 10.0)}]
+    }
+    return $edges
+}
+
+test steady-known {a settling period is steady once eight periods lie within 50 ppm} -body {
+    # Periods k to k+7 spread by 0.08 ns exp(-k/10) (1 - exp(-0.7)), under 50 ppm of 2.5 ns from k = 57.8.
+    list [loopdesign::steady [held 120] 8 50e-6] [loopdesign::steady [held 66] 8 50e-6] \
+        [loopdesign::steady [held 67] 8 50e-6] [loopdesign::steady [held 120] 8 100e-6]
+} -result {58 -1 58 51}
+
+test steady-orders {a period that rises into place is steady at the same cycle as one that falls} -body {
+    list [loopdesign::steady [held 120 -0.08e-9] 8 50e-6] [loopdesign::steady [held 120 0.08e-9] 8 50e-6]
+} -result {58 58}
+
+test steady-garbled {a garbled edge fails} -body {
+    loopdesign::steady [concat [held 20] abc] 8 50e-6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test steady-order-edges {edges that fall in time fail} -body {
+    loopdesign::steady [lreverse [held 20]] 8 50e-6
+} -returnCodes error -match glob -result {*do not rise*}
+
+# MODEL AGREEMENT
+
+set transistor [decay 30e-12 2e-12 120]
+
+test agreement-known {one cycle 3 ps apart on a 30 ps step is 10%} -body {
+    set model [lreplace $transistor 40 40 [expr {[lindex $transistor 40] - 3e-12}]]
+    near [loopdesign::agreement_pct $transistor 2e-12 $model 2e-12 30e-12] 10.0 1e-9
+} -result 1
+
+test agreement-orders {the largest difference is found in either order, whatever its sign} -body {
+    set model [lreplace $transistor 10 10 [expr {[lindex $transistor 10] + 1.5e-12}]]
+    set model [lreplace $model 70 70 [expr {[lindex $model 70] - 6e-12}]]
+    list [near [loopdesign::agreement_pct $transistor 2e-12 $model 2e-12 30e-12] 20.0 1e-9] \
+        [near [loopdesign::agreement_pct $model 2e-12 $transistor 2e-12 30e-12] 20.0 1e-9]
+} -result {1 1}
+
+test agreement-final {each trajectory is referred to its own final value} -body {
+    set model [lmap e $transistor {expr {$e + 5e-12}}]
+    near [loopdesign::agreement_pct $transistor 2e-12 $model 7e-12 30e-12] 0.0 1e-9
+} -result 1
+
+test agreement-double {a response of twice the size differs by the whole step at the first cycle} -body {
+    set model [lmap e $transistor {expr {2e-12 + 2 * ($e - 2e-12)}}]
+    near [loopdesign::agreement_pct $transistor 2e-12 $model 2e-12 28e-12] 100.0 1e-9
+} -result 1
+
+test agreement-beyond {a difference after the first 100 cycles does not count} -body {
+    set model [lreplace $transistor 100 100 0.0]
+    loopdesign::agreement_pct $transistor 2e-12 $model 2e-12 30e-12
+} -result 0.0
+
+test agreement-short {a trajectory of fewer than 100 cycles fails} -body {
+    loopdesign::agreement_pct $transistor 2e-12 [lrange $transistor 0 98] 2e-12 30e-12
+} -returnCodes error -match glob -result {*fewer than 100*}
+
+test agreement-garbled {a garbled phase error fails} -body {
+    loopdesign::agreement_pct $transistor 2e-12 [lreplace $transistor 5 5 nan] 2e-12 30e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test agreement-no-step {a zero step fails} -body {
+    loopdesign::agreement_pct $transistor 2e-12 $transistor 2e-12 0
+} -returnCodes error -match glob -result {*must not be zero*}
 
 # LOOP EQUATIONS
 
