@@ -42,7 +42,7 @@ proc model::read_values {path names} {
 
 # Waveform file written by wrdata with wr_singlescale and wr_vecnames: a header of the
 # expected vector names, then one row of numbers for each time point.
-proc model::read_table {path names} {
+proc model::read_table {path names {scale time}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -51,8 +51,8 @@ proc model::read_table {path names} {
     set data [read $in]
     close $in
     set header [regexp -all -inline {\S+} $header]
-    if {$header ne [linsert $names 0 time]} {
-        error "$path has the columns '$header', not 'time $names'"
+    if {$header ne [linsert $names 0 $scale]} {
+        error "$path has the columns '$header', not '$scale $names'"
     }
     set count [llength $header]
     set columns [lrepeat $count {}]
@@ -80,6 +80,28 @@ proc model::least_squares {rows} {
     if {[llength $rows] < $n} {
         error "least squares needs at least $n rows, got [llength $rows]"
     }
+
+    # Every unknown's column is scaled to unit length first, because the unknowns of a
+    # filter fit differ by twelve decades.
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach row $rows {
+            set sum [expr {$sum + [lindex $row $j] ** 2}]
+        }
+        if {$sum == 0} {
+            error "least squares system is singular"
+        }
+        lappend scales [expr {sqrt($sum)}]
+    }
+    set rows [lmap row $rows {
+        set scaled {}
+        foreach value [lrange $row 0 end-1] scale $scales {
+            lappend scaled [expr {$value / $scale}]
+        }
+        lappend scaled [lindex $row end]
+    }]
+
     set matrix {}
     for {set i 0} {$i < $n} {incr i} {
         set line {}
@@ -116,7 +138,7 @@ proc model::least_squares {rows} {
     }
     set solution {}
     for {set i 0} {$i < $n} {incr i} {
-        lappend solution [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i]}]
+        lappend solution [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i] / [lindex $scales $i]}]
     }
     return $solution
 }
@@ -468,4 +490,306 @@ proc model::step {dir name params} {
         settle_s [expr {[lindex $ref_edges $index] - [lindex $ref_edges 0]}] \
         vstart [dict get $built vstart] \
         vctrl [lindex $vctrl end]]
+}
+
+# BLOCK MEASUREMENTS
+
+# Band frequencies at {band vctrl} points. The same bench as oscillator::sweep, cut to
+# 2.5 ns at a 2 ps step limit, which reads each band within about 0.1% for a third of the time.
+proc model::sweep {dir name points} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop 2.5e-9
+    set settle 1.0e-9
+    set lines [list "oscillator sweep for the model" [ngspice::preamble] [oscillator::bench 0] ".control"]
+    set index 0
+    foreach point $points {
+        lassign $point band vctrl
+        foreach bit [ngspice::bits $band 4] source {Vb3 Vb2 Vb1 Vb0} {
+            lappend lines "alter $source dc = [expr {$bit * $vdd}]"
+        }
+        lappend lines "alter Vctrl dc = $vctrl" "tran 0.5p [format %g $stop] 0 2p" \
+            "wrdata point$index.txt v(vco)" "destroy all"
+        incr index
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir $name [join $lines \n]]
+    set result {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
+        ngspice::reached $times $stop
+        lappend result [measure::frequency [measure::crossings $times $values [expr {$vdd / 2.0}] rise $settle]]
+    }
+    return $result
+}
+
+# Pump current for each trim code, the mean of the up and down currents into the middle
+# preset level, from operating points of eislock_bias feeding eislock_cp.
+proc model::icp {dir codes {level ""}} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    if {$level eq ""} {
+        set level [lindex [bias::levels $dir] 1]
+    }
+    set lines [list "pump current for each trim code" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 46p
+Rup upsrc up 100
+Rupb upbsrc upb 100
+Rdn dnsrc dn 100
+Rdnb dnbsrc dnb 100
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Vup upsrc 0 0
+Vupb upbsrc 0 {vdd}
+Vdn dnsrc 0 0
+Vdnb dnbsrc 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+} "Vout out 0 [format_value $level]" ".control"]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "trim code must be 0 to 31, not '$code'"
+        }
+        foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
+            lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+        }
+        foreach side {up down} {
+            set up [expr {$side eq "up"}]
+            lappend lines "alter Vup dc = [expr {$up * $vdd}]" "alter Vupb dc = [expr {(1 - $up) * $vdd}]" \
+                "alter Vdn dc = [expr {(1 - $up) * $vdd}]" "alter Vdnb dc = [expr {$up * $vdd}]" \
+                "op" "let current = i(Vout)" "echo \"${side}$code = \$&current\"" "destroy all"
+        }
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir icp [join $lines \n]]
+    set names {}
+    foreach code $codes {
+        lappend names up$code down$code
+    }
+    set values [read_values [file join $folder icp.log] $names]
+    set currents {}
+    foreach code $codes {
+        # Vout takes the sourced current in at its positive node.
+        set up [dict get $values up$code]
+        set down [expr {-[dict get $values down$code]}]
+        if {$up <= 0 || $down <= 0} {
+            error "pump code $code gives up $up A and down $down A, not two positive currents"
+        }
+        lappend currents [expr {($up + $down) / 2.0}]
+    }
+    return $currents
+}
+
+# R1, C1 and C2 from Z(s) = (1 + s R1 C1)/(s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))). With
+# Y = 1/Z this is Y (1 + s c) = s a + s^2 b, linear in a = C1 + C2, b = R1 C1 C2 and c = R1 C1.
+# Each equation is divided by |Y (1 + s c)| from the previous pass (Sanathanan and Koerner),
+# so that every frequency counts alike and not only those above the zero.
+proc model::fit_filter {frequencies real imaginary} {
+    if {[llength $frequencies] < 3 || [llength $real] != [llength $frequencies] || [llength $imaginary] != [llength $frequencies]} {
+        error "filter fit needs at least three frequencies with one real and one imaginary part each"
+    }
+    set samples {}
+    foreach f $frequencies zr $real zi $imaginary {
+        set f [measure::number $f frequency]
+        set zr [measure::number $zr "real part of Z"]
+        set zi [measure::number $zi "imaginary part of Z"]
+        set magnitude [expr {hypot($zr, $zi)}]
+        if {$f <= 0 || $magnitude == 0} {
+            error "filter response has a zero frequency or impedance"
+        }
+        set w [expr {2 * acos(-1) * $f}]
+        lappend samples [list $w $zr $zi [expr {$zr / ($magnitude ** 2)}] [expr {-$zi / ($magnitude ** 2)}]]
+    }
+    set c 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set rows {}
+        foreach sample $samples {
+            lassign $sample w zr zi yr yi
+            set weight [expr {1.0 / (hypot($yr, $yi) * hypot(1, $w * $c))}]
+            # unknowns a b c
+            lappend rows [list 0 [expr {-$w * $w * $weight}] [expr {$w * $yi * $weight}] [expr {$yr * $weight}]]
+            lappend rows [list [expr {$w * $weight}] 0 [expr {-$w * $yr * $weight}] [expr {$yi * $weight}]]
+        }
+        lassign [least_squares $rows] a b c
+        if {$a <= 0 || $b <= 0 || $c <= 0} {
+            error "filter response does not fit R1 in series with C1 beside C2 (a $a, b $b, c $c)"
+        }
+    }
+    set c2 [expr {$b / $c}]
+    set c1 [expr {$a - $c2}]
+    if {$c1 <= 0} {
+        error "filter fit gives C1 of $c1 F"
+    }
+    set r1 [expr {$c / $c1}]
+    set worst 0
+    foreach sample $samples {
+        lassign $sample w zr zi
+        set fitted [filter_impedance $r1 $c1 $c2 $w]
+        set error [expr {hypot([lindex $fitted 0] - $zr, [lindex $fitted 1] - $zi) / hypot($zr, $zi)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    if {$worst > 0.02} {
+        error "filter fit misses the response by [format %.1f [expr {100 * $worst}]]%"
+    }
+    return [dict create r1 $r1 c1 $c1 c2 $c2 fit_error $worst]
+}
+
+# Z of R1 in series with C1, beside C2, at angular frequency w, as {real imaginary}.
+proc model::filter_impedance {r1 c1 c2 w} {
+    # Y = j w C2 + 1/(R1 + 1/(j w C1))
+    set sr $r1
+    set si [expr {-1.0 / ($w * $c1)}]
+    set d [expr {$sr * $sr + $si * $si}]
+    set yr [expr {$sr / $d}]
+    set yi [expr {-$si / $d + $w * $c2}]
+    set e [expr {$yr * $yr + $yi * $yi}]
+    return [list [expr {$yr / $e}] [expr {-$yi / $e}]]
+}
+
+# Filter values at the corner, from an AC run of eislock_lf with the preset switch open.
+proc model::filter {dir} {
+    set lines [list "loop filter impedance" [ngspice::preamble] {
+* BENCH
+* The pump drives the filter as a current, and the open preset switch sits at the middle level.
+Vdd vdd 0 {vdd}
+Vpreset preset 0 0
+Vlevel vpreset 0 0.35
+Iin 0 in dc 0 ac 1
+Xlf in preset vpreset vdd 0 eislock_lf
+.control
+ac dec 10 10k 10g
+let zr = real(v(in))
+let zi = imag(v(in))
+set wr_singlescale
+set wr_vecnames
+option numdgt = 12
+wrdata filter.txt zr zi
+echo RUN COMPLETE
+.endc
+.end
+}]
+    set folder [ngspice::run $dir filter [join $lines \n]]
+    lassign [read_table [file join $folder filter.txt] {zr zi} frequency] frequencies real imaginary
+    if {[llength $frequencies] != 61} {
+        error "filter run gave [llength $frequencies] frequencies, not 61"
+    }
+    return [fit_filter $frequencies $real $imaginary]
+}
+
+# Widths of the up and dn pulses of eislock_pfd at zero phase error, as {up dn} at half
+# the supply. The detector drives the pump at code 16, so its outputs carry their own load.
+proc model::pulse_widths {dir {level 0.35}} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop 3.0e-9
+    set lines [list "detector reset pulse" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 46p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
+* The detector starts in hold, because its operating point is undefined at ff otherwise.
+Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vrefclk refsource 0 pulse(0 {vdd} 0.7n 20p 20p 0.48n 1n)
+Rrefclk refsource ref 50
+Vfbclk fbsource 0 pulse(0 {vdd} 0.7n 20p 20p 0.48n 1n)
+Rfbclk fbsource fb 50
+} "Vout out 0 [format_value $level]"]
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+    }
+    lappend lines ".option method=trap" ".control" "tran 0.5p [format %g $stop] 0 1p" \
+        "wrdata pulses.txt v(up) v(dn)" "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir pulses [join $lines \n]]
+    lassign [ngspice::columns [file join $folder pulses.txt] 2] times up dn
+    ngspice::reached $times $stop
+    return [list [pulse_width $times $up [expr {$vdd / 2}] 1.5e-9] [pulse_width $times $dn [expr {$vdd / 2}] 1.5e-9]]
+}
+
+# Mean width of the high pulses that start after a time and end inside the waveform.
+proc model::pulse_width {times values level after} {
+    set rises [measure::crossings $times $values $level rise $after]
+    set falls [measure::crossings $times $values $level fall $after]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] < 2} {
+        error "only [llength $widths] whole pulses after $after s"
+    }
+    return [measure::mean $widths]
+}
+
+# The reset pulse of the detector: the mean of the up and dn widths.
+proc model::reset_width {dir {level 0.35}} {
+    return [measure::mean [pulse_widths $dir $level]]
+}
+
+# PRESET SETTLING
+# eislock_bias drives eislock_lf with the preset switch closed. The select steps from the
+# low level to the high one and back. Returns the times within which both capacitor
+# nodes stay within 1 mV of where each step ends, and the time constant that gives the
+# slower of them for the larger step.
+proc model::preset_settle {dir} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set step 5e-9
+    set back 65e-9
+    set stop 125e-9
+    set tolerance 1e-3
+    set lines [list "preset settling into the filter" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel0 sel0 0 0
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Vunit iu 0 0.2
+Vpreset preset 0 {vdd}
+Xlf vctrl preset vpreset vdd 0 eislock_lf
+} "Vsel1 sel1 0 pwl(0 0 [format_value $step] 0 [format_value [expr {$step + 20e-12}]] $vdd [format_value $back] $vdd [format_value [expr {$back + 20e-12}]] 0)" \
+        ".option method=trap" ".control" "tran 10p [format %g $stop] 0 20p" \
+        "wrdata settle.txt v(vctrl) v(xlf.zero_node)" "echo RUN COMPLETE" ".endc" ".end"]
+    set folder [ngspice::run $dir settle [join $lines \n]]
+    lassign [ngspice::columns [file join $folder settle.txt] 2] times vctrl zero
+    ngspice::reached $times $stop
+    set result [dict create]
+    set tau 0
+    foreach {name start end} [list up_s $step $back down_s $back $stop] {
+        set worst 0
+        foreach node [list $vctrl $zero] {
+            set final [lindex $node [lsearch -sorted -real -bisect $times $end]]
+            set begin [lindex $node [lsearch -sorted -real -bisect $times $start]]
+            set last $start
+            foreach t $times v $node {
+                if {$t > $start && $t <= $end && abs($v - $final) > $tolerance} {
+                    set last $t
+                }
+            }
+            if {$last > $end - 10e-9} {
+                error "preset node has not settled within 1 mV before [format %g $end] s"
+            }
+            set size [expr {abs($final - $begin)}]
+            if {$size < 10 * $tolerance} {
+                error "preset step of $size V is too small to time"
+            }
+            set worst [expr {max($worst, $last - $start)}]
+            set tau [expr {max($tau, ($last - $start) / log($size / $tolerance))}]
+        }
+        dict set result $name $worst
+    }
+    dict set result tau_s $tau
+    return $result
 }
