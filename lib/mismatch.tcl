@@ -1,0 +1,399 @@
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] bias.tcl]
+
+namespace eval mismatch {
+    # Cells whose devices get a threshold offset
+    variable cells {eislock_cp eislock_pfd eislock_bias}
+    # Threshold sigma of a 1-fin device, V
+    variable sigma_fin 0.020
+    variable parts_known {currents detector levels}
+    # Reference period and the first edge after the hold
+    variable period 2.5e-9
+    variable edge 1e-9
+}
+
+# SAMPLES
+
+# Standard normal values from a fixed seed, by the Box-Muller form on Tcl's own generator.
+proc mismatch::normals {seed count} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed must be a positive integer, not '$seed'"
+    }
+    expr {srand($seed)}
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set u [expr {1.0 - rand()}]
+        set v [expr {rand()}]
+        lappend values [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * $v)}]
+    }
+    return $values
+}
+
+proc mismatch::sigma {nfin} {
+    variable sigma_fin
+    return [expr {$sigma_fin / sqrt($nfin)}]
+}
+
+# Three times the sample standard deviation.
+proc mismatch::three_sigma {values} {
+    if {[llength $values] < 3} {
+        error "three_sigma needs at least three values, got [llength $values]"
+    }
+    set mean [measure::mean $values]
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + ($v - $mean) ** 2}]
+    }
+    return [expr {3.0 * sqrt($sum / ([llength $values] - 1))}]
+}
+
+# NETLIST REWRITE
+# Every device line (first word N...) inside the named subcircuits gets delvtrand, the
+# next normal value times the sigma of its fin count. Other lines pass unchanged.
+# Returns the new text and the number of values used.
+
+proc mismatch::rewrite {text cells draws} {
+    set inside ""
+    set found {}
+    set used 0
+    set out {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [string tolower [lindex $words 1]]
+            if {$name in $cells} {
+                set inside $name
+                lappend found $name
+            }
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside ne "" && [string match n* $first]} {
+            if {[regexp -nocase {delvtrand} $line]} {
+                error "device line already has delvtrand: '$line'"
+            }
+            if {![regexp -nocase {\mnfin\s*=\s*(\S+)} $line -> nfin]} {
+                error "device line has no nfin: '$line'"
+            }
+            if {![string is integer -strict $nfin] || $nfin < 1} {
+                error "device line has a garbled nfin: '$line'"
+            }
+            if {$used >= [llength $draws]} {
+                error "too few normal values for the devices of $cells"
+            }
+            set z [measure::number [lindex $draws $used] "normal value"]
+            incr used
+            append line [format " delvtrand=%.6e" [expr {$z * [sigma $nfin]}]]
+        } elseif {$inside ne "" && [string match +* $first]} {
+            error "continuation line inside $inside: '$line'"
+        }
+        lappend out $line
+    }
+    foreach name $cells {
+        if {$name ni $found} {
+            error "netlist has no subcircuit $name"
+        }
+    }
+    return [list [join $out \n] $used]
+}
+
+# Devices in the named subcircuits, to size the draw of a seed.
+proc mismatch::devices {text cells} {
+    set inside 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] in $cells}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match n* $first]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# The netlist of a seed, written under dir. Seed 0 is the nominal netlist, unchanged.
+proc mismatch::netlist {dir seed} {
+    variable cells
+    set path [ngspice::env SIGNOFF_NETLIST]
+    if {![file readable $path]} {
+        error "SIGNOFF_NETLIST names $path, which cannot be read"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set draws [normals [expr {max($seed, 1)}] [devices $text $cells]]
+    lassign [rewrite $text $cells $draws] rewritten used
+    if {$seed == 0} {
+        set rewritten $text
+    }
+    file mkdir $dir
+    set copy [file join [file normalize $dir] cells_seed$seed.spice]
+    set out [open $copy w]
+    puts $out $rewritten
+    close $out
+    return $copy
+}
+
+# DECKS
+
+proc mismatch::head {title netlist} {
+    set header [ngspice::env SIGNOFF_HEADER]
+    if {![file readable $header]} {
+        error "SIGNOFF_HEADER names $header, which cannot be read"
+    }
+    return [list $title ".include $header" ".include $netlist"]
+}
+
+# Trim sources at code 16.
+proc mismatch::trim_sources {vdd} {
+    set lines {}
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+    }
+    return $lines
+}
+
+# Operating points: pump current with up on and with down on at the middle level, then
+# the low and high preset levels. Each value is echoed as "name = value".
+proc mismatch::dc_deck {netlist middle} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set lines [head "pump mismatch currents" $netlist]
+    lappend lines {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 26p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+}
+    lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
+    lappend lines {*}[trim_sources $vdd] ".control"
+    lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
+    lappend lines "alter Vup dc = 0" "alter Vupb dc = $vdd" "alter Vdn dc = $vdd" "alter Vdnb dc = 0"
+    lappend lines "op" "let value = -i(Vout)" "echo \"idown = \$&value\"" "destroy all"
+    foreach name {low high} select {{0 0} {1 0}} {
+        lassign $select high low
+        lappend lines "alter Vsel1 dc = [expr {$high * $vdd}]" "alter Vsel0 dc = [expr {$low * $vdd}]"
+        lappend lines "op" "let value = v(vpreset)" "echo \"$name = \$&value\"" "destroy all"
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The detector drives the pump from two clocks of equal phase, released from hold at
+# 0.5 ns. Pulses are measured at the crossing of each steering pair.
+proc mismatch::detector_deck {netlist middle stop} {
+    variable period
+    variable edge
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set high [format %g [expr {$period / 2 - 20e-12}]]
+    set lines [head "pump mismatch detector" $netlist]
+    lappend lines {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 26p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
+}
+    lappend lines "Vout out 0 $middle" {*}[trim_sources $vdd]
+    lappend lines \
+        "Vrefclk refsource 0 pulse(0 $vdd $edge 20p 20p $high $period)" \
+        "Rrefclk refsource ref 50" \
+        "Vfbclk fbsource 0 pulse(0 $vdd $edge 20p 20p $high $period)" \
+        "Rfbclk fbsource fb 50" \
+        "Vhold hold 0 pwl(0 $vdd 0.5n $vdd 0.52n 0)" \
+        ".option method=trap" ".control" \
+        "tran 0.5p [format %g $stop] 0 1p" \
+        "wrdata pulses.txt v(up)-v(upb) v(dn)-v(dnb) i(Vout)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# READERS
+
+# Values echoed as "name = value" in a log, one for each name.
+proc mismatch::echoed {path names} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
+            error "$path gives no $name"
+        }
+        dict set values $name [measure::number $value $name]
+    }
+    return $values
+}
+
+# Width of the pulse that starts at the first rising zero crossing after start.
+proc mismatch::width {times values start} {
+    set rise [lindex [measure::crossings $times $values 0 rise $start] 0]
+    if {$rise eq ""} {
+        error "no pulse after $start s"
+    }
+    set fall [lindex [measure::crossings $times $values 0 fall $rise] 0]
+    if {$fall eq ""} {
+        error "pulse at $rise s does not end"
+    }
+    return [list $rise [expr {$fall - $rise}]]
+}
+
+# RUNS
+
+# Currents, levels and pulses of one seed under dir. Each part returns its own keys.
+proc mismatch::sample {dir seed parts middle} {
+    variable edge
+    set netlist [netlist $dir $seed]
+    set result {}
+    if {"currents" in $parts || "levels" in $parts} {
+        set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle]]
+        set values [echoed [file join $folder dc_seed$seed.log] {iup idown low high}]
+        set result [dict merge $result $values]
+    }
+    if {"detector" in $parts} {
+        set stop [expr {$edge + 0.3e-9}]
+        set folder [ngspice::run $dir detector_seed$seed [detector_deck $netlist $middle $stop]]
+        lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn
+        ngspice::reached $times $stop
+        set start [expr {$edge - 0.1e-9}]
+        lassign [width $times $up $start] up_rise up_width
+        lassign [width $times $dn $start] dn_rise dn_width
+        dict set result up_width $up_width
+        dict set result dn_width $dn_width
+    }
+    return $result
+}
+
+# Net output charge a cycle of a seed in a full transient of detector and pump at zero
+# phase error, over the last cycles after one cycle of settling.
+proc mismatch::charge {dir seed middle cycles} {
+    variable edge
+    variable period
+    set netlist [netlist $dir $seed]
+    set stop [expr {$edge + ($cycles + 0.5) * $period}]
+    set folder [ngspice::run $dir transient_seed$seed [detector_deck $netlist $middle $stop]]
+    lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn current
+    ngspice::reached $times $stop
+    set start [expr {$stop - $cycles * $period}]
+    return [expr {[measure::integral $times $current $start $stop] / $cycles}]
+}
+
+# Figures of seeds 1..count against a nominal run of the same decks. The nominal full
+# transient gives the switching charge that the pulse estimate leaves out, and every
+# seed's offset carries it.
+proc mismatch::run {dir count {parts {currents detector levels}}} {
+    variable parts_known
+    if {![string is integer -strict $count] || $count < 1} {
+        error "count must be a positive integer, not '$count'"
+    }
+    if {[llength $parts] == 0} {
+        error "no parts to run"
+    }
+    foreach part $parts {
+        if {$part ni $parts_known} {
+            error "unknown part '$part', expected a subset of $parts_known"
+        }
+    }
+    file mkdir $dir
+    set middle [lindex [bias::levels $dir] 1]
+    set nominal [sample $dir 0 [lsort -unique [concat {currents levels} $parts]] $middle]
+    set icp_nominal [expr {([dict get $nominal iup] + [dict get $nominal idown]) / 2.0}]
+    set span_nominal [expr {[dict get $nominal high] - [dict get $nominal low]}]
+    set switching 0.0
+    if {"detector" in $parts} {
+        set estimate [dict get [derive $nominal $icp_nominal $span_nominal 0.0] offset_ps]
+        set full [expr {-[charge $dir 0 $middle 2] / $icp_nominal * 1e12}]
+        set switching [expr {$full - $estimate}]
+    }
+
+    set result {}
+    foreach key [figures $parts] {
+        dict set result $key {}
+    }
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        set values [sample $dir $seed $parts $middle]
+        dict for {key value} [derive $values $icp_nominal $span_nominal $switching] {
+            dict lappend result $key $value
+        }
+    }
+    return $result
+}
+
+# Pulse estimate against the full transient for seeds 1..count, at the middle level.
+# Returns one {seed estimate full} triple a seed, offsets in ps with the loop's sign.
+proc mismatch::compare {dir count} {
+    file mkdir $dir
+    set middle [lindex [bias::levels $dir] 1]
+    set rows {}
+    for {set seed 0} {$seed <= $count} {incr seed} {
+        set values [sample $dir $seed {currents detector} $middle]
+        set icp [expr {([dict get $values iup] + [dict get $values idown]) / 2.0}]
+        set estimate [dict get [derive $values $icp 1.0 0.0] offset_ps]
+        set full [expr {-[charge $dir $seed $middle 2] / $icp * 1e12}]
+        lappend rows [list $seed $estimate $full]
+    }
+    return $rows
+}
+
+# The keys that a set of parts yields.
+proc mismatch::figures {parts} {
+    set keys {}
+    if {"currents" in $parts} {
+        lappend keys current_pct icp_error
+        if {"detector" in $parts} {
+            lappend keys offset_ps
+        }
+        if {"levels" in $parts} {
+            lappend keys gain_error
+        }
+    }
+    if {"levels" in $parts} {
+        lappend keys span_error
+    }
+    return $keys
+}
+
+# Figures of one seed from its raw values. The net charge of a cycle at zero phase
+# error is Iup Tup - Idown Tdown plus the switching charge, and the loop cancels it with
+# a phase error of that charge over Icp, of the opposite sign. switching is in ps.
+proc mismatch::derive {values icp_nominal span_nominal switching} {
+    set result {}
+    if {[dict exists $values iup]} {
+        set up [dict get $values iup]
+        set down [dict get $values idown]
+        if {$up <= 0 || $down <= 0} {
+            error "pump currents must both be positive, got $up and $down"
+        }
+        set icp [expr {($up + $down) / 2.0}]
+        dict set result current_pct [expr {100.0 * ($up - $down) / $icp}]
+        dict set result icp_error [expr {$icp / $icp_nominal - 1.0}]
+        if {[dict exists $values up_width]} {
+            set charge [expr {$up * [dict get $values up_width] - $down * [dict get $values dn_width]}]
+            dict set result offset_ps [expr {-$charge / $icp * 1e12 + $switching}]
+        }
+    }
+    if {[dict exists $values high]} {
+        set span [expr {[dict get $values high] - [dict get $values low]}]
+        set span_error [expr {$span / $span_nominal - 1.0}]
+        dict set result span_error $span_error
+        if {[dict exists $result icp_error]} {
+            dict set result gain_error [expr {(1.0 + [dict get $result icp_error]) / (1.0 + $span_error) - 1.0}]
+        }
+    }
+    return $result
+}

@@ -1,0 +1,3 @@
+.subckt eislock_cp a b vdd vss
+Nfirst a b vss vss nmos_lvt nfin=four
+.ends eislock_cp
