@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] oscillator.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -791,5 +793,194 @@ Xlf vctrl preset vpreset vdd 0 eislock_lf
         dict set result $name $worst
     }
     dict set result tau_s $tau
+    return $result
+}
+
+# COLD START
+# The logic through d_cosim from reset to lock. The oscillator follows the band code with
+# one curve for each band, the pump follows the trim code with one current for each code,
+# the filter's preset switch follows preset and vpreset_sel, and hold keeps the detector
+# in reset. The feedback divider follows nsel.
+
+namespace eval model {
+    variable rtl [file join $root rtl]
+    # Reset release and the run's stop time, past the cold start limit
+    variable release 10e-9
+    variable stop 5.5e-6
+}
+
+# The logic and its wrapper compiled by Icarus into the run folder, with DIVIDE = nsel.
+proc model::build_logic {folder nsel} {
+    variable root
+    variable rtl
+    set sources [list [file join $rtl eislock_pkg.sv]]
+    foreach path [lsort [glob -nocomplain -directory $rtl *.sv]] {
+        if {[file tail $path] ne "eislock_pkg.sv"} {
+            lappend sources $path
+        }
+    }
+    if {[file join $rtl eislock_ctrl.sv] ni $sources} {
+        error "no eislock_ctrl.sv in $rtl"
+    }
+    lappend sources [file join $root model eislock_model_ctrl.sv]
+    file mkdir $folder
+    if {[catch {exec iverilog -g2012 -o [file join $folder ctrl.vvp] -s eislock_model_ctrl \
+            -Peislock_model_ctrl.Divide=$nsel {*}$sources 2>@1} message]} {
+        error "iverilog: $message"
+    }
+}
+
+proc model::cold_deck {params} {
+    variable gate
+    variable release
+    variable stop
+    foreach name {ndiv fref curves currents r1 c1 c2 levels tpreset reset} {
+        if {![dict exists $params $name]} {
+            error "cold start needs $name"
+        }
+    }
+    dict with params {}
+    if {[llength $curves] != 16} {
+        error "cold start needs sixteen band curves, got [llength $curves]"
+    }
+    if {[llength $currents] != 32} {
+        error "cold start needs 32 pump currents, got [llength $currents]"
+    }
+    if {[llength $levels] != 3} {
+        error "cold start needs three preset levels, got [llength $levels]"
+    }
+    lassign $levels low middle high
+    set g [format_value $gate]
+    set fitted [lmap curve $curves {fit_curve $curve}]
+
+    set lines [list "eislock behavioural loop, cold start" [reference $fref] [detector $reset]]
+    lappend lines \
+        "* RESET" \
+        "Vreset resetin 0 pwl(0 0 [format_value $release] 0 [format_value [expr {$release + 1e-12}]] 1)" \
+        "aresetadc \[resetin\] \[drst\] resetadc" \
+        ".model resetadc adc_bridge(in_low = 0.5 in_high = 0.5 rise_delay = $g fall_delay = $g)" \
+        "" "* CONTROL LOGIC" \
+        "actrl \[drst dref dfb\] \[den dhold dpreset dbypass dsel1 dsel0 dband3 dband2 dband1 dband0" \
+        "+ dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dnsel1 dnsel0 dlocked dcalfail\] control" \
+        ".model control d_cosim simulation = \"ivlng\" sim_args = \[\"ctrl.vvp\"\] delay = $g" \
+        "acodes \[dpreset dsel1 dsel0 dband3 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0" \
+        "+ dnsel1 dnsel0 dlocked dcalfail dhold\] \[preset sel1 sel0 band3 band2 band1 band0 trim4 trim3 trim2" \
+        "+ trim1 trim0 nsel1 nsel0 locked calfail hold\] codedac" \
+        ".model codedac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0 t_rise = $g t_fall = $g)" \
+        "" "* PUMP" \
+        "Npump up dn trim4 trim3 trim2 trim1 trim0 vctrl pump" \
+        [pump_card $currents 0 0] \
+        "" "* LOOP FILTER WITH ITS PRESET SWITCH" \
+        "Nfilter vctrl zero preset sel1 sel0 filter" \
+        ".model filter eislock_filter r1=[format_value $r1] c1=[format_value $c1] c2=[format_value $c2]" \
+        "+ vlow=[format_value $low] vmiddle=[format_value $middle] vhigh=[format_value $high] tpreset=[format_value $tpreset]" \
+        "" "* OSCILLATOR" \
+        "* Edges need no better than 2 ps here, since the cold start is judged on counts." \
+        "Nosc vctrl band3 band2 band1 band0 vco oscillator" \
+        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 2e-12] \
+        "" "* FEEDBACK DIVIDER" \
+        "avcoadc \[vco\] \[dvco\] vcoadc" \
+        ".model vcoadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
+    foreach divide {10 12 14 16} {
+        lappend lines "adivide$divide dvco dfb$divide divide$divide" \
+            ".model divide$divide d_fdiv(div_factor = $divide high_cycles = [expr {$divide / 2}] i_count = 0" \
+            "+ rise_delay = $g fall_delay = $g freq_in_load = 0)"
+    }
+    lappend lines \
+        "* nsel picks one of the four dividers" \
+        "anotsel1 dnsel1 dnsel1b selinv" \
+        "anotsel0 dnsel0 dnsel0b selinv" \
+        ".model selinv d_inverter(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "apick10 \[dfb10 dnsel1b dnsel0b\] dpick10 pick" \
+        "apick12 \[dfb12 dnsel1b dnsel0\] dpick12 pick" \
+        "apick14 \[dfb14 dnsel1 dnsel0b\] dpick14 pick" \
+        "apick16 \[dfb16 dnsel1 dnsel0\] dpick16 pick" \
+        ".model pick d_and(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "ajoin \[dpick10 dpick12 dpick14 dpick16\] dfb join" \
+        ".model join d_or(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "" "* CODES AS NUMBERS" \
+        "Bband bandcode 0 v = 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0)" \
+        "Btrim trimcode 0 v = 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)" \
+        "Bnsel nselcode 0 v = 2*v(nsel1) + v(nsel0)" \
+        "" \
+        ".ic v(vctrl) = [format_value $middle] v(zero) = [format_value $middle]" \
+        ".option method = trap" \
+        ".control" [osdi_lines] \
+        "save v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "stop when v(locked) > 0.5" \
+        "tran 1n [format_value $stop] 0 20p uic" \
+        "rusage totiter" \
+        "let last = time\[length(time) - 1\]" \
+        "echo \"end_s = \$&last\"" \
+        "linearize v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt = 8" \
+        "wrdata cold.dat v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Runs the cold start and returns lock_s (from reset release, or the stop time when the
+# logic never locked), locked, cal_fail, band, trim, nsel, vctrl at the end, and the
+# control voltage at the end of the last low and high trim presets (trim_low_v, trim_high_v).
+proc model::cold {dir name params} {
+    variable release
+    variable stop
+    set folder [file join $dir $name]
+    compile $folder
+    set ndiv [dict get $params ndiv]
+    if {$ndiv ni {10 12 14 16}} {
+        error "N must be 10, 12, 14 or 16, not $ndiv"
+    }
+    build_logic $folder [expr {$ndiv / 2 - 5}]
+    file delete [file join $folder cold.dat]
+    ngspice::run $dir $name [cold_deck $params]
+    set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
+    set end [dict get [read_values [file join $folder $name.log] end_s] end_s]
+    return [read_cold [file join $folder cold.dat] $names $end]
+}
+
+# Figures of a cold start from its waveforms, linearised to 1 ns, and the time at which
+# the run ended. The run stops when locked rises, and linearize fills the rest of the
+# grid with zeros, so rows after the end are dropped.
+proc model::read_cold {path names end} {
+    variable release
+    variable stop
+    lassign [read_table $path $names] times vctrl preset sel1 sel0 hold locked calfail band trim nsel
+    set end [measure::number $end "end of the run"]
+    set last [lsearch -sorted -real -bisect $times [expr {$end - 1e-9}]]
+    if {$last < 1} {
+        error "the cold start ended at $end s, before its first nanosecond"
+    }
+    if {$end < $stop * (1 - 1e-6)} {
+        set lock_s [expr {$end - $release}]
+        set locked_now 1
+    } else {
+        set lock_s [expr {$stop - $release}]
+        set locked_now [expr {[lindex $locked $last] > 0.5}]
+    }
+
+    # Trim presets: preset high with the low (0) or high (2) select.
+    set trim_low ""
+    set trim_high ""
+    foreach p [lrange $preset 0 $last] s1 [lrange $sel1 0 $last] s0 [lrange $sel0 0 $last] v [lrange $vctrl 0 $last] {
+        if {$p > 0.5 && $s1 < 0.5 && $s0 < 0.5} {
+            set trim_low $v
+        }
+        if {$p > 0.5 && $s1 > 0.5 && $s0 < 0.5} {
+            set trim_high $v
+        }
+    }
+    set result [dict create \
+        lock_s $lock_s \
+        locked $locked_now \
+        cal_fail [expr {[lindex $calfail $last] > 0.5}] \
+        band [expr {round([lindex $band $last])}] \
+        trim [expr {round([lindex $trim $last])}] \
+        nsel [expr {round([lindex $nsel $last])}] \
+        vctrl [lindex $vctrl $last]]
+    if {$trim_low ne "" && $trim_high ne ""} {
+        dict set result trim_low_v $trim_low
+        dict set result trim_high_v $trim_high
+    }
     return $result
 }
