@@ -1,0 +1,986 @@
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] oscillator.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable modules {eislock_osc eislock_pump eislock_filter}
+    # Delay of every XSPICE gate and bridge
+    variable gate 1e-12
+    # Reference ramp, ending on a breakpoint
+    variable ramp 1e-12
+    # First reference edge of a step run
+    variable first 40e-12
+    # Settling window, as in the transistor loop
+    variable window 20
+    variable tolerance 0.5e-12
+    # Centre of every tuning curve
+    variable centre 0.35
+}
+
+# VALUES
+# Lines "name = value" from a log. Every name must appear once with a finite number.
+proc model::read_values {path names} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name = (\\S*)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            error "$path gives no $name"
+        }
+        if {[llength $found] > 2} {
+            error "$path gives $name more than once"
+        }
+        dict set values $name [measure::number [lindex $found 1] $name]
+    }
+    return $values
+}
+
+# Waveform file written by wrdata with wr_singlescale and wr_vecnames: a header of the
+# expected vector names, then one row of numbers for each time point.
+proc model::read_table {path names {scale time}} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set in [open $path]
+    gets $in header
+    set data [read $in]
+    close $in
+    set header [regexp -all -inline {\S+} $header]
+    if {$header ne [linsert $names 0 $scale]} {
+        error "$path has the columns '$header', not '$scale $names'"
+    }
+    set count [llength $header]
+    set columns [lrepeat $count {}]
+    foreach line [split $data \n] {
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            error "$path: expected $count columns, got '$line'"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lset columns $k end+1 [measure::number [lindex $words $k] "[lindex $header $k] in $path"]
+        }
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $columns
+}
+
+# LINEAR ALGEBRA
+# Least squares solution of rows {a1 .. an b}, by the normal equations and Gaussian
+# elimination with partial pivoting.
+proc model::least_squares {rows} {
+    set n [expr {[llength [lindex $rows 0]] - 1}]
+    if {[llength $rows] < $n} {
+        error "least squares needs at least $n rows, got [llength $rows]"
+    }
+
+    # Every unknown's column is scaled to unit length first, because the unknowns of a
+    # filter fit differ by twelve decades.
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach row $rows {
+            set sum [expr {$sum + [lindex $row $j] ** 2}]
+        }
+        if {$sum == 0} {
+            error "least squares system is singular"
+        }
+        lappend scales [expr {sqrt($sum)}]
+    }
+    set rows [lmap row $rows {
+        set scaled {}
+        foreach value [lrange $row 0 end-1] scale $scales {
+            lappend scaled [expr {$value / $scale}]
+        }
+        lappend scaled [lindex $row end]
+    }]
+
+    set matrix {}
+    for {set i 0} {$i < $n} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $n} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set pivot $i
+        for {set k [expr {$i + 1}]} {$k < $n} {incr k} {
+            if {abs([lindex $matrix $k $i]) > abs([lindex $matrix $pivot $i])} {
+                set pivot $k
+            }
+        }
+        set swap [lindex $matrix $i]
+        lset matrix $i [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set head [lindex $matrix $i $i]
+        if {$head == 0} {
+            error "least squares system is singular"
+        }
+        for {set k 0} {$k < $n} {incr k} {
+            if {$k == $i} continue
+            set factor [expr {[lindex $matrix $k $i] / $head}]
+            for {set j $i} {$j <= $n} {incr j} {
+                lset matrix $k $j [expr {[lindex $matrix $k $j] - $factor * [lindex $matrix $i $j]}]
+            }
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend solution [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i] / [lindex $scales $i]}]
+    }
+    return $solution
+}
+
+# TUNING CURVES
+# A curve is a dict of c0 .. c3 (Hz, about the centre voltage) and the range vlow to
+# vhigh over which it was fitted. Three points give a quadratic, four or more a cubic.
+proc model::fit_curve {points} {
+    variable centre
+    if {[llength $points] < 3} {
+        error "a tuning curve needs at least three points, got [llength $points]"
+    }
+    set points [lsort -real -index 0 [lmap point $points {
+        if {[llength $point] != 2} {
+            error "curve point '$point' is not {vctrl frequency}"
+        }
+        list [measure::number [lindex $point 0] vctrl] [measure::number [lindex $point 1] frequency]
+    }]]
+    if {[llength [lsort -unique -real -index 0 $points]] != [llength $points]} {
+        error "curve has two points at one control voltage"
+    }
+    set order [expr {min(3, [llength $points] - 1)}]
+    # Scaled to 0.1 V and the first frequency so that the normal equations stay well conditioned
+    set scale [lindex $points 0 1]
+    set rows {}
+    foreach point $points {
+        lassign $point v f
+        set x [expr {($v - $centre) / 0.1}]
+        set row {}
+        for {set k 0} {$k <= $order} {incr k} {
+            lappend row [expr {$x ** $k}]
+        }
+        lappend rows [linsert $row end [expr {$f / $scale}]]
+    }
+    set solution [least_squares $rows]
+    set curve [dict create vlow [lindex $points 0 0] vhigh [lindex $points end 0]]
+    for {set k 0} {$k <= 3} {incr k} {
+        set value 0.0
+        if {$k <= $order} {
+            set value [expr {[lindex $solution $k] * $scale / (0.1 ** $k)}]
+        }
+        dict set curve c$k $value
+    }
+    foreach point $points {
+        lassign $point v f
+        if {abs([curve_value $curve $v] / $f - 1) > 0.01} {
+            error "tuning curve misses the point at $v V by more than 1%"
+        }
+    }
+    return $curve
+}
+
+# Frequency of a curve, continued along its end slope outside the fitted range as in the oscillator.
+proc model::curve_value {curve vctrl} {
+    variable centre
+    dict with curve {}
+    set x [expr {$vctrl - $centre}]
+    set fit [expr {min(max($x, $vlow - $centre), $vhigh - $centre)}]
+    return [expr {$c0 + $fit * ($c1 + $fit * ($c2 + $fit * $c3)) + ($x - $fit) * ($c1 + $fit * (2 * $c2 + 3 * $fit * $c3))}]
+}
+
+proc model::curve_slope {curve vctrl} {
+    variable centre
+    dict with curve {}
+    set x [expr {min(max($vctrl - $centre, $vlow - $centre), $vhigh - $centre)}]
+    return [expr {$c1 + $x * (2 * $c2 + 3 * $x * $c3)}]
+}
+
+# Control voltage at which a rising curve gives the target, inside its fitted range.
+proc model::curve_solve {curve target} {
+    set low [dict get $curve vlow]
+    set high [dict get $curve vhigh]
+    if {[curve_slope $curve $low] <= 0 || [curve_slope $curve $high] <= 0} {
+        error "tuning curve does not rise over its range"
+    }
+    if {($target - [curve_value $curve $low]) * ($target - [curve_value $curve $high]) > 0} {
+        error "target $target Hz lies outside the curve's range"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[curve_value $curve $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# DECK PARTS
+
+proc model::format_value {value} {
+    return [format %.10g $value]
+}
+
+# The oscillator's model card, from one curve for each band (band 0 first).
+proc model::oscillator_card {curves fnom phase0 tfine} {
+    variable centre
+    set low [measure::smallest [lmap curve $curves {dict get $curve vlow}]]
+    set high [measure::largest [lmap curve $curves {dict get $curve vhigh}]]
+    set words [list fnom=[format_value $fnom] vcentre=$centre phase0=[format_value $phase0] \
+        tfine=[format_value $tfine] vmid=0.35 vamp=0.35]
+    set band 0
+    foreach curve $curves {
+        foreach k {0 1 2 3} {
+            lappend words c${k}_$band=[format_value [dict get $curve c$k]]
+        }
+        incr band
+    }
+    if {[llength $curves] == 16} {
+        # Every band shares one range, the widest of their fits.
+        lappend words vlow=[format_value $low] vhigh=[format_value $high]
+    } elseif {[llength $curves] == 1} {
+        lappend words vlow=[format_value $low] vhigh=[format_value $high]
+    } else {
+        error "the oscillator takes one curve or sixteen, not [llength $curves]"
+    }
+    set lines {}
+    set line ".model oscillator eislock_osc"
+    foreach word $words {
+        if {[string length "$line $word"] > 100} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+proc model::pump_card {currents mismatch leak} {
+    if {[llength $currents] < 1 || [llength $currents] > 32} {
+        error "the pump takes 1 to 32 currents, got [llength $currents]"
+    }
+    set lines [list ".model pump eislock_pump mismatch=[format_value $mismatch] leak=[format_value $leak]"]
+    set code 0
+    foreach current $currents {
+        lappend lines "+ icp_$code=[format_value [measure::number $current "pump current of code $code"]]"
+        incr code
+    }
+    return [join $lines \n]
+}
+
+# Phase frequency detector. hold joins the delayed reset, so the reset pulse is three
+# gate delays and the reset buffer.
+proc model::detector {reset} {
+    variable gate
+    set buffer [expr {$reset - 3 * $gate}]
+    if {$buffer < $gate} {
+        error "reset pulse $reset s is shorter than the detector's own gates"
+    }
+    return [string map [list @GATE@ [format_value $gate] @BUFFER@ [format_value $buffer]] {
+* PHASE FREQUENCY DETECTOR
+apullup dhigh tiehigh
+.model tiehigh d_pullup(load = 0)
+aupflop dhigh dref null dreset dup null pfdflop
+adnflop dhigh dfb null dreset ddn null pfdflop
+.model pfdflop d_dff(clk_delay = @GATE@ set_delay = @GATE@ reset_delay = @GATE@
++ rise_delay = @GATE@ fall_delay = @GATE@ data_load = 0 clk_load = 0 set_load = 0 reset_load = 0)
+aboth [dup ddn] dboth pfdand
+.model pfdand d_and(rise_delay = @GATE@ fall_delay = @GATE@ input_load = 0)
+aresetdelay dboth dboth_late resetdelay
+.model resetdelay d_buffer(rise_delay = @BUFFER@ fall_delay = @BUFFER@ input_load = 0)
+aresetor [dboth_late dhold] dreset resetor
+.model resetor d_or(rise_delay = @GATE@ fall_delay = @GATE@ input_load = 0)
+
+* CHARGE PUMP
+apumpdac [dup ddn] [up dn] pumpdac
+.model pumpdac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0
++ t_rise = @GATE@ t_fall = @GATE@)
+}]
+}
+
+proc model::reference {fref} {
+    variable gate
+    variable ramp
+    variable first
+    set start [expr {$first - $ramp - $gate}]
+    set high [expr {0.5 / $fref - $ramp}]
+    return [join [list \
+        "* REFERENCE" \
+        "* The bridge threshold sits at the top of a 1 ps ramp, and the ramp end is a" \
+        "* breakpoint, so the digital reference edge carries no time-step jitter." \
+        "Vref refin 0 pulse(0 1 [format_value $start] [format_value $ramp] [format_value $ramp] [format_value $high] [format_value [expr {1.0 / $fref}]])" \
+        "arefadc \[refin\] \[dref\] refadc" \
+        ".model refadc adc_bridge(in_low = 0.99 in_high = 0.99 rise_delay = [format_value $gate] fall_delay = [format_value $gate])"] \n]
+}
+
+# Verilog-A models compiled into the run folder.
+proc model::compile {folder} {
+    variable root
+    variable modules
+    file mkdir $folder
+    foreach module $modules {
+        set source [file join $root model $module.va]
+        if {[catch {exec openvaf $source -o [file join $folder $module.osdi] 2>@1} message]} {
+            error "openvaf $module: $message"
+        }
+    }
+}
+
+proc model::osdi_lines {} {
+    variable modules
+    return [join [lmap module $modules {string cat "pre_osdi " $module.osdi}] \n]
+}
+
+# STEP RESPONSE
+# The loop from fixed band and trim, started at its own equilibrium with fb trailing ref
+# by the step at the first compared edge.
+proc model::step_deck {params} {
+    variable gate
+    variable first
+    foreach name {ndiv fref icp r1 c1 c2 curve step reset cycles} {
+        if {![dict exists $params $name]} {
+            error "step needs $name"
+        }
+    }
+    dict with params {}
+    foreach name {ndiv fref icp r1 c1 c2 step reset cycles} {
+        set $name [measure::number [set $name] $name]
+    }
+    if {$ndiv != int($ndiv) || $ndiv < 2} {
+        error "ndiv must be an integer of at least 2, got $ndiv"
+    }
+    if {$cycles < 130} {
+        error "a step run needs at least 130 cycles, got $cycles"
+    }
+    if {$icp <= 0 || $r1 <= 0 || $c1 <= 0 || $c2 <= 0 || $fref <= 0} {
+        error "icp, r1, c1, c2 and fref must be positive"
+    }
+    foreach {name default} {mismatch 0 leak 0} {
+        if {![dict exists $params $name]} {
+            set $name $default
+        }
+    }
+    set fitted [fit_curve $curve]
+    set target [expr {$ndiv * $fref}]
+    if {[dict exists $params vstart]} {
+        set vstart [measure::number [dict get $params vstart] vstart]
+    } else {
+        set vstart [curve_solve $fitted $target]
+    }
+    set fstart [curve_value $fitted $vstart]
+
+    # d_fdiv counts an input that starts high as a rising edge, so the oscillator starts
+    # in its low half, and its first rising crossing makes the first compared fb edge.
+    set lead [expr {$fstart * ($first + $step - 2 * $gate)}]
+    if {$lead <= 0 || $lead >= 0.5} {
+        error "step $step s does not fit in the low half of the first oscillator cycle"
+    }
+    set stop [expr {$first + ($cycles + 0.5) / $fref}]
+    set lines [list "eislock behavioural loop, phase step" [reference $fref] [detector $reset]]
+    lappend lines {
+* FIXED CODES
+apulldown dhold tielow
+.model tielow d_pulldown(load = 0)
+Vlow low 0 0
+} \
+        "Npump up dn low low low low low vctrl pump" \
+        [pump_card [list $icp] $mismatch $leak] \
+        "" "* LOOP FILTER" \
+        "Nfilter vctrl zero low low low filter" \
+        ".model filter eislock_filter r1=[format_value $r1] c1=[format_value $c1] c2=[format_value $c2]" \
+        "" "* OSCILLATOR" \
+        "Nosc vctrl low low low low vco oscillator" \
+        [oscillator_card [list $fitted] $fstart [expr {1 - $lead}] 10e-15] \
+        "" "* FEEDBACK DIVIDER" \
+        "avcoadc \[vco\] \[dvco\] vcoadc" \
+        ".model vcoadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = [format_value $gate] fall_delay = [format_value $gate])" \
+        "adivider dvco dfb divider" \
+        ".model divider d_fdiv(div_factor = [expr {int($ndiv)}] high_cycles = [expr {int($ndiv) / 2}] i_count = 0" \
+        "+ rise_delay = [format_value $gate] fall_delay = [format_value $gate] freq_in_load = 0)" \
+        "" "* PROBES" \
+        "aprobe \[dref dfb\] \[ref fb\] probedac" \
+        ".model probedac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0" \
+        "+ t_rise = [format_value $gate] t_fall = [format_value $gate])" \
+        "" \
+        ".ic v(vctrl) = [format_value $vstart] v(zero) = [format_value $vstart]" \
+        ".option method = trap" \
+        ".control" [osdi_lines] \
+        "save v(ref) v(fb) v(vctrl)" \
+        "tran 2p [format_value $stop] 0 2p uic" \
+        "rusage totiter" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt = 12" \
+        "wrdata loop.dat v(ref) v(fb) v(vctrl)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    return [dict create deck [join $lines \n] stop $stop vstart $vstart]
+}
+
+# Phase errors of a run, one for each reference edge from the first compared edge.
+proc model::phase_errors {times ref fb fref} {
+    variable first
+    set period [expr {1.0 / $fref}]
+    set end [lindex $times end]
+    set ref_edges {}
+    foreach edge [measure::crossings $times $ref 0.5 rise] {
+        if {$edge < $end - $period / 2} {
+            lappend ref_edges $edge
+        }
+    }
+    set fb_edges [measure::crossings $times $fb 0.5 rise]
+    return [list $ref_edges [measure::phase_errors $ref_edges $fb_edges $period]]
+}
+
+# The first window of cycles within the tolerance peak to peak whose mean the last
+# window repeats within half the tolerance, so a slow tail cannot pass at its turning
+# point. Returns {index mean}, index -1 when no window holds.
+proc model::settling {errors} {
+    variable window
+    variable tolerance
+    if {[llength $errors] < 2 * $window} {
+        error "settling needs at least [expr {2 * $window}] cycles, got [llength $errors]"
+    }
+    set last [lrange $errors end-[expr {$window - 1}] end]
+    set last_mean [measure::mean $last]
+    if {[measure::spread $last] < $tolerance} {
+        for {set k 0} {$k + $window <= [llength $errors]} {incr k} {
+            set here [lrange $errors $k [expr {$k + $window - 1}]]
+            if {[measure::spread $here] < $tolerance && abs([measure::mean $here] - $last_mean) < $tolerance / 2} {
+                return [list $k [measure::mean $here]]
+            }
+        }
+    }
+    return [list -1 $last_mean]
+}
+
+proc model::step {dir name params} {
+    set built [step_deck $params]
+    set folder [file join $dir $name]
+    compile $folder
+    file delete [file join $folder loop.dat]
+    ngspice::run $dir $name [dict get $built deck]
+    lassign [read_table [file join $folder loop.dat] {v(ref) v(fb) v(vctrl)}] times ref fb vctrl
+    ngspice::reached $times [dict get $built stop]
+    lassign [phase_errors $times $ref $fb [dict get $params fref]] ref_edges errors
+    set step [dict get $params step]
+    if {abs([lindex $errors 0] - $step) > 0.1e-12} {
+        error "first phase error [lindex $errors 0] s, not $step s, so the start is misaligned"
+    }
+    lassign [settling $errors] index final
+    set settled [expr {$index >= 0}]
+    if {!$settled} {
+        set index [expr {[llength $errors] - $model::window}]
+    }
+    return [dict create \
+        errors $errors \
+        final $final \
+        settled $settled \
+        settle_s [expr {[lindex $ref_edges $index] - [lindex $ref_edges 0]}] \
+        vstart [dict get $built vstart] \
+        vctrl [lindex $vctrl end]]
+}
+
+# BLOCK MEASUREMENTS
+
+# Band frequencies at {band vctrl} points. The same bench as oscillator::sweep, cut to
+# 2.5 ns at a 2 ps step limit, which reads each band within about 0.1% for a third of the time.
+proc model::sweep {dir name points} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop 2.5e-9
+    set settle 1.0e-9
+    set lines [list "oscillator sweep for the model" [ngspice::preamble] [oscillator::bench 0] ".control"]
+    set index 0
+    foreach point $points {
+        lassign $point band vctrl
+        foreach bit [ngspice::bits $band 4] source {Vb3 Vb2 Vb1 Vb0} {
+            lappend lines "alter $source dc = [expr {$bit * $vdd}]"
+        }
+        lappend lines "alter Vctrl dc = $vctrl" "tran 0.5p [format %g $stop] 0 2p" \
+            "wrdata point$index.txt v(vco)" "destroy all"
+        incr index
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir $name [join $lines \n]]
+    set result {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
+        ngspice::reached $times $stop
+        lappend result [measure::frequency [measure::crossings $times $values [expr {$vdd / 2.0}] rise $settle]]
+    }
+    return $result
+}
+
+# Pump current for each trim code, the mean of the up and down currents into the middle
+# preset level, from operating points of eislock_bias feeding eislock_cp.
+proc model::icp {dir codes {level ""}} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    if {$level eq ""} {
+        set level [lindex [bias::levels $dir] 1]
+    }
+    set lines [list "pump current for each trim code" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 46p
+Rup upsrc up 100
+Rupb upbsrc upb 100
+Rdn dnsrc dn 100
+Rdnb dnbsrc dnb 100
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Vup upsrc 0 0
+Vupb upbsrc 0 {vdd}
+Vdn dnsrc 0 0
+Vdnb dnbsrc 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+} "Vout out 0 [format_value $level]" ".control"]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "trim code must be 0 to 31, not '$code'"
+        }
+        foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
+            lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+        }
+        foreach side {up down} {
+            set up [expr {$side eq "up"}]
+            lappend lines "alter Vup dc = [expr {$up * $vdd}]" "alter Vupb dc = [expr {(1 - $up) * $vdd}]" \
+                "alter Vdn dc = [expr {(1 - $up) * $vdd}]" "alter Vdnb dc = [expr {$up * $vdd}]" \
+                "op" "let current = i(Vout)" "echo \"${side}$code = \$&current\"" "destroy all"
+        }
+    }
+    lappend lines "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir icp [join $lines \n]]
+    set names {}
+    foreach code $codes {
+        lappend names up$code down$code
+    }
+    set values [read_values [file join $folder icp.log] $names]
+    set currents {}
+    foreach code $codes {
+        # Vout takes the sourced current in at its positive node.
+        set up [dict get $values up$code]
+        set down [expr {-[dict get $values down$code]}]
+        if {$up <= 0 || $down <= 0} {
+            error "pump code $code gives up $up A and down $down A, not two positive currents"
+        }
+        lappend currents [expr {($up + $down) / 2.0}]
+    }
+    return $currents
+}
+
+# R1, C1 and C2 from Z(s) = (1 + s R1 C1)/(s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))). With
+# Y = 1/Z this is Y (1 + s c) = s a + s^2 b, linear in a = C1 + C2, b = R1 C1 C2 and c = R1 C1.
+# Each equation is divided by |Y (1 + s c)| from the previous pass (Sanathanan and Koerner),
+# so that every frequency counts alike and not only those above the zero.
+proc model::fit_filter {frequencies real imaginary} {
+    if {[llength $frequencies] < 3 || [llength $real] != [llength $frequencies] || [llength $imaginary] != [llength $frequencies]} {
+        error "filter fit needs at least three frequencies with one real and one imaginary part each"
+    }
+    set samples {}
+    foreach f $frequencies zr $real zi $imaginary {
+        set f [measure::number $f frequency]
+        set zr [measure::number $zr "real part of Z"]
+        set zi [measure::number $zi "imaginary part of Z"]
+        set magnitude [expr {hypot($zr, $zi)}]
+        if {$f <= 0 || $magnitude == 0} {
+            error "filter response has a zero frequency or impedance"
+        }
+        set w [expr {2 * acos(-1) * $f}]
+        lappend samples [list $w $zr $zi [expr {$zr / ($magnitude ** 2)}] [expr {-$zi / ($magnitude ** 2)}]]
+    }
+    set c 0.0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set rows {}
+        foreach sample $samples {
+            lassign $sample w zr zi yr yi
+            set weight [expr {1.0 / (hypot($yr, $yi) * hypot(1, $w * $c))}]
+            # unknowns a b c
+            lappend rows [list 0 [expr {-$w * $w * $weight}] [expr {$w * $yi * $weight}] [expr {$yr * $weight}]]
+            lappend rows [list [expr {$w * $weight}] 0 [expr {-$w * $yr * $weight}] [expr {$yi * $weight}]]
+        }
+        lassign [least_squares $rows] a b c
+        if {$a <= 0 || $b <= 0 || $c <= 0} {
+            error "filter response does not fit R1 in series with C1 beside C2 (a $a, b $b, c $c)"
+        }
+    }
+    set c2 [expr {$b / $c}]
+    set c1 [expr {$a - $c2}]
+    if {$c1 <= 0} {
+        error "filter fit gives C1 of $c1 F"
+    }
+    set r1 [expr {$c / $c1}]
+    set worst 0
+    foreach sample $samples {
+        lassign $sample w zr zi
+        set fitted [filter_impedance $r1 $c1 $c2 $w]
+        set error [expr {hypot([lindex $fitted 0] - $zr, [lindex $fitted 1] - $zi) / hypot($zr, $zi)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    if {$worst > 0.02} {
+        error "filter fit misses the response by [format %.1f [expr {100 * $worst}]]%"
+    }
+    return [dict create r1 $r1 c1 $c1 c2 $c2 fit_error $worst]
+}
+
+# Z of R1 in series with C1, beside C2, at angular frequency w, as {real imaginary}.
+proc model::filter_impedance {r1 c1 c2 w} {
+    # Y = j w C2 + 1/(R1 + 1/(j w C1))
+    set sr $r1
+    set si [expr {-1.0 / ($w * $c1)}]
+    set d [expr {$sr * $sr + $si * $si}]
+    set yr [expr {$sr / $d}]
+    set yi [expr {-$si / $d + $w * $c2}]
+    set e [expr {$yr * $yr + $yi * $yi}]
+    return [list [expr {$yr / $e}] [expr {-$yi / $e}]]
+}
+
+# Filter values at the corner, from an AC run of eislock_lf with the preset switch open.
+proc model::filter {dir} {
+    set lines [list "loop filter impedance" [ngspice::preamble] {
+* BENCH
+* The pump drives the filter as a current, and the open preset switch sits at the middle level.
+Vdd vdd 0 {vdd}
+Vpreset preset 0 0
+Vlevel vpreset 0 0.35
+Iin 0 in dc 0 ac 1
+Xlf in preset vpreset vdd 0 eislock_lf
+.control
+ac dec 10 10k 10g
+let zr = real(v(in))
+let zi = imag(v(in))
+set wr_singlescale
+set wr_vecnames
+option numdgt = 12
+wrdata filter.txt zr zi
+echo RUN COMPLETE
+.endc
+.end
+}]
+    set folder [ngspice::run $dir filter [join $lines \n]]
+    lassign [read_table [file join $folder filter.txt] {zr zi} frequency] frequencies real imaginary
+    if {[llength $frequencies] != 61} {
+        error "filter run gave [llength $frequencies] frequencies, not 61"
+    }
+    return [fit_filter $frequencies $real $imaginary]
+}
+
+# Widths of the up and dn pulses of eislock_pfd at zero phase error, as {up dn} at half
+# the supply. The detector drives the pump at code 16, so its outputs carry their own load.
+proc model::pulse_widths {dir {level 0.35}} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop 3.0e-9
+    set lines [list "detector reset pulse" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 46p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
+* The detector starts in hold, because its operating point is undefined at ff otherwise.
+Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vrefclk refsource 0 pulse(0 {vdd} 0.7n 20p 20p 0.48n 1n)
+Rrefclk refsource ref 50
+Vfbclk fbsource 0 pulse(0 {vdd} 0.7n 20p 20p 0.48n 1n)
+Rfbclk fbsource fb 50
+} "Vout out 0 [format_value $level]"]
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+    }
+    lappend lines ".option method=trap" ".control" "tran 0.5p [format %g $stop] 0 1p" \
+        "wrdata pulses.txt v(up) v(dn)" "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir pulses [join $lines \n]]
+    lassign [ngspice::columns [file join $folder pulses.txt] 2] times up dn
+    ngspice::reached $times $stop
+    return [list [pulse_width $times $up [expr {$vdd / 2}] 1.5e-9] [pulse_width $times $dn [expr {$vdd / 2}] 1.5e-9]]
+}
+
+# Mean width of the high pulses that start after a time and end inside the waveform.
+proc model::pulse_width {times values level after} {
+    set rises [measure::crossings $times $values $level rise $after]
+    set falls [measure::crossings $times $values $level fall $after]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] < 2} {
+        error "only [llength $widths] whole pulses after $after s"
+    }
+    return [measure::mean $widths]
+}
+
+# The reset pulse of the detector: the mean of the up and dn widths.
+proc model::reset_width {dir {level 0.35}} {
+    return [measure::mean [pulse_widths $dir $level]]
+}
+
+# PRESET SETTLING
+# eislock_bias drives eislock_lf with the preset switch closed. The select steps from the
+# low level to the high one and back. Returns the times within which both capacitor
+# nodes stay within 1 mV of where each step ends, and the time constant that gives the
+# slower of them for the larger step.
+proc model::preset_settle {dir} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set step 5e-9
+    set back 65e-9
+    set stop 125e-9
+    set tolerance 1e-3
+    set lines [list "preset settling into the filter" [ngspice::preamble] {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel0 sel0 0 0
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Vunit iu 0 0.2
+Vpreset preset 0 {vdd}
+Xlf vctrl preset vpreset vdd 0 eislock_lf
+} "Vsel1 sel1 0 pwl(0 0 [format_value $step] 0 [format_value [expr {$step + 20e-12}]] $vdd [format_value $back] $vdd [format_value [expr {$back + 20e-12}]] 0)" \
+        ".option method=trap" ".control" "tran 10p [format %g $stop] 0 20p" \
+        "wrdata settle.txt v(vctrl) v(xlf.zero_node)" "echo RUN COMPLETE" ".endc" ".end"]
+    set folder [ngspice::run $dir settle [join $lines \n]]
+    lassign [ngspice::columns [file join $folder settle.txt] 2] times vctrl zero
+    ngspice::reached $times $stop
+    set result [dict create]
+    set tau 0
+    foreach {name start end} [list up_s $step $back down_s $back $stop] {
+        set worst 0
+        foreach node [list $vctrl $zero] {
+            set final [lindex $node [lsearch -sorted -real -bisect $times $end]]
+            set begin [lindex $node [lsearch -sorted -real -bisect $times $start]]
+            set last $start
+            foreach t $times v $node {
+                if {$t > $start && $t <= $end && abs($v - $final) > $tolerance} {
+                    set last $t
+                }
+            }
+            if {$last > $end - 10e-9} {
+                error "preset node has not settled within 1 mV before [format %g $end] s"
+            }
+            set size [expr {abs($final - $begin)}]
+            if {$size < 10 * $tolerance} {
+                error "preset step of $size V is too small to time"
+            }
+            set worst [expr {max($worst, $last - $start)}]
+            set tau [expr {max($tau, ($last - $start) / log($size / $tolerance))}]
+        }
+        dict set result $name $worst
+    }
+    dict set result tau_s $tau
+    return $result
+}
+
+# COLD START
+# The logic through d_cosim from reset to lock. The oscillator follows the band code with
+# one curve for each band, the pump follows the trim code with one current for each code,
+# the filter's preset switch follows preset and vpreset_sel, and hold keeps the detector
+# in reset. The feedback divider follows nsel.
+
+namespace eval model {
+    variable rtl [file join $root rtl]
+    # Reset release and the run's stop time, past the cold start limit
+    variable release 10e-9
+    variable stop 5.5e-6
+}
+
+# The logic and its wrapper compiled by Icarus into the run folder, with DIVIDE = nsel.
+proc model::build_logic {folder nsel} {
+    variable root
+    variable rtl
+    set sources [list [file join $rtl eislock_pkg.sv]]
+    foreach path [lsort [glob -nocomplain -directory $rtl *.sv]] {
+        if {[file tail $path] ne "eislock_pkg.sv"} {
+            lappend sources $path
+        }
+    }
+    if {[file join $rtl eislock_ctrl.sv] ni $sources} {
+        error "no eislock_ctrl.sv in $rtl"
+    }
+    lappend sources [file join $root model eislock_model_ctrl.sv]
+    file mkdir $folder
+    if {[catch {exec iverilog -g2012 -o [file join $folder ctrl.vvp] -s eislock_model_ctrl \
+            -Peislock_model_ctrl.Divide=$nsel {*}$sources 2>@1} message]} {
+        error "iverilog: $message"
+    }
+}
+
+proc model::cold_deck {params} {
+    variable gate
+    variable release
+    variable stop
+    foreach name {ndiv fref curves currents r1 c1 c2 levels tpreset reset} {
+        if {![dict exists $params $name]} {
+            error "cold start needs $name"
+        }
+    }
+    dict with params {}
+    if {[llength $curves] != 16} {
+        error "cold start needs sixteen band curves, got [llength $curves]"
+    }
+    if {[llength $currents] != 32} {
+        error "cold start needs 32 pump currents, got [llength $currents]"
+    }
+    if {[llength $levels] != 3} {
+        error "cold start needs three preset levels, got [llength $levels]"
+    }
+    lassign $levels low middle high
+    set g [format_value $gate]
+    set fitted [lmap curve $curves {fit_curve $curve}]
+
+    set lines [list "eislock behavioural loop, cold start" [reference $fref] [detector $reset]]
+    lappend lines \
+        "* RESET" \
+        "Vreset resetin 0 pwl(0 0 [format_value $release] 0 [format_value [expr {$release + 1e-12}]] 1)" \
+        "aresetadc \[resetin\] \[drst\] resetadc" \
+        ".model resetadc adc_bridge(in_low = 0.5 in_high = 0.5 rise_delay = $g fall_delay = $g)" \
+        "" "* CONTROL LOGIC" \
+        "actrl \[drst dref dfb\] \[den dhold dpreset dbypass dsel1 dsel0 dband3 dband2 dband1 dband0" \
+        "+ dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dnsel1 dnsel0 dlocked dcalfail\] control" \
+        ".model control d_cosim simulation = \"ivlng\" sim_args = \[\"ctrl.vvp\"\] delay = $g" \
+        "acodes \[dpreset dsel1 dsel0 dband3 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0" \
+        "+ dnsel1 dnsel0 dlocked dcalfail dhold\] \[preset sel1 sel0 band3 band2 band1 band0 trim4 trim3 trim2" \
+        "+ trim1 trim0 nsel1 nsel0 locked calfail hold\] codedac" \
+        ".model codedac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0 t_rise = $g t_fall = $g)" \
+        "" "* PUMP" \
+        "Npump up dn trim4 trim3 trim2 trim1 trim0 vctrl pump" \
+        [pump_card $currents 0 0] \
+        "" "* LOOP FILTER WITH ITS PRESET SWITCH" \
+        "Nfilter vctrl zero preset sel1 sel0 filter" \
+        ".model filter eislock_filter r1=[format_value $r1] c1=[format_value $c1] c2=[format_value $c2]" \
+        "+ vlow=[format_value $low] vmiddle=[format_value $middle] vhigh=[format_value $high] tpreset=[format_value $tpreset]" \
+        "" "* OSCILLATOR" \
+        "* Edges need no better than 2 ps here, since the cold start is judged on counts." \
+        "Nosc vctrl band3 band2 band1 band0 vco oscillator" \
+        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 2e-12] \
+        "" "* FEEDBACK DIVIDER" \
+        "avcoadc \[vco\] \[dvco\] vcoadc" \
+        ".model vcoadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
+    foreach divide {10 12 14 16} {
+        lappend lines "adivide$divide dvco dfb$divide divide$divide" \
+            ".model divide$divide d_fdiv(div_factor = $divide high_cycles = [expr {$divide / 2}] i_count = 0" \
+            "+ rise_delay = $g fall_delay = $g freq_in_load = 0)"
+    }
+    lappend lines \
+        "* nsel picks one of the four dividers" \
+        "anotsel1 dnsel1 dnsel1b selinv" \
+        "anotsel0 dnsel0 dnsel0b selinv" \
+        ".model selinv d_inverter(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "apick10 \[dfb10 dnsel1b dnsel0b\] dpick10 pick" \
+        "apick12 \[dfb12 dnsel1b dnsel0\] dpick12 pick" \
+        "apick14 \[dfb14 dnsel1 dnsel0b\] dpick14 pick" \
+        "apick16 \[dfb16 dnsel1 dnsel0\] dpick16 pick" \
+        ".model pick d_and(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "ajoin \[dpick10 dpick12 dpick14 dpick16\] dfb join" \
+        ".model join d_or(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "" "* CODES AS NUMBERS" \
+        "Bband bandcode 0 v = 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0)" \
+        "Btrim trimcode 0 v = 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)" \
+        "Bnsel nselcode 0 v = 2*v(nsel1) + v(nsel0)" \
+        "" \
+        ".ic v(vctrl) = [format_value $middle] v(zero) = [format_value $middle]" \
+        ".option method = trap" \
+        ".control" [osdi_lines] \
+        "save v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "stop when v(locked) > 0.5" \
+        "tran 1n [format_value $stop] 0 20p uic" \
+        "rusage totiter" \
+        "let last = time\[length(time) - 1\]" \
+        "echo \"end_s = \$&last\"" \
+        "linearize v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt = 8" \
+        "wrdata cold.dat v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Runs the cold start and returns lock_s (from reset release, or the stop time when the
+# logic never locked), locked, cal_fail, band, trim, nsel, vctrl at the end, and the
+# control voltage at the end of the last low and high trim presets (trim_low_v, trim_high_v).
+proc model::cold {dir name params} {
+    variable release
+    variable stop
+    set folder [file join $dir $name]
+    compile $folder
+    set ndiv [dict get $params ndiv]
+    if {$ndiv ni {10 12 14 16}} {
+        error "N must be 10, 12, 14 or 16, not $ndiv"
+    }
+    build_logic $folder [expr {$ndiv / 2 - 5}]
+    file delete [file join $folder cold.dat]
+    ngspice::run $dir $name [cold_deck $params]
+    set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
+    set end [dict get [read_values [file join $folder $name.log] end_s] end_s]
+    return [read_cold [file join $folder cold.dat] $names $end]
+}
+
+# Figures of a cold start from its waveforms, linearised to 1 ns, and the time at which
+# the run ended. The run stops when locked rises, and linearize fills the rest of the
+# grid with zeros, so rows after the end are dropped.
+proc model::read_cold {path names end} {
+    variable release
+    variable stop
+    lassign [read_table $path $names] times vctrl preset sel1 sel0 hold locked calfail band trim nsel
+    set end [measure::number $end "end of the run"]
+    set last [lsearch -sorted -real -bisect $times [expr {$end - 1e-9}]]
+    if {$last < 1} {
+        error "the cold start ended at $end s, before its first nanosecond"
+    }
+    if {$end < $stop * (1 - 1e-6)} {
+        set lock_s [expr {$end - $release}]
+        set locked_now 1
+    } else {
+        set lock_s [expr {$stop - $release}]
+        set locked_now [expr {[lindex $locked $last] > 0.5}]
+    }
+
+    # Trim presets: preset high with the low (0) or high (2) select.
+    set trim_low ""
+    set trim_high ""
+    foreach p [lrange $preset 0 $last] s1 [lrange $sel1 0 $last] s0 [lrange $sel0 0 $last] v [lrange $vctrl 0 $last] {
+        if {$p > 0.5 && $s1 < 0.5 && $s0 < 0.5} {
+            set trim_low $v
+        }
+        if {$p > 0.5 && $s1 > 0.5 && $s0 < 0.5} {
+            set trim_high $v
+        }
+    }
+    set result [dict create \
+        lock_s $lock_s \
+        locked $locked_now \
+        cal_fail [expr {[lindex $calfail $last] > 0.5}] \
+        band [expr {round([lindex $band $last])}] \
+        trim [expr {round([lindex $trim $last])}] \
+        nsel [expr {round([lindex $nsel $last])}] \
+        vctrl [lindex $vctrl $last]]
+    if {$trim_low ne "" && $trim_high ne ""} {
+        dict set result trim_low_v $trim_low
+        dict set result trim_high_v $trim_high
+    }
+    return $result
+}
