@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
+source [file join [file dirname [info script]] .. lib model.tcl]
+source [file join [file dirname [info script]] .. lib mismatch.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
 set vdd [ngspice::env SIGNOFF_VDD]
@@ -207,6 +209,42 @@ foreach line $usage {
     if {[regexp {^Accepted timepoints = (\S+)} $line -> points]} {
         puts "loop_timepoints = $points"
     }
+}
+
+# MODEL AGREEMENT
+# The behavioural loop runs from the same band and trim with the same step, from its own
+# equilibrium, with the pump current, filter and reset pulse measured at this corner.
+# Both trajectories are referred to their own final values over the first 100 cycles.
+if {!$acquisition} {
+    set blocks [file join $dir model]
+    set filter [model::filter $blocks]
+    set params [dict create \
+        ndiv $divide fref $fref \
+        icp [lindex [model::icp $blocks [list $trim]] 0] \
+        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+        curve $sweep step $step reset [model::reset_width $blocks] \
+        cycles [expr {max(160, [llength [dict get $result errors]] + 20)}]]
+    set response [model::step $blocks step $params]
+    puts [format "model_icp_ua = %.3f" [expr {[dict get $params icp] * 1e6}]]
+    puts "model_settled = [dict get $response settled]"
+    puts [format "model_settle_ns = %.1f" [expr {[dict get $response settle_s] * 1e9}]]
+    puts [format "model_final_ps = %.3f" [expr {[dict get $response final] * 1e12}]]
+    if {[dict get $response settled]} {
+        set agreement [loopdesign::agreement_pct [dict get $result errors] $nominal \
+            [dict get $response errors] [dict get $response final] $step $compared]
+        puts [format "agreement_pct = %.2f" $agreement]
+    } else {
+        puts stderr "the behavioural loop did not settle, so agreement_pct is not printed"
+    }
+}
+
+# STATIC PHASE ERROR WITH MISMATCH
+# Pump and detector mismatch from 32 fixed seeds, added at 3 sigma to the nominal error.
+if {!$acquisition} {
+    set spread [mismatch::run [file join $dir mismatch] 32 {currents detector}]
+    set offset [mismatch::three_sigma [dict get $spread offset_ps]]
+    puts [format "offset_3sigma_ps = %.3f" $offset]
+    puts [format "static_phase_error_ps = %.3f" [expr {abs($nominal * 1e12) + $offset}]]
 }
 
 # ACQUISITION
