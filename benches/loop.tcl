@@ -102,7 +102,8 @@ Cspineout spine 0 2f
 # Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
 # for 8 consecutive feedback periods within 50 ppm, and the preset error is judged from
 # those cycles. Start-up moves the filter charge a little, so the preset is corrected from
-# them until the start lies within 0.1% of its target.
+# them until the start lies within 100 ppm of its target. The behavioural loop starts at
+# its own equilibrium, and 0.1% of start error alone moves the step response by several ps.
 set step [expr {$acquisition ? 0.0 : 30e-12}]
 set quiet 1e-6
 set steady_cycles 8
@@ -135,7 +136,7 @@ for {set attempt 1} {1} {incr attempt} {
     set window [lrange $edges $first [expr {$first + $steady_cycles}]]
     set start [expr {[measure::frequency $window] * $divide}]
     set preset_ppm [expr {1e6 * ($start / $start_target - 1)}]
-    if {abs($preset_ppm) <= 1000 || $attempt == 3} {
+    if {abs($preset_ppm) <= 100 || $attempt == 3} {
         break
     }
     set vpreset [expr {$vpreset + ($start_target - $start) / [measure::slope $sweep $vpreset]}]
