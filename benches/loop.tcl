@@ -213,26 +213,31 @@ foreach line $usage {
 }
 
 # MODEL AGREEMENT
-# The behavioural loop runs from the same band and trim with the same step, from its own
-# equilibrium, with the pump current, filter and reset pulse measured at this corner.
-# Both trajectories are referred to their own final values over the first 100 cycles.
+# The behavioural loop runs from the same band and trim, from its own equilibrium, with the
+# pump current, filter and reset pulse measured at this corner. Both trajectories are
+# referred to their own final values over the first 100 cycles.
+# The transistor loop settles at its static phase error, so from a 30 ps start it moves by
+# less than 30 ps. The model is given that displacement as its step, so that both loops
+# start equally far from their own equilibrium.
 if {!$acquisition} {
+    set displacement [expr {[dict get $result initial] - $nominal}]
     set blocks [file join $dir model]
     set filter [model::filter $blocks]
     set params [dict create \
         ndiv $divide fref $fref \
         icp [lindex [model::icp $blocks [list $trim]] 0] \
         r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
-        curve $sweep step $step reset [model::reset_width $blocks] \
+        curve $sweep step $displacement reset [model::reset_width $blocks] \
         cycles [expr {max(160, [llength [dict get $result errors]] + 20)}]]
     set response [model::step $blocks step $params]
+    puts [format "model_step_ps = %.3f" [expr {$displacement * 1e12}]]
     puts [format "model_icp_ua = %.3f" [expr {[dict get $params icp] * 1e6}]]
     puts "model_settled = [dict get $response settled]"
     puts [format "model_settle_ns = %.1f" [expr {[dict get $response settle_s] * 1e9}]]
     puts [format "model_final_ps = %.3f" [expr {[dict get $response final] * 1e12}]]
     if {[dict get $response settled]} {
         set agreement [loopdesign::agreement_pct [dict get $result errors] $nominal \
-            [dict get $response errors] [dict get $response final] $step $compared]
+            [dict get $response errors] [dict get $response final] $displacement $compared]
         puts [format "agreement_pct = %.2f" $agreement]
     } else {
         puts stderr "the behavioural loop did not settle, so agreement_pct is not printed"

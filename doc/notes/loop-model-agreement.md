@@ -1,0 +1,12 @@
+# Model agreement on the phase step
+
+After the transistor run the loop bench runs the behavioural loop (model::step) at the same corner, band and trim, with the pump current at that code (model::icp), the filter fitted from an AC run of eislock_lf (model::filter) and the detector's reset pulse (model::reset_width). The model starts from its own equilibrium. Both phase-error trajectories are sampled at each reference edge from the first compared edge and referred to their own final values, and agreement_pct is their largest difference over the first 100 cycles as a percentage of the step (loopdesign::agreement_pct). The transistor run therefore lasts at least 100 compared cycles after the step and until it has settled.
+
+## Static offset counted as a disagreement
+
+- Seen: with a 30 ps step in both loops, agreement_pct read 27.49% at tt (loop bench, schematic and model, cells before the pump and bias repairs, code 14). The largest difference was at the first cycle, 8.25 ps.
+- Cause: the transistor loop settles with fb 8.11 ps behind ref, so from a 30.09 ps start it moves only 21.98 ps towards its own equilibrium. The model has no such offset (final −0.24 ps) and moves the whole 30 ps. Referred to their own final values, the two trajectories begin 8.25 ps apart, which is the static offset and not a difference in the response.
+- Fix: the model is given the transistor's displacement from its own final value (initial error minus static error) as its step, and the percentage is taken of that step. Both loops then start equally far from their own equilibrium.
+- Rerun of the model part on the same transistor record (design bench, not kept): a model step of 21.98 ps gives agreement_pct = 5.06%. The largest difference, 1.11 ps, is at the tenth cycle, where the transistor loop decays a little more slowly. The model settles at 240 ns and the transistor loop at 202.5 ns, each by its own judgement.
+
+The model's run takes about 15 s of one thread at tt, and the block runs for its parameters about 45 s.
