@@ -9,4 +9,4 @@ After the transistor run the loop bench runs the behavioural loop (model::step) 
 - Fix: the model is given the transistor's displacement from its own final value (initial error minus static error) as its step, and the percentage is taken of that step. Both loops then start equally far from their own equilibrium.
 - Rerun of the model part on the same transistor record (design bench, not kept): a model step of 21.98 ps gives agreement_pct = 5.06%. The largest difference, 1.11 ps, is at the tenth cycle, where the transistor loop decays a little more slowly. The model settles at 240 ns and the transistor loop at 202.5 ns, each by its own judgement.
 
-The model's run takes about 15 s of one thread at tt, and the block runs for its parameters about 45 s.
+The behavioural step run took 15 s of one thread at tt.
