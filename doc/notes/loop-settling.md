@@ -17,4 +17,6 @@ The loop bench judges settling on the phase error at each reference edge after t
 | Two flat windows 0.3 ps apart, in either order | settled | not settled |
 | 3.0 ps for 20 cycles, then 3.15 ps | settled | settled, reading 3.15 ps from the later window |
 
+At tt (loop bench, cells before the pump and bias repairs) the single window and the pair both begin at cycle 81, 202.5 ns after the step. The earlier window reads 7.976 ps and the later one 8.108 ps, so the error was still creeping by about 0.13 ps in 20 cycles.
+
 The comparison with the model needs the first 100 cycles after the step, so the bench judges settling only from the 102nd cycle on, and then every 10 cycles.
