@@ -100,7 +100,7 @@ Cspineout spine 0 2f
 # by the chosen phase error. The dividers start from an arbitrary state, so the two runs
 # must not differ before the release.
 # Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
-# for 8 consecutive feedback periods within 50 ppm, and the preset error is judged from
+# for 8 consecutive feedback periods each within 50 ppm of their mean, and the preset error is judged from
 # those cycles. Start-up moves the filter charge a little, so the preset is corrected from
 # them until the start lies within 100 ppm of its target. The behavioural loop starts at
 # its own equilibrium, and 0.1% of start error alone moves the step response by several ps.
@@ -131,7 +131,7 @@ for {set attempt 1} {1} {incr attempt} {
     }
     ngspice::finish $run
     if {$first < 0} {
-        error "the held feedback period was not steady within 50 ppm over $steady_cycles cycles by [format %g $held_limit] s"
+        error "the held feedback period did not stay within 50 ppm of its mean over $steady_cycles cycles by [format %g $held_limit] s"
     }
     set window [lrange $edges $first [expr {$first + $steady_cycles}]]
     set start [expr {[measure::frequency $window] * $divide}]

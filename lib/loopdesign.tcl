@@ -73,8 +73,8 @@ proc loopdesign::trim {low high divide fref} {
 }
 
 # HELD LOOP
-# Index of the first of count + 1 consecutive edges whose count periods lie within
-# tolerance peak to peak, relative to their mean, or -1.
+# Index of the first of count + 1 consecutive edges whose count periods each lie within
+# tolerance of their mean, relative to it, or -1.
 proc loopdesign::steady {edges count tolerance} {
     if {$count < 2} {
         error "a steady run needs at least two periods"
@@ -89,7 +89,9 @@ proc loopdesign::steady {edges count tolerance} {
     }
     for {set k 0} {$k + $count <= [llength $periods]} {incr k} {
         set here [lrange $periods $k [expr {$k + $count - 1}]]
-        if {[measure::spread $here] <= $tolerance * [measure::mean $here]} {
+        set mean [measure::mean $here]
+        set sorted [measure::ordered $here]
+        if {max($mean - [lindex $sorted 0], [lindex $sorted end] - $mean) <= $tolerance * $mean} {
             return $k
         }
     }

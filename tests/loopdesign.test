@@ -190,15 +190,25 @@ proc held {count {change 0.08e-9}} {
     return $edges
 }
 
-test steady-known {a settling period is steady once eight periods lie within 50 ppm} -body {
-    # Periods k to k+7 spread by 0.08 ns exp(-k/10) (1 - exp(-0.7)), under 50 ppm of 2.5 ns from k = 57.8.
-    list [loopdesign::steady [held 120] 8 50e-6] [loopdesign::steady [held 66] 8 50e-6] \
-        [loopdesign::steady [held 67] 8 50e-6] [loopdesign::steady [held 120] 8 100e-6]
-} -result {58 -1 58 51}
+test steady-known {a settling period is steady once eight periods lie within 50 ppm of their mean} -body {
+    # The first of periods k to k+7 lies 53.97 ppm from their mean at k = 51 and 48.83 ppm at k = 52.
+    list [loopdesign::steady [held 120] 8 50e-6] [loopdesign::steady [held 60] 8 50e-6] \
+        [loopdesign::steady [held 61] 8 50e-6] [loopdesign::steady [held 120] 8 100e-6]
+} -result {52 -1 52 45}
 
 test steady-orders {a period that rises into place is steady at the same cycle as one that falls} -body {
     list [loopdesign::steady [held 120 -0.08e-9] 8 50e-6] [loopdesign::steady [held 120 0.08e-9] 8 50e-6]
-} -result {58 58}
+} -result {52 52}
+
+test steady-wobble {a period that wobbles by 32 ppm either side of a steady mean is steady at once} -body {
+    set edges {}
+    set t 1e-9
+    for {set k 0} {$k < 20} {incr k} {
+        lappend edges $t
+        set t [expr {$t + 2.5e-9 * (1 + 32e-6 * sin($k * acos(-1) / 3))}]
+    }
+    list [loopdesign::steady $edges 8 50e-6] [loopdesign::steady $edges 8 20e-6]
+} -result {0 -1}
 
 test steady-garbled {a garbled edge fails} -body {
     loopdesign::steady [concat [held 20] abc] 8 50e-6
