@@ -100,10 +100,11 @@ Cspineout spine 0 2f
 # by the chosen phase error. The dividers start from an arbitrary state, so the two runs
 # must not differ before the release.
 # Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
-# for 8 consecutive feedback periods each within 50 ppm of their mean, and the preset error is judged from
-# those cycles. Start-up moves the filter charge a little, so the preset is corrected from
-# them until the start lies within 100 ppm of its target. The behavioural loop starts at
-# its own equilibrium, and 0.1% of start error alone moves the step response by several ps.
+# for 8 consecutive feedback periods each within 50 ppm of their mean, and the preset
+# error is judged from those cycles. Start-up moves the filter charge a little, so the
+# preset is corrected from them until the start lies within 100 ppm of its target. The
+# behavioural loop starts at its own equilibrium, and 0.1% of start error alone moves the
+# step response by several ps.
 set step [expr {$acquisition ? 0.0 : 30e-12}]
 set quiet 1e-6
 set steady_cycles 8
