@@ -1,0 +1,141 @@
+namespace eval logicbench {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable sources {
+        rtl/eislock_pkg.sv
+        rtl/eislock_count.sv
+        rtl/eislock_band.sv
+        rtl/eislock_trim.sv
+        rtl/eislock_lockdet.sv
+        rtl/eislock_seq.sv
+        rtl/eislock_ctrl.sv
+        tests/logic/eislock_plant.sv
+        tests/logic/eislock_tb.sv
+    }
+}
+
+# OUTPUT OF THE TESTBENCH
+# Every line of the run is either the testbench's own (prefix "logic: ") or the simulator's
+# note that $finish was called. The summary must agree with the case lines before it.
+proc logicbench::parse {text} {
+    set cases 0
+    set failures 0
+    set fail_lines 0
+    set pending {}
+    set misses {}
+    set notes {}
+    set summary {}
+    set complete 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {$complete} {
+            if {[regexp {^\S+:\d+: \$finish called at } $line]} {
+                continue
+            }
+            error "line $number follows the end of the run: $line"
+        }
+        if {![regexp {^logic: (.*)$} $line -> body]} {
+            error "line $number is not testbench output: $line"
+        }
+        if {[regexp {^CASE (\S+) (PASS|MISS) checks = (\d+) failures = (\d+)$} $body -> name verdict checks count]} {
+            if {$summary ne ""} {
+                error "line $number: case $name after the summary"
+            }
+            if {($verdict eq "PASS") != ($count == 0) || $checks == 0 || $count > $checks} {
+                error "line $number: case $name reads $verdict with $count of $checks checks failed"
+            }
+            if {[llength [lsearch -all -exact $pending $name]] != $count} {
+                error "line $number: case $name counts $count failures but [llength [lsearch -all -exact $pending $name]] FAIL lines name it"
+            }
+            if {[llength $pending] != $count} {
+                error "line $number: FAIL lines of another case precede case $name"
+            }
+            set pending {}
+            incr cases
+            incr failures $count
+            if {$verdict eq "MISS"} {
+                lappend misses $name
+            }
+        } elseif {[regexp {^FAIL (\S+): (.+)$} $body -> name message]} {
+            lappend pending $name
+            incr fail_lines
+        } elseif {[regexp {^NOTE (.+)$} $body -> message]} {
+            lappend notes $message
+        } elseif {[regexp {^ERROR (.+)$} $body -> message]} {
+            lappend notes "error: $message"
+        } elseif {[regexp {^SUMMARY cases = (\d+) failures = (\d+) reset_unknowns = (\d+)$} $body -> total failed unknowns]} {
+            if {$summary ne ""} {
+                error "line $number: a second summary"
+            }
+            set summary [list $total $failed $unknowns]
+        } elseif {$body eq "COMPLETE"} {
+            if {$summary eq ""} {
+                error "line $number: the run completes without a summary"
+            }
+            set complete 1
+        } else {
+            error "line $number is garbled: $line"
+        }
+    }
+    if {$summary eq ""} {
+        error "the run printed no summary"
+    }
+    if {!$complete} {
+        error "the run did not complete"
+    }
+    if {[llength $pending] > 0} {
+        error "FAIL lines after the last case: [join $pending {, }]"
+    }
+    lassign $summary total failed unknowns
+    if {$total != $cases || $failed != $failures} {
+        error "the summary reads $total cases and $failed failures, the case lines $cases and $failures"
+    }
+    return [dict create cases $cases failures $failures reset_unknowns $unknowns misses $misses notes $notes]
+}
+
+# RUN
+proc logicbench::main {} {
+    variable root
+    variable sources
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir $::env(SIGNOFF_DIR)
+    } else {
+        set dir [file join $root build logic]
+    }
+    file mkdir $dir
+    set image [file join $dir logic.vvp]
+    set log [file join $dir logic.log]
+    set paths [lmap source $sources {file join $root $source}]
+
+    if {[catch {exec iverilog -g2012 -o $image {*}$paths 2>@1} output]} {
+        error "iverilog failed: $output"
+    }
+    if {[catch {exec vvp -n $image +tables=[file join $root tests cases logic] 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+    set out [open $log w]
+    puts $out $output
+    close $out
+
+    set result [parse $output]
+    foreach note [dict get $result notes] {
+        puts "note: $note"
+    }
+    foreach miss [dict get $result misses] {
+        puts "listed miss: $miss"
+    }
+    foreach name {failures cases reset_unknowns} {
+        puts "$name = [dict get $result $name]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {logicbench::main} message]} {
+        puts stderr "logic bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,557 @@
+// Self-checking testbench of the control logic closed around the behavioural plant.
+`timescale 1ns / 1fs
+
+module eislock_tb;
+
+  // DUT AND PLANT
+  logic       clk;
+  logic       rst_n;
+  logic       reg_we;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic [7:0] reg_rdata;
+  logic       en;
+  logic       hold;
+  logic       preset;
+  logic       bypass;
+  logic [1:0] vpreset_sel;
+  logic [3:0] band;
+  logic [4:0] trim;
+  logic [1:0] nsel;
+  logic       locked;
+  logic       cal_fail;
+  logic       fb;
+
+  eislock_ctrl dut (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .fb         (fb),
+    .reg_we     (reg_we),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .reg_rdata  (reg_rdata),
+    .en         (en),
+    .hold       (hold),
+    .preset     (preset),
+    .bypass     (bypass),
+    .vpreset_sel(vpreset_sel),
+    .band       (band),
+    .trim       (trim),
+    .nsel       (nsel),
+    .locked     (locked),
+    .cal_fail   (cal_fail)
+  );
+
+  eislock_plant plant (
+    .clk        (clk),
+    .en         (en),
+    .hold       (hold),
+    .preset     (preset),
+    .vpreset_sel(vpreset_sel),
+    .band       (band),
+    .trim       (trim),
+    .nsel       (nsel),
+    .fb         (fb)
+  );
+
+  localparam logic [2:0] AddressDivide = 3'd0;
+  localparam logic [2:0] AddressBand = 3'd1;
+  localparam logic [2:0] AddressTrim = 3'd2;
+  localparam logic [2:0] AddressControl = 3'd3;
+  localparam logic [2:0] AddressStatus = 3'd4;
+
+  // Lock within 5 us of reset, counted in cycles of the 400 MHz reference.
+  localparam integer LockLimit = 2000;
+
+  // CLOCK
+  real half_period;
+  initial begin
+    half_period = 1.25;
+    clk = 1'b0;
+    forever #(half_period) clk = ~clk;
+  end
+
+  // BOOKKEEPING
+  string  tables;
+  string  case_name;
+  integer cases;
+  integer failures;
+  integer case_failures;
+  integer case_checks;
+  integer reset_unknowns;
+  integer cycle;
+  logic   watching;
+  integer preset_without_hold;
+  integer locked_edges;
+  integer preset_rises;
+  integer band_changes;
+  logic   last_preset;
+  logic [3:0] last_band;
+  integer reset_cycle;
+  integer lock_cycle;
+
+  initial begin
+    cases = 0;
+    failures = 0;
+    reset_unknowns = 0;
+    cycle = 0;
+    watching = 1'b0;
+    rst_n = 1'b1;
+    reg_we = 1'b0;
+    reg_addr = AddressStatus;
+    reg_wdata = 8'd0;
+  end
+
+  // EVERY EDGE
+  always @(posedge clk) begin
+    cycle = cycle + 1;
+    if (watching) begin
+      if ((^{reg_rdata, en, hold, preset, bypass, vpreset_sel, band, trim, nsel, locked, cal_fail}) === 1'bx) begin
+        reset_unknowns = reset_unknowns + 1;
+      end
+      if (preset && !hold) begin
+        preset_without_hold = preset_without_hold + 1;
+      end
+      if (locked) begin
+        locked_edges = locked_edges + 1;
+      end
+      if (preset && !last_preset) begin
+        preset_rises = preset_rises + 1;
+      end
+      if (band != last_band) begin
+        band_changes = band_changes + 1;
+      end
+      last_preset = preset;
+      last_band = band;
+    end
+  end
+
+  // CHECKS
+  task automatic check(input logic condition, input string message);
+    case_checks = case_checks + 1;
+    if (condition !== 1'b1) begin
+      case_failures = case_failures + 1;
+      $display("logic: FAIL %s: %s", case_name, message);
+    end
+  endtask
+
+  task automatic begin_case(input string name, input string corner, input real fref_ghz, output logic ok);
+    string path;
+    case_name = name;
+    case_checks = 0;
+    case_failures = 0;
+    path = {tables, "/plant_", corner, ".txt"};
+    plant.load(path, ok);
+    check(ok, {"plant table ", path, " loads"});
+    half_period = 0.5 / fref_ghz;
+    plant.period = 1.0 / fref_ghz;
+    plant.scale = 1.0;
+    plant.pump_dead = 1'b0;
+    plant.fb_stopped = 1'b0;
+    plant.vctrl = 0.0;
+  endtask
+
+  task automatic end_case;
+    check(preset_without_hold == 0, $sformatf("hold high whenever preset is high (%0d edges without)", preset_without_hold));
+    cases = cases + 1;
+    failures = failures + case_failures;
+    $display("logic: CASE %s %s checks = %0d failures = %0d", case_name, case_failures == 0 ? "PASS" : "MISS",
+             case_checks, case_failures);
+  endtask
+
+  task automatic wait_cycles(input integer count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Reset for 8 cycles from a point between edges, with every output watched from there.
+  task automatic apply_reset;
+    @(negedge clk);
+    #(half_period / 2.0);
+    rst_n = 1'b0;
+    watching = 1'b1;
+    preset_without_hold = 0;
+    locked_edges = 0;
+    preset_rises = 0;
+    band_changes = 0;
+    last_preset = 1'b1;
+    last_band = 4'd0;
+    wait_cycles(8);
+    @(negedge clk);
+    rst_n = 1'b1;
+    reset_cycle = cycle;
+    wait_cycles(3);
+  endtask
+
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    @(negedge clk);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk);
+    reg_we = 1'b0;
+    reg_addr = AddressStatus;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [7:0] data);
+    @(negedge clk);
+    reg_addr = address;
+    #(half_period / 2.0);
+    data = reg_rdata;
+    @(negedge clk);
+    reg_addr = AddressStatus;
+  endtask
+
+  // Waits for locked or cal_fail, at most limit cycles; lock_cycle is -1 without lock.
+  task automatic wait_outcome(input integer limit);
+    integer start;
+    start = cycle;
+    lock_cycle = -1;
+    while (!locked && !cal_fail && cycle - start < limit) begin
+      @(posedge clk);
+    end
+    if (locked) begin
+      lock_cycle = cycle;
+    end
+  endtask
+
+  // PLANT FIGURES
+  function automatic integer nearest_band(input integer select, input real fref_ghz);
+    integer k;
+    integer best;
+    real distance;
+    real best_distance;
+    best = 0;
+    best_distance = 1.0e9;
+    for (k = 0; k < 16; k++) begin
+      distance = plant.oscillator(k, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
+      distance = distance < 0.0 ? -distance : distance;
+      if (distance < best_distance) begin
+        best_distance = distance;
+        best = k;
+      end
+    end
+    return best;
+  endfunction
+
+  // The chosen band must be the nearest, or within one count of it.
+  task automatic check_band(input integer select, input real fref_ghz);
+    integer nearest;
+    real chosen_distance;
+    real nearest_distance;
+    nearest = nearest_band(select, fref_ghz);
+    chosen_distance = plant.oscillator(band, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
+    nearest_distance = plant.oscillator(nearest, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
+    chosen_distance = chosen_distance < 0.0 ? -chosen_distance : chosen_distance;
+    nearest_distance = nearest_distance < 0.0 ? -nearest_distance : nearest_distance;
+    check(band == nearest || chosen_distance - nearest_distance <= fref_ghz / 64.0,
+          $sformatf("band %0d is the plant's nearest band %0d", band, nearest));
+  endtask
+
+  function automatic integer trim_formula(input integer low, input integer high);
+    integer quotient;
+    integer code;
+    quotient = (2 * eislock_pkg::TrimConstant + (high - low)) / (2 * (high - low));
+    code = quotient - 16;
+    return code < 0 ? 0 : (code > 31 ? 31 : code);
+  endfunction
+
+  // The logic's two counts must match the plant within a count, and its code the formula.
+  task automatic check_trim(input integer select);
+    integer low;
+    integer high;
+    real expected_low;
+    real expected_high;
+    low = dut.pump_trim.count_low;
+    high = dut.pump_trim.count_high;
+    expected_low = plant.count_at(band, select, plant.level[0], eislock_pkg::TrimWindow);
+    expected_high = plant.count_at(band, select, plant.level[2], eislock_pkg::TrimWindow);
+    check(low - expected_low <= 1.25 && expected_low - low <= 1.25,
+          $sformatf("low count %0d against the plant's %.2f", low, expected_low));
+    check(high - expected_high <= 1.25 && expected_high - high <= 1.25,
+          $sformatf("high count %0d against the plant's %.2f", high, expected_high));
+    check(high > low && trim == trim_formula(low, high),
+          $sformatf("trim %0d against the formula's %0d", trim, high > low ? trim_formula(low, high) : -1));
+  endtask
+
+  // Lock that holds for 512 more cycles with the feedback at the reference frequency.
+  task automatic check_lock(input integer from_cycle, input string what);
+    real error_ppm;
+    check(lock_cycle >= 0, {"locked ", what});
+    check(!cal_fail, "cal_fail stays low");
+    if (lock_cycle >= 0) begin
+      check(lock_cycle - from_cycle <= LockLimit,
+            $sformatf("lock %0d cycles after %s, at most %0d", lock_cycle - from_cycle, what, LockLimit));
+      locked_edges = 0;
+      wait_cycles(512);
+      check(locked_edges == 512, $sformatf("locked held for 512 cycles (%0d)", locked_edges));
+      error_ppm = 1.0e6 * (plant.fb_frequency * plant.period - 1.0);
+      check(error_ppm < 100.0 && error_ppm > -100.0, $sformatf("feedback within 100 ppm (%.1f ppm)", error_ppm));
+      check(!preset && !hold, "loop closed while locked");
+    end
+  endtask
+
+  task automatic check_open_fail(input string what);
+    check(cal_fail, {"cal_fail ", what});
+    check(locked_edges == 0, $sformatf("locked never asserted (%0d edges)", locked_edges));
+    wait_cycles(64);
+    check(preset && hold && vpreset_sel == 2'd1, "loop left open at the middle preset");
+    check(locked_edges == 0 && cal_fail, "cal_fail held and locked low");
+  endtask
+
+  // CASES
+  task automatic cold_start(input string name, input string corner, input integer select);
+    logic ok;
+    real fref;
+    fref = 0.4;
+    begin_case(name, corner, fref, ok);
+    apply_reset;
+    if (select != 3) begin
+      write_register(AddressDivide, 8'(select));
+    end
+    wait_outcome(4 * LockLimit);
+    check_band(select, fref);
+    check_trim(select);
+    check_lock(reset_cycle, "from reset");
+    if (lock_cycle >= 0) begin
+      $display("logic: NOTE %s band %0d trim %0d lock after %0d cycles", name, band, trim, lock_cycle - reset_cycle);
+    end
+    end_case;
+  endtask
+
+  task automatic out_of_band(input string name, input logic high_end);
+    logic ok;
+    real fref;
+    begin_case(name, "tt", 0.4, ok);
+    if (high_end) begin
+      fref = 1.015 * plant.oscillator(0, plant.level[2]) / 16.0;
+    end else begin
+      fref = plant.oscillator(15, plant.level[0]) / 16.0 / 1.015;
+    end
+    half_period = 0.5 / fref;
+    plant.period = 1.0 / fref;
+    apply_reset;
+    wait_outcome(4 * LockLimit);
+    check(band == (high_end ? 4'd0 : 4'd15), $sformatf("search ends at band %0d", band));
+    check_open_fail("for a reference 1.5% beyond the range");
+    end_case;
+  endtask
+
+  // A target between the middle frequencies of bands 5 and 6 at N = 12, nearer one of them.
+  task automatic band_edge(input string name, input real fraction);
+    logic ok;
+    real fref;
+    begin_case(name, "tt", 0.4, ok);
+    fref = (plant.oscillator(5, plant.level[1]) * (1.0 - fraction) + plant.oscillator(6, plant.level[1]) * fraction) / 12.0;
+    half_period = 0.5 / fref;
+    plant.period = 1.0 / fref;
+    apply_reset;
+    write_register(AddressDivide, 8'd1);
+    wait_outcome(4 * LockLimit);
+    check(band == (fraction > 0.5 ? 4'd6 : 4'd5), $sformatf("band %0d is the nearer of 5 and 6", band));
+    check_band(1, fref);
+    check_trim(1);
+    check_lock(reset_cycle, "from reset");
+    end_case;
+  endtask
+
+  task automatic divide_during_trim;
+    logic ok;
+    integer write_cycle;
+    integer start;
+    begin_case("divide_write_during_trim", "tt", 0.4, ok);
+    apply_reset;
+    start = cycle;
+    while (vpreset_sel != 2'd0 && cycle - start < LockLimit) begin
+      @(posedge clk);
+    end
+    check(vpreset_sel == 2'd0, "trim reached its low level");
+    wait_cycles(100);
+    write_register(AddressDivide, 8'd0);
+    write_cycle = cycle;
+    wait_cycles(6);
+    check(preset && hold && vpreset_sel == 2'd1 && band == 4'd8, "the write restarts the search at the middle preset");
+    check(locked_edges == 0, "no lock before the write");
+    wait_outcome(4 * LockLimit);
+    check(nsel == 2'd0, "nsel follows the write");
+    check_band(0, 0.4);
+    check_trim(0);
+    check_lock(write_cycle, "from the write");
+    end_case;
+  endtask
+
+  task automatic reset_during_search;
+    logic ok;
+    begin_case("reset_during_search", "tt", 0.4, ok);
+    apply_reset;
+    wait_cycles(64 + 150);
+    check(preset && vpreset_sel == 2'd1 && !locked, "search in progress");
+    @(negedge clk);
+    rst_n = 1'b0;
+    #(0.1);
+    check(!en && preset && hold && !locked && !cal_fail && band == 4'd0 && trim == 5'd0 && nsel == 2'd3 && vpreset_sel == 2'd1,
+          "outputs at their reset values at once");
+    wait_cycles(5);
+    check(!en && preset && hold && !locked && !cal_fail && band == 4'd0, "outputs held in reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+    reset_cycle = cycle;
+    wait_outcome(4 * LockLimit);
+    check_band(3, 0.4);
+    check_trim(3);
+    check_lock(reset_cycle, "from the second reset");
+    end_case;
+  endtask
+
+  task automatic feedback_stops;
+    logic ok;
+    integer stop_cycle;
+    integer start;
+    begin_case("feedback_stops", "tt", 0.4, ok);
+    apply_reset;
+    wait_outcome(4 * LockLimit);
+    check(lock_cycle >= 0, "locked before the stop");
+    wait_cycles(100);
+    plant.fb_stopped = 1'b1;
+    stop_cycle = cycle;
+    while (locked && cycle - stop_cycle < 64) begin
+      @(posedge clk);
+    end
+    check(!locked && cycle - stop_cycle <= 8, $sformatf("locked drops %0d cycles after the stop", cycle - stop_cycle));
+    locked_edges = 0;
+    start = cycle;
+    while (!cal_fail && cycle - start < 4 * LockLimit) begin
+      @(posedge clk);
+    end
+    check_open_fail("after the feedback stops");
+    end_case;
+  endtask
+
+  task automatic band_override;
+    logic ok;
+    begin_case("band_override", "tt", 0.4, ok);
+    apply_reset;
+    write_register(AddressBand, 8'h13);
+    wait_cycles(2);
+    band_changes = 0;
+    wait_outcome(4 * LockLimit);
+    check(band == 4'd3 && band_changes == 0, $sformatf("band stays at the override 3 (%0d changes)", band_changes));
+    check_trim(3);
+    check_lock(reset_cycle, "from reset");
+    end_case;
+  endtask
+
+  task automatic trim_override;
+    logic ok;
+    logic [7:0] data;
+    begin_case("trim_override", "tt", 0.4, ok);
+    apply_reset;
+    write_register(AddressTrim, 8'h27);
+    wait_outcome(4 * LockLimit);
+    check(trim == 5'd7, $sformatf("trim %0d is the override 7", trim));
+    read_register(AddressTrim, data);
+    check(data == 8'h27, $sformatf("TRIM reads back %02x", data));
+    check_band(3, 0.4);
+    check_lock(reset_cycle, "from reset");
+    end_case;
+  endtask
+
+  task automatic bypass_and_registers;
+    logic ok;
+    logic [7:0] data;
+    begin_case("bypass_and_registers", "tt", 0.4, ok);
+    apply_reset;
+    read_register(AddressDivide, data);
+    check(data == 8'h03, $sformatf("DIVIDE resets to 3 (%02x)", data));
+    write_register(AddressControl, 8'h01);
+    check(bypass, "bypass follows CONTROL");
+    read_register(AddressControl, data);
+    check(data == 8'h01, $sformatf("CONTROL reads back %02x", data));
+    write_register(AddressBand, 8'h05);
+    read_register(AddressBand, data);
+    check(data == 8'h05, $sformatf("BAND reads back %02x", data));
+    wait_outcome(4 * LockLimit);
+    check_band(3, 0.4);
+    check_lock(reset_cycle, "from reset with bypass set");
+    read_register(AddressStatus, data);
+    check(data == 8'h01, $sformatf("STATUS reads locked (%02x)", data));
+    write_register(AddressControl, 8'h00);
+    check(!bypass && locked, "bypass clears and lock stays");
+    end_case;
+  endtask
+
+  // At N = 10 the oscillator slows by 25% after lock, faster than the loop can follow.
+  task automatic loss_of_lock;
+    logic ok;
+    integer drop_cycle;
+    integer start;
+    begin_case("loss_of_lock", "tt", 0.4, ok);
+    apply_reset;
+    write_register(AddressDivide, 8'd0);
+    wait_outcome(4 * LockLimit);
+    check(lock_cycle >= 0, "locked before the drift");
+    wait_cycles(100);
+    plant.scale = 0.75;
+    start = cycle;
+    while (locked && cycle - start < 512) begin
+      @(posedge clk);
+    end
+    drop_cycle = cycle;
+    check(!locked, $sformatf("locked drops %0d cycles after a 25%% drift", drop_cycle - start));
+    wait_cycles(4);
+    check(preset && hold, "a new search starts");
+    wait_outcome(4 * LockLimit);
+    check_band(0, 0.4);
+    check_trim(0);
+    check_lock(drop_cycle, "after the loss");
+    end_case;
+  endtask
+
+  // The pump does nothing after close, so the loop slips 1% of the cycles.
+  task automatic slipping_loop;
+    logic ok;
+    real fref;
+    integer start;
+    begin_case("slipping_loop_times_out", "tt", 0.4, ok);
+    fref = plant.oscillator(2, plant.level[1]) / 16.0 / 1.01;
+    half_period = 0.5 / fref;
+    plant.period = 1.0 / fref;
+    plant.pump_dead = 1'b1;
+    apply_reset;
+    start = cycle;
+    wait_outcome(4 * LockLimit);
+    check(band == 4'd2, $sformatf("band %0d is 2", band));
+    check_open_fail("after the close times out");
+    end_case;
+  endtask
+
+  // RUN
+  initial begin
+    if (!$value$plusargs("tables=%s", tables)) begin
+      tables = "tests/cases/logic";
+    end
+    cold_start("cold_tt_n10", "tt", 0);
+    cold_start("cold_tt_n12", "tt", 1);
+    cold_start("cold_tt_n14", "tt", 2);
+    cold_start("cold_tt_n16", "tt", 3);
+    cold_start("cold_ss_n10", "ss", 0);
+    cold_start("cold_ss_n16", "ss", 3);
+    cold_start("cold_ff_n10", "ff", 0);
+    cold_start("cold_ff_n16", "ff", 3);
+    out_of_band("beyond_highest_band", 1'b1);
+    out_of_band("beyond_lowest_band", 1'b0);
+    band_edge("band_edge_nearer_slower", 0.7);
+    band_edge("band_edge_nearer_faster", 0.3);
+    divide_during_trim;
+    reset_during_search;
+    feedback_stops;
+    band_override;
+    trim_override;
+    bypass_and_registers;
+    loss_of_lock;
+    slipping_loop;
+    $display("logic: SUMMARY cases = %0d failures = %0d reset_unknowns = %0d", cases, failures, reset_unknowns);
+    $display("logic: COMPLETE");
+    $finish;
+  end
+
+endmodule
