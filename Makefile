@@ -4,10 +4,13 @@ CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 
-.PHONY: loop test unit arguments
+.PHONY: loop logic test unit arguments
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+logic:
+	signoff sim $(CONFIG) logic
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

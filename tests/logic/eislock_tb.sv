@@ -376,6 +376,7 @@ module eislock_tb;
     check_band(0, 0.4);
     check_trim(0);
     check_lock(write_cycle, "from the write");
+    $display("logic: NOTE divide_write_during_trim lock after %0d cycles from the write", lock_cycle - write_cycle);
     end_case;
   endtask
 
@@ -417,6 +418,7 @@ module eislock_tb;
       @(posedge clk);
     end
     check(!locked && cycle - stop_cycle <= 8, $sformatf("locked drops %0d cycles after the stop", cycle - stop_cycle));
+    $display("logic: NOTE feedback_stops locked drops %0d cycles after the stop", cycle - stop_cycle);
     locked_edges = 0;
     start = cycle;
     while (!cal_fail && cycle - start < 4 * LockLimit) begin
@@ -497,12 +499,14 @@ module eislock_tb;
     end
     drop_cycle = cycle;
     check(!locked, $sformatf("locked drops %0d cycles after a 25%% drift", drop_cycle - start));
+    $display("logic: NOTE loss_of_lock locked drops %0d cycles after the drift", drop_cycle - start);
     wait_cycles(4);
     check(preset && hold, "a new search starts");
     wait_outcome(4 * LockLimit);
     check_band(0, 0.4);
     check_trim(0);
     check_lock(drop_cycle, "after the loss");
+    $display("logic: NOTE loss_of_lock band %0d trim %0d lock again after %0d cycles", band, trim, lock_cycle - drop_cycle);
     end_case;
   endtask
 

@@ -1,0 +1,105 @@
+# Control logic
+
+The control logic calibrates and watches the loop from the reference clock. After reset it enables the bias, searches the oscillator band at the middle preset level, counts the feedback at the low and high levels to judge the target and set the pump trim, and then closes the loop and waits for lock. Every step runs on counts of feedback edges over a fixed number of reference cycles, so the logic needs no knowledge of the reference frequency or of N.
+
+The RTL is synthesisable SystemVerilog in rtl/, one module a file. Icarus 13 (`iverilog -g2012`) and Yosys with read_slang both read it.
+
+| Module | Function |
+|---|---|
+| eislock_ctrl | top, reset synchroniser, register block, output registers for band and trim |
+| eislock_seq | state machine from bias enable to lock, fail and restart |
+| eislock_count | fb edge counter in the fb domain, Gray-coded two-flop crossing, settle and count windows |
+| eislock_band | four binary steps at the middle preset and a fifth count of the neighbouring band |
+| eislock_trim | counts at the low and high levels, reachability, code = clamp(round(K/dC) − 16, 0, 31) |
+| eislock_lockdet | running reference-minus-feedback cycle difference, lock and loss of lock |
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | reference clock, 400 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released on the second clk edge |
+| fb | in | 1 | feedback clock from the divider |
+| reg_we, reg_addr, reg_wdata | in | 1, 3, 8 | register write on a rising clk edge while reg_we is high |
+| reg_rdata | out | 8 | register read for reg_addr (combinational from registers) |
+| en | out | 1 | bias enable, low only in reset |
+| hold | out | 1 | holds the detector in reset, high whenever preset is high |
+| preset | out | 1 | ties the filter to vpreset |
+| bypass | out | 1 | CONTROL[0] |
+| vpreset_sel | out | 2 | 0 low level, 1 middle, 2 high |
+| band, trim, nsel | out | 4, 5, 2 | to the pins of eislock_pll |
+| locked, cal_fail | out | 1 each | status |
+
+Every output comes from a flop or from a multiplexer of flops, and every flop has a reset value, so all outputs are known from the moment rst_n falls.
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | DIVIDE | [1:0] nsel, N = 2·(5 + nsel). A write starts a new calibration | 3 |
+| 1 | BAND | [4] override, [3:0] band. With override set the search is skipped | 0 |
+| 2 | TRIM | [5] override, [4:0] trim | 0 |
+| 3 | CONTROL | [0] bypass | 0 |
+| 4 | STATUS | [0] locked, [1] cal_fail, read only | 0 |
+
+Addresses 5 to 7 read zero. BAND and TRIM read back what was written, not the chosen codes, which are on the band and trim pins. Writes in the two cycles after rst_n rises are lost, because the register block is still in its synchronised reset.
+
+## Sequence
+
+| Step | Reference cycles | Outputs |
+|---|---|---|
+| Reset | while rst_n is low | en low, preset and hold high, middle level |
+| Reset release | 2 | synchroniser |
+| Bias settle | 64 | en high, preset and hold high, middle level |
+| Band search | 5 × (16 settle + 64 count) + 14 | middle level, band = trial band |
+| Trim | 2 × (16 settle + 256 count) + 6 | low level, then high level |
+| Centre | 16 | middle level again, the trim division runs alongside |
+| Close and lock detect | 256 at least, time-out 1024 | preset and hold low |
+| Total to locked in the bench | 1303 | 3.26 µs at 400 MHz |
+
+The count windows start after the settle cycles and run over BandWindow or TrimWindow reference cycles of eislock_pkg. The target count is the window length itself, because a locked fb runs at the reference frequency.
+
+- **Band search.** The trial bit stays set while the band counts more than the target (band 0 is the fastest). After four steps the target lies between the last trial band and its neighbour, one of which has not been counted. The fifth count takes that neighbour, and the band whose count lies nearer the target is kept. When the search runs off the slow end at band 15, the neighbour is band 14.
+- **Trim and reachability.** The target is reachable only when the low-level count is at most TrimWindow, the high-level count at least TrimWindow, and the high count exceeds the low one. Otherwise cal_fail is raised at once. A reachable target gives dC = high − low, and a restoring divider finds round(K/dC) = floor((2K + dC)/(2dC)) one bit a cycle during the centring settle.
+- **Centre.** The loop is closed from the middle level, where the band was judged nearest, rather than from the high trim level.
+- **Lock.** The lock detector takes the reference-minus-feedback cycle difference at close as its base. Lock needs the difference within ±1 of the base for 4 windows of 64 cycles. A step to ±2 restarts the attempt before lock, and after lock it is a loss of lock.
+
+## Special cases
+
+| Event | Response |
+|---|---|
+| Target out of reach at the trim | cal_fail, loop left open at the middle preset (preset and hold high), locked never asserted |
+| No lock within 1024 cycles of close | cal_fail, loop left open at the middle preset |
+| Loss of lock | locked drops, a new band search starts at the middle preset |
+| Write to DIVIDE | the calibration restarts from the band search and cal_fail clears. A write during the bias settle only sets N, because the search has not started |
+| BAND override | band follows the register at once. The search is skipped, but the trim counts still run on that band and judge reachability |
+| TRIM override | trim follows the register at once. The counts still run and judge reachability |
+| Feedback clock stops | the difference grows by one each cycle, so locked drops within 8 cycles (4 in the bench). The search that follows counts nothing, the trim finds the target out of reach and cal_fail is raised. The logic stays in cal_fail until a DIVIDE write or a reset, even if fb returns |
+| cal_fail | cleared only by a DIVIDE write or reset |
+
+## Clock crossing
+
+The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 3.7 times the reference at the ring's ceiling). The 12-bit counter covers 951 edges in a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
+
+## Bench
+
+`tclsh benches/logic.tcl` (or `make logic`, through `signoff sim`) compiles the RTL with the testbench in tests/logic/ and runs it in Icarus. The testbench closes the loop around a behavioural plant and checks itself. The plant's oscillator comes from a per-corner table (tests/cases/logic/plant_<corner>.txt) of the 16 bands at the three preset levels, interpolated in vctrl. vctrl follows the selected level with a first-order slew while preset is high. With the loop closed, a sampled second-order loop with a detector that saturates at one cycle moves vctrl, so the frequency reaches N·fref if the band can reach it within 0 V to vdd, and otherwise vctrl rails and cycles slip. Its gain scales with (16 + trim) and the trim span, so a trim that meets the formula gives the nominal gain.
+
+The tables are generated by tests/cases/logic/plant_tables.tcl from the model bench's figures, or from the osc bench's figures while the model bench is not in the configuration, and their first line names the source.
+
+| Case | Checks |
+|---|---|
+| cold_tt_n10, n12, n14, n16 | band is the plant's nearest (within one count), both trim counts within 1.25 of the plant, trim equals the formula on the logic's counts, lock within 2000 cycles of reset, lock held 512 cycles with fb within 100 ppm |
+| cold_ss_n10, n16 and cold_ff_n10, n16 | as above on the ss and ff tables |
+| beyond_highest_band, beyond_lowest_band | reference 1.5% beyond band 0 at the high level or band 15 at the low level: search ends at the end band, cal_fail, locked never asserted, loop open at the middle preset |
+| band_edge_nearer_slower, nearer_faster | target at 70% and 30% of the way between the middle frequencies of bands 5 and 6 at N = 12: the nearer band is kept |
+| divide_write_during_trim | the write restarts the search at the middle preset, then lock at N = 10 |
+| reset_during_search | outputs at their reset values at once and through reset, then lock |
+| feedback_stops | locked drops within 8 cycles, then cal_fail with the loop open |
+| band_override | band stays at 3 with no search, trim from band 3's counts, lock |
+| trim_override | trim 7 from the register, lock |
+| bypass_and_registers | bypass and register read-back, STATUS, lock with bypass set |
+| loss_of_lock | oscillator 25% slower after lock at N = 10: locked drops, a new search starts, lock again |
+| slipping_loop_times_out | pump dead after close with fb 1% fast: the loop slips, cal_fail after the time-out, locked never asserted |
+
+In every case hold must be high on every clk edge where preset is high, and reset_unknowns counts the clk edges with any unknown output from the start of each reset. The run prints failures, cases and reset_unknowns and lists each missed case.
