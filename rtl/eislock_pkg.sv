@@ -1,4 +1,6 @@
 // Constants shared by the control logic and the loop design scripts.
+`timescale 1ns / 1ps
+
 package eislock_pkg;
 
   // CALIBRATION

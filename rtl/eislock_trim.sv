@@ -43,15 +43,15 @@ module eislock_trim
   logic [Width-1:0]       count_high;
   logic [Width-1:0]       difference;
   logic [DivideWidth-1:0] numerator;
-  logic [DivideWidth:0]   remainder;
+  logic [DivideWidth-1:0] remainder;
   logic [DivideWidth-1:0] quotient;
   logic [DivideWidth:0]   trial_remainder;
   logic [DivideWidth:0]   divisor;
   logic [4:0]             quotient_bit;
 
   assign difference      = count_high - count_low;
-  assign divisor         = {difference, 1'b0};
-  assign trial_remainder = {remainder[DivideWidth-1:0], numerator[DivideWidth-1]};
+  assign divisor         = (DivideWidth + 1)'({difference, 1'b0});
+  assign trial_remainder = {remainder, numerator[DivideWidth-1]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -119,10 +119,10 @@ module eislock_trim
             numerator    <= numerator << 1;
             quotient_bit <= quotient_bit - 1'b1;
             if (trial_remainder >= divisor) begin
-              remainder <= trial_remainder - divisor;
+              remainder <= DivideWidth'(trial_remainder - divisor);
               quotient  <= {quotient[DivideWidth-2:0], 1'b1};
             end else begin
-              remainder <= trial_remainder;
+              remainder <= trial_remainder[DivideWidth-1:0];
               quotient  <= {quotient[DivideWidth-2:0], 1'b0};
             end
             if (quotient_bit == 5'd1) begin

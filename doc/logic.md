@@ -2,7 +2,7 @@
 
 The control logic calibrates and watches the loop from the reference clock. After reset it enables the bias, searches the oscillator band at the middle preset level, counts the feedback at the low and high levels to judge the target and set the pump trim, and then closes the loop and waits for lock. Every step runs on counts of feedback edges over a fixed number of reference cycles, so the logic needs no knowledge of the reference frequency or of N.
 
-The RTL is synthesisable SystemVerilog in rtl/, one module a file. Icarus 13 (`iverilog -g2012`) and Yosys with read_slang both read it.
+The RTL is synthesisable SystemVerilog in rtl/, one module a file, with a timescale of 1 ns / 1 ps in each file for d_cosim. Icarus 13 (`iverilog -g2012`), Verilator's lint and Yosys with read_slang all read it, with eislock_pkg compiled first.
 
 | Module | Function |
 |---|---|
@@ -74,7 +74,7 @@ The count windows start after the settle cycles and run over BandWindow or TrimW
 | Write to DIVIDE | the calibration restarts from the band search and cal_fail clears. A write during the bias settle only sets N, because the search has not started |
 | BAND override | band follows the register at once. The search is skipped, but the trim counts still run on that band and judge reachability |
 | TRIM override | trim follows the register at once. The counts still run and judge reachability |
-| Feedback clock stops | the difference grows by one each cycle, so locked drops within 8 cycles (4 in the bench). The search that follows counts nothing, the trim finds the target out of reach and cal_fail is raised. The logic stays in cal_fail until a DIVIDE write or a reset, even if fb returns |
+| Feedback clock stops | the difference grows by one each cycle, so locked drops within 8 cycles (7 in the bench). The search that follows counts nothing, the trim finds the target out of reach and cal_fail is raised. The logic stays in cal_fail until a DIVIDE write or a reset, even if fb returns |
 | cal_fail | cleared only by a DIVIDE write or reset |
 
 ## Clock crossing
