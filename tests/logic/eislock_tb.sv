@@ -318,21 +318,21 @@ module eislock_tb;
     end_case;
   endtask
 
-  task automatic out_of_band(input string name, input logic high_end);
+  task automatic out_of_band(input string name, input logic high_end, input real beyond);
     logic ok;
     real fref;
     begin_case(name, "tt", 0.4, ok);
     if (high_end) begin
-      fref = 1.015 * plant.oscillator(0, plant.level[2]) / 16.0;
+      fref = (1.0 + beyond) * plant.oscillator(0, plant.level[2]) / 16.0;
     end else begin
-      fref = plant.oscillator(15, plant.level[0]) / 16.0 / 1.015;
+      fref = plant.oscillator(15, plant.level[0]) / 16.0 / (1.0 + beyond);
     end
     half_period = 0.5 / fref;
     plant.period = 1.0 / fref;
     apply_reset;
     wait_outcome(4 * LockLimit);
     check(band == (high_end ? 4'd0 : 4'd15), $sformatf("search ends at band %0d", band));
-    check_open_fail("for a reference 1.5% beyond the range");
+    check_open_fail($sformatf("for a reference %.1f%% beyond the range", 100.0 * beyond));
     end_case;
   endtask
 
@@ -476,6 +476,9 @@ module eislock_tb;
     check_lock(reset_cycle, "from reset with bypass set");
     read_register(AddressStatus, data);
     check(data == 8'h01, $sformatf("STATUS reads locked (%02x)", data));
+    write_register(AddressStatus, 8'h00);
+    read_register(AddressStatus, data);
+    check(data == 8'h01, $sformatf("a write leaves STATUS alone (%02x)", data));
     write_register(AddressControl, 8'h00);
     check(!bypass && locked, "bypass clears and lock stays");
     end_case;
@@ -538,11 +541,17 @@ module eislock_tb;
     cold_start("cold_tt_n14", "tt", 2);
     cold_start("cold_tt_n16", "tt", 3);
     cold_start("cold_ss_n10", "ss", 0);
+    cold_start("cold_ss_n12", "ss", 1);
+    cold_start("cold_ss_n14", "ss", 2);
     cold_start("cold_ss_n16", "ss", 3);
     cold_start("cold_ff_n10", "ff", 0);
+    cold_start("cold_ff_n12", "ff", 1);
+    cold_start("cold_ff_n14", "ff", 2);
     cold_start("cold_ff_n16", "ff", 3);
-    out_of_band("beyond_highest_band", 1'b1);
-    out_of_band("beyond_lowest_band", 1'b0);
+    out_of_band("beyond_highest_band", 1'b1, 0.015);
+    out_of_band("beyond_lowest_band", 1'b0, 0.015);
+    out_of_band("beyond_highest_band_1pct", 1'b1, 0.01);
+    out_of_band("beyond_lowest_band_1pct", 1'b0, 0.01);
     band_edge("band_edge_nearer_slower", 0.7);
     band_edge("band_edge_nearer_faster", 0.3);
     divide_during_trim;
