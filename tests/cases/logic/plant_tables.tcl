@@ -1,9 +1,3 @@
-# Writes plant_<corner>.txt for the logic bench from the model bench's figures, or from the
-# osc bench's figures while the model bench is not in the configuration.
-#   tclsh tests/cases/logic/plant_tables.tcl ?-source model|osc? ?-reuse? ?-log path? ?corner ...?
-# With -reuse the last run's command.log is read and no simulation is started, and -log
-# names a saved command.log of one corner instead.
-
 namespace eval plant {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join [file dirname [file normalize [info script]]] .. .. ..]]
@@ -118,6 +112,10 @@ proc plant::generate {source corner reuse {log ""}} {
     puts "plant_$corner.txt from the $source bench"
 }
 
+# tclsh tests/cases/logic/plant_tables.tcl ?-source model|osc? ?-reuse? ?-log path? ?corner ...?
+# The source is the model bench when the configuration has one, else the osc bench. With
+# -reuse the last run's command.log is read and nothing is simulated, and -log names a
+# saved command.log of one corner.
 proc plant::main {arguments} {
     set source ""
     set reuse 0
