@@ -87,7 +87,7 @@ Rfloat pre_pgate pre_bias {2Meg*rscale}
 Npre_bias pre_bias pre_bias vdd vdd pmos_lvt nfin=4
 Rpre_bias pre_bias common {225k*rscale}
 Rzero pre_first pre_comp {1k*rscale}
-Ccomp pre_comp vpreset {0.1p*cscale}
+Ccomp pre_comp vpreset {0.05p*cscale}
 * LEVEL SELECT
 * Rsel1 and Rsel0 are short by the on resistance of their switches. Off-switch leakage
 * at 125 C raises the low level, so the switches stay small.
