@@ -1,13 +1,13 @@
 .subckt eislock_bias en vpreset_sel1 vpreset_sel0 iu_out vbn_boost vbp_boost vpreset vdd vss
 * SUPPLY DIVIDER
-* Taps at 0.86, 0.38 and 0.14 of the supply. The 0.38 tap sits 0.5 mV low to take out
-* the enable switch drop and the buffer's own offset. With en low the common node
+* Taps at 0.86, 0.38 and 0.14 of the supply. The 0.38 tap sits about 1 mV low to take
+* out the enable switch drop and the buffer's own offset. With en low the common node
 * floats, every tap rises to vdd and every branch of the block is off.
 Rdiv_top vdd tap86 {24.5k*rscale}
 Rdiv_86 tap86 tap38 {84.238k*rscale}
 Rdiv_38 tap38 tap14 {41.762k*rscale}
 Rdiv_14 tap14 common {24.5k*rscale}
-* 256 fins, about 0.3 mV at 40 uA
+* 256 fins, about 0.6 mV at 40 uA
 Nenable common en vss vss nmos_lvt nfin=256
 Cref tap38 vss {0.05p*cscale}
 * BOOSTER REPLICAS
@@ -41,6 +41,8 @@ Rdrive_source vdd drive_source {25k*rscale}
 * 64 fins, same density and degeneration as the mirror
 Niu_drive iu_gate iu_first drive_source vdd pmos_lvt nfin=64
 Rdrive_load iu_gate common {400k*rscale}
+* Miller capacitor with a nulling resistor near 1/gm of the driver. Without the resistor
+* the capacitor's feed-forward path puts a right-half-plane zero inside the loop band.
 Ciu_comp iu_gate iu_comp {0.3p*cscale}
 Riu_zero iu_comp iu_first {60k*rscale}
 * COPIES
@@ -65,7 +67,7 @@ Niu_out_drain iu_out iu_gate out_upper vdd pmos_lvt nfin=128
 * PRESET BUFFER
 * Two stages around the 0.38 vdd tap, gain 1, 1.32 or 1.61. The pull-up gate follows the
 * first stage through Cbat and takes its quiescent level from the bias diode through
-* Rfloat, so both output devices push on a step while the pull-up idles near 75 uA.
+* Rfloat, so both output devices push on a step while the pull-up idles at 66 to 96 uA.
 Rpt pre_tail vdd {13k*rscale}
 * 128 fins, about 10 uA each side
 Npre_ref pre_first tap38 pre_tail vdd pmos_lvt nfin=128
