@@ -32,6 +32,6 @@ Mismatch, 32 seeds of delvtrand with a sigma of 0.020/√nfin V on every device 
 
 - Select-switch leakage: at 125 °C the off select switches leak about 1.5 nA a fin into the feedback network and raise the low level. With 32-fin switches the low level rose 4.0 mV at ss and 5.7 mV at ff, 0.665 V, 125 °C. With 8-fin switches it rises 0.8 to 1.3 mV, and their on resistance is taken out of Rsel1 and Rsel0.
 - Systematic offset: the first stage has a gain of only 17 to 26 at 125 °C. A 160-fin driver left its gate 12 to 34 mV below the mirror node, which put the high level 1.5 to 2.3 mV low at the hot corners. The 96-fin driver runs at the mirror's density, and the offset is now within ±0.65 mV at every corner and level.
-- Slew into the new filter (55.6 pF at ss): a class-A pull-up would need about 450 µA to step 0.15 V in 20 ns. The pull-up now follows the driver through Cbat, so both output devices push during a step and the quiescent current stays near 75 µA.
+- Slew into the new filter (55.6 pF at ss): a class-A pull-up would need about 430 µA to step 0.15 V in 20 ns. The pull-up now follows the driver through Cbat, so both output devices push during a step and the quiescent current stays near 75 µA.
 - Overshoot: with 0.1 pF of compensation the upward step at ss overshot by 4.9 mV at vpreset and took 38 ns to come within 1 mV. With 0.05 pF it takes 24.5 ns. The buffer alone, with the switch open, settles to 1 mV in 1 to 2 ns without ringing at tt, ss and ff.
 - Start-up: 0.2 pF on the divider taps once made Iu settle in 160 to 230 ns. The taps now carry 0.05 pF.

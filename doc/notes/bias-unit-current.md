@@ -10,7 +10,7 @@ All figures are from design decks of the block alone, on the schematic, with iu_
 | ss | 0.7880 µA | 0.7917 µA | 0.7958 / 0.7811 µA | 45 ns |
 | ff | 1.3147 µA | 1.3126 µA | 1.3269 / 1.3053 µA | 49 ns |
 | ss, 0.665 V, −40 °C | 0.7916 µA | 0.7917 µA | 0.7987 / 0.7862 µA | 54 ns |
-| ff, 0.665 V, 125 °C | 1.1796 µA | 1.1873 µA | 1.1938 / 1.1674 µA | 18 ns |
+| ff, 0.665 V, 125 °C | 1.1796 µA | 1.1875 µA | 1.1938 / 1.1674 µA | 18 ns |
 
 Mismatch, 32 seeds of delvtrand with a sigma of 0.020/√nfin V on every device of the block: 1σ of Iu is 1.41% at tt, 1.38% at ss and 1.38% at ff.
 
