@@ -1,0 +1,261 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib model.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+set pi [expr {acos(-1)}]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value / $expected - 1) <= $tolerance}]
+}
+
+# A filter response of known parts, {frequencies real imaginary}.
+proc response {r1 c1 c2} {
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set f [expr {1e4 * 10 ** ($k / 10.0)}]
+        lassign [model::filter_impedance $r1 $c1 $c2 [expr {2 * $::pi * $f}]] zr zi
+        lappend frequencies $f
+        lappend real $zr
+        lappend imaginary $zi
+    }
+    return [list $frequencies $real $imaginary]
+}
+
+# LINEAR ALGEBRA
+
+test squares-known {an exact system of three unknowns is solved} -body {
+    lmap value [model::least_squares {{1 0 0 2} {0 2 0 6} {1 1 1 6} {0 0 1 1}}] {format %.6f $value}
+} -result {2.000000 3.000000 1.000000}
+
+test squares-singular {a column of zeros fails} -body {
+    model::least_squares {{1 0 2} {2 0 4}}
+} -returnCodes error -match glob -result {*singular*}
+
+# FILTER FIT
+
+test filter-known {R1, C1 and C2 come back from their own response} -body {
+    set fit [model::fit_filter {*}[response 1.9e3 45e-12 1.3e-12]]
+    list [near [dict get $fit r1] 1.9e3 1e-6] [near [dict get $fit c1] 45e-12 1e-6] [near [dict get $fit c2] 1.3e-12 1e-6]
+} -result {1 1 1}
+
+test filter-c1-doubled {a response with C1 doubled gives C1 twice as large, the rest unchanged} -body {
+    set fit [model::fit_filter {*}[response 1.9e3 90e-12 1.3e-12]]
+    list [near [dict get $fit c1] 90e-12 1e-6] [near [dict get $fit r1] 1.9e3 1e-6] [near [dict get $fit c2] 1.3e-12 1e-6]
+} -result {1 1 1}
+
+test filter-swapped {C1 and C2 swapped are told apart} -body {
+    set fit [model::fit_filter {*}[response 1.9e3 1.3e-12 45e-12]]
+    list [near [dict get $fit c1] 1.3e-12 1e-5] [near [dict get $fit c2] 45e-12 1e-5]
+} -result {1 1}
+
+test filter-resistor {a plain resistor does not fit the filter} -body {
+    model::fit_filter {1e4 1e5 1e6 1e7} {1e3 1e3 1e3 1e3} {0 0 0 0}
+} -returnCodes error -match regexp -result {does not fit|singular}
+
+test filter-garbled {a garbled impedance fails} -body {
+    lassign [response 1.9e3 45e-12 1.3e-12] frequencies real imaginary
+    lset real 7 1.2e3x
+    model::fit_filter $frequencies $real $imaginary
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test filter-short {a response with an imaginary part missing fails} -body {
+    lassign [response 1.9e3 45e-12 1.3e-12] frequencies real imaginary
+    model::fit_filter $frequencies $real [lrange $imaginary 0 end-1]
+} -returnCodes error -match glob -result {*one real and one imaginary*}
+
+# TUNING CURVES
+
+test curve-cubic {a cubic comes back from eleven of its points} -body {
+    set points {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set v [expr {0.25 + 0.02 * $k}]
+        set x [expr {$v - 0.35}]
+        lappend points [list $v [expr {6.4e9 + 10e9 * $x - 8e9 * $x ** 2 + 20e9 * $x ** 3}]]
+    }
+    set curve [model::fit_curve $points]
+    list [near [dict get $curve c0] 6.4e9 1e-9] [near [dict get $curve c1] 10e9 1e-6] \
+        [near [dict get $curve c2] -8e9 1e-6] [near [dict get $curve c3] 20e9 1e-5]
+} -result {1 1 1 1}
+
+test curve-three {three points give the quadratic through them} -body {
+    set curve [model::fit_curve {{0.45 5.0e9} {0.25 3.0e9} {0.35 4.2e9}}]
+    list [format %.4g [model::curve_value $curve 0.25]] [format %.4g [model::curve_value $curve 0.35]] \
+        [format %.4g [model::curve_value $curve 0.45]] [format %.4g [dict get $curve c3]]
+} -result {3e+09 4.2e+09 5e+09 0}
+
+test curve-outside {outside its range a curve goes on along its end slope} -body {
+    set curve [model::fit_curve {{0.25 3.0e9} {0.35 4.2e9} {0.45 5.0e9}}]
+    set slope [model::curve_slope $curve 0.45]
+    list [format %.4g $slope] [expr {abs([model::curve_value $curve 0.50] - 5.0e9 - 0.05 * $slope) < 1}]
+} -result {6e+09 1}
+
+test curve-solve {the control voltage for a frequency is found on the curve} -body {
+    set curve [model::fit_curve {{0.25 3.0e9} {0.35 4.0e9} {0.45 5.0e9}}]
+    format %.6f [model::curve_solve $curve 4.5e9]
+} -result 0.400000
+
+test curve-solve-outside {a frequency beyond the curve fails} -body {
+    model::curve_solve [model::fit_curve {{0.25 3.0e9} {0.35 4.0e9} {0.45 5.0e9}}] 5.5e9
+} -returnCodes error -match glob -result {*outside the curve*}
+
+test curve-falling {a falling curve cannot be solved} -body {
+    model::curve_solve [model::fit_curve {{0.25 5.0e9} {0.35 4.0e9} {0.45 3.0e9}}] 4.5e9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test curve-outlier {a point a factor of 2 off the other ten fails the fit} -body {
+    set points {}
+    for {set k 0} {$k <= 10} {incr k} {
+        set v [expr {0.25 + 0.02 * $k}]
+        lappend points [list $v [expr {4e9 + 8e9 * ($v - 0.35)}]]
+    }
+    lset points 4 1 [expr {2 * [lindex $points 4 1]}]
+    model::fit_curve $points
+} -returnCodes error -match glob -result {*misses the point*}
+
+test curve-garbled {a garbled frequency fails} -body {
+    model::fit_curve {{0.25 3.0e9} {0.35 nan} {0.45 5.0e9}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test curve-double {two points at one control voltage fail} -body {
+    model::fit_curve {{0.25 3.0e9} {0.25 3.1e9} {0.45 5.0e9}}
+} -returnCodes error -match glob -result {*two points*}
+
+# NGSPICE OUTPUT
+
+test values-known {echoed values are read by name} -body {
+    model::read_values [file join $cases model_values.log] {up0 down0 end_s}
+} -result {up0 1.5e-5 down0 -1.6e-5 end_s 3.26504e-6}
+
+test values-missing {a name the log does not give fails} -body {
+    model::read_values [file join $cases model_values.log] {up0 up1}
+} -returnCodes error -match glob -result {*gives no up1*}
+
+test values-garbled {a garbled value fails} -body {
+    model::read_values [file join $cases model_values_garbled.log] {up0 down0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test values-twice {a name given twice fails} -body {
+    model::read_values [file join $cases model_values_twice.log] {up0}
+} -returnCodes error -match glob -result {*more than once*}
+
+test values-no-log {a missing log fails} -body {
+    model::read_values [file join $cases no_such.log] {up0}
+} -returnCodes error -match glob -result {*no log*}
+
+test table-known {a wrdata table is read by columns} -body {
+    model::read_table [file join $cases model_table.txt] {zr zi} frequency
+} -result {{10000.0 100000.0 1000000.0} {1950.0 1800.0 1790.0} {-340000.0 -34000.0 -3500.0}}
+
+test table-cut {a row with a column missing fails} -body {
+    model::read_table [file join $cases model_table_cut.txt] {zr zi} frequency
+} -returnCodes error -match glob -result {*expected 3 columns*}
+
+test table-header {columns other than those asked for fail} -body {
+    model::read_table [file join $cases model_table.txt] {zi zr} frequency
+} -returnCodes error -match glob -result {*has the columns*}
+
+# COLD START WAVEFORMS
+# Presets at the middle level to 40 ns, the low level to 80 ns and the high level to
+# 120 ns, then the loop closed. Rows after the end are zero, as linearize leaves them.
+proc cold_file {path end} {
+    set out [open $path w]
+    puts $out "time v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)"
+    for {set t 0} {$t <= 200} {incr t} {
+        if {$t > $end} {
+            set row [lrepeat 10 0]
+        } elseif {$t <= 40} {
+            set row {0.35 1 0 1 1 0 0 5 13 1}
+        } elseif {$t <= 80} {
+            set row {0.26 1 0 0 1 0 0 5 13 1}
+        } elseif {$t <= 120} {
+            set row {0.44 1 1 0 1 0 0 5 13 1}
+        } else {
+            set row {0.33 0 0 1 0 0 0 5 13 1}
+        }
+        puts $out "[expr {$t * 1e-9}] $row"
+    }
+    close $out
+    return $path
+}
+set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
+
+test cold-locked {a run that stopped at lock gives its lock time, codes and trim levels} -body {
+    set path [cold_file [file join [temporaryDirectory] cold_locked.dat] 150.5]
+    set result [model::read_cold $path $names 150.5e-9]
+    list [format %.1f [expr {[dict get $result lock_s] * 1e9}]] [dict get $result locked] \
+        [dict get $result band] [dict get $result trim] [dict get $result nsel] \
+        [dict get $result trim_low_v] [dict get $result trim_high_v]
+} -result {140.5 1 5 13 1 0.26 0.44}
+
+test cold-unlocked {a run that reached its stop time unlocked gives the stop time} -body {
+    set model::stop 200e-9
+    set path [cold_file [file join [temporaryDirectory] cold_unlocked.dat] 200]
+    set result [model::read_cold $path $names 200e-9]
+    list [format %.1f [expr {[dict get $result lock_s] * 1e9}]] [dict get $result locked]
+} -cleanup {
+    set model::stop 5.5e-6
+} -result {190.0 0}
+
+test cold-short {a run that ended early without lock is not taken for lock} -body {
+    set path [cold_file [file join [temporaryDirectory] cold_short.dat] 200]
+    model::read_cold $path $names 0.5e-9
+} -returnCodes error -match glob -result {*before its first nanosecond*}
+
+# SETTLING
+
+test settling-known {a decay settles where its window first stays within 0.5 ps} -body {
+    set errors [lmap k [lsort -integer [lmap k [lrepeat 200 0] {incr count}]] {expr {30e-12 * exp(-$k / 10.0)}}]
+    lindex [model::settling $errors] 0
+} -result 39
+
+test settling-floor {a turning point that the tail leaves again does not count as settled} -body {
+    set errors {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend errors [expr {$k < 60 ? 30e-12 * exp(-$k / 8.0) : 2e-12 * (1 - exp(-($k - 60) / 40.0))}]
+    }
+    set index [lindex [model::settling $errors] 0]
+    expr {$index > 60}
+} -result 1
+
+test settling-never {a run that keeps moving is not settled} -body {
+    set errors [lmap k [lrepeat 100 0] {expr {[incr step] * 0.1e-12}}]
+    lindex [model::settling $errors] 0
+} -result -1
+
+# PULSES
+
+test pulse-known {two pulses of 40 and 44 ps give a mean of 42 ps} -body {
+    set times {0 1e-9 1.01e-9 1.04e-9 1.05e-9 2e-9 2.01e-9 2.044e-9 2.054e-9 3e-9}
+    set values {0 0 1 1 0 0 1 1 0 0}
+    format %.2f [expr {[model::pulse_width $times $values 0.5 0.5e-9] * 1e12}]
+} -result 42.00
+
+test pulse-one {a single pulse is not enough} -body {
+    model::pulse_width {0 1e-9 1.01e-9 1.04e-9 1.05e-9 2e-9} {0 0 1 1 0 0} 0.5 0.5e-9
+} -returnCodes error -match glob -result {*only 1 whole pulses*}
+
+# STEP DECK
+
+test step-cycles {a step run shorter than 130 cycles is refused} -body {
+    model::step_deck [dict create ndiv 16 fref 400e6 icp 36e-6 r1 1.9e3 c1 45e-12 c2 1.3e-12 \
+        curve {{0.25 5.4e9} {0.35 6.4e9} {0.45 7.3e9}} step 30e-12 reset 33e-12 cycles 100]
+} -returnCodes error -match glob -result {*at least 130 cycles*}
+
+test step-missing {a step run without its filter is refused} -body {
+    model::step_deck [dict create ndiv 16 fref 400e6 icp 36e-6 r1 1.9e3 c1 45e-12 \
+        curve {{0.25 5.4e9} {0.35 6.4e9} {0.45 7.3e9}} step 30e-12 reset 33e-12 cycles 130]
+} -returnCodes error -match glob -result {*needs c2*}
+
+test step-start {a step run starts where its curve gives N fref} -body {
+    set built [model::step_deck [dict create ndiv 16 fref 400e6 icp 36e-6 r1 1.9e3 c1 45e-12 c2 1.3e-12 \
+        curve {{0.25 5.4e9} {0.35 6.2e9} {0.45 7.0e9}} step 30e-12 reset 33e-12 cycles 130]]
+    format %.4f [dict get $built vstart]
+} -result 0.3750
+
+foreach name {cold_locked.dat cold_unlocked.dat cold_short.dat} {
+    file delete [file join [temporaryDirectory] $name]
+}
+cleanupTests
