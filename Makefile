@@ -4,10 +4,17 @@ CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 
-.PHONY: loop test unit arguments
+.PHONY: loop model test unit arguments corner
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+model: corner
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
