@@ -121,10 +121,12 @@ foreach {divide cold} $rows {
 figure vpreset_low_v $low
 figure vpreset_mid_v $middle
 figure vpreset_high_v $high
-for {set band 0} {$band < 16} {incr band} {
-    foreach name {low mid high} point [lindex $curves $band] {
-        figure band${band}_${name}_ghz [expr {[lindex $point 1] / 1e9}]
+set band 0
+foreach {f_low f_middle f_high} $frequencies {
+    foreach name {low mid high} value [list $f_low $f_middle $f_high] {
+        figure band${band}_${name}_ghz [expr {$value / 1e9}]
     }
+    incr band
 }
 figure reset_ps [expr {$reset * 1e12}] %.2f
 figure preset_settle_up_ns [expr {[dict get $settle up_s] * 1e9}] %.2f
