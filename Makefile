@@ -4,7 +4,7 @@ CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 
-.PHONY: loop model test unit arguments corner
+.PHONY: loop model logic test unit arguments corner
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
@@ -15,6 +15,9 @@ model: corner
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+
+logic:
+	signoff sim $(CONFIG) logic
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
