@@ -129,6 +129,7 @@ foreach {f_low f_middle f_high} $frequencies {
     incr band
 }
 figure reset_ps [expr {$reset * 1e12}] %.2f
+figure preset_settled [dict get $settle settled] %d
 figure preset_settle_up_ns [expr {[dict get $settle up_s] * 1e9}] %.2f
 figure preset_settle_down_ns [expr {[dict get $settle down_s] * 1e9}] %.2f
 figure preset_tau_ns [expr {[dict get $settle tau_s] * 1e9}] %.3f

@@ -743,15 +743,15 @@ proc model::reset_width {dir {level 0.35}} {
 
 # PRESET SETTLING
 # eislock_bias drives eislock_lf with the preset switch closed. The select steps from the
-# low level to the high one and back. Returns the times within which both capacitor
-# nodes stay within 1 mV of where each step ends, and the time constant that gives the
-# slower of them for the larger step.
+# low level to the high one and back, 120 ns each. Returns the times after which both
+# capacitor nodes stay within 1 mV of where each step ends (up_s, down_s), settled (0 when
+# a node was still moving 10 ns before the end of its step, which then counts as the
+# settling time), and the time constant tau_s that gives the slower of them for the larger step.
 proc model::preset_settle {dir} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set step 5e-9
-    set back 65e-9
-    set stop 125e-9
-    set tolerance 1e-3
+    set back 125e-9
+    set stop 245e-9
     set lines [list "preset settling into the filter" [ngspice::preamble] {
 * BENCH
 Vdd vdd 0 {vdd}
@@ -767,13 +767,24 @@ Xlf vctrl preset vpreset vdd 0 eislock_lf
     set folder [ngspice::run $dir settle [join $lines \n]]
     lassign [ngspice::columns [file join $folder settle.txt] 2] times vctrl zero
     ngspice::reached $times $stop
-    set result [dict create]
+    return [settle_times $times [list $vctrl $zero] [list up_s $step $back down_s $back $stop]]
+}
+
+# Settling of each node after each step, {name start end ...}, within 1 mV of its value at
+# the end of the step.
+proc model::settle_times {times nodes steps} {
+    set tolerance 1e-3
+    set result [dict create settled 1]
     set tau 0
-    foreach {name start end} [list up_s $step $back down_s $back $stop] {
+    foreach {name start end} $steps {
         set worst 0
-        foreach node [list $vctrl $zero] {
+        foreach node $nodes {
             set final [lindex $node [lsearch -sorted -real -bisect $times $end]]
             set begin [lindex $node [lsearch -sorted -real -bisect $times $start]]
+            set size [expr {abs($final - $begin)}]
+            if {$size < 10 * $tolerance} {
+                error "preset step of $size V is too small to time"
+            }
             set last $start
             foreach t $times v $node {
                 if {$t > $start && $t <= $end && abs($v - $final) > $tolerance} {
@@ -781,11 +792,8 @@ Xlf vctrl preset vpreset vdd 0 eislock_lf
                 }
             }
             if {$last > $end - 10e-9} {
-                error "preset node has not settled within 1 mV before [format %g $end] s"
-            }
-            set size [expr {abs($final - $begin)}]
-            if {$size < 10 * $tolerance} {
-                error "preset step of $size V is too small to time"
+                dict set result settled 0
+                set last $end
             }
             set worst [expr {max($worst, $last - $start)}]
             set tau [expr {max($tau, ($last - $start) / log($size / $tolerance))}]

@@ -237,6 +237,37 @@ test pulse-one {a single pulse is not enough} -body {
     model::pulse_width {0 1e-9 1.01e-9 1.04e-9 1.05e-9 2e-9} {0 0 1 1 0 0} 0.5 0.5e-9
 } -returnCodes error -match glob -result {*only 1 whole pulses*}
 
+# PRESET SETTLING
+
+proc preset_wave {tau} {
+    set times {}
+    set node {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend times $t
+        lappend node [expr {$t < 5e-9 ? 0.25 : 0.45 - 0.2 * exp(-($t - 5e-9) / $tau)}]
+    }
+    return [list $times $node]
+}
+
+test settle-known {a step of time constant 5 ns settles to 1 mV in 5 ln 200 ns, to its last sample outside} -body {
+    lassign [preset_wave 5e-9] times node
+    set result [model::settle_times $times [list $node] {up_s 5e-9 200e-9}]
+    list [dict get $result settled] [format %.1f [expr {[dict get $result up_s] * 1e9}]] \
+        [format %.2f [expr {[dict get $result tau_s] * 1e9}]]
+} -result {1 26.4 4.98}
+
+test settle-slow {a step still moving at the end counts as unsettled, for its whole length} -body {
+    lassign [preset_wave 60e-9] times node
+    set result [model::settle_times $times [list $node] {up_s 5e-9 200e-9}]
+    list [dict get $result settled] [format %.1f [expr {[dict get $result up_s] * 1e9}]]
+} -result {0 195.0}
+
+test settle-flat {a step too small to time fails} -body {
+    lassign [preset_wave 5e-9] times node
+    model::settle_times $times [list $node] {up_s 0 4e-9}
+} -returnCodes error -match glob -result {*too small*}
+
 # STEP DECK
 
 test step-cycles {a step run shorter than 130 cycles is refused} -body {
