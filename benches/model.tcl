@@ -138,21 +138,24 @@ figure filter_fit_error_pct [expr {[dict get $filter fit_error] * 100}] %.3f
 # LOOP GAIN AT THE 3-SIGMA MISMATCH
 # The gain error of the pump current and the trim span moves Icp Kvco/N by that factor.
 # The worst N is printed: the least bandwidth and margin at the low gain, the largest
-# bandwidth and the least margin at the high gain.
+# bandwidth and the least margin at the high gain. A 3-sigma error of 100% or more leaves
+# the low-gain loop no gain at all, which is printed as no bandwidth and no margin.
 set samples [mismatch::run [file join $dir mismatch] 32 {currents levels}]
 set spread [mismatch::three_sigma [dict get $samples gain_error]]
 figure gain_error_3sigma_pct [expr {$spread * 100}] %.2f
-if {$spread >= 1} {
-    error "the 3-sigma gain error of [format %.0f [expr {$spread * 100}]]% leaves the loop no gain"
-}
 set low_bandwidth {}
 set low_margin {}
 set high_bandwidth {}
 set high_margin {}
 foreach {divide cold} $rows {
-    set loop [loop $divide $cold [expr {1 - $spread}]]
-    lappend low_bandwidth [loopdesign::bandwidth $loop]
-    lappend low_margin [loopdesign::phase_margin $loop]
+    if {$spread < 1} {
+        set loop [loop $divide $cold [expr {1 - $spread}]]
+        lappend low_bandwidth [loopdesign::bandwidth $loop]
+        lappend low_margin [loopdesign::phase_margin $loop]
+    } else {
+        lappend low_bandwidth 0
+        lappend low_margin 0
+    }
     set loop [loop $divide $cold [expr {1 + $spread}]]
     lappend high_bandwidth [loopdesign::bandwidth $loop]
     lappend high_margin [loopdesign::phase_margin $loop]

@@ -237,12 +237,12 @@ proc model::format_value {value} {
 }
 
 # The oscillator's model card, from one curve for each band (band 0 first).
-proc model::oscillator_card {curves fnom phase0 tfine} {
+proc model::oscillator_card {curves fnom phase0 tfine {prescale 1}} {
     variable centre
     set low [measure::smallest [lmap curve $curves {dict get $curve vlow}]]
     set high [measure::largest [lmap curve $curves {dict get $curve vhigh}]]
     set words [list fnom=[format_value $fnom] vcentre=$centre phase0=[format_value $phase0] \
-        tfine=[format_value $tfine] vmid=0.35 vamp=0.35]
+        tfine=[format_value $tfine] prescale=$prescale vmid=0.35 vamp=0.35]
     set band 0
     foreach curve $curves {
         foreach k {0 1 2 3} {
@@ -882,16 +882,18 @@ proc model::cold_deck {params} {
         "Nfilter vctrl zero preset sel1 sel0 filter" \
         ".model filter eislock_filter r1=[format_value $r1] c1=[format_value $c1] c2=[format_value $c2]" \
         "+ vlow=[format_value $low] vmiddle=[format_value $middle] vhigh=[format_value $high] tpreset=[format_value $tpreset]" \
-        "" "* OSCILLATOR" \
-        "* Edges need no better than 2 ps here, since the cold start is judged on counts." \
-        "Nosc vctrl band3 band2 band1 band0 vco oscillator" \
-        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 2e-12] \
+        "" "* OSCILLATOR WITH ITS DIVIDE-BY-TWO" \
+        "* Edges need no better than 10 ps here, since the cold start is judged on counts." \
+        "* The oscillator gives the half-rate clock itself, which halves the time points." \
+        "Nosc vctrl band3 band2 band1 band0 half oscillator" \
+        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 10e-12 2] \
         "" "* FEEDBACK DIVIDER" \
-        "avcoadc \[vco\] \[dvco\] vcoadc" \
-        ".model vcoadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
+        "ahalfadc \[half\] \[dhalf\] halfadc" \
+        ".model halfadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
     foreach divide {10 12 14 16} {
-        lappend lines "adivide$divide dvco dfb$divide divide$divide" \
-            ".model divide$divide d_fdiv(div_factor = $divide high_cycles = [expr {$divide / 2}] i_count = 0" \
+        set modulus [expr {$divide / 2}]
+        lappend lines "adivide$divide dhalf dfb$divide divide$divide" \
+            ".model divide$divide d_fdiv(div_factor = $modulus high_cycles = [expr {$modulus / 2}] i_count = 0" \
             "+ rise_delay = $g fall_delay = $g freq_in_load = 0)"
     }
     lappend lines \
@@ -916,7 +918,7 @@ proc model::cold_deck {params} {
         ".control" [osdi_lines] \
         "save v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
         "stop when v(locked) > 0.5" \
-        "tran 1n [format_value $stop] 0 20p uic" \
+        "tran 1n [format_value $stop] 0 50p uic" \
         "rusage totiter" \
         "let last = time\[length(time) - 1\]" \
         "echo \"end_s = \$&last\"" \

@@ -15,6 +15,7 @@ module eislock_osc(vctrl, band3, band2, band1, band0, vco);
     parameter real vmid = 0.35;
     parameter real vamp = 0.35;
     parameter real tfine = 10e-15 from (0:inf);
+    parameter real prescale = 1 from [1:inf);  // output divided by this, as by the divide-by-two
     parameter real cstate = 1e-12 from (0:inf);
 
     // BAND CURVES
@@ -85,7 +86,7 @@ module eislock_osc(vctrl, band3, band2, band1, band0, vco);
     parameter real c3_15 = 0;
 
     integer code;
-    real c0, c1, c2, c3, x, xfit, freq, phase, tnext;
+    real c0, c1, c2, c3, x, xfit, freq, phase, cycle, tnext;
 
     analog begin
         // BAND SELECT
@@ -124,12 +125,13 @@ module eislock_osc(vctrl, band3, band2, band1, band0, vco);
         phase = fnom*$abstime + V(drift) + phase0;
 
         // OUTPUT
-        V(vco) <+ vmid + vamp*sin(2*`M_PI*phase);
+        cycle = phase/prescale;
+        V(vco) <+ vmid + vamp*sin(2*`M_PI*cycle);
 
         // EDGE STEP CONTROL
         // adc_bridge sees a crossing only at the next time point, so the step is halved
         // on the way to each rising crossing. This keeps the divided edge within tfine.
-        tnext = (1.0 - (phase - floor(phase)))/max(freq, 1e6);
+        tnext = prescale*(1.0 - (cycle - floor(cycle)))/max(freq, 1e6);
         $bound_step(max(tfine, 0.5*tnext));
     end
 endmodule
