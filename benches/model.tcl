@@ -31,10 +31,10 @@ foreach {f_low f_middle f_high} $frequencies {
 }
 
 # FINE SWEEP OF THE BANDS THE SEARCH SHOULD PICK
-# Five more points over 0.25 to 0.45 V join the three levels, so a chosen band gets a cubic.
+# Four more points over 0.25 to 0.45 V join the three levels, so a chosen band gets a cubic.
 proc fine {band} {
     global dir curves
-    set voltages {0.25 0.30 0.35 0.40 0.45}
+    set voltages {0.25 0.30 0.40 0.45}
     set swept [model::sweep $dir fine$band [lmap v $voltages {list $band $v}]]
     set curve [lindex $curves $band]
     foreach v $voltages f $swept {

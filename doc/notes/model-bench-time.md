@@ -3,7 +3,7 @@
 The model bench must stay within 5 minutes of one thread a corner. The oscillator bench's sweep costs about 4 s a point (4 ns at a 1 ps step limit, about 4000 time points of the ring, divide-by-two, buffer and repeater), so the 48 band points and a fine sweep of four bands would take over 6 minutes alone.
 
 - Fix: `model::sweep` runs the same bench for 2.5 ns at a 2 ps step limit, about 1.4 s a point. Against 4 ns at 1 ps it reads the bands within about 0.08% at tt, because the ring's frequency still drifts by up to 800 ppm between 1 and 2.5 ns at band 15. The band choice and Kvco need no better.
-- The fine sweep of a band adds five points from 0.25 to 0.45 V to its three level points, and a cubic is fitted through all eight.
+- The fine sweep of a band adds four points (0.25, 0.30, 0.40 and 0.45 V) to its three level points, and a cubic is fitted through all seven.
 - A cold start takes about 24 s of analysis, with the oscillator's step control relaxed to 2 ps and a 20 ps step limit. The transient stops when locked rises.
 - The 32-seed mismatch run with the parts currents and levels takes about 30 s.
 - Whole bench at tt, run by hand with the same scripts (`tclsh benches/model.tcl`): 262 s of wall time, 230 s of user CPU.
