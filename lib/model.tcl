@@ -250,14 +250,11 @@ proc model::oscillator_card {curves fnom phase0 tfine {prescale 1}} {
         }
         incr band
     }
-    if {[llength $curves] == 16} {
-        # Every band shares one range, the widest of their fits.
-        lappend words vlow=[format_value $low] vhigh=[format_value $high]
-    } elseif {[llength $curves] == 1} {
-        lappend words vlow=[format_value $low] vhigh=[format_value $high]
-    } else {
+    if {[llength $curves] ni {1 16}} {
         error "the oscillator takes one curve or sixteen, not [llength $curves]"
     }
+    # Every band shares one range, the widest of their fits.
+    lappend words vlow=[format_value $low] vhigh=[format_value $high]
     set lines {}
     set line ".model oscillator eislock_osc"
     foreach word $words {
@@ -432,7 +429,6 @@ Vlow low 0 0
 
 # Phase errors of a run, one for each reference edge from the first compared edge.
 proc model::phase_errors {times ref fb fref} {
-    variable first
     set period [expr {1.0 / $fref}]
     set end [lindex $times end]
     set ref_edges {}
