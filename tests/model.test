@@ -268,6 +268,44 @@ test settle-flat {a step too small to time fails} -body {
     model::settle_times $times [list $node] {up_s 0 4e-9}
 } -returnCodes error -match glob -result {*too small*}
 
+# PHASE ERRORS
+
+# Square waves of period 2.5 ns with 1 ps edges, fb delayed by the given time.
+proc clocks {delay} {
+    set times {}
+    set ref {}
+    set fb {}
+    for {set k 0} {$k < 6} {incr k} {
+        foreach {offset level} {0 0 1e-12 1 1.25e-9 1 1.251e-9 0} {
+            set t [expr {$k * 2.5e-9 + 0.5e-9 + $offset}]
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique [concat $times [lmap t $times {expr {$t + $delay}}]]]
+    foreach t $times {
+        lappend ref [level_at $t 0]
+        lappend fb [level_at $t $delay]
+    }
+    return [list $times $ref $fb]
+}
+
+proc level_at {t delay} {
+    set phase [expr {fmod($t - 0.5e-9 - $delay + 10e-9, 2.5e-9)}]
+    return [expr {$phase >= 0.5e-12 && $phase < 1.2505e-9 ? 1 : 0}]
+}
+
+test errors-trailing {fb trailing ref by 30 ps reads +30 ps} -body {
+    lassign [clocks 30e-12] times ref fb
+    lassign [model::phase_errors $times $ref $fb 400e6] edges errors
+    format %.1f [expr {[lindex $errors 2] * 1e12}]
+} -result 30.0
+
+test errors-leading {fb leading ref by 20 ps reads -20 ps} -body {
+    lassign [clocks -20e-12] times ref fb
+    lassign [model::phase_errors $times $ref $fb 400e6] edges errors
+    format %.1f [expr {[lindex $errors 2] * 1e12}]
+} -result -20.0
+
 # STEP DECK
 
 test step-cycles {a step run shorter than 130 cycles is refused} -body {
