@@ -6,10 +6,20 @@ CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 
-.PHONY: loop test unit arguments
+.PHONY: loop model logic test unit arguments corner
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))
+
+model: corner
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+
+logic:
+	signoff sim $(CONFIG) logic
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -237,12 +237,12 @@ proc model::format_value {value} {
 }
 
 # The oscillator's model card, from one curve for each band (band 0 first).
-proc model::oscillator_card {curves fnom phase0 tfine} {
+proc model::oscillator_card {curves fnom phase0 tfine {prescale 1}} {
     variable centre
     set low [measure::smallest [lmap curve $curves {dict get $curve vlow}]]
     set high [measure::largest [lmap curve $curves {dict get $curve vhigh}]]
     set words [list fnom=[format_value $fnom] vcentre=$centre phase0=[format_value $phase0] \
-        tfine=[format_value $tfine] vmid=0.35 vamp=0.35]
+        tfine=[format_value $tfine] prescale=$prescale vmid=0.35 vamp=0.35]
     set band 0
     foreach curve $curves {
         foreach k {0 1 2 3} {
@@ -250,14 +250,11 @@ proc model::oscillator_card {curves fnom phase0 tfine} {
         }
         incr band
     }
-    if {[llength $curves] == 16} {
-        # Every band shares one range, the widest of their fits.
-        lappend words vlow=[format_value $low] vhigh=[format_value $high]
-    } elseif {[llength $curves] == 1} {
-        lappend words vlow=[format_value $low] vhigh=[format_value $high]
-    } else {
+    if {[llength $curves] ni {1 16}} {
         error "the oscillator takes one curve or sixteen, not [llength $curves]"
     }
+    # Every band shares one range, the widest of their fits.
+    lappend words vlow=[format_value $low] vhigh=[format_value $high]
     set lines {}
     set line ".model oscillator eislock_osc"
     foreach word $words {
@@ -432,7 +429,6 @@ Vlow low 0 0
 
 # Phase errors of a run, one for each reference edge from the first compared edge.
 proc model::phase_errors {times ref fb fref} {
-    variable first
     set period [expr {1.0 / $fref}]
     set end [lindex $times end]
     set ref_edges {}
@@ -743,15 +739,15 @@ proc model::reset_width {dir {level 0.35}} {
 
 # PRESET SETTLING
 # eislock_bias drives eislock_lf with the preset switch closed. The select steps from the
-# low level to the high one and back. Returns the times within which both capacitor
-# nodes stay within 1 mV of where each step ends, and the time constant that gives the
-# slower of them for the larger step.
+# low level to the high one and back, 120 ns each. Returns the times after which both
+# capacitor nodes stay within 1 mV of where each step ends (up_s, down_s), settled (0 when
+# a node was still moving 10 ns before the end of its step, which then counts as the
+# settling time), and the time constant tau_s that gives the slower of them for the larger step.
 proc model::preset_settle {dir} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set step 5e-9
-    set back 65e-9
-    set stop 125e-9
-    set tolerance 1e-3
+    set back 125e-9
+    set stop 245e-9
     set lines [list "preset settling into the filter" [ngspice::preamble] {
 * BENCH
 Vdd vdd 0 {vdd}
@@ -767,13 +763,24 @@ Xlf vctrl preset vpreset vdd 0 eislock_lf
     set folder [ngspice::run $dir settle [join $lines \n]]
     lassign [ngspice::columns [file join $folder settle.txt] 2] times vctrl zero
     ngspice::reached $times $stop
-    set result [dict create]
+    return [settle_times $times [list $vctrl $zero] [list up_s $step $back down_s $back $stop]]
+}
+
+# Settling of each node after each step, {name start end ...}, within 1 mV of its value at
+# the end of the step.
+proc model::settle_times {times nodes steps} {
+    set tolerance 1e-3
+    set result [dict create settled 1]
     set tau 0
-    foreach {name start end} [list up_s $step $back down_s $back $stop] {
+    foreach {name start end} $steps {
         set worst 0
-        foreach node [list $vctrl $zero] {
+        foreach node $nodes {
             set final [lindex $node [lsearch -sorted -real -bisect $times $end]]
             set begin [lindex $node [lsearch -sorted -real -bisect $times $start]]
+            set size [expr {abs($final - $begin)}]
+            if {$size < 10 * $tolerance} {
+                error "preset step of $size V is too small to time"
+            }
             set last $start
             foreach t $times v $node {
                 if {$t > $start && $t <= $end && abs($v - $final) > $tolerance} {
@@ -781,11 +788,8 @@ Xlf vctrl preset vpreset vdd 0 eislock_lf
                 }
             }
             if {$last > $end - 10e-9} {
-                error "preset node has not settled within 1 mV before [format %g $end] s"
-            }
-            set size [expr {abs($final - $begin)}]
-            if {$size < 10 * $tolerance} {
-                error "preset step of $size V is too small to time"
+                dict set result settled 0
+                set last $end
             }
             set worst [expr {max($worst, $last - $start)}]
             set tau [expr {max($tau, ($last - $start) / log($size / $tolerance))}]
@@ -874,16 +878,18 @@ proc model::cold_deck {params} {
         "Nfilter vctrl zero preset sel1 sel0 filter" \
         ".model filter eislock_filter r1=[format_value $r1] c1=[format_value $c1] c2=[format_value $c2]" \
         "+ vlow=[format_value $low] vmiddle=[format_value $middle] vhigh=[format_value $high] tpreset=[format_value $tpreset]" \
-        "" "* OSCILLATOR" \
-        "* Edges need no better than 2 ps here, since the cold start is judged on counts." \
-        "Nosc vctrl band3 band2 band1 band0 vco oscillator" \
-        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 2e-12] \
+        "" "* OSCILLATOR WITH ITS DIVIDE-BY-TWO" \
+        "* Edges need no better than 10 ps here, since the cold start is judged on counts." \
+        "* The oscillator gives the half-rate clock itself, which halves the time points." \
+        "Nosc vctrl band3 band2 band1 band0 half oscillator" \
+        [oscillator_card $fitted [expr {$ndiv * $fref}] 0.75 10e-12 2] \
         "" "* FEEDBACK DIVIDER" \
-        "avcoadc \[vco\] \[dvco\] vcoadc" \
-        ".model vcoadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
+        "ahalfadc \[half\] \[dhalf\] halfadc" \
+        ".model halfadc adc_bridge(in_low = 0.35 in_high = 0.35 rise_delay = $g fall_delay = $g)"
     foreach divide {10 12 14 16} {
-        lappend lines "adivide$divide dvco dfb$divide divide$divide" \
-            ".model divide$divide d_fdiv(div_factor = $divide high_cycles = [expr {$divide / 2}] i_count = 0" \
+        set modulus [expr {$divide / 2}]
+        lappend lines "adivide$divide dhalf dfb$divide divide$divide" \
+            ".model divide$divide d_fdiv(div_factor = $modulus high_cycles = [expr {$modulus / 2}] i_count = 0" \
             "+ rise_delay = $g fall_delay = $g freq_in_load = 0)"
     }
     lappend lines \
@@ -908,7 +914,7 @@ proc model::cold_deck {params} {
         ".control" [osdi_lines] \
         "save v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
         "stop when v(locked) > 0.5" \
-        "tran 1n [format_value $stop] 0 20p uic" \
+        "tran 1n [format_value $stop] 0 50p uic" \
         "rusage totiter" \
         "let last = time\[length(time) - 1\]" \
         "echo \"end_s = \$&last\"" \
