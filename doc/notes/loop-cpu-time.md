@@ -1,15 +1,31 @@
 # CPU time of the loop bench
 
-The whole loop deck is 196 transistors: bias 20, detector 32, pump 41, filter 10, oscillator 27, divide-by-two 12, divide-by-5-to-8 38, buffer 14, and the two-device spine repeater.
+The whole loop deck is 196 transistors: bias 20, detector 32, pump 41, filter 10, oscillator 27, divide-by-two 12, divide-by-5-to-8 38, buffer 14, and the two-device spine repeater. The bias and filter counts are those of the first-cut cells.
+
+## Job
+
+The bench runs these steps in one thread, one ngspice run at a time:
+
+| Step | Runs | Time at tt | Time at ss |
+|---|---|---|---|
+| Preset levels and oscillator sweeps | 3 operating points, 16 band points at the middle level, 2 trim points, 11 fine points | 2.7 min | 2.0 min |
+| Held alignment | one paused session a preset correction, about 45 ns each, two at every corner so far | 4.1 min | 4.4 min |
+| Settling run | from the supply ramp to the release, then at least 102 cycles after the step and until settled | 14.2 min | 18.8 min |
+| Model and mismatch | filter, pump current, reset pulse and the behavioural step, then 32 seeds of pump and detector | 2.2 min | 1.9 min |
+
+## Runs
 
 | Run | Corner | Settled after (ns) | Time points | ngspice analysis (s) | Whole bench job (s) |
 |---|---|---|---|---|---|
-| alone | tt | 185 | 126,194 | 505.5 | 681 (11.4 min) |
-| CI | tt | 167.5 | 126,200 | 544.4 | 752 (12.5 min) |
-| CI | ss | 302.5 | 189,309 | 800.0 | 1018 (17.0 min) |
-| CI | ff | 197.5 | 138,823 | 603.0 | 810 (13.5 min) |
+| first issue, alone | tt | 185 | 126,194 | 505.5 | 681 (11.4 min) |
+| first issue, CI | tt | 167.5 | 126,200 | 544.4 | 752 (12.5 min) |
+| first issue, CI | ss | 302.5 | 189,309 | 800.0 | 1018 (17.0 min) |
+| first issue, CI | ff | 197.5 | 138,823 | 603.0 | 810 (13.5 min) |
+| steady release and two windows, no model or mismatch | tt | 202.5 | 174,565 | 919.1 | 1273 (21.2 min) |
+| steady release and two windows, full job | tt | 202.5 | 174,565 | 832.3 | 1392 (23.2 min) |
+| steady release and two windows, full job | ss | 347.5 | 252,438 | 1065.0 | 1627 (27.1 min) |
+| acquisition, FSTEP=3 | tt | 438.7 (lock time) | 301,419 | 1546.0 | 2020 (33.7 min) |
 
-- Source: the loop bench's own figures loop_timepoints, loop_analysis_s and job_wall_s. "Alone" is `signoff sim signoff/eislock.toml loop --corner tt` with nothing else running, which took 682 s of user CPU by /usr/bin/time, one thread. "CI" is `signoff run signoff/eislock.toml` in `.ci/run` on a clean clone, with the nine bench runs of the three corners side by side on 8 cores, so each thread ran slower. The alone run used an earlier alignment window, which is why its settling time differs.
-- A time point costs about 4.0 ms alone and 4.2 to 4.3 ms in CI, against the 4 ms expected for 200 devices. The whole of `.ci/run` took about 18 minutes on this 8-core machine, with the ss loop the longest job.
-- The job includes the oscillator sweeps (27 short runs), one or two 14 ns alignment runs and the settling run, which pauses every 25 ns from 150 ns to judge the window.
-- Each corner's whole job stays under 25 minutes, so the loop runs as one transistor deck and not as the split form of a behavioural settling run with ten transistor cycles. A corner that never settles runs to 600 ns, 20 to 25 minutes of analysis at these rates.
+- Source: the loop bench's own figures loop_timepoints, loop_analysis_s and job_wall_s. The first-issue rows are from before the changes below, with the alone run under /usr/bin/time and the CI runs as nine bench jobs side by side on 8 cores. The later rows ran two bench jobs side by side on a machine that other jobs shared, with the first-cut bias and pump cells, and user CPU time by /usr/bin/time was within 0.2% of the job's wall time.
+- A time point costs 4.2 to 5.3 ms in these runs, against about 4 ms alone.
+- The job grew by about 10 minutes at tt. The steady release adds about 35 ns before the release to every alignment run and to the settling run, the pair of windows needs 20 more cycles, and the comparison with the model keeps the run going for at least 100 cycles after the step, against about 75 before. The ss job now exceeds the 25 minutes that the run form allows for the whole transistor loop.
