@@ -85,8 +85,12 @@ Nrepp spine clkout vdd vdd pmos_lvt nfin=108
 Nrepn spine clkout 0 0 nmos_lvt nfin=108
 Cspineout spine 0 2f
 }
+    # The pump's dump node starts at the control voltage, as it is after calibration. Left
+    # to its buffer it takes about 70 ns to get there, and every pulse after an earlier
+    # release shares charge with it.
     lappend lines \
-        ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]" \
+        ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]\
+            v(xpll.xcp.dump)=[format %.6f $vpreset]" \
         ".option method=trap" \
         ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)[expr {$::acquisition ? { v(xpll.xcp.dump)} : {}}]" \
         ".end"
