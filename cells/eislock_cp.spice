@@ -1,22 +1,32 @@
 .subckt eislock_cp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn_boost vbp_boost out vdd vss
 * UNIT CURRENT INPUT
-* 6 fins, sets the trim unit
-Nunit iu iu vss vss nmos_lvt nfin=6
+* Each mirror device carries about 0.15 V on its source resistor, so the unit and the DAC
+* copy Iu by resistor ratio and their threshold mismatch counts about a quarter.
+* 24 fins, low gate-source keeps iu inside the bias output's compliance
+Nunit iu iu unit_source vss nmos_lvt nfin=24
+Runit unit_source vss {150k*rscale}
 * TRIM DAC
-* The DAC drains sit at the sourcing reference gate, above the unit diode, so DIBL
-* adds about 20 percent. Units of 5 fins against the 6-fin diode take it back out.
+* Units match the diode's fin density and carry their share of its degeneration. Their
+* drains sit at the sourcing reference gate, above the diode, and the degeneration keeps
+* the DIBL gain small.
 * 16 units, always on
-Ndac_base vbp_source iu vss vss nmos_lvt nfin=80
+Ndac_base vbp_source iu base_source vss nmos_lvt nfin=384
+Rdac_base base_source vss {9.375k*rscale}
 * 1 unit
-Ndac0 dac0 iu vss vss nmos_lvt nfin=5
+Ndac0 dac0 iu dac0_source vss nmos_lvt nfin=24
+Rdac0 dac0_source vss {150k*rscale}
 * 2 units
-Ndac1 dac1 iu vss vss nmos_lvt nfin=10
+Ndac1 dac1 iu dac1_source vss nmos_lvt nfin=48
+Rdac1 dac1_source vss {75k*rscale}
 * 4 units
-Ndac2 dac2 iu vss vss nmos_lvt nfin=20
+Ndac2 dac2 iu dac2_source vss nmos_lvt nfin=96
+Rdac2 dac2_source vss {37.5k*rscale}
 * 8 units
-Ndac3 dac3 iu vss vss nmos_lvt nfin=40
+Ndac3 dac3 iu dac3_source vss nmos_lvt nfin=192
+Rdac3 dac3_source vss {18.75k*rscale}
 * 16 units
-Ndac4 dac4 iu vss vss nmos_lvt nfin=80
+Ndac4 dac4 iu dac4_source vss nmos_lvt nfin=384
+Rdac4 dac4_source vss {9.375k*rscale}
 * switch fins scale with the segment
 Ntrim0 vbp_source trim0 dac0 vss nmos_lvt nfin=4
 * switch fins scale with the segment
@@ -31,73 +41,75 @@ Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * The gate of this leg is its own cascode drain. At ss and 125 C that leaves the cascode
 * in triode, which is harmless here because the booster still holds the source drain.
 * 96 fins, same density as the output
-Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=96
+Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=384
 * 48 fins, half the source
 Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
 * 8 fins, same as the output booster
-Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=8
+Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=32
 * 8 fins, same as the output load
-Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=8
+Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=32
 * SOURCING COPY INTO SINKING REFERENCE
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
 * 192 fins, twice the output
-Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=192
+Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=768
 * 96 fins, twice the output
 Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
 * 8 fins, same as the output booster
-Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=8
+Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=32
 * 8 fins, same as the output load
-Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=8
+Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING REFERENCE
 * 192 fins, twice the output
-Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=192
+Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=768
 * 96 fins, twice the output
 Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
 * 8 fins, same as the output booster
-Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=8
+Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=32
 * 8 fins, same as the output load
-Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=8
+Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * SOURCING OUTPUT
 * 96 fins, weak inversion for matching
-Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=96
+Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=384
 * 48 fins, light load for the booster
 Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
-Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=8
+Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=32
 * 8 fins, matches the replica diode
-Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=8
+Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING OUTPUT
 * 96 fins, weak inversion for matching
-Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=96
+Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=384
 * 48 fins, light load for the booster
 Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
-Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=8
+Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=32
 * 8 fins, matches the replica diode
-Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=8
+Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * STEERING
 * 56 fins, under 15 mV at 47 uA and out 0.45 V
-Nup_out out upb psteer vdd pmos_lvt nfin=56
+Nup_out out upb psteer vdd pmos_lvt nfin=28
 * 56 fins, matches the out switch
-Nup_dump dump up psteer vdd pmos_lvt nfin=56
+Nup_dump dump up psteer vdd pmos_lvt nfin=28
 * 40 fins, under 15 mV at 47 uA and out 0.25 V
-Ndn_out out dn nsteer vss nmos_lvt nfin=40
+Ndn_out out dn nsteer vss nmos_lvt nfin=20
 * 40 fins, matches the out switch
-Ndn_dump dump dnb nsteer vss nmos_lvt nfin=40
+Ndn_dump dump dnb nsteer vss nmos_lvt nfin=20
 * DUMP BUFFER
 * Unity follower that holds the dump node at out. Its systematic offset moves charge between
 * the steering nodes and out at every edge, so the load fins centre the mirror node in range.
-* 32 fins, low gate-source for out at 0.25 V
-Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=32
-* 32 fins, matches the input
-Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=32
-* 2 fins, mirror node near mid range
-Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=2
-* 2 fins, matches the diode
-Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=2
-* 32 fins, about 5 uA from the unit
-Nbuf_tail buf_tail iu vss vss nmos_lvt nfin=32
+* The tail copies the sinking source at three times its fins, so the buffer can carry the
+* whole pump current of one side at every trim code.
+* 128 fins, low gate-source for out at 0.25 V
+Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=128
+* 128 fins, matches the input
+Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=128
+* 32 fins, mirror node near mid range
+Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=32
+* 32 fins, matches the diode
+Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=32
+* 1152 fins, three times the sinking source
+Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1152
 Cdump dump vss {1p*cscale}
 * WIRE LOADS
 Cw_dac0 dac0 vss {cwire}
@@ -105,6 +117,13 @@ Cw_dac1 dac1 vss {cwire}
 Cw_dac2 dac2 vss {cwire}
 Cw_dac3 dac3 vss {cwire}
 Cw_dac4 dac4 vss {cwire}
+Cw_unit_source unit_source vss {cwire}
+Cw_base_source base_source vss {cwire}
+Cw_dac0_source dac0_source vss {cwire}
+Cw_dac1_source dac1_source vss {cwire}
+Cw_dac2_source dac2_source vss {cwire}
+Cw_dac3_source dac3_source vss {cwire}
+Cw_dac4_source dac4_source vss {cwire}
 Cw_vbp_source vbp_source vss {cwire}
 Cw_pref_drain pref_drain vss {cwire}
 Cw_pref_gate pref_gate vss {cwire}
