@@ -41,7 +41,7 @@ Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * The gate of this leg is its own cascode drain. At ss and 125 C that leaves the cascode
 * in triode, which is harmless here because the booster still holds the source drain.
 * 96 fins, same density as the output
-Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=1536
+Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=384
 * 48 fins, half the source
 Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
 * 8 fins, same as the output booster
@@ -52,7 +52,7 @@ Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=32
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
 * 192 fins, twice the output
-Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=3072
+Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=768
 * 96 fins, twice the output
 Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
 * 8 fins, same as the output booster
@@ -61,7 +61,7 @@ Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=32
 Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING REFERENCE
 * 192 fins, twice the output
-Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=3072
+Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=768
 * 96 fins, twice the output
 Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
 * 8 fins, same as the output booster
@@ -70,7 +70,7 @@ Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=32
 Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * SOURCING OUTPUT
 * 96 fins, weak inversion for matching
-Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=1536
+Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=384
 * 48 fins, light load for the booster
 Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
@@ -79,7 +79,7 @@ Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=32
 Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING OUTPUT
 * 96 fins, weak inversion for matching
-Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=1536
+Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=384
 * 48 fins, light load for the booster
 Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
@@ -101,13 +101,13 @@ Ndn_dump dump dnb nsteer vss nmos_lvt nfin=20
 * The tail copies the sinking source at three times its fins, so the buffer can carry the
 * whole pump current of one side at every trim code.
 * 128 fins, low gate-source for out at 0.25 V
-Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=128
+Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=512
 * 128 fins, matches the input
-Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=128
+Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=512
 * 32 fins, mirror node near mid range
-Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=32
+Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=24
 * 32 fins, matches the diode
-Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=32
+Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=24
 * 1152 fins, three times the sinking source
 Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1152
 Cdump dump vss {1p*cscale}

@@ -73,10 +73,6 @@ Nmn_reset_dn reset_stack dn_state vss vss nmos_lvt nfin=2
 Nmp_reset reset reset_b vdd vdd pmos_lvt nfin=3
 * 3 fins, same as the pull-up
 Nmn_reset reset reset_b vss vss nmos_lvt nfin=3
-* 7 fins, gate load for the reset delay
-Nmn_reset_load vss reset_b vss vss nmos_lvt nfin=7
-* 7 fins, gate load for the reset delay
-Nmp_reset_load vdd reset vdd vdd pmos_lvt nfin=7
 
 * WIRE LOAD
 Cw_up_arm up_arm vss {cwire}
