@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 source [file join [file dirname [info script]] .. lib measure.tcl]
+source [file join [file dirname [info script]] .. lib mismatch.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
 set vdd [ngspice::env SIGNOFF_VDD]
@@ -35,10 +36,10 @@ Cdnb dnb 0 0.3f
     return $text
 }
 
-# A transient deck's head, with the trim at code 16.
-proc transient {title sources} {
+# A transient deck's head, with the trim at code 16 unless another is given.
+proc transient {title sources {code 16}} {
     set lines [list $title [ngspice::preamble] [bench $sources]]
-    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+    foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
         lappend lines "Vtrim$k trim$k 0 [expr {$bit * $::vdd}]"
     }
     return $lines
@@ -124,7 +125,8 @@ puts [format "charge_offset_ps = %.3f" [expr {$charge(both) / $current(16) * 1e1
 # The detector drives the pump from a reference and a feedback clock of equal phase. The
 # net charge in a cycle is the offset that the loop must cancel with a phase error.
 # The detector starts in hold, because its operating point is undefined at ff otherwise.
-set stop 30e-9
+# Edges come at 1 ns and every 2.5 ns after it, and the last four cycles are counted.
+set stop 12.75e-9
 set lines [transient "pump driven by the detector" 0]
 lappend lines \
     "Vrefclk refsource 0 pulse(0 $vdd 1n 20p 20p 1.23n 2.5n)" \
@@ -134,12 +136,77 @@ lappend lines \
     "Vhold hold 0 pwl(0 $vdd 0.5n $vdd 0.52n 0)" \
     "Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd" \
     ".option method=trap" ".control" \
-    "tran 0.5p [format %g $stop] 0 1p" "wrdata detector.txt i(Vout)" \
+    "tran 0.5p [format %g $stop] 0 1p" "wrdata detector.txt i(Vout) v(up)-v(upb) v(dn)-v(dnb)" \
     "echo RUN COMPLETE" ".endc" ".end"
 set detector [ngspice::run $dir detector [join $lines \n]]
-lassign [ngspice::columns [file join $detector detector.txt] 1] times values
+lassign [ngspice::columns [file join $detector detector.txt] 3] times values up dn
 ngspice::reached $times $stop
 set cycles 4
 set net [expr {[measure::integral $times $values [expr {$stop - $cycles * 2.5e-9}] $stop] / $cycles}]
 puts [format "detector_charge_fc = %.4f" [expr {$net * 1e15}]]
 puts [format "detector_offset_ps = %.3f" [expr {$net / $current(16) * 1e12}]]
+
+# The last pulse pair, timed where each steering pair's gates cross.
+set last 10.9e-9
+lassign [mismatch::width $times $up $last] up_rise up_width
+lassign [mismatch::width $times $dn $last] dn_rise dn_width
+set skew [expr {max(abs($up_rise - $dn_rise), abs($up_rise + $up_width - $dn_rise - $dn_width))}]
+puts [format "pulse_up_ps = %.2f" [expr {$up_width * 1e12}]]
+puts [format "pulse_down_ps = %.2f" [expr {$dn_width * 1e12}]]
+puts [format "pulse_skew_ps = %.2f" [expr {$skew * 1e12}]]
+
+# ONE SIDE ONLY
+# Only one side pulses to the output, half of each cycle for 100 ns at code 31, as while
+# the loop pulls in from far off frequency. The dump buffer then carries the whole pump
+# current of the idle side, and the dump node must stay near the output.
+set stop 100e-9
+set on [format %g [expr {1.25e-9 - 10e-12}]]
+foreach side {up down} {
+    set up [expr {$side eq "up" ? $vdd : 0}]
+    set dn [expr {$side eq "down" ? $vdd : 0}]
+    set lines [transient "pump one side, $side" 1 31]
+    lappend lines \
+        "Vup upsrc 0 pulse(0 $up 1n 10p 10p $on 2.5n)" \
+        "Vupb upbsrc 0 pulse($vdd [expr {$vdd - $up}] 1n 10p 10p $on 2.5n)" \
+        "Vdn dnsrc 0 pulse(0 $dn 1n 10p 10p $on 2.5n)" \
+        "Vdnb dnbsrc 0 pulse($vdd [expr {$vdd - $dn}] 1n 10p 10p $on 2.5n)" \
+        ".option method=trap" ".control" \
+        "tran 1p [format %g $stop] 0 20p" "wrdata side.txt v(xcp.dump)-v(out)" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    set sided [ngspice::run $dir side_$side [join $lines \n]]
+    lassign [ngspice::columns [file join $sided side.txt] 1] times values
+    ngspice::reached $times $stop
+    set settled {}
+    foreach t $times v $values {
+        if {$t >= 10e-9} {
+            lappend settled [expr {abs($v)}]
+        }
+    }
+    puts [format "dump_offset_%s_mv = %.2f" $side [expr {[measure::largest $settled] * 1e3}]]
+}
+
+# MISMATCH
+# 32 seeds of threshold mismatch on every device of the pump, detector and bias. These
+# offsets carry the sign of the loop's phase error, the opposite of detector_offset_ps.
+set samples [mismatch::run [file join $dir mismatch] 32]
+puts [format "offset_mean_ps = %.3f" [measure::mean [dict get $samples offset_ps]]]
+puts [format "offset_3sigma_ps = %.3f" [mismatch::three_sigma [dict get $samples offset_ps]]]
+puts [format "current_mismatch_3sigma_pct = %.3f" [mismatch::three_sigma [dict get $samples current_pct]]]
+foreach name {icp gain span} {
+    set values [lmap value [dict get $samples ${name}_error] {expr {100.0 * $value}}]
+    puts [format "%s_error_3sigma_pct = %.3f" $name [mismatch::three_sigma $values]]
+}
+
+# SHORT RUN AGAINST THE FULL TRANSIENT
+# Outside CI only, with --at compare=N: seeds 0 to N of the mismatch run's offset, of the
+# estimate from currents and pulse widths alone, and of a full transient of detector and
+# pump at zero phase error.
+set compare [ngspice::env SIGNOFF_COMPARE 0]
+if {$compare > 0} {
+    foreach row [mismatch::compare [file join $dir compare] [expr {int($compare)}]] {
+        lassign $row seed offset estimate full
+        puts [format "compare_seed%d_offset_ps = %.3f" $seed $offset]
+        puts [format "compare_seed%d_estimate_ps = %.3f" $seed $estimate]
+        puts [format "compare_seed%d_full_ps = %.3f" $seed $full]
+    }
+}

@@ -188,7 +188,7 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 }
 
 # The detector drives the pump from two clocks of equal phase, released from hold at
-# 0.5 ns. Pulses are measured at the crossing of each steering pair.
+# 0.5 ns. Pulses are timed where the gates of each steering pair cross.
 proc mismatch::detector_deck {netlist middle stop} {
     variable period
     variable edge
@@ -255,7 +255,9 @@ proc mismatch::width {times values start} {
 
 # RUNS
 
-# Currents, levels and pulses of one seed under dir. Each part returns its own keys.
+# Currents, levels and pulses of one seed under dir. Each part returns its own keys. The
+# net output charge of the first pulse pair, until the steering nodes have recovered, is
+# the charge of a steady cycle at zero phase error.
 proc mismatch::sample {dir seed parts middle} {
     variable edge
     set netlist [netlist $dir $seed]
@@ -266,15 +268,16 @@ proc mismatch::sample {dir seed parts middle} {
         set result [dict merge $result $values]
     }
     if {"detector" in $parts} {
-        set stop [expr {$edge + 0.3e-9}]
+        set stop [expr {$edge + 0.6e-9}]
         set folder [ngspice::run $dir detector_seed$seed [detector_deck $netlist $middle $stop]]
-        lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn
+        lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn current
         ngspice::reached $times $stop
         set start [expr {$edge - 0.1e-9}]
         lassign [width $times $up $start] up_rise up_width
         lassign [width $times $dn $start] dn_rise dn_width
         dict set result up_width $up_width
         dict set result dn_width $dn_width
+        dict set result pulse_charge [measure::integral $times $current $start $stop]
     }
     return $result
 }
@@ -293,9 +296,7 @@ proc mismatch::charge {dir seed middle cycles} {
     return [expr {[measure::integral $times $current $start $stop] / $cycles}]
 }
 
-# Figures of seeds 1..count against a nominal run of the same decks. The nominal full
-# transient gives the switching charge that the pulse estimate leaves out, and every
-# seed's offset carries it.
+# Figures of seeds 1..count against a nominal run of the same decks.
 proc mismatch::run {dir count {parts {currents detector levels}}} {
     variable parts_known
     if {![string is integer -strict $count] || $count < 1} {
@@ -311,15 +312,9 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     }
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
-    set nominal [sample $dir 0 [lsort -unique [concat {currents levels} $parts]] $middle]
+    set nominal [sample $dir 0 {currents levels} $middle]
     set icp_nominal [expr {([dict get $nominal iup] + [dict get $nominal idown]) / 2.0}]
     set span_nominal [expr {[dict get $nominal high] - [dict get $nominal low]}]
-    set switching 0.0
-    if {"detector" in $parts} {
-        set estimate [dict get [derive $nominal $icp_nominal $span_nominal 0.0] offset_ps]
-        set full [expr {-[charge $dir 0 $middle 2] / $icp_nominal * 1e12}]
-        set switching [expr {$full - $estimate}]
-    }
 
     set result {}
     foreach key [figures $parts] {
@@ -327,15 +322,16 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     }
     for {set seed 1} {$seed <= $count} {incr seed} {
         set values [sample $dir $seed $parts $middle]
-        dict for {key value} [derive $values $icp_nominal $span_nominal $switching] {
+        dict for {key value} [derive $values $icp_nominal $span_nominal] {
             dict lappend result $key $value
         }
     }
     return $result
 }
 
-# Pulse estimate against the full transient for seeds 1..count, at the middle level.
-# Returns one {seed estimate full} triple a seed, offsets in ps with the loop's sign.
+# The short run's offset, the pulse estimate and the full transient for seeds 0..count,
+# at the middle level. Returns one {seed offset estimate full} list a seed, in ps with
+# the loop's sign.
 proc mismatch::compare {dir count} {
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
@@ -343,9 +339,9 @@ proc mismatch::compare {dir count} {
     for {set seed 0} {$seed <= $count} {incr seed} {
         set values [sample $dir $seed {currents detector} $middle]
         set icp [expr {([dict get $values iup] + [dict get $values idown]) / 2.0}]
-        set estimate [dict get [derive $values $icp 1.0 0.0] offset_ps]
+        set offset [dict get [derive $values $icp 1.0] offset_ps]
         set full [expr {-[charge $dir $seed $middle 2] / $icp * 1e12}]
-        lappend rows [list $seed $estimate $full]
+        lappend rows [list $seed $offset [estimate $values] $full]
     }
     return $rows
 }
@@ -368,10 +364,18 @@ proc mismatch::figures {parts} {
     return $keys
 }
 
-# Figures of one seed from its raw values. The net charge of a cycle at zero phase
-# error is Iup Tup - Idown Tdown plus the switching charge, and the loop cancels it with
-# a phase error of that charge over Icp, of the opposite sign. switching is in ps.
-proc mismatch::derive {values icp_nominal span_nominal switching} {
+# Offset of a seed from its currents and pulse widths alone, Iup Tup - Idown Tdown over
+# Icp, which leaves out the switching charge.
+proc mismatch::estimate {values} {
+    set up [dict get $values iup]
+    set down [dict get $values idown]
+    set charge [expr {$up * [dict get $values up_width] - $down * [dict get $values dn_width]}]
+    return [expr {-$charge / (($up + $down) / 2.0) * 1e12}]
+}
+
+# Figures of one seed from its raw values. The loop cancels the net charge of a cycle at
+# zero phase error with a phase error of that charge over Icp, of the opposite sign.
+proc mismatch::derive {values icp_nominal span_nominal} {
     set result {}
     if {[dict exists $values iup]} {
         set up [dict get $values iup]
@@ -382,9 +386,8 @@ proc mismatch::derive {values icp_nominal span_nominal switching} {
         set icp [expr {($up + $down) / 2.0}]
         dict set result current_pct [expr {100.0 * ($up - $down) / $icp}]
         dict set result icp_error [expr {$icp / $icp_nominal - 1.0}]
-        if {[dict exists $values up_width]} {
-            set charge [expr {$up * [dict get $values up_width] - $down * [dict get $values dn_width]}]
-            dict set result offset_ps [expr {-$charge / $icp * 1e12 + $switching}]
+        if {[dict exists $values pulse_charge]} {
+            dict set result offset_ps [expr {-[dict get $values pulse_charge] / $icp * 1e12}]
         }
     }
     if {[dict exists $values high]} {

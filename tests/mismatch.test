@@ -105,20 +105,25 @@ test rewrite-twice {a netlist that already carries delvtrand fails} -body {
 
 # FIGURES
 
-test derive-known {figures of a seed with known currents, pulses and levels} -body {
-    set values {iup 31e-6 idown 29e-6 up_width 40e-12 dn_width 38e-12 low 0.25 high 0.45}
-    set result [mismatch::derive $values 25e-6 0.25 1.0]
+test derive-known {figures of a seed with known currents, charge and levels} -body {
+    set values {iup 31e-6 idown 29e-6 pulse_charge 0.138e-15 low 0.25 high 0.45}
+    set result [mismatch::derive $values 25e-6 0.25]
     lmap key {current_pct icp_error offset_ps span_error gain_error} {format %.4f [dict get $result $key]}
-} -result {6.6667 0.2000 -3.6000 -0.2000 0.5000}
+} -result {6.6667 0.2000 -4.6000 -0.2000 0.5000}
 
 test derive-swapped {swapping up and down turns the signs of mismatch and offset} -body {
-    set values {iup 29e-6 idown 31e-6 up_width 38e-12 dn_width 40e-12}
-    set result [mismatch::derive $values 25e-6 0.25 0.0]
+    set values {iup 29e-6 idown 31e-6 pulse_charge -0.138e-15}
+    set result [mismatch::derive $values 25e-6 0.25]
     lmap key {current_pct offset_ps} {format %.4f [dict get $result $key]}
 } -result {-6.6667 4.6000}
 
+test estimate-known {the pulse estimate of known currents and widths, in both orders} -body {
+    list [format %.4f [mismatch::estimate {iup 31e-6 idown 29e-6 up_width 40e-12 dn_width 38e-12}]] \
+        [format %.4f [mismatch::estimate {iup 29e-6 idown 31e-6 up_width 38e-12 dn_width 40e-12}]]
+} -result {-4.6000 4.6000}
+
 test derive-negative {a current of the wrong sign fails} -body {
-    mismatch::derive {iup 31e-6 idown -29e-6} 25e-6 0.25 0.0
+    mismatch::derive {iup 31e-6 idown -29e-6} 25e-6 0.25
 } -returnCodes error -match glob -result {*both be positive*}
 
 test figures-parts {each set of parts yields its own keys} -body {
