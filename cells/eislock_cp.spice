@@ -40,8 +40,14 @@ Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * SOURCING REFERENCE
 * The gate of this leg is its own cascode drain. At ss and 125 C that leaves the cascode
 * in triode, which is harmless here because the booster still holds the source drain.
-* 96 fins, same density as the output
-Npref_source pref_drain vbp_source vdd vdd pmos_lvt nfin=384
+* Each matched source is a stack of two devices. In weak inversion only gate area improves
+* current matching, and the stack doubles it at the gate-source voltage of one device of
+* half the fins. That voltage must stay above the booster level at ss and 125 C, or the
+* reference cascodes leave saturation.
+* 768 fins, same stack as the output
+Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=768
+* 768 fins, upper half of the stack
+Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=768
 * 48 fins, half the source
 Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
 * 8 fins, same as the output booster
@@ -51,8 +57,10 @@ Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=32
 * SOURCING COPY INTO SINKING REFERENCE
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
-* 192 fins, twice the output
-Npcopy_source pcopy_drain vbp_source vdd vdd pmos_lvt nfin=768
+* 1536 fins, twice the output
+Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=1536
+* 1536 fins, upper half of the stack
+Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=1536
 * 96 fins, twice the output
 Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
 * 8 fins, same as the output booster
@@ -60,8 +68,10 @@ Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=32
 * 8 fins, same as the output load
 Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING REFERENCE
-* 192 fins, twice the output
-Nnref_source nref_drain vbn_source vss vss nmos_lvt nfin=768
+* 1536 fins, twice the output
+Nnref_source nref_middle vbn_source vss vss nmos_lvt nfin=1536
+* 1536 fins, upper half of the stack
+Nnref_stack nref_drain vbn_source nref_middle vss nmos_lvt nfin=1536
 * 96 fins, twice the output
 Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
 * 8 fins, same as the output booster
@@ -69,8 +79,10 @@ Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=32
 * 8 fins, same as the output load
 Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * SOURCING OUTPUT
-* 96 fins, weak inversion for matching
-Npsource psource_drain vbp_source vdd vdd pmos_lvt nfin=384
+* 768 fins, two stacked for gate area at the booster's headroom
+Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=768
+* 768 fins, upper half of the stack
+Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=768
 * 48 fins, light load for the booster
 Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
@@ -78,8 +90,10 @@ Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=32
 * 8 fins, matches the replica diode
 Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING OUTPUT
-* 96 fins, weak inversion for matching
-Nnsource nsource_drain vbn_source vss vss nmos_lvt nfin=384
+* 768 fins, two stacked for gate area at the booster's headroom
+Nnsource nsource_middle vbn_source vss vss nmos_lvt nfin=768
+* 768 fins, upper half of the stack
+Nnsource_stack nsource_drain vbn_source nsource_middle vss nmos_lvt nfin=768
 * 48 fins, light load for the booster
 Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
 * 8 fins, gate-source at the replica level
@@ -125,16 +139,21 @@ Cw_dac2_source dac2_source vss {cwire}
 Cw_dac3_source dac3_source vss {cwire}
 Cw_dac4_source dac4_source vss {cwire}
 Cw_vbp_source vbp_source vss {cwire}
+Cw_pref_middle pref_middle vss {cwire}
 Cw_pref_drain pref_drain vss {cwire}
 Cw_pref_gate pref_gate vss {cwire}
+Cw_pcopy_middle pcopy_middle vss {cwire}
 Cw_pcopy_drain pcopy_drain vss {cwire}
 Cw_pcopy_gate pcopy_gate vss {cwire}
 Cw_vbn_source vbn_source vss {cwire}
+Cw_nref_middle nref_middle vss {cwire}
 Cw_nref_drain nref_drain vss {cwire}
 Cw_nref_gate nref_gate vss {cwire}
+Cw_psource_middle psource_middle vss {cwire}
 Cw_psource_drain psource_drain vss {cwire}
 Cw_pcascode_gate pcascode_gate vss {cwire}
 Cw_psteer psteer vss {cwire}
+Cw_nsource_middle nsource_middle vss {cwire}
 Cw_nsource_drain nsource_drain vss {cwire}
 Cw_ncascode_gate ncascode_gate vss {cwire}
 Cw_nsteer nsteer vss {cwire}
