@@ -192,6 +192,7 @@ set samples [mismatch::run [file join $dir mismatch] 32]
 puts [format "offset_mean_ps = %.3f" [measure::mean [dict get $samples offset_ps]]]
 puts [format "offset_3sigma_ps = %.3f" [mismatch::three_sigma [dict get $samples offset_ps]]]
 puts [format "current_mismatch_3sigma_pct = %.3f" [mismatch::three_sigma [dict get $samples current_pct]]]
+puts [format "dac_step_smallest_pct = %.3f" [measure::smallest [dict get $samples step_pct]]]
 foreach name {icp gain span} {
     set values [lmap value [dict get $samples ${name}_error] {expr {100.0 * $value}}]
     puts [format "%s_error_3sigma_pct = %.3f" $name [mismatch::three_sigma $values]]

@@ -6,27 +6,27 @@
 Nunit iu iu unit_source vss nmos_lvt nfin=24
 Runit unit_source vss {150k*rscale}
 * TRIM DAC
-* Units match the diode's fin density and carry their share of its degeneration. Their
-* drains sit at the sourcing reference gate, above the diode, and the degeneration keeps
-* the DIBL gain small.
+* Units match the diode's fin density. Their drains sit at the sourcing reference gate,
+* above the diode, and DIBL adds a few percent, so each resistor is 2.7 percent above its
+* share of the unit resistor.
 * 16 units, always on
 Ndac_base vbp_source iu base_source vss nmos_lvt nfin=384
-Rdac_base base_source vss {9.375k*rscale}
+Rdac_base base_source vss {9.625k*rscale}
 * 1 unit
 Ndac0 dac0 iu dac0_source vss nmos_lvt nfin=24
-Rdac0 dac0_source vss {150k*rscale}
+Rdac0 dac0_source vss {154k*rscale}
 * 2 units
 Ndac1 dac1 iu dac1_source vss nmos_lvt nfin=48
-Rdac1 dac1_source vss {75k*rscale}
+Rdac1 dac1_source vss {77k*rscale}
 * 4 units
 Ndac2 dac2 iu dac2_source vss nmos_lvt nfin=96
-Rdac2 dac2_source vss {37.5k*rscale}
+Rdac2 dac2_source vss {38.5k*rscale}
 * 8 units
 Ndac3 dac3 iu dac3_source vss nmos_lvt nfin=192
-Rdac3 dac3_source vss {18.75k*rscale}
+Rdac3 dac3_source vss {19.25k*rscale}
 * 16 units
 Ndac4 dac4 iu dac4_source vss nmos_lvt nfin=384
-Rdac4 dac4_source vss {9.375k*rscale}
+Rdac4 dac4_source vss {9.625k*rscale}
 * switch fins scale with the segment
 Ntrim0 vbp_source trim0 dac0 vss nmos_lvt nfin=4
 * switch fins scale with the segment
@@ -45,9 +45,9 @@ Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * half the fins. That voltage must stay above the booster level at ss and 125 C, or the
 * reference cascodes leave saturation.
 * 768 fins, same stack as the output
-Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=768
+Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=256
 * 768 fins, upper half of the stack
-Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=768
+Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=256
 * 48 fins, half the source
 Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
 * 8 fins, same as the output booster
@@ -58,9 +58,9 @@ Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=32
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
 * 1536 fins, twice the output
-Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=1536
+Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=512
 * 1536 fins, upper half of the stack
-Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=1536
+Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=512
 * 96 fins, twice the output
 Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
 * 8 fins, same as the output booster
@@ -80,9 +80,9 @@ Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=32
 Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * SOURCING OUTPUT
 * 768 fins, two stacked for gate area at the booster's headroom
-Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=768
+Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=256
 * 768 fins, upper half of the stack
-Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=768
+Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=256
 * 48 fins, light load for the booster
 Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
 * 8 fins, gate-source at the replica level

@@ -158,8 +158,8 @@ proc mismatch::trim_sources {vdd} {
     return $lines
 }
 
-# Operating points: pump current with up on and with down on at the middle level, then
-# the low and high preset levels. Each value is echoed as "name = value".
+# Operating points: pump current with up on at codes 16 and 15 and with down on at the
+# middle level, then the low and high preset levels. Each value is echoed as "name = value".
 proc mismatch::dc_deck {netlist middle} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [head "pump mismatch currents" $netlist]
@@ -176,6 +176,13 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
+    foreach bit [ngspice::bits 15 5] k {4 3 2 1 0} {
+        lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
+    lappend lines "op" "let value = i(Vout)" "echo \"iup15 = \$&value\"" "destroy all"
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
     lappend lines "alter Vup dc = 0" "alter Vupb dc = $vdd" "alter Vdn dc = $vdd" "alter Vdnb dc = 0"
     lappend lines "op" "let value = -i(Vout)" "echo \"idown = \$&value\"" "destroy all"
     foreach name {low high} select {{0 0} {1 0}} {
@@ -264,7 +271,7 @@ proc mismatch::sample {dir seed parts middle} {
     set result {}
     if {"currents" in $parts || "levels" in $parts} {
         set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle]]
-        set values [echoed [file join $folder dc_seed$seed.log] {iup idown low high}]
+        set values [echoed [file join $folder dc_seed$seed.log] {iup iup15 idown low high}]
         set result [dict merge $result $values]
     }
     if {"detector" in $parts} {
@@ -350,7 +357,7 @@ proc mismatch::compare {dir count} {
 proc mismatch::figures {parts} {
     set keys {}
     if {"currents" in $parts} {
-        lappend keys current_pct icp_error
+        lappend keys current_pct icp_error step_pct
         if {"detector" in $parts} {
             lappend keys offset_ps
         }
@@ -386,6 +393,9 @@ proc mismatch::derive {values icp_nominal span_nominal} {
         set icp [expr {($up + $down) / 2.0}]
         dict set result current_pct [expr {100.0 * ($up - $down) / $icp}]
         dict set result icp_error [expr {$icp / $icp_nominal - 1.0}]
+        if {[dict exists $values iup15]} {
+            dict set result step_pct [expr {100.0 * ($up - [dict get $values iup15]) / $up}]
+        }
         if {[dict exists $values pulse_charge]} {
             dict set result offset_ps [expr {-[dict get $values pulse_charge] / $icp * 1e12}]
         }

@@ -106,10 +106,10 @@ test rewrite-twice {a netlist that already carries delvtrand fails} -body {
 # FIGURES
 
 test derive-known {figures of a seed with known currents, charge and levels} -body {
-    set values {iup 31e-6 idown 29e-6 pulse_charge 0.138e-15 low 0.25 high 0.45}
+    set values {iup 31e-6 iup15 30e-6 idown 29e-6 pulse_charge 0.138e-15 low 0.25 high 0.45}
     set result [mismatch::derive $values 25e-6 0.25]
-    lmap key {current_pct icp_error offset_ps span_error gain_error} {format %.4f [dict get $result $key]}
-} -result {6.6667 0.2000 -4.6000 -0.2000 0.5000}
+    lmap key {current_pct icp_error step_pct offset_ps span_error gain_error} {format %.4f [dict get $result $key]}
+} -result {6.6667 0.2000 3.2258 -4.6000 -0.2000 0.5000}
 
 test derive-swapped {swapping up and down turns the signs of mismatch and offset} -body {
     set values {iup 29e-6 idown 31e-6 pulse_charge -0.138e-15}
@@ -128,7 +128,7 @@ test derive-negative {a current of the wrong sign fails} -body {
 
 test figures-parts {each set of parts yields its own keys} -body {
     list [mismatch::figures {currents}] [mismatch::figures {levels}] [mismatch::figures {currents detector levels}]
-} -result {{current_pct icp_error} span_error {current_pct icp_error offset_ps gain_error span_error}}
+} -result {{current_pct icp_error step_pct} span_error {current_pct icp_error step_pct offset_ps gain_error span_error}}
 
 test width-known {a pulse from 1 ns to 1.04 ns is 40 ps wide} -body {
     set times {0 0.99e-9 1.01e-9 1.03e-9 1.05e-9 2e-9}
