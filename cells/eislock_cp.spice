@@ -38,91 +38,93 @@ Ntrim3 vbp_source trim3 dac3 vss nmos_lvt nfin=28
 * switch fins scale with the segment
 Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * SOURCING REFERENCE
-* The gate of this leg is its own cascode drain. At ss and 125 C that leaves the cascode
-* in triode, which is harmless here because the booster still holds the source drain.
-* Each matched source is a stack of two devices. In weak inversion only gate area improves
-* current matching, and the stack doubles it at the gate-source voltage of one device of
-* half the fins. That voltage must stay above the booster level at ss and 125 C, or the
-* reference cascodes leave saturation.
-* 768 fins, same stack as the output
+* The gate of this leg is its own cascode drain, so the gate-source voltage of the sources
+* must exceed the booster level by the cascode's headroom at ss and 125 C at code 0. That
+* sets the fin density of each side.
+* Each matched source is a stack of two devices. In weak inversion gm/I is at its largest,
+* so only gate area improves current matching. The stack doubles the area at the
+* gate-source voltage of one device of half the fins.
+* 256 fins, same stack as the output
 Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=256
-* 768 fins, upper half of the stack
+* 256 fins, upper half of the stack
 Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=256
 * 48 fins, half the source
 Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=48
-* 8 fins, same as the output booster
+* 32 fins, same as the output booster
 Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=32
-* 8 fins, same as the output load
+* 32 fins, same as the output load
 Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=32
 * SOURCING COPY INTO SINKING REFERENCE
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
-* 1536 fins, twice the output
+* 512 fins, twice the output
 Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=512
-* 1536 fins, upper half of the stack
+* 512 fins, upper half of the stack
 Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=512
-* 96 fins, twice the output
+* 96 fins, twice the output cascode
 Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=96
-* 8 fins, same as the output booster
+* 32 fins, same as the output booster
 Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=32
-* 8 fins, same as the output load
+* 32 fins, same as the output load
 Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING REFERENCE
 * 1536 fins, twice the output
 Nnref_source nref_middle vbn_source vss vss nmos_lvt nfin=1536
 * 1536 fins, upper half of the stack
 Nnref_stack nref_drain vbn_source nref_middle vss nmos_lvt nfin=1536
-* 96 fins, twice the output
+* 96 fins, twice the output cascode
 Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
-* 8 fins, same as the output booster
+* 32 fins, same as the output booster
 Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=32
-* 8 fins, same as the output load
+* 32 fins, same as the output load
 Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * SOURCING OUTPUT
-* 768 fins, two stacked for gate area at the booster's headroom
+* 256 fins, lower half of the matched stack
 Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=256
-* 768 fins, upper half of the stack
+* 256 fins, upper half of the stack
 Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=256
 * 48 fins, light load for the booster
 Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=48
-* 8 fins, gate-source at the replica level
+* 32 fins, gate-source at the replica level
 Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=32
-* 8 fins, matches the replica diode
+* 32 fins, four replica diodes of current
 Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING OUTPUT
-* 768 fins, two stacked for gate area at the booster's headroom
+* 768 fins, lower half of the matched stack
 Nnsource nsource_middle vbn_source vss vss nmos_lvt nfin=768
 * 768 fins, upper half of the stack
 Nnsource_stack nsource_drain vbn_source nsource_middle vss nmos_lvt nfin=768
 * 48 fins, light load for the booster
 Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
-* 8 fins, gate-source at the replica level
+* 32 fins, gate-source at the replica level
 Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=32
-* 8 fins, matches the replica diode
+* 32 fins, four replica diodes of current
 Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=32
 * STEERING
-* 56 fins, under 15 mV at 47 uA and out 0.45 V
+* The steering gates' charge reaches out at the rising edge of a pulse and the dump at the
+* falling edge. It grows with the switch size, so the switches are as small as the drop allows.
+* 28 fins, under 25 mV at code 31 and out 0.45 V
 Nup_out out upb psteer vdd pmos_lvt nfin=28
-* 56 fins, matches the out switch
+* 28 fins, matches the out switch
 Nup_dump dump up psteer vdd pmos_lvt nfin=28
-* 40 fins, under 15 mV at 47 uA and out 0.25 V
+* 20 fins, under 25 mV at code 31 and out 0.25 V
 Ndn_out out dn nsteer vss nmos_lvt nfin=20
-* 40 fins, matches the out switch
+* 20 fins, matches the out switch
 Ndn_dump dump dnb nsteer vss nmos_lvt nfin=20
 * DUMP BUFFER
 * Unity follower that holds the dump node at out. Its systematic offset moves charge between
 * the steering nodes and out at every edge, so the load fins centre the mirror node in range.
-* The tail copies the sinking source at three times its fins, so the buffer can carry the
-* whole pump current of one side at every trim code.
-* 128 fins, low gate-source for out at 0.25 V
+* The tail copies the sinking source at three times its current, so the buffer carries the
+* whole current of an idle side at every trim code.
+* 512 fins, low gate-source for out at 0.25 V
 Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=512
-* 128 fins, matches the input
+* 512 fins, matches the input
 Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=512
-* 32 fins, mirror node near mid range
+* 24 fins, mirror node near mid range
 Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=24
-* 32 fins, matches the diode
+* 24 fins, matches the diode
 Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=24
-* 1152 fins, three times the sinking source
+* 1152 fins, gate-source of the sinking stack at three times its current
 Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1152
 Cdump dump vss {1p*cscale}
 * WIRE LOADS

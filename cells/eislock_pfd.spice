@@ -41,35 +41,36 @@ Nmn_dn_inv dn_state dn_stateb vss vss nmos_lvt nfin=8
 * OUTPUT PAIRS
 * The true output goes through an always-on pass gate so that it carries the
 * same delay as the inverter making the complement. The pair then crosses together.
-* 4 fins, pass delay equal to the inverter at 2 fF
+* 4 fins, pass delay equal to the inverter at the steering load
 Nmn_up_pass up_state vdd up vss nmos_lvt nfin=4
 * 4 fins, pairs with the nmos pass device
 Nmp_up_pass up_state vss up vdd pmos_lvt nfin=4
-* 8 fins, 2 fF of steering gate
+* 8 fins, about 1 fF of steering gate
 Nmp_upb upb up_state vdd vdd pmos_lvt nfin=8
-* 8 fins, 2 fF of steering gate
+* 8 fins, about 1 fF of steering gate
 Nmn_upb upb up_state vss vss nmos_lvt nfin=8
-* 4 fins, pass delay equal to the inverter at 2 fF
+* 4 fins, pass delay equal to the inverter at the steering load
 Nmn_dn_pass dn_state vdd dn vss nmos_lvt nfin=4
 * 4 fins, pairs with the nmos pass device
 Nmp_dn_pass dn_state vss dn vdd pmos_lvt nfin=4
-* 8 fins, 2 fF of steering gate
+* 8 fins, about 1 fF of steering gate
 Nmp_dnb dnb dn_state vdd vdd pmos_lvt nfin=8
-* 8 fins, 2 fF of steering gate
+* 8 fins, about 1 fF of steering gate
 Nmn_dnb dnb dn_state vss vss nmos_lvt nfin=8
 
 * RESET PATH
-* The reset pulse width comes mostly from the two gate loads below, so that it
-* moves less with the wire load than a chain of small gates would.
+* The pump's sources never switch off, so the reset pulse only has to let the steering
+* pairs swing fully. A NAND and an inverter with no added load keep it short, because
+* the offset from up and down current mismatch grows with the pulse.
 * 1 fin, light load on the state nodes
 Nmp_reset_up reset_b up_state vdd vdd pmos_lvt nfin=1
 * 1 fin, light load on the state nodes
 Nmp_reset_dn reset_b dn_state vdd vdd pmos_lvt nfin=1
-* 2 fins, stack into the gate load
+* 2 fins, two in series
 Nmn_reset_up reset_b up_state reset_stack vss nmos_lvt nfin=2
-* 2 fins, stack into the gate load
+* 2 fins, two in series
 Nmn_reset_dn reset_stack dn_state vss vss nmos_lvt nfin=2
-* 3 fins, drives the gate load and both reset devices
+* 3 fins, drives both reset devices
 Nmp_reset reset reset_b vdd vdd pmos_lvt nfin=3
 * 3 fins, same as the pull-up
 Nmn_reset reset reset_b vss vss nmos_lvt nfin=3
