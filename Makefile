@@ -4,7 +4,7 @@ CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 
-.PHONY: loop test unit arguments
+.PHONY: loop test unit arguments mismatch-compare
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
@@ -14,6 +14,11 @@ arguments:
 	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
 	@case " $(DIVIDES) " in *" $(N) "*) ;; \
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
+
+# The pump bench at tt with five mismatch seeds run again as full transients of detector
+# and pump, against the short runs that the mismatch figures use.
+mismatch-compare:
+	signoff sim $(CONFIG) pump --corner tt --at compare=5
 
 unit:
 	tclsh tests/all.tcl
