@@ -1,8 +1,15 @@
-# Dump buffer offset
+# Dump buffer
 
 The dump node is held at vctrl by a five-transistor follower. Any offset between them moves charge between the steering nodes and the output at every edge, which shows up as net charge when up and down pulse together.
 
-- Seen: with an 8-fin PMOS mirror in the follower the offset reached 11 mV and the net charge 23 to 45 aC.
-- Fix: a 2-fin mirror. The offset is 8 mV or less and the pump bench reads 0.013 fC of net charge at tt, 0.42 ps of pump time.
-- Still open: a higher-gain buffer would remove the rest but needs more devices than the pump's budget.
-- Also open: the steering pairs are both off for a moment at each edge, because the detector's complementary outputs cross at mid-rail. The common nodes then jump by up to 0.15 V and recover in about 100 ps. Overlapping drives from the detector would remove this.
+- Offset: with an 8-fin PMOS mirror in the follower the offset reached 11 mV and the net charge 23 to 45 aC. The mirror's fins now centre its node near the dump level (24 fins at the present tail), and the static offset is 4.4, 0.7 and −3.7 mV at out 0.25, 0.35 and 0.45 V (design deck, tt, code 31).
+- Capacity: the first tail copied the unit current at 32 fins, about 5.3 µA, while an idle side draws up to 47 units from the dump node. Far off frequency, with one side pulsing for many cycles, dump then runs away from out until the idle source leaves compliance.
+- Fix: the tail copies the sinking source's gate at three times its current, so it carries the whole current of an idle side at every trim code (about 94 µA at tt and code 16, 180 µA at ff and code 31). The input pair is 512 fins a side.
+- A failure on the way: when the sinking sources were resized, the tail of 1152 fins fell to 0.75 of Icp, because its current follows the sources' fin density. The one-sided case then read −50 to +59 mV. The tail's fins now follow the sinking stack, and its comment says so.
+
+| One side pulsing 50% for 100 ns, code 31 | tt | ss | ff |
+|---|---|---|---|
+| dump_offset_up_mv (largest after 10 ns) | 16.66 | 18.48 | 13.74 |
+| dump_offset_down_mv | 17.99 | 20.01 | 15.76 |
+
+Figures are schematic, from the pump bench (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`) unless a design deck is named.

@@ -1,6 +1,6 @@
 # Matching of the pump sources
 
-Up minus down current depends on two mirror pairs, the sourcing output against the sourcing copy and the sinking reference against the sinking output. With 96-fin single sources the 32-seed mismatch run gave a 3σ current mismatch of about 22%.
+Up minus down current depends on two mirror pairs, the sourcing output against the sourcing copy and the sinking reference against the sinking output. The design review (DR-14) estimated 18 to 27% of 3σ current mismatch for the first 96-fin single sources.
 
 - The sources sit in weak inversion, where gm/I is at its largest, so the current mismatch is σVt·gm/I and only gate area helps. The old comment "weak inversion for matching" had it backwards for a current source.
 - Four times the fins (384) barely helped: the current mismatch was still 21.9% at 3σ (tt, design run of 32 seeds), because the lower density pushed gm/I from about 20 to 34 /V.
@@ -9,8 +9,10 @@ Up minus down current depends on two mirror pairs, the sourcing output against t
 
 | Run | current_mismatch_3sigma_pct | offset_3sigma_ps |
 |---|---|---|
-| 96 fins, single, tt | about 22 | |
-| 384 fins, single, tt | 21.5 | 6.8 |
-| final stacks, tt | see pump-mismatch-run | |
+| 96 fins, single, 27 to 44 ps pulse | 18 to 27 (review estimate) | 7 to 8 (review estimate) |
+| 384 fins, single, tt, 25 ps pulse | 21.5 | 6.8 |
+| final stacks, tt | 12.1 | 4.26 |
+| final stacks, ss | 9.9 | 4.97 |
+| final stacks, ff | 14.8 | 3.74 |
 
 Figures are schematic. The design runs used the mismatch run of the pump bench on design netlists at tt and ss. The final figures come from the pump bench itself.

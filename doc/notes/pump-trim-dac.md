@@ -1,7 +1,15 @@
-# Trim DAC gain through DIBL
+# Trim DAC
 
-The trim DAC units first matched the unit diode fin for fin. Their drains sit at the reference gate, 0.46 to 0.52 V, while the diode sits at 0.16 to 0.23 V, and DIBL put Icp 11 to 16% above Iu·(16 + trim).
+- DIBL gain: the trim DAC units first matched the unit diode fin for fin. Their drains sit at the reference gate, 0.46 to 0.52 V, while the diode sits at 0.16 to 0.23 V, and DIBL put Icp 11 to 16% above Iu·(16 + trim). 5-fin units against a 6-fin diode took it back to 0.967 to 1.032.
+- Mismatch: undegenerated, the 6-fin diode and the DAC units gave about 24% (1σ) of Icp error that the trim cannot see, and the step from code 15 to 16 could fall.
+- Fix: the diode and every DAC unit carry about 0.15 V on a source resistor that scales with rscale, so the mirrors copy Iu by resistor ratio and threshold mismatch counts about a quarter. The diode is 24 fins so that iu, now about 0.31 V at tt, stays inside the bias output's compliance. The units match the diode's density, and each resistor is 2.7% above its share of the unit resistor to take out the remaining DIBL gain.
 
-- Cause: drain-induced barrier lowering in short FinFETs at unequal drain voltage.
-- A cascode on each unit would have taken the pump over its device budget.
-- Fix: 5-fin DAC units against a 6-fin diode. Icp/(Iu·(16 + trim)) is now 0.967 to 1.032 over trim and corners, with a slope of about 3% across the trim range. The trim constant of the loop absorbs the mean.
+| Icp / (Iu·(16 + code)) | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tt | 0.999 | 0.995 | 0.994 |
+| ss | 1.042 | 1.022 | 1.016 |
+| ff | 0.990 | 0.988 | 0.987 |
+
+Iu is 0.983, 0.786 and 1.287 µA at tt, ss and ff (design deck of bias and pump). The smallest step from code 15 to 16 over the 32 seeds of the pump bench is dac_step_smallest_pct, 1.94% of Icp at tt and 1.99% at ss against 3.1% nominal, so the step stays monotonic.
+
+Figures are schematic, from the pump bench currents and a design deck for Iu.
