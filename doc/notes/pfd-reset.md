@@ -10,4 +10,6 @@
 | ss | 33.66 | 33.80 | 1.23 | 0.67 V |
 | ff | 19.87 | 19.75 | 0.38 | 0.75 V |
 
-The pulses are timed where the gates of each steering pair cross, in the pump bench's run with the detector (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`). Each steering pair still swings to the full supply (the peaks, from the mismatch run's nominal detector deck). Schematic figures. The pulse's sensitivity to a doubled cwire has not been measured again without the loads.
+The pulses are timed where the gates of each steering pair cross, in the pump bench's run with the detector (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`). Each steering pair still swings to the full supply (the peaks, from the mismatch run's nominal detector deck). Schematic figures.
+
+With cwire doubled (`signoff sim signoff/eislock.toml pump --corner tt --at cwire=0.3e-15`) the pulse grows from 25.3 to 30.2 ps, the same 4.9 ps as with the loads. detector_offset_ps moves from 0.30 to 1.06 ps and offset_3sigma_ps from 4.26 to 4.87.
