@@ -4,10 +4,20 @@ CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 
-.PHONY: loop test unit arguments mismatch-compare
+.PHONY: loop model logic test unit arguments corner mismatch-compare
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+
+model: corner
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+
+logic:
+	signoff sim $(CONFIG) logic
 
 arguments:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
