@@ -8,9 +8,10 @@ namespace eval mismatch {
     # Threshold sigma of a 1-fin device, V
     variable sigma_fin 0.020
     variable parts_known {currents detector levels}
-    # Reference period and the first edge after the hold
+    # Reference period, release of the hold and the first edge after it
     variable period 2.5e-9
-    variable edge 1e-9
+    variable release 0.2e-9
+    variable edge 0.6e-9
 }
 
 # SAMPLES
@@ -194,10 +195,11 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
     return [join $lines \n]
 }
 
-# The detector drives the pump from two clocks of equal phase, released from hold at
-# 0.5 ns. Pulses are timed where the gates of each steering pair cross.
+# The detector drives the pump from two clocks of equal phase, released from hold 0.4 ns
+# before the first edge. Pulses are timed where the gates of each steering pair cross.
 proc mismatch::detector_deck {netlist middle stop} {
     variable period
+    variable release
     variable edge
     set vdd [ngspice::env SIGNOFF_VDD]
     set high [format %g [expr {$period / 2 - 20e-12}]]
@@ -219,7 +221,7 @@ Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
         "Rrefclk refsource ref 50" \
         "Vfbclk fbsource 0 pulse(0 $vdd $edge 20p 20p $high $period)" \
         "Rfbclk fbsource fb 50" \
-        "Vhold hold 0 pwl(0 $vdd 0.5n $vdd 0.52n 0)" \
+        "Vhold hold 0 pwl(0 $vdd [format %g $release] $vdd [format %g [expr {$release + 20e-12}]] 0)" \
         ".option method=trap" ".control" \
         "tran 0.5p [format %g $stop] 0 1p" \
         "wrdata pulses.txt v(up)-v(upb) v(dn)-v(dnb) i(Vout)" \
