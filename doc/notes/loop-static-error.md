@@ -5,8 +5,8 @@
 The transistor loop on the first pump settled with feedback 7.92 ps behind the reference at tt (loop bench, 5.46 ps at ss and 8.77 ps at ff), more than the 6 ps systematic budget of the error stack.
 
 - Most of it was charge that the steering switches moved into the output with the detector's real edges: −6.19 ps of pump time at tt and −5.99 ps at ss (pump bench detector_offset_ps, whose sign is the net charge's, the opposite of the loop's phase error). At ff the earlier note gave −5.65 ps and the bench reads −4.65 ps on the same cells today.
-- With halved steering switches (pump-switch-charge) the pump bench now reads 0.30 ps at tt, 0.71 ps at ss and −0.26 ps at ff.
-- The transistor loop has not been rerun on the new pump and detector. Taking the old loop figures less the old pump figures, the loop should settle near 1.4 ps at tt, −1.2 ps at ss and 3.4 to 4.4 ps at ff. This is an estimate, not a loop run.
+- With halved steering switches (pump-switch-charge) the pump bench now reads 0.38 ps at tt, 0.73 ps at ss and −0.18 ps at ff.
+- The transistor loop has not been rerun on the new pump and detector. Taking the old loop figures less the old pump figures, the loop should settle near 1.4 ps at tt, −1.3 ps at ss and 3.3 to 4.3 ps at ff. This is an estimate, not a loop run.
 
 ## Mismatch
 
@@ -14,10 +14,10 @@ The static phase error row adds the 3σ offset of the pump and detector. The pum
 
 | Corner | offset_3sigma_ps | current_mismatch_3sigma_pct | pulse_up_ps |
 |---|---|---|---|
-| tt | 4.26 | 12.1 | 25.3 |
-| ss | 4.97 | 9.9 | 33.7 |
-| ff | 3.74 | 14.8 | 19.9 |
+| tt | 4.17 | 14.7 | 25.3 |
+| ss | 4.87 | 11.9 | 33.7 |
+| ff | 3.85 | 18.1 | 19.9 |
 
-Against the first cells (18 to 27% current mismatch at 3σ and a 27 to 44 ps pulse, 7 to 8 ps at 3σ by the design review) the sources are now stacked for gate area (pump-source-matching) and the reset pulse is shorter (pfd-reset). With the estimate above, nominal plus 3σ comes to about 6 ps at tt and ss and about 8 ps at ff, against the 12 ps target and the 15 ps row. The loop bench's own figure with these cells is still to come.
+Against the first cells (18 to 27% current mismatch at 3σ and a 27 to 44 ps pulse, 7 to 8 ps at 3σ by the design review) the sources are now stacked for gate area (pump-source-matching) and the reset pulse is shorter (pfd-reset). With the estimate above, nominal plus 3σ comes to about 6 ps at tt and ss and 7 to 8 ps at ff, against the 12 ps target and the 15 ps row. The loop bench's own figure with these cells is still to come.
 
 Figures are schematic, from the pump bench (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`) and the earlier loop bench runs.

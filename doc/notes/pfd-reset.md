@@ -12,4 +12,4 @@
 
 The pulses are timed where the gates of each steering pair cross, in the pump bench's run with the detector (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`). Each steering pair still swings to the full supply (the peaks, from the mismatch run's nominal detector deck). Schematic figures.
 
-With cwire doubled (`signoff sim signoff/eislock.toml pump --corner tt --at cwire=0.3e-15`) the pulse grows from 25.3 to 30.2 ps, the same 4.9 ps as with the loads. detector_offset_ps moves from 0.30 to 1.06 ps and offset_3sigma_ps from 4.26 to 4.87.
+With cwire doubled (`signoff sim signoff/eislock.toml pump --corner tt --at cwire=0.3e-15`, run on the bias cell before its rebuild) the pulse grows from 25.3 to 30.2 ps, the same 4.9 ps as with the loads. detector_offset_ps moved from 0.30 to 1.06 ps and offset_3sigma_ps from 4.26 to 4.87 in that run.

@@ -9,7 +9,7 @@ The dump node is held at vctrl by a five-transistor follower. Any offset between
 
 | One side pulsing 50% for 100 ns, code 31 | tt | ss | ff |
 |---|---|---|---|
-| dump_offset_up_mv (largest after 10 ns) | 16.66 | 18.48 | 13.74 |
-| dump_offset_down_mv | 17.99 | 20.01 | 15.76 |
+| dump_offset_up_mv (largest after 10 ns) | 16.76 | 18.54 | 13.81 |
+| dump_offset_down_mv | 18.02 | 20.03 | 15.77 |
 
 Figures are schematic, from the pump bench (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`) unless a design deck is named.

@@ -11,8 +11,8 @@ Up minus down current depends on two mirror pairs, the sourcing output against t
 |---|---|---|
 | 96 fins, single, 27 to 44 ps pulse | 18 to 27 (review estimate) | 7 to 8 (review estimate) |
 | 384 fins, single, tt, 25 ps pulse | 21.5 | 6.8 |
-| final stacks, tt | 12.1 | 4.26 |
-| final stacks, ss | 9.9 | 4.97 |
-| final stacks, ff | 14.8 | 3.74 |
+| final stacks, tt | 14.7 | 4.17 |
+| final stacks, ss | 11.9 | 4.87 |
+| final stacks, ff | 18.1 | 3.85 |
 
 Figures are schematic. The design runs used the mismatch run of the pump bench on design netlists at tt and ss. The final figures come from the pump bench itself.

@@ -9,8 +9,8 @@ Driven by the detector from two clocks of equal phase, the first steering pump l
 
 | Corner | detector_offset_ps, first cells | final cells |
 |---|---|---|
-| tt | −6.19 | 0.30 |
-| ss | −5.99 | 0.71 |
-| ff | −4.65 | −0.26 |
+| tt | −6.19 | 0.38 |
+| ss | −5.99 | 0.73 |
+| ff | −4.65 | −0.18 |
 
 Figures are schematic, from the pump bench (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`) and from design decks of detector and pump.

@@ -6,10 +6,10 @@
 
 | Icp / (Iu·(16 + code)) | code 0 | code 16 | code 31 |
 |---|---|---|---|
-| tt | 0.999 | 0.995 | 0.994 |
+| tt | 0.998 | 0.995 | 0.993 |
 | ss | 1.042 | 1.022 | 1.016 |
-| ff | 0.990 | 0.988 | 0.987 |
+| ff | 0.990 | 0.987 | 0.986 |
 
-Iu is 0.983, 0.786 and 1.287 µA at tt, ss and ff (design deck of bias and pump). The smallest step from code 15 to 16 over the 32 seeds of the pump bench is dac_step_smallest_pct, 1.94% of Icp at tt and 1.99% at ss against 3.1% nominal, so the step stays monotonic.
+Iu is 0.999, 0.791 and 1.310 µA at tt, ss and ff (design deck of the present bias cell and the pump). The smallest step from code 15 to 16 over the 32 seeds of the pump bench is dac_step_smallest_pct, 2.13, 2.10 and 2.13% of Icp at tt, ss and ff against 3.1% nominal, so the step stays monotonic.
 
 Figures are schematic, from the pump bench currents and a design deck for Iu.
