@@ -6,7 +6,7 @@ CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 
-.PHONY: loop model logic test unit arguments corner
+.PHONY: loop model logic test unit arguments corner mismatch-compare
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))
@@ -28,6 +28,11 @@ arguments:
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
 	@case "$(FSTEP)" in *[!0-9.-]*) \
 	  echo "FSTEP must be a number of percent (got '$(FSTEP)')" >&2; exit 2;; esac
+
+# The pump bench at tt with five mismatch seeds run again as full transients of detector
+# and pump, against the short runs that the mismatch figures use.
+mismatch-compare:
+	signoff sim $(CONFIG) pump --corner tt --at compare=5
 
 unit:
 	tclsh tests/all.tcl

@@ -8,9 +8,10 @@ namespace eval mismatch {
     # Threshold sigma of a 1-fin device, V
     variable sigma_fin 0.020
     variable parts_known {currents detector levels}
-    # Reference period and the first edge after the hold
+    # Reference period, release of the hold and the first edge after it
     variable period 2.5e-9
-    variable edge 1e-9
+    variable release 0.2e-9
+    variable edge 0.6e-9
 }
 
 # SAMPLES
@@ -158,8 +159,8 @@ proc mismatch::trim_sources {vdd} {
     return $lines
 }
 
-# Operating points: pump current with up on and with down on at the middle level, then
-# the low and high preset levels. Each value is echoed as "name = value".
+# Operating points: pump current with up on at codes 16 and 15 and with down on at the
+# middle level, then the low and high preset levels. Each value is echoed as "name = value".
 proc mismatch::dc_deck {netlist middle} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [head "pump mismatch currents" $netlist]
@@ -176,6 +177,13 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
+    foreach bit [ngspice::bits 15 5] k {4 3 2 1 0} {
+        lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
+    lappend lines "op" "let value = i(Vout)" "echo \"iup15 = \$&value\"" "destroy all"
+    foreach bit [ngspice::bits 16 5] k {4 3 2 1 0} {
+        lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
     lappend lines "alter Vup dc = 0" "alter Vupb dc = $vdd" "alter Vdn dc = $vdd" "alter Vdnb dc = 0"
     lappend lines "op" "let value = -i(Vout)" "echo \"idown = \$&value\"" "destroy all"
     foreach name {low high} select {{0 0} {1 0}} {
@@ -187,10 +195,11 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
     return [join $lines \n]
 }
 
-# The detector drives the pump from two clocks of equal phase, released from hold at
-# 0.5 ns. Pulses are measured at the crossing of each steering pair.
+# The detector drives the pump from two clocks of equal phase, released from hold 0.4 ns
+# before the first edge. Pulses are timed where the gates of each steering pair cross.
 proc mismatch::detector_deck {netlist middle stop} {
     variable period
+    variable release
     variable edge
     set vdd [ngspice::env SIGNOFF_VDD]
     set high [format %g [expr {$period / 2 - 20e-12}]]
@@ -212,7 +221,7 @@ Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
         "Rrefclk refsource ref 50" \
         "Vfbclk fbsource 0 pulse(0 $vdd $edge 20p 20p $high $period)" \
         "Rfbclk fbsource fb 50" \
-        "Vhold hold 0 pwl(0 $vdd 0.5n $vdd 0.52n 0)" \
+        "Vhold hold 0 pwl(0 $vdd [format %g $release] $vdd [format %g [expr {$release + 20e-12}]] 0)" \
         ".option method=trap" ".control" \
         "tran 0.5p [format %g $stop] 0 1p" \
         "wrdata pulses.txt v(up)-v(upb) v(dn)-v(dnb) i(Vout)" \
@@ -255,26 +264,29 @@ proc mismatch::width {times values start} {
 
 # RUNS
 
-# Currents, levels and pulses of one seed under dir. Each part returns its own keys.
+# Currents, levels and pulses of one seed under dir. Each part returns its own keys. The
+# net output charge of the first pulse pair, until the steering nodes have recovered, is
+# the charge of a steady cycle at zero phase error.
 proc mismatch::sample {dir seed parts middle} {
     variable edge
     set netlist [netlist $dir $seed]
     set result {}
     if {"currents" in $parts || "levels" in $parts} {
         set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle]]
-        set values [echoed [file join $folder dc_seed$seed.log] {iup idown low high}]
+        set values [echoed [file join $folder dc_seed$seed.log] {iup iup15 idown low high}]
         set result [dict merge $result $values]
     }
     if {"detector" in $parts} {
-        set stop [expr {$edge + 0.3e-9}]
+        set stop [expr {$edge + 0.6e-9}]
         set folder [ngspice::run $dir detector_seed$seed [detector_deck $netlist $middle $stop]]
-        lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn
+        lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn current
         ngspice::reached $times $stop
         set start [expr {$edge - 0.1e-9}]
         lassign [width $times $up $start] up_rise up_width
         lassign [width $times $dn $start] dn_rise dn_width
         dict set result up_width $up_width
         dict set result dn_width $dn_width
+        dict set result pulse_charge [measure::integral $times $current $start $stop]
     }
     return $result
 }
@@ -293,9 +305,7 @@ proc mismatch::charge {dir seed middle cycles} {
     return [expr {[measure::integral $times $current $start $stop] / $cycles}]
 }
 
-# Figures of seeds 1..count against a nominal run of the same decks. The nominal full
-# transient gives the switching charge that the pulse estimate leaves out, and every
-# seed's offset carries it.
+# Figures of seeds 1..count against a nominal run of the same decks.
 proc mismatch::run {dir count {parts {currents detector levels}}} {
     variable parts_known
     if {![string is integer -strict $count] || $count < 1} {
@@ -311,15 +321,9 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     }
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
-    set nominal [sample $dir 0 [lsort -unique [concat {currents levels} $parts]] $middle]
+    set nominal [sample $dir 0 {currents levels} $middle]
     set icp_nominal [expr {([dict get $nominal iup] + [dict get $nominal idown]) / 2.0}]
     set span_nominal [expr {[dict get $nominal high] - [dict get $nominal low]}]
-    set switching 0.0
-    if {"detector" in $parts} {
-        set estimate [dict get [derive $nominal $icp_nominal $span_nominal 0.0] offset_ps]
-        set full [expr {-[charge $dir 0 $middle 2] / $icp_nominal * 1e12}]
-        set switching [expr {$full - $estimate}]
-    }
 
     set result {}
     foreach key [figures $parts] {
@@ -327,15 +331,16 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     }
     for {set seed 1} {$seed <= $count} {incr seed} {
         set values [sample $dir $seed $parts $middle]
-        dict for {key value} [derive $values $icp_nominal $span_nominal $switching] {
+        dict for {key value} [derive $values $icp_nominal $span_nominal] {
             dict lappend result $key $value
         }
     }
     return $result
 }
 
-# Pulse estimate against the full transient for seeds 1..count, at the middle level.
-# Returns one {seed estimate full} triple a seed, offsets in ps with the loop's sign.
+# The short run's offset, the pulse estimate and the full transient for seeds 0..count,
+# at the middle level. Returns one {seed offset estimate full} list a seed, in ps with
+# the loop's sign.
 proc mismatch::compare {dir count} {
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
@@ -343,9 +348,9 @@ proc mismatch::compare {dir count} {
     for {set seed 0} {$seed <= $count} {incr seed} {
         set values [sample $dir $seed {currents detector} $middle]
         set icp [expr {([dict get $values iup] + [dict get $values idown]) / 2.0}]
-        set estimate [dict get [derive $values $icp 1.0 0.0] offset_ps]
+        set offset [dict get [derive $values $icp 1.0] offset_ps]
         set full [expr {-[charge $dir $seed $middle 2] / $icp * 1e12}]
-        lappend rows [list $seed $estimate $full]
+        lappend rows [list $seed $offset [estimate $values] $full]
     }
     return $rows
 }
@@ -354,7 +359,7 @@ proc mismatch::compare {dir count} {
 proc mismatch::figures {parts} {
     set keys {}
     if {"currents" in $parts} {
-        lappend keys current_pct icp_error
+        lappend keys current_pct icp_error step_pct
         if {"detector" in $parts} {
             lappend keys offset_ps
         }
@@ -368,10 +373,18 @@ proc mismatch::figures {parts} {
     return $keys
 }
 
-# Figures of one seed from its raw values. The net charge of a cycle at zero phase
-# error is Iup Tup - Idown Tdown plus the switching charge, and the loop cancels it with
-# a phase error of that charge over Icp, of the opposite sign. switching is in ps.
-proc mismatch::derive {values icp_nominal span_nominal switching} {
+# Offset of a seed from its currents and pulse widths alone, Iup Tup - Idown Tdown over
+# Icp, which leaves out the switching charge.
+proc mismatch::estimate {values} {
+    set up [dict get $values iup]
+    set down [dict get $values idown]
+    set charge [expr {$up * [dict get $values up_width] - $down * [dict get $values dn_width]}]
+    return [expr {-$charge / (($up + $down) / 2.0) * 1e12}]
+}
+
+# Figures of one seed from its raw values. The loop cancels the net charge of a cycle at
+# zero phase error with a phase error of that charge over Icp, of the opposite sign.
+proc mismatch::derive {values icp_nominal span_nominal} {
     set result {}
     if {[dict exists $values iup]} {
         set up [dict get $values iup]
@@ -382,9 +395,11 @@ proc mismatch::derive {values icp_nominal span_nominal switching} {
         set icp [expr {($up + $down) / 2.0}]
         dict set result current_pct [expr {100.0 * ($up - $down) / $icp}]
         dict set result icp_error [expr {$icp / $icp_nominal - 1.0}]
-        if {[dict exists $values up_width]} {
-            set charge [expr {$up * [dict get $values up_width] - $down * [dict get $values dn_width]}]
-            dict set result offset_ps [expr {-$charge / $icp * 1e12 + $switching}]
+        if {[dict exists $values iup15]} {
+            dict set result step_pct [expr {100.0 * ($up - [dict get $values iup15]) / $up}]
+        }
+        if {[dict exists $values pulse_charge]} {
+            dict set result offset_ps [expr {-[dict get $values pulse_charge] / $icp * 1e12}]
         }
     }
     if {[dict exists $values high]} {
