@@ -9,4 +9,12 @@ After the transistor run the loop bench runs the behavioural loop (model::step) 
 - Fix: the model is given the transistor's displacement from its own final value (initial error minus static error) as its step, and the percentage is taken of that step. Both loops then start equally far from their own equilibrium.
 - Rerun of the model part on the same transistor record (design bench, not kept): a model step of 21.98 ps gives agreement_pct = 5.06%. The largest difference, 1.11 ps, is at the tenth cycle, where the transistor loop decays a little more slowly. The model settles at 240 ns and the transistor loop at 202.5 ns, each by its own judgement.
 
+With the rebuilt bias cell (levels 0.266, 0.350 and 0.427 V, code 21) and the first-cut pump, the loop bench read agreement_pct = 2.37% at tt, with a model step of 24.15 ps, the model settling at 227.5 ns and the transistor loop at 177.5 ns.
+
+## Dump node still settling at the release
+
+- Seen: at ff (loop bench, first-cut bias and pump, band 6, code 11) agreement_pct read 47.86%. For the first five cycles after the step the transistor error did not fall at all (20.73, 20.97, 21.12, 21.07, 20.82 ps from its final value) while the model's fell from 20.71 to 13.84 ps. The difference reached 9.8 ps at the eighth cycle.
+- Cause: the release waits for a steady feedback period, but the pump's dump node is left to its buffer from the supply ramp and is still tens of mV below vctrl at the release (at tt it was 7 mV below at 40 ns and within 1 mV only at 70 ns). Every pulse then shares charge between dump, the steering nodes and vctrl, against the correction.
+- Fix: the loop deck starts dump at the preset control voltage with the filter nodes, as it stands after calibration in the product. Both runs of the alignment scheme carry the same initial condition.
+
 The behavioural step run took 15 s of one thread at tt.
