@@ -23,7 +23,7 @@ We closed the loop first on behavioural blocks (model/eislock_loop.sp, kept in t
 - Seen in the review of the first locked loop: the detector was released about 6 ns after the supply ramp, while the held feedback period still moved by about 400 ppm a cycle. The phase error grew from 30 to 39 ps over 28 ns before it decayed, and the preset error was read from cycles that were still moving.
 - Cause: the bias loops, the ring and the pump's dump buffer settle for tens of nanoseconds after the supply ramp. With the detector held, the feedback period at tt was 9700, 4400, 2300, 1550, 1260 and 1150 ppm short of 2.5 ns over the first six cycles after 6 ns, and from 21 ns on it stayed about 1080 ppm short, within 30 ppm peak to peak (schematic design run of the held loop deck, band 2, trim 14, 80 ns, not kept).
 - Fix: the alignment run is a paused session that reads the feedback edges every 5 ns and stops at the first 8 consecutive periods that each lie within 50 ppm of their mean (loopdesign::steady), by 150 ns at the latest. The preset error is the mean frequency of those 8 periods against its target, and the preset is corrected from it as before. The detector is released half a cycle after the last edge of that window, and the first reference edge leads the next feedback edge by the step. The settling run is still the same deck until the release.
-- The dump node settles more slowly than the period. In the same design run it rose from 0.225 V at 4 ns to within 7 mV of vctrl at 40 ns and within 1 mV at 70 ns, so the first pump pulses after the release still share some charge with it.
+- The dump node settles more slowly than the period. In the same design run it rose from 0.225 V at 4 ns to within 7 mV of vctrl at 40 ns and within 1 mV at 70 ns, so the first pump pulses after the release shared charge with it. The deck now starts dump at the preset control voltage (see the model agreement note).
 
 ## Held period wobble at ff
 
