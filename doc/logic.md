@@ -106,13 +106,15 @@ In every case hold must be high on every clk edge where preset is high, and rese
 
 ## Results
 
-`signoff sim signoff/eislock.toml logic` on the plant tables of the osc bench (schematic oscillator, levels as supply fractions) gives failures = 0, cases = 26 and reset_unknowns = 0. These are figures of the behavioural plant, not of the transistor loop.
+`signoff sim signoff/eislock.toml logic` on the plant tables generated from the model bench (schematic blocks at each corner, fitted in the model) gives failures = 0, cases = 26 and reset_unknowns = 0. These are figures of the behavioural plant, not of the transistor loop.
 
 | Corner | N = 10 band, trim | N = 12 | N = 14 | N = 16 | Cycles from reset to locked |
 |---|---|---|---|---|---|
-| tt | 8, 14 | 5, 13 | 3, 12 | 2, 14 | 1303 to 1304 |
-| ss | 6, 20 | 4, 21 | 2, 21 | 1, 23 | 1303 to 1304 |
-| ff | 13, 10 | 10, 12 | 7, 11 | 5, 11 | 1303 to 1304 |
+| tt | 8, 21 | 5, 20 | 4, 22 | 2, 21 | 1303 to 1304 |
+| ss | 6, 31 | 3, 28 | 2, 31 | 1, 31 | 1303 to 1304 |
+| ff | 14, 17 | 10, 16 | 8, 17 | 6, 18 | 1303 to 1304 |
+
+At ss the trim reaches its top code at three of the four N, so the loop gain there is a few percent under the trim's aim. The model bench still gives 10.4 to 11.2 MHz at ss.
 
 The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
 
