@@ -19,9 +19,7 @@ corner:
 logic:
 	signoff sim $(CONFIG) logic
 
-arguments:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+arguments: corner
 	@case " $(DIVIDES) " in *" $(N) "*) ;; \
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
 
