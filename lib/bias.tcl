@@ -36,19 +36,11 @@ Cpreset vpreset 0 46p
 
 # Levels echoed as "levelK = value", in order of K.
 proc bias::read_levels {path count} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set levels {}
+    set names {}
     for {set k 0} {$k < $count} {incr k} {
-        if {![regexp -line "^level$k = (\\S+)\\s*\$" $text -> value]} {
-            error "$path gives no level$k"
-        }
-        lappend levels [measure::number $value "level $k"]
+        lappend names level$k
     }
+    set levels [dict values [ngspice::echoed $path $names]]
     set sorted [lsort -real $levels]
     if {$sorted ne $levels || [llength [lsort -unique -real $levels]] != $count} {
         error "preset levels do not rise with the select code: $levels"

@@ -231,24 +231,6 @@ Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
 
 # READERS
 
-# Values echoed as "name = value" in a log, one for each name.
-proc mismatch::echoed {path names} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set values {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
-            error "$path gives no $name"
-        }
-        dict set values $name [measure::number $value $name]
-    }
-    return $values
-}
-
 # Width of the pulse that starts at the first rising zero crossing after start.
 proc mismatch::width {times values start} {
     set rise [lindex [measure::crossings $times $values 0 rise $start] 0]
@@ -273,7 +255,7 @@ proc mismatch::sample {dir seed parts middle} {
     set result {}
     if {"currents" in $parts || "levels" in $parts} {
         set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle]]
-        set values [echoed [file join $folder dc_seed$seed.log] {iup iup15 idown low high}]
+        set values [ngspice::echoed [file join $folder dc_seed$seed.log] {iup iup15 idown low high}]
         set result [dict merge $result $values]
     }
     if {"detector" in $parts} {

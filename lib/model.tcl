@@ -19,29 +19,6 @@ namespace eval model {
     variable centre 0.35
 }
 
-# VALUES
-# Lines "name = value" from a log. Every name must appear once with a finite number.
-proc model::read_values {path names} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set values [dict create]
-    foreach name $names {
-        set found [regexp -all -line -inline "^$name = (\\S*)\\s*\$" $text]
-        if {[llength $found] == 0} {
-            error "$path gives no $name"
-        }
-        if {[llength $found] > 2} {
-            error "$path gives $name more than once"
-        }
-        dict set values $name [measure::number [lindex $found 1] $name]
-    }
-    return $values
-}
-
 # Waveform file written by wrdata with wr_singlescale and wr_vecnames: a header of the
 # expected vector names, then one row of numbers for each time point.
 proc model::read_table {path names {scale time}} {
@@ -570,7 +547,7 @@ Vtrim0 trim0 0 0
     foreach code $codes {
         lappend names up$code down$code
     }
-    set values [read_values [file join $folder icp.log] $names]
+    set values [ngspice::echoed [file join $folder icp.log] $names]
     set currents {}
     foreach code $codes {
         # Vout takes the sourced current in at its positive node.
@@ -941,7 +918,7 @@ proc model::cold {dir name params} {
     file delete [file join $folder cold.dat]
     ngspice::run $dir $name [cold_deck $params]
     set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
-    set end [dict get [read_values [file join $folder $name.log] end_s] end_s]
+    set end [dict get [ngspice::echoed [file join $folder $name.log] end_s] end_s]
     return [read_cold [file join $folder cold.dat] $names $end]
 }
 

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval ngspice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -101,6 +103,28 @@ proc ngspice::run {dir name deck {minutes 30}} {
         error "ngspice $name stopped before the end of its control block in $folder"
     }
     return $folder
+}
+
+# Values that a control block echoed as "name = value", one line for each name, as a dict.
+proc ngspice::echoed {path names} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -line -inline "^$name = (\\S*)\\s*\$" $text]
+        if {[llength $found] == 0} {
+            error "$path gives no $name"
+        }
+        if {[llength $found] > 2} {
+            error "$path gives $name more than once"
+        }
+        dict set values $name [measure::number [lindex $found 1] $name]
+    }
+    return $values
 }
 
 # Columns written by wrdata: time value time value ... for each vector.

@@ -141,23 +141,6 @@ test width-open {a pulse that does not end fails} -body {
     mismatch::width {0 1e-9 2e-9} {-0.7 0.7 0.7} 0
 } -returnCodes error -match glob -result {*does not end*}
 
-test echoed-known {echoed values are read by name} -body {
-    set values [mismatch::echoed [file join $cases mismatch_known.log] {iup idown low high}]
-    lmap key {iup high} {format %.3g [dict get $values $key]}
-} -result {3.1e-05 0.45}
-
-test echoed-garbled {a garbled value fails} -body {
-    mismatch::echoed [file join $cases mismatch_garbled.log] {iup idown}
-} -returnCodes error -match glob -result {*idown is not a finite number*}
-
-test echoed-short {a value missing from the log fails} -body {
-    mismatch::echoed [file join $cases mismatch_known.log] {iup gain}
-} -returnCodes error -match glob -result {*gives no gain*}
-
-test echoed-missing {a missing log fails} -body {
-    mismatch::echoed [file join $cases no_such.log] {iup}
-} -returnCodes error -match glob -result {*no log*}
-
 test run-parts {an unknown part fails before any run} -body {
     mismatch::run [file join [file dirname $cases] .. build tests mismatch] 2 {currents noise}
 } -returnCodes error -match glob -result {*unknown part 'noise'*}

@@ -125,26 +125,6 @@ test curve-double {two points at one control voltage fail} -body {
 
 # NGSPICE OUTPUT
 
-test values-known {echoed values are read by name} -body {
-    model::read_values [file join $cases model_values.log] {up0 down0 end_s}
-} -result {up0 1.5e-5 down0 -1.6e-5 end_s 3.26504e-6}
-
-test values-missing {a name the log does not give fails} -body {
-    model::read_values [file join $cases model_values.log] {up0 up1}
-} -returnCodes error -match glob -result {*gives no up1*}
-
-test values-garbled {a garbled value fails} -body {
-    model::read_values [file join $cases model_values_garbled.log] {up0 down0}
-} -returnCodes error -match glob -result {*not a finite number*}
-
-test values-twice {a name given twice fails} -body {
-    model::read_values [file join $cases model_values_twice.log] {up0}
-} -returnCodes error -match glob -result {*more than once*}
-
-test values-no-log {a missing log fails} -body {
-    model::read_values [file join $cases no_such.log] {up0}
-} -returnCodes error -match glob -result {*no log*}
-
 test table-known {a wrdata table is read by columns} -body {
     model::read_table [file join $cases model_table.txt] {zr zi} frequency
 } -result {{10000.0 100000.0 1000000.0} {1950.0 1800.0 1790.0} {-340000.0 -34000.0 -3500.0}}

@@ -103,4 +103,24 @@ C1 out 0 50f
     expr {[list [llength $times] [lindex $values end]] eq $expected && [lindex $times end] > 4.99e-9}
 } -result 1
 
+test echoed-known {echoed values are read by name} -body {
+    ngspice::echoed [file join $cases model_values.log] {up0 down0 end_s}
+} -result {up0 1.5e-5 down0 -1.6e-5 end_s 3.26504e-6}
+
+test echoed-missing-name {a name the log does not give fails} -body {
+    ngspice::echoed [file join $cases model_values.log] {up0 up1}
+} -returnCodes error -match glob -result {*gives no up1*}
+
+test echoed-garbled {a garbled value fails} -body {
+    ngspice::echoed [file join $cases mismatch_garbled.log] {iup idown}
+} -returnCodes error -match glob -result {*idown is not a finite number*}
+
+test echoed-twice {a name given twice fails} -body {
+    ngspice::echoed [file join $cases model_values_twice.log] {up0}
+} -returnCodes error -match glob -result {*more than once*}
+
+test echoed-no-log {a missing log fails} -body {
+    ngspice::echoed [file join $cases no_such.log] {up0}
+} -returnCodes error -match glob -result {*no log*}
+
 cleanupTests
