@@ -10,17 +10,8 @@ set width 40e-12
 # The bias generator feeds the pump as in the loop. Without the detector, the pump's
 # logic levels come from sources through 100 ohm.
 proc bench {sources} {
-    set text {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 26p
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
-Vout out 0 0.35
-}
+    set text [bias::pump_fixture]
+    append text "Vout out 0 0.35\n"
     if {$sources} {
         append text {
 Rup upsrc up 100

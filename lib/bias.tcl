@@ -6,6 +6,21 @@ namespace eval bias {
     variable selects {{0 0} {0 1} {1 0}}
 }
 
+# The bias cell at the middle level feeding the pump, as in the loop. The preset output
+# carries the filter's capacitance.
+proc bias::pump_fixture {} {
+    return {
+* BENCH
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 {vdd}
+Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
+Cpreset vpreset 0 46p
+Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+}
+}
+
 # The three preset levels of the bias cell at this corner, low first, from one operating
 # point for each select code. The cell drives the filter's input capacitance alone, which
 # does not change a DC level.

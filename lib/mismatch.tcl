@@ -164,16 +164,7 @@ proc mismatch::trim_sources {vdd} {
 proc mismatch::dc_deck {netlist middle} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [head "pump mismatch currents" $netlist]
-    lappend lines {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 26p
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
-}
+    lappend lines [bias::pump_fixture]
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
@@ -204,15 +195,7 @@ proc mismatch::detector_deck {netlist middle stop} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set high [format %g [expr {$period / 2 - 20e-12}]]
     set lines [head "pump mismatch detector" $netlist]
-    lappend lines {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 26p
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+    lappend lines [bias::pump_fixture] {
 Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
 }
     lappend lines "Vout out 0 $middle" {*}[trim_sources $vdd]

@@ -504,19 +504,11 @@ proc model::icp {dir codes {level ""}} {
     if {$level eq ""} {
         set level [lindex [bias::levels $dir] 1]
     }
-    set lines [list "pump current for each trim code" [ngspice::preamble] {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 46p
+    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture] {
 Rup upsrc up 100
 Rupb upbsrc upb 100
 Rdn dnsrc dn 100
 Rdnb dnbsrc dnb 100
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 Vup upsrc 0 0
 Vupb upbsrc 0 {vdd}
 Vdn dnsrc 0 0
@@ -662,15 +654,7 @@ echo RUN COMPLETE
 proc model::pulse_widths {dir {level 0.35}} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set stop 3.0e-9
-    set lines [list "detector reset pulse" [ngspice::preamble] {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 46p
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+    set lines [list "detector reset pulse" [ngspice::preamble] [bias::pump_fixture] {
 Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
 * The detector starts in hold, because its operating point is undefined at ff otherwise.
 Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
