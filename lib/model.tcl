@@ -19,29 +19,6 @@ namespace eval model {
     variable centre 0.35
 }
 
-# VALUES
-# Lines "name = value" from a log. Every name must appear once with a finite number.
-proc model::read_values {path names} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set values [dict create]
-    foreach name $names {
-        set found [regexp -all -line -inline "^$name = (\\S*)\\s*\$" $text]
-        if {[llength $found] == 0} {
-            error "$path gives no $name"
-        }
-        if {[llength $found] > 2} {
-            error "$path gives $name more than once"
-        }
-        dict set values $name [measure::number [lindex $found 1] $name]
-    }
-    return $values
-}
-
 # Waveform file written by wrdata with wr_singlescale and wr_vecnames: a header of the
 # expected vector names, then one row of numbers for each time point.
 proc model::read_table {path names {scale time}} {
@@ -527,19 +504,11 @@ proc model::icp {dir codes {level ""}} {
     if {$level eq ""} {
         set level [lindex [bias::levels $dir] 1]
     }
-    set lines [list "pump current for each trim code" [ngspice::preamble] {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 46p
+    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture] {
 Rup upsrc up 100
 Rupb upbsrc upb 100
 Rdn dnsrc dn 100
 Rdnb dnbsrc dnb 100
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 Vup upsrc 0 0
 Vupb upbsrc 0 {vdd}
 Vdn dnsrc 0 0
@@ -570,7 +539,7 @@ Vtrim0 trim0 0 0
     foreach code $codes {
         lappend names up$code down$code
     }
-    set values [read_values [file join $folder icp.log] $names]
+    set values [ngspice::echoed [file join $folder icp.log] $names]
     set currents {}
     foreach code $codes {
         # Vout takes the sourced current in at its positive node.
@@ -685,15 +654,7 @@ echo RUN COMPLETE
 proc model::pulse_widths {dir {level 0.35}} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set stop 3.0e-9
-    set lines [list "detector reset pulse" [ngspice::preamble] {
-* BENCH
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vsel1 sel1 0 0
-Vsel0 sel0 0 {vdd}
-Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 46p
-Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
+    set lines [list "detector reset pulse" [ngspice::preamble] [bias::pump_fixture] {
 Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
 * The detector starts in hold, because its operating point is undefined at ff otherwise.
 Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
@@ -941,7 +902,7 @@ proc model::cold {dir name params} {
     file delete [file join $folder cold.dat]
     ngspice::run $dir $name [cold_deck $params]
     set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
-    set end [dict get [read_values [file join $folder $name.log] end_s] end_s]
+    set end [dict get [ngspice::echoed [file join $folder $name.log] end_s] end_s]
     return [read_cold [file join $folder cold.dat] $names $end]
 }
 
