@@ -54,46 +54,48 @@ The step run starts on the band curve's own solution for N fref, with the oscill
 
 ## Figures
 
-Model bench, `signoff sim signoff/eislock.toml model --corner tt` (and ss, ff), on the first-cut bias and pump cells and the trim constant 2560. bench_s is the wall time of the bench with other jobs on the machine.
+Model bench, `signoff sim signoff/eislock.toml model --corner tt` (and ss, ff), on the repaired bias, pump and detector cells with the trim constant 2570, each run alone in a clean clone of the repository. bench_s is the wall time of the bench with other jobs on the machine.
 
 | Corner | N | Band | Trim | Icp (µA) | Kvco (GHz/V) | vctrl at lock (V) | Lock time (µs) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 8 | 14 | 29.173 | 6.6955 | 0.3527 | 3.255 | 8.592 | 64.84 |
-| tt | 12 | 5 | 13 | 28.222 | 8.3161 | 0.3301 | 3.255 | 8.603 | 64.85 |
-| tt | 14 | 4 | 15 | 30.126 | 9.1166 | 0.3713 | 3.255 | 8.627 | 64.87 |
-| tt | 16 | 2 | 14 | 29.173 | 10.7914 | 0.3367 | 3.255 | 8.651 | 64.89 |
-| ss | 10 | 6 | 22 | 30.057 | 5.6064 | 0.3573 | 3.255 | 8.654 | 67.69 |
-| ss | 12 | 4 | 23 | 30.825 | 6.6443 | 0.3635 | 3.255 | 8.769 | 67.71 |
-| ss | 14 | 2 | 23 | 30.825 | 7.9144 | 0.3315 | 3.255 | 8.961 | 67.73 |
-| ss | 16 | 1 | 25 | 32.361 | 8.4732 | 0.3498 | 3.255 | 8.806 | 67.71 |
-| ff | 10 | 14 | 11 | 34.588 | 7.2719 | 0.3659 | 3.255 | 9.498 | 59.27 |
-| ff | 12 | 10 | 10 | 33.334 | 8.8602 | 0.3563 | 3.255 | 9.326 | 58.99 |
-| ff | 14 | 8 | 11 | 34.588 | 9.9885 | 0.3768 | 3.300 | 9.347 | 59.02 |
-| ff | 16 | 6 | 11 | 34.588 | 11.3694 | 0.3779 | 3.255 | 9.316 | 58.97 |
+| tt | 10 | 8 | 21 | 36.753 | 6.6923 | 0.3527 | 3.255 | 10.745 | 66.12 |
+| tt | 12 | 5 | 20 | 35.766 | 8.3198 | 0.3301 | 3.255 | 10.833 | 66.15 |
+| tt | 14 | 4 | 23 | 38.732 | 9.1138 | 0.3713 | 3.255 | 11.018 | 66.21 |
+| tt | 16 | 2 | 21 | 36.753 | 10.7919 | 0.3367 | 3.255 | 10.830 | 66.15 |
+| ss | 10 | 6 | 31 | 37.790 | 5.6048 | 0.3574 | 3.255 | 11.053 | 67.55 |
+| ss | 12 | 4 | 31 | 37.790 | 6.6418 | 0.3635 | 3.290 | 10.901 | 67.58 |
+| ss | 14 | 2 | 31 | 37.790 | 7.9150 | 0.3315 | 3.255 | 11.160 | 67.52 |
+| ss | 16 | 1 | 31 | 37.790 | 8.4658 | 0.3498 | 3.255 | 10.376 | 67.67 |
+| ff | 10 | 14 | 17 | 42.672 | 7.2804 | 0.3659 | 3.255 | 11.418 | 61.63 |
+| ff | 12 | 10 | 17 | 42.672 | 8.8720 | 0.3563 | 3.255 | 11.578 | 61.78 |
+| ff | 14 | 8 | 18 | 43.961 | 9.9961 | 0.3768 | 3.255 | 11.525 | 61.73 |
+| ff | 16 | 6 | 18 | 43.961 | 11.3801 | 0.3779 | 3.255 | 11.485 | 61.69 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vpreset_low_v | 0.2504 | 0.2403 | 0.2626 |
-| vpreset_mid_v | 0.3501 | 0.3340 | 0.3673 |
-| vpreset_high_v | 0.4497 | 0.4278 | 0.4720 |
-| r1_ohm | 1899.5 | 2279.3 | 1519.5 |
-| c1_pf | 45.007 | 54.008 | 36.007 |
-| c2_pf | 1.3091 | 1.5674 | 1.0502 |
-| filter_fit_error_pct | 0.613 | 0.438 | 0.804 |
-| reset_ps | 32.96 | 42.94 | 26.57 |
-| preset_settle_up_ns | 48.00 | 56.68 | 36.16 |
-| preset_settle_down_ns | 17.70 | 26.56 | 10.36 |
-| preset_tau_ns | 9.066 | 10.830 | 6.767 |
-| gain_error_3sigma_pct | 91.73 | 77.59 | 107.76 |
-| bandwidth_3sigma_low_mhz | 1.540 | 2.482 | 0.000 |
-| phase_margin_3sigma_low_deg | 26.96 | 49.55 | 0.00 |
-| bandwidth_3sigma_high_mhz | 17.094 | 17.147 | 19.174 |
-| phase_margin_3sigma_high_deg | 65.93 | 65.16 | 64.32 |
-| bench_s | 241.3 | 192.8 | 201.3 |
+| vpreset_low_v | 0.2657 | 0.2535 | 0.2788 |
+| vpreset_mid_v | 0.3500 | 0.3328 | 0.3673 |
+| vpreset_high_v | 0.4271 | 0.4054 | 0.4483 |
+| r1_ohm | 1898.8 | 2278.6 | 1518.8 |
+| c1_pf | 45.013 | 54.013 | 36.013 |
+| c2_pf | 1.3126 | 1.5701 | 1.0542 |
+| filter_fit_error_pct | 0.885 | 0.603 | 1.203 |
+| reset_ps | 25.15 | 33.47 | 19.81 |
+| preset_settle_up_ns | 17.00 | 24.20 | 9.98 |
+| preset_settle_down_ns | 12.74 | 23.66 | 7.84 |
+| preset_tau_ns | 3.344 | 4.816 | 1.944 |
+| gain_error_3sigma_pct | 12.62 | 11.16 | 14.27 |
+| bandwidth_3sigma_low_mhz | 9.406 | 9.142 | 9.970 |
+| phase_margin_3sigma_low_deg | 65.47 | 67.73 | 59.95 |
+| bandwidth_3sigma_high_mhz | 12.466 | 12.573 | 13.110 |
+| phase_margin_3sigma_high_deg | 66.42 | 67.11 | 62.78 |
+| bench_s | 215.2 | 190.8 | 318.9 |
 
-The 3-sigma rows move the loop gain by the 3-sigma gain error of 32 mismatch seeds of pump and bias (lib/mismatch.tcl, parts currents and levels), and give the worst N. At ff the error exceeds 100%, so the low-gain loop has no gain and its rows read zero.
+The 3-sigma rows move the loop gain by the 3-sigma gain error of 32 mismatch seeds of pump, detector and bias (lib/mismatch.tcl, parts currents and levels), and give the worst N.
 
 - In every cold start the control voltage during the low and high trim counts equals the bias cell's low and high levels to 0.1 mV, because hold keeps the detector, and so the pump, quiet while preset is high.
-- Every N locks 3.255 µs after reset at tt and ss, the logic's own minimum. At ff N = 14 needs one more 64-cycle lock window (3.300 µs).
-- The first-cut bias cell puts the low level at 0.2403 V at ss and the high level at 0.4720 V at ff, outside 0.25 to 0.45 V, and its preset buffer overshoots upward steps (doc/notes/model-preset-settling.md). The detector's reset pulse is 42.9 ps at ss.
-- The planted fault tests/faults/model_c1_decade.patch (C1 of 4.5 pF) gives 15.8 to 15.9 MHz and 16.6° at tt in this bench, so both the bandwidth and phase_margin rows fail while the cold start still locks.
+- Every N locks 3.255 µs after reset, the logic's own minimum, except ss at N = 12, which needs one more 64-cycle lock window (3.290 µs).
+- At ss the trim reaches code 31 at every N, so the loop gain there is a few percent under the trim's aim. The bandwidth is still 10.4 to 11.2 MHz. A lower trim constant would leave the ss codes room at the cost of bandwidth at tt and ff.
+- The ff run took 5.3 minutes beside other jobs, over the 5 minutes that the bench aims at. The oscillator sweeps are most of it (doc/notes/model-bench-time.md).
+- The first-cut cells gave a 3-sigma gain error of 78 to 108% and a 42.9 ps reset pulse at ss (doc/notes/model-gain-spread.md).
+- The planted fault tests/faults/model_c1_decade.patch (C1 of 4.5 pF) gave 15.8 to 15.9 MHz and 16.6° at tt on the first-cut cells, so both the bandwidth and phase_margin rows fail while the cold start still locks. signoff's fault check reruns it.
