@@ -29,3 +29,8 @@ We closed the loop first on behavioural blocks (model/eislock_loop.sp, kept in t
 
 - Seen: the first form of the steady test asked for 8 periods within 50 ppm peak to peak. At ff (loop bench, band 6, trim 11, cells before the pump and bias repairs) the held period settled by 15 ns but then repeated a pattern of 6 cycles from 2493.57 to 2493.73 ps, 64 ppm peak to peak about a mean that did not move, and the bench stopped at 150 ns without a release.
 - Fix: each of the 8 periods must lie within 50 ppm of their mean. The ff pattern lies within 32 ppm of its mean, and a period that still moves by 400 ppm a cycle fails as before.
+
+## Held period noise at ff on the repaired pump
+
+- Seen: at ff on the repaired pump and detector (loop bench), the held period alternates from cycle to cycle by up to ±90 ppm about a mean that does not move, for example 2792.9 ppm short and then 2888.2 ppm short of 2.5 ns. The first alignment run found 8 periods within 50 ppm of their mean only at 85 ns, and the second at 35 ns.
+- Not yet fixed. The test passes there by chance. A steadier form would compare the mean periods of two consecutive 8-cycle windows, or judge pairs of cycles, so that the release waits for drift and not for cycle-to-cycle noise.
