@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changes the plan's filter; it has not had an independent review. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -24,49 +24,49 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Bandwidth is read as the −3 dB figure with the sampling delay. fc near 7 MHz. Error stack at most ±20%.
      - model bench rows bandwidth and phase_margin at every N and corner
-     - Open. The model bench is not built. The loop equations of the behavioural loop give 10.6 MHz and 63.7° at tt for the filter in use (model/run_loop.tcl).
+     - Met. The model bench gives 10.38 to 11.58 MHz and 61.6 to 67.7° at every N at tt, ss and ff after the logic's trim, with the Tref/2 delay in the loop equations (model figures fitted to the schematic, doc/model.md).
    * - DR-3
      - Switches in the drain leg let the cascode drain swing to a rail while off. Its charge is dumped at turn-on and the weak-inversion booster needs about a nanosecond to recover, far longer than a 40 ps pulse. A DC bench sees none of it.
      - misses a row
      - Current steering into a dump node held at vctrl by a transistor buffer. The pump bench prints charge per pulse for up and down.
      - pump bench charge figures, static_phase_error row
-     - Built. At tt a 40 ps pulse delivers 1.230 fC up and 1.220 fC down against 1.243 fC of I·t, and 0.013 fC net when both pulse together, 0.42 ps of pump time (pump bench). The static_phase_error row is open.
+     - Built. At tt a 40 ps pulse delivers 1.258 fC up and 1.235 fC down against 1.272 fC of I·t, and 0.023 fC net when both pulse together, 0.71 ps of pump time (pump bench). The static_phase_error row is met (DR-14).
    * - DR-4
      - A weak-inversion booster's VGS falls 1 to 1.5 mV/K, so a fixed booster bias leaves the current source under 20 mV at ss and 125 °C or overruns the headroom cold.
      - blocks lock
      - Each booster's current comes from a replica of its stack, holding the source drains at 100 to 120 mV from their rail.
      - pump_mismatch row at ss and ff, crossing runs
-     - Built. Pump mismatch 0.10% at tt, 0.72% at ss and 0.08% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench). The crossing runs are not done.
+     - Built. Pump mismatch 0.09% at tt, 0.83% at ss and 0.05% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench, repaired pump). The crossing runs are not done.
    * - DR-5
      - Nothing stops the detector during calibration, so the pump drives the preset switch and moves both trim levels toward the middle. Icp and bandwidth come out 5 to 7% high.
      - misses a row
      - eislock_pfd and eislock_pll have a hold input that keeps both flops in reset. The sequencer asserts it with preset.
      - model cold start, logic bench hold check
-     - Hold is built in eislock_pfd and eislock_pll and the loop bench uses it to start the loop. The logic and the model cold start are not built.
+     - Met. hold and preset come from the same sequencer state, and the logic bench checks hold on every clock edge of its 26 cases. In the model's cold start the control voltage during the low and high trim counts equals the bias cell's levels to 0.1 mV at tt, ss and ff (model bench).
    * - DR-6
      - A transistor loop preset to the model's control voltage starts off frequency by the model's fit error, which biases the static error read at 400 ns.
      - misses a row
      - The preset comes from a fine sweep of the same corner's oscillator, and the held loop's own feedback period corrects it to within 0.1% of N·fref.
      - loop bench rows lock, static_phase_error, model_agreement
-     - Built. The held loop starts −41.5 ppm (tt), −78.9 ppm (ss) and −35.1 ppm (ff) from N·fref (loop bench). model_agreement is open.
+     - Met. The held loop starts −5.8 (tt), −2.7 (ss) and −31.1 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench). model_agreement is met (DR-19).
    * - DR-7
      - The plan's own figures give 5.6 to 6.1 ps of systematic error, and 36-fin sources give 10 to 16 ps at 3σ. The open preset switch leaks one way into vctrl.
      - misses a row
      - Systematic at most 6 ps, 3σ at most 8 ps. Reset pulse 30 to 40 ps, pump sources of 80 fins or more, net leakage at most 5 nA at 125 °C through a T-type preset switch.
      - loop bench mismatch samples, static_phase_error at ss
-     - Built with 96-fin pump sources and a T-type preset switch. The nominal static error is 7.92, 5.46 and 8.77 ps at tt, ss and ff (loop bench), above the 6 ps systematic budget. Driven by the detector at zero phase error the pump leaves −6.19, −5.99 and −5.65 ps of net charge (pump bench), so switch charge injection is most of it. It is not yet fixed. The mismatch samples are not built.
+     - Met with the DR-14 repairs. static_phase_error_ps is 5.06, 5.78 and 5.84 ps at tt, ss and ff (loop bench, nominal plus 3σ of 32 seeds). The reset pulse is now 25.3, 33.7 and 19.9 ps, shorter than the plan's 30 to 40 ps (DR-14). The open preset switch leaks 1.3, 3.7 and 1.8 nA at tt, ss and ff, and 6.3 nA at the fast, 0.665 V, 125 °C crossing, over the 5 nA budget (design deck, doc/notes/lf-preset-switch.md).
    * - DR-8
      - A 4-step binary search never counts both bands around the target, so it can pick a band a whole step away and settle near 0.48 V at ss.
      - misses a row
      - A fifth count of the neighbouring band, keeping the nearer.
      - logic bench band-edge case, model cold start
-     - Open. The logic is not built. The loop bench picks the band nearest N·fref from a sweep of all 16 bands.
+     - Met. The logic bench's band-edge cases keep the nearer band for a target on either side, and the planted fault that drops the fifth count is caught with 11 failures. In the model's cold start the loop locks at 0.330 to 0.378 V at every N and corner (model bench).
    * - DR-9
      - A reference 1% beyond band 0 reads 63 or 64 in every window, so lock is declared while cycles slip. One farther out hangs with neither lock nor cal_fail.
      - false lock
      - Reachability from the trim counts, a running cycle-difference lock detector, a time-out after close, a new search after loss of lock or a write to N.
      - logic bench out-of-band and slipping cases
-     - Open. The logic is not built.
+     - Met in the logic bench: references 1% and 1.5% beyond either end give cal_fail with locked never asserted and the loop open at the middle preset, a 1% slipping loop times out into cal_fail, a loss of lock starts a new search, and a stopped feedback clock drops locked within 7 cycles.
    * - DR-10
      - A band-0 override or a high reference drives the ring to 10 to 12 GHz at ff. A divider rated to 8.5 GHz drops edges and the loop runs to the rail.
      - blocks lock
@@ -78,16 +78,64 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - The loop deck stays near 200 devices and the run form is chosen from the measured time of the whole per-corner job.
      - CI log times of the loop bench
-     - Measured: the whole loop bench job takes 11.4 minutes of one thread at tt when run alone, and 12.5, 17.0 and 13.5 minutes at tt, ss and ff in the CI run with the other benches beside it (loop bench figures). The whole transistor loop is kept as the run form.
+     - Measured. With the steady release, two settling windows, at least 100 compared cycles, the model comparison and 32 mismatch seeds, the whole loop bench job took 29.6, 31.2 and 26.3 minutes at tt, ss and ff, three jobs side by side (loop bench job_wall_s). The transistor settling run itself is 20.7, 20.7 and about 17 minutes of analysis. The ss job is over the plan's 25 minutes, but each transistor run is under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept (doc/notes/loop-cpu-time.md).
    * - DR-12
      - A ring of 4 mW at 125 °C with a 20 to 40 MHz flicker corner gives 3.5 to 5 ps of jitter from the oscillator alone.
      - misses a row
      - The oscillator may take up to 8 mW.
      - noise bench jitter row
-     - The whole loop takes 5.39 mW at tt (loop bench), and the ring took 4.9 mW at 6.4 GHz in a design run of the oscillator alone. The noise bench is not built.
+     - The whole loop takes 5.61 mW at tt with the repaired pump (loop bench), and the ring took 4.9 mW at 6.4 GHz in a design run of the oscillator alone. The noise bench is not built.
    * - DR-13
      - With the zero at fc/5 and C1/C2 = 25 the phase error undershoots and then creeps back with the zero's time constant. The 20-cycle test of 0.5 ps passes on the flat floor of the undershoot, 70 ns after the step, while the error is still 3.8 ps from its final value (behavioural loop, 10 MHz bandwidth). Lock would be declared early and the static error read 3.8 ps off.
      - misses a row
      - Zero at fc/3 and C1/C2 = 35 (R1 2.2 kΩ, C1 30 pF, C2 0.85 pF at Icp 30.5 µA and Kvco 10.7 GHz/V). The tail goes, the test passes 195 ns after the step with the error 0.25 ps from its final value, and the loop equations give a phase margin of 61.4 to 65.0° and a bandwidth of 8.7 to 13.1 MHz for Icp from 24.4 to 38.1 µA (model/run_loop.tcl).
      - behavioural loop (model/run_loop.tcl), loop bench
-     - Built in eislock_lf. The transistor loop settles 167.5, 302.5 and 197.5 ns after the step at tt, ss and ff (loop bench).
+     - Superseded by DR-15, which moved the zero back near fc/4 and left the slow tail to the settling judgement of DR-21.
+   * - DR-14
+     - Up minus down depends on two mirror pairs. The 96-fin sources sit in weak inversion, so 3σ ΔI/I is 18 to 27%, 7 to 8 ps at a 27 to 44 ps reset pulse. With the nominal 7.9 ps (tt) and 8.8 ps (ff) and about 2 ps of detector skew the row reaches 15 to 17 ps.
+     - misses a row
+     - Steering switches halved to 28 and 20 fins, which removes most of the switch charge. The detector's reset gate loads removed, for a 20 to 34 ps pulse. Each matched source a stack of two devices (2 × 256 fins sourcing, 2 × 768 sinking) with 32-fin boosters.
+     - 32-seed mismatch run in the pump and loop benches, static_phase_error row
+     - Met. The pump with the real detector leaves 0.38, 0.73 and −0.18 ps of net charge at tt, ss and ff (−6.19, −5.99 and −4.65 ps before), and the 3σ offset is 4.17, 4.87 and 3.85 ps (pump bench). static_phase_error_ps is 5.06, 5.78 and 5.84 ps (loop bench: nominal 0.90, −0.91 and 1.98 ps).
+   * - DR-15
+     - The DR-13 filter put the zero at fc/3. The trim holds fc while the zero moves with 1/(rscale·cscale), so fc/fz is 2.0 at ff (57.4° nominal, 54.2° at −20% gain) and ss falls to 8.2 MHz at −20%.
+     - misses a row
+     - R1 1.9 kΩ, C1 45 pF, C2 1.3 pF (C1/C2 about 35, zero near fc/4), trim constant 2570 for about 18% more loop gain. DR-13's slow tail is left to the settling judgement (DR-21).
+     - model bench bandwidth and phase_margin at ff and ss, every N
+     - Met. 10.38 to 11.16 MHz and 67.5 to 67.7° at ss, 11.42 to 11.58 MHz and 61.6 to 61.8° at ff, 10.75 to 11.02 MHz and 66.1 to 66.2° at tt (model bench). At ss the trim reaches code 31 at every N, so the ss gain is a few percent under the trim's aim.
+   * - DR-16
+     - About 24% (1σ) of loop-gain error is mismatch that the trim cannot see: 2-fin pairs in the Iu amplifier, a 6-fin unit diode feeding 155 DAC fins undegenerated, the preset buffer's offset on the trim span.
+     - misses a row
+     - 128-fin pairs in the Iu amplifier and the preset buffer, degenerated mirrors and three-device copies in the Iu chain, about 0.15 V of resistor degeneration on the unit diode and the DAC units.
+     - mismatch run prints the 3σ Icp and gain error; model prints bandwidth and phase margin at the 3σ gains
+     - Met. The 3σ gain error with bias, pump and detector varied is 12.6, 11.2 and 14.3% at tt, ss and ff (model bench, 32 seeds), and the smallest DAC step from code 15 to 16 over 32 seeds is 2.1% of Icp (pump bench). At the 3σ gains the model gives 9.14 to 13.11 MHz and at least 59.95°.
+   * - DR-17
+     - The dump buffer sources about 5.3 µA while an idle side draws up to 47 units of Iu from 1 pF. Closing 6% off frequency after the search, dump reaches the idle source's compliance and its booster saturates.
+     - misses a row
+     - The dump buffer's tail copies the sinking source at three times Icp.
+     - pump bench one-sided dump offsets; recorded transistor run closing 3% off frequency
+     - Met. With one side pulsing 50% of each cycle for 100 ns at code 31, dump stays within 16.8, 20.0 and 15.8 mV of the output at tt, ss and ff (pump bench). In the transistor loop closing 3% off frequency at tt, dump stays within 19.2 mV of vctrl, against 164 mV on the first pump (doc/notes/loop-acquisition.md).
+   * - DR-18
+     - The preset levels were 0.357·vdd × {1, 1.4, 1.8}, 0.2375 to 0.4275 V at ss and 0.2625 to 0.4725 V at ff, while the benches trimmed at 0.25 and 0.45 V.
+     - misses a row
+     - Levels at 0.38, 0.50 and 0.61 of vdd. The loop bench and the model take them from the bias cell at the corner (bias::levels).
+     - model bench prints the three levels per corner
+     - Met. 0.2657, 0.3500 and 0.4271 V at tt, 0.2535, 0.3328 and 0.4054 V at ss, 0.2788, 0.3673 and 0.4483 V at ff (model bench). Every level stays inside 0.25 to 0.45 V at the three crossings too (design deck of the bias cell, doc/notes/bias-preset.md).
+   * - DR-19
+     - The loop was released before bias and ring settled: the held feedback period still moved about 400 ppm a cycle at 13 ns, and the phase error grew from 30 to 39 ps before it decayed.
+     - wastes a review cycle
+     - Release once 8 consecutive held periods lie within 50 ppm of their mean, judge the preset from them, and start the dump node at the control voltage.
+     - loop bench, model agreement
+     - Met. Released at 39.9 ns at tt, with the preset within −5.8, −2.7 and −31.1 ppm at tt, ss and ff. agreement_pct is 5.81, 8.42 and 4.96% (loop bench against the model).
+   * - DR-20
+     - Acquisition on transistors was untested; only a 30 ps step from an accurate preset had run.
+     - misses a row
+     - `make loop CORNER=tt N=16 FSTEP=3`, a transistor run closing 3% above N·fref, recorded outside CI.
+     - make target, doc/notes/loop-acquisition.md
+     - Run. At tt on the repaired cells the loop pulls in from 3% above N·fref without a cycle slip or overshoot and settles 458.7 ns after the release at 0.90 ps, with vctrl between 0.329 and 0.355 V and dump within 19.2 mV of it (make loop CORNER=tt N=16 FSTEP=3, schematic). The same run on the first cells locked in 438.7 ns with dump 164 mV above vctrl. ss and ff are not run.
+   * - DR-21
+     - The 20-cycle settling test could pass on the undershoot floor: a transistor run at tt from another phase step settled at 115 ns reading 6.90 ps while the error crept back toward 7.9 ps.
+     - misses a row
+     - Settled only when two consecutive 20-cycle windows each lie within 0.5 ps peak to peak and their means agree within 0.2 ps, read from the later window, and not before 100 compared cycles.
+     - loop bench, unit tests of loopdesign::judge
+     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 242.5, 347.5 and 195.0 ns after the step at tt, ss and ff (loop bench).

@@ -46,24 +46,34 @@ Two commands do all set-up and use on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It measures the oscillator, picks the band and trim, presets vctrl, applies a 30 ps phase error and prints lock, static phase error, control ripple, spur and power. About 12 minutes at tt. |
-| `make test` | Runs the unit tests of every measurement in lib/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it. |
+| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop is steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 25 minutes at tt. |
+| `make test` | Runs the unit tests of every measurement in lib/ and benches/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it and installs what it uses. |
+
+Other targets, each a `signoff sim` of one bench:
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N and prints band, trim, loop values, lock time, bandwidth and phase margin |
+| `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant |
+| `make loop CORNER=tt N=16 FSTEP=3` | Closes the transistor loop 3% above N·fref with no phase step, a recorded acquisition run outside CI |
+| `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
 
-Also needed: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest, and openvaf for the behavioural loop.
+Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest, and openvaf for the behavioural loop.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, and the top eislock_pll |
-| benches/ | osc.tcl, pump.tcl and loop.tcl, the command benches of signoff/eislock.toml |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl) and the ngspice runner (ngspice.tcl, oscillator.tcl) |
-| model/ | The behavioural loop: a Verilog-A phase-integrator oscillator, an XSPICE detector and divider, and its driver |
-| tests/ | Unit tests of lib/, with inputs in tests/cases/ |
+| rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet and the package eislock_pkg (doc/logic.md) |
+| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl and logic.tcl, the command benches of signoff/eislock.toml |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the ngspice runner (ngspice.tcl), and the block runs (oscillator.tcl, bias.tcl, model.tcl) |
+| model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, and its command line (doc/model.md) |
+| tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The configuration, the specification's limits (a locked copy) and the pending list |
-| doc/ | design_review.rst and notes on each design failure |
+| doc/ | design_review.rst, logic.md, model.md and notes on each design failure |
 
 ## Top-level ports
 
@@ -75,7 +85,7 @@ Also needed: ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` (default /opt
 | nsel1, nsel0 | in | feedback divide by 2·(5 + nsel) |
 | hold | in | holds the detector in reset |
 | preset | in | ties both filter capacitors to vpreset |
-| vpreset_sel1, vpreset_sel0 | in | vpreset of 0.25, 0.35 or 0.45 V as supply fractions |
+| vpreset_sel1, vpreset_sel0 | in | vpreset of 0.38, 0.50 or 0.61 of vdd (00, 01, 10) |
 | bypass | in | clkout follows ref |
 | en | in | bias enable |
 | clkout | out | to the spine repeater |
