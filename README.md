@@ -19,26 +19,35 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. Random jitter is not estimated yet.
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter is not estimated yet.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Lowest band at 0.25 V (GHz) | osc | 2.266 | 1.955 | 3.044 | ≤ 4.0 |
 | Highest band at 0.45 V (GHz) | osc | 9.458 | 8.010 | 12.112 | ≥ 6.4 |
 | Least band overlap (% of span) | osc | 61.1 | 54.8 | 67.3 | ≥ 20 |
-| Kvco near 6.4 GHz (GHz/V) | osc | 10.81 | 8.45 | 12.08 | |
-| Ring ceiling, band 0 at vctrl = vdd (GHz), divider miscounts | osc | 10.94, 0 | 8.67, 0 | 14.86, 0 | |
-| Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.10 | 0.72 | 0.08 | ≤ 3 |
-| Net charge, up and down pulsed together (pump time, ps) | pump | 0.42 | 0.83 | 0.19 | |
-| Net charge with the detector at zero phase error (pump time, ps) | pump | −6.19 | −5.99 | −5.65 | |
-| Lock from a 30 ps step, N = 16 | loop | yes | yes | yes | |
-| Settling to 0.5 ps peak to peak over 20 cycles (ns) | loop | 167.5 | 302.5 | 197.5 | |
-| Static phase error, nominal devices (ps) | loop | 7.92 | 5.46 | 8.77 | ≤ 15 with 3σ |
-| Control ripple, half peak to peak (mV) | loop | 0.34 | 0.38 | 0.40 | |
-| Reference spur (dBc) | loop | −46.8 | −48.0 | −44.4 | ≤ −32 |
-| Supply power at 6.4 GHz with buffer (mW) | loop | 5.39 | 4.92 | 6.69 | ≤ 20 at tt |
+| Kvco near 6.4 GHz (GHz/V) | osc | 10.81 | 8.45 | 12.08 |  |
+| Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.09 | 0.82 | 0.05 | ≤ 3 |
+| Net charge with the detector at zero phase error (pump time, ps) | pump | 0.38 | 0.73 | −0.18 |  |
+| Detector reset pulse, up (ps) | pump | 25.3 | 33.7 | 19.9 |  |
+| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 4.17 | 4.87 | 3.85 |  |
+| Loop gain error, 3σ of 32 seeds (%) | pump | 12.6 | 11.2 | 14.3 |  |
+| Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4271 | 0.2535, 0.3328, 0.4054 | 0.2788, 0.3673, 0.4483 | 0.25 to 0.45 |
+| Trim code at N = 10 to 16 | model | 21, 20, 23, 21 | 31, 31, 31, 31 | 17, 17, 18, 18 |  |
+| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.74 to 11.02 | 10.38 to 11.16 | 11.42 to 11.58 | 8 to 14 |
+| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.5 to 67.7 | 61.6 to 61.8 | ≥ 55 |
+| Bandwidth at the 3σ low and high gain (MHz) | model | 9.406, 12.466 | 9.142, 12.573 | 9.970, 13.110 |  |
+| Cold start, reset to locked, N = 10 to 16 (µs) | model | 3.255 | 3.255 to 3.290 | 3.255 | ≤ 5 |
+| Lock from a 30 ps step, N = 16 | loop | yes | yes | yes |  |
+| Settling, two 20-cycle windows (ns) | loop | 242.5 | 347.5 | 195.0 |  |
+| Static phase error, nominal devices (ps) | loop | 0.90 | −0.91 | 1.98 |  |
+| Static phase error with 3σ mismatch (ps) | loop | 5.06 | 5.78 | 5.84 | ≤ 15 |
+| Model against transistors on the step (%) | loop | 5.81 | 8.42 | 4.96 | ≤ 20 |
+| Control ripple, half peak to peak (mV) | loop | 0.183 | 0.193 | 0.236 |  |
+| Reference spur (dBc) | loop | −52.1 | −53.8 | −49.5 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 5.61 | 5.05 | 7.61 | ≤ 20 at tt |
 
-The static phase error row also needs the 3σ pump and detector mismatch term, which is not built yet. Most of the nominal error is charge that the pump's steering switches inject with the detector's real edges (doc/notes/loop-static-error.md). Bandwidth, phase margin, cold start, model agreement, jitter and the logic rows have no bench yet. signoff/pending lists every open row with its reason.
+The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). At ss the trim reaches its top code at every N, so the ss loop gain is a few percent under the trim's aim. signoff/pending lists every open item with its reason: the jitter row, the three rows of the logic's layout flow and the layout fault.
 
 ## Use
 
@@ -46,7 +55,7 @@ Two commands do all set-up and use on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop is steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 25 minutes at tt. |
+| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop is steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 30 minutes at tt. |
 | `make test` | Runs the unit tests of every measurement in lib/ and benches/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it and installs what it uses. |
 
 Other targets, each a `signoff sim` of one bench:
