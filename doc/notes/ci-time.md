@@ -12,5 +12,5 @@
 
 - The spec check took 2263 s (37.7 minutes), set by the ss loop. The model benches started only once osc and pump jobs had freed cores, and the ff loop started with them.
 - The planted faults then rerun their rows: the pump bench and the model bench at every corner, and the logic bench once.
-- CI aims at 30 minutes on 8 cores. The loop bench alone misses it at ss and tt. Inside the loop job the transistor settling run is about 21 minutes of analysis at tt and ss (loop_analysis_s 1241 and 1243 in the loop bench runs of doc/notes/loop-cpu-time.md), and the steady release, the two settling windows and the 100 compared cycles that the model comparison needs are what made it longer than the first issue's 12 to 17 minutes.
+- CI aims at 30 minutes on 8 cores. The loop bench alone misses it at ss and tt. Inside the loop job the transistor settling run took 18.2, 21.9 and 14.5 minutes of analysis at tt, ss and ff (loop_analysis_s of this run, doc/notes/loop-cpu-time.md), and the steady release, the two settling windows and the 100 compared cycles that the model comparison needs are what made it longer than the first issue's 12 to 17 minutes.
 - The model bench aims at 5 minutes of one thread. It took 5.4 to 7.4 minutes here beside the other jobs, and 3.2 to 5.3 minutes with fewer jobs beside it (doc/model.md).
