@@ -2,7 +2,7 @@
 
 `make loop CORNER=tt N=16 FSTEP=3` runs the loop bench with the held loop preset 3% above N·fref and no phase step. The first reference edge meets a feedback edge, so the loop has to pull in the whole frequency error. The CI figures come from the phase step run without FSTEP, which this option leaves unchanged. It is recorded here and is not part of CI.
 
-The run below used the cells before the pump, detector and bias repairs, with the bias cell's old preset levels (0.250, 0.350 and 0.450 V at tt), so the trim was code 14 (ΔC = 85) and not the code 21 that the new levels give.
+The run below used the first-cut pump, detector and bias cells, with the bias cell's old preset levels (0.250, 0.350 and 0.450 V at tt), so the trim was code 14 (ΔC = 85) and not the code 21 that the new levels give.
 
 ## Result at tt (schematic)
 
@@ -26,7 +26,7 @@ The loop locks without a cycle slip. The phase error is linear throughout, since
 
 - Seen: while the detector issues long down pulses, dump rises from vctrl to 0.494 V in about 90 ns, 164 mV above vctrl. It falls back over the next 150 ns and is still 2.8 mV above vctrl at 590 ns. After the pull-in the phase error overshoots to +14.35 ps and creeps back by about 0.004 ps a cycle, so the lock figure read 9.49 ps against 8.11 ps in the step run.
 - Cause: during a down pulse the idle up source (29 µA at code 14) steers into dump, and only the dump buffer can take it out, which it does not do at that current. The up side is then left with 0.21 V of headroom, less than at the top of the control range, and every edge shares the charge stored on dump with vctrl until dump recovers.
-- Fix: the dump buffer must carry the largest Icp (47 units) one-sided in both directions, as a class-AB follower or with a tail above that current. This is the pump's repair. The run should be repeated on the repaired pump, where dump must stay within a few mV of vctrl.
+- Fix: the dump buffer must carry the largest Icp (47 units) one-sided in both directions, as a class-AB follower or with a tail above that current. The repaired pump's buffer has a 512-fin follower and a 24-fin source. The run has not yet been repeated on it, and dump must stay within a few mV of vctrl there.
 - The settling judgement passed at 438.7 ns although the error was still creeping, because 0.004 ps a cycle moves the mean of the next window by only 0.08 ps. The static error of an acquisition run is therefore not a sign-off figure.
 
 ## Running it
