@@ -24,7 +24,7 @@ The loop locks without a cycle slip. The phase error is linear throughout, since
 
 ## Dump node during acquisition
 
-- Seen: while the detector issues long down pulses, dump rises from vctrl to 0.494 V in about 90 ns, 164 mV above vctrl. It falls back over the next 150 ns and is still 2.8 mV above vctrl at 590 ns. After the pull-in the phase error overshoots to +14.35 ps and creeps back by about 0.004 ps a cycle, so the lock figure read 9.49 ps against 8.11 ps in the step run.
+- Seen: while the detector issues long down pulses, dump rises from 7 mV below vctrl to 0.494 V in about 90 ns, 164 mV above vctrl. It falls back over the next 150 ns and is still 2.8 mV above vctrl at 590 ns. After the pull-in the phase error overshoots to +14.35 ps and creeps back by about 0.004 ps a cycle, so the lock figure read 9.49 ps against 8.11 ps in the step run.
 - Cause: during a down pulse the idle up source (29 µA at code 14) steers into dump, and only the dump buffer can take it out, which it does not do at that current. The up side is then left with 0.21 V of headroom, less than at the top of the control range, and every edge shares the charge stored on dump with vctrl until dump recovers.
 - Fix: the dump buffer must carry the largest Icp (47 units) one-sided in both directions, as a class-AB follower or with a tail above that current. The repaired pump's buffer has a 512-fin follower and a 24-fin source. The run has not yet been repeated on it, and dump must stay within a few mV of vctrl there.
 - The settling judgement passed at 438.7 ns although the error was still creeping, because 0.004 ps a cycle moves the mean of the next window by only 0.08 ps. The static error of an acquisition run is therefore not a sign-off figure.
