@@ -17,4 +17,12 @@ With the rebuilt bias cell (levels 0.266, 0.350 and 0.427 V, code 21) and the fi
 - Cause: the release waits for a steady feedback period, but the pump's dump node is left to its buffer from the supply ramp and is still tens of mV below vctrl at the release (at tt it was 7 mV below at 40 ns and within 1 mV only at 70 ns). Every pulse then shares charge between dump, the steering nodes and vctrl, against the correction.
 - Fix: the loop deck starts dump at the preset control voltage with the filter nodes, as it stands after calibration in the product. Both runs of the alignment scheme carry the same initial condition.
 
-The behavioural step run took 15 s of one thread at tt.
+## On the repaired cells
+
+| Corner | Band, code | Model step (ps) | Settled, transistors (ns) | Settled, model (ns) | agreement_pct |
+|---|---|---|---|---|---|
+| tt | 2, 21 | 29.156 | 242.5 | 237.5 | 5.81 |
+| ss | 1, 31 | 31.048 | 347.5 | 315.0 | 8.42 |
+| ff | 6, 18 | 28.081 | 195.0 | 172.5 | 4.96 |
+
+Loop bench, schematic transistor loop against the behavioural model, with the dump node started at vctrl. The behavioural step run took 15 s of one thread at tt.
