@@ -25,11 +25,11 @@ The bench runs these steps in one thread, one ngspice run at a time:
 | steady release and two windows, full job | tt | 202.5 | 174,565 | 832.3 | 1392 (23.2 min) |
 | steady release and two windows, full job | ss | 347.5 | 252,438 | 1065.0 | 1627 (27.1 min) |
 | acquisition, FSTEP=3 | tt | 438.7 (lock time) | 301,419 | 1546.0 | 2020 (33.7 min) |
-| repaired cells, full job | tt | 242.5 | 199,804 | 1240.9 | see below |
+| repaired cells, full job | tt | 242.5 | 199,804 | 1240.9 | 1773 (29.6 min) |
 | repaired cells, full job | ss | 347.5 | 252,434 | 1243.4 | 1871 (31.2 min) |
 | repaired cells, full job | ff | 195.0 | 171,391 | 893.6 | 1576 (26.3 min) |
 
 - Source: the loop bench's own figures loop_timepoints, loop_analysis_s and job_wall_s. The first-issue rows are from before the changes below, with the alone run under /usr/bin/time and the CI runs as nine bench jobs side by side on 8 cores. The later rows ran two or three bench jobs side by side on a machine that other jobs shared, with the first-cut cells unless marked, and user CPU time by /usr/bin/time was within 0.2% of the job's wall time.
 - A time point costs 4.2 to 5.3 ms in these runs, against about 4 ms alone.
 - The job grew by about 10 minutes at tt. The steady release adds about 35 ns before the release to every alignment run and to the settling run, the pair of windows needs 20 more cycles, and the comparison with the model keeps the run going for at least 100 cycles after the step, against about 75 before. The ss job now exceeds the 25 minutes that the run form allows for the whole transistor loop (27.1 and 31.2 min in these runs), and ff reached 26.3 min. The settling run itself, 22 min at ss, is the largest part, so the split form with a behavioural settling run may be needed at ss unless a run alone comes in under 25 min.
-- The tt run on the repaired cells ran beside the ss run, an acquisition run and other jobs, with a load of about 11 on 8 cores, which is why its analysis took as long as the ss one. Its whole-job time was not in when this note was written.
+- The tt run on the repaired cells ran beside the ss run, an acquisition run and other jobs, with a load of about 11 on 8 cores, which is why its analysis took as long as the ss one.

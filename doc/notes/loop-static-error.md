@@ -31,7 +31,8 @@ The loop bench adds the 3σ offset of 32 fixed seeds of pump and detector mismat
 | first-cut bias and pump, code 14 | tt | 8.108 | 11.166 | 19.275 |
 | first-cut bias and pump, code 25 | ss | 4.291 | 11.996 | 16.287 |
 | rebuilt bias, first-cut pump, code 21 | tt | 5.869 | 9.217 | 15.086 |
+| repaired bias, pump and detector, code 21 | tt | 0.898 | 4.165 | 5.063 |
 | repaired bias, pump and detector, code 31 (clamped) | ss | −0.910 | 4.868 | 5.778 |
 | repaired bias, pump and detector, code 18 | ff | 1.984 | 3.853 | 5.837 |
 
-- On the first-cut pump the row missed 15 ps at tt and ss. On the repaired cells ss and ff meet it with about 9 ps to spare, in line with the pump bench's estimate above.
+- On the first-cut pump the row missed 15 ps at tt and ss. On the repaired cells every corner meets it with about 9 ps to spare, in line with the pump bench's estimate above.
