@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - The loop deck stays near 200 devices and the run form is chosen from the measured time of the whole per-corner job.
      - CI log times of the loop bench
-     - Measured, over the plan's budget. With the steady release, two settling windows, at least 100 compared cycles, the model comparison and 32 mismatch seeds, the whole loop bench job took 33.2, 37.7 and 29.2 minutes at tt, ss and ff in the CI run beside the other benches (loop bench job_wall_s, doc/notes/ci-time.md). The transistor settling run itself took 18.2, 21.9 and 14.5 minutes of analysis, under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. The job is over the plan's 25 minutes and CI over its 30-minute aim.
+     - Measured, over the plan's budget. With the steady release, two settling windows, at least 100 compared cycles, the model comparison and 32 mismatch seeds, the whole loop bench job took 24.7, 29.6 and 23.3 minutes at tt, ss and ff in a CI run beside the other benches (loop bench job_wall_s, doc/notes/ci-time.md), and 33.2, 37.7 and 29.2 minutes in one that other runs shared. The transistor settling run itself took 15.0, 18.6 and 12.8 minutes of analysis, under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. The ss job is over the plan's 25 minutes, and CI at 37.7 minutes is over its 30-minute aim.
    * - DR-12
      - A ring of 4 mW at 125 °C with a 20 to 40 MHz flicker corner gives 3.5 to 5 ps of jitter from the oscillator alone.
      - misses a row

@@ -31,8 +31,11 @@ The bench runs these steps in one thread, one ngspice run at a time:
 | repaired cells, CI | tt | 242.5 | 199,804 | 1090.5 | 1994 (33.2 min) |
 | repaired cells, CI | ss | 347.5 | 252,434 | 1313.0 | 2263 (37.7 min) |
 | repaired cells, CI | ff | 195.0 | 171,391 | 867.9 | 1749 (29.2 min) |
+| repaired cells, CI alone | tt | 242.5 | 199,804 | 898.9 | 1481 (24.7 min) |
+| repaired cells, CI alone | ss | 347.5 | 252,434 | 1116.1 | 1776 (29.6 min) |
+| repaired cells, CI alone | ff | 195.0 | 171,391 | 770.6 | 1400 (23.3 min) |
 
-- Source: the loop bench's own figures loop_timepoints, loop_analysis_s and job_wall_s. The first-issue rows are from before the changes below, with the alone run under /usr/bin/time and the CI runs as nine bench jobs side by side on 8 cores. The CI rows of the repaired cells come from `.ci/run` on a clean clone (doc/notes/ci-time.md). The other later rows ran two or three bench jobs side by side on a machine that other jobs shared, with the first-cut cells unless marked, and user CPU time by /usr/bin/time was within 0.2% of the job's wall time.
+- Source: the loop bench's own figures loop_timepoints, loop_analysis_s and job_wall_s. The first-issue rows are from before the changes below, with the alone run under /usr/bin/time and the CI runs as nine bench jobs side by side on 8 cores. The CI rows of the repaired cells come from two runs of `.ci/run` on clean clones, the first beside other loop runs and the second alone (doc/notes/ci-time.md). The other later rows ran two or three bench jobs side by side on a machine that other jobs shared, with the first-cut cells unless marked, and user CPU time by /usr/bin/time was within 0.2% of the job's wall time.
 - A time point costs 4.2 to 5.3 ms in these runs, against about 4 ms alone.
 - The job grew by about 10 minutes at tt. The steady release adds about 35 ns before the release to every alignment run and to the settling run, the pair of windows needs 20 more cycles, and the comparison with the model keeps the run going for at least 100 cycles after the step, against about 75 before. The ss job now exceeds the 25 minutes that the run form allows for the whole transistor loop (27.1 and 31.2 min in these runs), and ff reached 26.3 min. The settling run itself, 22 min at ss, is the largest part, so the split form with a behavioural settling run may be needed at ss unless a run alone comes in under 25 min.
 - The tt run on the repaired cells ran beside the ss run, an acquisition run and other jobs, with a load of about 11 on 8 cores, which is why its analysis took as long as the ss one.
