@@ -469,32 +469,10 @@ proc model::step {dir name params} {
 
 # BLOCK MEASUREMENTS
 
-# Band frequencies at {band vctrl} points. The same bench as oscillator::sweep, cut to
+# Band frequencies at {band vctrl} points, from the oscillator bench cut to
 # 2.5 ns at a 2 ps step limit, which reads each band within about 0.1% for a third of the time.
 proc model::sweep {dir name points} {
-    set vdd [ngspice::env SIGNOFF_VDD]
-    set stop 2.5e-9
-    set settle 1.0e-9
-    set lines [list "oscillator sweep for the model" [ngspice::preamble] [oscillator::bench 0] ".control"]
-    set index 0
-    foreach point $points {
-        lassign $point band vctrl
-        foreach bit [ngspice::bits $band 4] source {Vb3 Vb2 Vb1 Vb0} {
-            lappend lines "alter $source dc = [expr {$bit * $vdd}]"
-        }
-        lappend lines "alter Vctrl dc = $vctrl" "tran 0.5p [format %g $stop] 0 2p" \
-            "wrdata point$index.txt v(vco)" "destroy all"
-        incr index
-    }
-    lappend lines "echo RUN COMPLETE" ".endc" ".end"
-    set folder [ngspice::run $dir $name [join $lines \n]]
-    set result {}
-    for {set index 0} {$index < [llength $points]} {incr index} {
-        lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
-        ngspice::reached $times $stop
-        lappend result [measure::frequency [measure::crossings $times $values [expr {$vdd / 2.0}] rise $settle]]
-    }
-    return $result
+    return [oscillator::sweep $dir $name $points 2.5e-9 2p]
 }
 
 # Pump current for each trim code, the mean of the up and down currents into the middle

@@ -45,8 +45,7 @@ Nfbn2 fbin2 fb 0 0 nmos_lvt nfin=2
     return "$text.option method=trap"
 }
 
-proc oscillator::deck {points vdd} {
-    variable stop
+proc oscillator::deck {points vdd stop step} {
     set lines [list "oscillator sweep" [ngspice::preamble] [bench 0] ".control"]
     set index 0
     foreach point $points {
@@ -55,7 +54,7 @@ proc oscillator::deck {points vdd} {
             lappend lines "alter $name dc = [expr {$bit * $vdd}]"
         }
         lappend lines "alter Vctrl dc = $vctrl"
-        lappend lines "tran 0.5p [format %g $stop] 0 1p"
+        lappend lines "tran 0.5p [format %g $stop] 0 $step"
         lappend lines "wrdata point$index.txt v(vco)"
         lappend lines "destroy all"
         incr index
@@ -64,12 +63,15 @@ proc oscillator::deck {points vdd} {
     return [join $lines \n]
 }
 
-# Frequency at each {band vctrl} point, in the same order.
-proc oscillator::sweep {dir name points} {
+# Frequency at each {band vctrl} point, in the same order. A shorter run with a longer
+# step limit may be asked for where a coarser figure serves.
+proc oscillator::sweep {dir name points {stop ""} {step 1p}} {
     variable settle
-    variable stop
+    if {$stop eq ""} {
+        set stop $oscillator::stop
+    }
     set vdd [ngspice::env SIGNOFF_VDD]
-    set folder [ngspice::run $dir $name [deck $points $vdd]]
+    set folder [ngspice::run $dir $name [deck $points $vdd $stop $step]]
     set result {}
     for {set index 0} {$index < [llength $points]} {incr index} {
         lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
