@@ -1,0 +1,4 @@
+[[spec]]
+name = "range_top"
+figure = "osc.range_top_ghz"
+unit = "GHz"
