@@ -1,0 +1,486 @@
+import contextlib
+import copy
+import importlib.util
+import io
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+SCRIPT = os.path.join(ROOT, "model", "noise_budget.py")
+CASES = os.path.join(HERE, "cases")
+NOMINAL = os.path.join(CASES, "budget_tt16.json")
+
+specification = importlib.util.spec_from_file_location("noise_budget", SCRIPT)
+budget = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(budget)
+
+NAMES = ["jitter_ps", "jitter_vco_ps", "jitter_feed_ps", "jitter_bias_ps", "jitter_pump_ps",
+         "jitter_r1_ps", "jitter_detector_ps", "jitter_divider_ps", "jitter_reference_ps",
+         "pn_100k_dbc", "pn_1m_dbc", "pn_10m_dbc", "pn_100m_dbc",
+         "vco_free_pn_1m_dbc", "vco_flicker_corner_hz"]
+
+# Tt loop at N = 16, and a slower one at N = 10
+TT16 = dict(icp=36e-6, kvco=10.7e9, ndiv=16, r1=1900.0, c1=45e-12, c2=1.3e-12, fref=4e8)
+SLOW10 = dict(icp=25e-6, kvco=8.4e9, ndiv=10, r1=2280.0, c1=54e-12, c2=1.56e-12, fref=4e8)
+
+
+def nominal():
+    with open(NOMINAL) as handle:
+        return json.load(handle)
+
+
+def run(arguments):
+    return subprocess.run([sys.executable, SCRIPT] + arguments, capture_output=True, text=True,
+                          timeout=120)
+
+
+def run_inside(data):
+    """Exit status, stdout and stderr of the budget on a dict written to a scratch file."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "input.json")
+        with open(path, "w") as out:
+            json.dump(data, out)
+        output, errors = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            status = budget.main([path])
+    return status, output.getvalue(), errors.getvalue()
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def leaves(data, path=()):
+    """Every key path of a nested input, ISF and noise rows excepted."""
+    for key, value in data.items():
+        yield path + (key,)
+        if isinstance(value, dict) and key not in ("isf", "sources"):
+            yield from leaves(value, path + (key,))
+
+
+def at(data, path):
+    for key in path[:-1]:
+        data = data[key]
+    return data
+
+
+# INTEGRATION
+class Integration(unittest.TestCase):
+    def test_grid_spans_the_band_at_200_points_a_decade(self):
+        f = budget.band_grid()
+        self.assertEqual(f[0], 1e5)
+        self.assertEqual(f[-1], 2e8)
+        self.assertGreaterEqual(len(f), 200 * math.log10(2e8 / 1e5))
+
+    def test_white_floor(self):
+        f = budget.band_grid()
+        floor = 3e-15
+        self.assertAlmostEqual(budget.integrate(f, np.full_like(f, floor)) / (floor * (2e8 - 1e5)), 1, places=12)
+
+    def test_one_over_f_squared(self):
+        f = budget.band_grid()
+        level = 4e2
+        exact = level * (1 / 1e5 - 1 / 2e8)
+        self.assertAlmostEqual(budget.integrate(f, level / f ** 2) / exact, 1, places=3)
+
+    def test_high_passed_one_over_f_squared(self):
+        # A/f^2 times f^2/(f^2 + fc^2) integrates to (A/fc)(atan(f2/fc) - atan(f1/fc))
+        f = budget.band_grid()
+        level = 4e2
+        power = {}
+        for corner in (5e6, 10e6):
+            exact = level / corner * (math.atan(2e8 / corner) - math.atan(1e5 / corner))
+            power[corner] = budget.integrate(f, level / f ** 2 * f ** 2 / (f ** 2 + corner ** 2))
+            self.assertAlmostEqual(power[corner] / exact, 1, places=4)
+        self.assertAlmostEqual(power[10e6] / power[5e6], 0.4951, places=3)
+
+    def test_jitter_of_a_known_power(self):
+        f = budget.band_grid()
+        power = 1e-4 / (2e8 - 1e5)
+        expected = 1e-2 / (2 * math.pi * 6.4e9) * 1e12
+        self.assertAlmostEqual(budget.jitter_ps(f, np.full_like(f, power), 6.4e9) / expected, 1, places=10)
+
+
+# LOOP
+class LoopEquations(unittest.TestCase):
+    # From loopdesign::bandwidth, loopdesign::phase_margin and loopdesign::crossover in tclsh
+    def test_against_the_loop_design_figures(self):
+        for values, delay, bandwidth, margin, crossover in (
+                (TT16, None, 10514476.17, 66.10341299, 7261124.231),
+                (SLOW10, None, 10949146.32, 67.62219177, 7422044.626),
+                (TT16, 0.0, 9834586.697, 69.3709189, 7261124.231)):
+            loop = budget.Loop(delay=delay, **values)
+            self.assertAlmostEqual(loop.bandwidth() / bandwidth, 1, places=7)
+            self.assertAlmostEqual(loop.phase_margin(), margin, places=5)
+            self.assertAlmostEqual(loop.crossover() / crossover, 1, places=7)
+
+    def test_delay_defaults_to_half_a_reference_period(self):
+        self.assertEqual(budget.Loop(**TT16).delay, 1.25e-9)
+
+    def test_open_loop_is_pump_filter_and_oscillator_over_n(self):
+        loop = budget.Loop(**TT16)
+        f = np.array([1e4, 1e6, 7e6, 1e8, 1e9])
+        s = 2j * np.pi * f
+        built = (loop.icp / (2 * np.pi) * loop.filter_impedance(f) * loop.oscillator_gain(f) / loop.ndiv
+                 * np.exp(-s * loop.delay))
+        np.testing.assert_allclose(loop.open_loop(f), built, rtol=1e-12)
+
+    def test_angle_matches_the_complex_open_loop(self):
+        loop = budget.Loop(**TT16)
+        for f in (1e5, 7e6, 5e7):
+            g = loop.open_loop(f)
+            self.assertAlmostEqual(abs(g) / loop.magnitude(f), 1, places=12)
+            self.assertAlmostEqual(math.cos(loop.angle(f)), (g / abs(g)).real, places=12)
+            self.assertAlmostEqual(math.sin(loop.angle(f)), (g / abs(g)).imag, places=12)
+
+    def test_doubled_bandwidth_halves_high_passed_vco_power(self):
+        # Halving R1 and the delay at four times the pump current gives G(s/2), so the
+        # integral of |1/(1+G)|^2 A/f^2 from zero to infinity halves exactly.
+        f = budget.band_grid()
+        level = 4e2
+        loop = budget.Loop(**TT16)
+        faster = budget.Loop(**dict(TT16, icp=4 * TT16["icp"], r1=TT16["r1"] / 2), delay=loop.delay / 2)
+        self.assertAlmostEqual(faster.bandwidth() / loop.bandwidth(), 2, places=6)
+        power = [budget.integrate(f, level / f ** 2 * np.abs(each.from_vco(f)) ** 2) for each in (loop, faster)]
+        self.assertAlmostEqual(power[1] / power[0], 0.5, delta=0.02)
+
+
+# TRANSFERS
+class Transfers(unittest.TestCase):
+    def setUp(self):
+        self.loop = budget.Loop(**TT16)
+        self.f = np.logspace(3, 9, 61)
+
+    def test_pump_is_input_referred_by_two_pi_over_icp(self):
+        # The pump's noise enters after the detector's sampling delay, so it differs from
+        # the input-referred path by that delay alone.
+        loop = self.loop
+        delay = np.exp(-2j * np.pi * self.f * loop.delay)
+        np.testing.assert_allclose(loop.from_pump(self.f) * delay,
+                                   2 * np.pi / loop.icp * loop.from_detector_input(self.f), rtol=1e-10)
+
+    def test_r1_divider_is_a_pole_at_tau1(self):
+        loop = self.loop
+        s = 2j * np.pi * self.f
+        np.testing.assert_allclose(loop.r1_divider(self.f), loop.c1 / (loop.c1 + loop.c2) / (1 + s * loop.tau1),
+                                   rtol=1e-10)
+        self.assertAlmostEqual(abs(loop.r1_divider(1.0)), loop.c1 / (loop.c1 + loop.c2), places=9)
+
+    def test_limits_far_inside_and_far_outside_the_loop(self):
+        loop = self.loop
+        self.assertAlmostEqual(abs(loop.from_detector_input(1e3)) / loop.ndiv, 1, places=5)
+        self.assertLess(abs(loop.from_detector_input(1e10)), 1e-3)
+        self.assertAlmostEqual(abs(loop.from_vco(1e10)), 1, places=3)
+        self.assertAlmostEqual(abs(loop.from_vco(1e3)) * abs(loop.open_loop(1e3)), 1, places=6)
+        self.assertAlmostEqual(abs(loop.from_vctrl(1e10)) / (loop.kvco / 1e10), 1, places=3)
+        self.assertAlmostEqual(abs(loop.from_r1(1e10)) / abs(loop.r1_divider(1e10) * loop.kvco / 1e10), 1, places=3)
+
+    def test_vco_and_input_transfers_sum_to_one(self):
+        loop = self.loop
+        np.testing.assert_allclose(loop.from_vco(self.f) + loop.from_detector_input(self.f) / loop.ndiv, 1,
+                                   rtol=1e-10)
+
+
+# SOURCES
+class Conversions(unittest.TestCase):
+    def test_dbc_to_phase(self):
+        self.assertAlmostEqual(budget.dbc_to_phase(-150.0) / 2e-15, 1, places=12)
+        self.assertAlmostEqual(budget.dbc_to_phase(-80.0) / 2e-8, 1, places=12)
+        self.assertAlmostEqual(float(budget.phase_to_dbc(2e-15)), -150.0, places=9)
+
+    def test_timing_phase_density(self):
+        # One-sided (2 pi fref)^2 2 sigma^2 / fref, 8 pi^2 fref sigma^2
+        sigma, fref = 1e-12, 4e8
+        self.assertAlmostEqual(budget.timing_phase(sigma, fref) / (8 * math.pi ** 2 * 4e8 * 1e-24), 1, places=12)
+        self.assertAlmostEqual(budget.timing_phase(sigma, fref) / 3.1583e-14, 1, places=4)
+
+    def test_timing_density_integrates_to_the_edge_variance(self):
+        sigma, fref = 0.3e-12, 4e8
+        variance = budget.timing_phase(sigma, fref) * fref / 2
+        self.assertAlmostEqual(variance / (2 * math.pi * fref * sigma) ** 2, 1, places=12)
+
+    def test_timing_jitter_passes_in_band_unchanged(self):
+        data = nominal()
+        data["timing"]["detector_s"] = 0.2e-12
+        model = budget.Budget(data)
+        f = 1e3
+        output_time = model.spectra(f)["detector"] / (2 * math.pi * model.fout) ** 2
+        self.assertAlmostEqual(float(output_time) / (2 * 0.2e-12 ** 2 / 4e8), 1, places=4)
+
+    def test_reference_floor_and_flicker(self):
+        model = budget.Budget(nominal())
+        self.assertAlmostEqual(model.reference(1e4) / (2e-15 + 2 * 10 ** -13.5), 1, places=12)
+        self.assertAlmostEqual(model.reference(1e9) / (2e-15 + 2 * 10 ** -13.5 * 1e-5), 1, places=12)
+        self.assertAlmostEqual(float(model.spectra(1e3)["reference"]) / (model.reference(1e3) * 256), 1, places=4)
+
+    def test_vctrl_noise_above_the_loop(self):
+        data = nominal()
+        data["vctrl"]["feed"] = {"white_v2_per_hz": 3e-17, "flicker_v2": 0}
+        data["vctrl"]["bias"] = {"white_v2_per_hz": 0, "flicker_v2": 5e-8}
+        spectra = budget.Budget(data).spectra(5e9)
+        self.assertAlmostEqual(float(spectra["feed"]) / ((10.7e9 / 5e9) ** 2 * 3e-17), 1, places=3)
+        self.assertAlmostEqual(float(spectra["bias"]) / ((10.7e9 / 5e9) ** 2 * 5e-8 / 5e9), 1, places=3)
+
+    def test_pump_noise_in_band(self):
+        data = nominal()
+        data["pump"] = {"white_a2_per_hz": 1e-23, "flicker_a2": 0}
+        spectra = budget.Budget(data).spectra(1e3)
+        self.assertAlmostEqual(float(spectra["pump"]) / (1e-23 * (2 * math.pi / 36e-6 * 16) ** 2), 1, places=4)
+
+    def test_r1_thermal_noise_above_the_loop(self):
+        model = budget.Budget(nominal())
+        loop = model.loop
+        f = 5e9
+        expected = 4 * budget.BOLTZMANN * 298.15 * 1900 * (loop.c1 / (loop.c1 + loop.c2)) ** 2 \
+            / (1 + (2 * math.pi * f * loop.tau1) ** 2) * (loop.kvco / f) ** 2
+        self.assertAlmostEqual(float(model.spectra(f)["r1"]) / expected, 1, places=3)
+
+
+class Ring(unittest.TestCase):
+    period = 156.25e-12
+
+    def table(self, rows):
+        return np.array(rows, dtype=float)
+
+    def test_constant_isf_and_white_noise(self):
+        gamma, white, flicker = 1.1e14, 2e-23, 3e-15
+        isf = {"ring1": self.table([[0, gamma], [80e-12, gamma]])}
+        sources = {"ring1": self.table([[10e-12, white, flicker], [100e-12, white, flicker]])}
+        w, k = budget.ring_coefficients(self.period, isf, sources)
+        self.assertAlmostEqual(w / (gamma ** 2 * white), 1, places=12)
+        self.assertAlmostEqual(k / (gamma ** 2 * flicker), 1, places=12)
+        hand = gamma ** 2 * white / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(budget.free_ring(1e6, w, 0.0) / hand, 1, places=12)
+
+    def test_nodes_add_in_power(self):
+        isf = {"ring1": self.table([[0, 1e14], [80e-12, 1e14]]), "ring2": self.table([[0, -2e14], [80e-12, -2e14]])}
+        sources = {node: self.table([[0, 1e-23, 1e-15], [80e-12, 1e-23, 1e-15]]) for node in isf}
+        w, k = budget.ring_coefficients(self.period, isf, sources)
+        self.assertAlmostEqual(w / (5e28 * 1e-23), 1, places=12)
+        self.assertAlmostEqual(k / (5e28 * 1e-15), 1, places=12)
+
+    def test_offset_sine_isf_sets_the_flicker_corner(self):
+        # Gamma = g (0.5 + sin): mean Gamma = g/2, mean Gamma^2 = 3 g^2/4, corner = F/(3 w)
+        gamma, white, flicker = 1e14, 2e-23, 6e-15
+        tau = self.period * np.arange(256) / 256
+        isf = {"ring1": np.column_stack((tau, gamma * (0.5 + np.sin(2 * np.pi * tau / self.period))))}
+        points = self.period * (np.arange(7) + 0.3) / 7
+        sources = {"ring1": np.column_stack((points, np.full(7, white), np.full(7, flicker)))}
+        w, k = budget.ring_coefficients(self.period, isf, sources)
+        self.assertAlmostEqual(w / (0.75 * gamma ** 2 * white), 1, places=3)
+        self.assertAlmostEqual(k / (0.25 * gamma ** 2 * flicker), 1, places=3)
+        self.assertAlmostEqual(k / w / (flicker / (3 * white)), 1, places=3)
+
+    def test_zero_mean_isf_upconverts_no_flicker(self):
+        tau = self.period * np.arange(64) / 64
+        isf = {"ring1": np.column_stack((tau, 1e14 * np.sin(2 * np.pi * tau / self.period)))}
+        sources = {"ring1": self.table([[0, 1e-23, 1e-15], [80e-12, 1e-23, 1e-15]])}
+        w, k = budget.ring_coefficients(self.period, isf, sources)
+        self.assertLess(k, 1e-9 * w * 1e6)
+
+    def test_noise_pulse_where_the_isf_is_large(self):
+        # A noise pulse over the first quarter of the cycle meets an ISF step over the
+        # first half, so mean[Gamma^2 white] is gamma^2 times the pulse's own mean.
+        gamma = 1e14
+        p = self.period
+        isf = {"ring1": self.table([[0, gamma], [0.5 * p - 1e-18, gamma], [0.5 * p, 0], [p - 1e-18, 0]])}
+        sources = {"ring1": self.table([[0, 4e-23, 0], [0.25 * p - 1e-18, 4e-23, 0], [0.25 * p, 0, 0],
+                                        [p - 1e-18, 0, 0]])}
+        w, k = budget.ring_coefficients(p, isf, sources, points=65536)
+        self.assertAlmostEqual(w / (gamma ** 2 * 1e-23), 1, places=3)
+        self.assertEqual(k, 0)
+
+    def test_full_period_point_closes_the_cycle(self):
+        table = budget.cycle_table([[0, 1.0], [50e-12, 2.0], [self.period, 1.0]], 2, self.period, "isf")
+        self.assertEqual(len(table), 2)
+
+
+# WHOLE BUDGET
+class Nominal(unittest.TestCase):
+    def test_prints_every_figure_once_in_order(self):
+        result = run([NOMINAL])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stderr, "")
+        names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+        self.assertEqual(names, NAMES)
+        for value in figures(result.stdout).values():
+            self.assertTrue(math.isfinite(value))
+
+    def test_sources_add_in_power(self):
+        values = budget.Budget(nominal()).figures()
+        parts = sum(values[f"jitter_{name}_ps"] ** 2 for name in budget.SOURCES)
+        self.assertAlmostEqual(values["jitter_ps"] ** 2 / parts, 1, places=10)
+
+    def test_free_ring_at_1_mhz(self):
+        model = budget.Budget(nominal())
+        expected = 10 * math.log10((model.ring_white + model.ring_flicker / 1e6) / (2 * math.pi * 1e6) ** 2 / 2)
+        self.assertAlmostEqual(model.figures()["vco_free_pn_1m_dbc"], expected, places=9)
+        self.assertAlmostEqual(model.figures()["vco_flicker_corner_hz"], model.ring_flicker / model.ring_white,
+                               places=3)
+
+    def test_table_has_a_header_and_every_source(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "table.txt")
+            result = run([NOMINAL, "--table", path])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        header = lines[0].split()
+        self.assertEqual(header[0], "frequency_hz")
+        for name in ("total",) + budget.SOURCES:
+            self.assertIn(f"{name}_dbc", header)
+        self.assertEqual(len(lines) - 1, len(budget.band_grid()))
+        rows = np.array([line.split() for line in lines[1:]], dtype=float)
+        values = figures(result.stdout)
+        first = rows[0, header.index("total_dbc")]
+        self.assertAlmostEqual(first, values["pn_100k_dbc"], places=2)
+
+    def test_silent_bias_gives_no_bias_jitter(self):
+        data = nominal()
+        data["vctrl"]["bias"] = {"white_v2_per_hz": 0, "flicker_v2": 0}
+        status, output, errors = run_inside(data)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures(output)["jitter_bias_ps"], 0)
+        self.assertEqual(figures(output)["jitter_feed_ps"], figures(run_inside(nominal())[1])["jitter_feed_ps"])
+
+    def test_more_reference_noise_raises_the_reference_jitter(self):
+        data = nominal()
+        low = budget.Budget(data).figures()["jitter_reference_ps"]
+        data["reference"]["floor_dbc_per_hz"] = -140.0
+        high = budget.Budget(data).figures()["jitter_reference_ps"]
+        self.assertGreater(high, low)
+
+
+class BadInput(unittest.TestCase):
+    def assert_fails(self, status, output, errors):
+        self.assertNotEqual(status, 0)
+        self.assertEqual(output, "")
+        self.assertIn("noise_budget:", errors)
+
+    def test_missing_file(self):
+        result = run([os.path.join(CASES, "budget_absent.json")])
+        self.assert_fails(result.returncode, result.stdout, result.stderr)
+
+    def test_cut_file(self):
+        result = run([os.path.join(CASES, "budget_cut.json")])
+        self.assert_fails(result.returncode, result.stdout, result.stderr)
+
+    def test_nan(self):
+        result = run([os.path.join(CASES, "budget_nan.json")])
+        self.assert_fails(result.returncode, result.stdout, result.stderr)
+        self.assertIn("NaN", result.stderr)
+
+    def test_empty_isf(self):
+        result = run([os.path.join(CASES, "budget_empty_isf.json")])
+        self.assert_fails(result.returncode, result.stdout, result.stderr)
+
+    def test_every_missing_key(self):
+        for path in leaves(nominal()):
+            if path == ("loop", "delay_s"):
+                continue
+            with self.subTest(key=".".join(path)):
+                data = nominal()
+                del at(data, path)[path[-1]]
+                self.assert_fails(*run_inside(data))
+
+    def test_optional_delay(self):
+        data = nominal()
+        del data["loop"]["delay_s"]
+        status, output, errors = run_inside(data)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(figures(output), figures(run_inside(nominal())[1]))
+
+    def test_every_non_numeric_value(self):
+        for path in leaves(nominal()):
+            if isinstance(at(nominal(), path)[path[-1]], (dict, str)):
+                continue
+            for wrong in ("1e-9", None, True, [1.0]):
+                with self.subTest(key=".".join(path), value=wrong):
+                    data = nominal()
+                    at(data, path)[path[-1]] = wrong
+                    self.assert_fails(*run_inside(data))
+
+    def test_non_positive_loop_values(self):
+        for key in ("ndiv", "fref_hz", "icp_a", "kvco_hz_per_v", "r1_ohm", "c1_f", "c2_f"):
+            for wrong in (0, -1.0):
+                with self.subTest(key=key, value=wrong):
+                    data = nominal()
+                    data["loop"][key] = wrong
+                    self.assert_fails(*run_inside(data))
+        data = nominal()
+        data["loop"]["delay_s"] = -1e-9
+        self.assert_fails(*run_inside(data))
+
+    def test_negative_densities_and_timing(self):
+        for path in (("pump", "white_a2_per_hz"), ("pump", "flicker_a2"), ("vctrl", "feed", "white_v2_per_hz"),
+                     ("vctrl", "bias", "flicker_v2"), ("timing", "detector_s"), ("timing", "divider_s")):
+            with self.subTest(key=".".join(path)):
+                data = nominal()
+                at(data, path)[path[-1]] = -1e-20
+                self.assert_fails(*run_inside(data))
+        data = nominal()
+        data["vco"]["sources"]["ring2"][1][1] = -1e-23
+        self.assert_fails(*run_inside(data))
+
+    def test_ring_tables(self):
+        cases = {
+            "node without noise": lambda vco: vco["sources"].pop("ring3"),
+            "node without isf": lambda vco: vco["isf"].pop("ring2"),
+            "one point": lambda vco: vco["isf"].__setitem__("ring1", [[0, 1e14]]),
+            "empty sources": lambda vco: vco["sources"].__setitem__("ring1", []),
+            "no nodes": lambda vco: (vco["isf"].clear(), vco["sources"].clear()),
+            "short row": lambda vco: vco["sources"]["ring1"].__setitem__(2, [60e-12, 2e-23]),
+            "falling tau": lambda vco: vco["isf"]["ring1"].reverse(),
+            "beyond the period": lambda vco: vco["isf"]["ring1"].append([200e-12, 1e14]),
+            "text in a row": lambda vco: vco["isf"]["ring1"].__setitem__(0, [0, "big"]),
+            "other period": lambda vco: vco.__setitem__("period_s", 200e-12),
+            "zero noise": lambda vco: [row.__setitem__(1, 0.0) for rows in vco["sources"].values() for row in rows],
+        }
+        for name, change in cases.items():
+            with self.subTest(case=name):
+                data = nominal()
+                change(data["vco"])
+                self.assert_fails(*run_inside(data))
+
+    def test_inconsistent_values(self):
+        cases = {
+            "fout": ("fout_hz", 6.0e9),
+            "r1": ("r1", {"ohm": 2000.0, "temp_k": 298.15}),
+            "corner": ("corner", ""),
+            "temperature": ("temp_c", 125.0),
+        }
+        for name, (key, value) in cases.items():
+            with self.subTest(case=name):
+                data = nominal()
+                data[key] = value
+                self.assert_fails(*run_inside(data))
+
+    def test_not_an_object(self):
+        for text in ("[]", "3", "\"budget\""):
+            with self.subTest(text=text):
+                with tempfile.TemporaryDirectory() as folder:
+                    path = os.path.join(folder, "input.json")
+                    with open(path, "w") as out:
+                        out.write(text)
+                    result = run([path])
+                self.assert_fails(result.returncode, result.stdout, result.stderr)
+
+    def test_unwritable_table(self):
+        result = run([NOMINAL, "--table", os.path.join(CASES, "absent", "table.txt")])
+        self.assert_fails(result.returncode, result.stdout, result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
