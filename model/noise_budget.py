@@ -171,7 +171,7 @@ class Loop:
         """Closed loop -3 dB frequency, the first fall through it above 1 kHz."""
         target = math.sqrt(0.5)
         grid = np.logspace(3, 10, 7001)
-        below = np.nonzero(np.abs(closed(self.open_loop(grid))) < target)[0]
+        below = np.nonzero(self.closed_magnitude(grid) < target)[0]
         if len(below) == 0 or below[0] == 0:
             raise BudgetError("closed loop does not fall 3 dB between 1 kHz and 10 GHz")
         low, high = grid[below[0] - 1], grid[below[0]]
@@ -194,6 +194,8 @@ class Loop:
     def from_r1(self, f):
         return self.r1_divider(f) * self.from_vctrl(f)
 
+    # The pump's own noise enters after the detector's sampling delay, so this path has
+    # no delay term of its own and equals (2 pi / Icp) N G / (1 + G) only in magnitude.
     def from_pump(self, f):
         return self.filter_impedance(f) * self.oscillator_gain(f) / (1 + self.open_loop(f))
 
@@ -201,10 +203,6 @@ class Loop:
         """Output phase per radian of phase at the detector's reference input."""
         g = self.open_loop(f)
         return self.ndiv * g / (1 + g)
-
-
-def closed(g):
-    return g / (1 + g)
 
 
 def bisect(function, low, high):
