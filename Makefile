@@ -6,7 +6,9 @@ CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 
-.PHONY: loop model logic test unit arguments corner mismatch-compare
+.PHONY: loop model budget logic wireload crossings test unit arguments corner mismatch-compare
+# Parallel signoff runs of the wire-load and crossing sweeps
+JOBS ?= 4
 
 loop: arguments
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))
@@ -17,6 +19,18 @@ model: corner
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
+
+# The jitter row sits at ss, so the budget runs there unless CORNER is given.
+budget:
+	signoff sim $(CONFIG) noise --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
+
+# Every bench behind a row at tt, ss and ff with cwire doubled, against the bench as it stands
+wireload:
+	tclsh sweeps/wireload.tcl -jobs $(JOBS)
+
+# The shortest bench of each block where the specification's ranges cross, outside CI
+crossings:
+	tclsh sweeps/crossings.tcl -jobs $(JOBS)
 
 logic:
 	signoff sim $(CONFIG) logic

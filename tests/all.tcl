@@ -13,5 +13,26 @@ foreach path [lsort [glob -directory $here *.test]] {
         incr failed
     }
 }
+
+# The noise budget's tests are Python. A run that prints no count counts as failed.
+set status [catch {exec python3 -m unittest discover -s $here -p test_*.py 2>@1} output]
+puts $output
+if {[regexp {Ran (\d+) tests?} $output -> ran]} {
+    if {!$status && [regexp {\nOK} $output]} {
+        incr passed $ran
+    } else {
+        set broken 0
+        foreach kind {failures errors} {
+            if {[regexp "$kind=(\\d+)" $output -> count]} {
+                incr broken $count
+            }
+        }
+        incr passed [expr {$ran - $broken}]
+        incr failed [expr {max($broken, 1)}]
+    }
+} else {
+    puts "python unit tests: no count, counted as one failure"
+    incr failed
+}
 puts "unit tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
