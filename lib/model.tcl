@@ -471,8 +471,16 @@ proc model::step {dir name params} {
 
 # Band frequencies at {band vctrl} points, from the oscillator bench cut to
 # 2.5 ns at a 2 ps step limit, which reads each band within about 0.1% for a third of the time.
+# A band under about 1.3 GHz shows fewer than three edges after the settling time in the
+# short run, as at slow devices and -40 C, so then the sweep is run again at full length.
 proc model::sweep {dir name points} {
-    return [oscillator::sweep $dir $name $points 2.5e-9 2p]
+    if {[catch {oscillator::sweep $dir $name $points 2.5e-9 2p} result options]} {
+        if {![string match "frequency needs at least three edges*" $result]} {
+            return -options $options $result
+        }
+        return [oscillator::sweep $dir ${name}_long $points]
+    }
+    return $result
 }
 
 # Pump current for each trim code, the mean of the up and down currents into the middle
