@@ -96,7 +96,8 @@ proc sweep::limits {path} {
 }
 
 # VALUES
-# A signoff values table as a dict of row name, then corner, to a list of values.
+# A signoff values table as a dict of "row corner" to a list of values. A run with
+# parameters moved by --at names its place "ss temp=-40.0", which counts as its corner.
 
 proc sweep::values {path} {
     if {![file readable $path]} {
@@ -114,7 +115,8 @@ proc sweep::values {path} {
         if {[llength $fields] != 5} {
             error "$path: cannot read '$line'"
         }
-        lassign $fields name corner value
+        lassign $fields name where value
+        set corner [lindex [split $where] 0]
         dict lappend table "$name $corner" [measure::number $value "$name at $corner in $path"]
     }
     return $table
