@@ -12,7 +12,7 @@ set cases {
 }
 
 set options [sweep::options $argv {
-    jobs 4 benches {osc pump model} out build/crossings
+    jobs 4 run 1 benches {osc pump model} out build/crossings
     record {osc.ceiling_ghz osc.divider_miscounts osc.kvco_ghz_per_v pump.detector_offset_ps
         pump.pulse_up_ps pump.offset_3sigma_ps model.gain_error_3sigma_pct model.preset_tau_ns}
 }]
@@ -28,7 +28,10 @@ foreach {name corner settings} $cases {
         lappend work [list $name/$bench [sweep::simulation $bench $corner $settings $folder] $folder.log]
     }
 }
-sweep::pool $work $jobs
+# With -run 0 the table is made from the runs already in the output folder.
+if {$run} {
+    sweep::pool $work $jobs
+}
 
 # TABLE
 # Every row of a bench is shown at each case, whatever corners the row names, because the

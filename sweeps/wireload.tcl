@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. lib sweep.tcl]
 
 set options [sweep::options $argv {
-    jobs 4 benches {osc pump model loop noise} corners {tt ss ff} cwire 0.3e-15 out build/wireload
+    jobs 4 run 1 benches {osc pump model loop noise} corners {tt ss ff} cwire 0.3e-15 out build/wireload
     record {loop.settle_ns loop.static_phase_error_nominal_ps osc.kvco_ghz_per_v}
 }]
 dict with options {}
@@ -38,7 +38,10 @@ foreach {bench corner} $pairs {
     lappend work [list base/$bench-$corner [sweep::simulation $bench $corner {} $base] $base.log]
     lappend work [list wire/$bench-$corner [sweep::simulation $bench $corner [list cwire=$cwire] $wire] $wire.log]
 }
-sweep::pool $work $jobs
+# With -run 0 the table is made from the runs already in the output folder.
+if {$run} {
+    sweep::pool $work $jobs
+}
 
 # TABLE
 set missing 0
