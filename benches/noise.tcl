@@ -1,0 +1,142 @@
+source [file join [file dirname [info script]] .. lib oscillator.tcl]
+source [file join [file dirname [info script]] .. lib bias.tcl]
+source [file join [file dirname [info script]] .. lib loopdesign.tcl]
+source [file join [file dirname [info script]] .. lib model.tcl]
+source [file join [file dirname [info script]] .. lib phasenoise.tcl]
+source [file join [file dirname [info script]] .. lib noisesources.tcl]
+package require json::write
+
+set dir [ngspice::env SIGNOFF_DIR]
+set corner [ngspice::env SIGNOFF_CORNER]
+set temp [measure::number [ngspice::env SIGNOFF_TEMP] temperature]
+set fref 400e6
+set divides {10 12 14 16}
+set started [clock milliseconds]
+
+# Assumed phase noise of the 400 MHz reference at the detector, single sideband
+set reference_floor_dbc -150.0
+set reference_flicker_dbc -135.0
+
+proc figure {name value {format %.4g}} {
+    puts [format "%s = $format" $name $value]
+}
+
+# FITTED LOOP
+# As in the loop bench, the band is chosen at the middle preset level and the trim from
+# the counts at the low and high levels, at this corner.
+lassign [bias::levels $dir] low middle high
+# The short sweeps of the model serve here, since the budget needs Kvco to a few percent.
+set middles [model::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+set filter [model::filter $dir]
+set reset [model::reset_width $dir $middle]
+set loops {}
+foreach divide $divides {
+    set target [expr {$divide * $fref}]
+    set band [loopdesign::nearest_band $middles $target]
+    lassign [model::sweep $dir trim$divide [list [list $band $low] [list $band $high]]] f_low f_high
+    set trim [loopdesign::trim $f_low $f_high $divide $fref]
+    set voltages {0.25 0.29 0.33 0.37 0.41 0.45}
+    set curve [lmap v $voltages f [model::sweep $dir fine$divide [lmap v $voltages {list $band $v}]] {list $v $f}]
+    set vlock [measure::solve $curve $target]
+    dict set loops $divide [dict create band $band trim $trim vlock $vlock \
+        kvco [measure::slope $curve $vlock] icp [lindex [model::icp $dir [list $trim] $middle] 0]]
+}
+
+# SOURCES AND BUDGET AT EACH N
+# The ring's impulse sensitivity and device noise are taken in the band and at the control
+# voltage where the loop locks, so each N has its own.
+set bias_noise [noisesources::bias $dir bias $middle]
+set budgets {}
+foreach divide $divides {
+    dict with loops $divide {}
+    set isf [phasenoise::isf $dir isf$divide $band $vlock]
+    set ring [phasenoise::sources $dir ring$divide $band $vlock]
+    set feed [phasenoise::feed $dir feed$divide $band $vlock]
+    set pump [noisesources::pump $dir pump$divide $trim $middle $reset]
+    set timing [noisesources::timing $dir timing$divide $divide]
+
+    set isf_nodes {}
+    set source_nodes {}
+    foreach node [dict get $isf nodes] {
+        lappend isf_nodes $node [json::write array {*}[lmap pair [dict get $isf isf $node] {
+            json::write array {*}$pair
+        }]]
+        lappend source_nodes $node [json::write array {*}[lmap row [dict get $ring $node] {
+            json::write array {*}$row
+        }]]
+    }
+    set input [json::write object \
+        corner [json::write string $corner] \
+        temp_c $temp \
+        fout_hz [expr {$divide * $fref}] \
+        loop [json::write object ndiv $divide fref_hz $fref icp_a $icp kvco_hz_per_v $kvco \
+            r1_ohm [dict get $filter r1] c1_f [dict get $filter c1] c2_f [dict get $filter c2] \
+            delay_s [expr {0.5 / $fref}]] \
+        vco [json::write object period_s [dict get $isf period_s] \
+            isf [json::write object {*}$isf_nodes] sources [json::write object {*}$source_nodes]] \
+        vctrl [json::write object \
+            feed [json::write object white_v2_per_hz [dict get $feed white_v2_per_hz] flicker_v2 [dict get $feed flicker_v2]] \
+            bias [json::write object white_v2_per_hz [dict get $bias_noise white_v2_per_hz] \
+                flicker_v2 [dict get $bias_noise flicker_v2]]] \
+        pump [json::write object white_a2_per_hz [dict get $pump white_a2_per_hz] flicker_a2 [dict get $pump flicker_a2]] \
+        r1 [json::write object ohm [dict get $filter r1] temp_k [expr {$temp + 273.15}]] \
+        timing [json::write object detector_s [dict get $timing detector_s] divider_s [dict get $timing divider_s]] \
+        reference [json::write object floor_dbc_per_hz $reference_floor_dbc \
+            flicker_dbc_per_hz_at_10khz $reference_flicker_dbc]]
+    set path [file join $dir budget$divide.json]
+    set out [open $path w]
+    puts $out $input
+    close $out
+    set printed [exec python3 [file join $ngspice::root model noise_budget.py] $path \
+        --table [file join $dir budget$divide.txt] 2>@1]
+    set figures {}
+    foreach line [split [string trim $printed] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            error "the noise budget printed '$line'"
+        }
+        dict set figures $name [measure::number $value $name]
+    }
+    foreach name {jitter_ps vco_flicker_corner_hz} {
+        if {![dict exists $figures $name]} {
+            error "the noise budget printed no $name for N = $divide"
+        }
+    }
+    dict set figures ring_flicker_corner_hz [dict get $ring flicker_corner_hz]
+    dict set figures pump_white_a2_per_hz [dict get $pump white_a2_per_hz]
+    dict set figures detector_s [dict get $timing detector_s]
+    dict set figures divider_s [dict get $timing divider_s]
+    dict set budgets $divide $figures
+}
+
+# FIGURES
+# ngspice has no periodic noise analysis and its devices are silent in transient, so every
+# jitter and phase noise figure here is an estimate from simulated impulse sensitivity and
+# device noise. The row takes the worst N, with its sources.
+puts "Random jitter and phase noise are estimates from impulse sensitivity and .noise runs."
+set worst [lindex $divides 0]
+foreach divide $divides {
+    set jitter [dict get $budgets $divide jitter_ps]
+    figure jitter_n${divide}_ps $jitter %.4f
+    if {$jitter > [dict get $budgets $worst jitter_ps]} {
+        set worst $divide
+    }
+}
+figure jitter_worst_n $worst %d
+dict for {name value} [dict get $budgets $worst] {
+    if {[string match jitter_* $name] || [string match pn_* $name]} {
+        figure $name $value %.4f
+    }
+}
+set figures [dict get $budgets $worst]
+figure vco_free_pn_1m_dbc [dict get $figures vco_free_pn_1m_dbc] %.2f
+figure vco_flicker_corner_mhz [expr {[dict get $figures vco_flicker_corner_hz] / 1e6}] %.3f
+figure ring_device_flicker_corner_mhz [expr {[dict get $figures ring_flicker_corner_hz] / 1e6}] %.3f
+figure detector_jitter_fs [expr {[dict get $figures detector_s] * 1e15}] %.2f
+figure divider_jitter_fs [expr {[dict get $figures divider_s] * 1e15}] %.2f
+dict with loops $worst {}
+figure band $band %d
+figure trim $trim %d
+figure vctrl_lock_v $vlock %.4f
+figure kvco_ghz_per_v [expr {$kvco / 1e9}] %.4f
+figure icp_ua [expr {$icp * 1e6}] %.3f
+figure bench_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
