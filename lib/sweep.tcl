@@ -161,6 +161,16 @@ proc sweep::limit_text {row} {
     return "≤ $max"
 }
 
+# The command log of a bench's single run under a signoff output folder. Its run folder
+# is named after the corner and any moved parameters, so exactly one must be there.
+proc sweep::command_log {out bench} {
+    set found [glob -nocomplain -directory [file join $out spec $bench] */command.log]
+    if {[llength $found] != 1} {
+        error "[llength $found] command logs of bench $bench under $out, not one"
+    }
+    return [lindex $found 0]
+}
+
 # Figures that a bench printed as "name = value" in its command log, as a dict.
 proc sweep::printed {path} {
     if {![file readable $path]} {

@@ -85,8 +85,8 @@ foreach {name corner settings} $cases {
         if {$bench ni $benches} {
             continue
         }
-        set log [file join $out $name $bench spec $bench $corner command.log]
-        if {[catch {sweep::printed $log} printed] || ![dict exists $printed $figure]} {
+        if {[catch {sweep::printed [sweep::command_log [file join $out $name $bench] $bench]} printed]
+                || ![dict exists $printed $figure]} {
             lappend lines "| $name | $item | not printed |"
             incr missing
         } else {

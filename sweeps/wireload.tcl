@@ -107,8 +107,8 @@ foreach item $record {
         }
         set cells {}
         foreach side {base wire} {
-            set log [file join $out $side $bench-$corner spec $bench $corner command.log]
-            if {[catch {sweep::printed $log} printed] || ![dict exists $printed $figure]} {
+            if {[catch {sweep::printed [sweep::command_log [file join $out $side $bench-$corner] $bench]} printed]
+                    || ![dict exists $printed $figure]} {
                 lappend cells "not printed"
                 incr missing
             } else {

@@ -74,6 +74,26 @@ test printed-figures {only whole name = number lines are figures} -body {
     list [dict get $figures settle_ns] [dict get $figures locked] [dict exists $figures ripple_mv]
 } -result {242.5 1 0}
 
+test command-log-one {the single run folder's log is found} -body {
+    set out [makeDirectory signoff_out]
+    file mkdir $out/spec/osc/ss_temp_-40.0
+    close [open $out/spec/osc/ss_temp_-40.0/command.log w]
+    file tail [file dirname [sweep::command_log $out osc]]
+} -result {ss_temp_-40.0}
+
+test command-log-none {no run folder fails} -body {
+    sweep::command_log [makeDirectory empty_out] osc
+} -returnCodes error -match glob -result {0 command logs*}
+
+test command-log-two {two run folders fail} -body {
+    set out [makeDirectory two_out]
+    foreach corner {tt ss} {
+        file mkdir $out/spec/osc/$corner
+        close [open $out/spec/osc/$corner/command.log w]
+    }
+    sweep::command_log $out osc
+} -returnCodes error -match glob -result {2 command logs*}
+
 # RUNS
 
 test pool-codes {exit codes come back in the order given} -body {
