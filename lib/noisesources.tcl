@@ -533,7 +533,7 @@ Hsense sense 0 Vsense 1
     }
     # KLU breaks .noise, so the deck uses the sparse solver.
     lappend lines ".options sparse" ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt = 12"
-    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join $lines \n]"]
+    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join [lrange $lines 1 end] \n]"]
     foreach state {idle both up down} up {0 1 1 0} down {0 1 0 1} {
         lappend lines "alter Vup dc = [expr {$up * $vdd}]" "alter Vupb dc = [expr {(1 - $up) * $vdd}]" \
             "alter Vdn dc = [expr {$down * $vdd}]" "alter Vdnb dc = [expr {(1 - $down) * $vdd}]" \
@@ -640,7 +640,6 @@ proc noisesources::pump_figures {duty spectra nodes} {
 
 proc noisesources::bias_deck {middle} {
     variable sweep
-    set vdd [ngspice::env SIGNOFF_VDD]
     set middle [model::format_value [measure::number $middle "lock level"]]
     return [join [list "bias noise at vctrl" [ngspice::preamble] {
 * BENCH
@@ -745,7 +744,7 @@ proc noisesources::detector_deck {middle} {
         lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
     }
     lappend lines ".option method=trap"
-    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join $lines \n]"]
+    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join [lrange $lines 1 end] \n]"]
     lassign [path_lines $circuits $detector_path edges.txt] save lets write
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt = 12" \
         [string map {"save " "save v(ref) "} $save] "tran 0.5p [format %g $detector_stop] 0 1p" \
@@ -784,7 +783,7 @@ proc noisesources::divider_deck {divide} {
         "Vref ref 0 0" "Vhold hold 0 {vdd}" \
         "Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd" \
         ".option method=trap"]
-    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join $lines \n]"]
+    set circuits [read_netlist "[read_file [ngspice::env SIGNOFF_NETLIST]]\n[join [lrange $lines 1 end] \n]"]
     lassign [path_lines $circuits $divider_path edges.txt] save lets write
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt = 12" $save \
         "stop when v(fb) < [expr {0.1 * $vdd}] when time > [format %g $settle]" \
