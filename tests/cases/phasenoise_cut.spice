@@ -1,0 +1,3 @@
+.subckt eislock_vco vctrl vco vdd vss
+Nvin mirror_gate vctrl vss
+.ends eislock_vco
