@@ -46,18 +46,28 @@ foreach divide $divides {
 # The ring's impulse sensitivity and device noise are taken in the band and at the control
 # voltage where the loop locks, so each N has its own.
 set bias_noise [noisesources::bias $dir bias $middle]
+puts "bias path to vctrl: [dict get $bias_noise reason]"
 set budgets {}
 foreach divide $divides {
     dict with loops $divide {}
-    set isf [phasenoise::isf $dir isf$divide $band $vlock]
-    set ring [phasenoise::sources $dir ring$divide $band $vlock]
+    # 6.4 GHz carries the row, so it gets the full set. Six kicks read the ISF about 5% low,
+    # which serves the other bands, kept for the record.
+    if {$divide == 16} {
+        lassign {24 48} kicks points
+    } else {
+        lassign {6 16} kicks points
+    }
+    set isf [phasenoise::isf $dir isf$divide $band $vlock $kicks]
+    set ring [phasenoise::sources $dir ring$divide $band $vlock $points]
     set feed [phasenoise::feed $dir feed$divide $band $vlock]
     set pump [noisesources::pump $dir pump$divide $trim $middle $reset]
     set timing [noisesources::timing $dir timing$divide $divide]
 
     set isf_nodes {}
     set source_nodes {}
-    foreach node [dict get $isf nodes] {
+    # Noise branches, each with the ISF of its own pair of nodes
+    set branches [lsearch -all -inline -not -exact [dict keys $ring] flicker_corner_hz]
+    foreach node $branches {
         lappend isf_nodes $node [json::write array {*}[lmap pair [dict get $isf isf $node] {
             json::write array {*}$pair
         }]]
