@@ -39,11 +39,13 @@ Ntrim3 vbp_source trim3 dac3 vss nmos_lvt nfin=28
 Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=56
 * SOURCING REFERENCE
 * The gate of this leg is its own cascode drain, so the gate-source voltage of the sources
-* must exceed the booster level by the cascode's headroom at ss and 125 C at code 0. That
-* sets the fin density of each side.
-* Each matched source is a stack of two devices. In weak inversion gm/I is at its largest,
-* so only gate area improves current matching. The stack doubles the area at the
-* gate-source voltage of one device of half the fins.
+* must exceed the booster level by the cascode's headroom at 125 C and code 0. That sets
+* the fin density of each side.
+* Each matched source is a stack. In weak inversion gm/I is at its largest, so only gate
+* area improves current matching. A stack of n devices multiplies the area by n at the
+* gate-source voltage of one device of 1/n the fins.
+* With fast devices at 125 C this cascode keeps only 12 mV, so the copy and the output
+* both run about 1 percent above this leg. They track, and up matches down.
 * 256 fins, same stack as the output
 Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=256
 * 256 fins, upper half of the stack
@@ -68,10 +70,18 @@ Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=32
 * 32 fins, same as the output load
 Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING REFERENCE
-* 1536 fins, twice the output
-Nnref_source nref_middle vbn_source vss vss nmos_lvt nfin=1536
-* 1536 fins, upper half of the stack
-Nnref_stack nref_drain vbn_source nref_middle vss nmos_lvt nfin=1536
+* Each sinking source is a stack of four. Its gate-source voltage is lowest with fast
+* devices at 125 C and code 0, and must still clear the booster level by the reference
+* cascode's headroom. A stack of two sat 3 mV above it there and the output ran 3 percent
+* high. Four devices of half the fins keep the gate area and add about 50 mV.
+* 768 fins, twice the output
+Nnref_source nref_lower vbn_source vss vss nmos_lvt nfin=768
+* 768 fins, second of the stack
+Nnref_lower nref_middle vbn_source nref_lower vss nmos_lvt nfin=768
+* 768 fins, third of the stack
+Nnref_upper nref_upper vbn_source nref_middle vss nmos_lvt nfin=768
+* 768 fins, top of the stack
+Nnref_stack nref_drain vbn_source nref_upper vss nmos_lvt nfin=768
 * 96 fins, twice the output cascode
 Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=96
 * 32 fins, same as the output booster
@@ -90,10 +100,14 @@ Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=32
 * 32 fins, four replica diodes of current
 Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=32
 * SINKING OUTPUT
-* 768 fins, lower half of the matched stack
-Nnsource nsource_middle vbn_source vss vss nmos_lvt nfin=768
-* 768 fins, upper half of the stack
-Nnsource_stack nsource_drain vbn_source nsource_middle vss nmos_lvt nfin=768
+* 384 fins, bottom of the matched stack
+Nnsource nsource_lower vbn_source vss vss nmos_lvt nfin=384
+* 384 fins, second of the stack
+Nnsource_lower nsource_middle vbn_source nsource_lower vss nmos_lvt nfin=384
+* 384 fins, third of the stack
+Nnsource_upper nsource_upper vbn_source nsource_middle vss nmos_lvt nfin=384
+* 384 fins, top of the stack
+Nnsource_stack nsource_drain vbn_source nsource_upper vss nmos_lvt nfin=384
 * 48 fins, light load for the booster
 Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=48
 * 32 fins, gate-source at the replica level
@@ -124,8 +138,8 @@ Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=512
 Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=24
 * 24 fins, matches the diode
 Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=24
-* 1152 fins, gate-source of the sinking stack at three times its current
-Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1152
+* 288 fins, gate-source of the sinking stack at three times its current
+Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=288
 Cdump dump vss {1p*cscale}
 * WIRE LOADS
 Cw_dac0 dac0 vss {cwire}
@@ -148,14 +162,18 @@ Cw_pcopy_middle pcopy_middle vss {cwire}
 Cw_pcopy_drain pcopy_drain vss {cwire}
 Cw_pcopy_gate pcopy_gate vss {cwire}
 Cw_vbn_source vbn_source vss {cwire}
+Cw_nref_lower nref_lower vss {cwire}
 Cw_nref_middle nref_middle vss {cwire}
+Cw_nref_upper nref_upper vss {cwire}
 Cw_nref_drain nref_drain vss {cwire}
 Cw_nref_gate nref_gate vss {cwire}
 Cw_psource_middle psource_middle vss {cwire}
 Cw_psource_drain psource_drain vss {cwire}
 Cw_pcascode_gate pcascode_gate vss {cwire}
 Cw_psteer psteer vss {cwire}
+Cw_nsource_lower nsource_lower vss {cwire}
 Cw_nsource_middle nsource_middle vss {cwire}
+Cw_nsource_upper nsource_upper vss {cwire}
 Cw_nsource_drain nsource_drain vss {cwire}
 Cw_ncascode_gate ncascode_gate vss {cwire}
 Cw_nsteer nsteer vss {cwire}
