@@ -42,6 +42,9 @@ lappend lines "Vup upsrc 0 0" "Vupb upbsrc 0 $vdd" "Vdn dnsrc 0 0" "Vdnb dnbsrc 
 foreach bit [ngspice::bits 0 5] k {4 3 2 1 0} {
     lappend lines "Vtrim$k trim$k 0 0"
 }
+# A point that needs source stepping can stop 0.6% off in current at the default reltol,
+# which is a fifth of the row's limit.
+lappend lines ".option reltol=1e-4"
 lappend lines ".control"
 foreach code $codes {
     foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
