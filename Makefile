@@ -25,8 +25,9 @@ budget:
 	signoff sim $(CONFIG) noise --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
 
 # Every bench behind a row at tt, ss and ff with cwire doubled, against the bench as it stands
+# BASE=build/signoff/eislock takes the figures as they stand from the last make test.
 wireload:
-	tclsh sweeps/wireload.tcl -jobs $(JOBS)
+	tclsh sweeps/wireload.tcl -jobs $(JOBS)$(if $(BASE), -base $(BASE))
 
 # The shortest bench of each block where the specification's ranges cross, outside CI
 crossings:

@@ -163,7 +163,12 @@ proc sweep::limit_text {row} {
 
 # The command log of a bench's single run under a signoff output folder. Its run folder
 # is named after the corner and any moved parameters, so exactly one must be there.
-proc sweep::command_log {out bench} {
+# A whole signoff run holds one folder a corner, named by the corner alone.
+proc sweep::command_log {out bench {corner ""}} {
+    set path [file join $out spec $bench $corner command.log]
+    if {$corner ne "" && [file readable $path]} {
+        return $path
+    }
     set found [glob -nocomplain -directory [file join $out spec $bench] */command.log]
     if {[llength $found] != 1} {
         error "[llength $found] command logs of bench $bench under $out, not one"

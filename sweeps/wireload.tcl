@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. lib sweep.tcl]
 
 set options [sweep::options $argv {
-    jobs 4 run 1 benches {osc pump model loop noise} corners {tt ss ff} cwire 0.3e-15 out build/wireload
+    jobs 4 run 1 base {} benches {osc pump model loop noise} corners {tt ss ff} cwire 0.3e-15 out build/wireload
     record {loop.settle_ns loop.static_phase_error_nominal_ps osc.kvco_ghz_per_v}
 }]
 dict with options {}
@@ -31,11 +31,15 @@ foreach bench $benches {
         lappend pairs $bench $corner
     }
 }
+# With -base FOLDER the figures as they stand come from a whole signoff run of the same
+# commit (build/signoff/eislock after make test) in place of runs of their own.
 set work {}
 foreach {bench corner} $pairs {
-    set base [file join $out base $bench-$corner]
     set wire [file join $out wire $bench-$corner]
-    lappend work [list base/$bench-$corner [sweep::simulation $bench $corner {} $base] $base.log]
+    if {$base eq ""} {
+        set before [file join $out base $bench-$corner]
+        lappend work [list base/$bench-$corner [sweep::simulation $bench $corner {} $before] $before.log]
+    }
     lappend work [list wire/$bench-$corner [sweep::simulation $bench $corner [list cwire=$cwire] $wire] $wire.log]
 }
 # With -run 0 the table is made from the runs already in the output folder.
@@ -53,6 +57,9 @@ foreach {bench corner} $pairs {
     set found {}
     foreach side {base wire} {
         set path [file join $out $side $bench-$corner spec values.csv]
+        if {$side eq "base" && $base ne ""} {
+            set path [file join $base spec values.csv]
+        }
         if {[catch {sweep::values $path} table]} {
             puts stderr $table
             set table {}
@@ -107,7 +114,11 @@ foreach item $record {
         }
         set cells {}
         foreach side {base wire} {
-            if {[catch {sweep::printed [sweep::command_log [file join $out $side $bench-$corner] $bench]} printed]
+            set folder [file join $out $side $bench-$corner]
+            if {$side eq "base" && $base ne ""} {
+                set folder $base
+            }
+            if {[catch {sweep::printed [sweep::command_log $folder $bench $corner]} printed]
                     || ![dict exists $printed $figure]} {
                 lappend cells "not printed"
                 incr missing
