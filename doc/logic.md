@@ -79,7 +79,7 @@ The count windows start after the settle cycles and run over BandWindow or TrimW
 
 ## Clock crossing
 
-The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 3.7 times the reference at the ring's ceiling). The 12-bit counter covers 951 edges in a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
+The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 5.1 times the reference at the ring's ceiling of 20.4 GHz, fast devices at 125 °C). The 12-bit counter covers the 1305 edges of a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
 
 ## Bench
 
