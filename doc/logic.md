@@ -110,11 +110,11 @@ In every case hold must be high on every clk edge where preset is high, and rese
 
 | Corner | N = 10 band, trim | N = 12 | N = 14 | N = 16 | Cycles from reset to locked |
 |---|---|---|---|---|---|
-| tt | 8, 21 | 5, 20 | 4, 22 | 2, 21 | 1303 to 1304 |
-| ss | 6, 31 | 3, 28 | 2, 31 | 1, 31 | 1303 to 1304 |
-| ff | 14, 17 | 10, 16 | 8, 17 | 6, 18 | 1303 to 1304 |
+| tt | 6, 13 | 4, 12 | 3, 12 | 2, 12 | 1303 to 1304 |
+| ss | 4, 17 | 3, 17 | 2, 18 | 1, 18 | 1303 to 1304 |
+| ff | 10, 9 | 7, 8 | 6, 10 | 4, 8 | 1303 to 1304 |
 
-At ss the trim reaches its top code at three of the four N, so the loop gain there is a few percent under the trim's aim. The model bench still gives 10.4 to 11.2 MHz at ss.
+Every trim code lies well inside 0 to 31, since the ring's hot bands span 28% or more (Oscillator range over temperature, in the design notes).
 
 The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
 
