@@ -79,7 +79,7 @@ The count windows start after the settle cycles and run over BandWindow or TrimW
 
 ## Clock crossing
 
-The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 3.7 times the reference at the ring's ceiling). The 12-bit counter covers 951 edges in a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
+The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 5.1 times the reference at the ring's ceiling of 20.4 GHz, fast devices at 125 °C). The 12-bit counter covers the 1305 edges of a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
 
 ## Bench
 
@@ -110,11 +110,11 @@ In every case hold must be high on every clk edge where preset is high, and rese
 
 | Corner | N = 10 band, trim | N = 12 | N = 14 | N = 16 | Cycles from reset to locked |
 |---|---|---|---|---|---|
-| tt | 8, 21 | 5, 20 | 4, 22 | 2, 21 | 1303 to 1304 |
-| ss | 6, 31 | 3, 28 | 2, 31 | 1, 31 | 1303 to 1304 |
-| ff | 14, 17 | 10, 16 | 8, 17 | 6, 18 | 1303 to 1304 |
+| tt | 6, 13 | 4, 12 | 3, 12 | 2, 12 | 1303 to 1304 |
+| ss | 4, 17 | 3, 17 | 2, 18 | 1, 18 | 1303 to 1304 |
+| ff | 10, 9 | 7, 8 | 6, 10 | 4, 8 | 1303 to 1304 |
 
-At ss the trim reaches its top code at three of the four N, so the loop gain there is a few percent under the trim's aim. The model bench still gives 10.4 to 11.2 MHz at ss.
+Every trim code lies well inside 0 to 31, since the ring's hot bands span 28% or more (Oscillator range over temperature, in the design notes).
 
 The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
 
