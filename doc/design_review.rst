@@ -84,7 +84,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The oscillator may take up to 8 mW.
      - noise bench jitter row
-     - The whole loop takes 5.61 mW at tt with the repaired pump (loop bench), and the ring took 4.9 mW at 6.4 GHz in a design run of the oscillator alone. The noise bench is not built.
+     - Met on the estimate. The noise bench at ss gave 1.329 ps, worst at N = 10 (feed 1.04, R1 0.74, ring devices 0.26, pump 0.23 ps), on the ring before its bands were widened, and 1.625 ps with the widened ring and doubled wire loads (make wireload). The ring devices' flicker corner is 0.23 MHz, not 20 to 40 MHz. Random jitter is an estimate from impulse sensitivity and .noise (doc/notes/noise-ring.md, noise-budget.md). Not yet run in CI.
    * - DR-13
      - With the zero at fc/5 and C1/C2 = 25 the phase error undershoots and then creeps back with the zero's time constant. The 20-cycle test of 0.5 ps passes on the flat floor of the undershoot, 70 ns after the step, while the error is still 3.8 ps from its final value (behavioural loop, 10 MHz bandwidth). Lock would be declared early and the static error read 3.8 ps off.
      - misses a row

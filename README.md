@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter is not estimated yet.
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). The figures in the table predate the widened ring and the four-high pump sinks of the crossing runs, and CI has not been run on those yet. Random jitter is an estimate from the noise bench (1.33 ps at ss on the earlier ring, 1.63 ps on the widened ring with doubled wire loads, doc/notes/wireload.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Reference spur (dBc) | loop | −52.1 | −53.8 | −49.5 | ≤ −32 |
 | Supply power at 6.4 GHz with buffer (mW) | loop | 5.61 | 5.05 | 7.61 | ≤ 20 at tt |
 
-The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). At ss the trim reaches its top code at every N, so the ss loop gain is a few percent under the trim's aim. signoff/pending lists every open item with its reason: the jitter row, the three rows of the logic's layout flow and the layout fault.
+The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). At ss the trim reaches its top code at every N, so the ss loop gain is a few percent under the trim's aim. signoff/pending lists every open item with its reason: the three rows of the logic's layout flow, the layout fault, the pump bench at the slow cold crossing and the 0.15 fF side of the wire-load table.
 
 ## Use
 
