@@ -120,13 +120,7 @@ proc mismatch::devices {text cells} {
 # The netlist of a seed, written under dir. Seed 0 is the nominal netlist, unchanged.
 proc mismatch::netlist {dir seed} {
     variable cells
-    set path [ngspice::env SIGNOFF_NETLIST]
-    if {![file readable $path]} {
-        error "SIGNOFF_NETLIST names $path, which cannot be read"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [ngspice::netlist_text]
     set draws [normals [expr {max($seed, 1)}] [devices $text $cells]]
     lassign [rewrite $text $cells $draws] rewritten used
     if {$seed == 0} {

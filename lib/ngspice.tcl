@@ -37,6 +37,18 @@ proc ngspice::preamble {} {
     return [join $lines \n]
 }
 
+# Text of the cells that signoff wrote for this corner.
+proc ngspice::netlist_text {} {
+    set path [env SIGNOFF_NETLIST]
+    if {![file readable $path]} {
+        error "SIGNOFF_NETLIST names $path, which cannot be read"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 proc ngspice::cell {name} {
     variable root
     return [file join $root cells $name]

@@ -99,13 +99,7 @@ proc phasenoise::elements {text cell} {
 
 proc phasenoise::netlist {} {
     variable cell
-    set path [ngspice::env SIGNOFF_NETLIST]
-    if {![file readable $path]} {
-        error "SIGNOFF_NETLIST names $path, which cannot be read"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [ngspice::netlist_text]
     return [elements $text $cell]
 }
 
