@@ -19,35 +19,38 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). The figures in the table predate the widened ring and the four-high pump sinks of the crossing runs, and CI has not been run on those yet. Random jitter is an estimate from the noise bench (1.33 ps at ss on the earlier ring, 1.63 ps on the widened ring with doubled wire loads, doc/notes/wireload.md).
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of the widened ring and the four-high pump sinks. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest band at 0.25 V (GHz) | osc | 2.266 | 1.955 | 3.044 | ≤ 4.0 |
-| Highest band at 0.45 V (GHz) | osc | 9.458 | 8.010 | 12.112 | ≥ 6.4 |
-| Least band overlap (% of span) | osc | 61.1 | 54.8 | 67.3 | ≥ 20 |
-| Kvco near 6.4 GHz (GHz/V) | osc | 10.81 | 8.45 | 12.08 |  |
-| Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.09 | 0.82 | 0.05 | ≤ 3 |
-| Net charge with the detector at zero phase error (pump time, ps) | pump | 0.38 | 0.73 | −0.18 |  |
+| Lowest band at 0.25 V (GHz) | osc | 1.629 | 1.472 | 2.127 | ≤ 4.0 |
+| Highest band at 0.45 V (GHz) | osc | 11.158 | 9.618 | 13.915 | ≥ 6.4 |
+| Least band overlap (% of span) | osc | 52.3 | 45.7 | 60.2 | ≥ 20 |
+| Kvco near 6.4 GHz (GHz/V) | osc | 14.45 | 10.93 | 15.91 |  |
+| Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.07 | 0.25 | 0.04 | ≤ 3 |
+| Net charge with the detector at zero phase error (pump time, ps) | pump | −0.20 | 0.26 | −0.73 |  |
 | Detector reset pulse, up (ps) | pump | 25.3 | 33.7 | 19.9 |  |
-| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 4.17 | 4.87 | 3.85 |  |
-| Loop gain error, 3σ of 32 seeds (%) | pump | 12.6 | 11.2 | 14.3 |  |
+| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 4.66 | 5.80 | 4.20 |  |
+| Loop gain error, 3σ of 32 seeds (%) | pump | 12.8 | 10.8 | 14.8 |  |
 | Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4271 | 0.2535, 0.3328, 0.4054 | 0.2788, 0.3673, 0.4483 | 0.25 to 0.45 |
-| Trim code at N = 10 to 16 | model | 21, 20, 23, 21 | 31, 31, 31, 31 | 17, 17, 18, 18 |  |
-| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.74 to 11.02 | 10.38 to 11.16 | 11.42 to 11.58 | 8 to 14 |
-| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.5 to 67.7 | 61.6 to 61.8 | ≥ 55 |
-| Bandwidth at the 3σ low and high gain (MHz) | model | 9.406, 12.466 | 9.142, 12.573 | 9.970, 13.110 |  |
-| Cold start, reset to locked, N = 10 to 16 (µs) | model | 3.255 | 3.255 to 3.290 | 3.255 | ≤ 5 |
+| Trim code at N = 10 to 16 | model | 13, 11, 12, 12 | 17, 18, 18, 18 | 9, 8, 10, 8 |  |
+| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.75 to 11.05 | 11.22 to 11.37 | 11.31 to 11.51 | 8 to 14 |
+| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.5 to 67.5 | 61.5 to 61.7 | ≥ 55 |
+| Bandwidth at the 3σ low and high gain (MHz) | model | 9.392, 12.517 | 9.898, 12.771 | 9.828, 13.083 |  |
+| Cold start, reset to locked, N = 10 to 16 (µs) | model | 3.255 | 3.255 | 3.255 to 3.290 | ≤ 5 |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes |  |
-| Settling, two 20-cycle windows (ns) | loop | 242.5 | 347.5 | 195.0 |  |
-| Static phase error, nominal devices (ps) | loop | 0.90 | −0.91 | 1.98 |  |
-| Static phase error with 3σ mismatch (ps) | loop | 5.06 | 5.78 | 5.84 | ≤ 15 |
-| Model against transistors on the step (%) | loop | 5.81 | 8.42 | 4.96 | ≤ 20 |
-| Control ripple, half peak to peak (mV) | loop | 0.183 | 0.193 | 0.236 |  |
-| Reference spur (dBc) | loop | −52.1 | −53.8 | −49.5 | ≤ −32 |
-| Supply power at 6.4 GHz with buffer (mW) | loop | 5.61 | 5.05 | 7.61 | ≤ 20 at tt |
+| Settling, two 20-cycle windows (ns) | loop | 267.5 | 422.5 | 177.5 |  |
+| Static phase error, nominal devices (ps) | loop | 3.08 | 0.23 | 4.06 |  |
+| Static phase error with 3σ mismatch (ps) | loop | 7.74 | 6.03 | 8.26 | ≤ 15 |
+| Model against transistors on the step (%) | loop | 7.27 | 15.02 | 3.27 | ≤ 20 |
+| Control ripple, half peak to peak (mV) | loop | 0.161 | 0.155 | 0.207 |  |
+| Reference spur (dBc) | loop | −50.7 | −52.4 | −47.7 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 5.67 | 4.65 | 7.15 | ≤ 20 at tt |
+| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | | 1.62 (N = 10) | | ≤ 4 at ss |
+| Jitter by source at N = 10: feed, R1, pump, ring devices, reference (ps) | noise | | 1.16, 1.06, 0.28, 0.28, 0.07 | | |
+| Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −105.7, −104.6 | | |
 
-The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). At ss the trim reaches its top code at every N, so the ss loop gain is a few percent under the trim's aim. signoff/pending lists every open item with its reason: the three rows of the logic's layout flow, the layout fault, the pump bench at the slow cold crossing and the 0.15 fF side of the wire-load table.
+The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). signoff/pending lists every open item with its reason: the three rows of the logic's layout flow, the layout fault and the pump bench at the slow cold crossing. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
 
 ## Use
 

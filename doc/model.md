@@ -54,22 +54,22 @@ The step run starts on the band curve's own solution for N fref, with the oscill
 
 ## Figures
 
-Model bench, `signoff sim signoff/eislock.toml model --corner tt` (and ss, ff), on the repaired bias, pump and detector cells with the trim constant 2570, each run alone in a clean clone of the repository. bench_s is the wall time of the bench with other jobs on the machine.
+Model bench at tt, ss and ff in the whole signoff run of `.ci/run` on a clean clone of commit c4823c6 (widened ring, four-high pump sinks, trim constant 2570). bench_s is the wall time of the bench beside the other CI jobs.
 
 | Corner | N | Band | Trim | Icp (µA) | Kvco (GHz/V) | vctrl at lock (V) | Lock time (µs) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 | 8 | 21 | 36.753 | 6.6923 | 0.3527 | 3.255 | 10.745 | 66.12 |
-| tt | 12 | 5 | 20 | 35.766 | 8.3198 | 0.3301 | 3.255 | 10.833 | 66.15 |
-| tt | 14 | 4 | 23 | 38.732 | 9.1138 | 0.3713 | 3.255 | 11.018 | 66.21 |
-| tt | 16 | 2 | 21 | 36.753 | 10.7919 | 0.3367 | 3.255 | 10.830 | 66.15 |
-| ss | 10 | 6 | 31 | 37.790 | 5.6048 | 0.3574 | 3.255 | 11.053 | 67.55 |
-| ss | 12 | 4 | 31 | 37.790 | 6.6418 | 0.3635 | 3.290 | 10.901 | 67.58 |
-| ss | 14 | 2 | 31 | 37.790 | 7.9150 | 0.3315 | 3.255 | 11.160 | 67.52 |
-| ss | 16 | 1 | 31 | 37.790 | 8.4658 | 0.3498 | 3.255 | 10.376 | 67.67 |
-| ff | 10 | 14 | 17 | 42.672 | 7.2804 | 0.3659 | 3.255 | 11.418 | 61.63 |
-| ff | 12 | 10 | 17 | 42.672 | 8.8720 | 0.3563 | 3.255 | 11.578 | 61.78 |
-| ff | 14 | 8 | 18 | 43.961 | 9.9961 | 0.3768 | 3.255 | 11.525 | 61.73 |
-| ff | 16 | 6 | 18 | 43.961 | 11.3801 | 0.3779 | 3.255 | 11.485 | 61.69 |
+| tt | 10 | 6 | 13 | 28.832 | 8.7681 | 0.3574 | 3.255 | 11.048 | 66.21 |
+| tt | 12 | 4 | 11 | 26.852 | 10.9931 | 0.3397 | 3.255 | 10.746 | 66.12 |
+| tt | 14 | 3 | 12 | 27.842 | 12.5688 | 0.3497 | 3.255 | 10.921 | 66.18 |
+| tt | 16 | 2 | 12 | 27.842 | 14.4496 | 0.3432 | 3.255 | 10.987 | 66.20 |
+| ss | 10 | 4 | 17 | 26.657 | 8.1291 | 0.3057 | 3.255 | 11.338 | 67.48 |
+| ss | 12 | 3 | 18 | 27.451 | 9.4989 | 0.3259 | 3.255 | 11.372 | 67.47 |
+| ss | 14 | 2 | 18 | 27.451 | 11.0013 | 0.3237 | 3.255 | 11.280 | 67.49 |
+| ss | 16 | 1 | 18 | 27.451 | 12.5094 | 0.3023 | 3.255 | 11.217 | 67.51 |
+| ff | 10 | 10 | 9 | 32.351 | 9.4997 | 0.3737 | 3.255 | 11.307 | 61.52 |
+| ff | 12 | 7 | 8 | 31.060 | 11.9265 | 0.3549 | 3.255 | 11.352 | 61.57 |
+| ff | 14 | 6 | 10 | 33.641 | 13.0435 | 0.3821 | 3.290 | 11.510 | 61.71 |
+| ff | 16 | 4 | 8 | 31.060 | 15.9343 | 0.3527 | 3.255 | 11.373 | 61.59 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -80,22 +80,22 @@ Model bench, `signoff sim signoff/eislock.toml model --corner tt` (and ss, ff), 
 | c1_pf | 45.013 | 54.013 | 36.013 |
 | c2_pf | 1.3126 | 1.5701 | 1.0542 |
 | filter_fit_error_pct | 0.885 | 0.603 | 1.203 |
-| reset_ps | 25.15 | 33.47 | 19.81 |
+| reset_ps | 25.15 | 33.46 | 19.80 |
 | preset_settle_up_ns | 17.00 | 24.20 | 9.98 |
 | preset_settle_down_ns | 12.74 | 23.66 | 7.84 |
 | preset_tau_ns | 3.344 | 4.816 | 1.944 |
-| gain_error_3sigma_pct | 12.62 | 11.16 | 14.27 |
-| bandwidth_3sigma_low_mhz | 9.406 | 9.142 | 9.970 |
-| phase_margin_3sigma_low_deg | 65.47 | 67.73 | 59.95 |
-| bandwidth_3sigma_high_mhz | 12.466 | 12.573 | 13.110 |
-| phase_margin_3sigma_high_deg | 66.42 | 67.11 | 62.78 |
-| bench_s | 215.2 | 190.8 | 318.9 |
+| gain_error_3sigma_pct | 12.77 | 10.80 | 14.77 |
+| bandwidth_3sigma_low_mhz | 9.392 | 9.898 | 9.828 |
+| phase_margin_3sigma_low_deg | 65.46 | 67.71 | 59.75 |
+| bandwidth_3sigma_high_mhz | 12.517 | 12.771 | 13.083 |
+| phase_margin_3sigma_high_deg | 66.42 | 67.04 | 62.73 |
+| bench_s | 633.9 | 524.7 | 349.8 |
 
 The 3-sigma rows move the loop gain by the 3-sigma gain error of 32 mismatch seeds of pump, detector and bias (lib/mismatch.tcl, parts currents and levels), and give the worst N.
 
 - In every cold start the control voltage during the low and high trim counts equals the bias cell's low and high levels to 0.1 mV, because hold keeps the detector, and so the pump, quiet while preset is high.
-- Every N locks 3.255 µs after reset, the logic's own minimum, except ss at N = 12, which needs one more 64-cycle lock window (3.290 µs).
-- At ss the trim reaches code 31 at every N, so the loop gain there is a few percent under the trim's aim. The bandwidth is still 10.4 to 11.2 MHz. A lower trim constant would leave the ss codes room at the cost of bandwidth at tt and ff.
-- The ff run took 5.3 minutes beside other jobs, over the 5 minutes that the bench aims at. The oscillator sweeps are most of it (doc/notes/model-bench-time.md).
+- Every N locks 3.255 µs after reset, the logic's own minimum, except ff at N = 14, which needs one more 64-cycle lock window (3.290 µs).
+- With the widened ring Kvco is higher, so the trim codes fell to 8 to 18 and every corner keeps room at both ends of the 32 codes. On the earlier ring the ss trim sat at code 31 at every N.
+- Beside three loop jobs in CI the bench took 5.8 to 10.6 minutes, over the 5 minutes of one thread that it aims at. The oscillator sweeps are most of it (doc/notes/model-bench-time.md, ci-time.md).
 - The first-cut cells gave a 3-sigma gain error of 78 to 108% and a 42.9 ps reset pulse at ss (doc/notes/model-gain-spread.md).
 - The planted fault tests/faults/model_c1_decade.patch (C1 of 4.5 pF) gave 15.8 to 15.9 MHz and 16.6° at tt on the first-cut cells, so both the bandwidth and phase_margin rows fail while the cold start still locks. signoff's fault check reruns it.

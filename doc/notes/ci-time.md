@@ -1,23 +1,24 @@
 # CI time by bench
 
-`.ci/run` runs `signoff run signoff/eislock.toml` with its thirteen bench jobs side by side on 8 cores, then the three planted faults. We ran it twice on clean clones with an empty HOME, with the same figures both times. In the first run two other loop runs of about 30 minutes each shared the machine for its first 20 minutes. The second ran alone. Each time below runs from the bench's command line to the last line of its log, both written by signoff.
+`.ci/run` runs `signoff run signoff/eislock.toml` with its fourteen bench jobs side by side on 8 cores, then the three planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit c4823c6 (widened ring, four-high pump sinks, noise bench) on a clean clone with an empty HOME, with one helper's pump runs on two cores beside it. The earlier columns are the second run of the first loop, which ran alone.
 
-| Bench | tt (min) | ss (min) | ff (min) | tt, ss, ff in the first run (min) |
+| Bench | tt (min) | ss (min) | ff (min) | tt, ss, ff before the noise bench (min) |
 |---|---|---|---|---|
-| osc | 7.1 | 6.7 | 6.6 | 12.0, 11.4, 13.2 |
-| pump | 3.6 | 3.1 | 3.4 | 5.9, 5.7, 6.7 |
-| model | 4.0 | 3.9 | 3.9 | 7.4, 6.6, 5.4 |
-| loop | 24.7 | 29.6 | 23.3 | 33.2, 37.7, 29.2 |
+| osc | 7.8 | 8.4 | 8.3 | 7.1, 6.7, 6.6 |
+| pump | 4.5 | 3.8 | 4.6 | 3.6, 3.1, 3.4 |
+| model | 10.5 | 8.7 | 5.8 | 4.0, 3.9, 3.9 |
+| loop | 32.0 | 38.0 | 27.2 | 24.7, 29.6, 23.3 |
+| noise | | 7.9 | | |
 | logic | 0.1 (no corner) | | | 0.1 |
 
-| Step | Second run | First run |
+| Step | Latest run | Before the noise bench |
 |---|---|---|
-| spec check, set by the ss loop | 1776 s (29.6 min) | 2263 s (37.7 min) |
-| planted faults: pump and model at every corner, logic once, each caught | 450 s | 439 s |
-| whole `.ci/run`, wall time | 37.7 min | 45.7 min |
-| user CPU | 140 min | 157 min |
-| result | 181 passed, 0 failed, SIGNOFF OPEN | the same |
+| spec check, set by the ss loop | 2281 s (38.0 min) | 1776 s (29.6 min) |
+| planted faults, each caught | 596 s | 450 s |
+| whole `.ci/run`, wall time | 48.9 min | 37.7 min |
+| user CPU | 192 min | 140 min |
+| result | 340 passed, 0 failed, SIGNOFF OPEN | 181 passed, 0 failed, SIGNOFF OPEN |
 
-- CI aims at 30 minutes on 8 cores and takes 37.7. The ss loop job alone is 29.6 minutes. Inside it the transistor settling run took 18.6 minutes of analysis (loop_analysis_s 1116, and 899 and 771 s at tt and ff), and the steady release, the two settling windows and the 100 compared cycles that the model comparison needs are what made it longer than the first issue's 12 to 17 minutes (doc/notes/loop-cpu-time.md).
-- The model benches start only once osc and pump jobs free cores, and the ff loop starts with them.
-- The model bench aims at 5 minutes of one thread and took 3.9 to 4.0 minutes (bench_s 242, 235 and 234 s at tt, ss and ff).
+- The noise bench took 475 s of one thread at ss (bench_s), under its 10-minute aim, beside the loop jobs.
+- CI aims at 30 minutes on 8 cores and now takes 48.9. The ss loop job alone is 38.0 minutes, and its transistor settling run took 1541 s of analysis (1231 and 907 s at tt and ff) against 1116 s on the earlier ring. The widened ring's larger bank and the four-high pump stacks add devices and slow each time step.
+- The model benches start only once osc and pump jobs free cores and share them with three loops, so their times (bench_s 634, 525 and 350 s) are over their 5-minute aim of one thread alone.
