@@ -1,3 +1,24 @@
+# Crossings of the specification's ranges
+
+`make crossings` (sweeps/crossings.tcl) runs the osc, pump and model benches once at each crossing of process, supply, temperature and passives that the specification's ranges allow, and writes the two tables below. These tables are its output for commit 5376800, which holds the same cells and benches as c4823c6. Range, pump and band figures are schematic, bandwidth, phase margin and cold start are model figures fitted to the schematic at that crossing.
+
+| Case | Devices | Supply (V) | Temperature (°C) | rscale, cscale |
+|---|---|---|---|---|
+| slow_cold | ss | 0.665 | −40 | 1.2 |
+| fast_hot_low | ff | 0.665 | 125 | 0.8 |
+| slow_passive_low | ss | 0.665 | 125 | 0.8 |
+| fast_passive_high | ff | 0.735 | −40 | 1.2 |
+| fast_hot_high | ff | 0.735 | 125 | 0.8 |
+
+## What the crossings found
+
+- Before the mends, band 0 reached only 6.05 GHz at slow cold, and band 15 started at 4.34 and 4.69 GHz at fast hot. We widened the bands and moved the converter's temperature drift (doc/notes/vco-range-temperature.md).
+- Before the mends, pump mismatch was 3.37% at fast, 0.735 V, 125 °C, where the sinking sources lost their headroom. The sinking stacks are now four high (doc/notes/pump-sink-headroom.md).
+- After the mends every row holds at every crossing but one. At slow cold the pump bench stops in its mismatch run, where the seed 13 detector transient finds no initial operating point. Its nominal mismatch there is 0.033%. This case is listed in signoff/pending.
+- The ring's ceiling reaches 20.39 GHz at fast hot high, and the dividers count it with no miscount.
+
+## Tables
+
 | Case | Conditions | Row | Limit | Unit | Value | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | slow_cold | ss, temp=-40 | range_bottom | ≤ 4.0 | GHz | 1.044 | 2.956 | met |
