@@ -182,7 +182,7 @@ proc mismatch::dc_deck {netlist middle} {
 
 # The detector drives the pump from two clocks of equal phase, released from hold 0.4 ns
 # before the first edge. Pulses are timed where the gates of each steering pair cross.
-proc mismatch::detector_deck {netlist middle stop} {
+proc mismatch::detector_circuit {netlist middle} {
     variable period
     variable release
     variable edge
@@ -199,11 +199,76 @@ Xpfd ref fb hold up upb dn dnb vdd 0 eislock_pfd
         "Vfbclk fbsource 0 pulse(0 $vdd $edge 20p 20p $high $period)" \
         "Rfbclk fbsource fb 50" \
         "Vhold hold 0 pwl(0 $vdd [format %g $release] $vdd [format %g [expr {$release + 20e-12}]] 0)" \
-        ".option method=trap" ".control" \
+        ".option method=trap"
+    return $lines
+}
+
+# The transient of a seed starts from the nominal operating point as its nodeset, which
+# only sets the first Newton iterate.
+proc mismatch::detector_deck {netlist middle stop operating_point} {
+    if {![string match ".nodeset *" $operating_point]} {
+        error "the detector deck needs the nominal operating point as a .nodeset line"
+    }
+    set lines [detector_circuit $netlist $middle]
+    lappend lines $operating_point ".control" \
         "tran 0.5p [format %g $stop] 0 1p" \
         "wrdata pulses.txt v(up)-v(upb) v(dn)-v(dnb) i(Vout)" \
         "echo RUN COMPLETE" ".endc" ".end"
     return [join $lines \n]
+}
+
+# OPERATING POINT
+# From zero, ngspice reaches this deck's operating point only by gmin stepping, which
+# fails on about one seed in a hundred at ss, 0.665 V and -40 C. Each seed therefore starts
+# from the nominal operating point and converges from there without stepping.
+
+# The nominal operating point of the detector deck as a .nodeset line.
+proc mismatch::operating_point {dir netlist middle} {
+    set lines [detector_circuit $netlist $middle]
+    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir operating_point [join $lines \n]]
+    return [nodeset [file join $folder operating_point.log]]
+}
+
+# A .nodeset line from the node voltages that a log prints between NODES BEGIN and NODES
+# END, one "name = value" a line. Branch currents and device-internal nodes carry a # in
+# their names and are left out.
+proc mismatch::nodeset {path} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp {\nNODES BEGIN\n(.*)\nNODES END\n} $text -> block]} {
+        error "$path has no block of node voltages"
+    }
+    set values [dict create]
+    foreach line [split $block \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)\s*$} $line -> name value]} {
+            error "$path: unparsed line in the node voltages: '$line'"
+        }
+        set value [measure::number $value "voltage of $name"]
+        if {[string first # $name] >= 0} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$path gives $name more than once"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path gives no node voltages"
+    }
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs [format "v(%s)=%.9e" $name $value]
+    }
+    return ".nodeset [join $pairs]"
 }
 
 # READERS
@@ -225,8 +290,9 @@ proc mismatch::width {times values start} {
 
 # Currents, levels and pulses of one seed under dir. Each part returns its own keys. The
 # net output charge of the first pulse pair, until the steering nodes have recovered, is
-# the charge of a steady cycle at zero phase error.
-proc mismatch::sample {dir seed parts middle} {
+# the charge of a steady cycle at zero phase error. The detector part starts from the
+# nominal operating point.
+proc mismatch::sample {dir seed parts middle {operating_point ""}} {
     variable edge
     set netlist [netlist $dir $seed]
     set result {}
@@ -237,7 +303,7 @@ proc mismatch::sample {dir seed parts middle} {
     }
     if {"detector" in $parts} {
         set stop [expr {$edge + 0.6e-9}]
-        set folder [ngspice::run $dir detector_seed$seed [detector_deck $netlist $middle $stop]]
+        set folder [ngspice::run $dir detector_seed$seed [detector_deck $netlist $middle $stop $operating_point]]
         lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn current
         ngspice::reached $times $stop
         set start [expr {$edge - 0.1e-9}]
@@ -252,12 +318,12 @@ proc mismatch::sample {dir seed parts middle} {
 
 # Net output charge a cycle of a seed in a full transient of detector and pump at zero
 # phase error, over the last cycles after one cycle of settling.
-proc mismatch::charge {dir seed middle cycles} {
+proc mismatch::charge {dir seed middle cycles operating_point} {
     variable edge
     variable period
     set netlist [netlist $dir $seed]
     set stop [expr {$edge + ($cycles + 0.5) * $period}]
-    set folder [ngspice::run $dir transient_seed$seed [detector_deck $netlist $middle $stop]]
+    set folder [ngspice::run $dir transient_seed$seed [detector_deck $netlist $middle $stop $operating_point]]
     lassign [ngspice::columns [file join $folder pulses.txt] 3] times up dn current
     ngspice::reached $times $stop
     set start [expr {$stop - $cycles * $period}]
@@ -281,6 +347,10 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
     set nominal [sample $dir 0 {currents levels} $middle]
+    set operating_point ""
+    if {"detector" in $parts} {
+        set operating_point [operating_point $dir [netlist $dir 0] $middle]
+    }
     set icp_nominal [expr {([dict get $nominal iup] + [dict get $nominal idown]) / 2.0}]
     set span_nominal [expr {[dict get $nominal high] - [dict get $nominal low]}]
 
@@ -289,7 +359,7 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
         dict set result $key {}
     }
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set values [sample $dir $seed $parts $middle]
+        set values [sample $dir $seed $parts $middle $operating_point]
         dict for {key value} [derive $values $icp_nominal $span_nominal] {
             dict lappend result $key $value
         }
@@ -303,12 +373,13 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
 proc mismatch::compare {dir count} {
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
+    set operating_point [operating_point $dir [netlist $dir 0] $middle]
     set rows {}
     for {set seed 0} {$seed <= $count} {incr seed} {
-        set values [sample $dir $seed {currents detector} $middle]
+        set values [sample $dir $seed {currents detector} $middle $operating_point]
         set icp [expr {([dict get $values iup] + [dict get $values idown]) / 2.0}]
         set offset [dict get [derive $values $icp 1.0] offset_ps]
-        set full [expr {-[charge $dir $seed $middle 2] / $icp * 1e12}]
+        set full [expr {-[charge $dir $seed $middle 2 $operating_point] / $icp * 1e12}]
         lappend rows [list $seed $offset [estimate $values] $full]
     }
     return $rows
