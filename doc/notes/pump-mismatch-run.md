@@ -42,3 +42,5 @@ The short run agrees with the full transient within 0.026 ps on every seed. The 
 - A failure on the way: the first bench with the mismatch run took 4.2 min at tt. The run with the detector went from 30 to 12.75 ns and the one-sided runs from a 5 ps to a 20 ps step limit, which read the same dump offsets to 0.1 mV.
 
 Figures are schematic, from the pump bench (`signoff sim signoff/eislock.toml pump --corner tt`, `ss`, `ff`) and `make mismatch-compare`.
+
+Each seed's detector run now starts from the nominal operating point, as the note "Operating point of the mismatch detector runs" describes. The figures at tt, ss and ff did not move.
