@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - blocks lock
      - Each booster's current comes from a replica of its stack, holding the source drains at 100 to 120 mV from their rail.
      - pump_mismatch row at ss and ff, crossing runs
-     - Met. Pump mismatch 0.07% at tt, 0.25% at ss and 0.04% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench in the signoff run of `.ci/run` on commit c4823c6, four-high sinking stacks). At the crossings it is 0.24 to 0.42%, and 3.37% at fast, 0.735 V, 125 °C before the sinking stacks were made four high (doc/notes/pump-sink-headroom.md, crossings.md). The mismatch run at slow, 0.665 V, −40 °C stopped without an operating point for one seed and is listed in signoff/pending.
+     - Met. Pump mismatch 0.07% at tt, 0.25% at ss and 0.04% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench in the signoff run of `.ci/run` on commit c4823c6, four-high sinking stacks). At the crossings it is 0.24 to 0.42%, and 3.37% at fast, 0.735 V, 125 °C before the sinking stacks were made four high (doc/notes/pump-sink-headroom.md, crossings.md). At slow, 0.665 V, −40 °C it is 0.033%, with each mismatch seed started from the nominal operating point (doc/notes/pump-mismatch-start.md).
    * - DR-5
      - Nothing stops the detector during calibration, so the pump drives the preset switch and moves both trim levels toward the middle. Icp and bandwidth come out 5 to 7% high.
      - misses a row

@@ -50,7 +50,7 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Jitter by source at N = 10: feed, R1, pump, ring devices, reference (ps) | noise | | 1.16, 1.06, 0.28, 0.28, 0.07 | | |
 | Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −105.7, −104.6 | | |
 
-The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). signoff/pending lists every open item with its reason: the three rows of the logic's layout flow, the layout fault and the pump bench at the slow cold crossing. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
+The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). signoff/pending lists every open item with its reason: the three rows of the logic's layout flow and the layout fault. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
 
 ## Use
 

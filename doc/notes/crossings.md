@@ -14,7 +14,7 @@
 
 - Before the mends, band 0 reached only 6.05 GHz at slow cold, and band 15 started at 4.34 and 4.69 GHz at fast hot. We widened the bands and moved the converter's temperature drift (doc/notes/vco-range-temperature.md).
 - Before the mends, pump mismatch was 3.37% at fast, 0.735 V, 125 °C, where the sinking sources lost their headroom. The sinking stacks are now four high (doc/notes/pump-sink-headroom.md).
-- After the mends every row holds at every crossing but one. At slow cold the pump bench stops in its mismatch run, where the seed 13 detector transient finds no initial operating point. Its nominal mismatch there is 0.033%. This case is listed in signoff/pending.
+- After the mends every row holds at every crossing. At slow cold the pump bench first stopped in its mismatch run, where the seed 13 detector transient found no initial operating point. The cause was the solver, not the circuit, and each seed now starts from the nominal operating point (doc/notes/pump-mismatch-start.md). The slow cold pump row and its 3σ offset come from `signoff sim signoff/eislock.toml pump --corner ss --at temp=-40` on that change, the rest of the table from commit 5376800.
 - The ring's ceiling reaches 20.39 GHz at fast hot high, and the dividers count it with no miscount.
 
 ## Tables
@@ -24,7 +24,7 @@
 | slow_cold | ss, temp=-40 | range_bottom | ≤ 4.0 | GHz | 1.044 | 2.956 | met |
 | slow_cold | ss, temp=-40 | range_top | ≥ 6.4 | GHz | 7.296 | 0.8965 | met |
 | slow_cold | ss, temp=-40 | band_overlap | ≥ 20.0 | % | 47.08 | 27.08 | met |
-| slow_cold | ss, temp=-40 | pump_mismatch | ≤ 3.0 | % | not measured | | failed |
+| slow_cold | ss, temp=-40 | pump_mismatch | ≤ 3.0 | % | 0.033 | 2.967 | met |
 | slow_cold | ss, temp=-40 | bandwidth | 8.0 to 14.0 | MHz | 10.24 | 2.243 | met |
 | slow_cold | ss, temp=-40 | phase_margin | ≥ 55.0 | deg | 67.55 | 12.55 | met |
 | slow_cold | ss, temp=-40 | cold_start | ≤ 5.0 | us | 3.275 | 1.725 | met |
@@ -64,7 +64,7 @@
 | slow_cold | osc.kvco_ghz_per_v | 15.7286 |
 | slow_cold | pump.detector_offset_ps | 1.289 |
 | slow_cold | pump.pulse_up_ps | 28.55 |
-| slow_cold | pump.offset_3sigma_ps | not printed |
+| slow_cold | pump.offset_3sigma_ps | 5.834 |
 | slow_cold | model.gain_error_3sigma_pct | 15.26 |
 | slow_cold | model.preset_tau_ns | 4.012 |
 | fast_hot_low | osc.ceiling_ghz | 18.435 |
