@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. Their repairs are not built yet, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,39 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Settled only when two consecutive 20-cycle windows each lie within 0.5 ps peak to peak and their means agree within 0.2 ps, read from the later window, and not before 100 compared cycles.
      - loop bench, unit tests of loopdesign::judge
      - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 267.5, 422.5 and 177.5 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit c4823c6).
+   * - DR-22
+     - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
+     - blocks release
+     - A converter whose current at a given control is nearly flat with temperature, or a slow centring path that holds the control near the middle. The total range and Kvco then shrink.
+     - drift bench at tt, ss and ff and both supply ends, every N calibrated at −40, 25 and 125 °C
+     - Open. The drift bench is not built and no row holds the drift yet. The cause is recorded in doc/notes/vco-range-temperature.md.
+   * - DR-23
+     - The lock detector re-bases its count on every miss, so any steady frequency error under 0.78% reaches 256 cycles within ±1 and asserts locked. The cold_start row reads the sequencer's schedule (3.255 µs at every corner and N), not the loop's settling.
+     - false lock
+     - Lock needs the count difference within ±1 of one base, never re-based, over at least 512 cycles. The cold start is the later of the lock flag and the model loop's settling by the two-window rule.
+     - logic bench cases held 0.4% slow and fast, cold_start from a fine model run from the close
+     - Open. The lock detector and the cold-start judgement are as DR-9 left them.
+   * - DR-24
+     - The sequencer closes the loop from the middle preset, up to 6% off frequency at ss and N = 16. A transistor run of that case acquired without a slip, but the phase error peaked at −1056 ps and left −4.3 ps 590 ns after the close.
+     - weakens a row
+     - Keep the closing error small through smaller band steps near the targets or a preset nearer the lock point, and judge the cold start by settling (DR-23).
+     - recorded transistor runs from each corner's worst and second-worst closing case, with the model on the same axes
+     - Open. Only the 3% closing run at tt (DR-20) has been run in this project.
+   * - DR-25
+     - The model applies its phase step as the oscillator's start phase, so a step beyond half a ring cycle stops the comparison. A 60 ps step at tt and N = 16 locked on transistors and the model comparison then stopped.
+     - weakens a row
+     - Apply the step on the model's reference, at any size, and compare acquisition runs too.
+     - loop bench agreement at 30 and 60 ps, and on an acquisition run
+     - Open. CI compares the 30 ps step only.
+   * - DR-26
+     - The preset switch leaks 6.3 nA at fast devices, 0.665 V and 125 °C, over the plan's 5 nA budget (about 0.6 ps of static error). Writes in the two reference cycles after rst_n rises are dropped with no sign.
+     - cosmetic
+     - Keep the leakage miss in this table with its effect until the switch and pump are budgeted together. Give STATUS a ready bit or accept the first writes.
+     - this table, logic bench case writing on the first edge
+     - Open. The leakage is recorded under DR-7. The register block still drops the first writes.
+   * - DR-27
+     - At ss, 0.665 V and −40 °C, N = 16, a transistor run from a 30 ps step undershoots 85% where the model undershoots 12% (agreement_pct 82.66). ss at N = 10 and ff with passives at 1.2 at −40 °C depart too, while the warm crossings agree within 7.2%. No CI loop run sits at −40 °C.
+     - misses a row
+     - Find the cause by swapping the transistor blocks in one at a time for their behavioural models, and mend it in the cell or carry it into the model.
+     - the transistor loop at the five crossings, N = 10 and 16, agreement within 20% and locked
+     - Open. The crossing table of doc/notes/crossings.md holds the osc, pump and model benches only.
