@@ -33,8 +33,11 @@ wireload:
 crossings:
 	tclsh sweeps/crossings.tcl -jobs $(JOBS)
 
+# The logic bench, then the flow bench, whose picture of the routed layout goes to doc/
 logic:
 	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) flow
+	cp build/signoff/eislock.sim.flow/spec/flow/tt/eislock_ctrl_layout.png doc/logic_layout.png
 
 arguments: corner
 	@case " $(DIVIDES) " in *" $(N) "*) ;; \
