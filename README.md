@@ -66,7 +66,7 @@ Other targets, each a `signoff sim` of one bench:
 | Command | What it does |
 |---|---|
 | `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N and prints band, trim, loop values, lock time, bandwidth and phase margin |
-| `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant |
+| `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
 | `make loop CORNER=tt N=16 FSTEP=3` | Closes the transistor loop 3% above N·fref with no phase step, a recorded acquisition run outside CI |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
@@ -75,7 +75,7 @@ Other targets, each a `signoff sim` of one bench:
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
 
-Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, and Python 3.11 with numpy 2.4.6 for the noise budget (`.ci/run` installs numpy).
+Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, KLayout's Python module in `$PYTHON_EXE`, tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, and Python 3.11 with numpy 2.4.6 for the noise budget (`.ci/run` installs numpy).
 
 ## Layout
 
@@ -83,13 +83,14 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 |---|---|
 | cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, and the top eislock_pll |
 | rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet and the package eislock_pkg (doc/logic.md) |
-| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl and logic.tcl, the command benches of signoff/eislock.toml |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the noise sources (phasenoise.tcl, noisesources.tcl) and the sweep tables (sweep.tcl) |
+| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
+| flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the noise sources (phasenoise.tcl, noisesources.tcl) and the sweep tables (sweep.tcl) |
 | sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings` |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The configuration, the specification's limits (a locked copy) and the pending list |
-| doc/ | design_review.rst, logic.md, model.md and notes on each design failure |
+| doc/ | design_review.rst, logic.md with the routed layout's picture (logic_layout.png), model.md and notes on each design failure |
 
 ## Top-level ports
 

@@ -119,3 +119,46 @@ Every trim code lies well inside 0 to 31, since the ring's hot bands span 28% or
 The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
 
 The planted fault tests/faults/logic_no_neighbour.patch ends the search after the four binary steps. On a copy with it applied the bench gives failures = 11, among them band_edge_nearer_slower.
+
+## Layout
+
+The logic goes from RTL to a routed layout on ASAP7 through the stock OpenROAD flow, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, with the settings in flow/. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang), package first. The flow bench (`tclsh benches/flow.tcl`, or `make logic` after the logic bench) runs the flow in a work folder of its run folder, or of build/flow by hand, and reads the figures from the routed layout.
+
+| Setting | Value | Reason |
+|---|---|---|
+| Synthesis libraries | CORNER = WC | setup binds at the slow corner |
+| Timing corners | CORNERS = slow fast, SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C | the stock flow repairs only the corners it is given |
+| Clocks | clk and fb at 2500 ps, asynchronous groups | fb runs at the reference rate and reaches clk only through the Gray crossing and its own reset synchroniser |
+| Uncertainty | 50 ps setup, 30 ps hold | 20 ps of reference period jitter and 30 ps of skew margin; hold takes the skew margin alone |
+| Ports | 1000 ps outside for inputs and outputs, 0 ps early, BUFx2 drive, 4 fF load | counted from the mean clock arrival at our registers once the tree is built |
+| Derate | 0.95 early, 1.05 late | the specification's 5% |
+| Repair | SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl, HOLD_SLACK_MARGIN = 20 ps | the hook reads the SDC again with the tree built, so port budgets follow the tree, then repairs and legalises |
+| Floorplan | CORE_UTILIZATION 40%, aspect 1, 2 µm margin, PLACE_DENSITY 0.60 | room for the hold buffers, and routes without violations |
+
+The kit's libraries stop at 0 °C and 100 °C, so the logic is not timed at the specification's −40 °C and 125 °C.
+
+flow/report.tcl reads the final database with the flow's parasitics and our SDC, and writes the worst path of each path group at the slow and fast corners and the cells, area and power at the typical libraries (TT, 0.7 V, 25 °C). Setup slack includes recovery and hold slack includes removal. Fill, decap and tap cells are not counted. Power is at 400 MHz on both clocks with an input activity of 0.1. The route violations are the detailed router's last count, which must agree with the entries of its report.
+
+## Layout results
+
+`signoff sim signoff/eislock.toml flow` at commit 3ef9b88 (routed layout, 3.5 minutes on 4 cores):
+
+| Figure | slow | fast | Worst | Limit |
+|---|---|---|---|---|
+| Setup slack (ns) | 0.1651 | 0.3175 | 0.1651 | ≥ 0 |
+| Hold slack (ns) | 0.0735 | 0.0165 | 0.0165 | ≥ 0 |
+| Route violations | | | 0 | 0 |
+
+| Figure at tt | Value |
+|---|---|
+| Cells | 2418 |
+| Cell area (µm²) | 295.36 |
+| Power (mW) | 0.222 |
+
+The worst setup path is the combinational register read from reg_addr to reg_rdata. The worst hold path lies in the clk domain at the fast corner. The fb counter's worst path leaves 1.69 ns of the 2.5 ns period at slow and 2.10 ns at fast, so on this layout it counts edges up to about 1.2 GHz at slow and 2.5 GHz at fast.
+
+![Routed layout of eislock_ctrl, metals M2 to M7](logic_layout.png)
+
+The picture comes from flow/layout_png.py (`$PYTHON_EXE flow/layout_png.py GDS PNG [LYP]`), which draws the routing layers of the flow's GDS in KLayout with the platform's layer properties and colours of our own.
+
+The planted fault tests/faults/flow_slow_corner_only.patch gives the flow the slow corner alone, so hold is repaired only there. On a copy with it applied the bench gives hold_slack_ns = −0.0061 at fast, against 0.0165 without it.
