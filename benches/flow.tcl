@@ -16,12 +16,12 @@ proc flowbench::text {path} {
 
 # STOCK FLOW
 # Every run starts from an empty work folder, so no figure comes from an earlier run.
-proc flowbench::make {work log args} {
+proc flowbench::make {what work log args} {
     variable root
     set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work {*}$args]
     if {[catch {exec {*}$command >>& $log} message]} {
-        error "make $args failed, see $log: $message"
+        error "$what failed, see $log: $message"
     }
 }
 
@@ -48,8 +48,8 @@ proc flowbench::main {} {
     # yosys-abc hangs with a long TMPDIR
     set ::env(TMPDIR) /tmp
 
-    make $work $log
-    make $work $log run RUN_SCRIPT=[file join $root flow report.tcl] RUN_LOG_NAME_STEM=eislock_figures
+    make "the flow" $work $log
+    make "the report of the routed layout" $work $log run RUN_SCRIPT=[file join $root flow report.tcl] RUN_LOG_NAME_STEM=eislock_figures
 
     set reports [file join $work reports $design]
     set figures [flow::figures [text [file join $reports eislock_figures.rpt]]]
