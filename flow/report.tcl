@@ -1,8 +1,5 @@
-# FIGURES OF THE ROUTED LAYOUT
-# Run through the flow's `make run`, which sets RESULTS_DIR, REPORTS_DIR and the library
-# lists. It reads the final database with the flow's parasitics and our SDC, and writes
-# the slack at each corner and the cells, area and power at the typical libraries.
-# It places and routes nothing.
+# LIBRARIES AND LAYOUT
+# The flow's `make run` sets RESULTS_DIR, REPORTS_DIR and the library lists.
 set figures [file join $::env(REPORTS_DIR) eislock_figures.rpt]
 file delete $figures
 

@@ -129,7 +129,7 @@ The logic goes from RTL to a routed layout on ASAP7 through the stock OpenROAD f
 | Synthesis libraries | CORNER = WC | setup binds at the slow corner |
 | Timing corners | CORNERS = slow fast, SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C | the stock flow repairs only the corners it is given |
 | Clocks | clk and fb at 2500 ps, asynchronous groups | fb runs at the reference rate and reaches clk only through the Gray crossing and its own reset synchroniser |
-| Uncertainty | 50 ps setup, 30 ps hold | 20 ps of reference period jitter and 30 ps of skew margin; hold takes the skew margin alone |
+| Uncertainty | 50 ps setup, 30 ps hold | 20 ps of reference period jitter and 30 ps of skew margin. Hold takes the skew margin alone |
 | Ports | 1000 ps outside for inputs and outputs, 0 ps early, BUFx2 drive, 4 fF load | counted from the mean clock arrival at our registers once the tree is built |
 | Derate | 0.95 early, 1.05 late | the specification's 5% |
 | Repair | SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl, HOLD_SLACK_MARGIN = 20 ps | the hook reads the SDC again with the tree built, so port budgets follow the tree, then repairs and legalises |
