@@ -49,6 +49,20 @@ for {set band 0} {$band < 16} {incr band} {
     puts [format "band%d_ghz_045 = %.4f" $band [expr {$high / 1e9}]]
 }
 
+# CURVES
+# Every swept point, for the datasheet's tuning curves
+set out [open [file join $dir curves.txt] w]
+puts $out "sweep band vctrl_v frequency_ghz"
+foreach point $points frequency $frequencies {
+    lassign $point band vctrl
+    puts $out [format "bands %d %.3f %.6f" $band $vctrl [expr {$frequency / 1e9}]]
+}
+foreach point $sweep {
+    lassign $point vctrl frequency
+    puts $out [format "fine %d %.3f %.6f" $nearest $vctrl [expr {$frequency / 1e9}]]
+}
+close $out
+
 # DIVIDERS AT THE CEILING
 lassign [oscillator::ceiling $dir ceiling] ceiling miscounts
 puts [format "ceiling_ghz = %.3f" [expr {$ceiling / 1e9}]]
