@@ -247,6 +247,23 @@ if {!$acquisition} {
     } else {
         puts stderr "the behavioural loop did not settle, so agreement_pct is not printed"
     }
+
+    # Both trajectories a reference cycle a row, for the datasheet's plot
+    set loop_edges [dict get $result edges]
+    set loop_means [measure::cycle_means $times $vctrl $loop_edges]
+    set model_errors [dict get $response errors]
+    set model_means [dict get $response vctrl_means]
+    set rows [measure::smallest [list [llength [dict get $result errors]] [llength $loop_means] \
+        [llength $model_errors] [llength $model_means]]]
+    set out [open [file join $dir trajectory.txt] w]
+    puts $out "cycle time_ns loop_error_ps model_error_ps loop_vctrl_v model_vctrl_v"
+    for {set k 0} {$k < $rows} {incr k} {
+        puts $out [format "%d %.4f %.4f %.4f %.6f %.6f" $k \
+            [expr {([lindex $loop_edges $k] - [lindex $loop_edges 0]) * 1e9}] \
+            [expr {[lindex [dict get $result errors] $k] * 1e12}] [expr {[lindex $model_errors $k] * 1e12}] \
+            [lindex $loop_means $k] [lindex $model_means $k]]
+    }
+    close $out
 }
 
 # STATIC PHASE ERROR WITH MISMATCH
@@ -279,5 +296,58 @@ if {$acquisition} {
     puts [format "dump_apart_max_mv = %.2f" [expr {[measure::largest $apart] * 1e3}]]
     puts [format "phase_error_min_ps = %.2f" [expr {[measure::smallest [dict get $result errors]] * 1e12}]]
     puts [format "phase_error_max_ps = %.2f" [expr {[measure::largest [dict get $result errors]] * 1e12}]]
+}
+
+# POWER BY BLOCK
+# The held loop of the alignment runs again to four cycles past its release, with a 0 V
+# source in the supply of each block, and is averaged over its last feedback periods. A run
+# of its own keeps the loop's figures as they are, since the extra sources move the solution
+# within the solver's tolerances. The detector is held and the reference is still, so the
+# detector's share in lock is not in these figures.
+if {!$acquisition} {
+    set in [open [ngspice::cell eislock_pll.spice]]
+    lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
+    close $in
+    set folder [file join $dir power]
+    file mkdir $folder
+    set cell [file join $folder eislock_pll_sensed.spice]
+    set out [open $cell w]
+    puts $out $sensed
+    close $out
+    set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
+    set held_end [expr {$release + 4 * $period}]
+    set held [deck $vdd $band $trim $divide $vpreset $quiet $quiet $held_limit]
+    set held [string map [list ".include [ngspice::cell eislock_pll.spice]" ".include $cell"] $held]
+    regsub -line {^\.save .*$} $held ".save [join $vectors]" held
+    regsub -line {^\.end$} $held [join [list .control "tran 2p [format %.6g $held_end] 0 2p" \
+        "wrdata power.txt [join $vectors]" "echo RUN COMPLETE" .endc .end] \n] held
+    set power_started [clock milliseconds]
+    ngspice::run $dir power $held
+    set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
+    set held_times [lindex $columns 0]
+    ngspice::reached $held_times $held_end
+    set held_edges [measure::crossings $held_times [lindex $columns 1] [expr {$vdd / 2}] rise]
+    if {[llength $held_edges] < $steady_cycles + 1} {
+        error "the held run with sensed supplies gave [llength $held_edges] feedback edges"
+    }
+    set held_edges [lrange $held_edges end-$steady_cycles end]
+    if {[loopdesign::steady $held_edges $steady_cycles 100e-6] != 0} {
+        error "the held run with sensed supplies moved by over 100 ppm in its last $steady_cycles feedback periods"
+    }
+    set held_start [lindex $held_edges 0]
+    set held_stop [lindex $held_edges end]
+    set total [expr {-$vdd * [measure::integral $held_times [lindex $columns 2] $held_start $held_stop] \
+        / ($held_stop - $held_start)}]
+    set rest $total
+    puts [format "power_held_mw = %.4f" [expr {$total * 1e3}]]
+    foreach block $blocks current [lrange $columns 3 end] {
+        set power [expr {$vdd * [measure::integral $held_times $current $held_start $held_stop] \
+            / ($held_stop - $held_start)}]
+        set rest [expr {$rest - $power}]
+        puts [format "power_held_%s_mw = %.4f" $block [expr {$power * 1e3}]]
+    }
+    # The bench's spine repeater is the only other load on the supply.
+    puts [format "power_held_repeater_mw = %.4f" [expr {$rest * 1e3}]]
+    puts [format "power_held_wall_s = %.1f" [expr {([clock milliseconds] - $power_started) / 1000.0}]]
 }
 puts [format "job_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

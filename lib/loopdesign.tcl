@@ -174,6 +174,7 @@ proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
         error [measure::mean $here] \
         initial [lindex $errors 0] \
         errors $errors \
+        edges $ref_edges \
         settle [expr {[lindex $ref_edges $earlier] - $compare}] \
         ppm [expr {1e6 * ($frequency * $period - 1)}] \
         vctrl [measure::mean $samples] \

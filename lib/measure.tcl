@@ -267,6 +267,49 @@ proc measure::integral {times values start stop} {
     return $sum
 }
 
+# Time average of a waveform over each interval between consecutive edges, in one pass
+# by the trapezoid rule on its own points.
+proc measure::cycle_means {times values edges} {
+    waveform $times $values
+    if {[llength $edges] < 2} {
+        error "cycle means need at least two edges"
+    }
+    set last -Inf
+    foreach edge $edges {
+        set edge [number $edge edge]
+        if {$edge <= $last} {
+            error "edges do not rise in time at $edge"
+        }
+        set last $edge
+    }
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
+        error "edges from [lindex $edges 0] to [lindex $edges end] lie outside the waveform"
+    }
+    # Area from the first time to each edge
+    set areas {}
+    set area 0.0
+    set index 0
+    set count [llength $edges]
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        while {$index < $count && [lindex $edges $index] <= $t1} {
+            set edge [lindex $edges $index]
+            set ve [expr {$v0 + ($v1 - $v0) * ($edge - $t0) / ($t1 - $t0)}]
+            lappend areas [expr {$area + ($v0 + $ve) * ($edge - $t0) / 2.0}]
+            incr index
+        }
+        set area [expr {$area + ($v0 + $v1) * ($t1 - $t0) / 2.0}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set means {}
+    foreach a [lrange $areas 0 end-1] b [lrange $areas 1 end] start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend means [expr {($b - $a) / ($stop - $start)}]
+    }
+    return $means
+}
+
 # Number of edges in each interval between consecutive marks.
 proc measure::counts_between {edges marks} {
     if {[llength $marks] < 2} {

@@ -460,6 +460,8 @@ proc model::step {dir name params} {
     }
     return [dict create \
         errors $errors \
+        edges $ref_edges \
+        vctrl_means [measure::cycle_means $times $vctrl $ref_edges] \
         final $final \
         settled $settled \
         settle_s [expr {[lindex $ref_edges $index] - [lindex $ref_edges 0]}] \

@@ -63,6 +63,56 @@ proc ngspice::bits {code width} {
     return $bits
 }
 
+# SUPPLY SENSING
+# A copy of a subcircuit in which the supply pin of every instance passes through a 0 V
+# source of its own, Vsense_NAME for instance XNAME, so that each block's supply current can
+# be saved. Returns {text names}, the names in the order of the instances.
+proc ngspice::supply_sense {text supply} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set words [regexp -all -inline {\S+} [string tolower $text]]
+    set result {}
+    set names {}
+    set inside 0
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $tokens 0]]
+        if {$first eq ".subckt"} {
+            incr inside
+        } elseif {$first eq ".ends"} {
+            incr inside -1
+        } elseif {$inside == 1 && [string index $first 0] eq "x"} {
+            set name [string range $first 1 end]
+            set node ${supply}_$name
+            if {$name eq "" || $node in $words || "vsense_$name" in $words} {
+                error "instance $first cannot take a sense source named vsense_$name on node $node"
+            }
+            set pins [lsearch -all -exact [lrange $tokens 1 end-1] $supply]
+            if {[llength $pins] != 1} {
+                error "instance $first has [llength $pins] pins on $supply, not one"
+            }
+            lset tokens [expr {[lindex $pins 0] + 1}] $node
+            lappend result [join $tokens] "Vsense_$name $supply $node 0"
+            lappend names $name
+            continue
+        }
+        lappend result $line
+    }
+    if {$inside != 0} {
+        error "the subcircuit text has unbalanced .subckt and .ends lines"
+    }
+    if {![llength $names]} {
+        error "the subcircuit text has no instance"
+    }
+    return [list [join $result \n] $names]
+}
+
 # RUNS
 
 # A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG.

@@ -222,6 +222,24 @@ test integral-outside {a window beyond the waveform fails} -body {
     measure::integral {0 1 2} {1 1 1} 0 3
 } -returnCodes error -match glob -result {*outside*}
 
+test cycle-means-ramp {a ramp averages to its value at the middle of each cycle} -body {
+    lmap mean [measure::cycle_means {0 1 2 3 4} {0 1 2 3 4} {0.5 1.5 3.5}] {format %.6f $mean}
+} -result {1.000000 2.500000}
+
+test cycle-means-pulse {a pulse counts only in the cycle that holds it} -body {
+    set times {0 1e-9 1.001e-9 1.5e-9 1.501e-9 4e-9}
+    set values {0 0 2 2 0 0}
+    lmap mean [measure::cycle_means $times $values {0 2e-9 4e-9}] {format %.4f $mean}
+} -result {0.5000 0.0000}
+
+test cycle-means-outside {edges beyond the waveform fail} -body {
+    measure::cycle_means {0 1 2} {1 1 1} {0.5 2.5}
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test cycle-means-order {edges that do not rise fail} -body {
+    measure::cycle_means {0 1 2} {1 1 1} {1.5 0.5}
+} -returnCodes error -match glob -result {*do not rise*}
+
 test counts-known {ten input edges in each of three output periods} -body {
     set edges {}
     for {set k 0} {$k < 40} {incr k} {

@@ -123,4 +123,28 @@ test echoed-no-log {a missing log fails} -body {
     ngspice::echoed [file join $cases no_such.log] {up0}
 } -returnCodes error -match glob -result {*no log*}
 
+# SUPPLY SENSING
+
+test sense-instances {each instance's supply pin passes through its own 0 V source} -body {
+    set in [open [file join $cases sense_top.spice]]
+    lassign [ngspice::supply_sense [read $in] vdd] text names
+    close $in
+    list $names [lsearch -all -inline -regexp [split $text \n] {^(X|V)}] [lsearch -inline [split $text \n] R*]
+} -result {{first second} {{Xfirst in mid vdd_first vss stage} {Vsense_first vdd vdd_first 0} {Xsecond mid out vdd_second vss stage} {Vsense_second vdd vdd_second 0}} {Rload out vss 1k}}
+
+test sense-two-pins {an instance with two pins on the supply fails} -body {
+    set in [open [file join $cases sense_twice.spice]]
+    set text [read $in]
+    close $in
+    ngspice::supply_sense $text vdd
+} -returnCodes error -match glob -result {*xfirst has 2 pins on vdd, not one}
+
+test sense-no-instance {a subcircuit without instances fails} -body {
+    ngspice::supply_sense ".subckt top a vdd\nR1 a vdd 1k\n.ends top" vdd
+} -returnCodes error -match glob -result {*no instance}
+
+test sense-taken-name {a node name that is already used fails} -body {
+    ngspice::supply_sense ".subckt top a vdd\nXa a vdd_a vdd cell\n.ends top" vdd
+} -returnCodes error -match glob -result {*cannot take a sense source*}
+
 cleanupTests

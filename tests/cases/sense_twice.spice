@@ -1,0 +1,3 @@
+.subckt top in out vdd vss
+Xfirst in vdd vdd vss stage
+.ends top
