@@ -6,7 +6,7 @@ CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 
-.PHONY: loop model budget logic wireload crossings test unit arguments corner mismatch-compare
+.PHONY: loop model budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
@@ -46,6 +46,19 @@ arguments: corner
 # and pump, against the short runs that the mismatch figures use.
 mismatch-compare:
 	signoff sim $(CONFIG) pump --corner tt --at compare=5
+
+# The datasheet and its plots from the figures of a signoff run. RUNNAME names the run, for
+# example RUNNAME="the signoff run of .ci/run on a clean clone of commit abc1234", because
+# the run's folder does not hold its commit. FROM='-from osc DIR "NAME"' takes the osc or
+# loop bench's plots and block figures from another signoff output folder.
+RUN ?= build/signoff/eislock
+RUNNAME ?=
+FROM ?=
+
+datasheet:
+	@if [ -z "$(RUNNAME)" ]; then \
+	  echo 'RUNNAME must name the run, for example RUNNAME="the signoff run of .ci/run on a clean clone of commit abc1234"' >&2; exit 2; fi
+	tclsh datasheet/datasheet.tcl -run $(RUN) -name "$(RUNNAME)" -out doc $(FROM)
 
 unit:
 	tclsh tests/all.tcl

@@ -1,0 +1,4 @@
+.subckt eislock_pll ref band1 band0
++ vdd vss
+R1 ref vss 1k
+.ends eislock_pll

@@ -72,10 +72,11 @@ Other targets, each a `signoff sim` of one bench:
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
 | `make crossings` | The osc, pump and model benches at the five crossings of the specification's ranges, with a table of every row there (doc/notes/crossings.md) |
+| `make datasheet RUNNAME="..."` | Writes doc/datasheet.md and its plots from the signoff run in `RUN` (default build/signoff/eislock), which RUNNAME names, outside CI |
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
 
-Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, and Python 3.11 with numpy 2.4.6 for the noise budget (`.ci/run` installs numpy).
+Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, Python 3.11 with numpy 2.4.6 for the noise budget, and matplotlib 3.11.2 for the datasheet's plots (`.ci/run` installs both).
 
 ## Layout
 
@@ -89,7 +90,8 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The configuration, the specification's limits (a locked copy) and the pending list |
-| doc/ | design_review.rst, logic.md, model.md and notes on each design failure |
+| datasheet/ | The generator of doc/datasheet.md (datasheet.tcl) and of its plots (plots.py) |
+| doc/ | design_review.rst, logic.md, model.md, the generated datasheet.md with its plots, and notes on each design failure |
 
 ## Top-level ports
 
