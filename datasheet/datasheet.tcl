@@ -324,7 +324,8 @@ proc datasheet::noise_table {run} {
         "| Source at N = $worst | Random jitter (ps rms, estimate) |" \
         "|---|---|"]
     dict for {source label} $labels {
-        lappend by_source "| $label | [format %.3f [figure $pairs jitter_${source}_ps $path]] |"
+        set jitter [figure $pairs jitter_${source}_ps $path]
+        lappend by_source "| $label | [expr {$jitter < 0.0005 ? "< 0.001" : [format %.3f $jitter]}] |"
     }
     lappend by_source "| All sources | [format %.3f [figure $pairs jitter_ps $path]] |"
     set spots {
@@ -684,16 +685,13 @@ proc datasheet::generate {options} {
     if {[has_bench $run flow]} {
         lappend text "Figures of the control logic's routed layout from the flow bench of $name."
         lappend text "" [flow_table $run] ""
-        set render [file join $root flow layout_png.py]
-        set gds [glob -nocomplain -directory [folder $run flow] -- *.gds]
-        if {[file exists $render] && [llength $gds] == 1} {
-            if {![info exists ::env(PYTHON_EXE)]} {
-                error "PYTHON_EXE is not set, so the layout cannot be drawn"
-            }
-            exec $::env(PYTHON_EXE) $render [lindex $gds 0] [file join $out logic_layout.png] 2>@1
-            lappend text "![Routed layout of the control logic from the flow bench of $name](logic_layout.png)" ""
+        set pictures [glob -nocomplain -directory [folder $run flow] -- *layout*.png]
+        if {[llength $pictures] == 1} {
+            plot [list layout --input [lindex $pictures 0] --out [file join $out datasheet_layout.png] \
+                --title "Routed layout of the control logic, flow bench of $name"]
+            lappend text "![Routed layout of the control logic from the flow bench of $name](datasheet_layout.png)" ""
         } else {
-            lappend text "The layout plot is missing: [expr {[file exists $render] ? "the flow bench of $name left [llength $gds] GDS files, not one" : "flow/layout_png.py is not in the project"}]." ""
+            lappend text "The layout plot is missing: the flow bench of $name left [llength $pictures] layout pictures in its run folder, not one." ""
         }
     } else {
         lappend text "The figures and the layout plot are missing: $name holds no flow bench, so the control logic has no routed layout in it (signoff/pending)." ""

@@ -18,6 +18,7 @@ BANDS = 16
 # Small plain figures, kept under 150 kB each
 FIGURE_INCHES = (8.0, 5.0)
 DOTS_PER_INCH = 90
+LIMIT_BYTES = 150 * 1024
 
 
 class PlotError(Exception):
@@ -143,11 +144,15 @@ def tuning(arguments):
         bands, fine = curves[corner]
         for band, points in bands.items():
             vctrl, frequency = zip(*points)
-            axis.plot(vctrl, frequency, color="tab:red" if band == fine else "0.35",
-                      linewidth=1.2 if band == fine else 0.7, marker="." if band == fine else None,
-                      markersize=3)
-        axis.axhline(6.4, color="tab:blue", linewidth=0.6, linestyle="--")
+            chosen = band == fine
+            axis.plot(vctrl, frequency, color="tab:red" if chosen else "0.35", linewidth=1.2 if chosen else 0.7,
+                      marker="." if chosen else None, markersize=3,
+                      label=f"band {band}, fine sweep" if chosen else None)
+            if band in (0, BANDS - 1):
+                axis.annotate(f"band {band}", (vctrl[-1], frequency[-1]), fontsize=6, ha="right", va="bottom")
+        axis.axhline(6.4, color="tab:blue", linewidth=0.6, linestyle="--", label="4.0 and 6.4 GHz")
         axis.axhline(4.0, color="tab:blue", linewidth=0.6, linestyle="--")
+        axis.legend(fontsize=6, loc="upper left")
         axis.set_title(f"{corner}, fine sweep in band {fine}", fontsize=8)
         axis.set_xlabel("vctrl (V)", fontsize=8)
         axis.tick_params(labelsize=7)
@@ -220,6 +225,25 @@ def noise(arguments):
     save(figure, arguments.out)
 
 
+def layout(arguments):
+    """The flow bench's picture of the routed layout, redrawn with its title and kept small."""
+    try:
+        image = plt.imread(arguments.input)
+    except (OSError, SyntaxError, ValueError) as error:
+        raise PlotError(f"cannot read the picture {arguments.input}: {error}") from None
+    for inches in (7.0, 6.0, 5.0, 4.0):
+        figure, axis = plt.subplots(figsize=(inches, inches))
+        axis.imshow(image, interpolation="nearest")
+        axis.set_axis_off()
+        titled(figure, arguments.title)
+        figure.tight_layout()
+        save(figure, arguments.out)
+        if os.path.getsize(arguments.out) < LIMIT_BYTES:
+            return
+    os.remove(arguments.out)
+    raise PlotError(f"the layout picture stays over {LIMIT_BYTES // 1024} kB even at {inches} inches")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the datasheet.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -239,6 +263,11 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.add_argument("--title", required=True)
     command.set_defaults(run=noise)
+    command = commands.add_parser("layout", help="the flow bench's picture of the routed layout")
+    command.add_argument("--input", required=True, help="PNG that the flow bench left in its run folder")
+    command.add_argument("--out", required=True)
+    command.add_argument("--title", required=True)
+    command.set_defaults(run=layout)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -123,6 +123,25 @@ class Plots(unittest.TestCase):
             self.assertEqual(status, 1)
             self.assertIn("budget_nan.json", errors)
 
+    def test_layout(self):
+        with tempfile.TemporaryDirectory() as folder:
+            picture = os.path.join(folder, "eislock_ctrl_layout.png")
+            # Flat rectangles, as a layout's cells and wires are
+            rows, columns = plots.np.indices((300, 300))
+            grid = ((rows // 23) * 3 + (columns // 41)) % 5 / 4.0
+            plots.plt.imsave(picture, grid, cmap="viridis")
+            out = os.path.join(folder, "layout.png")
+            status, errors = run_quietly(["layout", "--input", picture, "--out", out, "--title", "test"])
+            self.assertEqual(status, 0, errors)
+            self.check_png(out)
+
+    def test_layout_missing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, errors = run_quietly(["layout", "--input", os.path.join(folder, "none.png"),
+                                          "--out", os.path.join(folder, "layout.png"), "--title", "test"])
+            self.assertEqual(status, 1)
+            self.assertIn("cannot read the picture", errors)
+
 
 if __name__ == "__main__":
     unittest.main()
