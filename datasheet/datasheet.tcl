@@ -325,7 +325,12 @@ proc datasheet::noise_table {run} {
         "|---|---|"]
     dict for {source label} $labels {
         set jitter [figure $pairs jitter_${source}_ps $path]
-        lappend by_source "| $label | [expr {$jitter < 0.0005 ? "< 0.001" : [format %.3f $jitter]}] |"
+        if {$jitter < 0.0005} {
+            set shown "< 0.001"
+        } else {
+            set shown [format %.3f $jitter]
+        }
+        lappend by_source "| $label | $shown |"
     }
     lappend by_source "| All sources | [format %.3f [figure $pairs jitter_ps $path]] |"
     set spots {

@@ -100,9 +100,9 @@ test model-missing-log {a corner without its log fails} -body {
 test noise-known {the worst N and the jitter of each of its sources} -body {
     set run [run_folder noise {noise ss noise.log}]
     lassign [datasheet::noise_table $run] worst by_n by_source spots
-    list $worst [line_of $by_n 16] [line_of $by_source {Filter resistor R1}] [line_of $by_source {All sources}] \
-        [line_of $spots {1 MHz}]
-} -result {10 {| 16 | 1.300 |} {| Filter resistor R1 | 1.060 |} {| All sources | 1.622 |} {| 1 MHz | -105.7 |}}
+    list $worst [line_of $by_n 16] [line_of $by_source {Filter resistor R1}] [line_of $by_source Bias] \
+        [line_of $by_source {All sources}] [line_of $spots {1 MHz}]
+} -result {10 {| 16 | 1.300 |} {| Filter resistor R1 | 1.060 |} {| Bias | < 0.001 |} {| All sources | 1.622 |} {| 1 MHz | -105.7 |}}
 
 test noise-cut {a source that is not printed fails} -body {
     set run [run_folder noise {noise ss noise_cut.log}]
