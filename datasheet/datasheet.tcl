@@ -581,8 +581,8 @@ proc datasheet::generate {options} {
     # MODEL
     lassign [model_table $run] by_n spread
     lappend text "## Loop bandwidth and phase margin" ""
-    lappend text "Model figures at each N and corner, from the model bench's log in $name: the behavioural loop fitted to schematic runs of the blocks at that corner, after the band and trim that the RTL chose in its cold start."
-    lappend text "" $by_n "" "At the 3σ loop gain of 32 mismatch seeds, worst N:" "" $spread ""
+    lappend text "Model figures at each N and corner from the model bench's log in $name. The model is the behavioural loop fitted to schematic runs of the blocks at that corner, with the band and trim that the RTL chose in its cold start."
+    lappend text "" $by_n "" "The same loops at the 3σ gain error of 32 mismatch seeds give at their worst N" "" $spread ""
 
     # NOISE
     lassign [noise_table $run] worst by_n by_source spots
@@ -591,7 +591,7 @@ proc datasheet::generate {options} {
     plot [list noise --input $budget --out [file join $out $noise_png] \
         --title "Phase noise by source at ss, N = $worst: estimate from the noise bench of $name"]
     lappend text "## Noise budget" ""
-    lappend text "Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the noise bench at ss takes the ring's impulse sensitivity and the .noise of the blocks from schematic runs and shapes them by the fitted loop (model/noise_budget.py). Figures from the noise bench's log in $name. The row takes the worst N."
+    lappend text "Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the noise bench at ss takes the ring's impulse sensitivity and the .noise of the blocks from schematic runs and shapes them by the fitted loop (model/noise_budget.py). The figures come from the noise bench's log in $name, and the jitter row takes the worst N. The plot draws each source at the output from the bench's budget input at that N."
     lappend text "" $by_n "" $by_source "" $spots ""
     lappend text "![Phase noise by source at ss, an estimate from the noise bench of $name](${noise_png})" ""
 
@@ -637,7 +637,7 @@ proc datasheet::generate {options} {
     lappend text "## Power by block" ""
     set power [power_table $loop_run]
     if {$power ne ""} {
-        lappend text "Supply power of each block in the loop bench's held run, from $loop_name: the schematic loop preset near lock with the detector held and the reference still, run to four cycles past the release of the loop's own run and averaged over its last eight feedback periods, with a 0 V source in each block's supply. The detector is quiet there, so its share in lock is in the locked total and not in its own line. The spine repeater is the bench's load, the supply current less the blocks'."
+        lappend text "Supply power of each block of the schematic from the loop bench of $loop_name at N = 16. The bench runs its held loop again with a 0 V source in each block's supply, preset near lock with the detector held and the reference still, and averages it over its last eight feedback periods. The detector is quiet there, so its share in lock shows only in the locked total of the loop's own run. The spine repeater is the bench's load, the supply current less the blocks'."
         lappend text "" $power ""
     } else {
         lappend text "The table is missing: the loop bench of $loop_name printed no power by block. The locked total is the power row above." ""
@@ -679,10 +679,10 @@ proc datasheet::generate {options} {
 
     # PINS AND REGISTERS
     lappend text "## Pins" ""
-    lappend text "Ports of the top cell eislock_pll (cells/eislock_pll.spice), as the README lists them."
+    lappend text "Ports of the top cell eislock_pll (cells/eislock_pll.spice) as Top-level ports in the README lists them, checked against the cell."
     lappend text "" [pin_table $readme [file join $root cells eislock_pll.spice]] ""
     lappend text "## Registers" ""
-    lappend text "Registers of the control logic (rtl/eislock_ctrl.sv), as Control logic, Registers in the design notes lists them."
+    lappend text "Registers of the control logic as Registers in Control logic lists them, checked against the addresses of rtl/eislock_ctrl.sv."
     lappend text "" [register_table [file join $root doc logic.md] [file join $root rtl eislock_ctrl.sv]] ""
 
     # LOGIC FLOW
