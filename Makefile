@@ -49,16 +49,18 @@ mismatch-compare:
 
 # The datasheet and its plots from the figures of a signoff run. RUNNAME names the run, for
 # example RUNNAME="the signoff run of .ci/run on a clean clone of commit abc1234", because
-# the run's folder does not hold its commit. FROM='-from osc DIR "NAME"' takes the osc or
-# loop bench's plots and block figures from another signoff output folder.
+# the run's folder does not hold its commit. OSC_RUN and LOOP_RUN, each with its own name in
+# OSC_RUNNAME or LOOP_RUNNAME, take that bench's plots and block figures from another signoff
+# output folder. The names reach the generator through the environment, so the shell never
+# expands what they hold.
 RUN ?= build/signoff/eislock
-RUNNAME ?=
-FROM ?=
+export RUN RUNNAME OSC_RUN OSC_RUNNAME LOOP_RUN LOOP_RUNNAME
 
 datasheet:
-	@if [ -z "$(RUNNAME)" ]; then \
+	@if [ -z "$$RUNNAME" ]; then \
 	  echo 'RUNNAME must name the run, for example RUNNAME="the signoff run of .ci/run on a clean clone of commit abc1234"' >&2; exit 2; fi
-	tclsh datasheet/datasheet.tcl -run $(RUN) -name "$(RUNNAME)" -out doc $(FROM)
+	tclsh datasheet/datasheet.tcl -run "$$RUN" -name "$$RUNNAME" -out doc \
+	  $(if $(OSC_RUN),-from osc "$$OSC_RUN" "$$OSC_RUNNAME") $(if $(LOOP_RUN),-from loop "$$LOOP_RUN" "$$LOOP_RUNNAME")
 
 unit:
 	tclsh tests/all.tcl

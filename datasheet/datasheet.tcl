@@ -233,7 +233,7 @@ proc datasheet::spec_table {rows values run open} {
             }
             set shown [format_value $worst]
             if {[llength $found] > 1} {
-                append shown " (worst of [llength $found])"
+                append shown " (worst)"
             }
             lappend cells $shown [format_value $margin]
         }
@@ -523,6 +523,9 @@ proc datasheet::options {arguments} {
                 if {$bench ni {osc loop}} {
                     error "-from takes the osc or loop bench, not '$bench'"
                 }
+                if {$folder eq "" || $name eq ""} {
+                    error "-from $bench needs a signoff output folder and the name of its run"
+                }
                 dict set options from $bench [list $folder $name]
             }
             default {
@@ -575,7 +578,7 @@ proc datasheet::generate {options} {
 
     # SPECIFICATION
     lappend text "## Specification rows" ""
-    lappend text "Every row of the specification's limits at tt, ss and ff, from the values table of $name. A margin is the distance to the limit, positive inside it, and for a row with both bounds the distance to the nearer. A row with a value for each N shows its worst. A blank cell is a corner where the row does not apply. Stretch rows are goals beyond the limit."
+    lappend text "Every row of the specification's limits at tt, ss and ff, from the values table of $name. A margin is the distance to the limit, positive inside it, and for a row with both bounds the distance to the nearer. A row with a value for each N shows its worst, marked so. A blank cell is a corner where the row does not apply. Stretch rows are goals beyond the limit."
     lappend text "" [spec_table $rows $values $run $open] ""
 
     # MODEL
@@ -593,7 +596,7 @@ proc datasheet::generate {options} {
     lappend text "## Noise budget" ""
     lappend text "Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the noise bench at ss takes the ring's impulse sensitivity and the .noise of the blocks from schematic runs and shapes them by the fitted loop (model/noise_budget.py). The figures come from the noise bench's log in $name, and the jitter row takes the worst N. The plot draws each source at the output from the bench's budget input at that N."
     lappend text "" $by_n "" $by_source "" $spots ""
-    lappend text "![Phase noise by source at ss, an estimate from the noise bench of $name](${noise_png})" ""
+    lappend text "!\[Phase noise by source at ss, an estimate from the noise bench of $name\](${noise_png})" ""
 
     # LOCK TRANSIENT
     lassign [dict get $plot_runs loop] loop_run loop_name
@@ -605,7 +608,7 @@ proc datasheet::generate {options} {
             --out [file join $out $lock_png] \
             --title "Lock from a 30 ps step at tt, N = 16: schematic loop and model, loop bench of $loop_name"]
         lappend text "The transistor loop (schematic) at tt and N = 16 after a 30 ps phase step, and the behavioural loop (model) given the same displacement from its own equilibrium, a reference cycle a point, from the loop bench's trajectory file in $loop_name. Each phase error is drawn from its own final value, as the agreement row compares them."
-        lappend text "" "![Lock transient at tt from the loop bench of $loop_name](${lock_png})" ""
+        lappend text "" "!\[Lock transient at tt from the loop bench of $loop_name\](${lock_png})" ""
     } else {
         lappend text "The plot is missing: the loop bench of $loop_name wrote no trajectory file at tt." ""
     }
@@ -628,7 +631,7 @@ proc datasheet::generate {options} {
         plot [list tuning --out [file join $out $tuning_png] \
             --title "Tuning curves of the 16 bands: schematic, osc bench of $osc_name" {*}$curves]
         lappend text "Frequency of every band at 0.25, 0.35 and 0.45 V and the fine sweep of the band nearest 6.4 GHz, from the schematic oscillator with its loads, from the osc bench's curve files in $osc_name."
-        lappend text "" "![Tuning curves at tt, ss and ff from the osc bench of $osc_name](${tuning_png})" ""
+        lappend text "" "!\[Tuning curves at tt, ss and ff from the osc bench of $osc_name\](${tuning_png})" ""
     } else {
         lappend text "The plot is missing: the osc bench of $osc_name wrote no curve file at [join $lacking {, }]." ""
     }
@@ -637,7 +640,7 @@ proc datasheet::generate {options} {
     lappend text "## Power by block" ""
     set power [power_table $loop_run]
     if {$power ne ""} {
-        lappend text "Supply power of each block of the schematic from the loop bench of $loop_name at N = 16. The bench runs its held loop again with a 0 V source in each block's supply, preset near lock with the detector held and the reference still, and averages it over its last eight feedback periods. The detector is quiet there, so its share in lock shows only in the locked total of the loop's own run. The spine repeater is the bench's load, the supply current less the blocks'."
+        lappend text "Supply power of each block of the schematic at N = 16, from the loop bench of $loop_name. The bench runs its held loop again with a 0 V source in each block's supply, preset near lock with the detector held and the reference still, and averages it over its last eight feedback periods. The detector is quiet there, so its share in lock shows only in the locked total of the loop's own run. The spine repeater is the bench's load, the supply current less the blocks'."
         lappend text "" $power ""
     } else {
         lappend text "The table is missing: the loop bench of $loop_name printed no power by block. The locked total is the power row above." ""
@@ -694,7 +697,7 @@ proc datasheet::generate {options} {
         if {[llength $pictures] == 1} {
             plot [list layout --input [lindex $pictures 0] --out [file join $out datasheet_layout.png] \
                 --title "Routed layout of the control logic, flow bench of $name"]
-            lappend text "![Routed layout of the control logic from the flow bench of $name](datasheet_layout.png)" ""
+            lappend text "!\[Routed layout of the control logic from the flow bench of $name\](datasheet_layout.png)" ""
         } else {
             lappend text "The layout plot is missing: the flow bench of $name left [llength $pictures] layout pictures in its run folder, not one." ""
         }

@@ -41,7 +41,7 @@ test spec-max-row {an upper bound gives bound minus value, negative and not met 
 
 test spec-worst {of several values at a corner the one nearest a bound is shown} -body {
     line_of [spec_table values.csv] bandwidth
-} -result {| bandwidth | 8.0 to 14.0 | MHz | 13.5 (worst of 3) | 0.5 | 11.2 | 2.8 | 11.5 | 2.5 | yes | model fitted to the schematic |}
+} -result {| bandwidth | 8.0 to 14.0 | MHz | 13.5 (worst) | 0.5 | 11.2 | 2.8 | 11.5 | 2.5 | yes | model fitted to the schematic |}
 
 test spec-one-corner {a stretch row at ss alone leaves tt and ff blank} -body {
     line_of [spec_table values.csv] {jitter_stretch (stretch)}

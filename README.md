@@ -72,7 +72,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
 | `make crossings` | The osc, pump and model benches at the five crossings of the specification's ranges, with a table of every row there (doc/notes/crossings.md) |
-| `make datasheet RUNNAME="..."` | Writes doc/datasheet.md and its plots from the signoff run in `RUN` (default build/signoff/eislock), which RUNNAME names, outside CI |
+| `make datasheet RUNNAME="..."` | Writes doc/datasheet.md and its plots from the signoff run in `RUN` (default build/signoff/eislock), which RUNNAME names, outside CI. `OSC_RUN` and `LOOP_RUN` with `OSC_RUNNAME` and `LOOP_RUNNAME` take those benches' plots from another run |
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
 
