@@ -144,6 +144,17 @@ test registers-moved {a register at another address in the RTL fails} -body {
     datasheet::register_table [file join $cases registers.md] [file join $cases registers_moved.sv]
 } -returnCodes error -match glob -result {*puts BAND at address 1*}
 
+# LOGIC FLOW
+
+test flow-known {the routed layout's figures from the flow bench's one run} -body {
+    set table [datasheet::flow_table [run_folder flow {flow tt flow.log}]]
+    list [line_of $table {Worst hold slack (ns)}] [line_of $table {Cell area (µm²)}] [line_of $table {Power at tt (mW)}]
+} -result {{| Worst hold slack (ns) | 0.021 |} {| Cell area (µm²) | 98.77 |} {| Power at tt (mW) | 0.04321 |}}
+
+test flow-cut {a figure the flow bench did not print fails} -body {
+    datasheet::flow_table [run_folder flow {flow tt flow_cut.log}]
+} -returnCodes error -match glob -result {*prints area_um2 0 times, not once}
+
 # DOCUMENT
 
 test section-missing {a heading that is not there fails} -body {
