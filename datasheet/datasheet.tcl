@@ -377,7 +377,7 @@ proc datasheet::power_table {loop_run} {
         if {[lsearch -exact $pairs power_held_mw] < 0} {
             continue
         }
-        dict set found $corner $pairs
+        dict set found $corner [list $path $pairs]
         append header " $corner (mW) |"
         append rule "---|"
     }
@@ -387,15 +387,17 @@ proc datasheet::power_table {loop_run} {
     set lines [list $header $rule]
     dict for {block label} $blocks {
         set line "| $label |"
-        dict for {corner pairs} $found {
-            append line " [format %.4f [figure $pairs power_held_${block}_mw $corner]] |"
+        dict for {corner given} $found {
+            lassign $given path pairs
+            append line " [format %.4f [figure $pairs power_held_${block}_mw $path]] |"
         }
         lappend lines $line
     }
     foreach {name label} {power_held_mw {Held loop, all blocks and repeater} power_mw {Locked loop, all blocks and repeater}} {
         set line "| $label |"
-        dict for {corner pairs} $found {
-            append line " [format %.3f [figure $pairs $name $corner]] |"
+        dict for {corner given} $found {
+            lassign $given path pairs
+            append line " [format %.3f [figure $pairs $name $path]] |"
         }
         lappend lines $line
     }
@@ -550,6 +552,10 @@ proc datasheet::generate {options} {
     set doc [file join $out datasheet.md]
     if {![file isdirectory $run]} {
         error "no signoff run at $run"
+    }
+    # A plot that this run cannot make must not stay behind from an earlier one.
+    foreach plot {datasheet_noise datasheet_lock datasheet_tuning datasheet_layout} {
+        file delete [file join $out $plot.png]
     }
     # The plots' runs, the signoff run unless -from names another
     set plot_runs [dict create osc [list $run $name] loop [list $run $name]]

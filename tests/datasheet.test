@@ -122,6 +122,10 @@ test power-known {block figures of the corners that printed them, no other corne
     list [lindex [split $table \n] 0] [line_of $table {Ring oscillator}] [line_of $table {Locked loop, all blocks and repeater}]
 } -result {{| Block | tt (mW) |} {| Ring oscillator | 5.0364 |} {| Locked loop, all blocks and repeater | 5.672 |}}
 
+test power-cut {a corner that printed some block figures and not all fails} -body {
+    datasheet::power_table [run_folder power {loop tt loop.log loop ff loop_cut.log}]
+} -returnCodes error -match glob -result {*ff/command.log prints power_held_cp_mw 0 times, not once}
+
 test power-none {a run without block figures gives no table} -body {
     datasheet::power_table [run_folder power {loop tt model.log}]
 } -result {}
