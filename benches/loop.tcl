@@ -303,8 +303,9 @@ if {$acquisition} {
 # source in the supply of each block, and is averaged over its last feedback periods. A run
 # of its own keeps the loop's figures as they are, since the extra sources move the solution
 # within the solver's tolerances. The detector is held and the reference is still, so the
-# detector's share in lock is not in these figures.
-if {!$acquisition} {
+# detector's share in lock is not in these figures. It runs at tt alone, where the power row
+# sits, to keep the longer loop jobs of the other corners as they are.
+if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
     set in [open [ngspice::cell eislock_pll.spice]]
     lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
     close $in

@@ -375,6 +375,10 @@ proc datasheet::power_table {loop_run} {
         }
         set pairs [printed $path]
         if {[lsearch -exact $pairs power_held_mw] < 0} {
+            # The loop bench runs the held loop with sensed supplies at tt alone.
+            if {$corner eq "tt"} {
+                error "$path holds no power_held_mw, so the power by block is missing"
+            }
             continue
         }
         dict set found $corner [list $path $pairs]

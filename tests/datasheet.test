@@ -126,9 +126,9 @@ test power-cut {a corner that printed some block figures and not all fails} -bod
     datasheet::power_table [run_folder power {loop tt loop.log loop ff loop_cut.log}]
 } -returnCodes error -match glob -result {*ff/command.log prints power_held_cp_mw 0 times, not once}
 
-test power-none {a run without block figures gives no table} -body {
+test power-none {a tt loop log without block figures fails} -body {
     datasheet::power_table [run_folder power {loop tt model.log}]
-} -result {}
+} -returnCodes error -match glob -result {*tt/command.log holds no power_held_mw*}
 
 # PINS AND REGISTERS
 
