@@ -3,8 +3,10 @@
 # CLOCKS
 set period 2500
 create_clock -name clk -period $period [get_ports clk]
-# fb is the loop's divided clock at the reference rate
-create_clock -name fb -period $period [get_ports fb]
+# fb runs at the reference rate once locked, but a count window sees up to 1.79 GHz
+# (band 0 at the high preset level, fast devices at 0.735 V and 125 C, N = 10) and the
+# ring's ceiling with vctrl at the rail gives 2.04 GHz. We time fb 9% past the ceiling.
+create_clock -name fb -period 450 [get_ports fb]
 
 # Setup takes 20 ps of reference period jitter and 30 ps for skew that the placement
 # estimate misses. Hold takes the skew margin alone, as one edge launches and captures.

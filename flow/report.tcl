@@ -30,8 +30,6 @@ foreach instance [$block getInsts] {
 }
 
 # REPORT
-# The power is at 400 MHz on both clocks with OpenSTA's input activity of 0.1.
-set_power_activity -input -activity 0.1
 set out [open $figures w]
 puts $out "eislock figures"
 close $out
@@ -47,6 +45,15 @@ foreach corner {slow fast} {
     report_checks -path_delay max -scenes $corner -format full -digits 3 >> $figures
     report_checks -path_delay min -scenes $corner -format full -digits 3 >> $figures
 }
+
+# POWER
+# The power is at 400 MHz on both clocks with OpenSTA's input activity of 0.1. fb is
+# timed at its fastest count rate but runs at the reference rate once locked, so it is
+# set to 2500 ps here. The input activity takes its rate from the clocks when it is set,
+# so it is set after fb.
+create_clock -name fb -period 2500 [get_ports fb]
+set_propagated_clock [get_clocks fb]
+set_power_activity -input -activity 0.1
 set out [open $figures a]
 puts $out "corner typical"
 puts $out "cells $cells"

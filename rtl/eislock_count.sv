@@ -22,6 +22,7 @@ module eislock_count
   logic             fb_reset_meta;
   logic             fb_reset_n;
   logic [Width-1:0] fb_binary;
+  logic [Width-1:0] fb_next;
   logic [Width-1:0] fb_gray;
 
   always_ff @(posedge fb or negedge rst_n) begin
@@ -34,13 +35,44 @@ module eislock_count
     end
   end
 
+  // The counter runs in groups of four bits. A flag is registered on the edge where all
+  // bits below a group become ones, and the group steps on the next edge. No carry
+  // crosses a group within one fb cycle, so the counter keeps up with fb at the ring's
+  // ceiling.
+  localparam int unsigned Groups = (Width + 3) / 4;
+
+  logic [Groups-1:0] fb_step;
+
+  assign fb_step[0] = 1'b1;
+  for (genvar group = 1; group < Groups; group++) begin : step
+    localparam logic [4*group-1:0] BeforeStep = ~(4*group)'(1);
+    logic flag;
+
+    always_ff @(posedge fb or negedge fb_reset_n) begin
+      if (!fb_reset_n) begin
+        flag <= 1'b0;
+      end else begin
+        flag <= fb_binary[4*group-1:0] == BeforeStep;
+      end
+    end
+
+    assign fb_step[group] = flag;
+  end
+
+  for (genvar group = 0; group < Groups; group++) begin : increment
+    localparam int unsigned Low = 4 * group;
+    localparam int unsigned High = Low + 3 < Width ? Low + 3 : Width - 1;
+    assign fb_next[High:Low] = fb_binary[High:Low] + fb_step[group];
+  end
+
+  // fb_gray follows fb_binary one edge late, which no count difference sees.
   always_ff @(posedge fb or negedge fb_reset_n) begin
     if (!fb_reset_n) begin
       fb_binary <= '0;
       fb_gray   <= '0;
     end else begin
-      fb_binary <= fb_binary + 1'b1;
-      fb_gray   <= (fb_binary + 1'b1) ^ ((fb_binary + 1'b1) >> 1);
+      fb_binary <= fb_next;
+      fb_gray   <= fb_binary ^ (fb_binary >> 1);
     end
   end
 
