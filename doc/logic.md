@@ -79,7 +79,7 @@ The count windows start after the settle cycles and run over BandWindow or TrimW
 
 ## Clock crossing
 
-The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 5.1 times the reference at the ring's ceiling of 20.4 GHz, fast devices at 125 °C). The 12-bit counter covers the 1305 edges of a 256-cycle window at that ceiling. The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
+The fb edges are counted by a 12-bit binary counter in the fb domain, which also registers its Gray code one edge later. The counter runs in groups of four bits. A flag is registered on the edge where all bits below a group become ones, and the group steps on the next edge, so no carry crosses a group within one fb cycle. Two clk flops sample the Gray code, and the count is converted back to binary in the clk domain. Only one Gray bit changes per fb edge, so a sample taken during a change reads the old or the new count, including when fb runs faster than clk (up to about 5.1 times the reference at the ring's ceiling of 20.4 GHz, fast devices at 125 °C). The 12-bit counter covers the 1305 edges of a 256-cycle window at that ceiling. The layout times the counter at 450 ps, past that ceiling at N = 10 (Layout). The fb-domain counter leaves reset through its own two-flop synchroniser on fb. Counts are differences of the free-running value, so the counter is never cleared.
 
 ## Bench
 
@@ -128,7 +128,7 @@ The logic goes from RTL to a routed layout on ASAP7 through the stock OpenROAD f
 |---|---|---|
 | Synthesis libraries | CORNER = WC | setup binds at the slow corner |
 | Timing corners | CORNERS = slow fast, SS at 0.63 V and 100 °C and FF at 0.77 V and 0 °C | the stock flow repairs only the corners it is given |
-| Clocks | clk and fb at 2500 ps, asynchronous groups | fb runs at the reference rate and reaches clk only through the Gray crossing and its own reset synchroniser |
+| Clocks | clk at 2500 ps, fb at 450 ps, asynchronous groups | fb runs at the reference rate once locked, but a count window sees it faster. See below. fb reaches clk only through the Gray crossing and its own reset synchroniser |
 | Uncertainty | 50 ps setup, 30 ps hold | 20 ps of reference period jitter and 30 ps of skew margin. Hold takes the skew margin alone |
 | Ports | 1000 ps outside for inputs and outputs, 0 ps early, BUFx2 drive, 4 fF load | counted from the mean clock arrival at our registers once the tree is built |
 | Derate | 0.95 early, 1.05 late | the specification's 5% |
@@ -137,28 +137,36 @@ The logic goes from RTL to a routed layout on ASAP7 through the stock OpenROAD f
 
 The kit's libraries stop at 0 °C and 100 °C, so the logic is not timed at the specification's −40 °C and 125 °C.
 
-flow/report.tcl reads the final database with the flow's parasitics and our SDC, and writes the worst path of each path group at the slow and fast corners and the cells, area and power at the typical libraries (TT, 0.7 V, 25 °C). Setup slack includes recovery and hold slack includes removal. Fill, decap and tap cells are not counted. Power is at 400 MHz on both clocks with an input activity of 0.1. The route violations are the detailed router's last count, which must agree with the entries of its report.
+We time fb past the fastest rate any count can see:
+
+- The band search counts at the middle preset level and the trim at the low and high levels, on any band when BAND is overridden. The high level is at most 0.4483 V (ff) and stays below 0.45 V at every crossing (Preset level and slew, in the design notes).
+- Band 0 at 0.45 V gives 11.16 GHz at tt, 9.62 at ss and 13.92 at ff (osc bench), and 17.86 GHz at the fastest crossing, fast devices at 0.735 V and 125 °C with passives at 0.8 (Crossings of the specification's ranges, in the design notes). At N = 10 a count window sees at most 1.79 GHz.
+- The lock detector counts with the loop closed, where vctrl can reach the rail. The ring's ceiling there is 20.39 GHz, so fb reaches 2.04 GHz (490 ps).
+- 450 ps (2.22 GHz) lies 9% past the ceiling and 24% past the fastest count window, so every rate the ring can make is timed.
+- The fastest fb comes with fast devices, where the counter is fastest too, so timing it at the slow libraries adds margin.
+
+flow/report.tcl reads the final database with the flow's parasitics and our SDC, and writes the worst path of each path group at the slow and fast corners and the cells, area and power at the typical libraries (TT, 0.7 V, 25 °C). Setup slack includes recovery and hold slack includes removal. Fill, decap and tap cells are not counted. Power is at 400 MHz on both clocks, the locked rate, with an input activity of 0.1, so the script sets fb to 2500 ps before the power. The route violations are the detailed router's last count, which must agree with the entries of its report.
 
 ## Layout results
 
-`signoff sim signoff/eislock.toml flow` at commit 3ef9b88 (routed layout, 3.5 minutes on 4 cores):
+`signoff sim signoff/eislock.toml flow` at commit 469e4ad (routed layout, 3.6 minutes on 4 cores):
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|
-| Setup slack (ns) | 0.1651 | 0.3175 | 0.1651 | ≥ 0 |
-| Hold slack (ns) | 0.0735 | 0.0165 | 0.0165 | ≥ 0 |
+| Setup slack (ns) | 0.0522 | 0.2418 | 0.0522 | ≥ 0 |
+| Hold slack (ns) | 0.0744 | 0.0168 | 0.0168 | ≥ 0 |
 | Route violations | | | 0 | 0 |
 
 | Figure at tt | Value |
 |---|---|
-| Cells | 2418 |
-| Cell area (µm²) | 295.36 |
-| Power (mW) | 0.222 |
+| Cells | 2378 |
+| Cell area (µm²) | 290.06 |
+| Power (mW) | 0.217 |
 
-The worst setup path is the combinational register read from reg_addr to reg_rdata. The worst hold path lies in the clk domain at the fast corner. The fb counter's worst path leaves 1.69 ns of the 2.5 ns period at slow and 2.10 ns at fast, so on this layout it counts edges up to about 1.2 GHz at slow and 2.5 GHz at fast.
+The worst setup path is the fb counter's, from the flag of the second group to bit 7, with 52 ps of the 450 ps period left at slow and 242 ps at fast. With the 50 ps uncertainty and the derate the counter keeps up with fb to about 2.5 GHz at slow and 4.8 GHz at fast. The register read from reg_addr to reg_rdata leaves 0.166 ns of the 2.5 ns period at slow. The worst hold path runs from reg_addr to band_register at the fast corner, and the fb reset's removal check is next with 0.0170 ns.
 
 ![Routed layout of eislock_ctrl, metals M2 to M7](logic_layout.png)
 
 The picture comes from flow/layout_png.py (`$PYTHON_EXE flow/layout_png.py GDS PNG [LYP]`), which draws the routing layers of the flow's GDS in KLayout with the platform's layer properties and colours of our own.
 
-The planted fault tests/faults/flow_slow_corner_only.patch gives the flow the slow corner alone, so hold is repaired only there. On a copy with it applied the bench gives hold_slack_ns = −0.0061 at fast, against 0.0165 without it.
+The planted fault tests/faults/flow_slow_corner_only.patch gives the flow the slow corner alone, so hold is repaired only there. On a copy of commit 469e4ad with it applied the bench gives hold_slack_ns = −0.0087 at fast, on the register path from reg_addr to bypass, against 0.0168 without it.
