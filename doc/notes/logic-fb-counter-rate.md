@@ -1,6 +1,6 @@
 # fb counter rate
 
-The layout flow first timed fb at the reference period, 2500 ps. The counter sees fb much faster than that. At N = 10 a trim count of band 0 at the high preset level reaches up to 1.79 GHz at fast devices, 0.735 V and 125 °C, and with the loop closed and vctrl at the rail the lock detector counts up to the ring's ceiling, 2.04 GHz. The routed layout at commit 3ef9b88 left the counter 0.81 ns of logic, so it kept up only to about 1.2 GHz at slow (flow bench, SS libraries).
+The layout flow first timed fb at the reference period, 2500 ps. The counter sees fb much faster than that. At N = 10 a trim count of band 0 at the high preset level reaches up to 1.79 GHz at fast devices, 0.735 V and 125 °C, and with the loop closed and vctrl at the rail the lock detector counts up to the ring's ceiling, 2.04 GHz. On the routed layout of commit 3ef9b88 the counter's worst path took 0.81 ns, so it kept up only to about 1.2 GHz at slow (flow bench, SS libraries).
 
 - Cause: the +1 of the counter was mapped to a ripple of eleven half adders, about 57 ps a bit at slow. Nothing in the SDC asked for more.
 - Fix: fb is timed at 450 ps, 9% past the ceiling. The counter now runs in groups of four bits, and a group steps on a flag registered one edge before, when all bits below it became ones. The Gray code is registered from the counter one edge late, which no count difference sees. The logic bench still gives failures = 0, cases = 26 and reset_unknowns = 0, and a 10000-edge Icarus run of the counter alone (a scratch bench, not kept) stepped by one on every edge with one Gray bit changing.
