@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of the widened ring and the four-high pump sinks. The osc, pump and loop figures come from the schematic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit fec1af6, which ended SIGNOFF PASS with 20 of 20 rows met and the four planted faults caught. The osc, pump and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -49,8 +49,12 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | | 1.62 (N = 10) | | ≤ 4 at ss |
 | Jitter by source at N = 10: feed, R1, pump, ring devices, reference (ps) | noise | | 1.16, 1.06, 0.28, 0.28, 0.07 | | |
 | Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −105.7, −104.6 | | |
+| Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.052 | | | ≥ 0 |
+| Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.017 | | | ≥ 0 |
+| Logic detailed-route violations | flow | 0 | | | 0 |
+| Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2378, 290.1, 0.217 | | | |
 
-The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). signoff/pending lists every open item with its reason: the three rows of the logic's layout flow and the layout fault. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
+The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
 
 ## Use
 
