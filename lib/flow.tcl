@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval flow {
     namespace export *
     # Corners of the flow and the library unit names we accept
@@ -6,13 +8,6 @@ namespace eval flow {
 }
 
 # NUMBERS
-proc flow::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$what is not a finite number: '$value'"
-    }
-    return [expr {double($value)}]
-}
-
 proc flow::count {value what} {
     if {![string is digit -strict $value]} {
         error "$what is not a count: '$value'"
@@ -29,7 +24,7 @@ proc flow::time_scale {value} {
     if {$size eq ""} {
         set size 1
     }
-    return [expr {[number $size "time unit"] * [dict get $time_units $unit]}]
+    return [expr {[measure::number $size "time unit"] * [dict get $time_units $unit]}]
 }
 
 # FIGURES OF THE ROUTED LAYOUT
@@ -74,7 +69,7 @@ proc flow::figures {text} {
                 }
                 dict set path corner $named
             } elseif {[regexp {^\s*(\S+)\s+slack \((MET|VIOLATED)\)$} $line -> value verdict]} {
-                set value [number $value "slack on line $number"]
+                set value [measure::number $value "slack on line $number"]
                 if {($verdict eq "MET") != ($value >= 0)} {
                     error "line $number: slack $value reads $verdict"
                 }
@@ -116,7 +111,7 @@ proc flow::figures {text} {
                 if {[regexp {^cells (\S+)$} $line -> value]} {
                     dict set figures cells [count $value "cells on line $number"]
                 } elseif {[regexp {^area_um2 (\S+)$} $line -> value]} {
-                    dict set figures area_um2 [number $value "area on line $number"]
+                    dict set figures area_um2 [measure::number $value "area on line $number"]
                 } elseif {[regexp {^Group\s+Internal\s+Switching\s+Leakage\s+Total$} $line]} {
                     set power_header 1
                 } elseif {[regexp {^\s+Power\s+Power\s+Power\s+Power \(Watts\)$} $line]} {
@@ -130,10 +125,10 @@ proc flow::figures {text} {
                         error "line $number: power in no known unit"
                     }
                     foreach value [list $internal $switching $leakage $total $share] {
-                        number $value "power on line $number"
+                        measure::number $value "power on line $number"
                     }
                     if {$group eq "Total"} {
-                        dict set figures power_mw [expr {[number $total "total power"] * 1e3}]
+                        dict set figures power_mw [expr {[measure::number $total "total power"] * 1e3}]
                     }
                 } elseif {[regexp {^\s+(\S+)%\s+(\S+)%\s+(\S+)%$} $line]} {
                 } elseif {$line eq "end"} {
