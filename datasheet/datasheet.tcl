@@ -28,18 +28,6 @@ proc datasheet::read_text {path} {
     return $text
 }
 
-# Figures that a bench printed, in order, as a list of name value pairs. Lines that are
-# not name = value are the bench's remarks and are passed over.
-proc datasheet::printed {path} {
-    set pairs {}
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
-            lappend pairs $name $value
-        }
-    }
-    return $pairs
-}
-
 # One printed figure as a number. It must be printed exactly once.
 proc datasheet::figure {pairs name path} {
     set found {}
@@ -267,7 +255,7 @@ proc datasheet::model_table {run} {
     }
     foreach corner $corners {
         set path [log $run model $corner]
-        set pairs [printed $path]
+        set pairs [sweep::printed_pairs $path]
         set records [records $pairs ndiv $names $path]
         foreach divide $divides {
             if {![dict exists $records $divide]} {
@@ -298,7 +286,7 @@ proc datasheet::model_table {run} {
 proc datasheet::noise_table {run} {
     variable divides
     set path [log $run noise ss]
-    set pairs [printed $path]
+    set pairs [sweep::printed_pairs $path]
     set worst [expr {int([figure $pairs jitter_worst_n $path])}]
     if {$worst ni $divides} {
         error "$path gives the worst N as $worst"
@@ -373,7 +361,7 @@ proc datasheet::power_table {loop_run} {
         if {![file readable $path]} {
             continue
         }
-        set pairs [printed $path]
+        set pairs [sweep::printed_pairs $path]
         if {[lsearch -exact $pairs power_held_mw] < 0} {
             # The loop bench runs the held loop with sensed supplies at tt alone.
             if {$corner eq "tt"} {
@@ -482,7 +470,7 @@ proc datasheet::register_table {logic rtl} {
 
 proc datasheet::flow_table {run} {
     set path [log $run flow]
-    set pairs [printed $path]
+    set pairs [sweep::printed_pairs $path]
     set lines {
         "| Figure | Value |"
         "|---|---|"
@@ -656,7 +644,7 @@ proc datasheet::generate {options} {
         lappend text "The table is missing: the loop bench of $loop_name printed no power by block. The locked total is the power row above." ""
     }
     if {[has_bench $run flow]} {
-        set flow_pairs [printed [log $run flow]]
+        set flow_pairs [sweep::printed_pairs [log $run flow]]
         lappend text "The control logic draws [format_value [figure $flow_pairs power_mw flow]] mW at tt in its routed layout, from the flow bench of $name." ""
     } else {
         lappend text "The control logic's power is missing: $name holds no flow bench, so the logic has no routed layout in it." ""

@@ -176,20 +176,26 @@ proc sweep::command_log {out bench {corner ""}} {
     return [lindex $found 0]
 }
 
-# Figures that a bench printed as "name = value" in its command log, as a dict.
-proc sweep::printed {path} {
+# Figures that a bench printed as "name = value" in its command log, in order, as a list
+# of name value pairs. Other lines are the bench's remarks and are passed over.
+proc sweep::printed_pairs {path} {
     if {![file readable $path]} {
         error "bench log $path cannot be read"
     }
     set in [open $path]
-    set figures {}
+    set pairs {}
     foreach line [split [read $in] \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
+            lappend pairs $name $value
         }
     }
     close $in
-    return $figures
+    return $pairs
+}
+
+# The same figures as a dict, the last printed value of each name
+proc sweep::printed {path} {
+    return [dict create {*}[printed_pairs $path]]
 }
 
 # RUNS
