@@ -149,10 +149,7 @@ foreach supply $supplies {
                     lappend results $result
                     lappend supply_results($supply) $result
                 }
-                set worst [lindex $here 0]
-                foreach result [lrange $here 1 end] {
-                    set worst [drift::worse $worst $result]
-                }
+                set worst [drift::worst $here]
                 lappend cases $worst
                 set faults [drift::faults $worst]
                 set verdict [expr {[llength $faults] ? "fail, [join $faults {, }]" : "holds"}]

@@ -210,6 +210,18 @@ proc drift::worse {first second} {
     return $first
 }
 
+# The worst of the results of one case, whatever their order.
+proc drift::worst {results} {
+    if {[llength $results] == 0} {
+        error "a case needs at least one result"
+    }
+    set worst [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        set worst [worse $worst $result]
+    }
+    return $worst
+}
+
 # Figures over cases: the least margin (mV), the least and largest bandwidth (Hz), the
 # least phase margin (degrees), and the count of cases and of failed cases.
 proc drift::summary {cases} {

@@ -202,6 +202,17 @@ test worse-outside {of two failing results the one further outside is worse, in 
     list [dict get [drift::worse $below $above] vlock] [dict get [drift::worse $above $below] vlock]
 } -result {0.21 0.21}
 
+test worst-tie {of the two bands of a tie the worse is judged, whichever comes first} -body {
+    set lower [dict merge [result 0.41] {band 5}]
+    set upper [dict merge [result 0.26] {band 6}]
+    list [dict get [drift::worst [list $lower $upper]] band] [dict get [drift::worst [list $upper $lower]] band] \
+        [dict get [drift::worst [list $lower]] band]
+} -result {6 6 5}
+
+test worst-empty {a case without results fails} -body {
+    drift::worst {}
+} -returnCodes error -match glob -result {*at least one result*}
+
 test summary-known {the extremes and counts over cases, in both orders} -body {
     set first [result 0.30 9e6 62]
     set second [result 0.44 13e6 58]
