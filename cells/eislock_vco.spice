@@ -1,65 +1,82 @@
 .subckt eislock_vco vctrl band3 band2 band1 band0 vco vdd vss
 
 * VOLTAGE TO CURRENT
-* Rfixed sets a floor current under the Nvin branch, so each band spans about 40% of its centre
-* over 0.25 to 0.45 V at tt instead of the whole range. The share left to Nvin keeps the spans
-* at 28% hot and 55% cold, inside the pump trim's reach.
-Nvin mirror_gate vctrl degen vss nmos_lvt nfin=5000                $ weak inversion, gm*Rdegen above 2 at 0.25 V
-Rdegen degen vss {340*rscale}
-Rfixed mirror_gate vss {1200*rscale}
+* The amplifier holds sense at vctrl less a small offset, so the reference current is set by
+* ideal resistors and not by a gate-source voltage. Ninb has 8 times the fins of Nina, which
+* offsets sense by n kT/q ln 8 (about 70 mV at 25 C). That offset rises with temperature and
+* takes back the ring's own speed-up at a fixed current.
+Nina amp_out vctrl tail vss nmos_lvt nfin=600                      $ weak inversion, tail above 30 mV at 0.25 V
+Ninb amp_diode sense tail vss nmos_lvt nfin=4800                   $ 8x Nina, offset rises with temperature
+Npa amp_out amp_diode vdd vdd pmos_lvt nfin=100                    $ density near Npref's, low systematic offset
+Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=100                  $ matches Npa
+Rtail tail vss {500*rscale}                                        $ 60 to 600 uA, amp_out settles in 1 ns at start
+Npref sense amp_out vdd vdd pmos_lvt nfin=1600                     $ 1:4 reference, low sense resistance keeps its pole high
+Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
 
-* RING FEED MIRROR
-* Each side is two devices in series in place of a longer gate, for lower flicker noise
-Npref1 ref_mid mirror_gate vdd vdd pmos_lvt nfin=800               $ 1:8 reference, 0.6 to 1.05 mA
-Npref2 mirror_gate mirror_gate ref_mid vdd pmos_lvt nfin=800       $ low vsg keeps Nvin saturated at ss
-Npout1 out_mid mirror_gate vdd vdd pmos_lvt nfin=6400              $ 4.7 to 8.4 mA into the ring
-Npout2 ring_feed mirror_gate out_mid vdd pmos_lvt nfin=6400        $ saturated with 0.22 V at ss
+* BAND CURRENT
+* Each band bit also takes a binary share of the reference conductance away, so the band steps
+* shrink less towards band 0 than with the bank alone. Band 15 keeps 70% of band 0's current.
+Rbase sense vss {390*rscale}
+R0 sense dac0 {13.65k*rscale}
+R1 sense dac1 {6.825k*rscale}
+R2 sense dac2 {3.4125k*rscale}
+R3 sense dac3 {1.70625k*rscale}
+Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=150                         $ under 1% of its resistor
+Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=300                         $ scaled with its conductance
+Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=600                         $ scaled with its conductance
+Nsw3 dac3 bandn3 vss vss nmos_lvt nfin=1200                        $ scaled with its conductance
+Ninvp0 bandn0 band0 vdd vdd pmos_lvt nfin=2
+Ninvn0 bandn0 band0 vss vss nmos_lvt nfin=2
+Ninvp1 bandn1 band1 vdd vdd pmos_lvt nfin=2
+Ninvn1 bandn1 band1 vss vss nmos_lvt nfin=2
+Ninvp2 bandn2 band2 vdd vdd pmos_lvt nfin=2
+Ninvn2 bandn2 band2 vss vss nmos_lvt nfin=2
+Ninvp3 bandn3 band3 vdd vdd pmos_lvt nfin=2
+Ninvn3 bandn3 band3 vss vss nmos_lvt nfin=2
 
 * THREE-STAGE RING
-Nringp1 ring2 ring1 ring_feed vdd pmos_lvt nfin=2400               $ ring_feed 0.34 to 0.39 V
-Nringn1 ring2 ring1 vss vss nmos_lvt nfin=2400                     $ matches pmos, symmetric edges
-Nringp2 ring3 ring2 ring_feed vdd pmos_lvt nfin=2400               $ ring_feed 0.34 to 0.39 V
-Nringn2 ring3 ring2 vss vss nmos_lvt nfin=2400                     $ matches pmos, symmetric edges
-Nringp3 ring1 ring3 ring_feed vdd pmos_lvt nfin=2400               $ ring_feed 0.34 to 0.39 V
-Nringn3 ring1 ring3 vss vss nmos_lvt nfin=2400                     $ matches pmos, symmetric edges
+Nringp1 ring2 ring1 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn1 ring2 ring1 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
+Nringp2 ring3 ring2 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn2 ring3 ring2 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
+Nringp3 ring1 ring3 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn3 ring1 ring3 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
 
 * FIXED NODE CAPACITANCE
-* With the ring devices this sets the band 0 capacitance, and so the 21% top step at tt against
-* Cbank_0. Band 0 reaches 7.3 GHz at 0.45 V with slow devices at -40 C.
-Cfix1 ring1 vss {320f*cscale}
-Cfix2 ring2 vss {320f*cscale}
-Cfix3 ring3 vss {320f*cscale}
+* With the ring devices this sets the band 0 capacitance, and so the top step against Cbank_0
+Cfix1 ring1 vss {200f*cscale}
+Cfix2 ring2 vss {200f*cscale}
+Cfix3 ring3 vss {200f*cscale}
 
 * BAND BANK ON RING1
-* The unit keeps band 15 at 0.25 V down at 3.5 GHz with fast devices at 125 C, where the ring
-* runs fastest for a given control.
-Cbank1_0 ring1 bank1_0 {150f*1*cscale}
-Nsw1_0 bank1_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 7 ps with its capacitor
-Cbank1_1 ring1 bank1_1 {150f*2*cscale}
+* With the band current the unit sets band 15 near 0.3 of band 0
+Cbank1_0 ring1 bank1_0 {38f*1*cscale}
+Nsw1_0 bank1_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank1_1 ring1 bank1_1 {38f*2*cscale}
 Nsw1_1 bank1_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
-Cbank1_2 ring1 bank1_2 {150f*4*cscale}
+Cbank1_2 ring1 bank1_2 {38f*4*cscale}
 Nsw1_2 bank1_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank1_3 ring1 bank1_3 {150f*8*cscale}
+Cbank1_3 ring1 bank1_3 {38f*8*cscale}
 Nsw1_3 bank1_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * BAND BANK ON RING2
-Cbank2_0 ring2 bank2_0 {150f*1*cscale}
-Nsw2_0 bank2_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 7 ps with its capacitor
-Cbank2_1 ring2 bank2_1 {150f*2*cscale}
+Cbank2_0 ring2 bank2_0 {38f*1*cscale}
+Nsw2_0 bank2_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank2_1 ring2 bank2_1 {38f*2*cscale}
 Nsw2_1 bank2_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
-Cbank2_2 ring2 bank2_2 {150f*4*cscale}
+Cbank2_2 ring2 bank2_2 {38f*4*cscale}
 Nsw2_2 bank2_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank2_3 ring2 bank2_3 {150f*8*cscale}
+Cbank2_3 ring2 bank2_3 {38f*8*cscale}
 Nsw2_3 bank2_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * BAND BANK ON RING3
-Cbank3_0 ring3 bank3_0 {150f*1*cscale}
-Nsw3_0 bank3_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 7 ps with its capacitor
-Cbank3_1 ring3 bank3_1 {150f*2*cscale}
+Cbank3_0 ring3 bank3_0 {38f*1*cscale}
+Nsw3_0 bank3_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank3_1 ring3 bank3_1 {38f*2*cscale}
 Nsw3_1 bank3_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
-Cbank3_2 ring3 bank3_2 {150f*4*cscale}
+Cbank3_2 ring3 bank3_2 {38f*4*cscale}
 Nsw3_2 bank3_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank3_3 ring3 bank3_3 {150f*8*cscale}
+Cbank3_3 ring3 bank3_3 {38f*8*cscale}
 Nsw3_3 bank3_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * LEVEL RESTORER
@@ -73,10 +90,18 @@ Nrestp2 vco restore_mid vdd vdd pmos_lvt nfin=10                   $ 5:4 trip po
 Nrestn2 vco restore_mid vss vss nmos_lvt nfin=8                    $ drives divider and buffer inputs
 
 * WIRE LOAD
-Cw_mirror_gate mirror_gate vss {cwire}
-Cw_degen degen vss {cwire}
-Cw_ref_mid ref_mid vss {cwire}
-Cw_out_mid out_mid vss {cwire}
+Cw_amp_out amp_out vss {cwire}
+Cw_amp_diode amp_diode vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_sense sense vss {cwire}
+Cw_dac0 dac0 vss {cwire}
+Cw_dac1 dac1 vss {cwire}
+Cw_dac2 dac2 vss {cwire}
+Cw_dac3 dac3 vss {cwire}
+Cw_bandn0 bandn0 vss {cwire}
+Cw_bandn1 bandn1 vss {cwire}
+Cw_bandn2 bandn2 vss {cwire}
+Cw_bandn3 bandn3 vss {cwire}
 Cw_ring_feed ring_feed vss {cwire}
 Cw_ring1 ring1 vss {cwire}
 Cw_ring2 ring2 vss {cwire}
