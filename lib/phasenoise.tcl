@@ -5,8 +5,9 @@ namespace eval phasenoise {
     variable cell eislock_vco
     # Ring nodes brought out of the cell, ring_feed last
     variable nodes {ring1 ring2 ring3 ring_feed}
-    # Nodes that end the feed when it is traced from vctrl
-    variable feed_ends {ring_feed vdd vss}
+    # Nodes that end the feed when it is traced from vctrl. The band pins reach both the
+    # converter's branches and the bank, so they end it too.
+    variable feed_ends {ring_feed vdd vss band3 band2 band1 band0}
     # Start-up before the first kick, and the pilot's run after it
     variable settle 1.5e-9
     variable tail 1.0e-9

@@ -44,6 +44,11 @@ test part-feed {the feed is traced from vctrl and stops at ring_feed} -body {
     lmap element [phasenoise::part $ports $elements feed] {lindex $element 0}
 } -result {Nvin Rdegen Npref Npout}
 
+test part-feed-bands {a band-driven branch joins the feed, but the band pin ends it before the bank} -body {
+    lassign [phasenoise::elements [read_case phasenoise_banded.spice] eislock_vco] ports elements
+    lmap element [phasenoise::part $ports $elements feed] {lindex $element 0}
+} -result {Nin Npout Rbranch Nbranch Ninvp Ninvn}
+
 test part-ring {the ring part holds everything the feed does not} -body {
     lassign [phasenoise::elements [read_case phasenoise_cell.spice] eislock_vco] ports elements
     list [llength [phasenoise::part $ports $elements ring]] [llength [phasenoise::part $ports $elements all]]
