@@ -6,7 +6,7 @@ CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 
-.PHONY: loop model budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
+.PHONY: loop model drift budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
@@ -15,6 +15,10 @@ loop: arguments
 
 model: corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Band and trim chosen at -40, 25 and 125 C, lock points at each temperature, both supply ends
+drift: corner
+	signoff sim $(CONFIG) drift --corner $(CORNER)
 
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -110,15 +110,15 @@ In every case hold must be high on every clk edge where preset is high, and rese
 
 | Corner | N = 10 band, trim | N = 12 | N = 14 | N = 16 | Cycles from reset to locked |
 |---|---|---|---|---|---|
-| tt | 6, 13 | 4, 12 | 3, 12 | 2, 12 | 1303 to 1304 |
-| ss | 4, 17 | 3, 17 | 2, 18 | 1, 18 | 1303 to 1304 |
-| ff | 10, 9 | 7, 8 | 6, 10 | 4, 8 | 1303 to 1304 |
+| tt | 9, 5 | 7, 6 | 5, 6 | 4, 7 | 1303 to 1304 |
+| ss | 5, 8 | 3, 8 | 1, 7 | 1, 10 | 1303 to 1304 |
+| ff | 15, 3 | 13, 4 | 11, 5 | 9, 5 | 1303 to 1304 |
 
-Every trim code lies well inside 0 to 31, since the ring's hot bands span 28% or more (Oscillator range over temperature, in the design notes).
+Every trim code lies inside 0 to 31. The lowest is 3 at ff and N = 10, where the band spans 59% of its centre (Oscillator drift after calibration, in the design notes).
 
 The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
 
-The planted fault tests/faults/logic_no_neighbour.patch ends the search after the four binary steps. On a copy with it applied the bench gives failures = 11, among them band_edge_nearer_slower.
+The planted fault tests/faults/logic_no_neighbour.patch ends the search after the four binary steps. On a copy with it applied the bench gives failures = 13 on the present plant tables.
 
 ## Layout
 
