@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. Their repairs are not built yet, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. DR-22's repair is built. The repairs of DR-23 to DR-27 are not, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +142,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR-22
      - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
      - blocks release
-     - A converter whose current at a given control is nearly flat with temperature, or a slow centring path that holds the control near the middle. The total range and Kvco then shrink.
-     - drift bench at tt, ss and ff and both supply ends, every N calibrated at −40, 25 and 125 °C
-     - Open. The drift bench is not built and no row holds the drift yet. The cause is recorded in doc/notes/vco-range-temperature.md.
+     - An amplifier holds vctrl, less a small offset proportional to absolute temperature, across ideal resistors, so the converter's current at a given control no longer follows a gate-source voltage. The offset (Ninb with 8 times Nina's fins) and ring devices of 700 fins take out the ring's own drift at a fixed current, which was 13 to 24% and not 3%. The band bits also switch binary shares of the converter's conductance, so the band steps near the targets are 8 to 13% and the total range shrinks. Spans are 50 to 60% of the centre, and Kvco near 6.4 GHz rises by 18 to 43% (doc/notes/vco-temperature-drift.md).
+     - drift bench (rows temperature_drift, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin) at tt, ss and ff and both supply ends, every N calibrated at −40, 25 and 125 °C
+     - Met. CIRUN_DR22
    * - DR-23
      - The lock detector re-bases its count on every miss, so any steady frequency error under 0.78% reaches 256 cycles within ±1 and asserts locked. The cold_start row reads the sequencer's schedule (3.255 µs at every corner and N), not the loop's settling.
      - false lock

@@ -13,8 +13,10 @@ namespace eval phasenoise {
     variable tail 1.0e-9
     # Time steps a cycle
     variable steps 200
-    # Cycles from one kick to the next, and from a kick to the crossing that gives its shift
-    variable spacing 3
+    # Cycles from one kick to the next, and from a kick to the crossing that gives its shift.
+    # Three cycles apart, the kick responses of the amplifier-fed converter still moved by 6%
+    # of their peak before the next kick (ss, N = 10), over the 5% limit.
+    variable spacing 5
     variable delay 1.8
     # Kick charge as a share of ring1's capacitance times its swing, and the kick's width
     variable share 0.01

@@ -72,6 +72,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N and prints band, trim, loop values, lock time, bandwidth and phase margin |
 | `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
 | `make loop CORNER=tt N=16 FSTEP=3` | Closes the transistor loop 3% above N·fref with no phase step, a recorded acquisition run outside CI |
+| `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
@@ -88,9 +89,9 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 |---|---|
 | cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, and the top eislock_pll |
 | rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet and the package eislock_pkg (doc/logic.md) |
-| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
+| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, drift.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
 | flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the noise sources (phasenoise.tcl, noisesources.tcl) and the sweep tables (sweep.tcl) |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the drift cases (drift.tcl), the noise sources (phasenoise.tcl, noisesources.tcl) and the sweep tables (sweep.tcl) |
 | sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings` |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -91,3 +91,7 @@ The wider cold spans lower the codes. From the osc bench slopes and the preset l
 ## Hazard in the short sweep runs
 
 The sweep's 4 ns runs read a slow band high, because the first periods after the supply ramp are short. For band 15 at 0.25 V, slow and cold, a 12 ns design-deck run settles at a 1.223 ns period (0.818 GHz). The 4 ns bench run reads 1.044 GHz. The old cell read 1.209 GHz in 4 ns and 1.201 GHz in 12 ns. This affects only the slow bands at slow corners, far from the 4.0 GHz row.
+
+## Later
+
+The ring's own drift was later measured apart from the converter. With the converter's current held flat, the ring at a fixed current ran 13% faster in band 0 and 24% faster in band 15 from −40 to 125 °C, not 3%. The probe above held the reference current, so it did not separate the ring. The converter was then replaced (Oscillator drift after calibration, in these notes).

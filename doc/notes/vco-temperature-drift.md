@@ -1,0 +1,62 @@
+# Oscillator drift after calibration
+
+The loop calibrates its band and trim once, and the die may then move across −40 to 125 °C. The oscillator must therefore give nearly the same frequency at a given band and control at every temperature. The old converter did not: its input device ran in weak inversion, and its current at a given control rose 41 to 46% over the range (doc/notes/vco-range-temperature.md). At tt, band 2 at 0.25 V ran at 4.07, 5.08 and 6.93 GHz at −40, 25 and 125 °C, and a part calibrated cold needed 0.139 V once hot.
+
+## Choice
+
+We force the control across ideal resistors with a local loop, so the converter's current no longer depends on a gate-source voltage. The other way, a slow centring path that pulls the control back to the middle, keeps the drifting converter and adds a second loop whose own range must cover the whole 45% drift. It also leaves the loop's gain moving with temperature. The forced resistor removes the cause and adds six devices.
+
+## Converter
+
+- A five-device amplifier (Nina, Ninb, Npa, Npb, Rtail) drives the common gate amp_out of the 1:4 reference Npref and the ring feed Npout. Npref's drain, sense, carries the resistors to ground, and the amplifier holds sense at vctrl.
+- The resistors are a base resistor and four binary branches, one for each band bit, switched off by that bit. Band 15 keeps 70% of band 0's current. With the current steps the bank's unit falls from 150 to 38 fF, and the band steps near the targets are 8 to 13% instead of 20%.
+- Rtail feeds the pair from the control itself, so there is no bias to start. At 0.25 V and −40 °C its tail still sits 30 mV above ground.
+
+## The ring's own drift
+
+With a converter flat to 0.1% (6.355, 6.356 and 6.358 mA at −40, 25 and 125 °C, tt, 0.35 V, ring_feed held at 0.36 V), the ring at a fixed current still ran 13% faster from −40 to 125 °C in band 0 and 24% faster in band 15 (design deck, schematic, ring devices of 2400 fins). The old note's 3% came from a probe that held the reference current fixed and did not separate the ring. The ring's feed voltage falls with temperature at a fixed current, by about 40 mV in band 0, and more steeply at the lower currents of the slow bands.
+
+We took the drift out in two steps.
+
+- Ring devices of 700 fins instead of 2400 run the inverters nearer their zero-temperature-coefficient density. The fixed capacitor falls from 320 to 200 fF to keep the frequency.
+- Ninb has 8 times the fins of Nina, so sense sits below vctrl by n kT/q ln 8, about 70 mV at 25 °C. The offset is proportional to absolute temperature and takes about 4% of current back from −40 to 125 °C. It also widens each band's span to 54 to 60%.
+
+## Start-up and stability
+
+A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp, and the 2.5 ns sweep of the model bench read the band 1.6% low, so the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing, and the 2.5 ns and 10 ns runs agree within 0.7% there.
+
+## Results
+
+Design deck, schematic, at each corner's own supply and passives, 4 ns runs read after 1.5 ns. Frequency in GHz at 0.35 V.
+
+| Corner | Band | −40 °C | 25 °C | 125 °C |
+|---|---|---|---|---|
+| tt | 0 | 9.640 | 9.564 | 9.592 |
+| tt | 7 | 4.753 | 4.756 | 4.849 |
+| tt | 15 | 2.694 | 2.714 | 2.810 |
+| ss | 0 | 7.198 | 7.103 | 7.082 |
+| ss | 7 | 3.398 | 3.382 | 3.425 |
+| ss | 15 | 1.886 | 1.893 | 1.946 |
+| ff | 0 | 13.307 | 13.230 | 13.285 |
+| ff | 7 | 6.967 | 6.987 | 7.138 |
+| ff | 15 | 4.053 | 4.092 | 4.251 |
+
+- From −40 to 125 °C a band now moves by −3.4 to +8.2% at 0.27 to 0.43 V. The largest moves are at the slow bands and the low control, where the ring's current is least. In mV at the band's own slope that is at most 23 mV (ff, band 15, 0.27 V) and at most 16 mV at 0.35 V.
+- The drift bench judges the same thing at every N, both supply ends and the three calibration temperatures. With this cell (`signoff sim signoff/eislock.toml drift --corner C` on commit 1b58676, schematic, bandwidth and phase margin from the loop equations) every one of the 72 cases at each corner holds.
+
+| Corner | drift_margin_mv | Bandwidth at drifted lock points (MHz) | Least phase margin (deg) | Bench time (s) |
+|---|---|---|---|---|
+| tt | 60.5 | 10.08 to 11.88 | 65.9 | 284 |
+| ss | 59.4 | 9.77 to 12.53 | 67.1 | 275 |
+| ff | 58.7 | 10.68 to 12.57 | 60.9 | 347 |
+
+- Every lock point lies between 0.309 and 0.391 V. The least margins are at 0.665 V: ss, N = 16 in band 0 (0.309 V at −40 °C, whatever the calibration temperature), and ff, N = 12 in band 11 (0.309 V at 125 °C after a cold or warm calibration).
+- The old cell gave −145.1, −144.8 and −138.4 mV on the same bench, with 40, 36 and 38 of 72 cases failing.
+
+## Band budget
+
+Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. At tt band 0, the top step of 13% is 23 mV at that band's slope of 2.8 /V, a count of 64 is 1.56% or 5.6 mV, and the drift is at most 16 mV near the middle. That is 45 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes.
+
+## Other effects
+
+BAND_EFFECTS
