@@ -255,7 +255,7 @@ proc drift::summary {cases} {
 # slow band does not send the whole batch to the long run.
 proc drift::sweep {dir name points} {
     set vdd [ngspice::env SIGNOFF_VDD]
-    set stop 2.5e-9
+    set stop $oscillator::short
     set folder [ngspice::run $dir $name [oscillator::deck $points $vdd $stop 2p]]
     set result {}
     set slow {}

@@ -472,11 +472,11 @@ proc model::step {dir name params} {
 # BLOCK MEASUREMENTS
 
 # Band frequencies at {band vctrl} points, from the oscillator bench cut to
-# 2.5 ns at a 2 ps step limit, which reads each band within about 0.1% for a third of the time.
+# 3.5 ns at a 2 ps step limit, which reads each band within about 0.1% in under half the time.
 # A band under about 1.3 GHz shows fewer than three edges after the settling time in the
 # short run, as at slow devices and -40 C, so then the sweep is run again at full length.
 proc model::sweep {dir name points} {
-    if {[catch {oscillator::sweep $dir $name $points 2.5e-9 2p} result options]} {
+    if {[catch {oscillator::sweep $dir $name $points $oscillator::short 2p} result options]} {
         if {![string match "frequency needs at least three edges*" $result]} {
             return -options $options $result
         }

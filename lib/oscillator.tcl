@@ -2,8 +2,12 @@ source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval oscillator {
-    variable settle 1.0e-9
-    variable stop 4.0e-9
+    # The converter's amplifier settles within 2.5 ns of the supply ramp at slow devices,
+    # -40 C and 0.25 V, so edges are read from 2 ns.
+    variable settle 2.0e-9
+    variable stop 5.0e-9
+    # Length of the short runs of the model and drift benches
+    variable short 3.5e-9
 }
 
 # The oscillator with its two loads, the divide-by-two and the output buffer driving
