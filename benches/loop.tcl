@@ -104,7 +104,9 @@ Cspineout spine 0 2f
 # by the chosen phase error. The dividers start from an arbitrary state, so the two runs
 # must not differ before the release.
 # Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
-# for 8 consecutive feedback periods each within 50 ppm of their mean, and the preset
+# for 8 consecutive feedback periods whose two-cycle periods each lie within 50 ppm of their
+# mean. At ff the held period alternates by about 55 ppm from one cycle to the next, so a
+# single period never passes there. The preset
 # error is judged from those cycles. Start-up moves the filter charge a little, so the
 # preset is corrected from them until the start lies within 100 ppm of its target. The
 # behavioural loop starts at its own equilibrium, and 0.1% of start error alone moves the
@@ -125,7 +127,11 @@ for {set attempt 1} {1} {incr attempt} {
         lassign [ngspice::columns [file join $dir $name align.txt] 1] times values
         ngspice::reached $times $pause
         set edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
-        set first [loopdesign::steady [lrange $edges 0 end-1] $steady_cycles 50e-6]
+        set pairs [lmap {edge next} [lrange $edges 0 end-1] {set edge}]
+        set first [loopdesign::steady $pairs [expr {$steady_cycles / 2}] 50e-6]
+        if {$first >= 0} {
+            set first [expr {2 * $first}]
+        }
         if {$first >= 0 || $pause >= $held_limit - 1e-12} {
             break
         }
