@@ -23,7 +23,9 @@ We took the drift out in two steps.
 
 ## Start-up and stability
 
-A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp, and the 2.5 ns sweep of the model bench read the band 1.6% low, so the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing, and the 2.5 ns and 10 ns runs agree within 0.7% there.
+A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp, and the 2.5 ns sweep of the model bench read the band 1.6% low, so the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing there.
+
+At slow devices, −40 °C and 0.25 V the amplifier's tail carries only about 45 µA, and sense takes 2.5 ns after the supply ramp to settle. The model bench at the slow cold crossing then stopped, because its 2.5 ns runs read band 1 at 0.25 V 2.9% high (4.619 against 4.487 GHz in a 12 ns run) and its cubic missed that point by more than 1%. The oscillator runs now read edges from 2 ns instead of 1 ns, the short runs of the model and drift benches last 3.5 ns and the osc bench's runs 5 ns. At that point the 3.5 ns run reads within 0.1% of a 10 ns run.
 
 ## Results
 
@@ -42,21 +44,35 @@ Design deck, schematic, at each corner's own supply and passives, 4 ns runs read
 | ff | 15 | 4.053 | 4.092 | 4.251 |
 
 - From −40 to 125 °C a band now moves by −3.4 to +8.2% at 0.27 to 0.43 V. The largest moves are at the slow bands and the low control, where the ring's current is least. In mV at the band's own slope that is at most 23 mV (ff, band 15, 0.27 V) and at most 16 mV at 0.35 V.
-- The drift bench judges the same thing at every N, both supply ends and the three calibration temperatures. With this cell (`signoff sim signoff/eislock.toml drift --corner C` on commit 1b58676, schematic, bandwidth and phase margin from the loop equations) every one of the 72 cases at each corner holds.
+- The drift bench judges the same thing at every N, both supply ends and the three calibration temperatures. With this cell (`signoff sim signoff/eislock.toml drift --corner C` on commit 17ca2d9, schematic, bandwidth and phase margin from the loop equations) every one of the 72 cases at each corner holds.
 
-| Corner | drift_margin_mv | Bandwidth at drifted lock points (MHz) | Least phase margin (deg) | Bench time (s) |
-|---|---|---|---|---|
-| tt | 60.5 | 10.08 to 11.88 | 65.9 | 284 |
-| ss | 59.4 | 9.77 to 12.53 | 67.1 | 275 |
-| ff | 58.7 | 10.68 to 12.57 | 60.9 | 347 |
+| Corner | drift_margin_mv | Bandwidth at drifted lock points (MHz) | Least phase margin (deg) |
+|---|---|---|---|
+| tt | 60.6 | 10.09 to 11.68 | 65.9 |
+| ss | 60.0 | 9.73 to 12.14 | 67.3 |
+| ff | 58.7 | 10.68 to 12.53 | 60.9 |
 
-- Every lock point lies between 0.309 and 0.391 V. The least margins are at 0.665 V: ss, N = 16 in band 0 (0.309 V at −40 °C, whatever the calibration temperature), and ff, N = 12 in band 11 (0.309 V at 125 °C after a cold or warm calibration).
+- Every lock point lies between 0.309 and 0.387 V. The least margins are at 0.665 V: tt, N = 10 in band 8 (0.311 V at 125 °C after a cold calibration), ss, N = 16 in band 0 (0.310 V at −40 °C), and ff, N = 12 in band 11 (0.309 V at 125 °C after a cold calibration).
 - The old cell gave −145.1, −144.8 and −138.4 mV on the same bench, with 40, 36 and 38 of 72 cases failing.
 
 ## Band budget
 
-Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. At tt band 0, the top step of 13% is 23 mV at that band's slope of 2.8 /V, a count of 64 is 1.56% or 5.6 mV, and the drift is at most 16 mV near the middle. That is 45 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes.
+Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. The largest step near a target is the top step at ss, where 6.4 GHz falls between bands 0 and 1. There the step of 13.8% is 25 mV at band 0's slope of 2.75 /V, one count of 64 is 1.56% or 5.7 mV, and band 0 drifts by at most 15 mV between 0.27 and 0.43 V. That is 46 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes, and their larger drift stays under 25 mV near the middle.
 
 ## Other effects
 
-BAND_EFFECTS
+`signoff sim` of each bench at tt, ss and ff on commit 17ca2d9 (schematic, model figures fitted to it, jitter an estimate). Before: the signoff run of commit fec1af6.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Least band span (%) | 40.7 → 53.9 | 31.1 → 50.5 | 46.4 → 56.4 |
+| Top step (%) | 20.8 → 13.0 | 19.5 → 13.8 | 18.7 → 11.7 |
+| Lowest band at 0.25 V, highest at 0.45 V (GHz) | 1.63, 11.16 → 1.89, 12.02 | 1.47, 9.62 → 1.39, 8.74 | 2.13, 13.91 → 2.77, 16.94 |
+| Kvco near 6.4 GHz (GHz/V) | 14.45 → 17.04 | 10.93 → 15.58 | 15.91 → 19.42 |
+| Trim code at N = 10 to 16 | 13, 11, 12, 12 → 5, 6, 6, 7 | 17, 18, 18, 18 → 8, 8, 9, 7 | 9, 8, 10, 8 → 3, 4, 5, 5 |
+| Bandwidth after trim (MHz) | 10.75 to 11.05 → 10.64 to 10.80 | 11.22 to 11.37 → 10.64 to 11.51 | 11.31 to 11.51 → 11.21 to 11.43 |
+| Ring ceiling (GHz), divider miscounts | 13.27, 0 → 20.12, 0 | 10.56, 0 → 12.96, 0 | 17.75, 0 → 31.05, 0 |
+
+- The ceiling at ff rises to 31 GHz, since the amplifier drives Npout fully on when vctrl is at the supply. The dividers count every cycle there.
+- The jitter estimate at ss rises from 1.62 to 2.13 ps (N = 16, worst). The feed gives 1.40 ps and R1 1.52 ps, both in proportion to Kvco, which at ss rose by 43%. The old ss corner ran hot, where the old converter's spans were narrowest, so its Kvco was low for the same reason that the loop drifted.
+- We tried a fixed share of the ring current from an 800 Ω resistor between vdd and ring_feed (design deck, resistors 12% higher). It narrowed the spans to 47 to 50%, the floor that ff's old 46.4% sets, and would lower Kvco by about 13%. Its current rises as ring_feed falls with temperature, and the drift at the slow bands grew to 25 mV at 0.35 V. We kept the wider spans and the larger drift margin.
