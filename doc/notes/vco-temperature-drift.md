@@ -57,7 +57,7 @@ Design deck, schematic, at each corner's own supply and passives, 4 ns runs read
 
 ## Band budget
 
-Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. The largest step near a target is the top step at ss, where 6.4 GHz falls between bands 0 and 1. There the step of 13.8% is 25 mV at band 0's slope of 2.75 /V, one count of 64 is 1.56% or 5.7 mV, and band 0 drifts by at most 15 mV between 0.27 and 0.43 V. That is 46 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes, and their larger drift stays under 25 mV near the middle.
+Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. The largest step near a target is the top step at ss, where 6.4 GHz falls between bands 0 and 1. There half the step of 13.8% is 25 mV at band 0's slope of 2.75 /V, one count of 64 is 1.56% or 5.7 mV, and band 0 drifts by at most 15 mV between 0.27 and 0.43 V. That is 46 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes, and their larger drift stays under 25 mV near the middle.
 
 ## Other effects
 
