@@ -5,15 +5,18 @@ namespace eval phasenoise {
     variable cell eislock_vco
     # Ring nodes brought out of the cell, ring_feed last
     variable nodes {ring1 ring2 ring3 ring_feed}
-    # Nodes that end the feed when it is traced from vctrl
-    variable feed_ends {ring_feed vdd vss}
+    # Nodes that end the feed when it is traced from vctrl. The band pins reach both the
+    # converter's branches and the bank, so they end it too.
+    variable feed_ends {ring_feed vdd vss band3 band2 band1 band0}
     # Start-up before the first kick, and the pilot's run after it
     variable settle 1.5e-9
     variable tail 1.0e-9
     # Time steps a cycle
     variable steps 200
-    # Cycles from one kick to the next, and from a kick to the crossing that gives its shift
-    variable spacing 3
+    # Cycles from one kick to the next, and from a kick to the crossing that gives its shift.
+    # Three cycles apart, the kick responses of the amplifier-fed converter still moved by 6%
+    # of their peak before the next kick (ss, N = 10), over the 5% limit.
+    variable spacing 5
     variable delay 1.8
     # Kick charge as a share of ring1's capacitance times its swing, and the kick's width
     variable share 0.01
