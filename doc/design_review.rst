@@ -18,25 +18,25 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - blocks lock
      - Bank spans 2.4 to 8.8 GHz at tt, every band spans at least 20% of its centre, top step at most 14%.
      - osc bench rows range_bottom, range_top, band_overlap at tt, ss and ff; crossing runs
-     - Met at tt, ss, ff and the five crossings after the bands were widened for temperature (Cfix 320 fF, 150 fF unit, Rdegen 340 Ω, Rfixed 1200 Ω). Band 0 at 0.45 V is at least 7.30 GHz (ss, −40 °C), band 15 at 0.25 V at most 3.49 GHz (ff, 125 °C), least overlap at least 45.7% (osc bench, schematic). The top step is now 20.8% at tt, over the plan's 14%, held by the overlap row instead. This change to the plan has not had an independent review (doc/notes/vco-range-temperature.md, crossings.md).
+     - Met at tt, ss, ff and the five crossings with the amplifier-fed converter of DR-22 (Cfix 200 fF, 38 fF unit, band current steps). Band 0 at 0.45 V is at least 8.74 GHz (ss), band 15 at 0.25 V at most 3.03 GHz (ff, 125 °C), least overlap at least 71.3% (osc bench in the signoff run of `.ci/run` on commit 7e7bb4c, doc/notes/crossings.md). The top step is 11.7 to 13.8%, under the 20.8% of the widened bands, and the least span 50.5% (doc/notes/vco-temperature-drift.md).
    * - DR-2
      - With fc = 8 MHz the closed-loop bandwidth is 12.4 MHz once the half-period sampling delay is counted, and the error stack reaches 16 MHz at ss.
      - misses a row
      - Bandwidth is read as the −3 dB figure with the sampling delay. fc near 7 MHz. Error stack at most ±20%.
      - model bench rows bandwidth and phase_margin at every N and corner
-     - Met. The model bench gives 10.75 to 11.51 MHz and 61.5 to 67.5° at every N at tt, ss and ff after the logic's trim, with the Tref/2 delay in the loop equations (model figures fitted to the schematic in the signoff run of `.ci/run` on commit fec1af6, doc/model.md).
+     - Met. The model bench gives 10.64 to 11.51 MHz and 61.4 to 67.6° at every N at tt, ss and ff after the logic's trim, with the Tref/2 delay in the loop equations (model figures fitted to the schematic in the signoff run of `.ci/run` on commit 7e7bb4c, doc/model.md). The drift bench gives 9.73 to 12.53 MHz and at least 60.9° at every lock point after a temperature drift (DR-22).
    * - DR-3
      - Switches in the drain leg let the cascode drain swing to a rail while off. Its charge is dumped at turn-on and the weak-inversion booster needs about a nanosecond to recover, far longer than a 40 ps pulse. A DC bench sees none of it.
      - misses a row
      - Current steering into a dump node held at vctrl by a transistor buffer. The pump bench prints charge per pulse for up and down.
      - pump bench charge figures, static_phase_error row
-     - Built. At tt a 40 ps pulse delivers 1.258 fC up and 1.249 fC down against 1.272 fC of I·t, and 0.009 fC net when both pulse together, 0.30 ps of pump time (pump bench in the signoff run of `.ci/run` on commit fec1af6). The static_phase_error row is met (DR-14).
+     - Built. At tt a 40 ps pulse delivers 1.258 fC up and 1.249 fC down against 1.272 fC of I·t, and 0.009 fC net when both pulse together, 0.30 ps of pump time (pump bench in the signoff run of `.ci/run` on commit 7e7bb4c). The static_phase_error row is met (DR-14).
    * - DR-4
      - A weak-inversion booster's VGS falls 1 to 1.5 mV/K, so a fixed booster bias leaves the current source under 20 mV at ss and 125 °C or overruns the headroom cold.
      - blocks lock
      - Each booster's current comes from a replica of its stack, holding the source drains at 100 to 120 mV from their rail.
      - pump_mismatch row at ss and ff, crossing runs
-     - Met. Pump mismatch 0.07% at tt, 0.25% at ss and 0.04% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench in the signoff run of `.ci/run` on commit fec1af6, four-high sinking stacks). At the crossings it is 0.24 to 0.42%, and 3.37% at fast, 0.735 V, 125 °C before the sinking stacks were made four high (doc/notes/pump-sink-headroom.md, crossings.md). At slow, 0.665 V, −40 °C it is 0.033%, with each mismatch seed started from the nominal operating point (doc/notes/pump-mismatch-start.md).
+     - Met. Pump mismatch 0.07% at tt, 0.25% at ss and 0.04% at ff over 0.25 to 0.45 V at trim 0, 16 and 31 (pump bench in the signoff run of `.ci/run` on commit 7e7bb4c, four-high sinking stacks). At the crossings it is 0.24 to 0.42%, and 3.37% at fast, 0.735 V, 125 °C before the sinking stacks were made four high (doc/notes/pump-sink-headroom.md, crossings.md). At slow, 0.665 V, −40 °C it is 0.033%, with each mismatch seed started from the nominal operating point (doc/notes/pump-mismatch-start.md).
    * - DR-5
      - Nothing stops the detector during calibration, so the pump drives the preset switch and moves both trim levels toward the middle. Icp and bandwidth come out 5 to 7% high.
      - misses a row
@@ -48,19 +48,19 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The preset comes from a fine sweep of the same corner's oscillator, and the held loop's own feedback period corrects it to within 0.1% of N·fref.
      - loop bench rows lock, static_phase_error, model_agreement
-     - Met. The held loop starts −8.7 (tt), −7.8 (ss) and −64.5 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit fec1af6). model_agreement is met (DR-19).
+     - Met. The held loop starts 2.6 (tt), 68.1 (ss) and 3.2 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit 7e7bb4c). At ff the held period alternates by about 55 ppm from one cycle to the next, so steadiness is judged on two-cycle periods. model_agreement is met (DR-19).
    * - DR-7
      - The plan's own figures give 5.6 to 6.1 ps of systematic error, and 36-fin sources give 10 to 16 ps at 3σ. The open preset switch leaks one way into vctrl.
      - misses a row
      - Systematic at most 6 ps, 3σ at most 8 ps. Reset pulse 30 to 40 ps, pump sources of 80 fins or more, net leakage at most 5 nA at 125 °C through a T-type preset switch.
      - loop bench mismatch samples, static_phase_error at ss
-     - Met with the DR-14 repairs. static_phase_error_ps is 7.74, 6.03 and 8.26 ps at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit fec1af6, nominal plus 3σ of 32 seeds), 7.03, 7.72 and 7.68 ps with doubled wire loads. The nominal part is 3.08, 0.23 and 4.06 ps, under the plan's 6 ps systematic budget at every corner, and the 3σ part 4.66, 5.80 and 4.20 ps. The reset pulse is 25.3, 33.7 and 19.9 ps, shorter than the plan's 30 to 40 ps (DR-14). The open preset switch leaks 1.3, 3.7 and 1.8 nA at tt, ss and ff, and 6.3 nA at the fast, 0.665 V, 125 °C crossing, over the 5 nA budget (design deck, doc/notes/lf-preset-switch.md).
+     - Met with the DR-14 repairs. static_phase_error_ps is 8.31, 8.35 and 8.61 ps at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 7e7bb4c, nominal plus 3σ of 32 seeds). The nominal part is 3.65, 2.55 and 4.41 ps, under the plan's 6 ps systematic budget at every corner, and the 3σ part 4.66, 5.80 and 4.20 ps. The reset pulse is 25.3, 33.7 and 19.9 ps, shorter than the plan's 30 to 40 ps (DR-14). The open preset switch leaks 1.3, 3.7 and 1.8 nA at tt, ss and ff, and 6.3 nA at the fast, 0.665 V, 125 °C crossing, over the 5 nA budget (design deck, doc/notes/lf-preset-switch.md).
    * - DR-8
      - A 4-step binary search never counts both bands around the target, so it can pick a band a whole step away and settle near 0.48 V at ss.
      - misses a row
      - A fifth count of the neighbouring band, keeping the nearer.
      - logic bench band-edge case, model cold start
-     - Met. The logic bench's band-edge cases keep the nearer band for a target on either side, and the planted fault that drops the fifth count is caught with 11 failures. In the model's cold start the loop locks at 0.330 to 0.378 V at every N and corner (model bench).
+     - Met. The logic bench's band-edge cases keep the nearer band for a target on either side, and the planted fault that drops the fifth count is caught with 13 failures on the present plant tables. In the model's cold start the loop locks at 0.312 to 0.373 V at every N and corner (model bench in the signoff run of `.ci/run` on commit 7e7bb4c).
    * - DR-9
      - A reference 1% beyond band 0 reads 63 or 64 in every window, so lock is declared while cycles slip. One farther out hangs with neither lock nor cal_fail.
      - false lock
@@ -72,19 +72,19 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - blocks lock
      - eislock_div2 and eislock_div58 count correctly up to the ring's ceiling at every corner.
      - divider bench at the ring's ceiling at ff
-     - Met. The osc bench runs div2 and div58 with the ring at its ceiling for M = 5 to 8 and counts every feedback period. The ceiling is 13.27, 10.56 and 17.75 GHz at tt, ss and ff in the signoff run of `.ci/run` on commit fec1af6, and 20.39 GHz at the fast, 0.735 V, 125 °C crossing, with no miscount anywhere (osc bench, schematic, doc/notes/crossings.md).
+     - Met. The osc bench runs div2 and div58 with the ring at its ceiling for M = 5 to 8 and counts every feedback period. The ceiling is 20.12, 12.96 and 31.05 GHz at tt, ss and ff in the signoff run of `.ci/run` on commit 7e7bb4c, and 27.82 GHz at the fast, 0.735 V, 125 °C crossing, with no miscount anywhere (osc bench, schematic, doc/notes/crossings.md).
    * - DR-11
      - The loop bench of one corner is 30 to 45 minutes of one thread with about 300 devices.
      - wastes a review cycle
      - The loop deck stays near 200 devices and the run form is chosen from the measured time of the whole per-corner job.
      - CI log times of the loop bench
-     - Measured. The whole loop bench job took 19.5, 22.8 and 15.3 minutes at tt, ss and ff beside the other CI jobs in the signoff run of `.ci/run` on commit fec1af6, and its transistor settling run 12.2, 16.0 and 9.0 minutes of analysis (loop_analysis_s), under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. Every job is under the plan's 25 minutes. The whole CI run took 31.2 minutes against its 30-minute aim (doc/notes/ci-time.md). The earlier run of commit c4823c6 took 32.0, 38.0 and 27.2 minutes with other runs beside it.
+     - Measured. The whole loop bench job took 19.5, 23.5 and 16.0 minutes at tt, ss and ff beside the other CI jobs in the signoff run of `.ci/run` on commit 7e7bb4c, and its transistor settling run 11.2, 15.8 and 9.5 minutes of analysis (loop_analysis_s), under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. Every job is under the plan's 25 minutes. The whole CI run took 32.4 minutes against its 30-minute aim (doc/notes/ci-time.md). The run of commit fec1af6 took 19.5, 22.8 and 15.3 minutes.
    * - DR-12
      - A ring of 4 mW at 125 °C with a 20 to 40 MHz flicker corner gives 3.5 to 5 ps of jitter from the oscillator alone.
      - misses a row
      - The oscillator may take up to 8 mW.
      - noise bench jitter row
-     - Met on the estimate. The noise bench at ss gave 1.62 ps, worst at N = 10 (feed 1.16, R1 1.06, pump 0.28, ring devices 0.28, reference 0.07 ps) in the signoff run of `.ci/run` on commit fec1af6, and 1.63 ps with doubled wire loads (make wireload). The ring devices' flicker corner is 0.21 MHz, not 20 to 40 MHz. Random jitter is an estimate from impulse sensitivity and .noise (doc/notes/noise-ring.md, noise-budget.md).
+     - Met on the estimate. The noise bench at ss gave 2.13 ps, worst at N = 16 (R1 1.52, feed 1.40, pump 0.36, ring devices 0.36, reference 0.07 ps) in the signoff run of `.ci/run` on commit 7e7bb4c, up from 1.62 ps because Kvco at ss rose by 43% with the converter of DR-22. WIRE_JITTER The ring devices' flicker corner is 0.41 MHz, not 20 to 40 MHz. Random jitter is an estimate from impulse sensitivity and .noise (doc/notes/noise-ring.md, noise-budget.md).
    * - DR-13
      - With the zero at fc/5 and C1/C2 = 25 the phase error undershoots and then creeps back with the zero's time constant. The 20-cycle test of 0.5 ps passes on the flat floor of the undershoot, 70 ns after the step, while the error is still 3.8 ps from its final value (behavioural loop, 10 MHz bandwidth). Lock would be declared early and the static error read 3.8 ps off.
      - misses a row
@@ -96,25 +96,25 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Steering switches halved to 28 and 20 fins, which removes most of the switch charge. The detector's reset gate loads removed, for a 20 to 34 ps pulse. Each matched source a stack of two devices (2 × 256 fins sourcing, 2 × 768 sinking) with 32-fin boosters.
      - 32-seed mismatch run in the pump and loop benches, static_phase_error row
-     - Met. The pump with the real detector leaves −0.20, 0.26 and −0.73 ps of net charge at tt, ss and ff (−6.19, −5.99 and −4.65 ps before the repair), and the 3σ offset is 4.66, 5.80 and 4.20 ps (pump bench in the signoff run of `.ci/run` on commit fec1af6). static_phase_error_ps is 7.74, 6.03 and 8.26 ps (loop bench, nominal 3.08, 0.23 and 4.06 ps).
+     - Met. The pump with the real detector leaves −0.20, 0.26 and −0.73 ps of net charge at tt, ss and ff (−6.19, −5.99 and −4.65 ps before the repair), and the 3σ offset is 4.66, 5.80 and 4.20 ps (pump bench in the signoff run of `.ci/run` on commit 7e7bb4c). static_phase_error_ps is 8.31, 8.35 and 8.61 ps (loop bench, nominal 3.65, 2.55 and 4.41 ps).
    * - DR-15
      - The DR-13 filter put the zero at fc/3. The trim holds fc while the zero moves with 1/(rscale·cscale), so fc/fz is 2.0 at ff (57.4° nominal, 54.2° at −20% gain) and ss falls to 8.2 MHz at −20%.
      - misses a row
      - R1 1.9 kΩ, C1 45 pF, C2 1.3 pF (C1/C2 about 35, zero near fc/4), trim constant 2570 for about 18% more loop gain. DR-13's slow tail is left to the settling judgement (DR-21).
      - model bench bandwidth and phase_margin at ff and ss, every N
-     - Met. 11.22 to 11.37 MHz and 67.5° at ss, 11.31 to 11.51 MHz and 61.5 to 61.7° at ff, 10.75 to 11.05 MHz and 66.1 to 66.2° at tt (model bench in the signoff run of `.ci/run` on commit fec1af6). With the widened ring the trim codes are 8 to 18, so no corner sits at the end of the trim.
+     - Met. 10.64 to 11.51 MHz and 67.4 to 67.6° at ss, 11.21 to 11.43 MHz and 61.4 to 61.6° at ff, 10.64 to 10.80 MHz and 66.1° at tt (model bench in the signoff run of `.ci/run` on commit 7e7bb4c). With the converter of DR-22 the trim codes are 3 to 9, so no corner sits at the end of the trim.
    * - DR-16
      - About 24% (1σ) of loop-gain error is mismatch that the trim cannot see: 2-fin pairs in the Iu amplifier, a 6-fin unit diode feeding 155 DAC fins undegenerated, the preset buffer's offset on the trim span.
      - misses a row
      - 128-fin pairs in the Iu amplifier and the preset buffer, degenerated mirrors and three-device copies in the Iu chain, about 0.15 V of resistor degeneration on the unit diode and the DAC units.
      - mismatch run prints the 3σ Icp and gain error; model prints bandwidth and phase margin at the 3σ gains
-     - Met. The 3σ gain error with bias, pump and detector varied is 12.8, 10.8 and 14.8% at tt, ss and ff (pump bench in the signoff run of `.ci/run` on commit fec1af6, 32 seeds), and the smallest DAC step over 32 seeds is 2.1% of Icp. At the 3σ gains the model gives 9.39 to 13.08 MHz and at least 59.75°.
+     - Met. The 3σ gain error with bias, pump and detector varied is 12.8, 10.8 and 14.8% at tt, ss and ff (pump bench in the signoff run of `.ci/run` on commit 7e7bb4c, 32 seeds), and the smallest DAC step over 32 seeds is 2.1% of Icp. At the 3σ gains the model gives 9.30 to 12.99 MHz and at least 59.64°.
    * - DR-17
      - The dump buffer sources about 5.3 µA while an idle side draws up to 47 units of Iu from 1 pF. Closing 6% off frequency after the search, dump reaches the idle source's compliance and its booster saturates.
      - misses a row
      - The dump buffer's tail copies the sinking source at three times Icp.
      - pump bench one-sided dump offsets; recorded transistor run closing 3% off frequency
-     - Met. With one side pulsing 50% of each cycle for 100 ns at code 31, dump stays within 18.0, 20.1 and 15.7 mV of the output at tt, ss and ff (pump bench in the signoff run of `.ci/run` on commit fec1af6). In the transistor loop closing 3% off frequency at tt on the earlier ring, dump stays within 19.2 mV of vctrl, against 164 mV on the first pump (doc/notes/loop-acquisition.md).
+     - Met. With one side pulsing 50% of each cycle for 100 ns at code 31, dump stays within 18.0, 20.1 and 15.7 mV of the output at tt, ss and ff (pump bench in the signoff run of `.ci/run` on commit 7e7bb4c). In the transistor loop closing 3% off frequency at tt on the earlier ring, dump stays within 19.2 mV of vctrl, against 164 mV on the first pump (doc/notes/loop-acquisition.md).
    * - DR-18
      - The preset levels were 0.357·vdd × {1, 1.4, 1.8}, 0.2375 to 0.4275 V at ss and 0.2625 to 0.4725 V at ff, while the benches trimmed at 0.25 and 0.45 V.
      - misses a row
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - Release once 8 consecutive held periods lie within 50 ppm of their mean, judge the preset from them, and start the dump node at the control voltage.
      - loop bench, model agreement
-     - Met. Released at 42.3, 44.1 and 33.5 ns at tt, ss and ff, with the preset within −8.7, −7.8 and −64.5 ppm. agreement_pct is 7.27, 15.02 and 3.27% (loop bench against the model in the signoff run of `.ci/run` on commit fec1af6).
+     - Met. Released at 37.4, 49.5 and 28.8 ns at tt, ss and ff, with the preset within 2.6, 68.1 and 3.2 ppm. agreement_pct is 5.20, 10.44 and 7.55% (loop bench against the model in the signoff run of `.ci/run` on commit 7e7bb4c).
    * - DR-20
      - Acquisition on transistors was untested; only a 30 ps step from an accurate preset had run.
      - misses a row
@@ -138,13 +138,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Settled only when two consecutive 20-cycle windows each lie within 0.5 ps peak to peak and their means agree within 0.2 ps, read from the later window, and not before 100 compared cycles.
      - loop bench, unit tests of loopdesign::judge
-     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 267.5, 422.5 and 177.5 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit fec1af6).
+     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 185.0, 342.5 and 145.0 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 7e7bb4c).
    * - DR-22
      - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
      - blocks release
      - An amplifier holds vctrl, less a small offset proportional to absolute temperature, across ideal resistors, so the converter's current at a given control no longer follows a gate-source voltage. The offset (Ninb with 8 times Nina's fins) and ring devices of 700 fins take out the ring's own drift at a fixed current, which was 13 to 24% and not 3%. The band bits also switch binary shares of the converter's conductance, so the band steps near the targets are 8 to 13% and the total range shrinks. Spans are 50 to 60% of the centre, and Kvco near 6.4 GHz rises by 18 to 43% (doc/notes/vco-temperature-drift.md).
      - drift bench (rows temperature_drift, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin) at tt, ss and ff and both supply ends, every N calibrated at −40, 25 and 125 °C
-     - Met. CIRUN_DR22
+     - Met. drift_margin_mv is 60.6, 60.0 and 58.7 mV at tt, ss and ff, with every lock point of the 72 cases a corner between 0.309 and 0.387 V, bandwidth 9.73 to 12.53 MHz and phase margin at least 60.9° there (drift bench in the signoff run of `.ci/run` on commit 7e7bb4c). The jitter estimate at ss rose to 2.13 ps (DR-12).
    * - DR-23
      - The lock detector re-bases its count on every miss, so any steady frequency error under 0.78% reaches 256 cycles within ±1 and asserts locked. The cold_start row reads the sequencer's schedule (3.255 µs at every corner and N), not the loop's settling.
      - false lock

@@ -73,6 +73,7 @@ Near each target the lock point at calibration sits within half a band step plus
 | Bandwidth after trim (MHz) | 10.75 to 11.05 → 10.64 to 10.80 | 11.22 to 11.37 → 10.64 to 11.51 | 11.31 to 11.51 → 11.21 to 11.43 |
 | Ring ceiling (GHz), divider miscounts | 13.27, 0 → 20.12, 0 | 10.56, 0 → 12.96, 0 | 17.75, 0 → 31.05, 0 |
 
+- In the transistor loop of the signoff run of `.ci/run` on commit 7e7bb4c (schematic) the supply power at tt and 6.4 GHz falls from 5.67 to 4.23 mW, of which the oscillator cell takes 3.60 mW in the held loop. Static phase error is 8.31, 8.35 and 8.61 ps at tt, ss and ff, and the model agrees with the transistors within 5.20, 10.44 and 7.55%.
 - The ceiling at ff rises to 31 GHz, since the amplifier drives Npout fully on when vctrl is at the supply. The dividers count every cycle there.
 - The jitter estimate at ss rises from 1.62 to 2.13 ps (N = 16, worst). The feed gives 1.40 ps and R1 1.52 ps, both in proportion to Kvco, which at ss rose by 43%. The old ss corner ran hot, where the old converter's spans were narrowest, so its Kvco was low for the same reason that the loop drifted.
 - We tried a fixed share of the ring current from an 800 Ω resistor between vdd and ring_feed (design deck, resistors 12% higher). It narrowed the spans to 47 to 50%, the floor that ff's old 46.4% sets, and would lower Kvco by about 13%. Its current rises as ring_feed falls with temperature, and the drift at the slow bands grew to 25 mV at 0.35 V. We kept the wider spans and the larger drift margin.
