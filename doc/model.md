@@ -44,7 +44,7 @@ with Icp for the trim code the logic chose, Kvco the local slope of the chosen b
 | `model::filter dir` | AC, 10 kHz to 10 GHz, 10 points a decade | r1, c1, c2, fit_error |
 | `model::reset_width dir` | 3 ns transient, ref and fb in phase | mean up and dn pulse width (s) |
 | `model::preset_settle dir` | 245 ns transient, low to high and back | up_s, down_s, settled, tau_s |
-| `model::sweep dir name points` | the oscillator bench for 2.5 ns at a 2 ps step limit | frequency per point |
+| `model::sweep dir name points` | the oscillator bench for 3.5 ns at a 2 ps step limit, edges read from 2 ns | frequency per point |
 | `model::cold dir name params` | the cold start, stopped when locked rises or at 5.5 µs | lock_s, locked, band, trim, nsel, trim levels |
 | `model::step dir name params` | the loop from its own equilibrium with fb trailing ref by the step | errors, final, settled, settle_s |
 

@@ -34,3 +34,4 @@ We closed the loop first on behavioural blocks (model/eislock_loop.sp, kept in t
 
 - Seen: at ff on the repaired pump and detector (loop bench), the held period alternates from cycle to cycle by up to ±90 ppm about a mean that does not move, for example 2797 ppm and then 2888 ppm short of 2.5 ns. The first alignment run found 8 periods within 50 ppm of their mean only at 85 ns, and the second at 35 ns.
 - Not yet fixed. The test passes there by chance. A steadier form would compare the mean periods of two consecutive 8-cycle windows, or judge pairs of cycles, so that the release waits for drift and not for cycle-to-cycle noise.
+- Fix: on the amplifier-fed oscillator the single-period form never passed at ff within 150 ns, with periods alternating between about 1100 and 1210 ppm short of 2.5 ns (loop bench at ff, commit 17ca2d9). The test now judges the 4 two-cycle periods of the 8 cycles, each within 50 ppm of their mean, and the loop bench at ff released at 28.8 ns.
