@@ -84,7 +84,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The oscillator may take up to 8 mW.
      - noise bench jitter row
-     - Met on the estimate. The noise bench at ss gave 2.13 ps, worst at N = 16 (R1 1.52, feed 1.40, pump 0.36, ring devices 0.36, reference 0.07 ps) in the signoff run of `.ci/run` on commit 7e7bb4c, up from 1.62 ps because Kvco at ss rose by 43% with the converter of DR-22. WIRE_JITTER The ring devices' flicker corner is 0.41 MHz, not 20 to 40 MHz. Random jitter is an estimate from impulse sensitivity and .noise (doc/notes/noise-ring.md, noise-budget.md).
+     - Met on the estimate. The noise bench at ss gave 2.13 ps, worst at N = 16 (R1 1.52, feed 1.40, pump 0.36, ring devices 0.36, reference 0.07 ps) in the signoff run of `.ci/run` on commit 7e7bb4c, up from 1.62 ps because Kvco at ss rose by 43% with the converter of DR-22. It is 2.13 ps with doubled wire loads too (make wireload). The ring devices' flicker corner is 0.41 MHz, not 20 to 40 MHz. Random jitter is an estimate from impulse sensitivity and .noise (doc/notes/noise-ring.md, noise-budget.md).
    * - DR-13
      - With the zero at fc/5 and C1/C2 = 25 the phase error undershoots and then creeps back with the zero's time constant. The 20-cycle test of 0.5 ps passes on the flat floor of the undershoot, 70 ns after the step, while the error is still 3.8 ps from its final value (behavioural loop, 10 MHz bandwidth). Lock would be declared early and the static error read 3.8 ps off.
      - misses a row
