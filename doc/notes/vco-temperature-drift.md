@@ -4,28 +4,28 @@ The loop calibrates its band and trim once, and the die may then move across −
 
 ## Choice
 
-We force the control across ideal resistors with a local loop, so the converter's current no longer depends on a gate-source voltage. The other way, a slow centring path that pulls the control back to the middle, keeps the drifting converter and adds a second loop whose own range must cover the whole 45% drift. It also leaves the loop's gain moving with temperature. The forced resistor removes the cause and adds six devices.
+We force the control across ideal resistors with a local loop, so the converter's current no longer depends on a gate-source voltage. The other way, a slow centring path that pulls the control back to the middle, keeps the drifting converter and adds a second loop whose own range must cover the whole 45% drift. It also leaves the loop's gain moving with temperature. The forced resistor removes the cause. The converter grows from 5 to 18 transistors, 8 of them the band bits' inverters.
 
 ## Converter
 
 - A five-device amplifier (Nina, Ninb, Npa, Npb, Rtail) drives the common gate amp_out of the 1:4 reference Npref and the ring feed Npout. Npref's drain, sense, carries the resistors to ground, and the amplifier holds sense at vctrl.
 - The resistors are a base resistor and four binary branches, one for each band bit, switched off by that bit. Band 15 keeps 70% of band 0's current. With the current steps the bank's unit falls from 150 to 38 fF, and the band steps near the targets are 8 to 13% instead of 20%.
-- Rtail feeds the pair from the control itself, so there is no bias to start. At 0.25 V and −40 °C its tail still sits 30 mV above ground.
+- Rtail feeds the pair from the control itself, so there is no bias to start. At 0.25 V and −40 °C its tail still sits about 30 mV above ground.
 
 ## The ring's own drift
 
-With a converter flat to 0.1% (6.355, 6.356 and 6.358 mA at −40, 25 and 125 °C, tt, 0.35 V, ring_feed held at 0.36 V), the ring at a fixed current still ran 13% faster from −40 to 125 °C in band 0 and 24% faster in band 15 (design deck, schematic, ring devices of 2400 fins). The old note's 3% came from a probe that held the reference current fixed and did not separate the ring. The ring's feed voltage falls with temperature at a fixed current, by about 40 mV in band 0, and more steeply at the lower currents of the slow bands.
+With a converter flat to 0.1% (6.355, 6.356 and 6.358 mA at −40, 25 and 125 °C, tt, 0.35 V, ring_feed held at 0.36 V), the ring at a fixed current still ran 13% faster from −40 to 125 °C in band 0 and 24% faster in band 15 (design deck, schematic, ring devices of 2400 fins). The old note's 3% did not hold once the ring was measured alone at a fixed current. The ring's feed voltage falls with temperature at a fixed current, by about 40 mV in band 0, and more steeply at the lower currents of the slow bands.
 
 We took the drift out in two steps.
 
 - Ring devices of 700 fins instead of 2400 run the inverters nearer their zero-temperature-coefficient density. The fixed capacitor falls from 320 to 200 fF to keep the frequency.
-- Ninb has 8 times the fins of Nina, so sense sits below vctrl by n kT/q ln 8, about 70 mV at 25 °C. The offset is proportional to absolute temperature and takes about 4% of current back from −40 to 125 °C. It also widens each band's span to 54 to 60%.
+- Ninb has 8 times the fins of Nina, so sense sits below vctrl by n kT/q ln 8, about 70 mV at 25 °C. The offset is proportional to absolute temperature and takes about 4% of current back from −40 to 125 °C. It also widens each band's span to 50 to 60%.
 
 ## Start-up and stability
 
-A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp, and the 2.5 ns sweep of the model bench read the band 1.6% low, so the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing there.
+A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp. Short runs there read up to 8% low (band 15 at 0.25 V, 4 ns against 10 ns), and the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing there.
 
-At slow devices, −40 °C and 0.25 V the amplifier's tail carries only about 45 µA, and sense takes 2.5 ns after the supply ramp to settle. The model bench at the slow cold crossing then stopped, because its 2.5 ns runs read band 1 at 0.25 V 2.9% high (4.619 against 4.487 GHz in a 12 ns run) and its cubic missed that point by more than 1%. The oscillator runs now read edges from 2 ns instead of 1 ns, the short runs of the model and drift benches last 3.5 ns and the osc bench's runs 5 ns. At that point the 3.5 ns run reads within 0.1% of a 10 ns run.
+At slow devices, −40 °C and 0.25 V the amplifier's tail carries only about 45 µA, and sense takes 2.5 ns after the supply ramp to settle. The model bench at the slow cold crossing then stopped on a cubic that missed its 0.25 V point by more than 1%. A design deck there read band 1 at 0.25 V 2.9% high in a 2.5 ns run (4.619 against 4.487 GHz in 12 ns). The oscillator runs now read edges from 2 ns instead of 1 ns, the short runs of the model and drift benches last 3.5 ns and the osc bench's runs 5 ns. At that point the 3.5 ns run reads within 0.1% of a 10 ns run.
 
 ## Results
 
@@ -57,7 +57,7 @@ Design deck, schematic, at each corner's own supply and passives, 4 ns runs read
 
 ## Band budget
 
-Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. The largest step near a target is the top step at ss, where 6.4 GHz falls between bands 0 and 1. There half the step of 13.8% is 25 mV at band 0's slope of 2.75 /V, one count of 64 is 1.56% or 5.7 mV, and band 0 drifts by at most 15 mV between 0.27 and 0.43 V. That is 46 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes, and their larger drift stays under 25 mV near the middle.
+Near each target the lock point at calibration sits within half a band step plus the search's count error of the middle level, and the drift adds to it. The largest step near a target is the top step at ss, where 6.4 GHz falls between bands 0 and 1. There half the step of 13.8% is 25 mV at band 0's slope of 2.75 /V, one count of 64 is 1.56% or 5.7 mV, and band 0 drifts by at most 15 mV between 0.27 and 0.43 V. That is 46 mV against the 62 mV that the middle level at ss and ff leaves to 0.27 and 0.43 V. The slower bands have smaller steps and steeper relative slopes, and their larger drift stays under 20 mV at 0.35 V.
 
 ## Other effects
 
