@@ -9,7 +9,7 @@ Nina amp_out vctrl tail vss nmos_lvt nfin=600                      $ weak invers
 Ninb amp_diode sense tail vss nmos_lvt nfin=4800                   $ 8x Nina, offset rises with temperature
 Npa amp_out amp_diode vdd vdd pmos_lvt nfin=100                    $ density near Npref's, low systematic offset
 Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=100                  $ matches Npa
-Rtail tail vss {500*rscale}                                        $ 60 to 600 uA, amp_out settles in 1 ns at start
+Rtail tail vss {500*rscale}                                        $ 55 to 670 uA, amp_out settles in 1 ns at start
 Npref sense amp_out vdd vdd pmos_lvt nfin=1600                     $ 1:4 reference, low sense resistance keeps its pole high
 Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
 

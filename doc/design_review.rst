@@ -142,7 +142,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR-22
      - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
      - blocks release
-     - An amplifier holds vctrl, less a small offset proportional to absolute temperature, across ideal resistors, so the converter's current at a given control no longer follows a gate-source voltage. The offset (Ninb with 8 times Nina's fins) and ring devices of 700 fins take out the ring's own drift at a fixed current, which was 13 to 24% and not 3%. The band bits also switch binary shares of the converter's conductance, so the band steps near the targets are 8 to 13% and the total range shrinks. Spans are 50 to 60% of the centre, and Kvco near 6.4 GHz rises by 18 to 43% (doc/notes/vco-temperature-drift.md).
+     - An amplifier holds vctrl, less a small offset proportional to absolute temperature, across ideal resistors, so the converter's current at a given control no longer follows a gate-source voltage. The offset (Ninb with 8 times Nina's fins) and ring devices of 700 fins take out the ring's own drift at a fixed current, which was 13 to 24% and not 3%. The band bits also switch binary shares of the converter's conductance, so the top step is 11.7 to 13.8% and the steps below it smaller, and the total range shrinks. Spans are 50 to 60% of the centre, and Kvco near 6.4 GHz rises by 18 to 43% (doc/notes/vco-temperature-drift.md).
      - drift bench (rows temperature_drift, drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin) at tt, ss and ff and both supply ends, every N calibrated at −40, 25 and 125 °C
      - Met. drift_margin_mv is 60.6, 60.0 and 58.7 mV at tt, ss and ff, with every lock point of the 72 cases a corner between 0.309 and 0.387 V, bandwidth 9.73 to 12.53 MHz and phase margin at least 60.9° there (drift bench in the signoff run of `.ci/run` on commit 7e7bb4c). The jitter estimate at ss rose to 2.13 ps (DR-12).
    * - DR-23

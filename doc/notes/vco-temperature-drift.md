@@ -25,7 +25,7 @@ We took the drift out in two steps.
 
 A first cut with a 1:8 mirror, Ninb of 9600 fins and a 1 kΩ tail slewed amp_out too slowly and rang. At tt, −40 °C, band 5 and 0.25 V, sense rang at about 2 GHz for 3 ns after the supply ramp. Short runs there read up to 8% low (band 15 at 0.25 V, 4 ns against 10 ns), and the drift bench's cubic missed its 0.25 V point by more than 1%. The sense node's pole, set by Ninb's gate and the sense resistance, sat near the local loop's crossover. We halved the sense resistance with a 1:4 mirror, halved Ninb and Nina to 4800 and 600 fins at the same ratio, and halved the tail resistor. sense then settles within 1 ns without ringing there.
 
-At slow devices, −40 °C and 0.25 V the amplifier's tail carries only about 45 µA, and sense takes 2.5 ns after the supply ramp to settle. The model bench at the slow cold crossing then stopped on a cubic that missed its 0.25 V point by more than 1%. A design deck there read band 1 at 0.25 V 2.9% high in a 2.5 ns run (4.619 against 4.487 GHz in 12 ns). The oscillator runs now read edges from 2 ns instead of 1 ns, the short runs of the model and drift benches last 3.5 ns and the osc bench's runs 5 ns. At that point the 3.5 ns run reads within 0.1% of a 10 ns run.
+At slow devices, −40 °C and 0.25 V the amplifier's tail carries only about 56 µA, and sense takes 2.5 ns after the supply ramp to settle. The model bench at the slow cold crossing then stopped on a cubic that missed its 0.25 V point by more than 1%. A design deck there read band 1 at 0.25 V 2.9% high in a 2.5 ns run (4.619 against 4.487 GHz in 12 ns). The oscillator runs now read edges from 2 ns instead of 1 ns, the short runs of the model and drift benches last 3.5 ns and the osc bench's runs 5 ns. At that point the 3.5 ns run reads within 0.1% of a 10 ns run.
 
 ## Results
 
