@@ -58,7 +58,7 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Logic detailed-route violations | flow | 0 | | | 0 |
 | Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2378, 290.1, 0.217 | | | |
 
-The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
+The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row of the specification with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. The drift bench's four rows are in the table above and in doc/notes/vco-temperature-drift.md, not in the datasheet. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
 
 ## Use
 
