@@ -260,9 +260,7 @@ proc drift::sweep {dir name points} {
     set result {}
     set slow {}
     for {set index 0} {$index < [llength $points]} {incr index} {
-        lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
-        ngspice::reached $times $stop
-        set edges [measure::crossings $times $values [expr {$vdd / 2.0}] rise $oscillator::settle]
+        set edges [oscillator::edges $folder $index $stop $vdd]
         if {[llength $edges] < 3} {
             lappend slow $index
             lappend result ""

@@ -67,10 +67,18 @@ proc oscillator::deck {points vdd stop step} {
     return [join $lines \n]
 }
 
+# Rising edges of one point of a sweep's run after the settling time. The run must have
+# reached its stop time.
+proc oscillator::edges {folder index stop vdd} {
+    variable settle
+    lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
+    ngspice::reached $times $stop
+    return [measure::crossings $times $values [expr {$vdd / 2.0}] rise $settle]
+}
+
 # Frequency at each {band vctrl} point, in the same order. A shorter run with a longer
 # step limit may be asked for where a coarser figure serves.
 proc oscillator::sweep {dir name points {stop ""} {step 1p}} {
-    variable settle
     if {$stop eq ""} {
         set stop $oscillator::stop
     }
@@ -78,10 +86,7 @@ proc oscillator::sweep {dir name points {stop ""} {step 1p}} {
     set folder [ngspice::run $dir $name [deck $points $vdd $stop $step]]
     set result {}
     for {set index 0} {$index < [llength $points]} {incr index} {
-        lassign [ngspice::columns [file join $folder point$index.txt] 1] times values
-        ngspice::reached $times $stop
-        set edges [measure::crossings $times $values [expr {$vdd / 2.0}] rise $settle]
-        lappend result [measure::frequency $edges]
+        lappend result [measure::frequency [edges $folder $index $stop $vdd]]
     }
     return $result
 }
