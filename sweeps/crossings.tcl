@@ -12,10 +12,19 @@ set cases {
 }
 
 set options [sweep::options $argv {
-    jobs 4 run 1 benches {osc pump model} out build/crossings
+    jobs 4 run 1 benches {osc pump model loop} out build/crossings
     record {osc.ceiling_ghz osc.divider_miscounts osc.kvco_ghz_per_v pump.detector_offset_ps
-        pump.pulse_up_ps pump.offset_3sigma_ps model.gain_error_3sigma_pct model.preset_tau_ns}
+        pump.pulse_up_ps pump.offset_3sigma_ps model.gain_error_3sigma_pct model.preset_tau_ns
+        loop.band loop.trim loop.kvco_ghz_per_v loop.settle_ns loop.model_settle_ns}
 }]
+
+# The loop bench runs at the least and the greatest division, each in a folder of its own.
+proc runs {bench} {
+    if {$bench eq "loop"} {
+        return {loop_n10 {n=10} loop_n16 {n=16}}
+    }
+    return [list $bench {}]
+}
 dict with options {}
 set rows [sweep::limits [file join $sweep::root signoff eislock.limits.toml]]
 set out [file normalize $out]
@@ -24,8 +33,11 @@ set out [file normalize $out]
 set work {}
 foreach {name corner settings} $cases {
     foreach bench $benches {
-        set folder [file join $out $name $bench]
-        lappend work [list $name/$bench [sweep::simulation $bench $corner $settings $folder] $folder.log]
+        foreach {folder more} [runs $bench] {
+            set folder [file join $out $name $folder]
+            lappend work [list $name/[file tail $folder] \
+                [sweep::simulation $bench $corner [concat $settings $more] $folder] $folder.log]
+        }
     }
 }
 # With -run 0 the table is made from the runs already in the output folder.
@@ -40,39 +52,41 @@ set missing 0
 set outside 0
 set lines [list "| Case | Conditions | Row | Limit | Unit | Value | Margin | Status |" "|---|---|---|---|---|---|---|---|"]
 foreach {name corner settings} $cases {
-    set conditions [join [concat $corner $settings] {, }]
     foreach bench $benches {
-        set path [file join $out $name $bench spec values.csv]
-        if {[catch {sweep::values $path} table]} {
-            puts stderr $table
-            set table {}
-        }
-        foreach row $rows {
-            if {[dict get $row bench] ne $bench} {
-                continue
+        foreach {folder more} [runs $bench] {
+            set conditions [join [concat $corner $settings $more] {, }]
+            set path [file join $out $name $folder spec values.csv]
+            if {[catch {sweep::values $path} table]} {
+                puts stderr $table
+                set table {}
             }
-            set key "[dict get $row name] $corner"
-            set label [dict get $row name]
-            if {[dict get $row stretch]} {
-                append label " (stretch)"
-            }
-            if {![dict exists $table $key]} {
-                # A row that the sign-off corner leaves out is not run at its crossing either.
-                if {$corner ni [dict get $row corners]} {
+            foreach row $rows {
+                if {[dict get $row bench] ne $bench} {
                     continue
                 }
-                lappend lines "| $name | $conditions | $label | [sweep::limit_text $row] | [dict get $row unit] | not measured | | failed |"
-                incr missing
-                continue
+                set key "[dict get $row name] $corner"
+                set label [dict get $row name]
+                if {[dict get $row stretch]} {
+                    append label " (stretch)"
+                }
+                if {![dict exists $table $key]} {
+                    # A row that the sign-off corner leaves out is not run at its crossing either.
+                    if {$corner ni [dict get $row corners]} {
+                        continue
+                    }
+                    lappend lines "| $name | $conditions | $label | [sweep::limit_text $row] | [dict get $row unit] | not measured | | failed |"
+                    incr missing
+                    continue
+                }
+                set value [sweep::worst $row [dict get $table $key]]
+                set margin [sweep::margin $row $value]
+                set status [expr {$margin >= 0 ? "met" : "missed"}]
+                if {$margin < 0 && ![dict get $row stretch]} {
+                    incr outside
+                }
+                lappend lines "| $name | $conditions | $label | [sweep::limit_text $row] | [dict get $row unit]\
+                    | [sweep::format_value $value] | [sweep::format_value $margin] | $status |"
             }
-            set value [sweep::worst $row [dict get $table $key]]
-            set margin [sweep::margin $row $value]
-            set status [expr {$margin >= 0 ? "met" : "missed"}]
-            if {$margin < 0 && ![dict get $row stretch]} {
-                incr outside
-            }
-            lappend lines "| $name | $conditions | $label | [sweep::limit_text $row] | [dict get $row unit]\
-                | [sweep::format_value $value] | [sweep::format_value $margin] | $status |"
         }
     }
 }
@@ -85,12 +99,15 @@ foreach {name corner settings} $cases {
         if {$bench ni $benches} {
             continue
         }
-        if {[catch {sweep::printed [sweep::command_log [file join $out $name $bench] $bench]} printed]
-                || ![dict exists $printed $figure]} {
-            lappend lines "| $name | $item | not printed |"
-            incr missing
-        } else {
-            lappend lines "| $name | $item | [dict get $printed $figure] |"
+        foreach {folder more} [runs $bench] {
+            set label [join [concat $item $more]]
+            if {[catch {sweep::printed [sweep::command_log [file join $out $name $folder] $bench]} printed]
+                    || ![dict exists $printed $figure]} {
+                lappend lines "| $name | $label | not printed |"
+                incr missing
+            } else {
+                lappend lines "| $name | $label | [dict get $printed $figure] |"
+            }
         }
     }
 }
