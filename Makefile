@@ -5,13 +5,15 @@ DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
+# Conditions moved from the corner's, for example AT="vdd=0.665 temp=-40"
+AT ?=
 
 .PHONY: loop model drift budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
 loop: arguments
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))
 
 model: corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -48,6 +50,10 @@ arguments: corner
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
 	@case "$(FSTEP)" in *[!0-9.-]*) \
 	  echo "FSTEP must be a number of percent (got '$(FSTEP)')" >&2; exit 2;; esac
+	@for setting in $(AT); do case "$$setting" in \
+	  vdd=*[!0-9.]*|temp=*[!0-9.-]*|vdd=|temp=) echo "AT takes vdd=VOLTS and temp=DEGREES (got '$$setting')" >&2; exit 2;; \
+	  vdd=*|temp=*) ;; \
+	  *) echo "AT takes vdd=VOLTS and temp=DEGREES (got '$$setting')" >&2; exit 2;; esac; done
 
 # The pump bench at tt with five mismatch seeds run again as full transients of detector
 # and pump, against the short runs that the mismatch figures use.

@@ -165,7 +165,34 @@ foreach supply $supplies {
     }
 }
 
+# CLOSING ERRORS
+# Each supply, N and calibration temperature closes from the middle level in its picked
+# band, or in the band of a tie that starts further off.
+set closings {}
+foreach supply $supplies {
+    foreach divide $divides {
+        foreach calibration $temperatures {
+            set here {}
+            foreach band $picks($supply,$divide,$calibration) {
+                set frequency [lindex $middles($supply,$calibration) $band]
+                lappend here [dict create vdd $supply divide $divide calibration $calibration band $band \
+                    closing_pct [drift::closing_pct $frequency $divide $fref]]
+            }
+            lappend closings [lindex [drift::closing_order $here] 0]
+        }
+    }
+}
+set closings [drift::closing_order $closings]
+foreach case $closings {
+    puts [format "closing vdd %.3f V, N %d, calibrated at %g C: band %d, start %+.2f%% from N fref" \
+        [dict get $case vdd] [dict get $case divide] [dict get $case calibration] [dict get $case band] \
+        [dict get $case closing_pct]]
+}
+
 # FIGURES
+foreach name {closing_error_worst_pct closing_error_second_pct} case [lrange $closings 0 1] {
+    figure $name [dict get $case closing_pct] %.3f
+}
 foreach supply $supplies name {low_supply high_supply} {
     set summary [drift::summary $supply_results($supply)]
     figure drift_${name}_margin_mv [dict get $summary margin_mv] %.1f

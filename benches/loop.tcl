@@ -15,8 +15,9 @@ set period [expr {1.0 / $fref}]
 set target [expr {$divide * $fref}]
 set started [clock milliseconds]
 
-# An acquisition run starts the held loop fstep percent above N fref and applies no
-# phase step. Without it the bench runs the phase step of the CI figures.
+# An acquisition run starts the held loop fstep percent above N fref, as the sequencer
+# closes it from a preset level, and applies no phase step. Without it the bench runs the
+# phase step of the CI figures.
 set fstep [measure::number [ngspice::env SIGNOFF_FSTEP 0] "frequency step in percent"]
 set acquisition [expr {$fstep != 0}]
 if {abs($fstep) > 10} {
@@ -42,12 +43,15 @@ puts [format "vpreset_low_v = %.5f" $low]
 puts [format "vpreset_mid_v = %.5f" $middle]
 puts [format "vpreset_high_v = %.5f" $high]
 puts "band = $band"
+if {$acquisition && $middle >= 0.25 && $middle <= 0.45} {
+    puts [format "closing_error_mid_pct = %.3f" [expr {100.0 * ([measure::interpolate $sweep $middle] / $target - 1)}]]
+}
 puts "count_difference = $counts"
 puts "trim = $trim"
 puts [format "kvco_ghz_per_v = %.4f" [expr {$kvco / 1e9}]]
 
 # LOOP DECK
-proc deck {vdd band trim divide vpreset delay release stop} {
+proc deck {vdd band trim divide vpreset delay release} {
     set nsel [expr {$divide / 2 - 5}]
     set lines [list "eislock loop" [ngspice::preamble] ".include [ngspice::cell eislock_pll.spice]"]
     lappend lines {
@@ -92,7 +96,7 @@ Cspineout spine 0 2f
         ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]\
             v(xpll.xcp.dump)=[format %.6f $vpreset]" \
         ".option method=trap" \
-        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)[expr {$::acquisition ? { v(xpll.xcp.dump)} : {}}]" \
+        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)[expr {$::acquisition ? { v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)} : {}}]" \
         ".end"
     return [join $lines \n]
 }
@@ -111,13 +115,13 @@ Cspineout spine 0 2f
 # preset is corrected from them until the start lies within 100 ppm of its target. The
 # behavioural loop starts at its own equilibrium, and 0.1% of start error alone moves the
 # step response by several ps.
-set step [expr {$acquisition ? 0.0 : 30e-12}]
+set step 30e-12
 set quiet 1e-6
 set steady_cycles 8
 set held_limit 150e-9
 for {set attempt 1} {1} {incr attempt} {
     set name align$attempt
-    set run [ngspice::session $dir $name [deck $vdd $band $trim $divide $vpreset $quiet $quiet $held_limit]]
+    set run [ngspice::session $dir $name [deck $vdd $band $trim $divide $vpreset $quiet $quiet]]
     set first -1
     set pause 10e-9
     ngspice::send $run "stop when time > [format %g $pause]"
@@ -153,9 +157,30 @@ for {set attempt 1} {1} {incr attempt} {
     set vpreset [expr {$vpreset + ($start_target - $start) / [measure::slope $sweep $vpreset]}]
 }
 set last_steady [expr {$first + $steady_cycles}]
-set release [expr {[lindex $edges $last_steady] + $period / 2}]
-set compare [expr {[lindex $edges [expr {$last_steady + 1}]] - $step}]
-set delay [expr {$compare - 10e-12}]
+set next_edge [lindex $edges [expr {$last_steady + 1}]]
+if {!$acquisition} {
+    set release [expr {[lindex $edges $last_steady] + $period / 2}]
+    set compare [expr {$next_edge - $step}]
+    set delay [expr {$compare - 10e-12}]
+} else {
+    # CLOSING PHASE
+    # The sequencer drops hold just after a reference edge, so the detector may see the
+    # next feedback edge first, leading by up to a period. A fast start is placed that way,
+    # the reference edge 150 ps before the feedback edge and the release 50 ps after it, so
+    # the feedback edge leads the first compared reference edge by 2.35 ns. A slow start
+    # gets the mirror image, the reference leading by 2.35 ns, which is worse than the
+    # sequencer can give, since its release follows a reference edge.
+    set lead [expr {$period - 150e-12}]
+    if {$fstep > 0} {
+        set compare [expr {$next_edge + $lead}]
+        set release [expr {$next_edge - 100e-12}]
+        set delay [expr {$compare - $period - 10e-12}]
+    } else {
+        set compare [expr {$next_edge - $lead}]
+        set release [expr {$compare - 100e-12}]
+        set delay [expr {$compare - 10e-12}]
+    }
+}
 puts [format "vctrl_preset_v = %.5f" $vpreset]
 puts [format "preset_error_ppm = %.1f" $preset_ppm]
 puts [format "release_ns = %.3f" [expr {$release * 1e9}]]
@@ -165,8 +190,8 @@ puts "align_attempts = $attempt"
 # The model comparison reads the first 100 cycles after the step, so the first judgement
 # waits for them.
 set compared 100
-set stop [expr {$compare + 600e-9}]
-set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release $stop]]
+set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
+set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release]]
 set pauses {}
 for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + 10 * $period}]} {
     lappend pauses $t
@@ -174,7 +199,7 @@ for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {
 set window 20
 set vectors "v(ref) v(fb) v(xpll.vctrl) i(vdd)"
 if {$acquisition} {
-    append vectors " v(xpll.xcp.dump)"
+    append vectors " v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)"
 }
 ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
 ngspice::send $run "tran 2p [format %.6g $stop] 0 2p"
@@ -182,8 +207,8 @@ set index 0
 while {1} {
     ngspice::send $run "wrdata loop.txt $vectors"
     set columns [ngspice::columns [file join $dir loop loop.txt] [llength $vectors]]
-    lassign $columns times ref fb vctrl supply dump
-    set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window]
+    lassign $columns times ref fb vctrl supply dump up dn
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window $release]
     if {([dict get $result settled] && [llength [dict get $result errors]] > $compared) || $index == [llength $pauses]} {
         break
     }
@@ -203,9 +228,12 @@ if {![dict get $result settled]} {
 # FIGURES
 set frequency_ppm [dict get $result ppm]
 set level [dict get $result vctrl]
-set locked [expr {[dict get $result settled] && abs($frequency_ppm) <= 100 && $level >= 0.25 && $level <= 0.45}]
+set slips [dict get $result slips]
+set locked [expr {[dict get $result settled] && $slips == 0 && abs($frequency_ppm) <= 100
+    && $level >= 0.25 && $level <= 0.45}]
 set nominal [dict get $result error]
 puts "locked = $locked"
+puts "cycle_slips = $slips"
 puts [format "static_phase_error_nominal_ps = %.3f" [expr {$nominal * 1e12}]]
 puts [format "initial_phase_error_ps = %.3f" [expr {[dict get $result initial] * 1e12}]]
 puts [format "settle_ns = %.1f" [expr {[dict get $result settle] * 1e9}]]
@@ -282,8 +310,29 @@ if {!$acquisition} {
 }
 
 # ACQUISITION
-# The control and dump voltages after the release, for the record of the run.
+# The detector must take the first edge after the release. Its pulse for that edge has to
+# start within 200 ps of it, or the real loop did not start where the pairing says.
 if {$acquisition} {
+    set first_edge [expr {$fstep > 0 ? $next_edge : $compare}]
+    set pulse [lindex [measure::crossings $times [expr {$fstep > 0 ? $dn : $up}] [expr {$vdd / 2}] rise $release] 0]
+    if {$pulse eq "" || $pulse - $first_edge > 200e-12 || $pulse < $first_edge} {
+        error "the detector's pulse for the first edge after the release did not start within 200 ps of it"
+    }
+    puts [format "first_pulse_delay_ps = %.1f" [expr {($pulse - $first_edge) * 1e12}]]
+
+    # Phase error, control and dump a reference cycle a row, from the release
+    set errors [dict get $result errors]
+    set loop_edges [dict get $result edges]
+    set vctrl_means [measure::cycle_means $times $vctrl $loop_edges]
+    set dump_means [measure::cycle_means $times $dump $loop_edges]
+    set out [open [file join $dir closing.txt] w]
+    puts $out "cycle time_ns error_ps vctrl_v dump_v"
+    for {set k 0} {$k < [llength $vctrl_means]} {incr k} {
+        puts $out [format "%d %.4f %.4f %.6f %.6f" $k [expr {([lindex $loop_edges $k] - $release) * 1e9}] \
+            [expr {[lindex $errors $k] * 1e12}] [lindex $vctrl_means $k] [lindex $dump_means $k]]
+    }
+    close $out
+
     set vctrl_after {}
     set dump_after {}
     set apart {}
@@ -300,8 +349,24 @@ if {$acquisition} {
     puts [format "dump_min_v = %.4f" [measure::smallest $dump_after]]
     puts [format "dump_max_v = %.4f" [measure::largest $dump_after]]
     puts [format "dump_apart_max_mv = %.2f" [expr {[measure::largest $apart] * 1e3}]]
-    puts [format "phase_error_min_ps = %.2f" [expr {[measure::smallest [dict get $result errors]] * 1e12}]]
-    puts [format "phase_error_max_ps = %.2f" [expr {[measure::largest [dict get $result errors]] * 1e12}]]
+    puts [format "phase_error_min_ps = %.2f" [expr {[measure::smallest $errors] * 1e12}]]
+    puts [format "phase_error_max_ps = %.2f" [expr {[measure::largest $errors] * 1e12}]]
+
+    # A closing step fails if it slips a cycle or has not settled within 1 ps of its final
+    # error by 1.5 us after the release. An unsettled run has no final error to judge by.
+    set within -1
+    if {[dict get $result settled]} {
+        set within [loopdesign::settled_within $errors $nominal 1e-12]
+    }
+    set closed 0
+    if {$within >= 0} {
+        set settle_1ps [expr {[lindex $loop_edges $within] - $release}]
+        puts [format "settle_1ps_ns = %.1f" [expr {$settle_1ps * 1e9}]]
+        set closed [expr {$locked && $settle_1ps <= 1.5e-6}]
+    } else {
+        puts stderr "the closing run did not settle, so settle_1ps_ns is not printed"
+    }
+    puts "closing_met = $closed"
 }
 
 # POWER BY BLOCK
@@ -323,7 +388,7 @@ if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
     close $out
     set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
     set held_end [expr {$release + 4 * $period}]
-    set held [deck $vdd $band $trim $divide $vpreset $quiet $quiet $held_limit]
+    set held [deck $vdd $band $trim $divide $vpreset $quiet $quiet]
     set held [string map [list ".include [ngspice::cell eislock_pll.spice]" ".include $cell"] $held]
     regsub -line {^\.save .*$} $held ".save [join $vectors]" held
     regsub -line {^\.end$} $held [join [list .control "tran 2p [format %.6g $held_end] 0 2p" \

@@ -249,6 +249,33 @@ proc drift::summary {cases} {
         failed $failed]
 }
 
+# CLOSING ERROR
+# The sequencer closes the loop from the middle level, so the oscillator starts at the
+# picked band's frequency there. Error in percent of N fref, positive when fast.
+proc drift::closing_pct {frequency divide fref} {
+    set frequency [measure::number $frequency "band frequency"]
+    set target [expr {[measure::number $divide N] * [measure::number $fref fref]}]
+    if {$frequency <= 0 || $target <= 0} {
+        error "band frequency and N fref must be positive"
+    }
+    return [expr {100.0 * ($frequency / $target - 1)}]
+}
+
+# Closing cases ordered from the largest error to the smallest, whatever the sign. A case
+# is a dict holding closing_pct.
+proc drift::closing_order {cases} {
+    if {![llength $cases]} {
+        error "no closing cases to order"
+    }
+    set keyed [lmap case $cases {
+        if {![dict exists $case closing_pct]} {
+            error "closing case has no closing_pct"
+        }
+        list [expr {abs([measure::number [dict get $case closing_pct] "closing error"])}] $case
+    }]
+    return [lmap item [lsort -real -decreasing -index 0 $keyed] {lindex $item 1}]
+}
+
 # OSCILLATOR SWEEP
 # Band frequencies at {band vctrl} points from the short runs of model::sweep. A point too
 # slow to show three edges in the short run is run again at full length, alone, so one

@@ -118,27 +118,37 @@ proc loopdesign::settled {values window tolerance agreement} {
 }
 
 # LOCK JUDGEMENT
-# Phase error for each reference cycle from the first compared edge, and the figures of
-# the later of the first two windows that settle (or of the last window). The settling
-# time runs to the start of the earlier window.
+# Phase error for each reference cycle from the first compared edge, paired as the
+# detector pairs its edges from the release, and the figures of the later of the first two
+# windows that settle (or of the last window). The settling time runs to the start of the
+# earlier window. Without a release time the detector is taken to be idle a quarter of a
+# period before the first compared edge.
 namespace eval loopdesign {
     variable tolerance 0.5e-12
     variable agreement 0.2e-12
 }
 
-proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
+proc loopdesign::judge {times ref fb vctrl supply vdd compare period window {release ""}} {
     variable tolerance
     variable agreement
+    if {$release eq ""} {
+        set release [expr {$compare - $period / 4}]
+    }
     set level [expr {$vdd / 2.0}]
     set end [lindex $times end]
     set ref_edges {}
-    foreach edge [measure::crossings $times $ref $level rise [expr {$compare - $period / 4}]] {
+    foreach edge [measure::crossings $times $ref $level rise $release] {
         if {$edge < $end - $period / 2} {
             lappend ref_edges $edge
         }
     }
-    set fb_edges [measure::crossings $times $fb $level rise [expr {$compare - $period / 2}]]
-    set errors [measure::phase_errors $ref_edges $fb_edges $period]
+    set fb_edges [measure::crossings $times $fb $level rise $release]
+    set pairs [measure::detector_pairs $ref_edges $fb_edges]
+    set errors [dict get $pairs errors]
+    set ref_edges [dict get $pairs refs]
+    if {abs([lindex $ref_edges 0] - $compare) > $period / 4} {
+        error "the first paired reference edge lies at [lindex $ref_edges 0] s, not at the compared edge $compare s"
+    }
     if {[llength $errors] < 2 * $window + 1} {
         error "only [llength $errors] compared cycles, fewer than two windows of $window"
     }
@@ -174,12 +184,30 @@ proc loopdesign::judge {times ref fb vctrl supply vdd compare period window} {
         error [measure::mean $here] \
         initial [lindex $errors 0] \
         errors $errors \
+        slips [dict get $pairs slips] \
         edges $ref_edges \
         settle [expr {[lindex $ref_edges $earlier] - $compare}] \
         ppm [expr {1e6 * ($frequency * $period - 1)}] \
         vctrl [measure::mean $samples] \
         ripple [measure::amplitude $samples] \
         power $power]
+}
+
+# Index of the first value from which every later value lies within tolerance of final,
+# or -1 if the last value lies outside it.
+proc loopdesign::settled_within {values final tolerance} {
+    set final [measure::number $final "final value"]
+    if {![llength $values]} {
+        error "no values to judge"
+    }
+    set from [llength $values]
+    for {set k [expr {[llength $values] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([measure::number [lindex $values $k] value] - $final) > $tolerance} {
+            break
+        }
+        set from $k
+    }
+    return [expr {$from < [llength $values] ? $from : -1}]
 }
 
 # MODEL AGREEMENT

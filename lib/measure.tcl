@@ -94,6 +94,54 @@ proc measure::phase_errors {ref_edges fb_edges period} {
     return $errors
 }
 
+# Edges paired as a phase-frequency detector pairs them, both lists counted from a time at
+# which the detector is idle. The first edge of either input starts a pulse that the next
+# edge of the other input ends. A second edge of the same input before that is dropped,
+# as the detector drops it, and counts as a cycle slip. Returns a dict of the reference
+# edge of each pair, the error of each pair (feedback less reference, so negative where
+# feedback leads) and the number of slips. Edges left unpaired at the end are passed over.
+proc measure::detector_pairs {ref_edges fb_edges} {
+    set merged {}
+    foreach name {ref fb} edges [list $ref_edges $fb_edges] {
+        set last -Inf
+        foreach edge $edges {
+            set edge [number $edge "$name edge"]
+            if {$edge <= $last} {
+                error "$name edges do not rise in time at $edge"
+            }
+            set last $edge
+            lappend merged [list $edge $name]
+        }
+    }
+    if {![llength $ref_edges] || ![llength $fb_edges]} {
+        error "pairing needs reference and feedback edges, got [llength $ref_edges] and [llength $fb_edges]"
+    }
+    set refs {}
+    set errors {}
+    set slips 0
+    set pending ""
+    set pending_time 0.0
+    foreach item [lsort -real -index 0 $merged] {
+        lassign $item edge name
+        if {$pending eq ""} {
+            set pending $name
+            set pending_time $edge
+        } elseif {$pending eq $name} {
+            incr slips
+        } else {
+            if {$name eq "fb"} {
+                lappend refs $pending_time
+                lappend errors [expr {$edge - $pending_time}]
+            } else {
+                lappend refs $edge
+                lappend errors [expr {$pending_time - $edge}]
+            }
+            set pending ""
+        }
+    }
+    return [dict create refs $refs errors $errors slips $slips]
+}
+
 # The list sorted by value, every value checked as a number.
 proc measure::ordered {values} {
     if {[llength $values] == 0} {

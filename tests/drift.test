@@ -213,6 +213,30 @@ test worst-empty {a case without results fails} -body {
     drift::worst {}
 } -returnCodes error -match glob -result {*at least one result*}
 
+test closing-known {6.72 GHz at N = 16 starts 5% fast, 3.8 GHz at N = 10 starts 5% slow} -body {
+    list [format %.3f [drift::closing_pct 6.72e9 16 400e6]] [format %.3f [drift::closing_pct 3.8e9 10 400e6]]
+} -result {5.000 -5.000}
+
+test closing-garbled {a garbled band frequency fails} -body {
+    drift::closing_pct 6.7x9 16 400e6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test closing-order {the largest error first whatever its sign, in both orders} -body {
+    set a [dict create name a closing_pct 3.1]
+    set b [dict create name b closing_pct -7.2]
+    set c [dict create name c closing_pct 5.0]
+    list [lmap case [drift::closing_order [list $a $b $c]] {dict get $case name}] \
+        [lmap case [drift::closing_order [list $c $b $a]] {dict get $case name}]
+} -result {{b c a} {b c a}}
+
+test closing-order-missing {a case without its error fails} -body {
+    drift::closing_order [list [dict create closing_pct 1.0] [dict create band 3]]
+} -returnCodes error -match glob -result {*has no closing_pct*}
+
+test closing-order-empty {no cases fail} -body {
+    drift::closing_order {}
+} -returnCodes error -match glob -result {no closing cases*}
+
 test summary-known {the extremes and counts over cases, in both orders} -body {
     set first [result 0.30 9e6 62]
     set second [result 0.44 13e6 58]

@@ -171,6 +171,83 @@ test judge-short {too few compared cycles fails} -body {
     loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
 } -returnCodes error -match glob -result {*fewer than two windows*}
 
+# Square waves with 1 ns pulses at the given edges, sampled every 2 ps to stop
+proc edge_record {ref_edges fb_edges stop} {
+    set times {}
+    set ref {}
+    set fb {}
+    set vctrl {}
+    set supply {}
+    for {set n 0} {$n * 2e-12 <= $stop} {incr n} {
+        set t [expr {$n * 2e-12}]
+        lappend times $t
+        foreach edges [list $ref_edges $fb_edges] name {ref fb} {
+            set level 0.0
+            foreach edge $edges {
+                if {$edge > $t + 20e-12} {
+                    break
+                }
+                set level [pulse $t $edge 2e-9]
+            }
+            lappend $name $level
+        }
+        lappend vctrl 0.35
+        lappend supply -1e-3
+    }
+    return [list $times $ref $fb $vctrl $supply]
+}
+
+proc closing_edges {cycles {extra ""}} {
+    set ref_edges {}
+    set fb_edges {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set reference [expr {3e-9 + $k * 2.5e-9}]
+        lappend ref_edges $reference
+        lappend fb_edges [expr {$reference - 2.35e-9 * exp(-$k / 2.0) + 2e-12}]
+    }
+    if {$extra ne ""} {
+        lappend fb_edges $extra
+        set fb_edges [lsort -real $fb_edges]
+    }
+    return [list $ref_edges $fb_edges]
+}
+
+test judge-lead-period {feedback leading by 2.35 ns after the release is paired as the detector pairs it} -body {
+    lassign [closing_edges 70] ref_edges fb_edges
+    lassign [edge_record $ref_edges $fb_edges 178e-9] times ref fb vctrl supply
+    set result [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 3e-9 2.5e-9 20 0.5e-9]
+    list [format %.0f [expr {[dict get $result initial] * 1e12}]] [dict get $result slips] \
+        [dict get $result settled] [near [dict get $result error] 2e-12 0.05e-12]
+} -result {-2348 0 1 1}
+
+test judge-slip {a second feedback edge before the reference edge is a slip} -body {
+    lassign [closing_edges 70 1.7e-9] ref_edges fb_edges
+    lassign [edge_record $ref_edges $fb_edges 178e-9] times ref fb vctrl supply
+    dict get [loopdesign::judge $times $ref $fb $vctrl $supply 0.7 3e-9 2.5e-9 20 0.5e-9] slips
+} -result 1
+
+test judge-release-first {a first paired reference edge away from the compared edge fails} -body {
+    lassign [closing_edges 70] ref_edges fb_edges
+    lassign [edge_record $ref_edges $fb_edges 178e-9] times ref fb vctrl supply
+    loopdesign::judge $times $ref $fb $vctrl $supply 0.7 5.5e-9 2.5e-9 20 0.5e-9
+} -returnCodes error -match glob -result {the first paired reference edge*}
+
+test settled-within-known {the first value after the last one outside 1 ps of the final value} -body {
+    loopdesign::settled_within {-500e-12 -20e-12 3e-12 1.5e-12 0.8e-12 1.2e-12 0.9e-12} 1e-12 1e-12
+} -result 3
+
+test settled-within-sign {a value 1.5 ps on the other side counts too} -body {
+    loopdesign::settled_within {-500e-12 1e-12 -0.5e-12 1e-12 1e-12} 1e-12 1e-12
+} -result 3
+
+test settled-within-last {a last value outside gives -1} -body {
+    loopdesign::settled_within {1e-12 1e-12 4e-12} 1e-12 1e-12
+} -result -1
+
+test settled-within-garbled {a garbled value fails} -body {
+    loopdesign::settled_within {1e-12 x 1e-12} 1e-12 1e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test judge-no-power {a supply that delivers nothing fails} -body {
     lassign [record [decay 30e-12 2e-12 80] 1e-3 1e-3] times ref fb vctrl supply
     loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20

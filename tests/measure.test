@@ -85,23 +85,64 @@ test frequency-few {two edges are not enough} -body {
 
 # PHASE ERROR
 
-test phase-sign {feedback 30 ps late gives +30 ps} -body {
+test nearest-sign {feedback 30 ps late gives +30 ps} -body {
     set errors [measure::phase_errors {0 2.5e-9 5e-9} {30e-12 2.53e-9 5.03e-9} 2.5e-9]
     list [near [lindex $errors 0] 30e-12 1e-18] [llength $errors]
 } -result {1 3}
 
-test phase-early {feedback 30 ps early gives -30 ps} -body {
+test nearest-early {feedback 30 ps early gives -30 ps} -body {
     set errors [measure::phase_errors {1e-9 3.5e-9} {0.97e-9 3.47e-9} 2.5e-9]
     near [lindex $errors 1] -30e-12 1e-18
 } -result 1
 
-test phase-slip {a missing feedback edge fails} -body {
+test nearest-slip {a missing feedback edge fails} -body {
     measure::phase_errors {0 2.5e-9 5e-9 7.5e-9} {30e-12 5.03e-9 7.53e-9} 2.5e-9
 } -returnCodes error -match glob -result {no feedback edge*}
 
-test phase-empty {no feedback edges fails} -body {
+test nearest-empty {no feedback edges fails} -body {
     measure::phase_errors {0 2.5e-9} {} 2.5e-9
 } -returnCodes error -match glob -result {no feedback edge*}
+
+test phase-sign {feedback 30 ps late gives +30 ps} -body {
+    set pairs [measure::detector_pairs {0 2.5e-9 5e-9} {30e-12 2.53e-9 5.03e-9}]
+    list [near [lindex [dict get $pairs errors] 0] 30e-12 1e-18] [llength [dict get $pairs errors]] [dict get $pairs slips]
+} -result {1 3 0}
+
+test phase-early {feedback 30 ps early gives -30 ps, paired with the later reference edge} -body {
+    set pairs [measure::detector_pairs {1e-9 3.5e-9} {0.97e-9 3.47e-9}]
+    list [near [lindex [dict get $pairs errors] 1] -30e-12 1e-18] [near [lindex [dict get $pairs refs] 1] 3.5e-9 1e-18]
+} -result {1 1}
+
+test phase-lead-period {feedback leading by 2.35 ns of a 2.5 ns period is paired with the later reference edge} -body {
+    set pairs [measure::detector_pairs {2.45e-9 4.95e-9 7.45e-9} {0.1e-9 2.55e-9 5.0e-9}]
+    lmap error [dict get $pairs errors] {format %.0f [expr {$error * 1e12}]}
+} -result {-2350 -2400 -2450}
+
+test phase-lag-period {reference leading by 2.35 ns is positive, the same size} -body {
+    set pairs [measure::detector_pairs {0.1e-9 2.55e-9 5.0e-9} {2.45e-9 4.95e-9 7.45e-9}]
+    lmap error [dict get $pairs errors] {format %.0f [expr {$error * 1e12}]}
+} -result {2350 2400 2450}
+
+test phase-slip {two feedback edges before a reference edge drop one and count a slip} -body {
+    set pairs [measure::detector_pairs {2.45e-9 4.95e-9 7.45e-9} {0.1e-9 2.3e-9 4.9e-9 7.4e-9}]
+    list [dict get $pairs slips] [lmap error [dict get $pairs errors] {format %.0f [expr {$error * 1e12}]}]
+} -result {1 {-2350 -50 -50}}
+
+test phase-slip-reference {two reference edges before a feedback edge count a slip too} -body {
+    dict get [measure::detector_pairs {0 2.5e-9 5e-9 7.5e-9} {30e-12 5.03e-9 7.53e-9}] slips
+} -result 1
+
+test phase-empty {no feedback edges fails} -body {
+    measure::detector_pairs {0 2.5e-9} {}
+} -returnCodes error -match glob -result {pairing needs*}
+
+test phase-order {edges out of order fail} -body {
+    measure::detector_pairs {0 5e-9 2.5e-9} {30e-12 2.53e-9 5.03e-9}
+} -returnCodes error -match glob -result {ref edges do not rise*}
+
+test phase-garbled {a garbled edge fails} -body {
+    measure::detector_pairs {0 2.5e-9} {30e-12 x}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test settled-index {the first window within tolerance is found} -body {
     set values {30 20 10 5 2 1.0 1.2 1.1 1.3 1.2}
