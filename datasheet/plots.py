@@ -97,6 +97,19 @@ def read_trajectory(path):
     return {name: columns[:, index] for index, name in enumerate(TRAJECTORY)}
 
 
+CLOSING = ["cycle", "time_ns", "error_ps", "vctrl_v", "dump_v"]
+
+
+def read_closing(path):
+    """Columns of the loop bench's closing file of an acquisition run, as arrays by name."""
+    rows = read_table(path, CLOSING)
+    columns = np.array([[number(value, f"{path}:{index + 2}") for value in row]
+                        for index, row in enumerate(rows)])
+    if np.any(np.diff(columns[:, 1]) <= 0):
+        raise PlotError(f"{path}: time does not rise")
+    return {name: columns[:, index] for index, name in enumerate(CLOSING)}
+
+
 def read_figures(path, names):
     """Figures a bench printed as name = value, each exactly once."""
     found = {}
@@ -188,6 +201,26 @@ def lock(arguments):
     save(figure, arguments.out)
 
 
+def closing(arguments):
+    data = read_closing(arguments.input)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_INCHES, sharex=True)
+    time = data["time_ns"]
+    top.plot(time, data["error_ps"], color="0.2", linewidth=1.0, marker=".", markersize=2)
+    top.axhline(0.0, color="0.5", linewidth=0.5)
+    top.set_ylabel("phase error, fb less ref (ps)", fontsize=8)
+    bottom.plot(time, data["vctrl_v"] * 1e3, color="0.2", linewidth=1.0, label="vctrl")
+    bottom.plot(time, data["dump_v"] * 1e3, color="tab:red", linewidth=0.8, linestyle="--", label="dump")
+    bottom.set_ylabel("cycle mean (mV)", fontsize=8)
+    bottom.set_xlabel("time from the release (ns)", fontsize=8)
+    bottom.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    titled(figure, arguments.title)
+    figure.tight_layout()
+    save(figure, arguments.out)
+
+
 LABELS = {
     "vco": "ring devices", "feed": "feed converter", "bias": "bias", "pump": "pump",
     "r1": "filter resistor R1", "detector": "detector timing", "divider": "divider timing",
@@ -258,6 +291,11 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.add_argument("--title", required=True)
     command.set_defaults(run=lock)
+    command = commands.add_parser("closing", help="phase error, vctrl and dump of an acquisition run")
+    command.add_argument("--input", required=True, help="closing.txt of the loop bench")
+    command.add_argument("--out", required=True)
+    command.add_argument("--title", required=True)
+    command.set_defaults(run=closing)
     command = commands.add_parser("noise", help="phase noise by source from a noise budget input")
     command.add_argument("--input", required=True, help="budget input JSON of the noise bench")
     command.add_argument("--out", required=True)

@@ -63,6 +63,19 @@ class Readers(unittest.TestCase):
         with self.assertRaisesRegex(plots.PlotError, "header"):
             plots.read_trajectory(case("curves.txt"))
 
+    def test_closing_known(self):
+        data = plots.read_closing(case("closing.txt"))
+        self.assertEqual(list(data["error_ps"]), [-2350.0, -2100.0, -900.0, 2.0])
+        self.assertAlmostEqual(data["dump_v"][1], 0.3345)
+
+    def test_closing_time_back(self):
+        with self.assertRaisesRegex(plots.PlotError, "time does not rise"):
+            plots.read_closing(case("closing_back.txt"))
+
+    def test_closing_header(self):
+        with self.assertRaisesRegex(plots.PlotError, "header"):
+            plots.read_closing(case("trajectory.txt"))
+
     def test_figures_known(self):
         found = plots.read_figures(case("step.log"), ["static_phase_error_nominal_ps", "model_final_ps"])
         self.assertEqual(found, {"static_phase_error_nominal_ps": 3.0, "model_final_ps": 0.0})
@@ -108,6 +121,22 @@ class Plots(unittest.TestCase):
                                           "--out", os.path.join(folder, "lock.png"), "--title", "test"])
             self.assertEqual(status, 1)
             self.assertIn("cannot read", errors)
+
+    def test_closing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "closing.png")
+            status, errors = run_quietly(["closing", "--input", case("closing.txt"), "--out", out, "--title", "test"])
+            self.assertEqual(status, 0, errors)
+            self.check_png(out)
+
+    def test_closing_missing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "closing.png")
+            status, errors = run_quietly(["closing", "--input", case("no_such_closing.txt"), "--out", out,
+                                          "--title", "test"])
+            self.assertEqual(status, 1)
+            self.assertIn("cannot read", errors)
+            self.assertFalse(os.path.exists(out))
 
     def test_noise(self):
         with tempfile.TemporaryDirectory() as folder:
