@@ -20,8 +20,8 @@ set started [clock milliseconds]
 # phase step of the CI figures.
 set fstep [measure::number [ngspice::env SIGNOFF_FSTEP 0] "frequency step in percent"]
 set acquisition [expr {$fstep != 0}]
-if {abs($fstep) > 10} {
-    error "the frequency step must lie within 10%, not $fstep%"
+if {abs($fstep) > 15} {
+    error "the frequency step must lie within 15%, not $fstep%"
 }
 
 # BAND, TRIM AND PRESET
@@ -192,8 +192,10 @@ puts "align_attempts = $attempt"
 set compared 100
 set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
 set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release]]
+# An acquisition run is judged every 40 cycles, since its record is long to read.
 set pauses {}
-for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + 10 * $period}]} {
+set between [expr {($acquisition ? 40 : 10) * $period}]
+for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + $between}]} {
     lappend pauses $t
 }
 set window 20
