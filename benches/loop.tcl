@@ -191,7 +191,9 @@ puts "align_attempts = $attempt"
 # waits for them.
 set compared 100
 set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
-set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release]]
+# A closing run covers 1.6 us and may take two hours beside other runs.
+set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release] \
+    [expr {$acquisition ? 150 : 60}]]
 # An acquisition run is judged every 40 cycles, since its record is long to read.
 set pauses {}
 set between [expr {($acquisition ? 40 : 10) * $period}]
