@@ -7,13 +7,15 @@ CONFIG := signoff/eislock.toml
 FSTEP ?=
 # Conditions moved from the corner's, for example AT="vdd=0.665 temp=-40"
 AT ?=
+# A band chosen for a closing run in place of the nearest, for example BAND=4
+BAND ?=
 
 .PHONY: loop model drift budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
 loop: arguments
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))$(if $(BAND), --at band=$(BAND))
 
 model: corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -50,6 +52,8 @@ arguments: corner
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
 	@case "$(FSTEP)" in *[!0-9.-]*) \
 	  echo "FSTEP must be a number of percent (got '$(FSTEP)')" >&2; exit 2;; esac
+	@case "$(BAND)" in ""|[0-9]|1[0-5]) ;; *) \
+	  echo "BAND must be a band from 0 to 15 (got '$(BAND)')" >&2; exit 2;; esac
 	@for setting in $(AT); do case "$$setting" in \
 	  vdd=*[!0-9.]*|temp=*[!0-9.-]*|vdd=|temp=) echo "AT takes vdd=VOLTS and temp=DEGREES (got '$$setting')" >&2; exit 2;; \
 	  vdd=*|temp=*) ;; \

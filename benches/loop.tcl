@@ -29,7 +29,18 @@ if {abs($fstep) > 15} {
 # from the feedback counts at the low and high levels of the bias cell at this corner.
 lassign [bias::levels $dir] low middle high
 set middle_sweep [oscillator::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
-set band [loopdesign::nearest_band $middle_sweep $target]
+# A closing run may name the band, since where two bands count within one count of the
+# window the logic's search may end on either.
+set band [ngspice::env SIGNOFF_BAND nearest]
+if {$band eq "nearest"} {
+    set band [loopdesign::nearest_band $middle_sweep $target]
+} else {
+    set chosen [measure::number $band band]
+    if {$chosen != round($chosen) || $chosen < 0 || $chosen > 15} {
+        error "band must be an integer from 0 to 15, not '$band'"
+    }
+    set band [expr {int(round($chosen))}]
+}
 lassign [oscillator::sweep $dir trim [list [list $band $low] [list $band $high]]] low_frequency high_frequency
 set counts [loopdesign::count_difference $low_frequency $high_frequency $divide $fref]
 set trim [loopdesign::trim $low_frequency $high_frequency $divide $fref]
