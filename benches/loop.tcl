@@ -107,7 +107,7 @@ Cspineout spine 0 2f
         ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]\
             v(xpll.xcp.dump)=[format %.6f $vpreset]" \
         ".option method=trap" \
-        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd)[expr {$::acquisition ? { v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)} : {}}]" \
+        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd) $::boosters[expr {$::acquisition ? { v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)} : {}}]" \
         ".end"
     return [join $lines \n]
 }
@@ -121,7 +121,10 @@ Cspineout spine 0 2f
 # Bias and ring settle for tens of nanoseconds after the supply ramp, so the release waits
 # for 8 consecutive feedback periods whose two-cycle periods each lie within 50 ppm of their
 # mean. At ff the held period alternates by about 55 ppm from one cycle to the next, so a
-# single period never passes there. The preset
+# single period never passes there. Over the same cycles the outputs of the pump's two
+# cascode boosters must move by no more than 10 mV. With slow devices at -40 C their loads
+# carry a few nA, and the sinking booster took about 130 ns to recover from the supply
+# ramp. Released before that, the loop ran with a weak sink and undershot the model. The preset
 # error is judged from those cycles. Start-up moves the filter charge a little, so the
 # preset is corrected from them until the start lies within 100 ppm of its target. The
 # behavioural loop starts at its own equilibrium, and 0.1% of start error alone moves the
@@ -129,7 +132,8 @@ Cspineout spine 0 2f
 set step 30e-12
 set quiet 1e-6
 set steady_cycles 8
-set held_limit 150e-9
+set held_limit 400e-9
+set boosters "v(xpll.xcp.ncascode_gate) v(xpll.xcp.pcascode_gate)"
 for {set attempt 1} {1} {incr attempt} {
     set name align$attempt
     set run [ngspice::session $dir $name [deck $vdd $band $trim $divide $vpreset $quiet $quiet]]
@@ -138,12 +142,13 @@ for {set attempt 1} {1} {incr attempt} {
     ngspice::send $run "stop when time > [format %g $pause]"
     ngspice::send $run "tran 2p [format %g $held_limit] 0 2p"
     while {1} {
-        ngspice::send $run "wrdata align.txt v(fb)"
-        lassign [ngspice::columns [file join $dir $name align.txt] 1] times values
+        ngspice::send $run "wrdata align.txt v(fb) $boosters"
+        lassign [ngspice::columns [file join $dir $name align.txt] 3] times values sink source
         ngspice::reached $times $pause
         set edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
         set pairs [lmap {edge next} [lrange $edges 0 end-1] {set edge}]
-        set first [loopdesign::steady $pairs [expr {$steady_cycles / 2}] 50e-6]
+        set first [loopdesign::steady_quiet $pairs [expr {$steady_cycles / 2}] 50e-6 $times \
+            [list $sink $source] 10e-3]
         if {$first >= 0} {
             set first [expr {2 * $first}]
         }
@@ -157,7 +162,7 @@ for {set attempt 1} {1} {incr attempt} {
     }
     ngspice::finish $run
     if {$first < 0} {
-        error "the held feedback period did not stay within 50 ppm of its mean over $steady_cycles cycles by [format %g $held_limit] s"
+        error "the held feedback period did not stay within 50 ppm of its mean, with the boosters still, over $steady_cycles cycles by [format %g $held_limit] s"
     }
     set window [lrange $edges $first [expr {$first + $steady_cycles}]]
     set start [expr {[measure::frequency $window] * $divide}]

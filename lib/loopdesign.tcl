@@ -98,6 +98,35 @@ proc loopdesign::steady {edges count tolerance} {
     return -1
 }
 
+# Index of the first steady run of count + 1 edges, as steady finds it, over which every
+# node also moves by no more than swing peak to peak, or -1. Each node is a list of values
+# at the given times.
+proc loopdesign::steady_quiet {edges count tolerance times nodes swing} {
+    set swing [measure::number $swing swing]
+    foreach values $nodes {
+        measure::waveform $times $values
+    }
+    for {set k 0} {$k + $count < [llength $edges]} {incr k} {
+        if {[steady [lrange $edges $k [expr {$k + $count}]] $count $tolerance] != 0} {
+            continue
+        }
+        set first [expr {[lsearch -sorted -real -bisect $times [lindex $edges $k]] + 1}]
+        set last [lsearch -sorted -real -bisect $times [lindex $edges [expr {$k + $count}]]]
+        set quiet 1
+        foreach values $nodes {
+            set here [lrange $values $first $last]
+            if {![llength $here] || [measure::spread $here] > $swing} {
+                set quiet 0
+                break
+            }
+        }
+        if {$quiet} {
+            return $k
+        }
+    }
+    return -1
+}
+
 # SETTLING
 # First index from which two consecutive windows each lie within tolerance peak to peak
 # and their means agree within agreement, or -1. One window alone passes on the flat

@@ -248,6 +248,41 @@ test settled-within-garbled {a garbled value fails} -body {
     loopdesign::settled_within {1e-12 x 1e-12} 1e-12 1e-12
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# Edges every 2.5 ns and a node that ramps by 1 mV/ns until 40 ns, then holds
+proc quiet_case {} {
+    set edges {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend edges [expr {1e-9 + $k * 2.5e-9}]
+    }
+    set times {}
+    set ramp {}
+    set flat {}
+    for {set n 0} {$n <= 1000} {incr n} {
+        set t [expr {$n * 0.1e-9}]
+        lappend times $t
+        lappend ramp [expr {1e-3 * min($t, 40e-9) / 1e-9}]
+        lappend flat 0.3
+    }
+    return [list $edges $times $ramp $flat]
+}
+
+test steady-quiet-known {the first window after the node stops moving, in either order of nodes} -body {
+    lassign [quiet_case] edges times ramp flat
+    list [loopdesign::steady_quiet $edges 8 50e-6 $times [list $ramp $flat] 5e-3] \
+        [loopdesign::steady_quiet $edges 8 50e-6 $times [list $flat $ramp] 5e-3] \
+        [loopdesign::steady_quiet $edges 8 50e-6 $times [list $flat] 5e-3]
+} -result {14 14 0}
+
+test steady-quiet-never {a node that moves in every window gives -1} -body {
+    lassign [quiet_case] edges times ramp flat
+    loopdesign::steady_quiet [lrange $edges 0 15] 8 50e-6 $times [list $ramp] 5e-3
+} -result -1
+
+test steady-quiet-garbled {a garbled node value fails} -body {
+    lassign [quiet_case] edges times ramp flat
+    loopdesign::steady_quiet $edges 8 50e-6 $times [list [lreplace $flat 3 3 x]] 5e-3
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test judge-no-power {a supply that delivers nothing fails} -body {
     lassign [record [decay 30e-12 2e-12 80] 1e-3 1e-3] times ref fb vctrl supply
     loopdesign::judge $times $ref $fb $vctrl $supply 0.7 1e-9 2.5e-9 20
