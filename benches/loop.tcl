@@ -180,22 +180,20 @@ if {!$acquisition} {
     set delay [expr {$compare - 10e-12}]
 } else {
     # CLOSING PHASE
-    # The sequencer drops hold just after a reference edge, so the detector may see the
-    # next feedback edge first, leading by up to a period. A fast start is placed that way,
-    # the reference edge 150 ps before the feedback edge and the release 50 ps after it, so
-    # the feedback edge leads the first compared reference edge by 2.35 ns. A slow start
-    # gets the mirror image, the reference leading by 2.35 ns, which is worse than the
-    # sequencer can give, since its release follows a reference edge.
-    set lead [expr {$period - 150e-12}]
+    # The sequencer drops hold about 50 ps after a falling reference edge, half a period
+    # before the next rising edge. A fast start is placed with a feedback edge 100 ps after
+    # the release, so it leads that rising edge by 1.1 ns. A slow start is placed with a
+    # feedback edge 50 ps before the release, unseen, so the rising edge leads the next
+    # feedback edge by half a period and the start's own period excess. Each is the worst
+    # that the sequencer can give on its side.
     if {$fstep > 0} {
-        set compare [expr {$next_edge + $lead}]
+        set compare [expr {$next_edge - 150e-12 + $period / 2}]
         set release [expr {$next_edge - 100e-12}]
-        set delay [expr {$compare - $period - 10e-12}]
     } else {
-        set compare [expr {$next_edge - $lead}]
-        set release [expr {$compare - 100e-12}]
-        set delay [expr {$compare - 10e-12}]
+        set compare [expr {$next_edge + $period / 2}]
+        set release [expr {$next_edge + 50e-12}]
     }
+    set delay [expr {$compare - $period - 10e-12}]
 }
 puts [format "vctrl_preset_v = %.5f" $vpreset]
 puts [format "preset_error_ppm = %.1f" $preset_ppm]

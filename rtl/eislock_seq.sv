@@ -139,6 +139,7 @@ module eislock_seq
   // The detector is held whenever the control voltage is preset, so the pump never
   // drives against the preset switch.
   logic closed;
+  logic hold_late;
 
   assign closed      = state == Track || state == Locked;
   assign long_window = state == Trim;
@@ -147,19 +148,31 @@ module eislock_seq
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en          <= 1'b0;
-      hold        <= 1'b1;
       preset      <= 1'b1;
       vpreset_sel <= LevelMiddle;
       locked      <= 1'b0;
       cal_fail    <= 1'b0;
     end else begin
       en          <= 1'b1;
-      hold        <= !closed;
       preset      <= !closed;
       vpreset_sel <= state == Trim ? trim_level : LevelMiddle;
       locked      <= state == Locked && lock_seen && !lock_lost && !restart;
       cal_fail    <= state == Fail && !restart;
     end
   end
+
+  // Hold rises with preset but drops on the falling reference edge after it, half a period
+  // before the next rising edge. The detector's first comparison then lies within about
+  // half a period either way. Dropped just after a rising edge, a feedback edge could lead
+  // by nearly a period, and a start 7% fast slipped a cycle.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hold_late <= 1'b1;
+    end else begin
+      hold_late <= preset;
+    end
+  end
+
+  assign hold = preset || hold_late;
 
 endmodule
