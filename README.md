@@ -66,7 +66,7 @@ Two commands do all set-up and use on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop is steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 30 minutes at tt. |
+| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop and the pump's boosters are steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 30 minutes at tt. |
 | `make test` | Runs the unit tests of every measurement in lib/ and benches/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it and installs what it uses. |
 
 Other targets, each a `signoff sim` of one bench:
@@ -75,12 +75,12 @@ Other targets, each a `signoff sim` of one bench:
 |---|---|
 | `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N and prints band, trim, loop values, lock time, bandwidth and phase margin |
 | `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
-| `make loop CORNER=tt N=16 FSTEP=3` | Closes the transistor loop 3% above N·fref with no phase step, a recorded acquisition run outside CI |
+| `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
-| `make crossings` | The osc, pump and model benches at the five crossings of the specification's ranges, with a table of every row there (doc/notes/crossings.md) |
+| `make crossings` | The osc, pump, model and transistor loop benches at the five crossings of the specification's ranges, the loop at N = 10 and 16, with a table of every row there (doc/notes/crossings.md) |
 | `make datasheet RUNNAME="..."` | Writes doc/datasheet.md and its plots from the signoff run in `RUN` (default build/signoff/eislock), which RUNNAME names, outside CI. `OSC_RUN` and `LOOP_RUN` with `OSC_RUNNAME` and `LOOP_RUNNAME` take those benches' plots from another run |
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
