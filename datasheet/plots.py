@@ -87,27 +87,27 @@ def read_curves(path):
 TRAJECTORY = ["cycle", "time_ns", "loop_error_ps", "model_error_ps", "loop_vctrl_v", "model_vctrl_v"]
 
 
-def read_trajectory(path):
-    """Columns of the loop bench's trajectory file, as arrays by name."""
-    rows = read_table(path, TRAJECTORY)
+def read_timed(path, header):
+    """Columns of a table whose second column is a rising time, as arrays by name."""
+    rows = read_table(path, header)
     columns = np.array([[number(value, f"{path}:{index + 2}") for value in row]
                         for index, row in enumerate(rows)])
     if np.any(np.diff(columns[:, 1]) <= 0):
         raise PlotError(f"{path}: time does not rise")
-    return {name: columns[:, index] for index, name in enumerate(TRAJECTORY)}
+    return {name: columns[:, index] for index, name in enumerate(header)}
+
+
+def read_trajectory(path):
+    """Columns of the loop bench's trajectory file."""
+    return read_timed(path, TRAJECTORY)
 
 
 CLOSING = ["cycle", "time_ns", "error_ps", "vctrl_v", "dump_v"]
 
 
 def read_closing(path):
-    """Columns of the loop bench's closing file of an acquisition run, as arrays by name."""
-    rows = read_table(path, CLOSING)
-    columns = np.array([[number(value, f"{path}:{index + 2}") for value in row]
-                        for index, row in enumerate(rows)])
-    if np.any(np.diff(columns[:, 1]) <= 0):
-        raise PlotError(f"{path}: time does not rise")
-    return {name: columns[:, index] for index, name in enumerate(CLOSING)}
+    """Columns of the loop bench's closing file of an acquisition run."""
+    return read_timed(path, CLOSING)
 
 
 def read_figures(path, names):
@@ -141,6 +141,15 @@ def titled(figure, title):
 def save(figure, path):
     figure.savefig(path, dpi=DOTS_PER_INCH)
     plt.close(figure)
+
+
+def finish(figure, axes, arguments):
+    for axis in axes:
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    titled(figure, arguments.title)
+    figure.tight_layout()
+    save(figure, arguments.out)
 
 
 def tuning(arguments):
@@ -193,12 +202,7 @@ def lock(arguments):
     bottom.set_ylabel("vctrl, cycle mean (mV)", fontsize=8)
     bottom.set_xlabel("time from the step (ns)", fontsize=8)
     bottom.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.3)
-    titled(figure, arguments.title)
-    figure.tight_layout()
-    save(figure, arguments.out)
+    finish(figure, (top, bottom), arguments)
 
 
 def closing(arguments):
@@ -213,12 +217,7 @@ def closing(arguments):
     bottom.set_ylabel("cycle mean (mV)", fontsize=8)
     bottom.set_xlabel("time from the release (ns)", fontsize=8)
     bottom.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.3)
-    titled(figure, arguments.title)
-    figure.tight_layout()
-    save(figure, arguments.out)
+    finish(figure, (top, bottom), arguments)
 
 
 LABELS = {
