@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. DR-22's repair is built. The repairs of DR-23 to DR-27 are not, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22, DR-24 and DR-27 are built. Those of DR-23, DR-25 and DR-26 are not, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +154,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR-24
      - The sequencer closes the loop from the middle preset, up to 6% off frequency at ss and N = 16. A transistor run of that case acquired without a slip, but the phase error peaked at −1056 ps and left −4.3 ps 590 ns after the close.
      - weakens a row
-     - Keep the closing error small through smaller band steps near the targets or a preset nearer the lock point, and judge the cold start by settling (DR-23).
-     - recorded transistor runs from each corner's worst and second-worst closing case, with the model on the same axes
-     - Open. Only the 3% closing run at tt (DR-20) has been run in this project.
+     - Keep the closing error small through smaller band steps near the targets or a preset nearer the lock point, and judge the cold start by settling (DR-23). Built instead: the sequencer drops hold on the falling reference edge, so the detector's first comparison lies within about half a period. With hold dropped after a rising edge a feedback edge could lead by 2.35 ns, and starts 7.11% and 11.34% fast slipped a cycle (doc/notes/loop-closing-step.md).
+     - transistor runs (`make loop ... FSTEP=.. AT=.. BAND=..`) from each corner's worst and second-worst closing case over every N and calibration temperature, from the drift bench's closing lines, with the worst start phase the sequencer allows
+     - Met on transistors, model not on the same axes. tt +4.86%, +4.81%: peaks −1167 and −1158 ps, within 1 ps after 376 and 411 ns. ss −7.31%, +7.11%: peaks +1573 and −1426 ps, within 1 ps after 716 and 734 ns. ff +11.34%, +7.54%: peaks −1716 and −1307 ps, within 1 ps after 314 and 326 ns. No slip (loop bench runs of commit 19b52b2, schematic). The model comparison waits for DR-25.
    * - DR-25
      - The model applies its phase step as the oscillator's start phase, so a step beyond half a ring cycle stops the comparison. A 60 ps step at tt and N = 16 locked on transistors and the model comparison then stopped.
      - weakens a row
@@ -172,6 +172,6 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - DR-27
      - At ss, 0.665 V and −40 °C, N = 16, a transistor run from a 30 ps step undershoots 85% where the model undershoots 12% (agreement_pct 82.66). ss at N = 10 and ff with passives at 1.2 at −40 °C depart too, while the warm crossings agree within 7.2%. No CI loop run sits at −40 °C.
      - misses a row
-     - Find the cause by swapping the transistor blocks in one at a time for their behavioural models, and mend it in the cell or carry it into the model.
-     - the transistor loop at the five crossings, N = 10 and 16, agreement within 20% and locked
-     - Open. The crossing table of doc/notes/crossings.md holds the osc, pump and model benches only.
+     - Find the cause by swapping the transistor blocks in one at a time for their behavioural models, and mend it in the cell or carry it into the model. Found: the bench released the detector while the pump's sinking booster was still coming up from the supply ramp, about 100 ns at ss and −40 °C, so the sink was off. Only the behavioural pump removed the departure (5.8% against 79.9%). The loop bench now also waits for both booster outputs to be still before the release (doc/notes/loop-cold-release.md).
+     - the transistor loop at the five crossings, N = 10 and 16, agreement within 20% and locked (make crossings); the swap runs recorded
+     - Met. Every one of the ten runs locks with no slip and agrees within 9.32% (fast_passive_high, N = 10). slow_cold went from 112.14 and 104.38% to 2.19 and 2.63%, fast_passive_high from 51.95 and 52.35% to 9.32 and 8.03% (make crossings with the loop bench on commits e001818 and c35fc0a, schematic, doc/notes/crossings.md).

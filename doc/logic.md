@@ -23,7 +23,7 @@ The RTL is synthesisable SystemVerilog in rtl/, one module a file, with a timesc
 | reg_we, reg_addr, reg_wdata | in | 1, 3, 8 | register write on a rising clk edge while reg_we is high |
 | reg_rdata | out | 8 | register read for reg_addr (combinational from registers) |
 | en | out | 1 | bias enable, low only in reset |
-| hold | out | 1 | holds the detector in reset, high whenever preset is high |
+| hold | out | 1 | holds the detector in reset, high whenever preset is high. It rises with preset and falls on the falling clk edge after preset falls, so the detector is released half a reference period before its first rising edge (doc/notes/loop-closing-step.md) |
 | preset | out | 1 | ties the filter to vpreset |
 | bypass | out | 1 | CONTROL[0] |
 | vpreset_sel | out | 2 | 0 low level, 1 middle, 2 high |

@@ -52,8 +52,8 @@ We did not repair it in the band plan or the pump. The band plan would have to b
 |---|---|---|---|---|---|---|
 | tt worst, +4.86% | −1099.8 ps | −1167.3 ps | 0 | 376.2 ns | 17.9 mV, 1.3 mV | met |
 | tt second, +4.81% | −1099.8 ps | −1158.1 ps | 0 | 411.2 ns | 21.8 mV, 2.4 mV | met |
-| ss worst, −7.31% | | | | | | |
-| ss second, +7.11% | | | | | | |
+| ss worst, −7.31% | +1418.4 ps | +1572.7 ps | 0 | 716.2 ns | 19.6 mV, 0.3 mV | met |
+| ss second, +7.11% | −1099.9 ps | −1425.8 ps | 0 | 733.7 ns | 16.5 mV, 1.2 mV | met |
 | ff worst, +11.34% | −1099.9 ps | −1715.6 ps | 0 | 313.7 ns | 34.5 mV, 8.7 mV | met |
 | ff second, +7.54% | −1099.9 ps | −1307.1 ps | 0 | 326.2 ns | 26.0 mV, 4.1 mV | met |
 
