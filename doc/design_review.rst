@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The preset comes from a fine sweep of the same corner's oscillator, and the held loop's own feedback period corrects it to within 0.1% of N·fref.
      - loop bench rows lock, static_phase_error, model_agreement
-     - Met. The held loop starts 2.6 (tt), 68.1 (ss) and 3.2 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit 7e7bb4c). At ff the held period alternates by about 55 ppm from one cycle to the next, so steadiness is judged on two-cycle periods. model_agreement is met (DR-19).
+     - Met. The held loop starts 4.0 (tt), 1.6 (ss) and 0.6 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit 6a56ec8). At ff the held period alternates by about 55 ppm from one cycle to the next, so steadiness is judged on two-cycle periods. model_agreement is met (DR-19).
    * - DR-7
      - The plan's own figures give 5.6 to 6.1 ps of systematic error, and 36-fin sources give 10 to 16 ps at 3σ. The open preset switch leaks one way into vctrl.
      - misses a row
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - Release once 8 consecutive held periods lie within 50 ppm of their mean, judge the preset from them, and start the dump node at the control voltage.
      - loop bench, model agreement
-     - Met. Released at 37.4, 49.5 and 28.8 ns at tt, ss and ff, with the preset within 2.6, 68.1 and 3.2 ppm. agreement_pct is 5.20, 10.44 and 7.55% (loop bench against the model in the signoff run of `.ci/run` on commit 7e7bb4c).
+     - Met. The release now also waits for the pump's boosters to be still (DR-27). Released at 57.4, 54.5 and 63.8 ns at tt, ss and ff, with the preset within 4.0, 1.6 and 0.6 ppm. agreement_pct is 3.84, 5.61 and 3.67% (loop bench against the model in the signoff run of `.ci/run` on commit 6a56ec8).
    * - DR-20
      - Acquisition on transistors was untested; only a 30 ps step from an accurate preset had run.
      - misses a row
@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Settled only when two consecutive 20-cycle windows each lie within 0.5 ps peak to peak and their means agree within 0.2 ps, read from the later window, and not before 100 compared cycles.
      - loop bench, unit tests of loopdesign::judge
-     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 185.0, 342.5 and 145.0 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 7e7bb4c).
+     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 182.5, 317.5 and 140.0 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 6a56ec8).
    * - DR-22
      - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
      - blocks release
