@@ -1,6 +1,6 @@
 # Acquisition from 3% off frequency
 
-`make loop CORNER=tt N=16 FSTEP=3` runs the loop bench with the held loop preset 3% above N·fref and no phase step. The first reference edge meets a feedback edge, so the loop has to pull in the whole frequency error. The CI figures come from the phase step run without FSTEP, which this option leaves unchanged. It is recorded here and is not part of CI.
+`make loop CORNER=tt N=16 FSTEP=3` runs the loop bench with the held loop preset 3% above N·fref and no phase step. The first reference edge meets a feedback edge, so the loop has to pull in the whole frequency error. The CI figures come from the phase step run without FSTEP, which this option leaves unchanged. It is recorded here and is not part of CI. The runs below are of that first placement. The bench now places the first edges of an acquisition run as far apart as the sequencer allows, and the closing runs from the middle level are in doc/notes/loop-closing-step.md.
 
 ## Result at tt on the repaired cells (schematic)
 
