@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - The preset comes from a fine sweep of the same corner's oscillator, and the held loop's own feedback period corrects it to within 0.1% of N·fref.
      - loop bench rows lock, static_phase_error, model_agreement
-     - Met. The held loop starts 4.0 (tt), 1.6 (ss) and 0.6 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit 6a56ec8). At ff the held period alternates by about 55 ppm from one cycle to the next, so steadiness is judged on two-cycle periods. model_agreement is met (DR-19).
+     - Met. The held loop starts 4.0 (tt), 1.6 (ss) and 0.6 ppm (ff) from N·fref, judged over the 8 steady cycles before the release (loop bench in the signoff run of `.ci/run` on commit 400817e). At ff the held period alternates by about 55 ppm from one cycle to the next, so steadiness is judged on two-cycle periods. model_agreement is met (DR-19).
    * - DR-7
      - The plan's own figures give 5.6 to 6.1 ps of systematic error, and 36-fin sources give 10 to 16 ps at 3σ. The open preset switch leaks one way into vctrl.
      - misses a row
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - The loop deck stays near 200 devices and the run form is chosen from the measured time of the whole per-corner job.
      - CI log times of the loop bench
-     - Measured. The whole loop bench job took 19.5, 23.5 and 16.0 minutes at tt, ss and ff beside the other CI jobs in the signoff run of `.ci/run` on commit 7e7bb4c, and its transistor settling run 11.2, 15.8 and 9.5 minutes of analysis (loop_analysis_s), under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. Every job is under the plan's 25 minutes. The whole CI run took 32.4 minutes against its 30-minute aim (doc/notes/ci-time.md). The run of commit fec1af6 took 19.5, 22.8 and 15.3 minutes.
+     - Measured. The whole loop bench job took 22.1, 23.9 and 19.6 minutes at tt, ss and ff beside the other CI jobs in the signoff run of `.ci/run` on commit 400817e, and its transistor settling run 12.1, 15.7 and 10.4 minutes of analysis (loop_analysis_s), under the 30 minutes at which the specification allows the split form, so the whole transistor loop is kept. Every job is under the plan's 25 minutes. The whole CI run took 33.2 minutes against its 30-minute aim (doc/notes/ci-time.md). The run of commit 7e7bb4c took 19.4, 23.4 and 16.0 minutes, before the release waited for the pump's boosters.
    * - DR-12
      - A ring of 4 mW at 125 °C with a 20 to 40 MHz flicker corner gives 3.5 to 5 ps of jitter from the oscillator alone.
      - misses a row
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - wastes a review cycle
      - Release once 8 consecutive held periods lie within 50 ppm of their mean, judge the preset from them, and start the dump node at the control voltage.
      - loop bench, model agreement
-     - Met. The release now also waits for the pump's boosters to be still (DR-27). Released at 57.4, 54.5 and 63.8 ns at tt, ss and ff, with the preset within 4.0, 1.6 and 0.6 ppm. agreement_pct is 3.84, 5.61 and 3.67% (loop bench against the model in the signoff run of `.ci/run` on commit 6a56ec8).
+     - Met. The release now also waits for the pump's boosters to be still (DR-27). Released at 57.4, 54.5 and 63.8 ns at tt, ss and ff, with the preset within 4.0, 1.6 and 0.6 ppm. agreement_pct is 3.84, 5.61 and 3.67% (loop bench against the model in the signoff run of `.ci/run` on commit 400817e).
    * - DR-20
      - Acquisition on transistors was untested; only a 30 ps step from an accurate preset had run.
      - misses a row
@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Settled only when two consecutive 20-cycle windows each lie within 0.5 ps peak to peak and their means agree within 0.2 ps, read from the later window, and not before 100 compared cycles.
      - loop bench, unit tests of loopdesign::judge
-     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 182.5, 317.5 and 140.0 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 6a56ec8).
+     - Met. A creeping tail that the single window passed fails the pair in the unit tests. The loop settles 182.5, 317.5 and 140.0 ns after the step at tt, ss and ff (loop bench in the signoff run of `.ci/run` on commit 400817e).
    * - DR-22
      - Lock does not survive a temperature drift after calibration. At tt a fixed band and control run about 30% faster from −40 to 25 °C and again from 25 to 125 °C (band 2 at 0.25 V: 4.07, 5.08 and 6.93 GHz). For N = 16 calibrated at 25 °C the lock point moves from 0.411 V at −40 °C to 0.213 V at 125 °C, and a part calibrated at −40 °C would need 0.139 V at 125 °C. The converter's input device runs in weak inversion, so its current at a given control rises 41 to 46% over the range while the ring moves about 3% at a given current.
      - blocks release

@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit 6a56ec8, which ended SIGNOFF PASS with 24 of 24 rows met (the specification's 20 and the drift bench's 4) and the four planted faults caught. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit 400817e, which ended SIGNOFF PASS with 24 of 24 rows met (the specification's 20 and the drift bench's 4) and the four planted faults caught. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|

@@ -165,7 +165,7 @@ flow/report.tcl reads the final database with the flow's parasitics and our SDC,
 
 The worst setup path is the fb counter's, from the flag of the second group to bit 7, with 52 ps of the 450 ps period left at slow and 242 ps at fast. With the 50 ps uncertainty and the derate the counter keeps up with fb to about 2.5 GHz at slow and 4.8 GHz at fast. The register read from reg_addr to reg_rdata leaves 0.166 ns of the 2.5 ns period at slow. The worst hold path runs from reg_addr to band_register at the fast corner, and the fb reset's removal check is next with 0.0170 ns.
 
-With hold dropping on the falling clk edge, the flow bench in the signoff run of `.ci/run` on commit 6a56ec8 gave setup slack 0.0162 ns at slow and 0.1226 ns at fast, hold slack 0.0747 and 0.0173 ns, no route violations, 2371 cells, 290.55 µm² and 0.220 mW. Its worst setup path at slow is the recovery check from the fb counter's reset flag to bit 2 of its binary count, with 16 ps of the 450 ps period left. Placement differs from the run above, and we did not look for the cause of the 36 ps lost on that path.
+With hold dropping on the falling clk edge, the flow bench in the signoff run of `.ci/run` on commit 400817e gave setup slack 0.0162 ns at slow and 0.1226 ns at fast, hold slack 0.0747 and 0.0173 ns, no route violations, 2371 cells, 290.55 µm² and 0.220 mW. Its worst setup path at slow is the recovery check from the fb counter's reset flag to bit 2 of its binary count, with 16 ps of the 450 ps period left. Placement differs from the run above, and we did not look for the cause of the 36 ps lost on that path.
 
 ![Routed layout of eislock_ctrl, metals M2 to M7](logic_layout.png)
 
