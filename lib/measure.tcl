@@ -94,6 +94,22 @@ proc measure::phase_errors {ref_edges fb_edges period} {
     return $errors
 }
 
+# The edges as numbers, each later than the one before. name is what one edge is called
+# in an error.
+proc measure::rising {edges name} {
+    set checked {}
+    set last -Inf
+    foreach edge $edges {
+        set edge [number $edge $name]
+        if {$edge <= $last} {
+            error "${name}s do not rise in time at $edge"
+        }
+        set last $edge
+        lappend checked $edge
+    }
+    return $checked
+}
+
 # Edges paired as a phase-frequency detector pairs them, both lists counted from a time at
 # which the detector is idle. The first edge of either input starts a pulse that the next
 # edge of the other input ends. A second edge of the same input before that is dropped,
@@ -103,13 +119,7 @@ proc measure::phase_errors {ref_edges fb_edges period} {
 proc measure::detector_pairs {ref_edges fb_edges} {
     set merged {}
     foreach name {ref fb} edges [list $ref_edges $fb_edges] {
-        set last -Inf
-        foreach edge $edges {
-            set edge [number $edge "$name edge"]
-            if {$edge <= $last} {
-                error "$name edges do not rise in time at $edge"
-            }
-            set last $edge
+        foreach edge [rising $edges "$name edge"] {
             lappend merged [list $edge $name]
         }
     }
@@ -322,14 +332,7 @@ proc measure::cycle_means {times values edges} {
     if {[llength $edges] < 2} {
         error "cycle means need at least two edges"
     }
-    set last -Inf
-    foreach edge $edges {
-        set edge [number $edge edge]
-        if {$edge <= $last} {
-            error "edges do not rise in time at $edge"
-        }
-        set last $edge
-    }
+    set edges [rising $edges edge]
     if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
         error "edges from [lindex $edges 0] to [lindex $edges end] lie outside the waveform"
     }
