@@ -23,6 +23,7 @@
 - The loop jobs now hold the loop until the pump's boosters are still, and release at 57.4, 54.5 and 63.8 ns at tt, ss and ff, where the held period alone let them go at 37.4, 49.5 and 28.8 ns. Their settling runs took 724, 940 and 623 s of analysis (loop_analysis_s), against 671, 946 and 571 s at 7e7bb4c. The alignment runs also read the two booster outputs every 5 ns. The held loop with sensed supplies, which gives the power by block, took 129 s of the tt job.
 - The drift bench printed drift_bench_s of 544, 424 and 525 s beside the other jobs.
 - A run of commit 6a56ec8, the same benches beside six closing runs and four crossing runs of the loop bench for its first 26 minutes, took 37.8 minutes with a spec step of 1721 s. Its figures equal those of 400817e.
+- A run of commit ce30a62, which moves only the check that edges rise into one procedure, took 31.3 minutes under the same conditions, with a spec step of 1351 s and faults of 375 s, and gave the same figures.
 - CI aims at 30 minutes on 8 cores and took 33.2. The ss loop job sets the spec step, and the faults step follows it.
 
 ## Earlier runs
