@@ -45,6 +45,9 @@ module eislock_ctrl (
   end
 
   // REGISTERS
+  // Writes are dropped until reset_n rises. ready is reset_n itself, so a write presented
+  // in the cycle where STATUS reads ready is taken at the next edge.
+  logic       ready;
   logic       band_override;
   logic [3:0] band_register;
   logic       trim_override;
@@ -77,13 +80,15 @@ module eislock_ctrl (
     end
   end
 
+  assign ready = reset_n;
+
   always_comb begin
     case (reg_addr)
       AddressDivide: reg_rdata = {6'd0, nsel};
       AddressBand: reg_rdata = {3'd0, band_override, band_register};
       AddressTrim: reg_rdata = {2'd0, trim_override, trim_register};
       AddressControl: reg_rdata = {7'd0, bypass};
-      AddressStatus: reg_rdata = {6'd0, cal_fail, locked};
+      AddressStatus: reg_rdata = {5'd0, ready, cal_fail, locked};
       default: reg_rdata = '0;
     endcase
   end

@@ -14,12 +14,13 @@ module eislock_lockdet
   output logic             lost
 );
 
-  // Lock needs the difference within +-1 of its value at the start of an attempt for
-  // LockWindows windows of LockWindow cycles. Any step beyond that restarts the attempt
-  // before lock and is a loss of lock after it.
-  localparam int unsigned LockWindow = 64;
-  localparam int unsigned LockWindows = 4;
-  localparam int unsigned LockCycles = LockWindow * LockWindows;
+  // Lock needs the difference within +-1 of one base for LockCycles reference cycles. The
+  // base is taken when the attempt starts and is never re-taken inside the window. A step
+  // to +-2 starts a new attempt with a new base before lock and is a loss of lock after it.
+  // A base taken just after the difference steps reaches +-2 after 2/e cycles of a steady
+  // error e, so 0.4% misses at about 500 cycles and never asserts locked. 512 keeps the
+  // cold start under 4 us, and 1024 would not fit the 5 us limit.
+  localparam int unsigned LockCycles = 512;
 
   logic [Width-1:0] ref_count;
   logic [Width-1:0] difference;

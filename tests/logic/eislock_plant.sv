@@ -25,6 +25,7 @@ module eislock_plant (
   real    scale;       // oscillator drift against the table
   logic   pump_dead;   // the closed loop does not move vctrl
   logic   fb_stopped;  // the divider output stops
+  real    held_error;  // fb held this fraction off the reference while closed, 0 off
 
   // STATE
   real    vctrl;
@@ -57,6 +58,7 @@ module eislock_plant (
     scale        = 1.0;
     pump_dead    = 1'b0;
     fb_stopped   = 1'b0;
+    held_error   = 0.0;
     vctrl        = 0.0;
     vhold        = 0.0;
     phase        = 0.0;
@@ -192,6 +194,10 @@ module eislock_plant (
     // Edges up to the next reference edge are scheduled at the frequency just set.
     if ((^{band, nsel}) !== 1'bx) begin
       fb_frequency = table_bands == 16 ? oscillator(band, vctrl) / divide_ratio(nsel) : 0.0;
+    end
+    // Held feedback while closed
+    if (held_error != 0.0 && preset === 1'b0) begin
+      fb_frequency = (1.0 + held_error) / period;
     end
     if (!fb_stopped && fb_frequency > 0.0) begin
       edge_index = $rtoi($floor(2.0 * phase)) + 1;

@@ -62,6 +62,8 @@ module eislock_tb;
 
   // Lock within 5 us of reset, counted in cycles of the 400 MHz reference.
   localparam integer LockLimit = 2000;
+  localparam integer LockCycles = 512;
+  localparam integer LockTimeout = 1024;
 
   // CLOCK
   real half_period;
@@ -126,6 +128,121 @@ module eislock_tb;
     end
   end
 
+  // LOCK ATTEMPTS
+  // An attempt starts at close, with the base the detector loaded on the edge before, or on
+  // a base load while enabled, which is also the previous attempt's miss. It starts on a
+  // step when the difference it loads differs from the one of the edge before. It ends at
+  // its miss, at lock or where the loop opens. A loss of lock opens the loop, so no attempt
+  // is counted after it.
+  logic        tracking;
+  integer      detector_edge;
+  logic        attempt_active;
+  integer      attempt_start;
+  logic        attempt_on_step;
+  integer      step_attempts;
+  integer      longest_step_attempt;
+  integer      detector_locked_edges;
+  integer      detector_locks;
+  integer      lock_edge;
+  integer      close_edge;
+  integer      fail_edge;
+  string       attempt_log;
+  logic        last_enable;
+  logic        last_detector_locked;
+  logic        last_closed_preset;
+  logic        last_cal_fail;
+  logic [11:0] last_difference;
+  logic [11:0] earlier_difference;
+
+  initial begin
+    tracking = 1'b0;
+  end
+
+  task automatic start_tracking;
+    detector_edge = 0;
+    attempt_active = 1'b0;
+    attempt_start = 0;
+    attempt_on_step = 1'b0;
+    step_attempts = 0;
+    longest_step_attempt = 0;
+    detector_locked_edges = 0;
+    detector_locks = 0;
+    lock_edge = 0;
+    close_edge = -1;
+    fail_edge = -1;
+    attempt_log = "";
+    last_enable = dut.detector.enable;
+    last_detector_locked = dut.detector.locked;
+    last_closed_preset = preset;
+    last_cal_fail = cal_fail;
+    last_difference = dut.detector.difference;
+    earlier_difference = dut.detector.difference;
+    tracking = 1'b1;
+  endtask
+
+  task automatic record_event(input string text);
+    attempt_log = {attempt_log, attempt_log == "" ? "" : ", ", text};
+  endtask
+
+  task automatic record_attempt(input integer length, input string ending);
+    record_event({$sformatf("%0d", length), attempt_on_step ? " from a step" : "", ending});
+  endtask
+
+  always @(posedge clk) begin
+    if (tracking) begin
+      detector_edge = detector_edge + 1;
+      if (dut.detector.locked) begin
+        detector_locked_edges = detector_locked_edges + 1;
+      end
+      if (!preset && last_closed_preset) begin
+        close_edge = detector_edge;
+      end
+      if (cal_fail && !last_cal_fail && fail_edge < 0) begin
+        fail_edge = detector_edge;
+      end
+      if (dut.detector.enable && !last_enable) begin
+        attempt_active = 1'b1;
+        attempt_start = detector_edge - 1;
+        attempt_on_step = last_difference != earlier_difference;
+      end
+      if (dut.detector.locked && !last_detector_locked) begin
+        detector_locks = detector_locks + 1;
+        lock_edge = detector_edge - 1;
+        if (attempt_active) begin
+          record_attempt(lock_edge - attempt_start, " to lock");
+        end
+        attempt_active = 1'b0;
+      end
+      if (dut.detector.enable && !dut.detector.steady) begin
+        if (dut.detector.locked) begin
+          record_event($sformatf("lock lost after %0d", detector_edge - lock_edge));
+        end else begin
+          if (attempt_active) begin
+            record_attempt(detector_edge - attempt_start, "");
+            if (attempt_on_step) begin
+              step_attempts = step_attempts + 1;
+              if (detector_edge - attempt_start > longest_step_attempt) begin
+                longest_step_attempt = detector_edge - attempt_start;
+              end
+            end
+          end
+          attempt_active = 1'b1;
+          attempt_start = detector_edge;
+          attempt_on_step = dut.detector.difference != last_difference;
+        end
+      end else if (!dut.detector.enable && last_enable && attempt_active) begin
+        record_attempt(detector_edge - attempt_start, " until the loop opens");
+        attempt_active = 1'b0;
+      end
+      earlier_difference = last_difference;
+      last_difference = dut.detector.difference;
+      last_enable = dut.detector.enable;
+      last_detector_locked = dut.detector.locked;
+      last_closed_preset = preset;
+      last_cal_fail = cal_fail;
+    end
+  end
+
   // CHECKS
   task automatic check(input logic condition, input string message);
     case_checks = case_checks + 1;
@@ -148,6 +265,7 @@ module eislock_tb;
     plant.scale = 1.0;
     plant.pump_dead = 1'b0;
     plant.fb_stopped = 1'b0;
+    plant.held_error = 0.0;
     plant.vctrl = 0.0;
   endtask
 
@@ -165,6 +283,14 @@ module eislock_tb;
 
   // Reset for 8 cycles from a point between edges, with every output watched from there.
   task automatic apply_reset;
+    hold_reset;
+    @(negedge clk);
+    rst_n = 1'b1;
+    reset_cycle = cycle;
+    wait_cycles(3);
+  endtask
+
+  task automatic hold_reset;
     @(negedge clk);
     #(half_period / 2.0);
     rst_n = 1'b0;
@@ -176,10 +302,6 @@ module eislock_tb;
     last_preset = 1'b1;
     last_band = 4'd0;
     wait_cycles(8);
-    @(negedge clk);
-    rst_n = 1'b1;
-    reset_cycle = cycle;
-    wait_cycles(3);
   endtask
 
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);
@@ -475,10 +597,10 @@ module eislock_tb;
     check_band(3, 0.4);
     check_lock(reset_cycle, "from reset with bypass set");
     read_register(AddressStatus, data);
-    check(data == 8'h01, $sformatf("STATUS reads locked (%02x)", data));
+    check(data == 8'h05, $sformatf("STATUS reads locked and ready (%02x)", data));
     write_register(AddressStatus, 8'h00);
     read_register(AddressStatus, data);
-    check(data == 8'h01, $sformatf("a write leaves STATUS alone (%02x)", data));
+    check(data == 8'h05, $sformatf("a write leaves STATUS alone (%02x)", data));
     write_register(AddressControl, 8'h00);
     check(!bypass && locked, "bypass clears and lock stays");
     end_case;
@@ -531,6 +653,135 @@ module eislock_tb;
     end_case;
   endtask
 
+  // After close the feedback is held off the reference by error, as a loop pinned at a rail
+  // would be. The detector must never see lock, so the sequencer times out. The run goes on
+  // through any lock to show what a detector that sees one does.
+  task automatic held_off(input string name, input real error);
+    logic ok;
+    integer start;
+    real expected;
+    string outcome;
+    begin_case(name, "tt", 0.4, ok);
+    plant.held_error = error;
+    apply_reset;
+    start_tracking;
+    start = cycle;
+    while (!cal_fail && cycle - start < 4 * LockLimit) begin
+      @(posedge clk);
+    end
+    tracking = 1'b0;
+    expected = 2.0 / (error < 0.0 ? -error : error);
+    check(detector_locks == 0, $sformatf("the detector never sees lock (%0d locks)", detector_locks));
+    check(step_attempts > 0, "an attempt starts on a step of the difference and runs to its miss");
+    check(longest_step_attempt >= 480 && longest_step_attempt < LockCycles,
+          $sformatf("the longest such attempt lasts %0d cycles, from 480 to below %0d (2/e = %.0f)",
+                    longest_step_attempt, LockCycles, expected));
+    if (fail_edge < 0) begin
+      outcome = $sformatf("%0d locks and no cal_fail in %0d cycles", detector_locks, cycle - start);
+    end else begin
+      outcome = $sformatf("cal_fail %0d cycles after close", fail_edge - close_edge);
+    end
+    check(fail_edge >= 0 && fail_edge - close_edge >= LockTimeout && fail_edge - close_edge <= LockTimeout + 2,
+          $sformatf("%s, at the %0d-cycle time-out", outcome, LockTimeout));
+    check_open_fail("after the close times out");
+    $display("logic: NOTE %s attempts %s, %s", name, attempt_log, outcome);
+    end_case;
+  endtask
+
+  // At N = 10 the oscillator slows by a small step every cycle after lock, so vctrl climbs
+  // to vdd and the feedback then falls behind. The drift stops where locked drops.
+  task automatic drift_into_rail;
+    logic ok;
+    integer start;
+    integer rail_cycle;
+    integer drop_cycle;
+    real rail_scale;
+    begin_case("drift_into_rail", "tt", 0.4, ok);
+    apply_reset;
+    write_register(AddressDivide, 8'd0);
+    wait_outcome(4 * LockLimit);
+    check(lock_cycle >= 0, "locked before the drift");
+    wait_cycles(100);
+    start = cycle;
+    rail_cycle = -1;
+    while (locked && cycle - start < 20000) begin
+      @(posedge clk);
+      plant.scale = plant.scale - 1.0e-4;
+      if (rail_cycle < 0 && plant.vctrl >= plant.vdd) begin
+        rail_cycle = cycle;
+        rail_scale = plant.scale;
+      end
+    end
+    drop_cycle = cycle;
+    check(plant.fb_frequency * plant.period < 1.0,
+          $sformatf("the feedback is slower than the reference at the drop (%.2f%%)",
+                    100.0 * (plant.fb_frequency * plant.period - 1.0)));
+    check(rail_cycle >= 0, $sformatf("vctrl reaches vdd (%.3f V at scale %.4f)", plant.vctrl, plant.scale));
+    check(!locked && rail_cycle >= 0 && drop_cycle > rail_cycle,
+          $sformatf("locked holds to the rail and drops after it (rail %0d, drop %0d cycles after the drift starts)",
+                    rail_cycle - start, drop_cycle - start));
+    wait_cycles(4);
+    check(preset && hold, "a new search starts");
+    wait_outcome(4 * LockLimit);
+    check_band(0, 0.4);
+    check_trim(0);
+    check_lock(drop_cycle, "after the drop");
+    $display("logic: NOTE drift_into_rail vctrl at vdd at scale %.4f, locked drops %0d cycles after the rail", rail_scale,
+             drop_cycle - rail_cycle);
+    $display("logic: NOTE drift_into_rail band %0d trim %0d lock again after %0d cycles at scale %.4f", band, trim,
+             lock_cycle - drop_cycle, plant.scale);
+    end_case;
+  endtask
+
+  // STATUS[2] reads reset_n. A write on the first edge after rst_n rises is dropped, and a
+  // write presented in the first cycle where ready reads 1 is taken.
+  task automatic first_write_after_reset;
+    logic ok;
+    logic [7:0] data;
+    integer release_cycle;
+    begin_case("first_write_after_reset", "tt", 0.4, ok);
+    hold_reset;
+    @(negedge clk);
+    rst_n = 1'b1;
+    reset_cycle = cycle;
+    release_cycle = cycle;
+    reg_addr = AddressStatus;
+    #(half_period / 2.0);
+    check(reg_rdata[2] == 1'b0, $sformatf("STATUS reads ready = 0 as the first write is presented (%02x)", reg_rdata));
+    reg_we = 1'b1;
+    reg_addr = AddressDivide;
+    reg_wdata = 8'd0;
+    @(negedge clk);
+    reg_we = 1'b0;
+    reg_addr = AddressStatus;
+    #(half_period / 2.0);
+    while (reg_rdata[2] !== 1'b1 && cycle - release_cycle < 8) begin
+      @(negedge clk);
+      #(half_period / 2.0);
+    end
+    check(reg_rdata[2] === 1'b1 && cycle - release_cycle <= 2,
+          $sformatf("ready reads 1 %0d edges after rst_n rises, within 2", cycle - release_cycle));
+    reg_addr = AddressDivide;
+    #(half_period / 8.0);
+    check(reg_rdata == 8'h03, $sformatf("the first write is dropped and DIVIDE reads 3 (%02x)", reg_rdata));
+    reg_we = 1'b1;
+    reg_wdata = 8'd0;
+    @(negedge clk);
+    reg_we = 1'b0;
+    reg_addr = AddressStatus;
+    read_register(AddressDivide, data);
+    check(data == 8'h00, $sformatf("the write made once ready reads 1 is taken (%02x)", data));
+    wait_outcome(4 * LockLimit);
+    check_band(0, 0.4);
+    check_trim(0);
+    check_lock(reset_cycle, "from reset");
+    if (lock_cycle >= 0) begin
+      $display("logic: NOTE first_write_after_reset band %0d trim %0d lock after %0d cycles", band, trim,
+               lock_cycle - reset_cycle);
+    end
+    end_case;
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("tables=%s", tables)) begin
@@ -562,6 +813,10 @@ module eislock_tb;
     bypass_and_registers;
     loss_of_lock;
     slipping_loop;
+    held_off("held_slow_0p4pct", -0.004);
+    held_off("held_fast_0p4pct", 0.004);
+    drift_into_rail;
+    first_write_after_reset;
     $display("logic: SUMMARY cases = %0d failures = %0d reset_unknowns = %0d", cases, failures, reset_unknowns);
     $display("logic: COMPLETE");
     $finish;

@@ -40,9 +40,9 @@ Every output comes from a flop or from a multiplexer of flops, and every flop ha
 | 1 | BAND | [4] override, [3:0] band. With override set the search is skipped | 0 |
 | 2 | TRIM | [5] override, [4:0] trim | 0 |
 | 3 | CONTROL | [0] bypass | 0 |
-| 4 | STATUS | [0] locked, [1] cal_fail, read only | 0 |
+| 4 | STATUS | [0] locked, [1] cal_fail, [2] ready, read only | 0 |
 
-Addresses 5 to 7 read zero. BAND and TRIM read back what was written, not the chosen codes, which are on the band and trim pins. Writes in the two cycles after rst_n rises are lost, because the register block is still in its synchronised reset.
+Addresses 5 to 7 read zero. BAND and TRIM read back what was written, not the chosen codes, which are on the band and trim pins. Writes on the first two clk edges after rst_n rises are dropped, because the register block is still in its synchronised reset. STATUS[2] tells when writes are taken. It is the synchronised reset itself, so a write presented in the cycle where ready reads 1 is taken on the next edge (doc/notes/logic-register-reset-release.md).
 
 ## Sequence
 
@@ -54,15 +54,16 @@ Addresses 5 to 7 read zero. BAND and TRIM read back what was written, not the ch
 | Band search | 5 × (16 settle + 64 count) + 14 | middle level, band = trial band |
 | Trim | 2 × (16 settle + 256 count) + 6 | low level, then high level |
 | Centre | 16 | middle level again, the trim division runs alongside |
-| Close and lock detect | 256 at least, time-out 1024 | preset and hold low |
-| Total to locked in the bench | 1303 | 3.26 µs at 400 MHz |
+| Close and lock detect | 512 at least, time-out 1024 | preset and hold low |
+| Total to locked in the bench | 1559 to 1560 | 3.90 µs at 400 MHz |
 
 The count windows start after the settle cycles and run over BandWindow or TrimWindow reference cycles of eislock_pkg. The target count is the window length itself, because a locked fb runs at the reference frequency.
 
 - **Band search.** The trial bit stays set while the band counts more than the target (band 0 is the fastest). After four steps the target lies between the last trial band and its neighbour, one of which has not been counted. The fifth count takes that neighbour, and the band whose count lies nearer the target is kept. When the search runs off the slow end at band 15, the neighbour is band 14.
 - **Trim and reachability.** The target is reachable only when the low-level count is at most TrimWindow, the high-level count at least TrimWindow, and the high count exceeds the low one. Otherwise cal_fail is raised at once. A reachable target gives dC = high − low, and a restoring divider finds round(K/dC) = floor((2K + dC)/(2dC)) one bit a cycle during the centring settle.
 - **Centre.** The loop is closed from the middle level, where the band was judged nearest, rather than from the high trim level.
-- **Lock.** The lock detector takes the reference-minus-feedback cycle difference at close as its base. Lock needs the difference within ±1 of the base for 4 windows of 64 cycles. A step to ±2 restarts the attempt before lock, and after lock it is a loss of lock.
+- **Lock.** The lock detector takes the reference-minus-feedback cycle difference at close as its base. Lock needs the difference within ±1 of that one base for 512 cycles, and the base is not taken again inside the window. A step to ±2 before lock starts a new attempt with a new base and a fresh count, and after lock it is a loss of lock.
+- **False lock.** With a steady frequency error e the difference steps once every 1/e cycles. A base taken just after a step reaches ±2 after 2/e cycles, the longest any base lasts. An error of 0.4% therefore misses at about 500 cycles, before 512, and never asserts locked. The sequencer opens the loop with cal_fail at the time-out. An error below 2/512 = 0.39% can still lock once a base falls just after a step (doc/notes/logic-lock-false-lock.md).
 
 ## Special cases
 
@@ -70,6 +71,7 @@ The count windows start after the settle cycles and run over BandWindow or TrimW
 |---|---|
 | Target out of reach at the trim | cal_fail, loop left open at the middle preset (preset and hold high), locked never asserted |
 | No lock within 1024 cycles of close | cal_fail, loop left open at the middle preset |
+| Loop held 0.4% or more off the reference after close, as at a rail | no attempt lasts 512 cycles, so locked is never asserted and cal_fail follows at the time-out |
 | Loss of lock | locked drops, a new band search starts at the middle preset |
 | Write to DIVIDE | the calibration restarts from the band search and cal_fail clears. A write during the bias settle only sets N, because the search has not started |
 | BAND override | band follows the register at once. The search is skipped, but the trim counts still run on that band and judge reachability |
@@ -83,7 +85,7 @@ The fb edges are counted by a 12-bit binary counter in the fb domain, which also
 
 ## Bench
 
-`tclsh benches/logic.tcl` (or `make logic`, through `signoff sim`) compiles the RTL with the testbench in tests/logic/ and runs it in Icarus. The testbench closes the loop around a behavioural plant and checks itself. The plant's oscillator comes from a per-corner table (tests/cases/logic/plant_<corner>.txt) of the 16 bands at the three preset levels, interpolated in vctrl. vctrl follows the selected level with a first-order slew while preset is high. With the loop closed, a sampled second-order loop with a detector that saturates at one cycle moves vctrl, so the frequency reaches N·fref if the band can reach it within 0 V to vdd, and otherwise vctrl rails and cycles slip. Its gain scales with (16 + trim) and the trim span, so a trim that meets the formula gives the nominal gain.
+`tclsh benches/logic.tcl` (or `make logic`, through `signoff sim`) compiles the RTL with the testbench in tests/logic/ and runs it in Icarus. The testbench closes the loop around a behavioural plant and checks itself. The plant's oscillator comes from a per-corner table (tests/cases/logic/plant_<corner>.txt) of the 16 bands at the three preset levels, interpolated in vctrl. vctrl follows the selected level with a first-order slew while preset is high. With the loop closed, a sampled second-order loop with a detector that saturates at one cycle moves vctrl, so the frequency reaches N·fref if the band can reach it within 0 V to vdd, and otherwise vctrl rails and cycles slip. Its gain scales with (16 + trim) and the trim span, so a trim that meets the formula gives the nominal gain. For the held cases the plant fixes fb at (1 + e)·fref while preset is low, whatever vctrl does, as a loop pinned at a rail would run.
 
 The tables are generated by tests/cases/logic/plant_tables.tcl from the model bench's figures, or from the osc bench's figures while the model bench is not in the configuration, and their first line names the source.
 
@@ -98,27 +100,39 @@ The tables are generated by tests/cases/logic/plant_tables.tcl from the model be
 | feedback_stops | locked drops within 8 cycles of the stop, then cal_fail with the loop open |
 | band_override | band stays at 3 with no search, trim from band 3's counts, lock |
 | trim_override | trim 7 from the register, lock |
-| bypass_and_registers | bypass and register read-back, STATUS read and a write to it ignored, lock with bypass set |
+| bypass_and_registers | bypass and register read-back, STATUS reads locked and ready (05) and a write to it is ignored, lock with bypass set |
 | loss_of_lock | oscillator 25% slower after lock at N = 10: locked drops, a new search starts, lock again |
 | slipping_loop_times_out | pump dead after close with fb 1% fast: the loop slips, cal_fail after the time-out, locked never asserted |
+| held_slow_0p4pct, held_fast_0p4pct | fb held 0.4% slow or fast of the reference from close, whatever vctrl does: an attempt starts on the cycle where the difference steps and runs to its miss, the longest such attempt lasts at least 480 cycles, the detector never sees lock, cal_fail 1024 cycles after close with the loop open |
+| drift_into_rail | after lock at N = 10 the oscillator's scale against the table falls by 10⁻⁴ every cycle: locked holds until vctrl reaches vdd and drops after it with fb slow, a new search starts, the drift stops there and the loop locks again |
+| first_write_after_reset | a DIVIDE write of 0 on the first clk edge after rst_n rises: STATUS reads ready = 0 then, the write is dropped (DIVIDE reads 3), ready reads 1 within 2 edges, a write presented in that cycle is taken, then the cold-start checks at N = 10 |
 
 In every case hold must be high on every clk edge where preset is high, and reset_unknowns counts the clk edges with any unknown output from the start of each reset. The run prints failures, cases and reset_unknowns and lists each missed case.
 
 ## Results
 
-`signoff sim signoff/eislock.toml logic` on the plant tables generated from the model bench (schematic blocks at each corner, fitted in the model) gives failures = 0, cases = 26 and reset_unknowns = 0. These are figures of the behavioural plant, not of the transistor loop.
+`signoff sim signoff/eislock.toml logic` on the plant tables generated from the model bench (schematic blocks at each corner, fitted in the model) gives failures = 0, cases = 30 and reset_unknowns = 0. These are figures of the behavioural plant, not of the transistor loop.
 
 | Corner | N = 10 band, trim | N = 12 | N = 14 | N = 16 | Cycles from reset to locked |
 |---|---|---|---|---|---|
-| tt | 9, 5 | 7, 6 | 5, 6 | 4, 7 | 1303 to 1304 |
-| ss | 5, 8 | 3, 8 | 1, 7 | 1, 10 | 1303 to 1304 |
-| ff | 15, 3 | 13, 4 | 11, 5 | 9, 5 | 1303 to 1304 |
+| tt | 9, 5 | 7, 6 | 5, 6 | 4, 7 | 1559 to 1560 |
+| ss | 5, 8 | 3, 8 | 1, 7 | 1, 10 | 1559 to 1560 |
+| ff | 15, 3 | 13, 4 | 11, 5 | 9, 5 | 1559 to 1560 |
 
 Every trim code lies inside 0 to 31. The lowest is 3 at ff and N = 10, where the band spans 59% of its centre (Oscillator drift after calibration, in the design notes).
 
-The plant settles within the first lock window, so every cold start takes the sequence's own 1303 cycles (3.26 µs at 400 MHz). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time, up to the 1024-cycle time-out.
+The plant settles within the first lock attempt, so every cold start takes the sequence's own 1559 to 1560 cycles (3.90 µs at 400 MHz, against the 5 µs limit). A transistor loop that acquires more slowly restarts the lock attempt and adds its acquisition time. An attempt that starts in the last 512 cycles before the 1024-cycle time-out cannot end in lock.
 
-The planted fault tests/faults/logic_no_neighbour.patch ends the search after the four binary steps. On a copy with it applied the bench gives failures = 13 on the present plant tables.
+| Case | Figures of the same run |
+|---|---|
+| held_slow_0p4pct | attempts of 334 cycles from close, 500 from a step to its miss and 191 to the time-out, cal_fail 1024 cycles after close |
+| held_fast_0p4pct | attempts of 429 cycles from close, 500 from a step to its miss and 96 to the time-out, cal_fail 1024 cycles after close |
+| drift_into_rail | vctrl reaches vdd at a scale of 0.4962, locked drops 138 cycles later, lock again 1492 cycles after the drop on band 1, trim 6 |
+| first_write_after_reset | band 9, trim 5, lock 1559 cycles after reset at N = 10 |
+
+With the earlier 256-cycle lock both held cases saw lock five times in 8000 cycles and never raised cal_fail (doc/notes/logic-lock-false-lock.md).
+
+The planted fault tests/faults/logic_no_neighbour.patch ends the search after the four binary steps. On a scratch copy with it applied the bench gives failures = 12 in 11 cases on the present plant tables (Icarus).
 
 ## Layout
 
