@@ -3,6 +3,8 @@ N ?= 16
 CORNERS := tt ss ff
 DIVIDES := 10 12 14 16
 CONFIG := signoff/eislock.toml
+# A phase step in ps other than CI's 30, for example STEP=60
+STEP ?=
 # An acquisition run outside CI starts FSTEP percent above N fref, for example FSTEP=3.
 FSTEP ?=
 # Conditions moved from the corner's, for example AT="vdd=0.665 temp=-40"
@@ -15,7 +17,7 @@ BAND ?=
 JOBS ?= 4
 
 loop: arguments
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))$(if $(BAND), --at band=$(BAND))
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(STEP), --at step=$(STEP))$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))$(if $(BAND), --at band=$(BAND))
 
 model: corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -52,6 +54,10 @@ arguments: corner
 	  *) echo "N must be one of: $(DIVIDES) (got '$(N)')" >&2; exit 2;; esac
 	@case "$(FSTEP)" in *[!0-9.-]*) \
 	  echo "FSTEP must be a number of percent (got '$(FSTEP)')" >&2; exit 2;; esac
+	@case "$(STEP)" in *[!0-9.]*) \
+	  echo "STEP must be a phase step in ps (got '$(STEP)')" >&2; exit 2;; esac
+	@if [ -n "$(STEP)" ] && [ -n "$(FSTEP)" ]; then \
+	  echo "STEP and FSTEP do not go together: an acquisition run has no phase step" >&2; exit 2; fi
 	@case "$(BAND)" in ""|[0-9]|1[0-5]) ;; *) \
 	  echo "BAND must be a band from 0 to 15 (got '$(BAND)')" >&2; exit 2;; esac
 	@for setting in $(AT); do case "$$setting" in \

@@ -23,6 +23,14 @@ set acquisition [expr {$fstep != 0}]
 if {abs($fstep) > 15} {
     error "the frequency step must lie within 15%, not $fstep%"
 }
+# The phase step leads the feedback with the reference. CI runs 30 ps.
+set step [expr {[measure::number [ngspice::env SIGNOFF_STEP 30] "phase step in ps"] * 1e-12}]
+if {$step <= 0 || $step > 0.4 * $period} {
+    error "the phase step must lie between 0 and 40% of a reference period, not [expr {$step * 1e12}] ps"
+}
+if {$acquisition && [info exists ::env(SIGNOFF_STEP)] && $::env(SIGNOFF_STEP) ne ""} {
+    error "an acquisition run takes no phase step"
+}
 
 # BAND, TRIM AND PRESET
 # As the logic does, the band is chosen at the middle preset level and the trim is set
@@ -129,7 +137,6 @@ Cspineout spine 0 2f
 # preset is corrected from them until the start lies within 100 ppm of its target. The
 # behavioural loop starts at its own equilibrium, and 0.1% of start error alone moves the
 # step response by several ps.
-set step 30e-12
 set quiet 1e-6
 set steady_cycles 8
 set held_limit 400e-9
@@ -385,6 +392,47 @@ if {$acquisition} {
         puts stderr "the closing run did not settle, so settle_1ps_ns is not printed"
     }
     puts "closing_met = $closed"
+
+    # MODEL ON THE SAME AXES
+    # The behavioural loop starts at the same frequency error, with its release and first
+    # compared edge placed as here against the feedback edge after the last steady one.
+    # Each trajectory is referred to its own final value over every compared cycle of this
+    # run, and the largest difference is given as a share of this run's peak phase error.
+    set blocks [file join $dir model]
+    set filter [model::filter $blocks]
+    set params [dict create \
+        ndiv $divide fref $fref fstep [expr {$fstep / 100.0}] \
+        icp [lindex [model::icp $blocks [list $trim]] 0] \
+        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+        curve $sweep reset [model::reset_width $blocks] \
+        release [expr {$release - $next_edge}] compare [expr {$compare - $next_edge}] \
+        cycles [expr {max(130, [llength $errors] + 20)}]]
+    set response [model::step $blocks closing $params]
+    set model_errors [dict get $response errors]
+    puts "model_settled = [dict get $response settled]"
+    puts "model_cycle_slips = [dict get $response slips]"
+    puts [format "model_final_ps = %.3f" [expr {[dict get $response final] * 1e12}]]
+    puts [format "model_phase_error_min_ps = %.2f" [expr {[measure::smallest $model_errors] * 1e12}]]
+    puts [format "model_phase_error_max_ps = %.2f" [expr {[measure::largest $model_errors] * 1e12}]]
+    set model_within [loopdesign::settled_within $model_errors [dict get $response final] 1e-12]
+    if {$model_within >= 0} {
+        puts [format "model_settle_1ps_ns = %.1f" \
+            [expr {([lindex [dict get $response edges] $model_within] - [dict get $response release]) * 1e9}]]
+    }
+    if {[dict get $result settled] && [dict get $response settled]} {
+        puts [format "acquisition_agreement_pct = %.2f" [loopdesign::acquisition_agreement_pct \
+            $errors $nominal $model_errors [dict get $response final]]]
+    } else {
+        puts stderr "a closing run or its model did not settle, so acquisition_agreement_pct is not printed"
+    }
+    set out [open [file join $dir closing_model.txt] w]
+    puts $out "cycle time_ns error_ps"
+    set row -1
+    foreach edge [dict get $response edges] error $model_errors {
+        puts $out [format "%d %.4f %.4f" [incr row] [expr {($edge - [dict get $response release]) * 1e9}] \
+            [expr {$error * 1e12}]]
+    }
+    close $out
 }
 
 # POWER BY BLOCK

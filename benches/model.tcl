@@ -85,6 +85,35 @@ foreach divide $divides {
     dict set cold vlock $vlock
     dict set cold kvco [model::curve_slope $curve $vlock]
     dict set cold icp [lindex $currents $trim]
+
+    # SETTLING FROM THE CLOSE
+    # The cold start places edges to about 10 ps, too coarse for the transistor loop's
+    # two-window rule, so a fine run starts at its last close from the band, trim, control
+    # voltage and release phase that it reached. A release within 10 ps after a feedback
+    # edge, below the cold start's precision, is moved to 10 ps after it, since the fine
+    # run would otherwise have the detector take or miss that edge by chance.
+    dict set cold lock_flag_s [dict get $cold lock_s]
+    if {[dict get $cold locked] && [dict get $cold closed]} {
+        set vstart [dict get $cold vctrl_close_v]
+        set feedback [expr {$divide / [model::curve_value $curve $vstart]}]
+        set fb_after [dict get $cold fb_after_s]
+        set params [dict create ndiv $divide fref $fref icp [dict get $cold icp] \
+            r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+            curve [lindex $curves $band] reset $reset vstart $vstart \
+            release [expr {max(-$fb_after, 10e-12 - $feedback)}] \
+            compare [expr {[dict get $cold ref_after_s] - $fb_after}]]
+        set settled [model::settle_run $dir settle$divide $params 1024]
+        set close [expr {[dict get $cold close_s] - $model::release}]
+        dict set cold close_s $close
+        dict set cold settled [dict get $settled window_settled]
+        dict set cold settle_s [dict get $settled window_settle_s]
+        dict set cold slips [dict get $settled slips]
+        if {[dict get $settled window_settled]} {
+            dict set cold lock_s [expr {max([dict get $cold lock_s], $close + [dict get $settled window_settle_s])}]
+        } else {
+            dict set cold lock_s [expr {$model::stop - $model::release}]
+        }
+    }
     lappend rows $divide $cold
 }
 
@@ -101,6 +130,13 @@ foreach {divide cold} $rows {
     figure trim [dict get $cold trim] %d
     figure locked [dict get $cold locked] %d
     figure cal_fail [dict get $cold cal_fail] %d
+    if {[dict exists $cold settled]} {
+        figure close_us [expr {[dict get $cold close_s] * 1e6}] %.3f
+        figure settled_from_close [dict get $cold settled] %d
+        figure settle_from_close_ns [expr {[dict get $cold settle_s] * 1e9}] %.1f
+        figure close_slips [dict get $cold slips] %d
+    }
+    figure lock_flag_us [expr {[dict get $cold lock_flag_s] * 1e6}] %.3f
     figure lock_time_us [expr {[dict get $cold lock_s] * 1e6}] %.3f
     if {[dict exists $cold trim_low_v]} {
         figure trim_low_v [dict get $cold trim_low_v]

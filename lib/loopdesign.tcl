@@ -263,6 +263,19 @@ proc loopdesign::agreement_pct {first first_final second second_final step {cycl
     return [expr {100.0 * $worst / abs($step)}]
 }
 
+# The same over every cycle of the first trajectory, a pull-in with no phase step, in
+# percent of the first's peak phase error.
+proc loopdesign::acquisition_agreement_pct {first first_final second second_final} {
+    set peak 0.0
+    foreach value $first {
+        set peak [expr {max($peak, abs([measure::number $value "phase error"]))}]
+    }
+    if {$peak == 0} {
+        error "the pull-in has no phase error to compare with"
+    }
+    return [agreement_pct $first $first_final $second $second_final $peak [llength $first]]
+}
+
 # LOOP EQUATIONS
 # A loop is a dict of icp, kvco in Hz/V, ndiv, r1, c1, c2 and fref, with r1, c1 and c2
 # already scaled for the corner. The open loop is

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] bias.tcl]
 source [file join [file dirname [info script]] oscillator.tcl]
+source [file join [file dirname [info script]] loopdesign.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -288,17 +289,24 @@ apumpdac [dup ddn] [up dn] pumpdac
 }]
 }
 
-proc model::reference {fref} {
+# A reference edge (the digital edge after the bridge) lies at edge, and every period
+# from it.
+proc model::reference {fref {edge ""}} {
     variable gate
     variable ramp
     variable first
-    set start [expr {$first - $ramp - $gate}]
+    if {$edge eq ""} {
+        set edge $first
+    }
+    set period [expr {1.0 / $fref}]
+    set start [expr {$edge - $ramp - $gate}]
+    set start [expr {$start - floor($start / $period) * $period}]
     set high [expr {0.5 / $fref - $ramp}]
     return [join [list \
         "* REFERENCE" \
         "* The bridge threshold sits at the top of a 1 ps ramp, and the ramp end is a" \
         "* breakpoint, so the digital reference edge carries no time-step jitter." \
-        "Vref refin 0 pulse(0 1 [format_value $start] [format_value $ramp] [format_value $ramp] [format_value $high] [format_value [expr {1.0 / $fref}]])" \
+        "Vref refin 0 pulse(0 1 [format_value $start] [format_value $ramp] [format_value $ramp] [format_value $high] [format_value $period])" \
         "arefadc \[refin\] \[dref\] refadc" \
         ".model refadc adc_bridge(in_low = 0.99 in_high = 0.99 rise_delay = [format_value $gate] fall_delay = [format_value $gate])"] \n]
 }
@@ -322,18 +330,36 @@ proc model::osdi_lines {} {
 }
 
 # STEP RESPONSE
-# The loop from fixed band and trim, started at its own equilibrium with fb trailing ref
-# by the step at the first compared edge.
+# The loop from fixed band and trim. The detector is held while the oscillator runs at its
+# start frequency, and is released between two feedback edges, as in the transistor loop.
+# The reference is then placed against the known feedback edges, so a phase step of any
+# size up to half a period lies on the reference, not in the oscillator's start phase.
+# A closing run places its start frequency and first edges the same way.
+
+namespace eval model {
+    # Feedback edge, counted from 0, that the release and the compared edge are placed by
+    variable anchor 2
+}
+
+# Returns the deck and the times of the release and the compared reference edge. Without
+# release and compare the detector is released half a period after a feedback edge and the
+# next reference edge leads the next feedback edge by step. With them, each is a time from
+# the first feedback edge after the release, as the transistor loop gives them.
 proc model::step_deck {params} {
     variable gate
     variable first
-    foreach name {ndiv fref icp r1 c1 c2 curve step reset cycles} {
+    variable anchor
+    foreach name {ndiv fref icp r1 c1 c2 curve reset cycles} {
         if {![dict exists $params $name]} {
             error "step needs $name"
         }
     }
+    set placed [expr {[dict exists $params release] && [dict exists $params compare]}]
+    if {!$placed && ![dict exists $params step]} {
+        error "step needs step, or release and compare"
+    }
     dict with params {}
-    foreach name {ndiv fref icp r1 c1 c2 step reset cycles} {
+    foreach name {ndiv fref icp r1 c1 c2 reset cycles} {
         set $name [measure::number [set $name] $name]
     }
     if {$ndiv != int($ndiv) || $ndiv < 2} {
@@ -345,34 +371,51 @@ proc model::step_deck {params} {
     if {$icp <= 0 || $r1 <= 0 || $c1 <= 0 || $c2 <= 0 || $fref <= 0} {
         error "icp, r1, c1, c2 and fref must be positive"
     }
-    foreach {name default} {mismatch 0 leak 0} {
+    foreach {name default} {mismatch 0 leak 0 fstep 0} {
         if {![dict exists $params $name]} {
             set $name $default
         }
+        set $name [measure::number [set $name] $name]
     }
     set fitted [fit_curve $curve]
-    set target [expr {$ndiv * $fref}]
+    set target [expr {$ndiv * $fref * (1 + $fstep)}]
     if {[dict exists $params vstart]} {
         set vstart [measure::number [dict get $params vstart] vstart]
     } else {
         set vstart [curve_solve $fitted $target]
     }
     set fstart [curve_value $fitted $vstart]
+    set period [expr {1.0 / $fref}]
+    set feedback [expr {$ndiv / $fstart}]
 
     # d_fdiv counts an input that starts high as a rising edge, so the oscillator starts
-    # in its low half, and its first rising crossing makes the first compared fb edge.
-    set lead [expr {$fstart * ($first + $step - 2 * $gate)}]
+    # in its low half, and its first rising crossing makes the first fb edge at first.
+    set lead [expr {$fstart * ($first - 2 * $gate)}]
     if {$lead <= 0 || $lead >= 0.5} {
-        error "step $step s does not fit in the low half of the first oscillator cycle"
+        error "the first feedback edge at $first s does not fit in the low half of the first oscillator cycle"
     }
-    set stop [expr {$first + ($cycles + 0.5) / $fref}]
-    set lines [list "eislock behavioural loop, phase step" [reference $fref] [detector $reset]]
-    lappend lines {
-* FIXED CODES
-apulldown dhold tielow
-.model tielow d_pulldown(load = 0)
-Vlow low 0 0
-} \
+    set next [expr {$first + $anchor * $feedback}]
+    if {$placed} {
+        set release [expr {$next + [measure::number $release release]}]
+        set compare [expr {$next + [measure::number $compare compare]}]
+    } else {
+        set release [expr {$next - $feedback + $period / 2}]
+        set compare [expr {$next - [measure::number $step step]}]
+    }
+    if {$release <= $next - $feedback + 10 * $gate || $release >= $next + $feedback - 10 * $gate} {
+        error "the release must lie within a feedback period of the placed edge"
+    }
+    if {$compare <= $release || $compare - $period >= $release} {
+        error "the compared edge must be the first reference edge after the release"
+    }
+    set stop [expr {$compare + ($cycles + 0.5) * $period}]
+    set lines [list "eislock behavioural loop, phase step" [reference $fref $compare] [detector $reset]]
+    lappend lines \
+        "* HOLD UNTIL THE RELEASE" \
+        "Vhold holdin 0 pwl(0 1 [format_value [expr {$release - $gate - 1e-12}]] 1 [format_value [expr {$release - $gate}]] 0)" \
+        "aholdadc \[holdin\] \[dhold\] holdadc" \
+        ".model holdadc adc_bridge(in_low = 0.5 in_high = 0.5 rise_delay = [format_value $gate] fall_delay = [format_value $gate])" \
+        "" "* FIXED CODES" "Vlow low 0 0" \
         "Npump up dn low low low low low vctrl pump" \
         [pump_card [list $icp] $mismatch $leak] \
         "" "* LOOP FILTER" \
@@ -393,29 +436,30 @@ Vlow low 0 0
         "+ t_rise = [format_value $gate] t_fall = [format_value $gate])" \
         "" \
         ".ic v(vctrl) = [format_value $vstart] v(zero) = [format_value $vstart]" \
-        ".option method = trap" \
-        ".control" [osdi_lines] \
-        "save v(ref) v(fb) v(vctrl)" \
-        "tran 2p [format_value $stop] 0 2p uic" \
-        "rusage totiter" \
+        ".option method = trap"
+    set netlist [join $lines \n]
+    set control [list "save v(ref) v(fb) v(vctrl)" "tran 2p [format_value $stop] 0 2p uic"]
+    set deck [join [list $netlist ".control" [osdi_lines] {*}$control "rusage totiter" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt = 12" \
-        "wrdata loop.dat v(ref) v(fb) v(vctrl)" \
-        "echo RUN COMPLETE" ".endc" ".end"
-    return [dict create deck [join $lines \n] stop $stop vstart $vstart]
+        "wrdata loop.dat v(ref) v(fb) v(vctrl)" "echo RUN COMPLETE" ".endc" ".end"] \n]
+    return [dict create deck $deck netlist "$netlist\n.end" stop $stop vstart $vstart \
+        release $release compare $compare period $period placed $placed]
 }
 
-# Phase errors of a run, one for each reference edge from the first compared edge.
-proc model::phase_errors {times ref fb fref} {
-    set period [expr {1.0 / $fref}]
+# Phase errors from the release, one for each reference cycle, paired as the detector
+# pairs its edges. Returns {ref_edges errors slips}. The last half period holds no
+# reference edge whose feedback edge is sure to be in the record.
+proc model::phase_errors {times ref fb fref release} {
+    set period [expr {1.0 / [measure::number $fref fref]}]
     set end [lindex $times end]
     set ref_edges {}
-    foreach edge [measure::crossings $times $ref 0.5 rise] {
+    foreach edge [measure::crossings $times $ref 0.5 rise $release] {
         if {$edge < $end - $period / 2} {
             lappend ref_edges $edge
         }
     }
-    set fb_edges [measure::crossings $times $fb 0.5 rise]
-    return [list $ref_edges [measure::phase_errors $ref_edges $fb_edges $period]]
+    set pairs [measure::detector_pairs $ref_edges [measure::crossings $times $fb 0.5 rise $release]]
+    return [list [dict get $pairs refs] [dict get $pairs errors] [dict get $pairs slips]]
 }
 
 # The first window of cycles within the tolerance peak to peak whose mean the last
@@ -440,6 +484,46 @@ proc model::settling {errors} {
     return [list -1 $last_mean]
 }
 
+# Figures of a step run's record. The first paired reference edge must be the compared
+# edge, which the probe's bridge shows half a gate delay late, and a phase step's first
+# error must be the step: the pump has acted on C2 alone for the step's own time by then,
+# which moves a 60 ps step by under 0.1 ps.
+proc model::step_result {built params times ref fb {vctrl {}}} {
+    variable gate
+    set release [dict get $built release]
+    set compare [dict get $built compare]
+    lassign [phase_errors $times $ref $fb [dict get $params fref] $release] ref_edges errors slips
+    if {![llength $ref_edges] || abs([lindex $ref_edges 0] - $compare - $gate / 2) > 0.1e-12} {
+        error "the first paired reference edge is not the compared edge at $compare s"
+    }
+    if {![dict get $built placed]} {
+        set step [dict get $params step]
+        if {abs([lindex $errors 0] - $step) > 0.1e-12 + 0.002 * abs($step)} {
+            error "first phase error [lindex $errors 0] s, not $step s, so the start is misaligned"
+        }
+    }
+    lassign [settling $errors] index final
+    set settled [expr {$index >= 0}]
+    if {!$settled} {
+        set index [expr {[llength $errors] - $model::window}]
+    }
+    set result [dict create \
+        errors $errors \
+        edges $ref_edges \
+        slips $slips \
+        final $final \
+        settled $settled \
+        settle_s [expr {[lindex $ref_edges $index] - [lindex $ref_edges 0]}] \
+        vstart [dict get $built vstart] \
+        release $release \
+        compare $compare]
+    if {[llength $vctrl]} {
+        dict set result vctrl_means [measure::cycle_means $times $vctrl $ref_edges]
+        dict set result vctrl [lindex $vctrl end]
+    }
+    return $result
+}
+
 proc model::step {dir name params} {
     set built [step_deck $params]
     set folder [file join $dir $name]
@@ -448,25 +532,7 @@ proc model::step {dir name params} {
     ngspice::run $dir $name [dict get $built deck]
     lassign [read_table [file join $folder loop.dat] {v(ref) v(fb) v(vctrl)}] times ref fb vctrl
     ngspice::reached $times [dict get $built stop]
-    lassign [phase_errors $times $ref $fb [dict get $params fref]] ref_edges errors
-    set step [dict get $params step]
-    if {abs([lindex $errors 0] - $step) > 0.1e-12} {
-        error "first phase error [lindex $errors 0] s, not $step s, so the start is misaligned"
-    }
-    lassign [settling $errors] index final
-    set settled [expr {$index >= 0}]
-    if {!$settled} {
-        set index [expr {[llength $errors] - $model::window}]
-    }
-    return [dict create \
-        errors $errors \
-        edges $ref_edges \
-        vctrl_means [measure::cycle_means $times $vctrl $ref_edges] \
-        final $final \
-        settled $settled \
-        settle_s [expr {[lindex $ref_edges $index] - [lindex $ref_edges 0]}] \
-        vstart [dict get $built vstart] \
-        vctrl [lindex $vctrl end]]
+    return [step_result $built $params $times $ref $fb $vctrl]
 }
 
 # BLOCK MEASUREMENTS
@@ -805,6 +871,8 @@ proc model::cold_deck {params} {
     lassign $levels low middle high
     set g [format_value $gate]
     set fitted [lmap curve $curves {fit_curve $curve}]
+    # hold is first watched after the reset, while the bias settles with hold high.
+    set watched [expr {$release + 100e-9}]
 
     set lines [list "eislock behavioural loop, cold start" [reference $fref] [detector $reset]]
     lappend lines \
@@ -853,6 +921,9 @@ proc model::cold_deck {params} {
         ".model pick d_and(rise_delay = $g fall_delay = $g input_load = 0)" \
         "ajoin \[dpick10 dpick12 dpick14 dpick16\] dfb join" \
         ".model join d_or(rise_delay = $g fall_delay = $g input_load = 0)" \
+        "" "* PROBES" \
+        "aprobe \[dref dfb\] \[ref fb\] probedac" \
+        ".model probedac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0 t_rise = $g t_fall = $g)" \
         "" "* CODES AS NUMBERS" \
         "Bband bandcode 0 v = 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0)" \
         "Btrim trimcode 0 v = 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)" \
@@ -861,12 +932,31 @@ proc model::cold_deck {params} {
         ".ic v(vctrl) = [format_value $middle] v(zero) = [format_value $middle]" \
         ".option method = trap" \
         ".control" [osdi_lines] \
-        "save v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
+        "save v(vctrl) v(zero) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode)" \
+        "+ v(nselcode) v(ref) v(fb)" \
         "stop when v(locked) > 0.5" \
         "tran 1n [format_value $stop] 0 50p uic" \
         "rusage totiter" \
         "let last = time\[length(time) - 1\]" \
         "echo \"end_s = \$&last\"" \
+        "* The last close: hold falls, then the first feedback and reference edges after it." \
+        "meas tran holdlow min v(hold) from = [format_value $watched]" \
+        "if holdlow < 0.5" \
+        "meas tran close_s when v(hold) = 0.5 fall = last" \
+        "meas tran fb_next_s when v(fb) = 0.5 rise = 1 td = \$&close_s" \
+        "meas tran ref_next_s when v(ref) = 0.5 rise = 1 td = \$&close_s" \
+        "meas tran vctrl_close_v find v(vctrl) at = \$&close_s" \
+        "meas tran zero_close_v find v(zero) at = \$&close_s" \
+        "* echo gives six digits, so the edges are given from the close." \
+        "let fb_after_s = fb_next_s - close_s" \
+        "let ref_after_s = ref_next_s - close_s" \
+        "echo \"closed = 1\"" \
+        "echo \"close_s = \$&close_s\"" \
+        "echo \"fb_after_s = \$&fb_after_s\"" \
+        "echo \"ref_after_s = \$&ref_after_s\"" \
+        "echo \"vctrl_close_v = \$&vctrl_close_v\"" \
+        "echo \"zero_close_v = \$&zero_close_v\"" \
+        "else" "echo \"closed = 0\"" "end" \
         "linearize v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt = 8" \
         "wrdata cold.dat v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
@@ -890,8 +980,102 @@ proc model::cold {dir name params} {
     file delete [file join $folder cold.dat]
     ngspice::run $dir $name [cold_deck $params]
     set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
-    set end [dict get [ngspice::echoed [file join $folder $name.log] end_s] end_s]
-    return [read_cold [file join $folder cold.dat] $names $end]
+    set log [file join $folder $name.log]
+    set end [dict get [ngspice::echoed $log end_s] end_s]
+    set result [read_cold [file join $folder cold.dat] $names $end]
+    return [dict merge $result [read_close $log [dict get $params fref]]]
+}
+
+# The last close of a cold start from its log: closed, and when it closed, the time of the
+# release (close_s, from the run's start), the first feedback and reference edges after
+# it (fb_after_s, ref_after_s, from the release) and the two filter nodes there.
+proc model::read_close {path fref} {
+    set closed [dict get [ngspice::echoed $path closed] closed]
+    if {$closed != 0 && $closed != 1} {
+        error "$path gives closed = $closed, not 0 or 1"
+    }
+    if {$closed == 0} {
+        return [dict create closed 0]
+    }
+    set names {close_s fb_after_s ref_after_s vctrl_close_v zero_close_v}
+    set values [ngspice::echoed $path $names]
+    dict with values {}
+    set period [expr {1.0 / $fref}]
+    if {$ref_after_s <= 0 || $ref_after_s > $period} {
+        error "$path places the first reference edge $ref_after_s s after the close"
+    }
+    if {$fb_after_s <= 0 || $fb_after_s > 2 * $period} {
+        error "$path places the first feedback edge $fb_after_s s after the close"
+    }
+    return [dict merge [dict create closed 1] $values]
+}
+
+# SETTLING FROM THE CLOSE
+# A step run judged as it goes by the transistor loop's rule, two windows of 20 cycles
+# each within 0.5 ps peak to peak whose means agree within 0.2 ps, and stopped once they
+# hold or at limit cycles. Returns the figures of step_result with window_settled and
+# window_settle_s, the time from the release to the first of the two windows (the run's
+# end when they never held). Each judgement reads the whole record, so the first waits
+# for 200 cycles, past the settling of most closes.
+namespace eval model {
+    variable first_judged 200
+    variable judged_every 40
+}
+
+proc model::settle_run {dir name params limit} {
+    variable modules
+    variable window
+    variable first_judged
+    variable judged_every
+    dict set params cycles $limit
+    set built [step_deck $params]
+    set folder [file join $dir $name]
+    compile $folder
+    file delete [file join $folder loop.dat]
+    set init [lmap module $modules {string cat "osdi " $module.osdi}]
+    set run [ngspice::session $dir $name [dict get $built netlist] 30 $init]
+    set period [dict get $built period]
+    set compare [dict get $built compare]
+    set stop [dict get $built stop]
+    foreach command {"set wr_singlescale" "set wr_vecnames" "option numdgt = 12" "save v(ref) v(fb)"} {
+        ngspice::send $run $command
+    }
+    set pause [expr {$compare + ($first_judged + 1) * $period}]
+    set status [catch {
+        ngspice::send $run "stop when time > [format_value $pause]"
+        ngspice::send $run "tran 2p [format_value $stop] 0 2p uic"
+        while {1} {
+            ngspice::send $run "wrdata loop.dat v(ref) v(fb)"
+            lassign [read_table [file join $folder loop.dat] {v(ref) v(fb)}] times ref fb
+            set result [step_result $built $params $times $ref $fb]
+            set errors [dict get $result errors]
+            # The last cycle cannot close a window yet, as in the transistor loop's judgement.
+            set earlier [loopdesign::settled [lrange $errors 0 end-1] $window $loopdesign::tolerance \
+                $loopdesign::agreement]
+            if {$earlier >= 0 || $pause >= $stop} {
+                break
+            }
+            set pause [expr {min($pause + $judged_every * $period, $stop)}]
+            ngspice::send $run "delete all"
+            if {$pause < $stop} {
+                ngspice::send $run "stop when time > [format_value $pause]"
+            }
+            ngspice::send $run "resume"
+        }
+    } message options]
+    ngspice::finish $run
+    if {$status} {
+        return -options $options $message
+    }
+    if {$earlier < 0} {
+        ngspice::reached $times $stop
+        dict set result window_settled 0
+        dict set result window_settle_s [expr {[lindex $times end] - [dict get $built release]}]
+    } else {
+        dict set result window_settled 1
+        dict set result window_settle_s [expr {[lindex [dict get $result edges] $earlier] - [dict get $built release]}]
+    }
+    return $result
 }
 
 # Figures of a cold start from its waveforms, linearised to 1 ns, and the time at which

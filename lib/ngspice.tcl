@@ -115,13 +115,14 @@ proc ngspice::supply_sense {text supply} {
 
 # RUNS
 
-# A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG.
-proc ngspice::folder {dir name deck} {
+# A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG and any
+# further lines given.
+proc ngspice::folder {dir name deck {init {}}} {
     set folder [file join $dir $name]
     file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nosdi [osdi]"
-    close $init
+    set out [open [file join $folder .spiceinit] w]
+    puts $out [join [list "set num_threads=1" "set ngbehavior=hsa" "osdi [osdi]" {*}$init] \n]
+    close $out
     set out [open [file join $folder $name.sp] w]
     puts $out $deck
     close $out
@@ -235,8 +236,8 @@ proc ngspice::reached {times stop} {
 # An interactive ngspice fed through a pipe, so that a long transient can be paused,
 # read and resumed. Every command is followed by a marker echo, read back before returning.
 
-proc ngspice::session {dir name deck {minutes 60}} {
-    set folder [folder $dir $name $deck]
+proc ngspice::session {dir name deck {minutes 60} {init {}}} {
+    set folder [folder $dir $name $deck $init]
     set here [pwd]
     cd $folder
     set chan [open "|timeout [expr {int($minutes * 60)}] ngspice -p $name.sp 2>@1" r+]

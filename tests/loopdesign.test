@@ -373,6 +373,54 @@ test agreement-no-step {a zero step fails} -body {
     loopdesign::agreement_pct $transistor 2e-12 $transistor 2e-12 0
 } -returnCodes error -match glob -result {*must not be zero*}
 
+# AGREEMENT ON A PULL-IN
+# A pull-in from -1200 ps that rings once, settling at 3 ps.
+set pull [lmap k [lrepeat 300 0] {
+    set t [incr pull_cycle]
+    expr {3e-12 - 1203e-12 * exp(-$t / 40.0) * cos($t / 30.0)}
+}]
+
+test acquisition-known {24 ps apart at one cycle of a 1200 ps pull-in is 2%} -body {
+    set peak [measure::largest [lmap e $pull {expr {abs($e)}}]]
+    set model [lreplace $pull 60 60 [expr {[lindex $pull 60] + 0.02 * $peak}]]
+    near [loopdesign::acquisition_agreement_pct $pull 3e-12 $model 3e-12] 2.0 1e-9
+} -result 1
+
+test acquisition-orders {the largest difference is found early or late, either sign} -body {
+    set peak [measure::largest [lmap e $pull {expr {abs($e)}}]]
+    set early [lreplace $pull 5 5 [expr {[lindex $pull 5] - 0.01 * $peak}]]
+    set early [lreplace $early 280 280 [expr {[lindex $early 280] + 0.04 * $peak}]]
+    set late [lreplace $pull 5 5 [expr {[lindex $pull 5] + 0.04 * $peak}]]
+    set late [lreplace $late 280 280 [expr {[lindex $late 280] - 0.01 * $peak}]]
+    list [near [loopdesign::acquisition_agreement_pct $pull 3e-12 $early 3e-12] 4.0 1e-9] \
+        [near [loopdesign::acquisition_agreement_pct $pull 3e-12 $late 3e-12] 4.0 1e-9]
+} -result {1 1}
+
+test acquisition-peak {the share is of the first trajectory's peak, so a model twice as large reads about 100%} -body {
+    set first {-1000e-12 -500e-12 0 2e-12 2e-12 2e-12}
+    set second {-2002e-12 -1002e-12 -2e-12 2e-12 2e-12 2e-12}
+    list [near [loopdesign::acquisition_agreement_pct $first 2e-12 $second 2e-12] 100.2 1e-9] \
+        [near [loopdesign::acquisition_agreement_pct $second 2e-12 $first 2e-12] [expr {100.0 * 1002 / 2002}] 1e-9]
+} -result {1 1}
+
+test acquisition-whole {a difference at the last cycle of the first trajectory counts} -body {
+    set peak [measure::largest [lmap e $pull {expr {abs($e)}}]]
+    set model [lreplace $pull 299 299 [expr {[lindex $pull 299] + 12e-12}]]
+    near [loopdesign::acquisition_agreement_pct $pull 3e-12 $model 3e-12] [expr {100 * 12e-12 / $peak}] 1e-6
+} -result 1
+
+test acquisition-short {a model shorter than the pull-in fails} -body {
+    loopdesign::acquisition_agreement_pct $pull 3e-12 [lrange $pull 0 250] 3e-12
+} -returnCodes error -match glob -result {*fewer than 300*}
+
+test acquisition-garbled {a garbled phase error fails} -body {
+    loopdesign::acquisition_agreement_pct [lreplace $pull 7 7 abc] 3e-12 $pull 3e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test acquisition-flat {a pull-in with no phase error fails} -body {
+    loopdesign::acquisition_agreement_pct [lrepeat 200 0.0] 0.0 [lrepeat 200 0.0] 0.0
+} -returnCodes error -match glob -result {*no phase error*}
+
 # LOOP EQUATIONS
 
 set loop {icp 30.5e-6 kvco 10.69e9 ndiv 16 r1 2.2e3 c1 30e-12 c2 0.85e-12 fref 400e6}

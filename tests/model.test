@@ -276,15 +276,21 @@ proc level_at {t delay} {
 
 test errors-trailing {fb trailing ref by 30 ps reads +30 ps} -body {
     lassign [clocks 30e-12] times ref fb
-    lassign [model::phase_errors $times $ref $fb 400e6] edges errors
-    format %.1f [expr {[lindex $errors 2] * 1e12}]
-} -result 30.0
+    lassign [model::phase_errors $times $ref $fb 400e6 0.4e-9] edges errors slips
+    list [format %.1f [expr {[lindex $errors 2] * 1e12}]] [format %.4f [expr {[lindex $edges 0] * 1e9}]] $slips
+} -result {30.0 0.5005 0}
 
 test errors-leading {fb leading ref by 20 ps reads -20 ps} -body {
     lassign [clocks -20e-12] times ref fb
-    lassign [model::phase_errors $times $ref $fb 400e6] edges errors
-    format %.1f [expr {[lindex $errors 2] * 1e12}]
-} -result -20.0
+    lassign [model::phase_errors $times $ref $fb 400e6 0.4e-9] edges errors slips
+    list [format %.1f [expr {[lindex $errors 2] * 1e12}]] $slips
+} -result {-20.0 0}
+
+test errors-release {edges before the release are not paired} -body {
+    lassign [clocks 30e-12] times ref fb
+    lassign [model::phase_errors $times $ref $fb 400e6 2.6e-9] edges errors slips
+    list [format %.4f [expr {[lindex $edges 0] * 1e9}]] [llength $errors]
+} -result {3.0005 5}
 
 # STEP DECK
 
@@ -303,6 +309,73 @@ test step-start {a step run starts where its curve gives N fref} -body {
         curve {{0.25 5.4e9} {0.35 6.2e9} {0.45 7.0e9}} step 30e-12 reset 33e-12 cycles 130]]
     format %.4f [dict get $built vstart]
 } -result 0.3750
+
+proc step_params {args} {
+    return [dict merge [dict create ndiv 16 fref 400e6 icp 36e-6 r1 1.9e3 c1 45e-12 c2 1.3e-12 \
+        curve {{0.25 5.4e9} {0.35 6.2e9} {0.45 7.0e9}} reset 33e-12 cycles 130] $args]
+}
+
+test step-placed {a 30 ps step releases half a period after a feedback edge and leads the next by 30 ps} -body {
+    set built [model::step_deck [step_params step 30e-12]]
+    list [format %.3f [expr {[dict get $built release] * 1e9}]] [format %.3f [expr {[dict get $built compare] * 1e9}]]
+} -result {3.790 5.010}
+
+test step-large {a 60 ps step and a -60 ps step lie on the reference} -body {
+    set lead [model::step_deck [step_params step 60e-12]]
+    set lag [model::step_deck [step_params step -60e-12]]
+    list [format %.3f [expr {[dict get $lead compare] * 1e9}]] [format %.3f [expr {[dict get $lag compare] * 1e9}]] \
+        [regexp {Vref refin 0 pulse\(0 1 (\S+) } [dict get $lead deck] -> start] [format %.4f [expr {$start * 1e9}]]
+} -result {4.980 5.100 1 2.4780}
+
+test step-closing {a closing start is placed from the feedback edge and starts at its frequency error} -body {
+    set built [model::step_deck [step_params fstep 0.05 release -100e-12 compare 1.1e-9]]
+    list [format %.3f [expr {[dict get $built release] * 1e9}]] [format %.4f [dict get $built vstart]]
+} -result {4.702 0.4150}
+
+test step-order {a compared edge before the release is refused} -body {
+    model::step_deck [step_params release 0.5e-9 compare 0.2e-9]
+} -returnCodes error -match glob -result {*first reference edge after the release*}
+
+test step-second {a compared edge a period after the release is refused} -body {
+    model::step_deck [step_params release -1.0e-9 compare 1.6e-9]
+} -returnCodes error -match glob -result {*first reference edge after the release*}
+
+test step-far {a release beyond a feedback period of the placed edge is refused} -body {
+    model::step_deck [step_params release -2.6e-9 compare -1.0e-9]
+} -returnCodes error -match glob -result {*within a feedback period*}
+
+test step-unplaced {a step run with neither a step nor a placement is refused} -body {
+    model::step_deck [step_params]
+} -returnCodes error -match glob -result {*needs step, or release and compare*}
+
+# CLOSE OF A COLD START
+
+test close-known {the close and the edges after it are read from the log} -body {
+    set close [model::read_close [file join $cases cold_close_known.log] 400e6]
+    list [dict get $close closed] [format %.2f [expr {[dict get $close close_s] * 1e9}]] \
+        [format %.2f [expr {[dict get $close fb_after_s] * 1e12}]] [format %.2f [expr {[dict get $close ref_after_s] * 1e12}]] \
+        [dict get $close vctrl_close_v]
+} -result {1 2623.79 1340.12 1249.01 0.349995}
+
+test close-open {a run that never closed reads closed 0 alone} -body {
+    model::read_close [file join $cases cold_close_open.log] 400e6
+} -result {closed 0}
+
+test close-cut {a log without the reference edge fails} -body {
+    model::read_close [file join $cases cold_close_cut.log] 400e6
+} -returnCodes error -match glob -result {*gives no ref_after_s*}
+
+test close-late {a reference edge over a period after the close fails} -body {
+    model::read_close [file join $cases cold_close_late.log] 400e6
+} -returnCodes error -match glob -result {*first reference edge*}
+
+test close-garbled {a garbled edge fails} -body {
+    model::read_close [file join $cases cold_close_garbled.log] 400e6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test close-missing {a missing log fails} -body {
+    model::read_close [file join $cases no_such_cold.log] 400e6
+} -returnCodes error -match glob -result {*no log*}
 
 foreach name {cold_locked.dat cold_unlocked.dat cold_short.dat} {
     file delete [file join [temporaryDirectory] $name]
