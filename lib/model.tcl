@@ -447,19 +447,92 @@ proc model::step_deck {params} {
 }
 
 # Phase errors from the release, one for each reference cycle, paired as the detector
-# pairs its edges. Returns {ref_edges errors slips}. The last half period holds no
-# reference edge whose feedback edge is sure to be in the record.
-proc model::phase_errors {times ref fb fref release} {
+# pairs its edges, from the rising edges of reference and feedback. Returns {ref_edges
+# errors slips}. The last half period before end holds no reference edge whose feedback
+# edge is sure to be in the record.
+proc model::pair_rises {ref_rises fb_rises fref release end} {
     set period [expr {1.0 / [measure::number $fref fref]}]
-    set end [lindex $times end]
     set ref_edges {}
-    foreach edge [measure::crossings $times $ref 0.5 rise $release] {
-        if {$edge < $end - $period / 2} {
+    foreach edge $ref_rises {
+        if {$edge > $release && $edge < $end - $period / 2} {
             lappend ref_edges $edge
         }
     }
-    set pairs [measure::detector_pairs $ref_edges [measure::crossings $times $fb 0.5 rise $release]]
+    set fb_edges {}
+    foreach edge $fb_rises {
+        if {$edge > $release} {
+            lappend fb_edges $edge
+        }
+    }
+    set pairs [measure::detector_pairs $ref_edges $fb_edges]
     return [list [dict get $pairs refs] [dict get $pairs errors] [dict get $pairs slips]]
+}
+
+# The same from the probes' waveforms.
+proc model::phase_errors {times ref fb fref release} {
+    return [pair_rises [measure::crossings $times $ref 0.5 rise $release] \
+        [measure::crossings $times $fb 0.5 rise $release] $fref $release [lindex $times end]]
+}
+
+# Rising edges of digital nodes from eprint: a header naming them, then one row a change
+# with the time and each node's level and strength (0s, 1s, Us), up to the next section's
+# heading. Returns one list of times for each name, in order. An unknown level after the
+# first row fails.
+proc model::read_events {path names} {
+    if {![file readable $path]} {
+        error "no event file $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set count [llength $names]
+    set rises [lrepeat $count {}]
+    set levels [lrepeat $count ""]
+    set rows 0
+    set last -Inf
+    set seen 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$seen < $count} {
+            if {[string trim $line] in $names} {
+                incr seen [expr {[lsearch -exact $names [string trim $line]] == $seen}]
+            }
+            continue
+        }
+        if {![llength $words]} continue
+        if {[string match {\*\*\*\**} [lindex $words 0]]} {
+            break
+        }
+        if {[llength $words] != $count + 1} {
+            error "$path: expected [expr {$count + 1}] columns, got '$line'"
+        }
+        set time [measure::number [lindex $words 0] "event time in $path"]
+        if {$time < $last} {
+            error "$path: event times fall at $time s"
+        }
+        set last $time
+        for {set k 0} {$k < $count} {incr k} {
+            set word [lindex $words [expr {$k + 1}]]
+            if {![regexp {^([01U])[srzu]$} $word -> level]} {
+                error "$path: '$word' is not a level at $time s"
+            }
+            if {$level eq "U" && $rows > 0} {
+                error "$path: [lindex $names $k] is unknown at $time s"
+            }
+            if {$level eq "1" && [lindex $levels $k] eq "0"} {
+                lset rises $k end+1 $time
+            }
+            lset levels $k $level
+        }
+        incr rows
+    }
+    if {$seen < $count} {
+        error "$path does not name the nodes '$names' in order"
+    }
+    if {$rows < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rises
 }
 
 # The first window of cycles within the tolerance peak to peak whose mean the last
@@ -484,16 +557,16 @@ proc model::settling {errors} {
     return [list -1 $last_mean]
 }
 
-# Figures of a step run's record. The first paired reference edge must be the compared
-# edge, which the probe's bridge shows half a gate delay late, and a phase step's first
-# error must be the step: the pump has acted on C2 alone for the step's own time by then,
-# which moves a 60 ps step by under 0.1 ps.
-proc model::step_result {built params times ref fb {vctrl {}}} {
-    variable gate
+# Figures of a step run from its paired edges {ref_edges errors slips}. The first paired
+# reference edge must be the compared edge, seen lag later (half a gate delay through the
+# probe's bridge, none on the digital node), and a phase step's first error must be the
+# step: the pump has acted on C2 alone for the step's own time by then, which moves a
+# 60 ps step by under 0.1 ps.
+proc model::step_result {built params paired lag} {
     set release [dict get $built release]
     set compare [dict get $built compare]
-    lassign [phase_errors $times $ref $fb [dict get $params fref] $release] ref_edges errors slips
-    if {![llength $ref_edges] || abs([lindex $ref_edges 0] - $compare - $gate / 2) > 0.1e-12} {
+    lassign $paired ref_edges errors slips
+    if {![llength $ref_edges] || abs([lindex $ref_edges 0] - $compare - $lag) > 0.1e-12} {
         error "the first paired reference edge is not the compared edge at $compare s"
     }
     if {![dict get $built placed]} {
@@ -507,7 +580,7 @@ proc model::step_result {built params times ref fb {vctrl {}}} {
     if {!$settled} {
         set index [expr {[llength $errors] - $model::window}]
     }
-    set result [dict create \
+    return [dict create \
         errors $errors \
         edges $ref_edges \
         slips $slips \
@@ -517,14 +590,10 @@ proc model::step_result {built params times ref fb {vctrl {}}} {
         vstart [dict get $built vstart] \
         release $release \
         compare $compare]
-    if {[llength $vctrl]} {
-        dict set result vctrl_means [measure::cycle_means $times $vctrl $ref_edges]
-        dict set result vctrl [lindex $vctrl end]
-    }
-    return $result
 }
 
 proc model::step {dir name params} {
+    variable gate
     set built [step_deck $params]
     set folder [file join $dir $name]
     compile $folder
@@ -532,7 +601,11 @@ proc model::step {dir name params} {
     ngspice::run $dir $name [dict get $built deck]
     lassign [read_table [file join $folder loop.dat] {v(ref) v(fb) v(vctrl)}] times ref fb vctrl
     ngspice::reached $times [dict get $built stop]
-    return [step_result $built $params $times $ref $fb $vctrl]
+    set paired [phase_errors $times $ref $fb [dict get $params fref] [dict get $built release]]
+    set result [step_result $built $params $paired [expr {$gate / 2}]]
+    dict set result vctrl_means [measure::cycle_means $times $vctrl [dict get $result edges]]
+    dict set result vctrl [lindex $vctrl end]
+    return $result
 }
 
 # BLOCK MEASUREMENTS
@@ -1015,8 +1088,8 @@ proc model::read_close {path fref} {
 # each within 0.5 ps peak to peak whose means agree within 0.2 ps, and stopped once they
 # hold or at limit cycles. Returns the figures of step_result with window_settled and
 # window_settle_s, the time from the release to the first of the two windows (the run's
-# end when they never held). Each judgement reads the whole record, so the first waits
-# for 200 cycles, past the settling of most closes.
+# end when they never held). Each judgement reads the digital edges from the start, and
+# the first waits for 200 cycles, past the settling of most closes.
 namespace eval model {
     variable first_judged 200
     variable judged_every 40
@@ -1037,17 +1110,17 @@ proc model::settle_run {dir name params limit} {
     set period [dict get $built period]
     set compare [dict get $built compare]
     set stop [dict get $built stop]
-    foreach command {"set wr_singlescale" "set wr_vecnames" "option numdgt = 12" "save v(ref) v(fb)"} {
-        ngspice::send $run $command
-    }
+    ngspice::send $run "save v(vctrl)"
     set pause [expr {$compare + ($first_judged + 1) * $period}]
     set status [catch {
         ngspice::send $run "stop when time > [format_value $pause]"
         ngspice::send $run "tran 2p [format_value $stop] 0 2p uic"
         while {1} {
-            ngspice::send $run "wrdata loop.dat v(ref) v(fb)"
-            lassign [read_table [file join $folder loop.dat] {v(ref) v(fb)}] times ref fb
-            set result [step_result $built $params $times $ref $fb]
+            file delete [file join $folder edges.txt]
+            ngspice::send $run "eprint dref dfb > edges.txt"
+            lassign [read_events [file join $folder edges.txt] {dref dfb}] ref_rises fb_rises
+            set paired [pair_rises $ref_rises $fb_rises [dict get $params fref] [dict get $built release] $pause]
+            set result [step_result $built $params $paired 0]
             set errors [dict get $result errors]
             # The last cycle cannot close a window yet, as in the transistor loop's judgement.
             set earlier [loopdesign::settled [lrange $errors 0 end-1] $window $loopdesign::tolerance \
@@ -1068,9 +1141,8 @@ proc model::settle_run {dir name params limit} {
         return -options $options $message
     }
     if {$earlier < 0} {
-        ngspice::reached $times $stop
         dict set result window_settled 0
-        dict set result window_settle_s [expr {[lindex $times end] - [dict get $built release]}]
+        dict set result window_settle_s [expr {$stop - [dict get $built release]}]
     } else {
         dict set result window_settled 1
         dict set result window_settle_s [expr {[lindex [dict get $result edges] $earlier] - [dict get $built release]}]

@@ -292,6 +292,51 @@ test errors-release {edges before the release are not paired} -body {
     list [format %.4f [expr {[lindex $edges 0] * 1e9}]] [llength $errors]
 } -result {3.0005 5}
 
+# DIGITAL EDGES
+
+test events-known {eprint's rows give each node's rising edges} -body {
+    lassign [model::read_events [file join $cases events_known.txt] {dref dfb}] ref fb
+    list [llength $ref] [llength $fb] [format %.6f [expr {[lindex $ref 0] * 1e9}]] [format %.6f [expr {[lindex $fb 1] * 1e9}]]
+} -result {16 16 0.908262 2.424139}
+
+test events-order {the nodes are read in the order asked, not swapped} -body {
+    model::read_events [file join $cases events_known.txt] {dfb dref}
+} -returnCodes error -match glob -result {*does not name the nodes*}
+
+test events-unknown {an unknown level after the start fails} -body {
+    model::read_events [file join $cases events_unknown.txt] {dref dfb}
+} -returnCodes error -match glob -result {*dfb is unknown*}
+
+test events-garbled {a garbled level fails} -body {
+    model::read_events [file join $cases events_garbled.txt] {dref dfb}
+} -returnCodes error -match glob -result {*'1q' is not a level*}
+
+test events-cut {a row short of a node fails} -body {
+    model::read_events [file join $cases events_cut.txt] {dref dfb}
+} -returnCodes error -match glob -result {*expected 3 columns*}
+
+test events-back {event times that fall fail} -body {
+    model::read_events [file join $cases events_back.txt] {dref dfb}
+} -returnCodes error -match glob -result {*times fall*}
+
+test events-missing {a missing file fails} -body {
+    model::read_events [file join $cases no_such_events.txt] {dref dfb}
+} -returnCodes error -match glob -result {*no event file*}
+
+test pair-known {edges are paired from the release, and the last half period is left out} -body {
+    set ref {1e-9 3.5e-9 6e-9 8.5e-9 11e-9}
+    set fb {1.03e-9 3.53e-9 5.98e-9 8.52e-9 11.01e-9}
+    lassign [model::pair_rises $ref $fb 400e6 2e-9 10e-9] edges errors slips
+    list [llength $edges] [lmap e $errors {format %.1f [expr {$e * 1e12}]}] $slips
+} -result {3 {30.0 -20.0 20.0} 0}
+
+test pair-slip {two reference edges with no feedback edge between them count a slip} -body {
+    set ref {1e-9 3.5e-9 6e-9 8.5e-9 11e-9}
+    set fb {1.03e-9 6.03e-9 8.53e-9 11.03e-9}
+    lassign [model::pair_rises $ref $fb 400e6 0.5e-9 20e-9] edges errors slips
+    set slips
+} -result 1
+
 # STEP DECK
 
 test step-cycles {a step run shorter than 130 cycles is refused} -body {

@@ -45,12 +45,15 @@ with Icp for the trim code the logic chose, Kvco the local slope of the chosen b
 | `model::reset_width dir` | 3 ns transient, ref and fb in phase | mean up and dn pulse width (s) |
 | `model::preset_settle dir` | 245 ns transient, low to high and back | up_s, down_s, settled, tau_s |
 | `model::sweep dir name points` | the oscillator bench for 3.5 ns at a 2 ps step limit, edges read from 2 ns | frequency per point |
-| `model::cold dir name params` | the cold start, stopped when locked rises or at 5.5 µs | lock_s, locked, band, trim, nsel, trim levels |
-| `model::step dir name params` | the loop from its own equilibrium with fb trailing ref by the step | errors, final, settled, settle_s |
+| `model::cold dir name params` | the cold start, stopped when locked rises or at 5.5 µs | lock_s, locked, band, trim, nsel, trim levels, the last close with its control voltage and the first edges after it |
+| `model::step dir name params` | the loop held at its start frequency, released between two feedback edges, with the reference placed against them | errors, final, settled, settle_s, slips |
+| `model::settle_run dir name params limit` | a step run from a cold start's close, judged every 40 cycles from the 200th by the two-window rule | the same, and window_settled, window_settle_s |
 
 The cold start runs from reset, released at 10 ns, with the middle level on both capacitors. DIVIDE is 3 after reset, so for the other N the wrapper writes it four reference cycles after the release. A run that never locks reports its stop time, 5.49 µs after the release.
 
-The step run starts on the band curve's own solution for N fref, with the oscillator's first rising crossing placed so that fb trails ref by the step at the first compared edge. It keeps a 2 ps step limit and 10 fs edges, and it is settled from the first 20-cycle window within 0.5 ps peak to peak whose mean the last window repeats within 0.25 ps.
+The step run starts on the band curve's own solution for N fref, or for N fref moved by a closing error. The detector is held while the oscillator runs at that frequency, so its feedback edges are known. The release and the first compared reference edge are then placed against the third feedback edge. For a phase step the release lies half a reference period after the second edge and the reference edge leads the third by the step, so the step sits on the reference and may be of any size up to about half a period. A closing run takes the release and the compared edge from the transistor run it is compared with. Phase errors are paired from the release as the detector pairs its edges, so a slip is counted. The run keeps a 2 ps step limit and 10 fs edges, and it is settled from the first 20-cycle window within 0.5 ps peak to peak whose mean the last window repeats within 0.25 ps.
+
+The cold start places its edges to about 10 ps and takes 50 ps steps, too coarse for the transistor loop's settling rule. It therefore records its last close, when hold falls, with the control voltage there and the first feedback and reference edges after it. A fine step run then starts from that close, with the band, trim, control voltage and release phase that the cold start reached, and is judged by the loop bench's rule of two 20-cycle windows within 0.5 ps peak to peak whose means agree within 0.2 ps. It reads the digital edges with eprint rather than the probes' waveforms, which keeps each judgement short. The printed lock_time_us is the later of the lock flag (lock_flag_us) and the close plus that settling (close_us, settle_from_close_ns). A fine run that does not settle within 1024 cycles, the sequencer's own time-out, reports the stop time.
 
 ## Figures
 
