@@ -73,9 +73,10 @@ Other targets, each a `signoff sim` of one bench:
 
 | Command | What it does |
 |---|---|
-| `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N and prints band, trim, loop values, lock time, bandwidth and phase margin |
+| `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N, then a fine run from each close judged by the loop bench's settling rule, and prints band, trim, loop values, the close, the lock flag, the lock time (the later of the flag and the settled phase), bandwidth and phase margin |
+| `make loop STEP=60` | The loop bench from a 60 ps phase step in place of 30 ps, with the model's step on its reference so that any step compares |
 | `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
-| `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
+| `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |

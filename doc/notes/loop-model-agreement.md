@@ -26,3 +26,34 @@ With the rebuilt bias cell (levels 0.266, 0.350 and 0.427 V, code 21) and the fi
 | ff | 6, 18 | 28.081 | 195.0 | 172.5 | 4.96 |
 
 Loop bench, schematic transistor loop against the behavioural model, with the dump node started at vctrl. The behavioural step run took 15 s of one thread at tt.
+
+## Step beyond half a ring cycle
+
+- Seen: a transistor run at tt, N = 16 from a 60 ps step (DR-25) locked with a static error of 3.08 ps, the same as from 30 ps, and the model comparison then stopped with "step ... does not fit in the low half of the first oscillator cycle".
+- Cause: the model applied its step as the oscillator's start phase. Its first feedback edge had to come from the first rising crossing of the ring, within half an oscillator cycle of the start (78 ps at 6.4 GHz, less the 40 ps of the first reference edge), so only steps of up to about 38 ps fitted.
+- Fix: the model now starts as the transistor loop does. The detector is held while the oscillator runs at its start frequency, so the feedback edges are known, and it is released half a reference period after the second one. The reference is placed so that its next edge leads the third feedback edge by the step (model::step_deck). The step then lies on the reference and may be of any size up to about half a period. The same placement takes a closing run's start frequency, release and first compared edge from the transistor run.
+- Phase errors of the model are now paired from the release as the detector pairs its edges (model::pair_rises), so a slip is counted in the model too. At 30 ps the new start gives the old trajectory: model/run_loop.tcl with its default loop at N = 16, before and after the change, gave the same undershoot (−4.564 ps), static error (−0.247 ps) and settling (245 ns).
+
+## Agreement at 30 and 60 ps and on a pull-in
+
+Loop bench at tt, N = 16 (band 4, code 7), schematic transistor loop against the behavioural model, `make loop` and `make loop STEP=60` on commit b7cad3f, run side by side.
+
+| Step | Start error, transistors (ps) | Static error (ps) | Model step (ps) | Settled, transistors (ns) | Settled, model (ns) | agreement_pct |
+|---|---|---|---|---|---|---|
+| 30 ps | 30.139 | 3.647 | 26.491 | 182.5 | 232.5 | 3.86 |
+| 60 ps | 60.138 | 3.657 | 56.482 | 222.5 | 267.5 | 2.07 |
+
+The static error moves by 0.01 ps between the two steps, and the agreement stays within 4%. At 60 ps the largest difference is a smaller share of the larger step.
+
+The pull-in is the worst tt closing case of doc/notes/loop-closing-step.md, `make loop CORNER=tt N=14 FSTEP=4.86 AT="vdd=0.665 temp=-40" BAND=4` on commit b7cad3f. The model starts at the same 4.86% from N·fref on the band's fine sweep, with its release and first compared edge placed from the transistor run's, so both start with the feedback edge 1099.8 ps ahead. acquisition_agreement_pct is the largest difference of the two trajectories over every compared cycle of the transistor run, each referred to its own final value, as a share of the transistor run's peak phase error (loopdesign::acquisition_agreement_pct).
+
+| Figure | Transistors | Model |
+|---|---|---|
+| First comparison (ps) | −1099.8 | −1099.8 |
+| Peak phase error (ps) | −1167.3 | −1164.2 |
+| Slips | 0 | 0 |
+| Within 1 ps of the final error after (ns) | 376.2 | 381.2 |
+| Final error (ps) | 3.50 | −0.27 |
+| acquisition_agreement_pct | 0.63 | |
+
+The closing runs at ss and ff are in doc/notes/loop-closing-step.md.
