@@ -474,11 +474,16 @@ proc model::phase_errors {times ref fb fref release} {
         [measure::crossings $times $fb 0.5 rise $release] $fref $release [lindex $times end]]
 }
 
-# Rising edges of digital nodes from eprint: a header naming them, then one row a change
-# with the time and each node's level and strength (0s, 1s, Us), up to the next section's
-# heading. Returns one list of times for each name, in order. An unknown level after the
-# first row fails.
-proc model::read_events {path names} {
+# Rising (or falling) edges of digital nodes from eprint: a header naming them, then one
+# row a change with the time and each node's level and strength (0s, 1s, Us), up to the
+# next section's heading. Returns one list of times for each name, in order. A node may
+# be unknown until its first level, and an unknown level after that fails.
+proc model::read_events {path names {edge rise}} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not '$edge'"
+    }
+    set from [expr {$edge eq "rise" ? "0" : "1"}]
+    set to [expr {$edge eq "rise" ? "1" : "0"}]
     if {![file readable $path]} {
         error "no event file $path"
     }
@@ -516,10 +521,10 @@ proc model::read_events {path names} {
             if {![regexp {^([01U])[srzu]$} $word -> level]} {
                 error "$path: '$word' is not a level at $time s"
             }
-            if {$level eq "U" && $rows > 0} {
+            if {$level eq "U" && [lindex $levels $k] ni {"" U}} {
                 error "$path: [lindex $names $k] is unknown at $time s"
             }
-            if {$level eq "1" && [lindex $levels $k] eq "0"} {
+            if {$level eq $to && [lindex $levels $k] eq $from} {
                 lset rises $k end+1 $time
             }
             lset levels $k $level
@@ -994,9 +999,6 @@ proc model::cold_deck {params} {
         ".model pick d_and(rise_delay = $g fall_delay = $g input_load = 0)" \
         "ajoin \[dpick10 dpick12 dpick14 dpick16\] dfb join" \
         ".model join d_or(rise_delay = $g fall_delay = $g input_load = 0)" \
-        "" "* PROBES" \
-        "aprobe \[dref dfb\] \[ref fb\] probedac" \
-        ".model probedac dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 input_load = 0 t_rise = $g t_fall = $g)" \
         "" "* CODES AS NUMBERS" \
         "Bband bandcode 0 v = 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0)" \
         "Btrim trimcode 0 v = 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)" \
@@ -1006,30 +1008,24 @@ proc model::cold_deck {params} {
         ".option method = trap" \
         ".control" [osdi_lines] \
         "save v(vctrl) v(zero) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode)" \
-        "+ v(nselcode) v(ref) v(fb)" \
+        "+ v(nselcode)" \
         "stop when v(locked) > 0.5" \
         "tran 1n [format_value $stop] 0 50p uic" \
         "rusage totiter" \
         "let last = time\[length(time) - 1\]" \
         "echo \"end_s = \$&last\"" \
-        "* The last close: hold falls, then the first feedback and reference edges after it." \
+        "* The filter nodes at the last close. Its edges come from the digital nodes." \
         "meas tran holdlow min v(hold) from = [format_value $watched]" \
         "if holdlow < 0.5" \
         "meas tran close_s when v(hold) = 0.5 fall = last" \
-        "meas tran fb_next_s when v(fb) = 0.5 rise = 1 td = \$&close_s" \
-        "meas tran ref_next_s when v(ref) = 0.5 rise = 1 td = \$&close_s" \
         "meas tran vctrl_close_v find v(vctrl) at = \$&close_s" \
         "meas tran zero_close_v find v(zero) at = \$&close_s" \
-        "* echo gives six digits, so the edges are given from the close." \
-        "let fb_after_s = fb_next_s - close_s" \
-        "let ref_after_s = ref_next_s - close_s" \
         "echo \"closed = 1\"" \
         "echo \"close_s = \$&close_s\"" \
-        "echo \"fb_after_s = \$&fb_after_s\"" \
-        "echo \"ref_after_s = \$&ref_after_s\"" \
         "echo \"vctrl_close_v = \$&vctrl_close_v\"" \
         "echo \"zero_close_v = \$&zero_close_v\"" \
         "else" "echo \"closed = 0\"" "end" \
+        "eprint dhold dref dfb > edges.txt" \
         "linearize v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt = 8" \
         "wrdata cold.dat v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)" \
@@ -1050,19 +1046,21 @@ proc model::cold {dir name params} {
         error "N must be 10, 12, 14 or 16, not $ndiv"
     }
     build_logic $folder [expr {$ndiv / 2 - 5}]
-    file delete [file join $folder cold.dat]
+    file delete [file join $folder cold.dat] [file join $folder edges.txt]
     ngspice::run $dir $name [cold_deck $params]
     set names {v(vctrl) v(preset) v(sel1) v(sel0) v(hold) v(locked) v(calfail) v(bandcode) v(trimcode) v(nselcode)}
     set log [file join $folder $name.log]
     set end [dict get [ngspice::echoed $log end_s] end_s]
     set result [read_cold [file join $folder cold.dat] $names $end]
-    return [dict merge $result [read_close $log [dict get $params fref]]]
+    return [dict merge $result [read_close $log [file join $folder edges.txt] [dict get $params fref]]]
 }
 
-# The last close of a cold start from its log: closed, and when it closed, the time of the
-# release (close_s, from the run's start), the first feedback and reference edges after
-# it (fb_after_s, ref_after_s, from the release) and the two filter nodes there.
-proc model::read_close {path fref} {
+# The last close of a cold start from its log and its digital edges: closed, and when it
+# closed, the release (close_s, the last fall of hold, from the run's start), the first
+# feedback and reference edges after it (fb_after_s, ref_after_s, from the release) and
+# the two filter nodes there. The log's own close, read on the analog hold to six digits,
+# must agree with the digital one within 20 ps.
+proc model::read_close {path events fref} {
     set closed [dict get [ngspice::echoed $path closed] closed]
     if {$closed != 0 && $closed != 1} {
         error "$path gives closed = $closed, not 0 or 1"
@@ -1070,16 +1068,31 @@ proc model::read_close {path fref} {
     if {$closed == 0} {
         return [dict create closed 0]
     }
-    set names {close_s fb_after_s ref_after_s vctrl_close_v zero_close_v}
-    set values [ngspice::echoed $path $names]
-    dict with values {}
+    set values [ngspice::echoed $path {close_s vctrl_close_v zero_close_v}]
+    set holds [lindex [read_events $events {dhold dref dfb} fall] 0]
+    lassign [lrange [read_events $events {dhold dref dfb}] 1 2] ref_rises fb_rises
+    if {![llength $holds]} {
+        error "$events holds no fall of hold, where $path closes"
+    }
+    set release [lindex $holds end]
+    if {abs($release - [dict get $values close_s]) > 20e-12} {
+        error "$events closes at $release s, $path at [dict get $values close_s] s"
+    }
     set period [expr {1.0 / $fref}]
-    if {$ref_after_s <= 0 || $ref_after_s > $period} {
-        error "$path places the first reference edge $ref_after_s s after the close"
+    foreach name {ref fb} rises [list $ref_rises $fb_rises] {
+        set after ""
+        foreach edge $rises {
+            if {$edge > $release} {
+                set after [expr {$edge - $release}]
+                break
+            }
+        }
+        if {$after eq "" || $after > ($name eq "ref" ? 1 : 2) * $period} {
+            error "$events has no $name edge within [expr {$name eq "ref" ? 1 : 2}] periods after the close at $release s"
+        }
+        dict set values ${name}_after_s $after
     }
-    if {$fb_after_s <= 0 || $fb_after_s > 2 * $period} {
-        error "$path places the first feedback edge $fb_after_s s after the close"
-    }
+    dict set values close_s $release
     return [dict merge [dict create closed 1] $values]
 }
 

@@ -395,32 +395,54 @@ test step-unplaced {a step run with neither a step nor a placement is refused} -
 
 # CLOSE OF A COLD START
 
-test close-known {the close and the edges after it are read from the log} -body {
-    set close [model::read_close [file join $cases cold_close_known.log] 400e6]
-    list [dict get $close closed] [format %.2f [expr {[dict get $close close_s] * 1e9}]] \
+proc close_of {log {events cold_close_events.txt}} {
+    return [model::read_close [file join $::cases $log] [file join $::cases $events] 400e6]
+}
+
+test close-known {the close is the last fall of hold, with the first edges after it and the filter nodes} -body {
+    set close [close_of cold_close_known.log]
+    list [dict get $close closed] [format %.4f [expr {[dict get $close close_s] * 1e9}]] \
         [format %.2f [expr {[dict get $close fb_after_s] * 1e12}]] [format %.2f [expr {[dict get $close ref_after_s] * 1e12}]] \
         [dict get $close vctrl_close_v]
-} -result {1 2623.79 1340.12 1249.01 0.349995}
+} -result {1 2623.7895 1340.60 1210.50 0.349995}
 
 test close-open {a run that never closed reads closed 0 alone} -body {
-    model::read_close [file join $cases cold_close_open.log] 400e6
+    model::read_close [file join $cases cold_close_open.log] [file join $cases no_such_events.txt] 400e6
 } -result {closed 0}
 
-test close-cut {a log without the reference edge fails} -body {
-    model::read_close [file join $cases cold_close_cut.log] 400e6
-} -returnCodes error -match glob -result {*gives no ref_after_s*}
+test close-cut {a log without the control voltage fails} -body {
+    close_of cold_close_cut.log
+} -returnCodes error -match glob -result {*gives no vctrl_close_v*}
 
-test close-late {a reference edge over a period after the close fails} -body {
-    model::read_close [file join $cases cold_close_late.log] 400e6
-} -returnCodes error -match glob -result {*first reference edge*}
-
-test close-garbled {a garbled edge fails} -body {
-    model::read_close [file join $cases cold_close_garbled.log] 400e6
+test close-garbled {a garbled filter node fails} -body {
+    close_of cold_close_garbled.log
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test close-apart {a digital close 100 ps from the log's fails} -body {
+    close_of cold_close_apart.log
+} -returnCodes error -match glob -result {*closes at*}
+
+test close-held {edges in which hold never falls fail} -body {
+    close_of cold_close_known.log cold_close_events_held.txt
+} -returnCodes error -match glob -result {*no fall of hold*}
+
+test close-noref {no reference edge after the close fails} -body {
+    close_of cold_close_known.log cold_close_events_noref.txt
+} -returnCodes error -match glob -result {*no ref edge*}
+
 test close-missing {a missing log fails} -body {
-    model::read_close [file join $cases no_such_cold.log] 400e6
+    close_of no_such_cold.log
 } -returnCodes error -match glob -result {*no log*}
+
+test events-falls {falling edges are read when asked} -body {
+    lassign [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb} fall] hold ref fb
+    list [llength $hold] [llength $ref] [llength $fb]
+} -result {1 2 1}
+
+test events-start {a node unknown until its first level reads no edge there} -body {
+    lassign [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb}] hold ref fb
+    list [llength $hold] [llength $ref] [llength $fb]
+} -result {0 2 2}
 
 foreach name {cold_locked.dat cold_unlocked.dat cold_short.dat} {
     file delete [file join [temporaryDirectory] $name]

@@ -62,7 +62,20 @@ We did not repair it in the band plan or the pump. The band plan would have to b
 
 ![Closing step at ff, 125 °C, N = 10](../closing_step.png)
 
+## Model on the same axes
+
+The model now starts a closing run as the transistor loop does, at the same frequency error with its release and first compared edge placed from the transistor run's (doc/notes/loop-model-agreement.md). We reran the worst case of each corner with the model beside it, `make loop ... FSTEP=.. AT=".." BAND=..` on commits b7cad3f (tt) and 6f41973 (ss, ff), schematic transistor loop against the behavioural model. The transistor figures equal those of the runs after the repair above.
+
+| Case | First comparison (ps) | Peak, transistors and model (ps) | Within 1 ps after, transistors and model (ns) | Slips | acquisition_agreement_pct |
+|---|---|---|---|---|---|
+| tt worst, +4.86% | −1099.8 | −1167.3, −1164.2 | 376.2, 381.2 | 0, 0 | 0.63 |
+| ss worst, −7.31% | +1418.4 | +1572.7, +1572.1 | 716.2, 703.7 | 0, 0 | 0.27 |
+| ff worst, +11.34% | −1099.9 | −1715.6, −1712.7 | 313.7, 306.2 | 0, 0 | 0.51 |
+
+- The agreement is the largest difference of the two trajectories over the whole pull-in, each referred to its own final value, as a share of the transistor run's peak. The model follows the pull-in within 0.7% of its peak at every corner, so the model's bandwidth and phase margin describe the closing step too.
+- The model's cold start closes from its own band at the middle level, and its fine run from the close settles 271 to 809 ns after it (model bench, doc/model.md).
+
 ## Not covered
 
-- The model is not on the same axes. Its phase step is applied as the oscillator's start phase and cannot start a period away from lock (DR-25), so the model comparison of an acquisition run waits for that repair.
-- The acquisition run prints no agreement and no mismatch term, so signoff reports the step run's rows static_phase_error and model_agreement as not measured and `make loop FSTEP=..` exits 1 after the bench itself has exited 0.
+- The second-worst case of each corner was not rerun with the model.
+- The acquisition run prints no phase-step agreement and no mismatch term, so signoff reports the step run's rows static_phase_error and model_agreement as not measured and `make loop FSTEP=..` exits 1 after the bench itself has exited 0.
