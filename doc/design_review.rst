@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22, DR-24 and DR-27 are built. Those of DR-23, DR-25 and DR-26 are not, so their status reads open. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -150,25 +150,25 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - false lock
      - Lock needs the count difference within ±1 of one base, never re-based, over at least 512 cycles. The cold start is the later of the lock flag and the model loop's settling by the two-window rule.
      - logic bench cases held 0.4% slow and fast, cold_start from a fine model run from the close
-     - Open. The lock detector and the cold-start judgement are as DR-9 left them.
+     - Met. Lock needs 512 cycles within ±1 of one base (eislock_lockdet). In held_slow_0p4pct and held_fast_0p4pct the attempts based just after a count step last 500 cycles to their miss, locked is never seen and cal_fail follows the 1024-cycle time-out. On the 256-cycle detector both locked five times in 8000 cycles. drift_into_rail drops locked 138 cycles after vctrl reaches vdd and locks again after a new search (logic bench, 30 cases, doc/notes/logic-lock-false-lock.md). The model bench runs a fine step run from each cold start's close and judges it by the two-window rule. The loop settles 366 to 426 ns at tt, 694 to 806 ns at ss and 271 to 346 ns at ff after the close at 2.614 µs, before the lock flag at 3.895 µs, so cold_start reads 3.895 µs at every corner and N (model bench in the signoff run of `.ci/run` on commit ea113fd, doc/model.md).
    * - DR-24
      - The sequencer closes the loop from the middle preset, up to 6% off frequency at ss and N = 16. A transistor run of that case acquired without a slip, but the phase error peaked at −1056 ps and left −4.3 ps 590 ns after the close.
      - weakens a row
      - Keep the closing error small through smaller band steps near the targets or a preset nearer the lock point, and judge the cold start by settling (DR-23). Built instead: the sequencer drops hold on the falling reference edge, so the detector's first comparison lies within about half a period. With hold dropped after a rising edge a feedback edge could lead by 2.35 ns, and starts 7.11% and 11.34% fast slipped a cycle (doc/notes/loop-closing-step.md).
      - transistor runs (`make loop ... FSTEP=.. AT=.. BAND=..`) from each corner's worst and second-worst closing case over every N and calibration temperature, from the drift bench's closing lines, with the worst start phase the sequencer allows
-     - Met on transistors, model not on the same axes. tt +4.86%, +4.81%: peaks −1167 and −1158 ps, within 1 ps after 376 and 411 ns. ss −7.31%, +7.11%: peaks +1573 and −1426 ps, within 1 ps after 716 and 734 ns. ff +11.34%, +7.54%: peaks −1716 and −1307 ps, within 1 ps after 314 and 326 ns. No slip (loop bench runs of commit 19b52b2, schematic). The model comparison waits for DR-25.
+     - Met on transistors, with the model on the same axes (DR-25). On the worst case of each corner acquisition_agreement_pct is 0.63% at tt, 0.27% at ss (peaks +1572.7 and +1572.1 ps) and 0.51% at ff (−1715.6 and −1712.7 ps), with no slip in either loop (loop bench runs of commits b7cad3f and 6f41973, doc/notes/loop-closing-step.md). tt +4.86%, +4.81%: peaks −1167 and −1158 ps, within 1 ps after 376 and 411 ns. ss −7.31%, +7.11%: peaks +1573 and −1426 ps, within 1 ps after 716 and 734 ns. ff +11.34%, +7.54%: peaks −1716 and −1307 ps, within 1 ps after 314 and 326 ns. No slip (loop bench runs of commit 19b52b2, schematic).
    * - DR-25
      - The model applies its phase step as the oscillator's start phase, so a step beyond half a ring cycle stops the comparison. A 60 ps step at tt and N = 16 locked on transistors and the model comparison then stopped.
      - weakens a row
      - Apply the step on the model's reference, at any size, and compare acquisition runs too.
      - loop bench agreement at 30 and 60 ps, and on an acquisition run
-     - Open. CI compares the 30 ps step only.
+     - Met. The model holds its detector while the oscillator runs, releases it between two feedback edges and places the reference against them, so the step lies on the reference. At tt and N = 16 agreement_pct is 3.86% from 30 ps and 2.07% from 60 ps. On the worst tt closing case (+4.86%, N = 14, 0.665 V, −40 °C) the peaks are −1167.3 ps on transistors and −1164.2 ps in the model, and acquisition_agreement_pct is 0.63% (loop bench, `make loop`, `make loop STEP=60` and `make loop FSTEP=4.86 ..` on commit b7cad3f, schematic against the model, doc/notes/loop-model-agreement.md). CI compares the 30 ps step.
    * - DR-26
      - The preset switch leaks 6.3 nA at fast devices, 0.665 V and 125 °C, over the plan's 5 nA budget (about 0.6 ps of static error). Writes in the two reference cycles after rst_n rises are dropped with no sign.
      - cosmetic
      - Keep the leakage miss in this table with its effect until the switch and pump are budgeted together. Give STATUS a ready bit or accept the first writes.
      - this table, logic bench case writing on the first edge
-     - Open. The leakage is recorded under DR-7. The register block still drops the first writes.
+     - Writes: met. STATUS[2] reads ready, high once writes are taken. first_write_after_reset writes DIVIDE on the first edge after rst_n rises, reads ready low and the write dropped, then writes once ready reads high and locks at N = 10 (logic bench, doc/logic.md). Leakage: open, kept as a miss. The switch was not changed. At the 24.6 to 27.2 µA of the ff trim codes (model bench at ff), scaled to 0.665 V, 6.3 nA is about 0.7 ps of static error, about 0.15 ps more than the 5 nA budget. The transistor loop at that crossing carries the leak itself and reads 7.88 ps at N = 10 against 15 (make crossings, doc/notes/crossings.md).
    * - DR-27
      - At ss, 0.665 V and −40 °C, N = 16, a transistor run from a 30 ps step undershoots 85% where the model undershoots 12% (agreement_pct 82.66). ss at N = 10 and ff with passives at 1.2 at −40 °C depart too, while the warm crossings agree within 7.2%. No CI loop run sits at −40 °C.
      - misses a row

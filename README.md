@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit 400817e, which ended SIGNOFF PASS with 24 of 24 rows met (the specification's 20 and the drift bench's 4) and the four planted faults caught. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit ea113fd, which ended SIGNOFF PASS with 24 of 24 rows met (the specification's 20 and the drift bench's 4) and the four planted faults caught. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -38,7 +38,8 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.64 to 10.80 | 10.64 to 11.51 | 11.21 to 11.43 | 8 to 14 |
 | Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.1 | 67.4 to 67.6 | 61.4 to 61.6 | ≥ 55 |
 | Bandwidth at the 3σ low and high gain (MHz) | model | 9.304, 12.229 | 9.404, 12.934 | 9.751, 12.990 |  |
-| Cold start, reset to locked, N = 10 to 16 (µs) | model | 3.255 | 3.255 | 3.255 | ≤ 5 |
+| Cold start, reset to locked and settled, N = 10 to 16 (µs) | model | 3.895 | 3.895 | 3.895 | ≤ 5 |
+| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 366 to 426 | 694 to 806 | 271 to 346 | |
 | Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 60.6 | 60.0 | 58.7 | ≥ 20 |
 | Bandwidth at the drifted lock points (MHz) | drift | 10.09 to 11.68 | 9.73 to 12.14 | 10.68 to 12.53 | 8 to 14 |
 | Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.3 | 60.9 | ≥ 55 |
@@ -46,19 +47,19 @@ Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci
 | Settling, two 20-cycle windows (ns) | loop | 182.5 | 317.5 | 140.0 |  |
 | Static phase error, nominal devices (ps) | loop | 3.65 | 2.55 | 4.41 |  |
 | Static phase error with 3σ mismatch (ps) | loop | 8.31 | 8.35 | 8.61 | ≤ 15 |
-| Model against transistors on the step (%) | loop | 3.84 | 5.61 | 3.67 | ≤ 20 |
+| Model against transistors on the step (%) | loop | 3.86 | 5.60 | 3.68 | ≤ 20 |
 | Control ripple, half peak to peak (mV) | loop | 0.098 | 0.081 | 0.107 |  |
 | Reference spur (dBc) | loop | −53.6 | −54.5 | −52.4 | ≤ −32 |
 | Supply power at 6.4 GHz with buffer (mW) | loop | 4.23 | 2.93 | 5.29 | ≤ 20 at tt |
 | Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | | 2.13 (N = 16) | | ≤ 4 at ss |
 | Jitter by source at N = 16: R1, feed, pump, ring devices, reference (ps) | noise | | 1.52, 1.40, 0.36, 0.36, 0.07 | | |
 | Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −99.3, −98.1 | | |
-| Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.016 | | | ≥ 0 |
+| Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
 | Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.017 | | | ≥ 0 |
 | Logic detailed-route violations | flow | 0 | | | 0 |
-| Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2371, 290.6, 0.220 | | | |
+| Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2387, 292.9, 0.221 | | | |
 
-The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 26 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row of the specification with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. The drift bench's four rows are in the table above and in doc/notes/vco-temperature-drift.md, not in the datasheet. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
+The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 30 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row of the specification with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. The drift bench's four rows are in the table above and in doc/notes/vco-temperature-drift.md, not in the datasheet. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
 
 ## Use
 

@@ -53,7 +53,20 @@ The cold start runs from reset, released at 10 ns, with the middle level on both
 
 The step run starts on the band curve's own solution for N fref, or for N fref moved by a closing error. The detector is held while the oscillator runs at that frequency, so its feedback edges are known. The release and the first compared reference edge are then placed against the third feedback edge. For a phase step the release lies half a reference period after the second edge and the reference edge leads the third by the step, so the step sits on the reference and may be of any size up to about half a period. A closing run takes the release and the compared edge from the transistor run it is compared with. Phase errors are paired from the release as the detector pairs its edges, so a slip is counted. The run keeps a 2 ps step limit and 10 fs edges, and it is settled from the first 20-cycle window within 0.5 ps peak to peak whose mean the last window repeats within 0.25 ps.
 
-The cold start places its edges to about 10 ps and takes 50 ps steps, too coarse for the transistor loop's settling rule. It therefore records its last close, when hold falls, with the control voltage there and the first feedback and reference edges after it. A fine step run then starts from that close, with the band, trim, control voltage and release phase that the cold start reached, and is judged by the loop bench's rule of two 20-cycle windows within 0.5 ps peak to peak whose means agree within 0.2 ps. It reads the digital edges with eprint rather than the probes' waveforms, which keeps each judgement short. The printed lock_time_us is the later of the lock flag (lock_flag_us) and the close plus that settling (close_us, settle_from_close_ns). A fine run that does not settle within 1024 cycles, the sequencer's own time-out, reports the stop time.
+The cold start places its edges to about 10 ps and takes 50 ps steps, too coarse for the transistor loop's settling rule. It therefore records its last close, the last fall of hold, with the control voltage there and the first feedback and reference edges after it, read from the digital nodes with eprint. A fine step run then starts from that close, with the band, trim, control voltage and release phase that the cold start reached, and is judged by the loop bench's rule of two 20-cycle windows within 0.5 ps peak to peak whose means agree within 0.2 ps. It reads the digital edges with eprint rather than the probes' waveforms, which keeps each judgement short. The printed lock_time_us is the later of the lock flag (lock_flag_us) and the close plus that settling (close_us, settle_from_close_ns). A fine run that does not settle within 1024 cycles, the sequencer's own time-out, reports the stop time.
+
+## Cold start with the 512-cycle lock detector
+
+Model bench at tt, ss and ff in the signoff run of `.ci/run` on a clean clone of commit ea113fd. Every cold start closes 2.614 µs after the reset's release and raises the lock flag 512 cycles later. The fine run from the close settles well before the flag, so the lock time is the flag's at every corner and N.
+
+| Corner | Settled after the close, N = 10, 12, 14, 16 (ns) | Slips | Lock flag (µs) | Lock time (µs) | bench_s |
+|---|---|---|---|---|---|
+| tt | 413.7, 366.2, 426.2, 386.2 | 0 | 3.895 | 3.895 | 320.5 |
+| ss | 693.7, 706.2, 793.7, 806.2 | 0 | 3.895 | 3.895 | 659.9 |
+| ff | 346.2, 336.2, 296.2, 271.2 | 0 | 3.895 | 3.895 | 416.5 |
+
+- The fine runs start from the middle level, off frequency by the band's distance from the target there, so they settle later than the model's phase step (170 to 293 ns in the loop bench of the same run).
+- A loop that settled later than 1.28 µs after its close would set the lock time. None does, and the worst leaves 1.1 µs to the 5 µs limit.
 
 ## Figures
 

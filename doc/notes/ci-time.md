@@ -1,24 +1,32 @@
 # CI time by bench
 
-`.ci/run` runs `signoff run signoff/eislock.toml` with its eighteen bench jobs side by side on 8 cores, then the four planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit 400817e (release after the pump's boosters settle, hold dropped on the falling reference edge) on a clean clone with an empty HOME and nothing else running. The middle column is the run of commit 7e7bb4c under the same conditions.
+`.ci/run` runs `signoff run signoff/eislock.toml` with its eighteen bench jobs side by side on 8 cores, then the four planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit ea113fd (the 512-cycle lock detector, the model's step on its reference and the fine run from each cold start's close) on a clean clone with an empty HOME and nothing else running. The middle column is the run of commit 5a3e38d, the same but for the cold start reading its close from probe waveforms, with two closing runs of the loop bench (ss and ff, one thread each, outside CI) beside it for its whole length.
 
-| Bench | tt, ss, ff at 400817e (min) | tt, ss, ff at 7e7bb4c (min) |
-|---|---|---|
-| osc | 6.2, 5.9, 6.4 | 6.2, 6.1, 6.7 |
-| pump | 1.8, 1.7, 2.0 | 1.9, 1.8, 2.1 |
-| model | 3.5, 8.1, 4.6 | 3.7, 7.9, 4.4 |
-| loop | 22.1, 23.9, 19.6 | 19.4, 23.4, 16.0 |
-| noise | ss only, 8.0 | ss only, 7.9 |
-| drift | 9.1, 7.1, 8.7 | 8.4, 6.5, 8.4 |
-| logic | 0.0 (no corner) | 0.0 (no corner) |
-| flow | 5.9 (no corner) | 5.4 (no corner) |
+| Bench | tt, ss, ff at ea113fd (min) | tt, ss, ff at 5a3e38d (min) | tt, ss, ff at 400817e (min) |
+|---|---|---|---|
+| osc | 7.7, 7.4, 7.7 | 6.6, 6.6, 6.9 | 6.2, 5.9, 6.4 |
+| pump | 2.2, 2.2, 2.5 | 2.1, 2.0, 2.3 | 1.8, 1.7, 2.0 |
+| model | 5.3, 11.0, 6.9 | 5.9, 10.2, 6.1 | 3.5, 8.1, 4.6 |
+| loop | 26.8, 29.1, 24.0 | 22.2, 23.1, 19.3 | 22.1, 23.9, 19.6 |
+| noise | ss only, 10.1 | ss only, 8.7 | ss only, 8.0 |
+| drift | 10.6, 8.3, 9.6 | 9.0, 6.3, 7.9 | 9.1, 7.1, 8.7 |
+| logic | 0.0 (no corner) | 0.0 (no corner) | 0.0 (no corner) |
+| flow | 7.3 (no corner) | 7.5 (no corner) | 5.9 (no corner) |
 
-| Step | 400817e | 7e7bb4c |
-|---|---|---|
-| spec check, set by the ss loop | 1435 s (23.9 min) | 1409 s (23.5 min) |
-| planted faults, each caught | 420 s (4 faults) | 496 s (4 faults) |
-| whole `.ci/run`, wall time | 33.2 min | 32.4 min |
-| result | 486 passed, 0 failed, SIGNOFF PASS | 457 passed, 0 failed, SIGNOFF PASS |
+| Step | ea113fd | 5a3e38d | 400817e |
+|---|---|---|---|
+| spec check, set by the ss loop | 1748 s (29.1 min) | 1388 s (23.1 min) | 1435 s (23.9 min) |
+| planted faults, each caught | 639 s (4 faults) | 492 s (4 faults) | 420 s (4 faults) |
+| whole `.ci/run`, wall time | 42.2 min | 33.3 min | 33.2 min |
+| result | 520 passed, 0 failed, SIGNOFF PASS | 516 passed, 0 failed, SIGNOFF PASS | 486 passed, 0 failed, SIGNOFF PASS |
+
+- The run of ea113fd was slower in every bench, the unchanged ones too. Its loop jobs ran the same decks as at 5a3e38d and took 880, 1124 and 760 s of analysis at tt, ss and ff (loop_analysis_s), against 730, 900 and 621 s at 5a3e38d and 724, 940 and 623 s at 400817e. The machine ran about 20% slower in that hour, so we take the 5a3e38d run as the measure of the change. Every figure of the two runs is the same but for the settling times from the close, which move by one or two reference cycles at some N, since the release phase is now read from the digital nodes.
+- The model bench now runs a fine step run from each cold start's close, four a corner, until two 20-cycle windows agree. These runs took 6 to 10 s each at tt and ff and 13 to 21 s at ss in the run of 5a3e38d (from their folders' times). Alone at tt the bench took 239 s at 5a3e38d and 185 s at 51956d0, and the oscillator sweeps of the same bench varied by 20% between two runs alone.
+- CI aims at 30 minutes on 8 cores. It took 33.3 minutes at 5a3e38d and 42.2 at ea113fd. The ss loop job sets the spec step, and the faults step follows it.
+
+## Earlier runs
+
+At 400817e, against 7e7bb4c:
 
 - The loop jobs now hold the loop until the pump's boosters are still, and release at 57.4, 54.5 and 63.8 ns at tt, ss and ff, where the held period alone let them go at 37.4, 49.5 and 28.8 ns. Their settling runs took 724, 940 and 623 s of analysis (loop_analysis_s), against 671, 946 and 571 s at 7e7bb4c. The alignment runs also read the two booster outputs every 5 ns. The held loop with sensed supplies, which gives the power by block, took 129 s of the tt job.
 - The drift bench printed drift_bench_s of 544, 424 and 525 s beside the other jobs.
@@ -26,7 +34,6 @@
 - A run of commit ce30a62, which moves only the check that edges rise into one procedure, took 31.3 minutes under the same conditions, with a spec step of 1351 s and faults of 375 s, and gave the same figures.
 - CI aims at 30 minutes on 8 cores and took 33.2. The ss loop job sets the spec step, and the faults step follows it.
 
-## Earlier runs
 
 | Bench | tt, ss, ff at 7e7bb4c (min) | tt, ss, ff at fec1af6 (min) |
 |---|---|---|

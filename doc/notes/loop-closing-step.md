@@ -73,7 +73,7 @@ The model now starts a closing run as the transistor loop does, at the same freq
 | ff worst, +11.34% | −1099.9 | −1715.6, −1712.7 | 313.7, 306.2 | 0, 0 | 0.51 |
 
 - The agreement is the largest difference of the two trajectories over the whole pull-in, each referred to its own final value, as a share of the transistor run's peak. The model follows the pull-in within 0.7% of its peak at every corner, so the model's bandwidth and phase margin describe the closing step too.
-- The model's cold start closes from its own band at the middle level, and its fine run from the close settles 271 to 809 ns after it (model bench, doc/model.md).
+- The model's cold start closes from its own band at the middle level, and its fine run from the close settles 271 to 806 ns after it (model bench in the signoff run of `.ci/run` on commit ea113fd, doc/model.md).
 
 ## Not covered
 
