@@ -606,17 +606,22 @@ module eislock_tb;
     end_case;
   endtask
 
-  // At N = 10 the oscillator slows by 25% after lock, faster than the loop can follow.
-  task automatic loss_of_lock;
-    logic ok;
-    integer drop_cycle;
-    integer start;
-    begin_case("loss_of_lock", "tt", 0.4, ok);
+  // A case that locks at N = 10 on the tt table and holds 100 cycles before its drift.
+  task automatic lock_before_drift(input string name, output logic ok);
+    begin_case(name, "tt", 0.4, ok);
     apply_reset;
     write_register(AddressDivide, 8'd0);
     wait_outcome(4 * LockLimit);
     check(lock_cycle >= 0, "locked before the drift");
     wait_cycles(100);
+  endtask
+
+  // At N = 10 the oscillator slows by 25% after lock, faster than the loop can follow.
+  task automatic loss_of_lock;
+    logic ok;
+    integer drop_cycle;
+    integer start;
+    lock_before_drift("loss_of_lock", ok);
     plant.scale = 0.75;
     start = cycle;
     while (locked && cycle - start < 512) begin
@@ -696,12 +701,7 @@ module eislock_tb;
     integer rail_cycle;
     integer drop_cycle;
     real rail_scale;
-    begin_case("drift_into_rail", "tt", 0.4, ok);
-    apply_reset;
-    write_register(AddressDivide, 8'd0);
-    wait_outcome(4 * LockLimit);
-    check(lock_cycle >= 0, "locked before the drift");
-    wait_cycles(100);
+    lock_before_drift("drift_into_rail", ok);
     start = cycle;
     rail_cycle = -1;
     while (locked && cycle - start < 20000) begin
