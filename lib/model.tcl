@@ -474,16 +474,12 @@ proc model::phase_errors {times ref fb fref release} {
         [measure::crossings $times $fb 0.5 rise $release] $fref $release [lindex $times end]]
 }
 
-# Rising (or falling) edges of digital nodes from eprint: a header naming them, then one
-# row a change with the time and each node's level and strength (0s, 1s, Us), up to the
-# next section's heading. Returns one list of times for each name, in order. A node may
-# be unknown until its first level, and an unknown level after that fails.
-proc model::read_events {path names {edge rise}} {
-    if {$edge ni {rise fall}} {
-        error "edge must be rise or fall, not '$edge'"
-    }
-    set from [expr {$edge eq "rise" ? "0" : "1"}]
-    set to [expr {$edge eq "rise" ? "1" : "0"}]
+# Edges of digital nodes from eprint: a header naming them, then one row a change with
+# the time and each node's level and strength (0s, 1s, Us), up to the next section's
+# heading. Returns a dict of rise and fall, each one list of times for each name, in
+# order. A node may be unknown until its first level, and an unknown level after that
+# fails.
+proc model::read_events {path names} {
     if {![file readable $path]} {
         error "no event file $path"
     }
@@ -492,6 +488,7 @@ proc model::read_events {path names {edge rise}} {
     close $in
     set count [llength $names]
     set rises [lrepeat $count {}]
+    set falls [lrepeat $count {}]
     set levels [lrepeat $count ""]
     set rows 0
     set last -Inf
@@ -521,11 +518,14 @@ proc model::read_events {path names {edge rise}} {
             if {![regexp {^([01U])[srzu]$} $word -> level]} {
                 error "$path: '$word' is not a level at $time s"
             }
-            if {$level eq "U" && [lindex $levels $k] ni {"" U}} {
+            set before [lindex $levels $k]
+            if {$level eq "U" && $before ni {"" U}} {
                 error "$path: [lindex $names $k] is unknown at $time s"
             }
-            if {$level eq $to && [lindex $levels $k] eq $from} {
+            if {$level eq "1" && $before eq "0"} {
                 lset rises $k end+1 $time
+            } elseif {$level eq "0" && $before eq "1"} {
+                lset falls $k end+1 $time
             }
             lset levels $k $level
         }
@@ -537,7 +537,7 @@ proc model::read_events {path names {edge rise}} {
     if {$rows < 2} {
         error "$path holds fewer than two rows"
     }
-    return $rises
+    return [dict create rise $rises fall $falls]
 }
 
 # The first window of cycles within the tolerance peak to peak whose mean the last
@@ -1069,8 +1069,9 @@ proc model::read_close {path events fref} {
         return [dict create closed 0]
     }
     set values [ngspice::echoed $path {close_s vctrl_close_v zero_close_v}]
-    set holds [lindex [read_events $events {dhold dref dfb} fall] 0]
-    lassign [lrange [read_events $events {dhold dref dfb}] 1 2] ref_rises fb_rises
+    set edges [read_events $events {dhold dref dfb}]
+    set holds [lindex [dict get $edges fall] 0]
+    lassign [lrange [dict get $edges rise] 1 2] ref_rises fb_rises
     if {![llength $holds]} {
         error "$events holds no fall of hold, where $path closes"
     }
@@ -1117,7 +1118,6 @@ proc model::settle_run {dir name params limit} {
     set built [step_deck $params]
     set folder [file join $dir $name]
     compile $folder
-    file delete [file join $folder loop.dat]
     set init [lmap module $modules {string cat "osdi " $module.osdi}]
     set run [ngspice::session $dir $name [dict get $built netlist] 30 $init]
     set period [dict get $built period]
@@ -1131,7 +1131,7 @@ proc model::settle_run {dir name params limit} {
         while {1} {
             file delete [file join $folder edges.txt]
             ngspice::send $run "eprint dref dfb > edges.txt"
-            lassign [read_events [file join $folder edges.txt] {dref dfb}] ref_rises fb_rises
+            lassign [dict get [read_events [file join $folder edges.txt] {dref dfb}] rise] ref_rises fb_rises
             set paired [pair_rises $ref_rises $fb_rises [dict get $params fref] [dict get $built release] $pause]
             set result [step_result $built $params $paired 0]
             set errors [dict get $result errors]

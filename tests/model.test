@@ -295,7 +295,7 @@ test errors-release {edges before the release are not paired} -body {
 # DIGITAL EDGES
 
 test events-known {eprint's rows give each node's rising edges} -body {
-    lassign [model::read_events [file join $cases events_known.txt] {dref dfb}] ref fb
+    lassign [dict get [model::read_events [file join $cases events_known.txt] {dref dfb}] rise] ref fb
     list [llength $ref] [llength $fb] [format %.6f [expr {[lindex $ref 0] * 1e9}]] [format %.6f [expr {[lindex $fb 1] * 1e9}]]
 } -result {16 16 0.908262 2.424139}
 
@@ -435,12 +435,12 @@ test close-missing {a missing log fails} -body {
 } -returnCodes error -match glob -result {*no log*}
 
 test events-falls {falling edges are read when asked} -body {
-    lassign [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb} fall] hold ref fb
+    lassign [dict get [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb}] fall] hold ref fb
     list [llength $hold] [llength $ref] [llength $fb]
 } -result {1 2 1}
 
 test events-start {a node unknown until its first level reads no edge there} -body {
-    lassign [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb}] hold ref fb
+    lassign [dict get [model::read_events [file join $cases cold_close_events.txt] {dhold dref dfb}] rise] hold ref fb
     list [llength $hold] [llength $ref] [llength $fb]
 } -result {0 2 2}
 
