@@ -283,16 +283,21 @@ foreach line $usage {
 # The transistor loop settles at its static phase error, so from a 30 ps start it moves by
 # less than 30 ps. The model is given that displacement as its step, so that both loops
 # start equally far from their own equilibrium.
+# The behavioural loop's parameters at this corner, band and trim: the pump current at
+# the trim, the filter and the detector's reset pulse, each run in the folder blocks.
+proc model_loop {blocks divide fref trim sweep} {
+    set filter [model::filter $blocks]
+    return [dict create ndiv $divide fref $fref \
+        icp [lindex [model::icp $blocks [list $trim]] 0] \
+        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+        curve $sweep reset [model::reset_width $blocks]]
+}
+
 if {!$acquisition} {
     set displacement [expr {[dict get $result initial] - $nominal}]
     set blocks [file join $dir model]
-    set filter [model::filter $blocks]
-    set params [dict create \
-        ndiv $divide fref $fref \
-        icp [lindex [model::icp $blocks [list $trim]] 0] \
-        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
-        curve $sweep step $displacement reset [model::reset_width $blocks] \
-        cycles [expr {max(160, [llength [dict get $result errors]] + 20)}]]
+    set params [dict merge [model_loop $blocks $divide $fref $trim $sweep] [dict create \
+        step $displacement cycles [expr {max(160, [llength [dict get $result errors]] + 20)}]]]
     set response [model::step $blocks step $params]
     puts [format "model_step_ps = %.3f" [expr {$displacement * 1e12}]]
     puts [format "model_icp_ua = %.3f" [expr {[dict get $params icp] * 1e6}]]
@@ -399,14 +404,10 @@ if {$acquisition} {
     # Each trajectory is referred to its own final value over every compared cycle of this
     # run, and the largest difference is given as a share of this run's peak phase error.
     set blocks [file join $dir model]
-    set filter [model::filter $blocks]
-    set params [dict create \
-        ndiv $divide fref $fref fstep [expr {$fstep / 100.0}] \
-        icp [lindex [model::icp $blocks [list $trim]] 0] \
-        r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
-        curve $sweep reset [model::reset_width $blocks] \
+    set params [dict merge [model_loop $blocks $divide $fref $trim $sweep] [dict create \
+        fstep [expr {$fstep / 100.0}] \
         release [expr {$release - $next_edge}] compare [expr {$compare - $next_edge}] \
-        cycles [expr {max(130, [llength $errors] + 20)}]]
+        cycles [expr {max(130, [llength $errors] + 20)}]]]
     set response [model::step $blocks closing $params]
     set model_errors [dict get $response errors]
     puts "model_settled = [dict get $response settled]"
