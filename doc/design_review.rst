@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. DR-28 to DR-32 come from a review of the plan's quieter loop and fractional mode by a reviewer who had no part in them, worked by hand from the fitted loops of the model bench and checked with a small model of the modulator through the same loop. They concern the fractional mode, which is not built yet, so all five are open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,33 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Find the cause by swapping the transistor blocks in one at a time for their behavioural models, and mend it in the cell or carry it into the model. Found: the bench released the detector while the pump's sinking booster was still coming up from the supply ramp, about 100 ns at ss and −40 °C, so the sink was off. Only the behavioural pump removed the departure (5.8% against 79.9%). The loop bench now also waits for both booster outputs to be still before the release (doc/notes/loop-cold-release.md).
      - the transistor loop at the five crossings, N = 10 and 16, agreement within 20% and locked (make crossings); the swap runs recorded
      - Met. Every one of the ten runs locks with no slip and agrees within 9.32% (fast_passive_high, N = 10). slow_cold went from 112.14 and 104.38% to 2.19 and 2.63%, fast_passive_high from 51.95 and 52.35% to 9.32 and 8.03% (make crossings with the loop bench on commits e001818 and c35fc0a, schematic, doc/notes/crossings.md).
+   * - DR-28
+     - A MASH 1-1 repeats a short pattern at simple fractions. At I = 15 and F = 1/4 the divider phase repeats every 8 cycles, a 0.25-cycle line at 50 MHz that only the 66 MHz pole filters, about −20 dBc (F = 1/2 gives about −24 dBc at 100 MHz). A fixed offset in the least significant bit keeps the pattern for about 16,000 cycles.
+     - misses a row
+     - A random least significant bit every cycle from a seeded LFSR, which left no line above about −53 dBc (1-1) or −56 dBc (1-1-1) at F of 1/4, 1/2, 1/8, 0.01 and 1/3 in the reviewer's check. Third order preferred.
+     - phase-domain bench fed by the RTL's own modulus sequence at those fractions, fractional spur row
+     - Open. The fractional mode is not built.
+   * - DR-29
+     - The 1% slope match of the pump holds only for nominal devices. The 32-seed mismatch run gives 12 to 18% up/down mismatch at 3σ. At I + F = 15.01 the modulator's phase swing is rectified by it into a 4 MHz in-band line of −26.6, −28.4 and −24.8 dBc at tt, ss and ff, and about half of all parts miss −40 dBc. More fins do not cure it.
+     - misses a row
+     - Linearise the pump in fractional mode, by a fixed offset current sized at I + F = 10 that keeps every comparison on one side of zero over the phase swing, or by an up/down trim per part, so that the slopes match within 1% at the 3σ seed.
+     - fractional spur at F = 0.01 with the 3σ mismatch seed, pump bench slope match over the phase swing
+     - Open. The fractional mode is not built.
+   * - DR-30
+     - Quantisation jitter was given at its best case. The modulator's noise is fixed in oscillator cycles, so at I + F near 10 one-cycle steps give 5.2 ps at tt, 4.65 ps at ss and 5.7 ps at ff, and 4.76 ps at ss with a 1 ps random part, over the 4 ps row. The top of the bandwidth spread adds a factor of about 1.28.
+     - misses a row
+     - Half-cycle steps (about 2.3 ps at ss and I + F = 10) or the ring's six phases (about 0.8 ps). State the row at I + F = 10 and at the top of the bandwidth spread.
+     - noise bench in fractional mode at I + F = 10 and 16, ss, with the trim's 3σ high gain
+     - Open. The fractional mode is not built. The random part it starts from is the noise bench's jitter_ps at ss.
+   * - DR-31
+     - A down-spread takes I + F below I and below 10. At 10.0 with 0.5% the target reaches 9.95, whose integer part MODE cannot hold, and the modulator needs modulus 8. Clipped at 10.0 the spread is zero. Subtracted inside the 16-bit F, I = 12 with F = 0.01 wraps to 0.96 and the target jumps by fref (+8.4%) for part of every profile, about 36 mV of lock point against the 2 mV budgeted.
+     - misses a row
+     - Carry centre and spread as one signed fixed-point value with the depth scaled by I + F. Bench the divider from the modulator's lowest modulus at every corner up to the ring's ceiling.
+     - logic bench cases at I + F = 10.0 and F = 0.01 with 0.5% spread, checking the mean modulus over a profile, divider bench at every modulus
+     - Open. The fractional mode is not built.
+   * - DR-32
+     - The loop bench cannot judge a fractional run. The modulator moves each feedback edge by up to a cycle (±156 ps at 6.4 GHz), so the two-window rule and the 100 ppm test never pass and the run goes on to its 600 ns cap (about 33 minutes of one thread). The 20-cycle static error carries about 3 ps rms of modulator residue, and about 3 mV of control ripple prints about −25 dBc through the specification's spur formula. ss and ff have no transistor run with the modulator acting.
+     - misses a row
+     - Subtract each cycle's known modulator phase, from the run's own modulus sequence, before every figure. Print the fractional ripple as its own figure. Ten reference cycles on transistors at ss and ff, started in lock with the modulator acting.
+     - loop bench in fractional mode, settling at tt and ten cycles at ss and ff, CI time recorded
+     - Open. The fractional mode is not built.
