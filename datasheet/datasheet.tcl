@@ -13,6 +13,7 @@ namespace eval datasheet {
         noise {estimate, model fitted to the schematic}
         logic {RTL on the behavioural plant}
         flow {routed layout}
+        drift {model fitted to the schematic}
     }
 }
 
@@ -578,6 +579,15 @@ proc datasheet::generate {options} {
     lappend text "## Specification rows" ""
     lappend text "Every row of the specification's limits at tt, ss and ff, from the values table of $name. A margin is the distance to the limit, positive inside it, and for a row with both bounds the distance to the nearer. A row with a value for each N shows its worst, marked so. A blank cell is a corner where the row does not apply. Stretch rows are goals beyond the limit."
     lappend text "" [spec_table $rows $values $run $open] ""
+
+    # PROJECT ROWS
+    set own [sweep::limits [file join $root signoff eislock.toml]]
+    if {![llength $own]} {
+        error "signoff/eislock.toml has no rows of the project's own"
+    }
+    lappend text "## Project rows" ""
+    lappend text "Rows of the project's own in signoff/eislock.toml, beyond the specification, from the values table of $name in the same form as the table above."
+    lappend text "" [spec_table $own $values $run $open] ""
 
     # MODEL
     lassign [model_table $run] by_n spread

@@ -67,6 +67,22 @@ test spec-no-values {a missing values table fails} -body {
     spec_table no_such_values.csv
 } -returnCodes error -match glob -result {*cannot be read}
 
+# PROJECT ROWS
+
+proc own_table {} {
+    set run [run_folder own {drift tt {} drift ss {} drift ff {} noise ss {}}]
+    datasheet::spec_table [sweep::limits [file join $::cases own.toml]] \
+        [sweep::values [file join $::cases values_own.csv]] $run {}
+}
+
+test own-drift {a drift row missed at ff shows its margin below zero and names the drift bench's source} -body {
+    line_of [own_table] temperature_drift
+} -result {| temperature_drift | ≥ 20.0 | mV | 71.5 | 51.5 | 60.6 | 40.6 | 18 | -2 | no | model fitted to the schematic |}
+
+test own-target {a target row at ss alone, missed by its measured figure} -body {
+    line_of [own_table] jitter_target
+} -result {| jitter_target | ≤ 1.0 | ps |  |  | 1.25 | -0.25 |  |  | no | estimate, model fitted to the schematic |}
+
 # MODEL BY N
 
 test model-known {each N at each corner with its band, trim and loop figures} -body {
