@@ -5,26 +5,26 @@
 * ideal resistors and not by a gate-source voltage. Ninb has 8 times the fins of Nina, which
 * offsets sense by n kT/q ln 8 (about 70 mV at 25 C). That offset rises with temperature and
 * takes back the ring's own speed-up at a fixed current.
-Nina amp_out vctrl tail vss nmos_lvt nfin=600                      $ weak inversion, tail above 30 mV at 0.25 V
-Ninb amp_diode sense tail vss nmos_lvt nfin=4800                   $ 8x Nina, offset rises with temperature
-Npa amp_out amp_diode vdd vdd pmos_lvt nfin=100                    $ density near Npref's, low systematic offset
-Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=100                  $ matches Npa
-Rtail tail vss {500*rscale}                                        $ 55 to 670 uA, amp_out settles in 1 ns at start
-Npref sense amp_out vdd vdd pmos_lvt nfin=1600                     $ 1:4 reference, low sense resistance keeps its pole high
+Nina amp_out vctrl tail vss nmos_lvt nfin=2400                     $ weak inversion, tail above 30 mV at 0.25 V
+Ninb amp_diode sense tail vss nmos_lvt nfin=19200                  $ 8x Nina, offset rises with temperature
+Npa amp_out amp_diode vdd vdd pmos_lvt nfin=400                    $ density near Npref's, low systematic offset
+Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=400                  $ matches Npa
+Rtail tail vss {125*rscale}                                        $ 0.2 to 2.7 mA, input noise falls with the current
+Npref sense amp_out vdd vdd pmos_lvt nfin=6400                     $ 1:1 with Npout, its noise reaches the ring once
 Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
 
 * BAND CURRENT
 * Each band bit also takes a binary share of the reference conductance away, so the band steps
 * shrink less towards band 0 than with the bank alone. Band 15 keeps 70% of band 0's current.
-Rbase sense vss {390*rscale}
-R0 sense dac0 {13.65k*rscale}
-R1 sense dac1 {6.825k*rscale}
-R2 sense dac2 {3.4125k*rscale}
-R3 sense dac3 {1.70625k*rscale}
-Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=150                         $ under 1% of its resistor
-Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=300                         $ scaled with its conductance
-Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=600                         $ scaled with its conductance
-Nsw3 dac3 bandn3 vss vss nmos_lvt nfin=1200                        $ scaled with its conductance
+Rbase sense vss {97.5*rscale}
+R0 sense dac0 {3.4125k*rscale}
+R1 sense dac1 {1.70625k*rscale}
+R2 sense dac2 {853.125*rscale}
+R3 sense dac3 {426.5625*rscale}
+Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=600                         $ under 1% of its resistor
+Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=1200                        $ scaled with its conductance
+Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=2400                        $ scaled with its conductance
+Nsw3 dac3 bandn3 vss vss nmos_lvt nfin=4800                        $ scaled with its conductance
 Ninvp0 bandn0 band0 vdd vdd pmos_lvt nfin=2
 Ninvn0 bandn0 band0 vss vss nmos_lvt nfin=2
 Ninvp1 bandn1 band1 vdd vdd pmos_lvt nfin=2
