@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 source [file join [file dirname [info script]] .. lib model.tcl]
 source [file join [file dirname [info script]] .. lib phasenoise.tcl]
 source [file join [file dirname [info script]] .. lib noisesources.tcl]
+source [file join [file dirname [info script]] .. lib pushing.tcl]
 package require json::write
 
 set dir [ngspice::env SIGNOFF_DIR]
@@ -40,6 +41,24 @@ foreach divide $divides {
     set vlock [measure::solve $curve $target]
     dict set loops $divide [dict create band $band trim $trim vlock $vlock \
         kvco [measure::slope $curve $vlock] icp [lindex [model::icp $dir [list $trim] $middle] 0]]
+}
+
+# SUPPLY PUSHING
+# This bench's own pushing at each N's band and lock control, with the corner's supply
+# moved 10 mV either way. The budget turns it into the time error of a 5 mV supply
+# sinusoid through the loop's transfer from the oscillator.
+set supply [measure::number [ngspice::env SIGNOFF_VDD] supply]
+set ripple_v 0.005
+set points {}
+foreach divide $divides {
+    foreach move {-1 1} {
+        lappend points [list [dict get $loops $divide band] [dict get $loops $divide vlock] \
+            [expr {$supply + $move * $pushing::step}]]
+    }
+}
+foreach divide $divides {low high} [pushing::sweep $dir pushing $points] {
+    dict set loops $divide pushing [pushing::slope [list [expr {$supply - $pushing::step}] $low] \
+        [list [expr {$supply + $pushing::step}] $high]]
 }
 
 # SOURCES AND BUDGET AT EACH N
@@ -92,7 +111,8 @@ foreach divide $divides {
         r1 [json::write object ohm [dict get $filter r1] temp_k [expr {$temp + 273.15}]] \
         timing [json::write object detector_s [dict get $timing detector_s] divider_s [dict get $timing divider_s]] \
         reference [json::write object floor_dbc_per_hz $reference_floor_dbc \
-            flicker_dbc_per_hz_at_10khz $reference_flicker_dbc]]
+            flicker_dbc_per_hz_at_10khz $reference_flicker_dbc] \
+        supply [json::write object pushing_hz_per_v $pushing ripple_v $ripple_v]]
     set path [file join $dir budget$divide.json]
     set out [open $path w]
     puts $out $input
@@ -106,7 +126,7 @@ foreach divide $divides {
         }
         dict set figures $name [measure::number $value $name]
     }
-    foreach name {jitter_ps vco_flicker_corner_hz} {
+    foreach name {jitter_ps vco_flicker_corner_hz ripple_jitter_ps ripple_worst_hz} {
         if {![dict exists $figures $name]} {
             error "the noise budget printed no $name for N = $divide"
         }
@@ -149,4 +169,20 @@ figure trim $trim %d
 figure vctrl_lock_v $vlock %.4f
 figure kvco_ghz_per_v [expr {$kvco / 1e9}] %.4f
 figure icp_ua [expr {$icp * 1e6}] %.3f
+
+# SUPPLY RIPPLE
+# The ripple figures take their own worst N. They are an estimate from the static pushing
+# and the loop equations.
+set ripple_worst [lindex $divides 0]
+foreach divide $divides {
+    set ripple [dict get $budgets $divide ripple_jitter_ps]
+    figure supply_pushing_n${divide}_ghz_per_v [expr {[dict get $loops $divide pushing] / 1e9}] %.4f
+    figure ripple_jitter_n${divide}_ps $ripple %.4f
+    if {$ripple > [dict get $budgets $ripple_worst ripple_jitter_ps]} {
+        set ripple_worst $divide
+    }
+}
+figure ripple_jitter_ps [dict get $budgets $ripple_worst ripple_jitter_ps] %.4f
+figure ripple_worst_n $ripple_worst %d
+figure ripple_worst_mhz [expr {[dict get $budgets $ripple_worst ripple_worst_hz] / 1e6}] %.3f
 figure bench_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

@@ -299,6 +299,31 @@ def jitter_ps(f, phase, fout):
     return math.sqrt(integrate(f, phase)) / (2 * math.pi * fout) * 1e12
 
 
+# SUPPLY RIPPLE
+# A supply sinusoid of amplitude A at f moves the free ring's frequency by Kpush A, so its
+# output phase swings by Kpush A / f rad, which the loop high-passes by 1/(1 + G).
+def ripple_jitter_ps(loop, fout, pushing, ripple, f):
+    """Rms time error at the output in ps from a supply sinusoid of ripple volts peak at f."""
+    phase = abs(pushing) * ripple / f * np.abs(loop.from_vco(f))
+    return phase / (2 * math.pi * fout) / math.sqrt(2) * 1e12
+
+
+def worst_ripple(loop, fout, pushing, ripple):
+    """Largest ripple jitter in ps over the band of the jitter row, and its frequency."""
+    f = band_grid()
+    jitter = ripple_jitter_ps(loop, fout, pushing, ripple, f)
+    index = int(np.argmax(jitter))
+    return float(jitter[index]), float(f[index])
+
+
+def read_supply(data):
+    supply = section(data, "supply", "input")
+    pushing = number(supply, "pushing_hz_per_v", "supply")
+    if pushing == 0:
+        raise BudgetError("supply.pushing_hz_per_v is exactly zero, which no measurement gives")
+    return pushing, positive(supply, "ripple_v", "supply")
+
+
 # BUDGET
 class Budget:
     def __init__(self, data):
@@ -351,6 +376,9 @@ class Budget:
         self.reference_floor = number(reference, "floor_dbc_per_hz", "reference")
         self.reference_flicker = number(reference, "flicker_dbc_per_hz_at_10khz", "reference")
 
+        # Supply pushing is optional, and gives the ripple figures where it is given
+        self.supply = read_supply(data) if "supply" in data else None
+
     def vco_free(self, f):
         return free_ring(f, self.ring_white, self.ring_flicker)
 
@@ -399,6 +427,8 @@ class Budget:
             figures[name] = float(phase_to_dbc(total))
         figures["vco_free_pn_1m_dbc"] = float(phase_to_dbc(self.vco_free(1e6)))
         figures["vco_flicker_corner_hz"] = self.flicker_corner()
+        if self.supply is not None:
+            figures["ripple_jitter_ps"], figures["ripple_worst_hz"] = worst_ripple(self.loop, self.fout, *self.supply)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise BudgetError(f"{name} is not finite")

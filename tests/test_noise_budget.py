@@ -307,6 +307,96 @@ class Ring(unittest.TestCase):
         self.assertEqual(len(table), 2)
 
 
+# SUPPLY RIPPLE
+class Ripple(unittest.TestCase):
+    # 0.2 GHz/V and 5 mV at 6.4 GHz
+    pushing, ripple, fout = 0.2e9, 0.005, 6.4e9
+
+    def hand(self, f):
+        """Rms time error in ps of the free ring, Kpush A / f rad over 2 pi fout and root 2."""
+        return self.pushing * self.ripple / f / (2 * math.pi * self.fout) / math.sqrt(2) * 1e12
+
+    def test_far_outside_the_loop_the_ring_is_free(self):
+        loop = budget.Loop(**TT16)
+        self.assertAlmostEqual(budget.ripple_jitter_ps(loop, self.fout, self.pushing, self.ripple, 1e10)
+                               / 1.75857e-3, 1, places=3)
+        self.assertAlmostEqual(budget.ripple_jitter_ps(loop, self.fout, self.pushing, self.ripple, 1e10)
+                               / self.hand(1e10), 1, places=3)
+
+    def test_far_inside_the_loop_the_gain_divides(self):
+        loop = budget.Loop(**TT16)
+        f = 1e3
+        self.assertAlmostEqual(budget.ripple_jitter_ps(loop, self.fout, self.pushing, self.ripple, f)
+                               / (self.hand(f) / loop.magnitude(f)), 1, places=5)
+
+    def test_sign_and_scale(self):
+        loop = budget.Loop(**TT16)
+        f = np.array([1e5, 1e7, 1e9])
+        base = budget.ripple_jitter_ps(loop, self.fout, self.pushing, self.ripple, f)
+        np.testing.assert_allclose(budget.ripple_jitter_ps(loop, self.fout, -self.pushing, self.ripple, f), base)
+        np.testing.assert_allclose(budget.ripple_jitter_ps(loop, self.fout, self.pushing, 2 * self.ripple, f),
+                                   2 * base)
+
+    def test_a_slow_loop_is_worst_at_the_band_bottom(self):
+        loop = budget.Loop(**dict(TT16, icp=1e-12))
+        jitter, frequency = budget.worst_ripple(loop, self.fout, self.pushing, self.ripple)
+        self.assertEqual(frequency, 1e5)
+        self.assertAlmostEqual(jitter / self.hand(1e5), 1, places=4)
+
+    def test_a_fast_loop_is_worst_at_the_band_top(self):
+        loop = budget.Loop(**dict(TT16, icp=1e-1), delay=0.0)
+        jitter, frequency = budget.worst_ripple(loop, self.fout, self.pushing, self.ripple)
+        self.assertEqual(frequency, 2e8)
+        self.assertAlmostEqual(jitter / (self.hand(2e8) * abs(loop.from_vco(2e8))), 1, places=10)
+
+    def test_the_tt_loop_is_worst_inside_the_band_below_its_bandwidth(self):
+        loop = budget.Loop(**TT16)
+        jitter, frequency = budget.worst_ripple(loop, self.fout, self.pushing, self.ripple)
+        dense = np.logspace(5, math.log10(2e8), 40001)
+        values = budget.ripple_jitter_ps(loop, self.fout, self.pushing, self.ripple, dense)
+        self.assertAlmostEqual(jitter / float(np.max(values)), 1, places=4)
+        self.assertAlmostEqual(frequency / float(dense[np.argmax(values)]), 1, delta=0.02)
+        self.assertGreater(frequency, 0.2 * loop.bandwidth())
+        self.assertLess(frequency, loop.bandwidth())
+
+    def test_budget_prints_the_ripple_figures_last(self):
+        data = nominal()
+        data["supply"] = {"pushing_hz_per_v": -0.63e9, "ripple_v": 0.005}
+        status, output, errors = run_inside(data)
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(list(values), NAMES + ["ripple_jitter_ps", "ripple_worst_hz"])
+        loop = budget.Loop(**dict(TT16), delay=1.25e-9)
+        jitter, frequency = budget.worst_ripple(loop, 6.4e9, 0.63e9, 0.005)
+        self.assertAlmostEqual(values["ripple_jitter_ps"] / jitter, 1, places=5)
+        self.assertAlmostEqual(values["ripple_worst_hz"] / frequency, 1, places=5)
+        nominal_values = figures(run_inside(nominal())[1])
+        self.assertEqual({name: values[name] for name in NAMES}, nominal_values)
+
+    def test_garbled_supply_fails(self):
+        cases = {
+            "not an object": [0.2e9, 0.005],
+            "no pushing": {"ripple_v": 0.005},
+            "no ripple": {"pushing_hz_per_v": 0.2e9},
+            "text": {"pushing_hz_per_v": "0.2e9", "ripple_v": 0.005},
+            "flag": {"pushing_hz_per_v": 0.2e9, "ripple_v": True},
+            "zero pushing": {"pushing_hz_per_v": 0, "ripple_v": 0.005},
+            "zero ripple": {"pushing_hz_per_v": 0.2e9, "ripple_v": 0},
+            "negative ripple": {"pushing_hz_per_v": 0.2e9, "ripple_v": -0.005},
+            "empty": {},
+        }
+        for name, supply in cases.items():
+            with self.subTest(case=name):
+                data = nominal()
+                data["supply"] = supply
+                BadInput.assert_fails(self, *run_inside(data))
+
+    def test_infinite_pushing_fails(self):
+        data = nominal()
+        data["supply"] = {"pushing_hz_per_v": 1e400, "ripple_v": 0.005}
+        BadInput.assert_fails(self, *run_inside(data))
+
+
 # WHOLE BUDGET
 class Nominal(unittest.TestCase):
     def test_prints_every_figure_once_in_order(self):

@@ -69,7 +69,18 @@ The phase noise is L(f) = 10 log10(S_φ,out / 2) in dBc/Hz, single sideband, at 
 | vco_free_pn_1m_dbc | free-running ring at 1 MHz, dBc/Hz |
 | vco_flicker_corner_hz | F/W of the free ring, Hz |
 
+| ripple_jitter_ps | rms time error of the supply sinusoid at its worst frequency, ps, printed only with the supply key |
+| ripple_worst_hz | frequency of that sinusoid, Hz, printed only with the supply key |
+
 With --table the budget writes a header line and one row for each grid frequency. The columns are the frequency, the total, the free ring and every source at the output, in dBc/Hz. A silent source prints -inf.
+
+## Supply ripple
+
+The optional key supply holds the oscillator's static pushing, pushing_hz_per_v, and the peak of a supply sinusoid, ripple_v. A sinusoid of A volts at f moves the ring's frequency by Kpush A and its free phase by Kpush A / f rad peak. The loop passes this to the output as it does the ring's own phase, by 1/(1 + G), so
+
+    ripple = |Kpush| A / f · |1 / (1 + G(f))| / (√2 · 2π fout)
+
+in seconds rms, taken at its worst frequency on the jitter grid from 100 kHz to 200 MHz. It is an estimate from the static pushing and the loop equations. It leaves out the ripple on the other blocks and any change of the pushing with frequency, which the osc bench checks at 50 MHz (VCO supply pushing, Measurement).
 
 ## Assumptions
 
@@ -81,4 +92,4 @@ With --table the budget writes a header line and one row for each grid frequency
 
 ## Input checks
 
-The budget exits non-zero with a message on stderr, and prints nothing on stdout, for a missing or unreadable file, invalid JSON, NaN or infinity, a missing key, a value that is not a number, a non-positive loop value or a negative delay, a negative density or jitter, a ring node that has an ISF and no noise or the reverse, fewer than two points in a table, τ points that do not rise or leave the period, a ring period more than 5% from 1/fout, fout not N·fref, R1 or its temperature that differ from the loop and the corner, and a ring without white noise. delay_s is the only optional key.
+The budget exits non-zero with a message on stderr, and prints nothing on stdout, for a missing or unreadable file, invalid JSON, NaN or infinity, a missing key, a value that is not a number, a non-positive loop value or a negative delay, a negative density or jitter, a ring node that has an ISF and no noise or the reverse, fewer than two points in a table, τ points that do not rise or leave the period, a ring period more than 5% from 1/fout, fout not N·fref, R1 or its temperature that differ from the loop and the corner, and a ring without white noise. A supply key must hold a finite pushing other than zero and a positive ripple. delay_s and supply are the only optional keys.
