@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 source [file join [file dirname [info script]] .. lib model.tcl]
 source [file join [file dirname [info script]] .. lib mismatch.tcl]
+source [file join [file dirname [info script]] .. lib pll.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
 set vdd [ngspice::env SIGNOFF_VDD]
@@ -69,57 +70,6 @@ puts "count_difference = $counts"
 puts "trim = $trim"
 puts [format "kvco_ghz_per_v = %.4f" [expr {$kvco / 1e9}]]
 
-# LOOP DECK
-proc deck {vdd band trim divide vpreset delay release} {
-    set nsel [expr {$divide / 2 - 5}]
-    set lines [list "eislock loop" [ngspice::preamble] ".include [ngspice::cell eislock_pll.spice]"]
-    lappend lines {
-* SUPPLY AND CONTROLS
-* The supply ramps up so that the bias loops and the ring start from a defined state.
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Ven en 0 {vdd}
-Vpreset preset 0 0
-Vsel1 vsel1 0 0
-Vsel0 vsel0 0 {vdd}
-Vbypass bypass 0 0
-}
-    foreach bit [ngspice::bits $band 4] k {3 2 1 0} {
-        lappend lines "Vband$k band$k 0 [expr {$bit * $vdd}]"
-    }
-    foreach bit [ngspice::bits $trim 5] k {4 3 2 1 0} {
-        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
-    }
-    foreach bit [ngspice::bits $nsel 2] k {1 0} {
-        lappend lines "Vnsel$k nsel$k 0 [expr {$bit * $vdd}]"
-    }
-    set high [expr {$::period / 2 - 20e-12}]
-    lappend lines \
-        "* REFERENCE" \
-        "Vref refsource 0 pulse(0 $vdd [format %.12g $delay] 20p 20p [format %.6g $high] [format %.6g $::period])" \
-        "Rref refsource ref 50" \
-        "Vhold hold 0 pwl(0 $vdd [format %.12g $release] $vdd [format %.12g [expr {$release + 20e-12}]] 0)"
-    lappend lines {
-* PLL AND SPINE LOAD
-Xpll ref band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 nsel1 nsel0 hold preset vsel1 vsel0 bypass en
-+ clkout fb vdd 0 eislock_pll
-Cspine clkout 0 4f
-* The spine repeater is its two-device equivalent, 108 fins of each type.
-Nrepp spine clkout vdd vdd pmos_lvt nfin=108
-Nrepn spine clkout 0 0 nmos_lvt nfin=108
-Cspineout spine 0 2f
-}
-    # The pump's dump node starts at the control voltage, as it is after calibration. Left
-    # to its buffer it takes about 70 ns to get there, and every pulse after an earlier
-    # release shares charge with it.
-    lappend lines \
-        ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]\
-            v(xpll.xcp.dump)=[format %.6f $vpreset]" \
-        ".option method=trap" \
-        ".save v(ref) v(fb) v(xpll.vctrl) i(vdd) $::boosters[expr {$::acquisition ? { v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)} : {}}]" \
-        ".end"
-    return [join $lines \n]
-}
-
 # PHASE ALIGNMENT
 # A first run with the detector held and the reference still finds the feedback edges.
 # The settling run is the same deck until the detector is released half a cycle after a
@@ -141,9 +91,13 @@ set quiet 1e-6
 set steady_cycles 8
 set held_limit 400e-9
 set boosters "v(xpll.xcp.ncascode_gate) v(xpll.xcp.pcascode_gate)"
+set saves [list v(ref) v(fb) v(xpll.vctrl) i(vdd) {*}$boosters]
+if {$acquisition} {
+    lappend saves v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)
+}
 for {set attempt 1} {1} {incr attempt} {
     set name align$attempt
-    set run [ngspice::session $dir $name [deck $vdd $band $trim $divide $vpreset $quiet $quiet]]
+    set run [ngspice::session $dir $name [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves]]
     set first -1
     set pause 10e-9
     ngspice::send $run "stop when time > [format %g $pause]"
@@ -213,7 +167,7 @@ puts "align_attempts = $attempt"
 set compared 100
 set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
 # A closing run covers 1.6 us and may take two hours beside other runs.
-set run [ngspice::session $dir loop [deck $vdd $band $trim $divide $vpreset $delay $release] \
+set run [ngspice::session $dir loop [pll::deck $vdd $band $trim $divide $vpreset $delay $release $saves] \
     [expr {$acquisition ? 150 : 60}]]
 # An acquisition run is judged every 40 cycles, since its record is long to read.
 set pauses {}
@@ -444,49 +398,14 @@ if {$acquisition} {
 # detector's share in lock is not in these figures. It runs at tt alone, where the power row
 # sits, to keep the longer loop jobs of the other corners as they are.
 if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
-    set in [open [ngspice::cell eislock_pll.spice]]
-    lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
-    close $in
-    set folder [file join $dir power]
-    file mkdir $folder
-    set cell [file join $folder eislock_pll_sensed.spice]
-    set out [open $cell w]
-    puts $out $sensed
-    close $out
-    set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
-    set held_end [expr {$release + 4 * $period}]
-    set held [deck $vdd $band $trim $divide $vpreset $quiet $quiet]
-    set held [string map [list ".include [ngspice::cell eislock_pll.spice]" ".include $cell"] $held]
-    regsub -line {^\.save .*$} $held ".save [join $vectors]" held
-    regsub -line {^\.end$} $held [join [list .control "tran 2p [format %.6g $held_end] 0 2p" \
-        "wrdata power.txt [join $vectors]" "echo RUN COMPLETE" .endc .end] \n] held
+    set held [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves]
     set power_started [clock milliseconds]
-    ngspice::run $dir power $held
-    set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
-    set held_times [lindex $columns 0]
-    ngspice::reached $held_times $held_end
-    set held_edges [measure::crossings $held_times [lindex $columns 1] [expr {$vdd / 2}] rise]
-    if {[llength $held_edges] < $steady_cycles + 1} {
-        error "the held run with sensed supplies gave [llength $held_edges] feedback edges"
+    set power [pll::power $dir power $held $vdd [expr {$release + 4 * $period}] $steady_cycles]
+    puts [format "power_held_mw = %.4f" [expr {[dict get $power total_w] * 1e3}]]
+    dict for {block value} [dict get $power blocks] {
+        puts [format "power_held_%s_mw = %.4f" $block [expr {$value * 1e3}]]
     }
-    set held_edges [lrange $held_edges end-$steady_cycles end]
-    if {[loopdesign::steady $held_edges $steady_cycles 100e-6] != 0} {
-        error "the held run with sensed supplies moved by over 100 ppm in its last $steady_cycles feedback periods"
-    }
-    set held_start [lindex $held_edges 0]
-    set held_stop [lindex $held_edges end]
-    set total [expr {-$vdd * [measure::integral $held_times [lindex $columns 2] $held_start $held_stop] \
-        / ($held_stop - $held_start)}]
-    set rest $total
-    puts [format "power_held_mw = %.4f" [expr {$total * 1e3}]]
-    foreach block $blocks current [lrange $columns 3 end] {
-        set power [expr {$vdd * [measure::integral $held_times $current $held_start $held_stop] \
-            / ($held_stop - $held_start)}]
-        set rest [expr {$rest - $power}]
-        puts [format "power_held_%s_mw = %.4f" $block [expr {$power * 1e3}]]
-    }
-    # The bench's spine repeater is the only other load on the supply.
-    puts [format "power_held_repeater_mw = %.4f" [expr {$rest * 1e3}]]
+    puts [format "power_held_repeater_mw = %.4f" [expr {[dict get $power repeater_w] * 1e3}]]
     puts [format "power_held_wall_s = %.1f" [expr {([clock milliseconds] - $power_started) / 1000.0}]]
 }
 puts [format "job_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

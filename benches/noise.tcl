@@ -2,7 +2,10 @@ source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 source [file join [file dirname [info script]] .. lib model.tcl]
-source [file join [file dirname [info script]] .. lib phasenoise.tcl]
+source [file join [file dirname [info script]] .. lib phasenoise isf.tcl]
+source [file join [file dirname [info script]] .. lib phasenoise sources.tcl]
+source [file join [file dirname [info script]] .. lib phasenoise feed.tcl]
+source [file join [file dirname [info script]] .. lib pll.tcl]
 source [file join [file dirname [info script]] .. lib noisesources.tcl]
 package require json::write
 
@@ -127,11 +130,51 @@ set worst [lindex $divides 0]
 foreach divide $divides {
     set jitter [dict get $budgets $divide jitter_ps]
     figure jitter_n${divide}_ps $jitter %.4f
+    # Sources at every N
+    set contributors {}
+    dict for {name value} [dict get $budgets $divide] {
+        if {[regexp {^jitter_(.+)_ps$} $name -> contributor]} {
+            figure jitter_n${divide}_${contributor}_ps $value %.4f
+            lappend contributors $contributor
+        }
+    }
+    if {$divide == [lindex $divides 0]} {
+        set first_contributors $contributors
+    } elseif {$contributors ne $first_contributors || [llength $contributors] == 0} {
+        error "the noise budget gave the sources {$contributors} at N = $divide and {$first_contributors} at N = [lindex $divides 0]"
+    }
     if {$jitter > [dict get $budgets $worst jitter_ps]} {
         set worst $divide
     }
 }
 figure jitter_worst_n $worst %d
+
+# POWER AND FIGURE OF MERIT AT N = 16
+# The loop bench's deck of the whole PLL and its spine load, held at N = 16 with this
+# corner's band, trim and lock control, the detector held and the reference still, and
+# averaged over its last eight feedback periods. In the run of commit 400817e the loop
+# bench's held loops were steady, with the pump's boosters still, by 57.4, 54.5 and 63.8 ns
+# at tt, ss and ff (CI time by bench, Earlier runs), so this run averages from about 60 to
+# 80 ns. The PLL's power is the sum of its blocks, without the bench's spine repeater.
+set vdd [ngspice::env SIGNOFF_VDD]
+set held_stop 80e-9
+set power_started [clock milliseconds]
+set held [pll::deck $vdd [dict get $loops 16 band] [dict get $loops 16 trim] 16 \
+    [dict get $loops 16 vlock] 1e-6 1e-6 {v(fb)}]
+set power [pll::power $dir power $held $vdd $held_stop 8]
+# The preset comes from the model's short sweeps, so the held loop runs near lock, not at it.
+set held_error [expr {100.0 * (1.0 / ([dict get $power period_s] * $fref) - 1)}]
+if {abs($held_error) > 1.0} {
+    error "the held loop ran [format %.3f $held_error]% from 16 fref, not near lock"
+}
+set pll_power [expr {[dict get $power total_w] - [dict get $power repeater_w]}]
+figure pll_power_mw [expr {$pll_power * 1e3}] %.4f
+figure pll_power_repeater_mw [expr {[dict get $power repeater_w] * 1e3}] %.4f
+figure pll_power_error_pct $held_error %.3f
+figure pll_power_wall_s [expr {([clock milliseconds] - $power_started) / 1000.0}] %.1f
+figure fom_db [pll::fom_db [expr {[dict get $budgets 16 jitter_ps] * 1e-12}] $pll_power] %.2f
+
+# Sources and loop at the worst N
 dict for {name value} [dict get $budgets $worst] {
     if {[string match jitter_* $name] || [string match pn_* $name]} {
         figure $name $value %.4f

@@ -1,0 +1,151 @@
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] loopdesign.tcl]
+
+namespace eval pll {
+    variable fref 400e6
+}
+
+# LOOP DECK
+# The whole eislock_pll with the spine load at one band, trim and N, vctrl and the filter
+# preset to vpreset, the detector held until release and the reference's first edge at
+# delay. saves lists the vectors of the .save line.
+proc pll::deck {vdd band trim divide vpreset delay release saves} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set nsel [expr {$divide / 2 - 5}]
+    set lines [list "eislock loop" [ngspice::preamble] ".include [ngspice::cell eislock_pll.spice]"]
+    lappend lines {
+* SUPPLY AND CONTROLS
+* The supply ramps up so that the bias loops and the ring start from a defined state.
+Vdd vdd 0 pwl(0 0 50p {vdd})
+Ven en 0 {vdd}
+Vpreset preset 0 0
+Vsel1 vsel1 0 0
+Vsel0 vsel0 0 {vdd}
+Vbypass bypass 0 0
+}
+    foreach bit [ngspice::bits $band 4] k {3 2 1 0} {
+        lappend lines "Vband$k band$k 0 [expr {$bit * $vdd}]"
+    }
+    foreach bit [ngspice::bits $trim 5] k {4 3 2 1 0} {
+        lappend lines "Vtrim$k trim$k 0 [expr {$bit * $vdd}]"
+    }
+    foreach bit [ngspice::bits $nsel 2] k {1 0} {
+        lappend lines "Vnsel$k nsel$k 0 [expr {$bit * $vdd}]"
+    }
+    set high [expr {$period / 2 - 20e-12}]
+    lappend lines \
+        "* REFERENCE" \
+        "Vref refsource 0 pulse(0 $vdd [format %.12g $delay] 20p 20p [format %.6g $high] [format %.6g $period])" \
+        "Rref refsource ref 50" \
+        "Vhold hold 0 pwl(0 $vdd [format %.12g $release] $vdd [format %.12g [expr {$release + 20e-12}]] 0)"
+    lappend lines {
+* PLL AND SPINE LOAD
+Xpll ref band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 nsel1 nsel0 hold preset vsel1 vsel0 bypass en
++ clkout fb vdd 0 eislock_pll
+Cspine clkout 0 4f
+* The spine repeater is its two-device equivalent, 108 fins of each type.
+Nrepp spine clkout vdd vdd pmos_lvt nfin=108
+Nrepn spine clkout 0 0 nmos_lvt nfin=108
+Cspineout spine 0 2f
+}
+    # The pump's dump node starts at the control voltage, as it is after calibration. Left
+    # to its buffer it takes about 70 ns to get there, and every pulse after an earlier
+    # release shares charge with it.
+    lappend lines \
+        ".ic v(xpll.vctrl)=[format %.6f $vpreset] v(xpll.[loopdesign::filter_node])=[format %.6f $vpreset]\
+            v(xpll.xcp.dump)=[format %.6f $vpreset]" \
+        ".option method=trap" \
+        ".save [join $saves]" \
+        ".end"
+    return [join $lines \n]
+}
+
+# POWER BY BLOCK
+# A held deck runs again with a 0 V source in the supply of each block and is averaged
+# over its last feedback periods. The run's own extra sources move the solution within the
+# solver's tolerances, so it is a run of its own.
+
+# The deck with the sensed copy of eislock_pll in place of the cell, saving vectors and
+# running to stop in its control block.
+proc pll::sensed_deck {deck cell vectors stop} {
+    set include ".include [ngspice::cell eislock_pll.spice]"
+    if {[string first $include $deck] < 0} {
+        error "the deck does not include eislock_pll.spice"
+    }
+    set held [string map [list $include ".include $cell"] $deck]
+    if {![regsub -line {^\.save .*$} $held ".save [join $vectors]" held]} {
+        error "the deck has no .save line"
+    }
+    set control [join [list .control "tran 2p [format %.6g $stop] 0 2p" \
+        "wrdata power.txt [join $vectors]" "echo RUN COMPLETE" .endc .end] \n]
+    if {![regsub -line {^\.end$} $held $control held]} {
+        error "the deck has no .end line"
+    }
+    return $held
+}
+
+# Supply power over the last count feedback periods, which must be steady within 100 ppm.
+# supply is the current of the vdd source, negative as it delivers, and currents are the
+# sensed blocks' currents into their supply pins. The rest of the total is the load outside
+# eislock_pll. Returns total_w, blocks_w (in the order of currents), rest_w and period_s.
+proc pll::average_power {times fb supply currents vdd count} {
+    set edges [measure::crossings $times $fb [expr {$vdd / 2}] rise]
+    if {[llength $edges] < $count + 1} {
+        error "the held run with sensed supplies gave [llength $edges] feedback edges"
+    }
+    set edges [lrange $edges end-$count end]
+    if {[loopdesign::steady $edges $count 100e-6] != 0} {
+        error "the held run with sensed supplies moved by over 100 ppm in its last $count feedback periods"
+    }
+    set start [lindex $edges 0]
+    set stop [lindex $edges end]
+    set total [expr {-$vdd * [measure::integral $times $supply $start $stop] / ($stop - $start)}]
+    set rest $total
+    set blocks {}
+    foreach current $currents {
+        set power [expr {$vdd * [measure::integral $times $current $start $stop] / ($stop - $start)}]
+        set rest [expr {$rest - $power}]
+        lappend blocks $power
+    }
+    return [dict create total_w $total blocks_w $blocks rest_w $rest period_s [expr {($stop - $start) / $count}]]
+}
+
+# Power of a held deck by block, run in the folder name under dir to stop. Returns total_w,
+# blocks (a dict of block to W, in the cell's order), repeater_w, the rest of the total,
+# since the spine repeater is the bench's only other load, and period_s of fb.
+proc pll::power {dir name deck vdd stop count} {
+    set in [open [ngspice::cell eislock_pll.spice]]
+    lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
+    close $in
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set cell [file join $folder eislock_pll_sensed.spice]
+    set out [open $cell w]
+    puts $out $sensed
+    close $out
+    set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
+    ngspice::run $dir $name [sensed_deck $deck $cell $vectors $stop]
+    set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
+    set times [lindex $columns 0]
+    ngspice::reached $times $stop
+    set average [average_power $times [lindex $columns 1] [lindex $columns 2] [lrange $columns 3 end] $vdd $count]
+    set by_block [dict create]
+    foreach block $blocks power [dict get $average blocks_w] {
+        dict set by_block $block $power
+    }
+    return [dict create total_w [dict get $average total_w] blocks $by_block \
+        repeater_w [dict get $average rest_w] period_s [dict get $average period_s]]
+}
+
+# FIGURE OF MERIT
+# 10 log10((sigma / 1 s)^2 (P / 1 mW)) in dB, from rms jitter in s and power in W.
+proc pll::fom_db {jitter power} {
+    measure::number $jitter jitter
+    measure::number $power power
+    if {$jitter <= 0 || $power <= 0} {
+        error "a figure of merit needs a positive jitter and power, not $jitter s and $power W"
+    }
+    return [expr {10.0 * log10($jitter ** 2 * $power / 1e-3)}]
+}

@@ -1,0 +1,2 @@
+* ss
+.param vdd=0.7

@@ -1,0 +1,109 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. lib pll.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# LOOP DECK
+
+test deck-codes {band, trim and N reach their pins most significant bit first} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $cases pll_header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $cases pll_header.spice]
+} -body {
+    set deck [split [pll::deck 0.7 5 18 14 0.35 1e-6 2e-7 {v(fb) i(vdd)}] \n]
+    list [lsearch -all -inline $deck {Vband*}] [lsearch -all -inline $deck {Vtrim*}] \
+        [lsearch -all -inline $deck {Vnsel*}] [lsearch -inline $deck {Vhold*}] [lsearch -inline $deck .save*]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{{Vband3 band3 0 0.0} {Vband2 band2 0 0.7} {Vband1 band1 0 0.0} {Vband0 band0 0 0.7}} {{Vtrim4 trim4 0 0.7} {Vtrim3 trim3 0 0.0} {Vtrim2 trim2 0 0.0} {Vtrim1 trim1 0 0.7} {Vtrim0 trim0 0 0.0}} {{Vnsel1 nsel1 0 0.7} {Vnsel0 nsel0 0 0.0}} {Vhold hold 0 pwl(0 0.7 2e-07 0.7 2.0002e-07 0)} {.save v(fb) i(vdd)}}
+
+# POWER BY BLOCK
+
+set include ".include [ngspice::cell eislock_pll.spice]"
+
+test sensed-known {the sensed cell, the vectors and the control block replace the deck's own} -body {
+    set deck [pll::sensed_deck "title\n$include\nR1 a 0 1k\n.save v(a)\n.end" sensed.spice {v(fb) vdd#branch} 6.75e-8]
+    split $deck \n
+} -result {title {.include sensed.spice} {R1 a 0 1k} {.save v(fb) vdd#branch} .control {tran 2p 6.75e-08 0 2p} {wrdata power.txt v(fb) vdd#branch} {echo RUN COMPLETE} .endc .end}
+
+test sensed-no-cell {a deck without the cell fails} -body {
+    pll::sensed_deck "title\n.save v(a)\n.end" sensed.spice {v(fb)} 1e-8
+} -returnCodes error -result {the deck does not include eislock_pll.spice}
+
+test sensed-no-save {a deck without a .save line fails} -body {
+    pll::sensed_deck "title\n$include\n.end" sensed.spice {v(fb)} 1e-8
+} -returnCodes error -result {the deck has no .save line}
+
+test sensed-no-end {a deck without its .end line fails} -body {
+    pll::sensed_deck "title\n$include\n.save v(a)\n.endc" sensed.spice {v(fb)} 1e-8
+} -returnCodes error -result {the deck has no .end line}
+
+# A held run of 60 ns at 10 ps: fb at 400 MHz, and 3 mA more from the supply and 1 mA more
+# into each block before 30 ns, which the last eight periods must leave out.
+proc held {{stretch 0}} {
+    set times {}
+    set fb {}
+    set supply {}
+    set first {}
+    set second {}
+    set pi [expr {acos(-1)}]
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        lappend times $t
+        # stretch lengthens the cycles after 55 ns by that share
+        set phase [expr {$t < 55e-9 ? $t : 55e-9 + ($t - 55e-9) / (1 + $stretch)}]
+        lappend fb [expr {0.35 + 0.35 * sin(2 * $pi * $phase / 2.5e-9 + 0.3)}]
+        set start [expr {$t < 30e-9 ? 1 : 0}]
+        lappend supply [expr {-1e-3 - 3e-3 * $start}]
+        lappend first [expr {0.3e-3 + 1e-3 * $start}]
+        lappend second [expr {0.5e-3 + 1e-3 * $start}]
+    }
+    return [list $times $fb $supply [list $first $second]]
+}
+
+test average-known {1 mA at 0.7 V is 0.7 mW, shared 0.21 and 0.35 mW with 0.14 mW left} -body {
+    lassign [held] times fb supply currents
+    set power [pll::average_power $times $fb $supply $currents 0.7 8]
+    list [format %.4f [expr {[dict get $power total_w] * 1e3}]] \
+        [lmap p [dict get $power blocks_w] {format %.4f [expr {$p * 1e3}]}] \
+        [format %.4f [expr {[dict get $power rest_w] * 1e3}]] [near [dict get $power period_s] 2.5e-9 1e-14]
+} -result {0.7000 {0.2100 0.3500} 0.1400 1}
+
+test average-order {blocks keep the order of their currents} -body {
+    lassign [held] times fb supply currents
+    set power [pll::average_power $times $fb $supply [lreverse $currents] 0.7 8]
+    lmap p [dict get $power blocks_w] {format %.4f [expr {$p * 1e3}]}
+} -result {0.3500 0.2100}
+
+test average-unsteady {a last period 0.1% long fails} -body {
+    lassign [held 1e-3] times fb supply currents
+    pll::average_power $times $fb $supply $currents 0.7 8
+} -returnCodes error -match glob -result {*moved by over 100 ppm*}
+
+test average-short {fewer edges than the periods asked for fail} -body {
+    lassign [held] times fb supply currents
+    pll::average_power $times $fb $supply $currents 0.7 30
+} -returnCodes error -match glob -result {*gave 24 feedback edges}
+
+# FIGURE OF MERIT
+
+test fom-known {1 ps at 1 mW is -240 dB, 2 ps at 4 mW 12 dB more} -body {
+    list [format %.2f [pll::fom_db 1e-12 1e-3]] [format %.2f [pll::fom_db 2e-12 4e-3]] \
+        [format %.2f [pll::fom_db 4e-12 2e-3]]
+} -result {-240.00 -227.96 -224.95}
+
+test fom-zero {a power of zero fails} -body {
+    pll::fom_db 2e-12 0
+} -returnCodes error -match glob -result {*positive jitter and power*}
+
+test fom-garbled {a jitter that is not a number fails} -body {
+    pll::fom_db 2ps 1e-3
+} -returnCodes error -match glob -result {jitter is not a finite number*}
+
+cleanupTests

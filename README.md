@@ -80,7 +80,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
-| `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source as estimates |
+| `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source at every N as estimates. It then holds the transistor loop near lock at N = 16, prints the PLL's supply power there (pll_power_mw) and the figure of merit fom_db = 10 log10(σ²/1 s² · P/1 mW) from the jitter at N = 16 and that power |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
 | `make crossings` | The osc, pump, model and transistor loop benches at the five crossings of the specification's ranges, the loop at N = 10 and 16, with a table of every row there (doc/notes/crossings.md) |
 | `make datasheet RUNNAME="..."` | Writes doc/datasheet.md and its plots from the signoff run in `RUN` (default build/signoff/eislock), which RUNNAME names, outside CI. `OSC_RUN` and `LOOP_RUN` with `OSC_RUNNAME` and `LOOP_RUNNAME` take those benches' plots from another run |
@@ -97,7 +97,7 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 | rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet and the package eislock_pkg (doc/logic.md) |
 | benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, drift.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
 | flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the drift cases (drift.tcl), the noise sources (phasenoise.tcl, noisesources.tcl) and the sweep tables (sweep.tcl) |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl) and the sweep tables (sweep.tcl) |
 | sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings` |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |

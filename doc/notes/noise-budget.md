@@ -82,3 +82,38 @@ With --table the budget writes a header line and one row for each grid frequency
 ## Input checks
 
 The budget exits non-zero with a message on stderr, and prints nothing on stdout, for a missing or unreadable file, invalid JSON, NaN or infinity, a missing key, a value that is not a number, a non-positive loop value or a negative delay, a negative density or jitter, a ring node that has an ISF and no noise or the reverse, fewer than two points in a table, τ points that do not rise or leave the period, a ring period more than 5% from 1/fout, fout not N·fref, R1 or its temperature that differ from the loop and the corner, and a ring without white noise. delay_s is the only optional key.
+
+## Sources at every N and figure of merit
+
+The noise bench prints each source's jitter at every N it runs, as jitter_n<N>_<source>_ps, beside the figures of the worst N. It then runs the whole transistor PLL with its spine load, held at N = 16 with the bench's own band, trim and lock control, the detector held and the reference still. The held run stops at 80 ns and is averaged over its last eight feedback periods, with a 0 V source in each block's supply, by the same procedure that gives the loop bench's power by block. pll_power_mw is the sum of the PLL's blocks, without the bench's spine repeater. The figure of merit takes the total jitter at N = 16 and that power:
+
+    fom_db = 10 log10(σ² / 1 s² · P / 1 mW)
+
+The unit tests hold it to −240 dB at 1 ps and 1 mW, tell 2 ps at 4 mW from 4 ps at 2 mW, and fail on a power of zero or a jitter that is not a number.
+
+Random jitter by source, ps rms, an estimate from the noise bench at ss (schematic, model cards at ss) on commit 6eb5eb5 with the split of the ring's noise procedures and this figure of merit added:
+
+| Source | N = 10 | N = 12 | N = 14 | N = 16 |
+|---|---|---|---|---|
+| Ring devices (vco) | 0.3201 | 0.3153 | 0.3056 | 0.3562 |
+| Feed converter (feed) | 1.3588 | 1.3431 | 1.2535 | 1.3982 |
+| Bias (bias) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| Pump (pump) | 0.3416 | 0.3430 | 0.3278 | 0.3590 |
+| Filter resistor (r1) | 1.4271 | 1.4339 | 1.3518 | 1.5220 |
+| Detector timing (detector) | 0.0488 | 0.0490 | 0.0482 | 0.0498 |
+| Divider timing (divider) | 0.0322 | 0.0323 | 0.0316 | 0.0327 |
+| Reference, assumed level (reference) | 0.0724 | 0.0726 | 0.0716 | 0.0737 |
+| All sources | 2.0275 | 2.0213 | 1.8995 | 2.1299 |
+
+| Figure at ss, N = 16 | Value |
+|---|---|
+| pll_power_mw, held near lock (schematic) | 2.9856 |
+| Spine repeater of the bench (mW) | 0.0255 |
+| Held feedback frequency against fref (%) | 0.289 |
+| fom_db (estimate, from the jitter estimate) | −228.68 |
+| Held run with sensed supplies (s) | 156.4 |
+
+- The whole noise bench took 580.7 s alone on the machine.
+- In the same run the supply power of 8-period windows rose from 2.9893 mW at 8 to 28 ns to 3.0077, 3.0108 and 3.0112 mW in the windows ending at 58, 68 and 78 ns, bench repeater included. The last two differ by 0.01%.
+- The held loop drew 2% more than the locked one at tt (4.320 against 4.225 mW, datasheet, Power by block). With the locked loop's 2.93 mW at ss from the loop bench of the signoff run of commit ea113fd (README, Results), the same jitter gives −228.76 dB, so we expect about −228.8 dB for the locked PLL.
+- The loop bench at tt on the same tree, whose power by block now comes from that shared procedure, printed power by block, held total and locked total equal to the datasheet's Power by block section in every digit (held 4.3201 mW, locked 4.225 mW).

@@ -1,6 +1,6 @@
 # Ring oscillator phase-noise sources
 
-ngspice devices are silent in transient and ngspice has no periodic noise analysis, so we estimate the ring's phase noise from its impulse sensitivity function (ISF) and from the device noise at bias points through the cycle, by the linear time-variant model. lib/phasenoise.tcl takes both from the signed-off eislock_vco, and the noise budget combines them with the loop. Every figure here is a schematic figure from the model cards at ss, and every phase-noise figure is an estimate.
+ngspice devices are silent in transient and ngspice has no periodic noise analysis, so we estimate the ring's phase noise from its impulse sensitivity function (ISF) and from the device noise at bias points through the cycle, by the linear time-variant model. The procedures in lib/phasenoise/ take both from the signed-off eislock_vco, and the noise budget combines them with the loop. Every figure here is a schematic figure from the model cards at ss, and every phase-noise figure is an estimate.
 
 ## ISF
 
@@ -18,7 +18,7 @@ ngspice devices are silent in transient and ngspice has no periodic noise analys
 
 ## Figures at ss, 6.4 GHz
 
-Band 1, vctrl = 0.350 V, the oscillator bench's lock point. From lib/phasenoise.tcl on a design deck at the figures of the oscillator bench at ss (build/final), 24 kicks a node, 48 bias points.
+Band 1, vctrl = 0.350 V, the oscillator bench's lock point. From the procedures now in lib/phasenoise/ on a design deck at the figures of the oscillator bench at ss (build/final), 24 kicks a node, 48 bias points.
 
 | Node | C (fF) | Swing (mV) | qmax (fC) | Γrms | Γdc |
 |---|---|---|---|---|---|
