@@ -67,26 +67,29 @@ Niu_out_drain iu_out iu_gate out_upper vdd pmos_lvt nfin=128
 * PRESET BUFFER
 * Two stages around the 0.38 vdd tap, gain 1, 1.32 or 1.61. The pull-up gate follows the
 * first stage through Cbat and takes its quiescent level from the bias diode through
-* Rfloat, so both output devices push on a step while the pull-up idles at 66 to 96 uA.
+* Rfloat, so both output devices push on a step while the pull-up idles at 150 to 250 uA.
+* The output stage settles the filter's 185 pF to 1 mV within 33 ns at ss. Rfloat and Cbat
+* hold the pull-up's drive through a preset step, yet bring the level within 1 mV of its
+* final value about 1 us after a supply ramp at tt.
 Rpt pre_tail vdd {13k*rscale}
 * 128 fins, about 10 uA each side
 Npre_ref pre_first tap38 pre_tail vdd pmos_lvt nfin=128
 * 128 fins, matches the reference input
 Npre_sense pre_mirror pre_fb pre_tail vdd pmos_lvt nfin=128
 Rpre_diode_source pre_diode_source common {5k*rscale}
-* 64 fins, 50 mV of degeneration
-Npre_diode pre_mirror pre_mirror pre_diode_source vss nmos_lvt nfin=64
+* 96 fins, 50 mV of degeneration, the driver's density
+Npre_diode pre_mirror pre_mirror pre_diode_source vss nmos_lvt nfin=96
 Rpre_mirror_source pre_mirror_source common {5k*rscale}
-* 64 fins, matches the diode
-Npre_mirror pre_first pre_mirror pre_mirror_source vss nmos_lvt nfin=64
-* 96 fins, its gate sits at the mirror level at the quiescent current
-Npre_drive vpreset pre_first vss vss nmos_lvt nfin=96
-* 150 fins, pull-up
-Npre_load vpreset pre_pgate vdd vdd pmos_lvt nfin=150
+* 96 fins, matches the diode
+Npre_mirror pre_first pre_mirror pre_mirror_source vss nmos_lvt nfin=96
+* 288 fins, its gate sits at the mirror level at the quiescent current
+Npre_drive vpreset pre_first vss vss nmos_lvt nfin=288
+* 600 fins, pull-up
+Npre_load vpreset pre_pgate vdd vdd pmos_lvt nfin=600
 Cbat pre_first pre_pgate {0.5p*cscale}
-Rfloat pre_pgate pre_bias {2Meg*rscale}
-* 4 fins, sets the pull-up quiescent current
-Npre_bias pre_bias pre_bias vdd vdd pmos_lvt nfin=4
+Rfloat pre_pgate pre_bias {500k*rscale}
+* 8 fins, sets the pull-up quiescent current
+Npre_bias pre_bias pre_bias vdd vdd pmos_lvt nfin=8
 Rpre_bias pre_bias common {225k*rscale}
 Rzero pre_first pre_comp {1k*rscale}
 Ccomp pre_comp vpreset {0.05p*cscale}

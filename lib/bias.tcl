@@ -16,7 +16,7 @@ Ven en 0 {vdd}
 Vsel1 sel1 0 0
 Vsel0 sel0 0 {vdd}
 Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
-Cpreset vpreset 0 46p
+Cpreset vpreset 0 185p
 Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 }
 }
@@ -35,7 +35,7 @@ Vsel1 sel1 0 0
 Vsel0 sel0 0 0
 Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
 Vunit iu 0 0.2
-Cpreset vpreset 0 46p
+Cpreset vpreset 0 185p
 } ".control"]
     set index 0
     foreach select $selects {

@@ -4,9 +4,9 @@ module eislock_filter(in, zero, preset, sel1, sel0);
     inout in, zero, preset, sel1, sel0;
     electrical in, zero, preset, sel1, sel0;
 
-    parameter real r1 = 1.9e3 from (0:inf);
-    parameter real c1 = 45e-12 from (0:inf);
-    parameter real c2 = 1.3e-12 from (0:inf);
+    parameter real r1 = 475 from (0:inf);
+    parameter real c1 = 180e-12 from (0:inf);
+    parameter real c2 = 5.2e-12 from (0:inf);
 
     // PRESET
     // Each capacitor node is drawn to the selected level with the time constant tpreset
