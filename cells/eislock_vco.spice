@@ -5,26 +5,26 @@
 * ideal resistors and not by a gate-source voltage. Ninb has 8 times the fins of Nina, which
 * offsets sense by n kT/q ln 8 (about 70 mV at 25 C). That offset rises with temperature and
 * takes back the ring's own speed-up at a fixed current.
-Nina amp_out vctrl tail vss nmos_lvt nfin=4800                     $ weak inversion, tail above 30 mV at 0.25 V
-Ninb amp_diode sense tail vss nmos_lvt nfin=38400                  $ 8x Nina, offset rises with temperature
-Npa amp_out amp_diode vdd vdd pmos_lvt nfin=800                    $ density near Npref's, low systematic offset
-Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=800                  $ matches Npa
-Rtail tail vss {62.5*rscale}                                       $ 0.4 to 5.4 mA, input noise falls with the current
-Npref sense amp_out vdd vdd pmos_lvt nfin=12800                    $ 1:1 with Npout, its noise reaches the ring once
-Npout ring_feed amp_out vdd vdd pmos_lvt nfin=12800                $ single device, headroom at 0.665 V
+Nina amp_out vctrl tail vss nmos_lvt nfin=2400                     $ weak inversion, tail above 30 mV at 0.25 V
+Ninb amp_diode sense tail vss nmos_lvt nfin=19200                  $ 8x Nina, offset rises with temperature
+Npa amp_out amp_diode vdd vdd pmos_lvt nfin=400                    $ density near Npref's, low systematic offset
+Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=400                  $ matches Npa
+Rtail tail vss {125*rscale}                                        $ 0.2 to 2.7 mA, input noise falls with the current
+Npref sense amp_out vdd vdd pmos_lvt nfin=6400                     $ 1:1 with Npout, its noise reaches the ring once
+Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
 
 * BAND CURRENT
 * Each band bit also takes a binary share of the reference conductance away, so the band steps
 * shrink less towards band 0 than with the bank alone. Band 15 keeps 70% of band 0's current.
-Rbase sense vss {48.75*rscale}
-R0 sense dac0 {1.70625k*rscale}
-R1 sense dac1 {853.125*rscale}
-R2 sense dac2 {426.5625*rscale}
-R3 sense dac3 {213.28125*rscale}
-Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=1200                        $ under 1% of its resistor
-Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=2400                        $ scaled with its conductance
-Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=4800                        $ scaled with its conductance
-Nsw3 dac3 bandn3 vss vss nmos_lvt nfin=9600                        $ scaled with its conductance
+Rbase sense vss {97.5*rscale}
+R0 sense dac0 {3.4125k*rscale}
+R1 sense dac1 {1.70625k*rscale}
+R2 sense dac2 {853.125*rscale}
+R3 sense dac3 {426.5625*rscale}
+Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=600                         $ under 1% of its resistor
+Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=1200                        $ scaled with its conductance
+Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=2400                        $ scaled with its conductance
+Nsw3 dac3 bandn3 vss vss nmos_lvt nfin=4800                        $ scaled with its conductance
 Ninvp0 bandn0 band0 vdd vdd pmos_lvt nfin=2
 Ninvn0 bandn0 band0 vss vss nmos_lvt nfin=2
 Ninvp1 bandn1 band1 vdd vdd pmos_lvt nfin=2
@@ -35,56 +35,54 @@ Ninvp3 bandn3 band3 vdd vdd pmos_lvt nfin=2
 Ninvn3 bandn3 band3 vss vss nmos_lvt nfin=2
 
 * THREE-STAGE RING
-* Sized for noise. The charge each node swings sets the ring's and the feed's share of the
-* jitter, so devices, capacitors and current are twice what the range alone needs.
-Nringp1 ring2 ring1 ring_feed vdd pmos_lvt nfin=1400               $ moderate inversion, less drift
-Nringn1 ring2 ring1 vss vss nmos_lvt nfin=1400                     $ matches pmos, symmetric edges
-Nringp2 ring3 ring2 ring_feed vdd pmos_lvt nfin=1400               $ moderate inversion, less drift
-Nringn2 ring3 ring2 vss vss nmos_lvt nfin=1400                     $ matches pmos, symmetric edges
-Nringp3 ring1 ring3 ring_feed vdd pmos_lvt nfin=1400               $ moderate inversion, less drift
-Nringn3 ring1 ring3 vss vss nmos_lvt nfin=1400                     $ matches pmos, symmetric edges
+Nringp1 ring2 ring1 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn1 ring2 ring1 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
+Nringp2 ring3 ring2 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn2 ring3 ring2 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
+Nringp3 ring1 ring3 ring_feed vdd pmos_lvt nfin=700                $ moderate inversion, less drift
+Nringn3 ring1 ring3 vss vss nmos_lvt nfin=700                      $ matches pmos, symmetric edges
 
 * FIXED NODE CAPACITANCE
 * With the ring devices this sets the band 0 capacitance, and so the top step against Cbank_0
-Cfix1 ring1 vss {400f*cscale}
-Cfix2 ring2 vss {400f*cscale}
-Cfix3 ring3 vss {400f*cscale}
+Cfix1 ring1 vss {200f*cscale}
+Cfix2 ring2 vss {200f*cscale}
+Cfix3 ring3 vss {200f*cscale}
 
 * BAND BANK ON RING1
 * With the band current the unit sets band 15 near 0.3 of band 0
-Cbank1_0 ring1 bank1_0 {76f*1*cscale}
-Nsw1_0 bank1_0 band0 vss vss nmos_lvt nfin=244                     $ 23 ohm, 2 ps with its capacitor
-Cbank1_1 ring1 bank1_1 {76f*2*cscale}
-Nsw1_1 bank1_1 band1 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank1_2 ring1 bank1_2 {76f*4*cscale}
-Nsw1_2 bank1_2 band2 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
-Cbank1_3 ring1 bank1_3 {76f*8*cscale}
-Nsw1_3 bank1_3 band3 vss vss nmos_lvt nfin=1952                    $ scaled with its capacitor
+Cbank1_0 ring1 bank1_0 {38f*1*cscale}
+Nsw1_0 bank1_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank1_1 ring1 bank1_1 {38f*2*cscale}
+Nsw1_1 bank1_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
+Cbank1_2 ring1 bank1_2 {38f*4*cscale}
+Nsw1_2 bank1_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
+Cbank1_3 ring1 bank1_3 {38f*8*cscale}
+Nsw1_3 bank1_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * BAND BANK ON RING2
-Cbank2_0 ring2 bank2_0 {76f*1*cscale}
-Nsw2_0 bank2_0 band0 vss vss nmos_lvt nfin=244                     $ 23 ohm, 2 ps with its capacitor
-Cbank2_1 ring2 bank2_1 {76f*2*cscale}
-Nsw2_1 bank2_1 band1 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank2_2 ring2 bank2_2 {76f*4*cscale}
-Nsw2_2 bank2_2 band2 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
-Cbank2_3 ring2 bank2_3 {76f*8*cscale}
-Nsw2_3 bank2_3 band3 vss vss nmos_lvt nfin=1952                    $ scaled with its capacitor
+Cbank2_0 ring2 bank2_0 {38f*1*cscale}
+Nsw2_0 bank2_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank2_1 ring2 bank2_1 {38f*2*cscale}
+Nsw2_1 bank2_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
+Cbank2_2 ring2 bank2_2 {38f*4*cscale}
+Nsw2_2 bank2_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
+Cbank2_3 ring2 bank2_3 {38f*8*cscale}
+Nsw2_3 bank2_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * BAND BANK ON RING3
-Cbank3_0 ring3 bank3_0 {76f*1*cscale}
-Nsw3_0 bank3_0 band0 vss vss nmos_lvt nfin=244                     $ 23 ohm, 2 ps with its capacitor
-Cbank3_1 ring3 bank3_1 {76f*2*cscale}
-Nsw3_1 bank3_1 band1 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
-Cbank3_2 ring3 bank3_2 {76f*4*cscale}
-Nsw3_2 bank3_2 band2 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
-Cbank3_3 ring3 bank3_3 {76f*8*cscale}
-Nsw3_3 bank3_3 band3 vss vss nmos_lvt nfin=1952                    $ scaled with its capacitor
+Cbank3_0 ring3 bank3_0 {38f*1*cscale}
+Nsw3_0 bank3_0 band0 vss vss nmos_lvt nfin=122                     $ 46 ohm, 2 ps with its capacitor
+Cbank3_1 ring3 bank3_1 {38f*2*cscale}
+Nsw3_1 bank3_1 band1 vss vss nmos_lvt nfin=244                     $ scaled with its capacitor
+Cbank3_2 ring3 bank3_2 {38f*4*cscale}
+Nsw3_2 bank3_2 band2 vss vss nmos_lvt nfin=488                     $ scaled with its capacitor
+Cbank3_3 ring3 bank3_3 {38f*8*cscale}
+Nsw3_3 bank3_3 band3 vss vss nmos_lvt nfin=976                     $ scaled with its capacitor
 
 * LEVEL RESTORER
 * Rbias holds the first inverter at its own trip point, so the duty cycle follows how close that
 * point is to vdd/2. Keep both inverters at the 5:4 pmos to nmos ratio that puts it there.
-Ccouple ring1 restore_in {10f*cscale}
+Ccouple ring1 restore_in {5f*cscale}
 Rbias restore_mid restore_in {100k*rscale}
 Nrestp1 restore_mid restore_in vdd vdd pmos_lvt nfin=5             $ 5:4 trip point at vdd/2
 Nrestn1 restore_mid restore_in vss vss nmos_lvt nfin=4             $ small load on Ccouple
