@@ -212,7 +212,12 @@ proc datasheet::spec_table {rows values run open} {
                 continue
             }
             if {![dict exists $values "$name $corner"]} {
-                error "row $name has no value at $corner in the values table"
+                if {![dict exists $open $name]} {
+                    error "row $name has no value at $corner in the values table"
+                }
+                lappend cells "open" ""
+                set met "open: [dict get $open $name]"
+                continue
             }
             set found [dict get $values "$name $corner"]
             set worst [sweep::worst $row $found]

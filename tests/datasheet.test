@@ -83,6 +83,19 @@ test own-target {a target row at ss alone, missed by its measured figure} -body 
     line_of [own_table] jitter_target
 } -result {| jitter_target | ≤ 1.0 | ps |  |  | 1.25 | -0.25 |  |  | no | estimate, model fitted to the schematic |}
 
+test own-open-corner {a row open in the pending list shows open at a corner without a value} -body {
+    set run [run_folder own_open {drift tt {} drift ss {} drift ff {} noise ss {}}]
+    line_of [datasheet::spec_table [sweep::limits [file join $::cases own.toml]] \
+        [sweep::values [file join $::cases values_own_open.csv]] $run [dict create temperature_drift {bench stops at ff}]] \
+        temperature_drift
+} -result {| temperature_drift | ≥ 20.0 | mV | 71.5 | 51.5 | 60.6 | 40.6 | open |  | open: bench stops at ff | model fitted to the schematic |}
+
+test own-missing-corner {a corner without a value fails where the row is not open} -body {
+    set run [run_folder own_missing {drift tt {} drift ss {} drift ff {} noise ss {}}]
+    datasheet::spec_table [sweep::limits [file join $::cases own.toml]] \
+        [sweep::values [file join $::cases values_own_open.csv]] $run {}
+} -returnCodes error -match glob -result {row temperature_drift has no value at ff*}
+
 # MODEL BY N
 
 test model-known {each N at each corner with its band, trim and loop figures} -body {

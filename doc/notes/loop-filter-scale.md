@@ -1,0 +1,36 @@
+# Filter and pump scaled for noise
+
+The filter resistor R1 set 1.52 of the 2.13 ps of random jitter at ss (noise bench, commit 6eb5eb5). At a fixed bandwidth R1 falls as the pump current rises, and its noise voltage as the square root of R1. The pump's own noise current rises as the square root of its current, but its transimpedance falls with R1, so its share falls too. We scaled both at the same loop dynamics.
+
+## Sizes
+
+| Item | Before | k = 4 | Kept |
+|---|---|---|---|
+| Pump current, trim step | 1 unit of Iu | 4 units | 6 units |
+| R1 | 1.9 kΩ | 475 Ω | 316.67 Ω |
+| C1, C2 | 45, 1.3 pF | 180, 5.2 pF | 180, 5.2 pF |
+| Pump devices downstream of the DAC | as drawn | fins ×4, resistors ÷4 | fins ×6, resistors ÷6 |
+| Dump buffer capacitor | 1 pF | 4 pF | 6 pF |
+| Preset switches and their inverter | as drawn | fins ×4 | fins ×4 |
+| Detector output pairs | 8-fin inverters, 4-fin pass gates | ×4, flops resized | ×6, flops resized |
+| Preset buffer | 96-fin driver, 150-fin pull-up, Cbat 0.5 pF | 288, 600 fins, Cbat 2 pF | as k = 4 |
+
+- C1 + C2 is 185.2 pF against the 200 pF allowed, so the capacitors stop at four times. The pump went on to six times. The zero moves up by 1.5, which costs 1.4° of phase margin in the fitted loop at ss (67.44 to 66.09°, budget on the step 1 inputs).
+- The up pair of the detector drives p-channel steering gates and the down pair n-channel ones of fewer fins, so its up flop is stronger than the down flop. Both pairs cross within 0.8 ps of each other at every corner.
+- The preset switches scale with the capacitors. Their leakage at 125 °C scales with them, about four times (ss 3.72 to 14.78 nA on the k = 4 tree).
+- The preset buffer now drives 185 pF. Its driver and pull-up are three and four times wider and Cbat four times.
+
+## Runs
+
+`signoff sim signoff/eislock.toml BENCH --corner C`, schematic.
+
+| Run | Tree | Figures |
+|---|---|---|
+| noise, ss | k = 4 on the converter of 6eb5eb5 | 1.645 ps at N = 16 (estimate), R1 0.761, pump 0.190 ps |
+| loop, tt | k = 4 on the converter of 6eb5eb5 | locked, no slip, static phase error 5.58 ps, agreement 3.72%, power 5.56 mW |
+| pump, tt, ss, ff | kept sizes, commit e832d41 | pulses 30.38 and 29.95, 39.89 and 39.34, 24.28 and 23.98 ps at tt, ss and ff, skew 0.36, 0.76 and 0.17 ps, mismatch 0.07, 0.255 and 0.041% |
+| noise, ss | kept sizes with the quieter converter, commit e8eb8cc | see A quieter loop |
+
+## Failure met
+
+- The pump bench at ff stopped in its mismatch run: at seed 31 the operating point of the preset buffer's low level had no Newton solution from the point before it, and ngspice gave up with a time step too small on the divider tap. The deck of those operating points now starts each by gmin stepping (noopiter), which finds the same point. The low and high levels of that seed then read 0.277 and 0.446 V.
