@@ -6,38 +6,38 @@
 Nunit iu iu unit_source vss nmos_lvt nfin=24
 Runit unit_source vss {150k*rscale}
 * TRIM DAC
-* Each step of the trim is six units of Iu, so every current downstream is six times
+* Each step of the trim is four units of Iu, so every current downstream is four times
 * the trim arithmetic's units. Segments match the diode's fin density. Their drains sit at
 * the sourcing reference gate, above the diode, and DIBL adds a few percent, so each
 * resistor is 2.7 percent above its share of the unit resistor.
-* 96 units, always on
-Ndac_base vbp_source iu base_source vss nmos_lvt nfin=2304
-Rdac_base base_source vss {1.60417k*rscale}
-* 6 units
-Ndac0 dac0 iu dac0_source vss nmos_lvt nfin=144
-Rdac0 dac0_source vss {25.6667k*rscale}
-* 12 units
-Ndac1 dac1 iu dac1_source vss nmos_lvt nfin=288
-Rdac1 dac1_source vss {12.8333k*rscale}
-* 24 units
-Ndac2 dac2 iu dac2_source vss nmos_lvt nfin=576
-Rdac2 dac2_source vss {6.41667k*rscale}
-* 48 units
-Ndac3 dac3 iu dac3_source vss nmos_lvt nfin=1152
-Rdac3 dac3_source vss {3.20833k*rscale}
-* 96 units
-Ndac4 dac4 iu dac4_source vss nmos_lvt nfin=2304
-Rdac4 dac4_source vss {1.60417k*rscale}
+* 64 units, always on
+Ndac_base vbp_source iu base_source vss nmos_lvt nfin=1536
+Rdac_base base_source vss {2.40625k*rscale}
+* 4 units
+Ndac0 dac0 iu dac0_source vss nmos_lvt nfin=96
+Rdac0 dac0_source vss {38.5k*rscale}
+* 8 units
+Ndac1 dac1 iu dac1_source vss nmos_lvt nfin=192
+Rdac1 dac1_source vss {19.25k*rscale}
+* 16 units
+Ndac2 dac2 iu dac2_source vss nmos_lvt nfin=384
+Rdac2 dac2_source vss {9.625k*rscale}
+* 32 units
+Ndac3 dac3 iu dac3_source vss nmos_lvt nfin=768
+Rdac3 dac3_source vss {4.8125k*rscale}
+* 64 units
+Ndac4 dac4 iu dac4_source vss nmos_lvt nfin=1536
+Rdac4 dac4_source vss {2.40625k*rscale}
 * switch fins scale with the segment
-Ntrim0 vbp_source trim0 dac0 vss nmos_lvt nfin=24
+Ntrim0 vbp_source trim0 dac0 vss nmos_lvt nfin=16
 * switch fins scale with the segment
-Ntrim1 vbp_source trim1 dac1 vss nmos_lvt nfin=42
+Ntrim1 vbp_source trim1 dac1 vss nmos_lvt nfin=28
 * switch fins scale with the segment
-Ntrim2 vbp_source trim2 dac2 vss nmos_lvt nfin=84
+Ntrim2 vbp_source trim2 dac2 vss nmos_lvt nfin=56
 * switch fins scale with the segment
-Ntrim3 vbp_source trim3 dac3 vss nmos_lvt nfin=168
+Ntrim3 vbp_source trim3 dac3 vss nmos_lvt nfin=112
 * switch fins scale with the segment
-Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=336
+Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=224
 * SOURCING REFERENCE
 * The gate of this leg is its own cascode drain, so the gate-source voltage of the sources
 * must exceed the booster level by the cascode's headroom at 125 C and code 0. That sets
@@ -47,101 +47,101 @@ Ntrim4 vbp_source trim4 dac4 vss nmos_lvt nfin=336
 * gate-source voltage of one device of 1/n the fins.
 * With fast devices at 125 C this cascode keeps only 12 mV, so the copy and the output
 * both run about 1 percent above this leg. They track, and up matches down.
-* 1536 fins, same stack as the output
-Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=1536
-* 1536 fins, upper half of the stack
-Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=1536
-* 288 fins, half the source
-Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=288
-* 192 fins, same as the output booster
-Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=192
-* 192 fins, same as the output load
-Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=192
+* 1024 fins, same stack as the output
+Npref_source pref_middle vbp_source vdd vdd pmos_lvt nfin=1024
+* 1024 fins, upper half of the stack
+Npref_stack pref_drain vbp_source pref_middle vdd pmos_lvt nfin=1024
+* 192 fins, half the source
+Npref_cascode vbp_source pref_gate pref_drain vdd pmos_lvt nfin=192
+* 128 fins, same as the output booster
+Npref_boost pref_gate pref_drain vdd vdd pmos_lvt nfin=128
+* 128 fins, same as the output load
+Npref_load pref_gate vbn_boost vss vss nmos_lvt nfin=128
 * SOURCING COPY INTO SINKING REFERENCE
 * This leg carries twice the pump current so that its mismatch counts half.
 * It has its own booster because a shared reference cascode gate leaves it 4 to 6 percent high at ss.
-* 3072 fins, twice the output
-Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=3072
-* 3072 fins, upper half of the stack
-Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=3072
-* 576 fins, twice the output cascode
-Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=576
-* 192 fins, same as the output booster
-Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=192
-* 192 fins, same as the output load
-Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=192
+* 2048 fins, twice the output
+Npcopy_source pcopy_middle vbp_source vdd vdd pmos_lvt nfin=2048
+* 2048 fins, upper half of the stack
+Npcopy_stack pcopy_drain vbp_source pcopy_middle vdd pmos_lvt nfin=2048
+* 384 fins, twice the output cascode
+Npcopy_cascode vbn_source pcopy_gate pcopy_drain vdd pmos_lvt nfin=384
+* 128 fins, same as the output booster
+Npcopy_boost pcopy_gate pcopy_drain vdd vdd pmos_lvt nfin=128
+* 128 fins, same as the output load
+Npcopy_load pcopy_gate vbn_boost vss vss nmos_lvt nfin=128
 * SINKING REFERENCE
 * Each sinking source is a stack of four. Its gate-source voltage is lowest with fast
 * devices at 125 C and code 0, and must still clear the booster level by the reference
 * cascode's headroom. A stack of two sat 3 mV above it there and the output ran 3 percent
 * high. Four devices of half the fins keep the gate area and add about 50 mV.
-* 4608 fins, twice the output
-Nnref_source nref_lower vbn_source vss vss nmos_lvt nfin=4608
-* 4608 fins, second of the stack
-Nnref_lower nref_middle vbn_source nref_lower vss nmos_lvt nfin=4608
-* 4608 fins, third of the stack
-Nnref_upper nref_upper vbn_source nref_middle vss nmos_lvt nfin=4608
-* 4608 fins, top of the stack
-Nnref_stack nref_drain vbn_source nref_upper vss nmos_lvt nfin=4608
-* 576 fins, twice the output cascode
-Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=576
-* 192 fins, same as the output booster
-Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=192
-* 192 fins, same as the output load
-Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=192
+* 3072 fins, twice the output
+Nnref_source nref_lower vbn_source vss vss nmos_lvt nfin=3072
+* 3072 fins, second of the stack
+Nnref_lower nref_middle vbn_source nref_lower vss nmos_lvt nfin=3072
+* 3072 fins, third of the stack
+Nnref_upper nref_upper vbn_source nref_middle vss nmos_lvt nfin=3072
+* 3072 fins, top of the stack
+Nnref_stack nref_drain vbn_source nref_upper vss nmos_lvt nfin=3072
+* 384 fins, twice the output cascode
+Nnref_cascode vbn_source nref_gate nref_drain vss nmos_lvt nfin=384
+* 128 fins, same as the output booster
+Nnref_boost nref_gate nref_drain vss vss nmos_lvt nfin=128
+* 128 fins, same as the output load
+Nnref_load nref_gate vbp_boost vdd vdd pmos_lvt nfin=128
 * SOURCING OUTPUT
-* 1536 fins, lower half of the matched stack
-Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=1536
-* 1536 fins, upper half of the stack
-Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=1536
-* 288 fins, light load for the booster
-Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=288
-* 192 fins, gate-source at the replica level
-Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=192
-* 192 fins, twenty-four replica diodes of current
-Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=192
+* 1024 fins, lower half of the matched stack
+Npsource psource_middle vbp_source vdd vdd pmos_lvt nfin=1024
+* 1024 fins, upper half of the stack
+Npsource_stack psource_drain vbp_source psource_middle vdd pmos_lvt nfin=1024
+* 192 fins, light load for the booster
+Npcascode psteer pcascode_gate psource_drain vdd pmos_lvt nfin=192
+* 128 fins, gate-source at the replica level
+Npboost pcascode_gate psource_drain vdd vdd pmos_lvt nfin=128
+* 128 fins, sixteen replica diodes of current
+Npload pcascode_gate vbn_boost vss vss nmos_lvt nfin=128
 * SINKING OUTPUT
-* 2304 fins, bottom of the matched stack
-Nnsource nsource_lower vbn_source vss vss nmos_lvt nfin=2304
-* 2304 fins, second of the stack
-Nnsource_lower nsource_middle vbn_source nsource_lower vss nmos_lvt nfin=2304
-* 2304 fins, third of the stack
-Nnsource_upper nsource_upper vbn_source nsource_middle vss nmos_lvt nfin=2304
-* 2304 fins, top of the stack
-Nnsource_stack nsource_drain vbn_source nsource_upper vss nmos_lvt nfin=2304
-* 288 fins, light load for the booster
-Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=288
-* 192 fins, gate-source at the replica level
-Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=192
-* 192 fins, twenty-four replica diodes of current
-Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=192
+* 1536 fins, bottom of the matched stack
+Nnsource nsource_lower vbn_source vss vss nmos_lvt nfin=1536
+* 1536 fins, second of the stack
+Nnsource_lower nsource_middle vbn_source nsource_lower vss nmos_lvt nfin=1536
+* 1536 fins, third of the stack
+Nnsource_upper nsource_upper vbn_source nsource_middle vss nmos_lvt nfin=1536
+* 1536 fins, top of the stack
+Nnsource_stack nsource_drain vbn_source nsource_upper vss nmos_lvt nfin=1536
+* 192 fins, light load for the booster
+Nncascode nsteer ncascode_gate nsource_drain vss nmos_lvt nfin=192
+* 128 fins, gate-source at the replica level
+Nnboost ncascode_gate nsource_drain vss vss nmos_lvt nfin=128
+* 128 fins, sixteen replica diodes of current
+Nnload ncascode_gate vbp_boost vdd vdd pmos_lvt nfin=128
 * STEERING
 * The steering gates' charge reaches out at the rising edge of a pulse and the dump at the
 * falling edge. It grows with the switch size, so the switches are as small as the drop allows.
-* 168 fins, under 25 mV at code 31 and out 0.45 V
-Nup_out out upb psteer vdd pmos_lvt nfin=168
-* 168 fins, matches the out switch
-Nup_dump dump up psteer vdd pmos_lvt nfin=168
-* 120 fins, under 25 mV at code 31 and out 0.25 V
-Ndn_out out dn nsteer vss nmos_lvt nfin=120
-* 120 fins, matches the out switch
-Ndn_dump dump dnb nsteer vss nmos_lvt nfin=120
+* 112 fins, under 25 mV at code 31 and out 0.45 V
+Nup_out out upb psteer vdd pmos_lvt nfin=112
+* 112 fins, matches the out switch
+Nup_dump dump up psteer vdd pmos_lvt nfin=112
+* 80 fins, under 25 mV at code 31 and out 0.25 V
+Ndn_out out dn nsteer vss nmos_lvt nfin=80
+* 80 fins, matches the out switch
+Ndn_dump dump dnb nsteer vss nmos_lvt nfin=80
 * DUMP BUFFER
 * Unity follower that holds the dump node at out. Its systematic offset moves charge between
 * the steering nodes and out at every edge, so the load fins centre the mirror node in range.
 * The tail copies the sinking source at three times its current, so the buffer carries the
 * whole current of an idle side at every trim code.
-* 3072 fins, low gate-source for out at 0.25 V
-Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=3072
-* 3072 fins, matches the input
-Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=3072
-* 144 fins, mirror node near mid range
-Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=144
-* 144 fins, matches the diode
-Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=144
-* 1728 fins, gate-source of the sinking stack at three times its current
-Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1728
-Cdump dump vss {6p*cscale}
+* 2048 fins, low gate-source for out at 0.25 V
+Nbuf_in buf_mirror out buf_tail vss nmos_lvt nfin=2048
+* 2048 fins, matches the input
+Nbuf_fb dump dump buf_tail vss nmos_lvt nfin=2048
+* 96 fins, mirror node near mid range
+Nbuf_diode buf_mirror buf_mirror vdd vdd pmos_lvt nfin=96
+* 96 fins, matches the diode
+Nbuf_out dump buf_mirror vdd vdd pmos_lvt nfin=96
+* 1152 fins, gate-source of the sinking stack at three times its current
+Nbuf_tail buf_tail vbn_source vss vss nmos_lvt nfin=1152
+Cdump dump vss {4p*cscale}
 * WIRE LOADS
 Cw_dac0 dac0 vss {cwire}
 Cw_dac1 dac1 vss {cwire}

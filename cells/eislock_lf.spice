@@ -1,6 +1,6 @@
 .subckt eislock_lf in preset vpreset vdd vss
 * LOOP FILTER
-R1 in zero_node {316.67*rscale}
+R1 in zero_node {475*rscale}
 C1 zero_node vss {180p*cscale}
 C2 in vss {5.2p*cscale}
 * PRESET INVERTER

@@ -9,19 +9,19 @@ Nmp_up_clk up_arm ref vdd vdd pmos_lvt nfin=1
 Nmn_up_rst up_arm reset vss vss nmos_lvt nfin=3
 * 1 fin, static hold needs no speed
 Nmn_up_hold up_arm hold vss vss nmos_lvt nfin=1
-* The up pair drives 168 fins of p-channel steering gate and the down pair 120 of n-channel,
+* The up pair drives 112 fins of p-channel steering gate and the down pair 80 of n-channel,
 * so this flop and its state inverter are stronger than the down side's. Sized until both
 * pairs cross within 0.3 ps of each other at tt, ss and ff.
-* 18 fins, sets the state fall at reset
-Nmp_up_eval up_stateb up_arm vdd vdd pmos_lvt nfin=18
-* 15 fins, ref edge to state in one stack
-Nmn_up_clk up_stateb ref up_foot vss nmos_lvt nfin=15
-* 15 fins, matches the clocked device
-Nmn_up_eval up_foot up_arm vss vss nmos_lvt nfin=15
-* 36 fins, drives the pass gate, the inverter and the reset gate
-Nmp_up_inv up_state up_stateb vdd vdd pmos_lvt nfin=36
-* 36 fins, same load as the pull-up
-Nmn_up_inv up_state up_stateb vss vss nmos_lvt nfin=36
+* 12 fins, sets the state fall at reset
+Nmp_up_eval up_stateb up_arm vdd vdd pmos_lvt nfin=12
+* 10 fins, ref edge to state in one stack
+Nmn_up_clk up_stateb ref up_foot vss nmos_lvt nfin=10
+* 10 fins, matches the clocked device
+Nmn_up_eval up_foot up_arm vss vss nmos_lvt nfin=10
+* 24 fins, drives the pass gate, the inverter and the reset gate
+Nmp_up_inv up_state up_stateb vdd vdd pmos_lvt nfin=24
+* 24 fins, same load as the pull-up
+Nmn_up_inv up_state up_stateb vss vss nmos_lvt nfin=24
 
 * DOWN FLOP
 * 1 fin, only arms the node between edges
@@ -30,36 +30,36 @@ Nmp_dn_clk dn_arm fb vdd vdd pmos_lvt nfin=1
 Nmn_dn_rst dn_arm reset vss vss nmos_lvt nfin=3
 * 1 fin, static hold needs no speed
 Nmn_dn_hold dn_arm hold vss vss nmos_lvt nfin=1
-* 12 fins, sets the state fall at reset
-Nmp_dn_eval dn_stateb dn_arm vdd vdd pmos_lvt nfin=12
-* 12 fins, fb edge to state in one stack
-Nmn_dn_clk dn_stateb fb dn_foot vss nmos_lvt nfin=12
-* 12 fins, matches the clocked device
-Nmn_dn_eval dn_foot dn_arm vss vss nmos_lvt nfin=12
-* 24 fins, drives the pass gate, the inverter and the reset gate
-Nmp_dn_inv dn_state dn_stateb vdd vdd pmos_lvt nfin=24
-* 24 fins, same load as the pull-up
-Nmn_dn_inv dn_state dn_stateb vss vss nmos_lvt nfin=24
+* 8 fins, sets the state fall at reset
+Nmp_dn_eval dn_stateb dn_arm vdd vdd pmos_lvt nfin=8
+* 8 fins, fb edge to state in one stack
+Nmn_dn_clk dn_stateb fb dn_foot vss nmos_lvt nfin=8
+* 8 fins, matches the clocked device
+Nmn_dn_eval dn_foot dn_arm vss vss nmos_lvt nfin=8
+* 16 fins, drives the pass gate, the inverter and the reset gate
+Nmp_dn_inv dn_state dn_stateb vdd vdd pmos_lvt nfin=16
+* 16 fins, same load as the pull-up
+Nmn_dn_inv dn_state dn_stateb vss vss nmos_lvt nfin=16
 
 * OUTPUT PAIRS
 * The true output goes through an always-on pass gate so that it carries the
 * same delay as the inverter making the complement. The pair then crosses together.
-* 24 fins, pass delay equal to the inverter at the steering load
-Nmn_up_pass up_state vdd up vss nmos_lvt nfin=24
-* 24 fins, pairs with the nmos pass device
-Nmp_up_pass up_state vss up vdd pmos_lvt nfin=24
-* 48 fins, 168 fins of steering gate
-Nmp_upb upb up_state vdd vdd pmos_lvt nfin=48
-* 48 fins, 168 fins of steering gate
-Nmn_upb upb up_state vss vss nmos_lvt nfin=48
-* 24 fins, pass delay equal to the inverter at the steering load
-Nmn_dn_pass dn_state vdd dn vss nmos_lvt nfin=24
-* 24 fins, pairs with the nmos pass device
-Nmp_dn_pass dn_state vss dn vdd pmos_lvt nfin=24
-* 48 fins, 120 fins of steering gate
-Nmp_dnb dnb dn_state vdd vdd pmos_lvt nfin=48
-* 48 fins, 120 fins of steering gate
-Nmn_dnb dnb dn_state vss vss nmos_lvt nfin=48
+* 16 fins, pass delay equal to the inverter at the steering load
+Nmn_up_pass up_state vdd up vss nmos_lvt nfin=16
+* 16 fins, pairs with the nmos pass device
+Nmp_up_pass up_state vss up vdd pmos_lvt nfin=16
+* 32 fins, 112 fins of steering gate
+Nmp_upb upb up_state vdd vdd pmos_lvt nfin=32
+* 32 fins, 112 fins of steering gate
+Nmn_upb upb up_state vss vss nmos_lvt nfin=32
+* 16 fins, pass delay equal to the inverter at the steering load
+Nmn_dn_pass dn_state vdd dn vss nmos_lvt nfin=16
+* 16 fins, pairs with the nmos pass device
+Nmp_dn_pass dn_state vss dn vdd pmos_lvt nfin=16
+* 32 fins, 80 fins of steering gate
+Nmp_dnb dnb dn_state vdd vdd pmos_lvt nfin=32
+* 32 fins, 80 fins of steering gate
+Nmn_dnb dnb dn_state vss vss nmos_lvt nfin=32
 
 * RESET PATH
 * The pump's sources never switch off, so the reset pulse only has to let the steering

@@ -160,9 +160,9 @@ proc mismatch::dc_deck {netlist middle} {
     set lines [head "pump mismatch currents" $netlist]
     lappend lines [bias::pump_fixture]
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
-    # With the filter at 185 pF the preset buffer's low level at ff, seed 31, had no Newton
-    # solution from the high current point before it, and ngspice gave up. Gmin stepping
-    # from the start finds it.
+    # On a pump at six times its current the preset buffer's low level at ff, seed 31, had
+    # no Newton solution from the high current point before it, and ngspice gave up. Gmin
+    # stepping from the start finds it.
     lappend lines ".option noopiter"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"

@@ -4,7 +4,7 @@ module eislock_filter(in, zero, preset, sel1, sel0);
     inout in, zero, preset, sel1, sel0;
     electrical in, zero, preset, sel1, sel0;
 
-    parameter real r1 = 316.67 from (0:inf);
+    parameter real r1 = 475 from (0:inf);
     parameter real c1 = 180e-12 from (0:inf);
     parameter real c2 = 5.2e-12 from (0:inf);
 

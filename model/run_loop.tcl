@@ -8,7 +8,7 @@ foreach library {model loopdesign} {
 
 # PARAMETERS THAT MAY BE SET
 # The band is a straight line through N fref at v0 with kgain GHz/V for each GHz.
-set values [dict create fref 400e6 ndiv 16 icp 216e-6 r1 316.67 c1 180e-12 c2 5.2e-12 \
+set values [dict create fref 400e6 ndiv 16 icp 144e-6 r1 475 c1 180e-12 c2 5.2e-12 \
     kgain 1.67 v0 0.35 step 30e-12 reset 33e-12 cycles 240 mismatch 0 leak 0]
 
 proc usage {} {
