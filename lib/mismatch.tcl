@@ -160,10 +160,6 @@ proc mismatch::dc_deck {netlist middle} {
     set lines [head "pump mismatch currents" $netlist]
     lappend lines [bias::pump_fixture]
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
-    # On a pump at six times its current the preset buffer's low level at ff, seed 31, had
-    # no Newton solution from the high current point before it, and ngspice gave up. Gmin
-    # stepping from the start finds it.
-    lappend lines ".option noopiter"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
     foreach bit [ngspice::bits 15 5] k {4 3 2 1 0} {

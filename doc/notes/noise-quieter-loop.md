@@ -1,17 +1,17 @@
 # A quieter loop
 
-The fractional mode adds the modulator's quantisation noise to the random jitter, so the random part has a target of its own, 1.0 ps at ss (row jitter_target). At commit 6eb5eb5 the noise bench estimated 2.13 ps at ss and N = 16, with the filter resistor R1 and the feed converter carrying most of it. We made three design changes, each with a noise bench run at ss. We keep the first two. The third met the target but its estimate does not hold, so we took it out. The row stays open at 1.083 ps.
+The fractional mode adds the modulator's quantisation noise to the random jitter, so the random part has a target of its own, 1.0 ps at ss (row jitter_target). At commit 6eb5eb5 the noise bench estimated 2.13 ps at ss and N = 16, with the filter resistor R1 and the feed converter carrying most of it. We made three design changes, each with a noise bench run at ss. We keep the first, and the second at four times. The pump at six times brought the jitter to 1.083 ps but cost phase margin at ff, and the larger ring brought it to 0.894 ps but its estimate does not hold, so we took both out. The row stays open at 1.187 ps.
 
 ## Changes
 
 | Attempt | Change | Kept |
 |---|---|---|
 | 1 | Converter amplifier at four times the current, reference mirror 1:1 in place of 1:4, sense resistors at a quarter, band switches at four times | yes |
-| 2 | Pump current four, then six times, R1 a quarter, then a sixth (316.67 Ω), C1 and C2 four times (180 and 5.2 pF), detector outputs and preset buffer resized (Filter and pump scaled for noise, in these notes) | yes, at six times |
+| 2 | Pump current four, then six times, R1 a quarter, then a sixth (316.67 Ω), C1 and C2 four times (180 and 5.2 pF), detector outputs and preset buffer resized (Filter and pump scaled for noise, in these notes) | at four times |
 | 3 | Ring devices, node and bank capacitors, restorer coupling and converter at twice the size and current, same tuning curves | no |
 
 - Attempt 1. The reference device's noise reached the ring four times over through the 1:4 mirror and was 40% of the converter's noise power (.noise of the bench's feed deck at ss, N = 16, 10 MHz). At 1:1 it counts once. The amplifier's input pair and loads carried 32%, so they run at four times the current, and the sense resistors carry the ring's current.
-- Attempt 2. R1's noise at the same bandwidth falls as the square root of R1, and R1 falls with the pump current. C1 + C2 stays under 200 pF, so C1 took four times and the pump six. The zero moves up by 1.5, which costs 1.4° of phase margin in the fitted loop at ss. The pump's own noise falls with its transimpedance.
+- Attempt 2. R1's noise at the same bandwidth falls as the square root of R1, and R1 falls with the pump current. C1 + C2 stays under 200 pF, so C1 took four times. The pump at six times moved the zero up by 1.5, and the model bench's phase margin at ff fell from 61.4 to 55.05°, so the pump stays at four times. The pump's own noise falls with its transimpedance.
 - Attempt 3. The ring's and the feed's noise powers fall as their charge per cycle rises, so twice the devices, capacitance and current halve them.
 
 ## Runs
@@ -25,32 +25,22 @@ Every figure is an estimate from `signoff sim signoff/eislock.toml noise --corne
 | Attempt 2 at four times alone, on 6eb5eb5's converter | ss | 1.645 | 0.761 | 1.398 | 0.190 | 0.356 | not run | |
 | Attempts 1 and 3 | ss | 1.688 | 1.522 | 0.575 | 0.359 | 0.251 | 9.34 | −225.75 |
 | Attempts 1, 2 at six times and 3 (commit e832d41) | ss | 0.894 | 0.623 | 0.562 | 0.165 | 0.245 | 10.37 | −230.82 |
-| Attempts 1 and 2 at six times (commit e8eb8cc, kept) | ss | 1.083 | 0.622 | 0.794 | 0.164 | 0.347 | 6.00 | −231.53 |
-| Attempts 1 and 2 at six times (commit e8eb8cc, kept) | tt | 0.955 | 0.509 | 0.759 | 0.112 | 0.238 | 8.37 | −232.14 |
+| Attempts 1 and 2 at six times (commit e8eb8cc) | ss | 1.083 | 0.622 | 0.794 | 0.164 | 0.347 | 6.00 | −231.53 |
+| Attempts 1 and 2 at six times (commit e8eb8cc) | tt | 0.955 | 0.509 | 0.759 | 0.112 | 0.238 | 8.37 | −232.14 |
 
 - With attempts 1 and 3 in place, the budget gave 1.009 ps for the pump at four times on the same inputs, so we took the pump to six times at the same capacitors.
-- Each attempt buys jitter with power. From 6eb5eb5 to the kept design the figure of merit gains 2.9 dB where the jitter gains 5.9 dB.
+| Attempts 1 and 2 at four times (commit 681d265, kept), signoff run in the README | ss | 1.187 | 0.760 | 0.812 | 0.190 | 0.355 | 5.85 | −230.84 |
+
+- Each attempt buys jitter with power. From 6eb5eb5 to the kept design the figure of merit gains 2.2 dB where the jitter gains 5.1 dB.
 - The feed converter is now the largest source, then R1.
 
 ## Why attempt 3 came out
 
-The noise bench takes the ring's impulse sensitivity from charge kicks and checks that two kicks at twice the charge move the phase twice as far as a single kick, within 5% of the largest response. With the ring at twice the size the check failed.
-
-| Ring | Restorer coupling | tt, N = 10, 6 kicks | ss, N = 10, 6 kicks |
-|---|---|---|---|
-| one size (6eb5eb5) | 5 fF | 1.4% | passed in the bench |
-| one size, attempt 1 | 5 fF | 1.2% | passed in the bench |
-| twice | 5 fF | 0.9% | 6.5% |
-| twice | 10 fF | 7.5% | 4.4% |
-| twice | 1 fF | 1.5% | 8.7% |
-
-- Each figure is the ISF procedure of the noise bench run by hand on the corner's deck with the band and control of the bench run, schematic.
-- At tt with 10 fF, twelve kicks gave 5.6%, a 400-step cycle 7.1%, twice the kick charge 5.4% and eight cycles between kicks 13.9%. A response that grows with the wait is a slow frequency change after a kick, which the ISF does not describe.
-- With no coupling that holds at both corners we took the ring back to one size. The cause in the larger ring is not found.
+The ring at twice the size failed the noise bench's check of its charge kicks (Ring at twice the size, in these notes).
 
 ## The check at ff
 
-The noise bench now runs at tt, ss and ff (row jitter_every_corner). At ff, N = 16, the same check reads 5.3% on the kept design. The ISF procedure by hand on the cells of 6eb5eb5 at ff, band 9, N = 16, 24 kicks reads 6.2%, and on attempt 1 5.4%. So the check fails at ff on the design before these changes too, where the bench had never run. The row stays open at ff with the bench's message, and ff has no ripple figure until the measurement holds there.
+The noise bench now runs at tt, ss and ff (row jitter_every_corner). At ff, N = 16, the same check reads 5.3% on the kept design (signoff run of commit 681d265). The ISF procedure by hand on the cells of 6eb5eb5 at ff, band 9, N = 16, 24 kicks reads 6.2%, and on attempt 1 5.4%. So the check fails at ff on the design before these changes too, where the bench had never run. The row stays open at ff with the bench's message, and ff has no ripple figure until the measurement holds there.
 
 ## What we did not take
 
