@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-`make crossings` (sweeps/crossings.tcl) runs the osc, pump, model and loop benches once at each crossing of process, supply, temperature and passives that the specification's ranges allow, and writes the two tables below. These tables are its output on the amplifier-fed oscillator. The osc and model runs are of commit be37bd5, the pump runs of commit 419ff4c, which holds the same pump, bias and detector cells and pump bench (`tclsh sweeps/crossings.tcl -benches "osc model"`, then `-run 0` for the table). Range, pump and band figures are schematic, bandwidth, phase margin and cold start are model figures fitted to the schematic at that crossing. The transistor loop bench runs at each crossing at N = 10 and 16 and has its own tables below, from `tclsh sweeps/crossings.tcl -benches loop` on commit c35fc0a (schematic, model agreement against the behavioural loop fitted at that crossing).
+`make crossings` (sweeps/crossings.tcl) runs the osc, pump, model and loop benches once at each crossing of process, supply, temperature and passives that the specification's ranges allow, and writes the two tables below. These tables are its output on the amplifier-fed oscillator. The osc and model runs are of commit be37bd5, the pump runs of commit 419ff4c, which holds the same pump, bias and detector cells and pump bench (`tclsh sweeps/crossings.tcl -benches "osc model"`, then `-run 0` for the table). Range, pump and band figures are schematic, bandwidth, phase margin and cold start are model figures fitted to the schematic at that crossing. The transistor loop bench runs at each crossing at N = 10 and 16 and has its own tables below, from `tclsh sweeps/crossings.tcl -benches loop` on commit c35fc0a (schematic, model agreement against the behavioural loop fitted at that crossing). The converter, filter and pump changed for noise after these runs (A quieter loop, in these notes), and the sweep is not yet run on the new cells (signoff/pending).
 
 | Case | Devices | Supply (V) | Temperature (°C) | rscale, cscale |
 |---|---|---|---|---|

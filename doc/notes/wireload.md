@@ -9,7 +9,7 @@ ASAP7 gets no analog layout here, so every local net's estimated wire load (cwir
 | 0.15 fF | the whole `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone | 7e7bb4c |
 | 0.30 fF, every bench | `tclsh sweeps/wireload.tcl -jobs 7 -benches "osc pump model loop noise" -base <signoff run>` | 7e7bb4c |
 
-The table is the sweep's own output. All figures are schematic, the bandwidth, phase margin and cold start rows are model figures fitted to the schematic, and jitter is an estimate. The drift bench's rows are the project's own and are not in this sweep.
+The converter, filter and pump changed for noise after these runs (A quieter loop, in these notes), and the sweep is not yet run on the new cells (signoff/pending). The table is the sweep's own output. All figures are schematic, the bandwidth, phase margin and cold start rows are model figures fitted to the schematic, and jitter is an estimate. The drift bench's rows are the project's own and are not in this sweep.
 
 ## Rows
 
