@@ -7,12 +7,9 @@ namespace eval bias {
 }
 
 # The bias cell at the middle level feeding the pump, as in the loop. The preset output
-# carries the filter's capacitance. Operating points start by gmin stepping: with the preset
-# buffer sized for 185 pF, Newton alone found no point at some corners and seeds (ss at
-# 0.735 V and -40 C, and ff at seed 31 of the mismatch run).
+# carries the filter's capacitance.
 proc bias::pump_fixture {} {
     return {
-.option noopiter
 * BENCH
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -31,7 +28,6 @@ proc bias::levels {dir} {
     variable selects
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [list "preset levels" [ngspice::preamble] {
-.option noopiter
 * BENCH
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -19,47 +19,53 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/eislock.toml` of `.ci/run` on a clean clone of commit ea113fd, which ended SIGNOFF PASS with 24 of 24 rows met (the specification's 20 and the drift bench's 4) and the four planted faults caught. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench at ss, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+The figures below come from two runs of `signoff run signoff/eislock.toml` by `.ci/run` on clean clones, of commits 681d265 and df4ff61, whose cells are the same. Neither ended SIGNOFF PASS. The run of 681d265 lost the drift bench at ss, whose pump current run found no operating point, and the run of df4ff61, which starts that run by gmin stepping, lost the pump bench at ff, whose DC sweep then found none. Drift figures at ss are from df4ff61, the rest from 681d265. The flow and logic figures are of commit ea113fd, whose logic is the same. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest band at 0.25 V (GHz) | osc | 1.895 | 1.389 | 2.775 | ≤ 4.0 |
-| Highest band at 0.45 V (GHz) | osc | 12.025 | 8.742 | 16.941 | ≥ 6.4 |
-| Least band overlap (% of span) | osc | 73.9 | 71.3 | 77.1 | ≥ 20 |
-| Least band span, top step (% of centre) | osc | 53.9, 13.0 | 50.5, 13.8 | 56.4, 11.7 | |
-| Kvco near 6.4 GHz (GHz/V) | osc | 17.04 | 15.58 | 19.42 |  |
+| Lowest band at 0.25 V (GHz) | osc | 1.891 | 1.384 | 2.761 | ≤ 4.0 |
+| Highest band at 0.45 V (GHz) | osc | 11.987 | 8.727 | 16.877 | ≥ 6.4 |
+| Least band overlap (% of span) | osc | 74.0 | 71.4 | 77.2 | ≥ 20 |
+| Least band span, top step (% of centre) | osc | 54.2, 13.0 | 50.6, 13.8 | 56.7, 11.7 | |
+| Kvco near 6.4 GHz (GHz/V) | osc | 17.02 | 15.56 | 19.40 |  |
+| Supply pushing at the 4.0 and 6.4 GHz lock points, worst of 0.665 and 0.735 V ±10 mV (GHz/V) | osc | 0.344 | 0.649 | 0.120 | ≤ 1.0 (own row) |
+| Supply pushing at 50 MHz, 6.4 GHz lock point (GHz/V) | osc | 0.202 | 0.606 | 0.060 |  |
 | Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.07 | 0.25 | 0.04 | ≤ 3 |
-| Net charge with the detector at zero phase error (pump time, ps) | pump | −0.20 | 0.26 | −0.73 |  |
-| Detector reset pulse, up (ps) | pump | 25.3 | 33.7 | 19.9 |  |
-| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 4.66 | 5.80 | 4.20 |  |
-| Loop gain error, 3σ of 32 seeds (%) | pump | 12.8 | 10.8 | 14.8 |  |
-| Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4271 | 0.2535, 0.3328, 0.4054 | 0.2788, 0.3673, 0.4483 | 0.25 to 0.45 |
-| Trim code at N = 10 to 16 | model | 5, 6, 6, 7 | 8, 8, 9, 7 | 3, 4, 5, 5 |  |
-| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.64 to 10.80 | 10.64 to 11.51 | 11.21 to 11.43 | 8 to 14 |
-| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.1 | 67.4 to 67.6 | 61.4 to 61.6 | ≥ 55 |
-| Bandwidth at the 3σ low and high gain (MHz) | model | 9.304, 12.229 | 9.404, 12.934 | 9.751, 12.990 |  |
+| Net charge with the detector at zero phase error (pump time, ps) | pump | 1.19 | 1.64 | 0.73 |  |
+| Detector reset pulse, up (ps) | pump | 28.6 | 37.7 | 22.7 |  |
+| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 3.18 | 4.23 | 2.65 |  |
+| Loop gain error, 3σ of 32 seeds (%) | pump | 9.9 | 9.0 | 10.5 |  |
+| Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4272 | 0.2535, 0.3329, 0.4057 | 0.2787, 0.3673, 0.4484 | 0.25 to 0.45 |
+| Trim code at N = 10 to 16 | model | 5, 6, 6, 7 | 8, 8, 7, 7 | 3, 4, 5, 5 |  |
+| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.62 to 10.78 | 10.92 to 11.72 | 11.23 to 11.44 | 8 to 14 |
+| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.4 to 67.6 | 61.5 to 61.7 | ≥ 55 |
+| Bandwidth at the 3σ low and high gain (MHz) | model | 9.578, 11.872 | 9.860, 12.917 | 10.178, 12.542 |  |
 | Cold start, reset to locked and settled, N = 10 to 16 (µs) | model | 3.895 | 3.895 | 3.895 | ≤ 5 |
-| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 366 to 426 | 694 to 806 | 271 to 346 | |
-| Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 60.6 | 60.0 | 58.7 | ≥ 20 |
-| Bandwidth at the drifted lock points (MHz) | drift | 10.09 to 11.68 | 9.73 to 12.14 | 10.68 to 12.53 | 8 to 14 |
-| Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.3 | 60.9 | ≥ 55 |
+| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 266 to 469 | 586 to 806 | 229 to 346 | |
+| Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 61.2 | 60.6 | 59.3 | ≥ 20 |
+| Bandwidth at the drifted lock points (MHz) | drift | 10.08 to 11.68 | 9.71 to 12.12 | 10.76 to 12.55 | 8 to 14 |
+| Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.3 | 61.0 | ≥ 55 |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes |  |
-| Settling, two 20-cycle windows (ns) | loop | 182.5 | 317.5 | 140.0 |  |
-| Static phase error, nominal devices (ps) | loop | 3.65 | 2.55 | 4.41 |  |
-| Static phase error with 3σ mismatch (ps) | loop | 8.31 | 8.35 | 8.61 | ≤ 15 |
-| Model against transistors on the step (%) | loop | 3.86 | 5.60 | 3.68 | ≤ 20 |
-| Control ripple, half peak to peak (mV) | loop | 0.098 | 0.081 | 0.107 |  |
-| Reference spur (dBc) | loop | −53.6 | −54.5 | −52.4 | ≤ −32 |
-| Supply power at 6.4 GHz with buffer (mW) | loop | 4.23 | 2.93 | 5.29 | ≤ 20 at tt |
-| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | | 2.13 (N = 16) | | ≤ 4 at ss |
-| Jitter by source at N = 16: R1, feed, pump, ring devices, reference (ps) | noise | | 1.52, 1.40, 0.36, 0.36, 0.07 | | |
-| Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −99.3, −98.1 | | |
+| Settling, two 20-cycle windows (ns) | loop | 247.5 | 255.0 | 217.5 |  |
+| Static phase error, nominal devices (ps) | loop | 2.35 | 0.37 | 4.25 |  |
+| Static phase error with 3σ mismatch (ps) | loop | 5.53 | 4.60 | 6.90 | ≤ 15 |
+| Model against transistors on the step (%) | loop | 3.42 | 8.68 | 5.81 | ≤ 20 |
+| Control ripple, half peak to peak (mV) | loop | 0.110 | 0.080 | 0.123 |  |
+| Reference spur (dBc) | loop | −52.7 | −54.5 | −51.1 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 7.61 | 5.46 | 9.34 | ≤ 20 at tt |
+| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | not measured | ≤ 4 at ss, ≤ 1.0 at ss (own row, open) |
+| Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | | |
+| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.22 | −230.84, 5.85 | | |
+| Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 2.49 (4.0 MHz) | 6.89 (3.5 MHz) | | |
+| Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −104.4, −103.2 | | |
 | Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
 | Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.017 | | | ≥ 0 |
 | Logic detailed-route violations | flow | 0 | | | 0 |
 | Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2387, 292.9, 0.221 | | | |
 
-The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 30 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries. signoff/pending is empty. doc/datasheet.md holds every row of the specification with its margin, the model's loop at each N, the noise budget, power by block and the plots, generated from the same run. The drift bench's four rows are in the table above and in doc/notes/vco-temperature-drift.md, not in the datasheet. The osc bench's own row supply_pushing came after that run. On `signoff sim` of the osc bench at tt, ss and ff on the tree that added it (schematic), the largest pushing at either supply end is 0.337, 0.639 and 0.117 GHz/V against at most 1.0, and the noise bench at ss estimates 6.77 ps rms from a 5 mV supply ripple at 3.5 MHz (VCO supply pushing, in the design notes). doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges.
+The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 30 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries.
+
+For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. signoff/pending holds the open items: jitter_target (1.0 ps at ss) after three recorded attempts, jitter_every_corner at ff, where the noise bench's check of its charge kicks fails as it did on the earlier cells, and the wire-load and crossing sweeps, not yet run on the new cells. The pump bench at ff and the drift bench at ss were run alone on the last commit, with the gmin stepping kept to the operating points that needed it. doc/datasheet.md is still the one generated from the run of commit ea113fd, on the earlier cells. Its generator now adds a table of the project's own rows, and it waits for a whole run that ends without an error. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges, on the earlier cells.
 
 ## Use
 
@@ -111,7 +117,7 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 |---|---|---|
 | ref | in | 400 MHz reference |
 | band3 .. band0 | in | oscillator band, 0 is the fastest |
-| trim4 .. trim0 | in | pump current Icp = Iu·(16 + trim) |
+| trim4 .. trim0 | in | pump current Icp = 4·Iu·(16 + trim) |
 | nsel1, nsel0 | in | feedback divide by 2·(5 + nsel) |
 | hold | in | holds the detector in reset |
 | preset | in | ties both filter capacitors to vpreset |

@@ -24,6 +24,12 @@
 - The model bench now runs a fine step run from each cold start's close, four a corner, until two 20-cycle windows agree. These runs took 6 to 10 s each at tt and ff and 13 to 21 s at ss in the run of 5a3e38d (from their folders' times). Alone at tt the bench took 239 s at 5a3e38d and 185 s at 51956d0, and the oscillator sweeps of the same bench varied by 20% between two runs alone.
 - CI aims at 30 minutes on 8 cores. It took 33.3 minutes at 5a3e38d and 42.2 at ea113fd. The ss loop job sets the spec step, and the faults step follows it.
 
+## Runs on the quieter loop
+
+- The run of commit 681d265 on a clean clone with an empty HOME took 1907 s in its spec step, against 1748 s at ea113fd, with the noise bench now at tt, ss and ff (about 10 minutes each alone) and the osc bench about 2 minutes longer at each corner for its supply pushing. It ended the spec step with errors (the drift bench at ss, and the attempt records of jitter_target given as text where signoff reads files), and its faults step failed when we removed its clone for the next run.
+- The run of commit df4ff61 was stopped after 27 minutes, once its pump bench at ff had failed.
+- No whole run of the last commit was made, so this note has no new total for `.ci/run`. We expect it near 42 minutes, set as before by the ss loop job and the faults after it.
+
 ## Earlier runs
 
 At 400817e, against 7e7bb4c:

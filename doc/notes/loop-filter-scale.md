@@ -37,4 +37,4 @@ The filter resistor R1 set 1.52 of the 2.13 ps of random jitter at ss (noise ben
 ## Failures met
 
 - Pump at six times. The model bench's phase margin at ff fell to 55.05°, above, so the pump stays at four times.
-- Operating points. With the pump at six times, the pump bench at ff stopped in its mismatch run at seed 31, and with the kept sizes the drift bench at ss stopped in its pump current run at 0.735 V and −40 °C (signoff run of commit 681d265). Each time ngspice found no Newton solution for the bias cell with its preset buffer driving 185 pF and gave up with a time step too small on the divider tap. Every deck of the bias cell feeding the pump, and the deck of the preset levels, now starts its operating points by gmin stepping (noopiter), which finds them. The mismatch seed 31 then read its low and high levels at 0.277 and 0.446 V, and the drift case a pump current of 72.2 µA at code 5.
+- Operating points. With the pump at six times, the pump bench at ff stopped in its mismatch run at seed 31, and with the kept sizes the drift bench at ss stopped in its pump current run at 0.735 V and −40 °C (signoff run of commit 681d265). Each time ngspice found no Newton solution for the bias cell with its preset buffer driving 185 pF and gave up with a time step too small on the divider tap. The pump current deck and the mismatch run's operating points now start by gmin stepping (noopiter), which finds them. The same option on every deck of the bias cell feeding the pump made the pump bench's DC sweep at ff fail instead (signoff run of commit df4ff61), so it stays on those two decks. The mismatch seed 31 then read its low and high levels at 0.277 and 0.446 V, and the drift case a pump current of 72.2 µA at code 5.

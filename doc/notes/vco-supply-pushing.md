@@ -69,3 +69,13 @@ Signed slopes of each half step, same runs. Down is from 10 mV below the end to 
 - The worst frequency lies at a third of the closed-loop bandwidth of about 11 MHz. There the loop still passes about half of the ring's phase, and the free phase Kpush A / f is three times what it is at the bandwidth. The budget on the run's N = 14 input gives 0.51 for |1/(1 + G)| there.
 - N = 16 locks in band 0 at 0.313 V and pushes 0.475 GHz/V, below the osc bench's 0.598 GHz/V in band 1 at 0.361 V. The two benches lock 6.4 GHz in different bands at ss.
 - A 5 mV peak ripple in the loop band therefore costs about three times the random jitter estimate of 2.13 ps of the same run. No row of the specification judges it.
+
+## On the quieter loop
+
+The signoff run of commit 681d265 (the converter's 1:1 mirror and the filter and pump at four times) gave, on the schematic:
+
+| Corner | supply_pushing_ghz_per_v | At 50 MHz | ripple_jitter_ps (estimate) |
+|---|---|---|---|
+| tt | 0.3441 | 0.2019 | 2.49 at N = 16, 4.0 MHz |
+| ss | 0.6489 | 0.6061 | 6.89 at N = 14, 3.5 MHz |
+| ff | 0.1197 | 0.0603 | not measured, the noise bench stops at ff (A quieter loop) |
