@@ -7,9 +7,12 @@ namespace eval bias {
 }
 
 # The bias cell at the middle level feeding the pump, as in the loop. The preset output
-# carries the filter's capacitance.
-proc bias::pump_fixture {} {
-    return {
+# carries the filter's capacitance. With operating_points set, each operating point starts
+# by gmin stepping: Newton found none for the preset buffer at ss, 0.735 V and -40 C, and at
+# ff, seed 31, of the mismatch run. A DC sweep of the pump with this option failed at ff
+# instead, so only decks of operating points take it.
+proc bias::pump_fixture {{operating_points 0}} {
+    set text {
 * BENCH
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -19,6 +22,10 @@ Xbias en sel1 sel0 iu vbn vbp vpreset vdd 0 eislock_bias
 Cpreset vpreset 0 185p
 Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
 }
+    if {$operating_points} {
+        append text ".option noopiter\n"
+    }
+    return $text
 }
 
 # The three preset levels of the bias cell at this corner, low first, from one operating

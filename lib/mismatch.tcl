@@ -158,11 +158,7 @@ proc mismatch::trim_sources {vdd} {
 proc mismatch::dc_deck {netlist middle} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [head "pump mismatch currents" $netlist]
-    lappend lines [bias::pump_fixture]
-    # Newton from the point before found no point for the preset buffer's low level at ff,
-    # seed 31, on a larger pump, so each operating point starts by gmin stepping. A DC sweep
-    # of the pump with this option failed at ff instead, so it stays in the operating points.
-    lappend lines ".option noopiter"
+    lappend lines [bias::pump_fixture 1]
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
     lappend lines {*}[trim_sources $vdd] ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"

@@ -636,11 +636,7 @@ proc model::icp {dir codes {level ""}} {
     if {$level eq ""} {
         set level [lindex [bias::levels $dir] 1]
     }
-    # Newton found no operating point for the bias cell with its preset buffer at ss, 0.735 V
-    # and -40 C, so each starts by gmin stepping. A DC sweep of the pump with this option
-    # failed at ff instead, so it stays in these operating points.
-    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture] {
-.option noopiter
+    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture 1] {
 Rup upsrc up 100
 Rupb upbsrc upb 100
 Rdn dnsrc dn 100
