@@ -28,7 +28,7 @@
 
 - The run of commit 681d265 on a clean clone with an empty HOME took 1907 s in its spec step, against 1748 s at ea113fd, with the noise bench now at tt, ss and ff (about 10 minutes each alone) and the osc bench about 2 minutes longer at each corner for its supply pushing. It ended the spec step with errors (the drift bench at ss, and the attempt records of jitter_target given as text where signoff reads files), and its faults step failed when we removed its clone for the next run.
 - The run of commit df4ff61 was stopped after 27 minutes, once its pump bench at ff had failed.
-- No whole run of the last commit was made, so this note has no new total for `.ci/run`. We expect it near 42 minutes, set as before by the ss loop job and the faults after it.
+- The run of commit 9c98f1c took 2916 s in its spec step, with a sweep of `make crossings` (three jobs) and three single-thread ngspice runs beside it. The model bench at ss and the drift bench at ff passed their 15 minute time-outs there (the model bench at tt took 11.7 minutes and the drift bench at tt 14.8), and the noise bench at ss took 20.3 minutes against its 30. The time-outs of the osc, model, drift, noise and flow benches are now about twice their times in that run (30, 30, 30, 45 and 25 minutes).
 
 ## Earlier runs
 
