@@ -51,20 +51,30 @@ test lasting-crowded {kicks with one crossing between them fail} -body {
 } -returnCodes error -match glob -result {fewer than two crossings*}
 
 test responses-known {shifts per coulomb, the doubled kick and the settling} -body {
-    lassign [phasenoise::responses {0 {1.0 0.9} {1.5 1.45} {2.5 2.5}} {10e-12 60e-12 10e-12} {1e-15 1e-15 2e-15} 2] \
+    lassign [phasenoise::responses {0 {1.0 0.9} {1.5 1.45} {2.5 2.5}} {10e-12 60e-12 10e-12} {1e-15 1e-15 2e-15} {2}] \
         points peak doubled phases settling
     list [lmap p $points {format %.3g [lindex $p 1]}] [format %.3g $peak] [format %.3g [lindex $doubled 0]] [format %.3f $settling]
 } -result {{1e+15 5e+14} 1e+15 5e+14 0.100}
 
 test responses-settling-order {the worst settling is found in either kick} -body {
-    set first [lindex [phasenoise::responses {0 {1.0 0.7} {1.5 1.45}} {10e-12 60e-12} {1e-15 1e-15} 2] 4]
-    set second [lindex [phasenoise::responses {0 {1.0 0.95} {1.5 1.2}} {10e-12 60e-12} {1e-15 1e-15} 2] 4]
+    set first [lindex [phasenoise::responses {0 {1.0 0.7} {1.5 1.45}} {10e-12 60e-12} {1e-15 1e-15} {}] 4]
+    set second [lindex [phasenoise::responses {0 {1.0 0.95} {1.5 1.2}} {10e-12 60e-12} {1e-15 1e-15} {}] 4]
     list [format %.2f $first] [format %.2f $second]
 } -result {0.30 0.30}
 
 test responses-none {kicks that move no phase fail} -body {
-    phasenoise::responses {0 {0 0} {0 0}} {10e-12 60e-12} {1e-15 1e-15} 2
+    phasenoise::responses {0 {0 0} {0 0}} {10e-12 60e-12} {1e-15 1e-15} {}
 } -returnCodes error -result {the kicks moved no phase}
+
+test responses-repeat-between {a repeat right after its single kick is kept apart from the singles} -body {
+    lassign [phasenoise::responses {0 {1.0 1.0} {3.0 3.0} {3.5 3.5}} {10e-12 11e-12 60e-12} {1e-15 2e-15 1e-15} {1}] \
+        points peak doubled phases
+    list [lmap p $points {format %.3g [lindex $p 1]}] [format %.3g [lindex $doubled 0]] [format %.0f [expr {[lindex $phases 0] * 1e12}]]
+} -result {{1e+15 5e+14} 1e+15 11}
+
+test responses-repeat-outside {a repeat slot past the kicks fails} -body {
+    phasenoise::responses {0 {1.0 1.0} {1.5 1.5}} {10e-12 60e-12} {1e-15 1e-15} {2}
+} -returnCodes error -match glob -result {repeats 2 lie outside*}
 
 test periodic-wrap {interpolation wraps around the cycle} -body {
     set points {{10 1.0} {50 5.0} {90 -3.0}}

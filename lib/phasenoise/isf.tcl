@@ -182,10 +182,11 @@ proc phasenoise::kick_source {name node times charges} {
     return "$name 0 $node pwl([join $points])"
 }
 
-# Kick responses of one node in rad per coulomb, from its lasting shifts. Returns the points
-# {tau value} of the single kicks sorted by tau, the worst linearity error of the repeated
-# kicks at twice the charge and the worst settling, both as shares of the largest response.
-proc phasenoise::responses {means phases charges count} {
+# Kick responses of one node in rad per coulomb, from its lasting shifts in the order of the
+# kicks. repeats lists the slots of the kicks at twice the charge. Returns the points
+# {tau value} of the single kicks sorted by tau, the largest response, the values and phases
+# of the repeated kicks, and the worst settling as a share of the largest response.
+proc phasenoise::responses {means phases charges repeats} {
     set before [lindex $means 0]
     set values {}
     set settling {}
@@ -196,23 +197,37 @@ proc phasenoise::responses {means phases charges count} {
         set before $late
     }
     set points {}
-    foreach tau [lrange $phases 0 [expr {$count - 1}]] value [lrange $values 0 [expr {$count - 1}]] {
-        lappend points [list $tau $value]
+    set doubled {}
+    set doubled_phases {}
+    set slot 0
+    foreach tau $phases value $values {
+        if {$slot in $repeats} {
+            lappend doubled $value
+            lappend doubled_phases $tau
+        } else {
+            lappend points [list $tau $value]
+        }
+        incr slot
+    }
+    if {[llength $doubled] != [llength $repeats]} {
+        error "repeats $repeats lie outside the [llength $values] kicks"
     }
     set points [lsort -real -index 0 $points]
     set peak [measure::largest [lmap p $points {expr {abs([lindex $p 1])}}]]
     if {$peak <= 0} {
         error "the kicks moved no phase"
     }
-    return [list $points $peak [lrange $values $count end] [lrange $phases $count end] \
-        [expr {[measure::largest $settling] / $peak}]]
+    return [list $points $peak $doubled $doubled_phases [expr {[measure::largest $settling] / $peak}]]
 }
 
 # ISF at one band and control voltage, for each ring node and for each branch between two
 # ring nodes. Each node gets a kicked copy of its own beside one quiet copy in the same deck,
 # so that every copy takes the same time steps. The kicks step through the cycle, one every
 # few cycles, and two more at twice the charge repeat the phases a quarter and three quarters
-# of the way through, as a check of linearity.
+# of the way through, as a check of linearity. Each repeat follows its single kick at once,
+# because every kick moves its copy on. Placed at the end of the schedule, the repeats landed
+# up to 2.4 ps past their single kicks (ff, N = 16), where the line between two single kicks
+# on ring1's steepest edge read 5% under the repeat. At one phase the two agreed within 0.6%.
 proc phasenoise::isf {dir name band vctrl {kicks 24}} {
     variable nodes
     variable steps
@@ -233,16 +248,17 @@ proc phasenoise::isf {dir name band vctrl {kicks 24}} {
     set charge [expr {$share * [dict get $capacitance $first] * [dict get $pilot swing $first]}]
 
     # Schedule
-    set repeats [list [expr {$kicks / 4}] [expr {3 * $kicks / 4}]]
     set targets {}
     set charges {}
+    set repeats {}
     for {set k 0} {$k < $kicks} {incr k} {
         lappend targets [expr {($k + 0.5) * $period / $kicks}]
         lappend charges $charge
-    }
-    foreach k $repeats {
-        lappend targets [lindex $targets $k]
-        lappend charges [expr {2.0 * $charge}]
+        if {$k == $kicks / 4 || $k == 3 * $kicks / 4} {
+            lappend repeats [llength $targets]
+            lappend targets [lindex $targets end]
+            lappend charges [expr {2.0 * $charge}]
+        }
     }
     set times {}
     set slot 0
@@ -281,7 +297,7 @@ proc phasenoise::isf {dir name band vctrl {kicks 24}} {
         set kicked [measure::crossings $t $column $level rise $start]
         set phases [phases $times $kicked $period]
         set means [lasting $quiet [shifts $quiet $kicked $period] $times $period $delay $width $stop]
-        lassign [responses $means $phases $charges $kicks] points peak doubled doubled_phases node_settling
+        lassign [responses $means $phases $charges $repeats] points peak doubled doubled_phases node_settling
         foreach value $doubled tau $doubled_phases {
             set single [periodic $points $period $tau]
             set linearity [expr {max($linearity, abs($value - $single) / $peak)}]

@@ -40,7 +40,7 @@ The ring at twice the size failed the noise bench's check of its charge kicks (R
 
 ## The check at ff
 
-The noise bench now runs at tt, ss and ff (row jitter_every_corner). At ff, N = 16, the same check reads 5.3% on the kept design (signoff run of commit 681d265). The ISF procedure by hand on the cells of 6eb5eb5 at ff, band 9, N = 16, 24 kicks reads 6.2%, and on attempt 1 5.4%. So the check fails at ff on the design before these changes too, where the bench had never run. The row stays open at ff with the bench's message, and ff has no ripple figure until the measurement holds there.
+The noise bench now runs at tt, ss and ff (row jitter_every_corner). At ff, N = 16, its check of kick linearity first read 5.3% on the kept design (signoff run of commit 681d265), over its 5%. The doubled kicks then came at the end of the schedule and landed up to 2.4 ps past the single kicks they repeat, on ring1's steepest edge. Each doubled kick now follows its single kick at once, and the check reads 1.24% at ff, 1.32% at tt and 2.11% at ss on the same decks (Linearity check at N = 16, in Ring oscillator phase-noise sources). The noise bench at ff then gave 0.94 ps (estimate, worst N = 10), ripple_jitter_ps 0.62, held PLL power 10.31 mW and fom_db −231.66, and at tt and ss the same jitter as before within 0.02% (noise bench runs of the worktree on 9c98f1c with that change, schematic).
 
 ## What we did not take
 

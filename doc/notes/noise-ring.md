@@ -6,7 +6,7 @@ ngspice devices are silent in transient and ngspice has no periodic noise analys
 
 - We open the cell as it stands in the sign-off netlist, with ring1, ring2, ring3 and ring_feed brought out as ports. Each copy of the ring carries the divide-by-two, the buffer and the spine repeater, as in the oscillator bench. The band pins come through 1 kΩ. vctrl is held at the pin, as in the oscillator bench, because the loop's lock voltage comes from there.
 - A pilot run of the quiet ring gives the period, the node swings and the phase reference. Phases are measured from ring1's rising crossing of the middle of its own swing.
-- One deck holds a quiet copy and one kicked copy for each node, so that every copy takes the same time steps (trap, a fixed step of T/200). Each node gets 24 kicks through the cycle, one every three cycles. Each kick is a 2 ps triangle of 1% of ring1's capacitance times its swing (2.8 fC at 6.4 GHz). Two more kicks at twice the charge repeat the phases a quarter and three quarters of the way through, as a check of linearity.
+- One deck holds a quiet copy and one kicked copy for each node, so that every copy takes the same time steps (trap, a fixed step of T/200). Each node gets 24 kicks through the cycle, one every five cycles. Each kick is a 2 ps triangle of 1% of ring1's capacitance times its swing (2.8 fC at 6.4 GHz). Two more kicks at twice the charge repeat the phases a quarter and three quarters of the way through, each straight after its single kick, as a check of linearity.
 - The lasting shift of a kick is read at ring1's last crossing before the next kick, at least two cycles after the kick, against the quiet copy. The result is in rad per coulomb, positive where the kicked copy runs ahead.
 - A ring pmos puts its channel noise into ring_feed and into its output at once, with opposite signs. We therefore give each pmos a branch of its own, ring_feed>ringN, whose ISF is that of ringN less that of ring_feed at the same phase. The ISF of ring_feed itself is kept for the record. Its only other source is the feed mirror, which the feed figure covers.
 
@@ -46,6 +46,32 @@ The free-running phase noise that we expect from these, by L(f) = Σ⟨h²W⟩/(
 | Feed through Kvco | −85.4 | 8.1e-17 V²/Hz at vctrl, flicker corner 73 kHz, Kvco 8.45 GHz/V |
 
 The feed is the larger source. At 1 MHz the mirror's reference pair (Npref1, Npref2) gives 65% of its noise, because the 1:8 mirror multiplies it, and Rdegen and Rfixed give 23%.
+
+## Linearity check at N = 16
+
+The noise bench stopped at ff with the doubled kicks 5.3% of the peak response away from the single kicks, over the 5% limit. We reran the bench's N = 16 kick deck by itself, with the corner headers and cells of the bench's run on e2e20ba (schematic, model cards at each corner), and read it with the procedures in lib/phasenoise/.
+
+- The doubled kicks then came at the end of the schedule. Every kick moves its copy on, so they landed 0.015 to 0.017 of a cycle (2.4 to 2.6 ps) past their single kicks.
+- The worst error was always ring1's repeat at three quarters, on its steepest edge, where Γ rises by about 15 a cycle. There the line between two single kicks 0.044 of a cycle apart reads under the curve.
+- Moved back onto its single kick's phase, the same doubled kick agreed with it within 0.6% of the peak. Tighter tolerances, finer steps and a later read-out left the error above 5%, so it came from the comparison and not from the kick, the time step or the settling.
+- The doubled kicks now follow their single kicks at once and land within one kick's own shift, about 0.002 of a cycle, of them.
+
+| Corner | Kick deck | Linearity (% of peak) | Settling (% of peak) | ring1 Γrms |
+|---|---|---|---|---|
+| ff | as the bench ran it | 5.30 | 0.35 | 1.0605 |
+| ff | reltol 1e-4 | 5.25 | 0.35 | 1.0605 |
+| ff | 400 steps a cycle | 6.42 | 0.35 | 1.0595 |
+| ff | kicks 8 cycles apart | 6.01 | 0.01 | 1.0602 |
+| ff | half the charge | 3.11 | 0.36 | 1.0609 |
+| ff | a quarter of the charge | 1.96 | 0.39 | 1.0609 |
+| ff | ring1's last repeat on its single kick's phase | 1.50 | 0.35 | 1.0605 |
+| ff | repeats straight after their single kicks | 1.24 | 0.35 | 1.0595 |
+| tt | as the bench ran it | 4.15 | 0.43 | 1.0683 |
+| tt | repeats straight after their single kicks | 1.32 | 0.35 | 1.0680 |
+| ss | as the bench ran it | 4.01 | 0.66 | 1.0430 |
+| ss | repeats straight after their single kicks | 2.11 | 0.71 | 1.0429 |
+
+The tt and ss rows as the bench ran them are read from that run's own waveforms. With ring1's last repeat on its phase the worst error moved to its first repeat, at 1.5%. Γrms of every node stayed within 0.2% across these decks.
 
 ## Cost
 

@@ -21,3 +21,4 @@ The noise bench takes the ring's impulse sensitivity from charge kicks and check
 ## Fix
 
 - Ring back to one size (commit e8eb8cc). The row jitter_target stays open.
+- The check itself later proved to read high wherever its doubled kicks came late in the schedule (Linearity check at N = 16, in Ring oscillator phase-noise sources). The ring at twice the size has not been run with the corrected check.
