@@ -12,7 +12,7 @@ AT ?=
 # A band chosen for a closing run in place of the nearest, for example BAND=4
 BAND ?=
 
-.PHONY: loop model drift budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
+.PHONY: loop model drift divider budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
@@ -25,6 +25,10 @@ model: corner
 # Band and trim chosen at -40, 25 and 125 C, lock points at each temperature, both supply ends
 drift: corner
 	signoff sim $(CONFIG) drift --corner $(CORNER)
+
+# The fractional divider at every modulus near 4.0 GHz and at the ring's ceiling
+divider: corner
+	signoff sim $(CONFIG) div --corner $(CORNER)
 
 corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

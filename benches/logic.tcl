@@ -7,6 +7,7 @@ namespace eval logicbench {
         rtl/eislock_trim.sv
         rtl/eislock_lockdet.sv
         rtl/eislock_seq.sv
+        rtl/eislock_mod.sv
         rtl/eislock_ctrl.sv
         tests/logic/eislock_plant.sv
         tests/logic/eislock_tb.sv
@@ -15,11 +16,17 @@ namespace eval logicbench {
 
 # OUTPUT OF THE TESTBENCH
 # Every line of the run is either the testbench's own (prefix "logic: ") or the simulator's
-# note that $finish was called. The summary must agree with the case lines before it.
+# note that $finish was called. The summary must agree with the case lines before it. A
+# fractional case names itself in a FRACTIONAL line before its case line, and a MEAN line
+# inside it gives the sum of y over its cycles, in half oscillator cycles.
 proc logicbench::parse {text} {
     set cases 0
     set failures 0
     set fail_lines 0
+    set fractional 0
+    set fractional_name {}
+    set mean {}
+    set means {}
     set pending {}
     set misses {}
     set notes {}
@@ -54,6 +61,17 @@ proc logicbench::parse {text} {
             if {[llength $pending] != $count} {
                 error "line $number: FAIL lines of another case precede case $name"
             }
+            if {$fractional_name ne "" && $fractional_name ne $name} {
+                error "line $number: case $name follows the FRACTIONAL line of $fractional_name"
+            }
+            if {$fractional_name ne ""} {
+                incr fractional
+            }
+            if {$mean ne ""} {
+                lappend means $name $mean
+            }
+            set fractional_name {}
+            set mean {}
             set pending {}
             incr cases
             incr failures $count
@@ -63,6 +81,16 @@ proc logicbench::parse {text} {
         } elseif {[regexp {^FAIL (\S+): (.+)$} $body -> name message]} {
             lappend pending $name
             incr fail_lines
+        } elseif {[regexp {^FRACTIONAL (\S+)$} $body -> name]} {
+            if {$summary ne "" || $fractional_name ne ""} {
+                error "line $number: FRACTIONAL $name outside the cases"
+            }
+            set fractional_name $name
+        } elseif {[regexp {^MEAN (\S+) whole = (\d+) fraction = (\d+) cycles = (\d+) half_cycles = (\d+)$} $body -> name whole fraction cycles half]} {
+            if {$name ne $fractional_name || $mean ne ""} {
+                error "line $number: mean of $name outside its fractional case"
+            }
+            set mean [mean_error $whole $fraction $cycles $half]
         } elseif {[regexp {^NOTE (.+)$} $body -> message]} {
             lappend notes $message
         } elseif {[regexp {^ERROR (.+)$} $body -> message]} {
@@ -90,11 +118,36 @@ proc logicbench::parse {text} {
     if {[llength $pending] > 0} {
         error "FAIL lines after the last case: [join $pending {, }]"
     }
+    if {$fractional_name ne ""} {
+        error "FRACTIONAL $fractional_name has no case line"
+    }
     lassign $summary total failed unknowns
     if {$total != $cases || $failed != $failures} {
         error "the summary reads $total cases and $failed failures, the case lines $cases and $failures"
     }
-    return [dict create cases $cases failures $failures reset_unknowns $unknowns misses $misses notes $notes]
+    return [dict create cases $cases failures $failures reset_unknowns $unknowns misses $misses notes $notes \
+        fractional_cases $fractional means $means]
+}
+
+# MEAN MODULUS
+# mean - (I + F) in LSBs of F, with the mean y / 2 over the cycles and F in 1/65536.
+proc logicbench::mean_error {whole fraction cycles half} {
+    if {$cycles == 0 || $fraction > 65535} {
+        error "a mean of $cycles cycles at fraction $fraction"
+    }
+    return [expr {double($half * 32768 - $cycles * ($whole * 65536 + $fraction)) / $cycles}]
+}
+
+# The largest |error| over name, error pairs.
+proc logicbench::worst_mean {means} {
+    if {[llength $means] == 0} {
+        error "the run printed no mean-modulus case"
+    }
+    set worst -1.0
+    foreach {name value} $means {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
 }
 
 # RUN
@@ -128,9 +181,14 @@ proc logicbench::main {} {
     foreach miss [dict get $result misses] {
         puts "listed miss: $miss"
     }
-    foreach name {failures cases reset_unknowns} {
+    foreach {name value} [dict get $result means] {
+        puts [format "note: mean modulus of %s off by %.4f LSB of F" $name $value]
+    }
+    set worst [worst_mean [dict get $result means]]
+    foreach name {failures cases reset_unknowns fractional_cases} {
         puts "$name = [dict get $result $name]"
     }
+    puts [format "mean_modulus_error_lsb = %.4f" $worst]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -13,6 +13,7 @@ export VERILOG_FILES = $(RTL_DIR)/eislock_pkg.sv \
                        $(RTL_DIR)/eislock_trim.sv \
                        $(RTL_DIR)/eislock_lockdet.sv \
                        $(RTL_DIR)/eislock_seq.sv \
+                       $(RTL_DIR)/eislock_mod.sv \
                        $(RTL_DIR)/eislock_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
@@ -38,6 +39,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export EISLOCK_CTRL_SDC = $(FLOW_DIR)/constraint.sdc
 # Hold is repaired 20 ps past zero, in ps as the libraries
 export HOLD_SLACK_MARGIN = 20
+# Setup is repaired 50 ps past zero, so paths that only just meet are still worked on
+export SETUP_SLACK_MARGIN = 50
 
 # MACHINE
 export NUM_CORES = 4

@@ -17,6 +17,10 @@ module eislock_ctrl (
   output logic [3:0] band,
   output logic [4:0] trim,
   output logic [1:0] nsel,
+  output logic       fractional,
+  output logic [2:0] mp,
+  output logic       ms,
+  output logic       mh,
   output logic       locked,
   output logic       cal_fail
 );
@@ -28,6 +32,9 @@ module eislock_ctrl (
   localparam logic [2:0] AddressTrim = 3'd2;
   localparam logic [2:0] AddressControl = 3'd3;
   localparam logic [2:0] AddressStatus = 3'd4;
+  localparam logic [2:0] AddressFractionLow = 3'd5;
+  localparam logic [2:0] AddressFractionHigh = 3'd6;
+  localparam logic [2:0] AddressMode = 3'd7;
 
   // RESET
   // Asserted at once, released on the second reference edge.
@@ -52,6 +59,10 @@ module eislock_ctrl (
   logic [3:0] band_register;
   logic       trim_override;
   logic [4:0] trim_register;
+  logic [7:0] fraction_low;
+  logic [7:0] fraction_high;
+  logic [1:0] spread;
+  logic [3:0] whole;
   logic       restart;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -62,6 +73,11 @@ module eislock_ctrl (
       trim_override <= 1'b0;
       trim_register <= '0;
       bypass        <= 1'b0;
+      fraction_low  <= '0;
+      fraction_high <= '0;
+      fractional    <= 1'b0;
+      spread        <= '0;
+      whole         <= '0;
       restart       <= 1'b0;
     end else begin
       restart <= 1'b0;
@@ -74,6 +90,18 @@ module eislock_ctrl (
           AddressBand: {band_override, band_register} <= reg_wdata[4:0];
           AddressTrim: {trim_override, trim_register} <= reg_wdata[5:0];
           AddressControl: bypass <= reg_wdata[0];
+          AddressFractionLow: begin
+            fraction_low <= reg_wdata;
+            restart      <= 1'b1;
+          end
+          AddressFractionHigh: begin
+            fraction_high <= reg_wdata;
+            restart       <= 1'b1;
+          end
+          AddressMode: begin
+            {whole, spread, fractional} <= {reg_wdata[7:4], reg_wdata[2:0]};
+            restart                     <= 1'b1;
+          end
           default: ;
         endcase
       end
@@ -89,6 +117,9 @@ module eislock_ctrl (
       AddressTrim: reg_rdata = {2'd0, trim_override, trim_register};
       AddressControl: reg_rdata = {7'd0, bypass};
       AddressStatus: reg_rdata = {5'd0, ready, cal_fail, locked};
+      AddressFractionLow: reg_rdata = fraction_low;
+      AddressFractionHigh: reg_rdata = fraction_high;
+      AddressMode: reg_rdata = {whole, 1'b0, spread, fractional};
       default: reg_rdata = '0;
     endcase
   end
@@ -113,6 +144,7 @@ module eislock_ctrl (
   logic             trim_done;
   logic             lock_seen;
   logic             lock_lost;
+  logic             setting_ready;
 
   eislock_count #(
     .Width(Width)
@@ -174,6 +206,7 @@ module eislock_ctrl (
     .clk           (clk),
     .rst_n         (reset_n),
     .restart       (restart),
+    .setting_ready (setting_ready),
     .band_override (band_override),
     .band_done     (band_done),
     .trim_counted  (trim_counted),
@@ -193,6 +226,27 @@ module eislock_ctrl (
     .vpreset_sel   (vpreset_sel),
     .locked        (locked),
     .cal_fail      (cal_fail)
+  );
+
+  // MODULATOR
+  // In fractional mode the modulator runs through calibration too, with the spread off, so
+  // the band and trim counts see fb at its mean rate fvco / (I + F). A write opens the loop
+  // at once, and the search starts once setting_ready shows the new code on the divider's
+  // pins. The spread generator is not built yet, so its offset is zero.
+  eislock_mod modulator (
+    .clk       (clk),
+    .rst_n     (reset_n),
+    .fb        (fb),
+    .update    (restart),
+    .fractional(fractional),
+    .whole     (whole),
+    .fraction  ({fraction_high, fraction_low}),
+    .nsel      (nsel),
+    .offset    ('0),
+    .ready     (setting_ready),
+    .mp        (mp),
+    .ms        (ms),
+    .mh        (mh)
   );
 
   // OUTPUT CODES

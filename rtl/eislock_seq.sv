@@ -7,6 +7,7 @@ module eislock_seq
   input  logic       clk,
   input  logic       rst_n,
   input  logic       restart,
+  input  logic       setting_ready,
   input  logic       band_override,
   input  logic       band_done,
   input  logic       trim_counted,
@@ -30,9 +31,11 @@ module eislock_seq
 
   localparam logic [1:0] LevelMiddle = 2'd1;
   localparam int unsigned LockTimeout = 1024;
+  localparam int unsigned LoadTimeout = 256;
 
   typedef enum logic [2:0] {
     Bias,
+    Load,
     Search,
     Trim,
     Centre,
@@ -59,13 +62,29 @@ module eislock_seq
       band_start <= 1'b0;
       trim_start <= 1'b0;
       if (restart && state != Bias) begin
-        state      <= Search;
+        state      <= Load;
         clear      <= 1'b1;
         cycles     <= '0;
       end else begin
         case (state)
           Bias: begin
             if (cycles == 10'(BiasCycles - 1)) begin
+              if (setting_ready) begin
+                state <= Search;
+              end else begin
+                state <= Load;
+              end
+              cycles <= '0;
+            end else begin
+              cycles <= cycles + 1'b1;
+            end
+          end
+
+          // A written setting reaches the divider through the modulator in the fb domain,
+          // so the counts wait for it. Without fb the setting never arrives, and after the
+          // time-out the counts find no feedback and the calibration fails.
+          Load: begin
+            if (setting_ready || cycles == 10'(LoadTimeout - 1)) begin
               state  <= Search;
               cycles <= '0;
             end else begin
@@ -165,12 +184,11 @@ module eislock_seq
   // before the next rising edge. The detector's first comparison then lies within about
   // half a period either way. Dropped just after a rising edge, a feedback edge could lead
   // by nearly a period, and a start 7% fast slipped a cycle.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hold_late <= 1'b1;
-    end else begin
-      hold_late <= preset;
-    end
+  // hold_late has no reset. preset is high from reset through the bias cycles, so hold is
+  // high whatever hold_late holds, and the flop maps to a falling-edge cell with no clock
+  // inverter in the half-period path to the hold port.
+  always_ff @(negedge clk) begin
+    hold_late <= preset;
   end
 
   assign hold = preset || hold_late;

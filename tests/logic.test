@@ -41,6 +41,50 @@ test run-empty {an empty run fails} -body {
     logicbench::parse ""
 } -returnCodes error -result {the run printed no summary}
 
+# FRACTIONAL CASES
+test fractional-known {fractional cases counted and each mean against I + F} -body {
+    set result [logicbench::parse [case_text run_fractional.log]]
+    list [dict get $result cases] [dict get $result failures] [dict get $result fractional_cases] [dict get $result means]
+} -result {4 1 3 {mean_i12_f1_4 0.0625 mean_16p0 -2.0}}
+
+test fractional-integer-run {a run without fractional lines counts none} -body {
+    set result [logicbench::parse [case_text run_known.log]]
+    list [dict get $result fractional_cases] [dict get $result means]
+} -result {0 {}}
+
+test fractional-mean-error {the mean's error in LSBs of F, above and below} -body {
+    list [logicbench::mean_error 12 16384 1048576 25690114] [logicbench::mean_error 16 0 1048576 33554368] \
+        [logicbench::mean_error 10 32768 4 84]
+} -result {0.0625 -2.0 0.0}
+
+test fractional-worst {the worst mean is the largest magnitude in either order} -body {
+    list [logicbench::worst_mean {a 0.5 b -2.0}] [logicbench::worst_mean {a -2.0 b 0.5}]
+} -result {2.0 2.0}
+
+test fractional-no-mean {no mean-modulus case fails} -body {
+    logicbench::worst_mean {}
+} -returnCodes error -result {the run printed no mean-modulus case}
+
+test fractional-garbled {a garbled mean line fails} -body {
+    logicbench::parse [case_text run_fractional_garbled.log]
+} -returnCodes error -match glob -result {line 3 is garbled*}
+
+test fractional-orphan {a mean line outside a fractional case fails} -body {
+    logicbench::parse [case_text run_fractional_orphan.log]
+} -returnCodes error -result {line 2: mean of mean_i12_f1_4 outside its fractional case}
+
+test fractional-unclosed {a FRACTIONAL line followed by another case fails} -body {
+    logicbench::parse [case_text run_fractional_unclosed.log]
+} -returnCodes error -result {line 11: case fractional_tt_12p4 follows the FRACTIONAL line of fractional_tt_12p3}
+
+test fractional-cut {a FRACTIONAL line with no case line fails} -body {
+    logicbench::parse "logic: FRACTIONAL mean_10p0\nlogic: SUMMARY cases = 0 failures = 0 reset_unknowns = 0\nlogic: COMPLETE\n"
+} -returnCodes error -result {FRACTIONAL mean_10p0 has no case line}
+
+test fractional-zero-cycles {a mean over no cycles fails} -body {
+    logicbench::mean_error 12 0 0 0
+} -returnCodes error -result {a mean of 0 cycles at fraction 0}
+
 # PLANT TABLES
 test table-model {the model bench's levels and band frequencies in order} -body {
     lassign [plant::from_model [plant::figures [case_text model_known.log]]] levels bands

@@ -1,4 +1,4 @@
-// Behavioural oscillator, divider, preset and loop around the control logic.
+// Behavioural oscillator, dividers, preset and loop around the control logic.
 `timescale 1ns / 1fs
 
 module eislock_plant (
@@ -10,6 +10,10 @@ module eislock_plant (
   input  logic [3:0] band,
   input  logic [4:0] trim,
   input  logic [1:0] nsel,
+  input  logic       fractional,
+  input  logic [2:0] mp,
+  input  logic       ms,
+  input  logic       mh,
   output logic       fb
 );
 
@@ -32,10 +36,26 @@ module eislock_plant (
   real    vhold;
   real    phase;       // feedback cycles
   real    fb_frequency;
+  real    oscillator_phase;      // oscillator cycles at the last reference edge
+  real    oscillator_frequency;  // GHz until the next reference edge
   real    last_edge;
   real    slip;
   integer closed_edges;
   logic   was_closed;
+
+  // FRACTIONAL DIVIDER
+  // In fractional mode the divider counts N = 2 P + S whole cycles from its own terminal
+  // state and delays the edge by h half cycles, so a period is N + (h - h before) / 2. A
+  // code on the pins at a rising fb edge sets the period that this edge starts: the code
+  // the logic drives after edge k sets the period from edge k + 1 to k + 2, a latency of
+  // one code. The falling edge comes halfway through the period.
+  logic   fractional_running;
+  integer fractional_rises;
+  real    rise_phase;  // oscillator phase of the last rising fb edge
+  real    modulus;     // oscillator cycles from that edge to the next
+  logic   fall_due;
+  logic   last_h;
+  event   frequency_set;
 
   // LOOP
   // A sampled second-order loop in reference cycles, with the error clipped to one cycle
@@ -63,6 +83,14 @@ module eislock_plant (
     vhold        = 0.0;
     phase        = 0.0;
     fb_frequency = 0.0;
+    oscillator_phase = 0.0;
+    oscillator_frequency = 0.0;
+    fractional_running = 1'b0;
+    fractional_rises = 0;
+    rise_phase = 0.0;
+    modulus = 0.0;
+    fall_due = 1'b0;
+    last_h = 1'b0;
     last_edge    = 0.0;
     slip         = 0.0;
     closed_edges = 0;
@@ -135,11 +163,6 @@ module eislock_plant (
     return scale * (f > floor_value ? f : floor_value);
   endfunction
 
-  // Feedback count over a window at a level, as an ideal counter would read it.
-  function automatic real count_at(input integer k, input integer select, input real v, input integer window);
-    return oscillator(k, v) / divide_ratio(select[1:0]) * period * window;
-  endfunction
-
   // REFERENCE EDGE
   always @(posedge clk) begin
     real now;
@@ -150,10 +173,27 @@ module eislock_plant (
     integer edge_index;
 
     now = $realtime;
-    if (!fb_stopped) begin
+    oscillator_phase = oscillator_phase + oscillator_frequency * (now - last_edge);
+    if (!fb_stopped && fractional_running) begin
+      phase = fractional_rises + (oscillator_phase - rise_phase) / modulus;
+    end else if (!fb_stopped) begin
       phase = phase + fb_frequency * (now - last_edge);
     end
     last_edge = now;
+
+    // MODE CHANGE
+    // The fractional divider takes over from the last integer rising edge with the integer
+    // modulus, and hands back the phase it has reached.
+    if (fractional === 1'b1 && !fractional_running && (^nsel) !== 1'bx) begin
+      fractional_rises = $rtoi($floor(phase));
+      modulus = divide_ratio(nsel);
+      rise_phase = oscillator_phase - (phase - fractional_rises) * modulus;
+      fall_due = phase - fractional_rises < 0.5;
+      last_h = 1'b0;
+      fractional_running = 1'b1;
+    end else if (fractional !== 1'b1 && fractional_running) begin
+      fractional_running = 1'b0;
+    end
 
     // Outputs of the logic are unknown before its first reset. The test is a reduction XOR
     // because this Icarus reads $isunknown as true inside an if.
@@ -191,15 +231,21 @@ module eislock_plant (
     closed_edges = closed_edges + 1;
 
     // FEEDBACK EDGES
-    // Edges up to the next reference edge are scheduled at the frequency just set.
+    // Integer edges up to the next reference edge are scheduled at the frequency just set.
+    // Fractional edges are timed one at a time by the divider below.
     if ((^{band, nsel}) !== 1'bx) begin
-      fb_frequency = table_bands == 16 ? oscillator(band, vctrl) / divide_ratio(nsel) : 0.0;
+      oscillator_frequency = table_bands == 16 ? oscillator(band, vctrl) : 0.0;
+      fb_frequency = oscillator_frequency / divide_ratio(nsel);
+    end
+    if (fractional_running) begin
+      -> frequency_set;
+      fb_frequency = 0.0;
     end
     // Held feedback while closed
     if (held_error != 0.0 && preset === 1'b0) begin
       fb_frequency = (1.0 + held_error) / period;
     end
-    if (!fb_stopped && fb_frequency > 0.0) begin
+    if (!fractional_running && !fb_stopped && fb_frequency > 0.0) begin
       edge_index = $rtoi($floor(2.0 * phase)) + 1;
       boundary = 0.5 * edge_index;
       while (boundary <= phase + fb_frequency * period) begin
@@ -207,6 +253,46 @@ module eislock_plant (
         fb <= #(delay) (edge_index % 2 == 0);
         edge_index = edge_index + 1;
         boundary = 0.5 * edge_index;
+      end
+    end
+  end
+
+  // FRACTIONAL EDGES
+  // The next edge is timed at the oscillator frequency set on the last reference edge. An
+  // edge that would fall after the next reference edge waits for that edge's frequency.
+  always begin : fractional_edges
+    real target;
+    real delay;
+    real now;
+    integer whole_cycles;
+    @(frequency_set);
+    while (fractional_running && !fb_stopped && oscillator_frequency > 0.0) begin
+      now = $realtime;
+      target = fall_due ? rise_phase + 0.5 * modulus : rise_phase + modulus;
+      delay = (target - oscillator_phase) / oscillator_frequency - (now - last_edge);
+      delay = delay < 0.0 ? 0.0 : delay;
+      if (now + delay >= last_edge + period - 1.0e-5) begin
+        @(frequency_set);
+      end else begin
+        #(delay);
+        if (fall_due) begin
+          fb = 1'b0;
+          fall_due = 1'b0;
+        end else begin
+          // A code outside the divider's counts stops the divider
+          whole_cycles = 2 * (mp + 4) + ms;
+          if ((^{mp, ms, mh}) === 1'bx || whole_cycles < 8 || whole_cycles > 19) begin
+            $display("logic: ERROR fractional divider code %b %b %b", mp, ms, mh);
+            fb_stopped = 1'b1;
+          end else begin
+            fb = 1'b1;
+            fractional_rises = fractional_rises + 1;
+            rise_phase = target;
+            modulus = whole_cycles + 0.5 * (real'(mh) - real'(last_h));
+            last_h = mh;
+            fall_due = 1'b1;
+          end
+        end
       end
     end
   end

@@ -18,6 +18,10 @@ module eislock_tb;
   logic [3:0] band;
   logic [4:0] trim;
   logic [1:0] nsel;
+  logic       fractional;
+  logic [2:0] mp;
+  logic       ms;
+  logic       mh;
   logic       locked;
   logic       cal_fail;
   logic       fb;
@@ -38,6 +42,10 @@ module eislock_tb;
     .band       (band),
     .trim       (trim),
     .nsel       (nsel),
+    .fractional (fractional),
+    .mp         (mp),
+    .ms         (ms),
+    .mh         (mh),
     .locked     (locked),
     .cal_fail   (cal_fail)
   );
@@ -51,7 +59,60 @@ module eislock_tb;
     .band       (band),
     .trim       (trim),
     .nsel       (nsel),
+    .fractional (fractional),
+    .mp         (mp),
+    .ms         (ms),
+    .mh         (mh),
     .fb         (fb)
+  );
+
+  // MEAN MODULUS DUT
+  // A second copy of the logic on a plain fb, whose codes are summed over 2^20 feedback
+  // cycles. Icarus spends its time on events, not on simulated time, so fb runs at 10 GHz
+  // and the reference sees few edges meanwhile.
+  localparam integer MeanCycles = 1 << 20;
+
+  logic       mean_rst_n;
+  logic       mean_fb;
+  logic       mean_running;
+  logic       mean_we;
+  logic [2:0] mean_addr;
+  logic [7:0] mean_wdata;
+  logic [7:0] mean_rdata;
+  logic       mean_fractional;
+  logic [2:0] mean_mp;
+  logic       mean_ms;
+  logic       mean_mh;
+  logic       mean_summing;
+  logic       mean_last_h;
+  longint     mean_half_cycles;
+  integer     mean_cycles;
+  integer     mean_low;
+  integer     mean_high;
+  integer     mean_outside;
+
+  eislock_ctrl mean_dut (
+    .clk        (clk),
+    .rst_n      (mean_rst_n),
+    .fb         (mean_fb),
+    .reg_we     (mean_we),
+    .reg_addr   (mean_addr),
+    .reg_wdata  (mean_wdata),
+    .reg_rdata  (mean_rdata),
+    .en         (),
+    .hold       (),
+    .preset     (),
+    .bypass     (),
+    .vpreset_sel(),
+    .band       (),
+    .trim       (),
+    .nsel       (),
+    .fractional (mean_fractional),
+    .mp         (mean_mp),
+    .ms         (mean_ms),
+    .mh         (mean_mh),
+    .locked     (),
+    .cal_fail   ()
   );
 
   localparam logic [2:0] AddressDivide = 3'd0;
@@ -59,6 +120,9 @@ module eislock_tb;
   localparam logic [2:0] AddressTrim = 3'd2;
   localparam logic [2:0] AddressControl = 3'd3;
   localparam logic [2:0] AddressStatus = 3'd4;
+  localparam logic [2:0] AddressFractionLow = 3'd5;
+  localparam logic [2:0] AddressFractionHigh = 3'd6;
+  localparam logic [2:0] AddressMode = 3'd7;
 
   // Lock within 5 us of reset, counted in cycles of the 400 MHz reference.
   localparam integer LockLimit = 2000;
@@ -102,13 +166,41 @@ module eislock_tb;
     reg_we = 1'b0;
     reg_addr = AddressStatus;
     reg_wdata = 8'd0;
+    mean_rst_n = 1'b0;
+    mean_fb = 1'b0;
+    mean_running = 1'b0;
+    mean_we = 1'b0;
+    mean_addr = AddressStatus;
+    mean_wdata = 8'd0;
+    mean_summing = 1'b0;
+    mean_last_h = 1'b0;
+  end
+
+  always begin
+    wait (mean_running);
+    #(0.05) mean_fb = ~mean_fb;
+  end
+
+  // One y a feedback cycle from the code on the pins: y = 2 N + h - h before, N = 2 P + S.
+  always @(posedge mean_fb) begin
+    integer y;
+    if (mean_summing && mean_cycles < MeanCycles) begin
+      y = 2 * (2 * (mean_mp + 4) + mean_ms) + mean_mh - mean_last_h;
+      if ((^{mean_mp, mean_ms, mean_mh}) === 1'bx || y < mean_low || y > mean_high) begin
+        mean_outside = mean_outside + 1;
+      end
+      mean_half_cycles = mean_half_cycles + y;
+      mean_cycles = mean_cycles + 1;
+    end
+    mean_last_h = mean_mh;
   end
 
   // EVERY EDGE
   always @(posedge clk) begin
     cycle = cycle + 1;
     if (watching) begin
-      if ((^{reg_rdata, en, hold, preset, bypass, vpreset_sel, band, trim, nsel, locked, cal_fail}) === 1'bx) begin
+      if ((^{reg_rdata, en, hold, preset, bypass, vpreset_sel, band, trim, nsel, fractional, mp, ms, mh, locked,
+             cal_fail}) === 1'bx) begin
         reset_unknowns = reset_unknowns + 1;
       end
       if (preset && !hold) begin
@@ -337,7 +429,12 @@ module eislock_tb;
   endtask
 
   // PLANT FIGURES
-  function automatic integer nearest_band(input integer select, input real fref_ghz);
+  // A modulus is N in integer mode and I + F in fractional mode.
+  function automatic real divide(input integer select);
+    return 2.0 * (5 + select);
+  endfunction
+
+  function automatic integer nearest_band(input real modulus, input real fref_ghz);
     integer k;
     integer best;
     real distance;
@@ -345,7 +442,7 @@ module eislock_tb;
     best = 0;
     best_distance = 1.0e9;
     for (k = 0; k < 16; k++) begin
-      distance = plant.oscillator(k, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
+      distance = plant.oscillator(k, plant.level[1]) / modulus - fref_ghz;
       distance = distance < 0.0 ? -distance : distance;
       if (distance < best_distance) begin
         best_distance = distance;
@@ -357,12 +454,16 @@ module eislock_tb;
 
   // The chosen band must be the nearest, or within one count of it.
   task automatic check_band(input integer select, input real fref_ghz);
+    check_band_at(divide(select), fref_ghz);
+  endtask
+
+  task automatic check_band_at(input real modulus, input real fref_ghz);
     integer nearest;
     real chosen_distance;
     real nearest_distance;
-    nearest = nearest_band(select, fref_ghz);
-    chosen_distance = plant.oscillator(band, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
-    nearest_distance = plant.oscillator(nearest, plant.level[1]) / (2 * (5 + select)) - fref_ghz;
+    nearest = nearest_band(modulus, fref_ghz);
+    chosen_distance = plant.oscillator(band, plant.level[1]) / modulus - fref_ghz;
+    nearest_distance = plant.oscillator(nearest, plant.level[1]) / modulus - fref_ghz;
     chosen_distance = chosen_distance < 0.0 ? -chosen_distance : chosen_distance;
     nearest_distance = nearest_distance < 0.0 ? -nearest_distance : nearest_distance;
     check(band == nearest || chosen_distance - nearest_distance <= fref_ghz / 64.0,
@@ -379,14 +480,18 @@ module eislock_tb;
 
   // The logic's two counts must match the plant within a count, and its code the formula.
   task automatic check_trim(input integer select);
+    check_trim_at(divide(select));
+  endtask
+
+  task automatic check_trim_at(input real modulus);
     integer low;
     integer high;
     real expected_low;
     real expected_high;
     low = dut.pump_trim.count_low;
     high = dut.pump_trim.count_high;
-    expected_low = plant.count_at(band, select, plant.level[0], eislock_pkg::TrimWindow);
-    expected_high = plant.count_at(band, select, plant.level[2], eislock_pkg::TrimWindow);
+    expected_low = plant.oscillator(band, plant.level[0]) / modulus * plant.period * eislock_pkg::TrimWindow;
+    expected_high = plant.oscillator(band, plant.level[2]) / modulus * plant.period * eislock_pkg::TrimWindow;
     check(low - expected_low <= 1.25 && expected_low - low <= 1.25,
           $sformatf("low count %0d against the plant's %.2f", low, expected_low));
     check(high - expected_high <= 1.25 && expected_high - high <= 1.25,
@@ -476,6 +581,22 @@ module eislock_tb;
     end_case;
   endtask
 
+  // A write opens the loop at the middle preset at once. The search starts again at band 8
+  // once the modulator drives the new setting, which takes a few tens of fb cycles.
+  task automatic check_restart(input string name, input integer write_cycle);
+    integer wait_length;
+    wait_cycles(6);
+    check(preset && hold && vpreset_sel == 2'd1, "the write opens the loop at the middle preset");
+    while (!dut.band_start && cycle - write_cycle < 300) begin
+      @(posedge clk);
+    end
+    wait_length = cycle - write_cycle;
+    wait_cycles(2);
+    check(preset && hold && vpreset_sel == 2'd1 && band == 4'd8 && wait_length <= 64,
+          $sformatf("the search starts again at band 8 %0d cycles after the write, within 64", wait_length));
+    $display("logic: NOTE %s the search starts again %0d cycles after the write", name, wait_length);
+  endtask
+
   task automatic divide_during_trim;
     logic ok;
     integer write_cycle;
@@ -490,8 +611,7 @@ module eislock_tb;
     wait_cycles(100);
     write_register(AddressDivide, 8'd0);
     write_cycle = cycle;
-    wait_cycles(6);
-    check(preset && hold && vpreset_sel == 2'd1 && band == 4'd8, "the write restarts the search at the middle preset");
+    check_restart("divide_write_during_trim", write_cycle);
     check(locked_edges == 0, "no lock before the write");
     wait_outcome(4 * LockLimit);
     check(nsel == 2'd0, "nsel follows the write");
@@ -513,6 +633,7 @@ module eislock_tb;
     #(0.1);
     check(!en && preset && hold && !locked && !cal_fail && band == 4'd0 && trim == 5'd0 && nsel == 2'd3 && vpreset_sel == 2'd1,
           "outputs at their reset values at once");
+    check(!fractional && mp == 3'd4 && !ms && !mh, "fractional flag and divider code at their reset values at once");
     wait_cycles(5);
     check(!en && preset && hold && !locked && !cal_fail && band == 4'd0, "outputs held in reset");
     @(negedge clk);
@@ -547,6 +668,33 @@ module eislock_tb;
       @(posedge clk);
     end
     check_open_fail("after the feedback stops");
+    end_case;
+  endtask
+
+  // Without fb a written setting never reaches the divider, so the search starts after the
+  // sequencer's time-out, finds no feedback and fails.
+  task automatic write_without_feedback;
+    logic ok;
+    integer write_cycle;
+    integer start;
+    begin_case("write_without_feedback", "tt", 0.4, ok);
+    apply_reset;
+    wait_outcome(4 * LockLimit);
+    check(lock_cycle >= 0, "locked before the stop");
+    plant.fb_stopped = 1'b1;
+    write_register(AddressDivide, 8'd2);
+    write_cycle = cycle;
+    while (!dut.band_start && cycle - write_cycle < 400) begin
+      @(posedge clk);
+    end
+    check(dut.band_start && cycle - write_cycle >= 256 && cycle - write_cycle <= 260,
+          $sformatf("the search starts %0d cycles after the write, at the 256-cycle time-out", cycle - write_cycle));
+    locked_edges = 0;
+    start = cycle;
+    while (!cal_fail && cycle - start < 4 * LockLimit) begin
+      @(posedge clk);
+    end
+    check_open_fail("after a write without feedback");
     end_case;
   endtask
 
@@ -782,6 +930,262 @@ module eislock_tb;
     end_case;
   endtask
 
+  // FRACTIONAL MODE
+  task automatic begin_fractional(input string name, input string corner, input real fref_ghz, output logic ok);
+    begin_case(name, corner, fref_ghz, ok);
+    $display("logic: FRACTIONAL %s", name);
+  endtask
+
+  function automatic logic [7:0] mode_value(input integer whole);
+    return {4'(whole - 10), 4'b0001};
+  endfunction
+
+  function automatic real modulus_of(input integer whole, input integer fraction);
+    return whole + fraction / 65536.0;
+  endfunction
+
+  task automatic write_fractional(input integer whole, input integer fraction);
+    write_register(AddressFractionLow, 8'(fraction));
+    write_register(AddressFractionHigh, 8'(fraction >> 8));
+    write_register(AddressMode, mode_value(whole));
+  endtask
+
+  task automatic mean_write(input logic [2:0] address, input logic [7:0] data);
+    @(negedge clk);
+    mean_we = 1'b1;
+    mean_addr = address;
+    mean_wdata = data;
+    @(negedge clk);
+    mean_we = 1'b0;
+    mean_addr = AddressStatus;
+  endtask
+
+  // The mean of y / 2 over 2^20 cycles against I + F, in LSBs of F. Each y must lie from
+  // floor(2 (I + F)) - 1 to floor(2 (I + F)) + 2 half cycles.
+  task automatic mean_modulus(input string name, input integer whole, input integer fraction);
+    logic ok;
+    real error;
+    begin_fractional(name, "tt", 0.4, ok);
+    mean_rst_n = 1'b0;
+    wait_cycles(2);
+    @(negedge clk);
+    mean_rst_n = 1'b1;
+    wait_cycles(3);
+    mean_write(AddressFractionLow, 8'(fraction));
+    mean_write(AddressFractionHigh, 8'(fraction >> 8));
+    mean_write(AddressMode, mode_value(whole));
+    mean_running = 1'b1;
+    wait_cycles(2);
+    while (mean_dut.modulator.busy || mean_dut.modulator.pending) begin
+      @(posedge clk);
+    end
+    repeat (64) @(posedge mean_fb);
+    check(mean_fractional && mean_dut.modulator.active && (&mean_dut.modulator.valid), "the modulator runs the setting");
+    mean_low = 2 * whole + (fraction >= 32768 ? 1 : 0) - 1;
+    mean_high = mean_low + 3;
+    mean_half_cycles = 0;
+    mean_cycles = 0;
+    mean_outside = 0;
+    @(negedge mean_fb);
+    mean_summing = 1'b1;
+    wait (mean_cycles == MeanCycles);
+    mean_summing = 1'b0;
+    mean_running = 1'b0;
+    error = (mean_half_cycles * 32768.0 - real'(mean_cycles) * (whole * 65536.0 + fraction)) / mean_cycles;
+    $display("logic: MEAN %s whole = %0d fraction = %0d cycles = %0d half_cycles = %0d", name, whole, fraction,
+             mean_cycles, mean_half_cycles);
+    check(error <= 1.0 && error >= -1.0,
+          $sformatf("mean modulus within one LSB of F of %.6f (%.4f LSB)", modulus_of(whole, fraction), error));
+    check(mean_outside == 0, $sformatf("every y from %0d to %0d half cycles (%0d outside)", mean_low, mean_high, mean_outside));
+    end_case;
+  endtask
+
+  // Lock that holds for 512 more cycles with the oscillator's mean at the modulus times
+  // fref. The oscillator phase at each reference edge less the modulus a cycle is averaged
+  // over the first and the last 64 edges, so the modulator's steps average out.
+  task automatic check_lock_at(input integer from_cycle, input string what, input real modulus);
+    real drift;
+    real first_mean;
+    real last_mean;
+    real error_ppm;
+    integer k;
+    check(lock_cycle >= 0, {"locked ", what});
+    check(!cal_fail, "cal_fail stays low");
+    if (lock_cycle >= 0) begin
+      check(lock_cycle - from_cycle <= LockLimit,
+            $sformatf("lock %0d cycles after %s, at most %0d", lock_cycle - from_cycle, what, LockLimit));
+      locked_edges = 0;
+      first_mean = 0.0;
+      last_mean = 0.0;
+      for (k = 0; k < 512; k++) begin
+        @(posedge clk);
+        #(0.01);
+        drift = plant.oscillator_phase - k * modulus;
+        if (k < 64) begin
+          first_mean = first_mean + drift / 64.0;
+        end else if (k >= 448) begin
+          last_mean = last_mean + drift / 64.0;
+        end
+      end
+      check(locked_edges == 512, $sformatf("locked held for 512 cycles (%0d)", locked_edges));
+      error_ppm = 1.0e6 * (last_mean - first_mean) / (448.0 * modulus);
+      check(error_ppm < 100.0 && error_ppm > -100.0,
+            $sformatf("oscillator within 100 ppm of %.5f times the reference (%.1f ppm)", modulus, error_ppm));
+      $display("logic: NOTE %s oscillator %.1f ppm from %.5f times the reference", case_name, error_ppm, modulus);
+      check(!preset && !hold, "loop closed while locked");
+    end
+  endtask
+
+  task automatic fractional_cold_start(input string name, input string corner, input integer whole,
+                                       input integer fraction);
+    logic ok;
+    real modulus;
+    modulus = modulus_of(whole, fraction);
+    begin_fractional(name, corner, 0.4, ok);
+    apply_reset;
+    write_fractional(whole, fraction);
+    wait_outcome(4 * LockLimit);
+    check(fractional && plant.fractional_running, "the fractional divider runs");
+    check_band_at(modulus, 0.4);
+    check_trim_at(modulus);
+    check_lock_at(reset_cycle, "from reset", modulus);
+    if (lock_cycle >= 0) begin
+      $display("logic: NOTE %s band %0d trim %0d lock after %0d cycles", name, band, trim, lock_cycle - reset_cycle);
+    end
+    end_case;
+  endtask
+
+  // Integer N = 12, then I + F = 13.6, then integer again, each to lock.
+  task automatic fractional_switch;
+    logic ok;
+    logic [7:0] data;
+    integer fraction;
+    integer write_cycle;
+    real modulus;
+    fraction = 39322;
+    modulus = modulus_of(13, fraction);
+    begin_fractional("fractional_switch_and_back", "tt", 0.4, ok);
+    apply_reset;
+    write_register(AddressDivide, 8'd1);
+    wait_outcome(4 * LockLimit);
+    check_band(1, 0.4);
+    check_trim(1);
+    check_lock(reset_cycle, "at N = 12 in integer mode");
+    check(!fractional && mp == 3'd2 && !ms && !mh, $sformatf("integer code %0d %0d %0d is N = 12 with h = 0", mp, ms, mh));
+
+    write_register(AddressFractionLow, 8'(fraction));
+    write_register(AddressFractionHigh, 8'(fraction >> 8));
+    write_register(AddressMode, mode_value(13) | 8'h08);
+    write_cycle = cycle;
+    read_register(AddressFractionLow, data);
+    check(data == 8'(fraction), $sformatf("FRAC_LO reads back %02x", data));
+    read_register(AddressFractionHigh, data);
+    check(data == 8'(fraction >> 8), $sformatf("FRAC_HI reads back %02x", data));
+    read_register(AddressMode, data);
+    check(data == mode_value(13), $sformatf("MODE reads back %02x with the reserved bit 0", data));
+    check(preset && hold && !locked, "the MODE write restarts the calibration");
+    wait_outcome(4 * LockLimit);
+    check(fractional && plant.fractional_running, "the fractional divider runs");
+    check_band_at(modulus, 0.4);
+    check_trim_at(modulus);
+    check_lock_at(write_cycle, "in fractional mode from the switch", modulus);
+    if (lock_cycle >= 0) begin
+      $display("logic: NOTE fractional_switch_and_back band %0d trim %0d lock after %0d cycles in fractional mode",
+               band, trim, lock_cycle - write_cycle);
+    end
+
+    write_register(AddressMode, 8'h30);
+    write_cycle = cycle;
+    wait_cycles(4);
+    check(preset && hold && !locked, "the MODE write back restarts the calibration");
+    wait_outcome(4 * LockLimit);
+    check(!fractional && !plant.fractional_running, "the integer divider runs again");
+    check(nsel == 2'd1 && mp == 3'd2 && !ms && !mh, "DIVIDE's N = 12 with h = 0 again");
+    check_band(1, 0.4);
+    check_trim(1);
+    check_lock(write_cycle, "back in integer mode");
+    end_case;
+  endtask
+
+  // I + F of 11.25, then F and I written during the band search for 14.75.
+  task automatic fractional_write_during_search;
+    logic ok;
+    integer write_cycle;
+    real modulus;
+    modulus = modulus_of(14, 49152);
+    begin_fractional("fractional_write_during_search", "tt", 0.4, ok);
+    apply_reset;
+    write_fractional(11, 16384);
+    wait_cycles(64 + 150);
+    check(preset && vpreset_sel == 2'd1 && !locked, "search in progress");
+    write_register(AddressFractionHigh, 8'(49152 >> 8));
+    write_register(AddressMode, mode_value(14));
+    write_cycle = cycle;
+    check_restart("fractional_write_during_search", write_cycle);
+    wait_outcome(4 * LockLimit);
+    check_band_at(modulus, 0.4);
+    check_trim_at(modulus);
+    check_lock_at(write_cycle, "from the write", modulus);
+    end_case;
+  endtask
+
+  // A fractional target 1.5% beyond the fastest or slowest band.
+  task automatic fractional_out_of_band(input string name, input logic high_end, input integer whole,
+                                        input integer fraction);
+    logic ok;
+    real fref;
+    real modulus;
+    modulus = modulus_of(whole, fraction);
+    begin_fractional(name, "tt", 0.4, ok);
+    if (high_end) begin
+      fref = 1.015 * plant.oscillator(0, plant.level[2]) / modulus;
+    end else begin
+      fref = plant.oscillator(15, plant.level[0]) / modulus / 1.015;
+    end
+    half_period = 0.5 / fref;
+    plant.period = 1.0 / fref;
+    apply_reset;
+    write_fractional(whole, fraction);
+    wait_outcome(4 * LockLimit);
+    check(fractional && plant.fractional_running, "the fractional divider runs");
+    check(band == (high_end ? 4'd0 : 4'd15), $sformatf("search ends at band %0d", band));
+    check_open_fail($sformatf("for I + F = %.4f beyond the range", modulus));
+    end_case;
+  endtask
+
+  // Reset while locked in fractional mode returns every register and code to integer N = 16.
+  task automatic reset_in_fractional;
+    logic ok;
+    logic [7:0] data;
+    begin_fractional("reset_in_fractional", "tt", 0.4, ok);
+    apply_reset;
+    write_fractional(12, 32768);
+    wait_outcome(4 * LockLimit);
+    check(lock_cycle >= 0 && fractional, "locked in fractional mode before the reset");
+    wait_cycles(100);
+    @(negedge clk);
+    rst_n = 1'b0;
+    #(0.1);
+    check(!fractional && mp == 3'd4 && !ms && !mh && !en && preset && hold && !locked,
+          "fractional flag and divider code at their reset values at once");
+    wait_cycles(5);
+    check(!fractional && mp == 3'd4 && !ms && !mh, "held in reset");
+    @(negedge clk);
+    rst_n = 1'b1;
+    reset_cycle = cycle;
+    wait_cycles(3);
+    read_register(AddressMode, data);
+    check(data == 8'h00, $sformatf("MODE reads 00 after reset (%02x)", data));
+    read_register(AddressFractionHigh, data);
+    check(data == 8'h00, $sformatf("FRAC_HI reads 00 after reset (%02x)", data));
+    wait_outcome(4 * LockLimit);
+    check(!plant.fractional_running && mp == 3'd4 && !ms && !mh, "the integer divider runs at N = 16");
+    check_band(3, 0.4);
+    check_trim(3);
+    check_lock(reset_cycle, "from the reset");
+    end_case;
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("tables=%s", tables)) begin
@@ -808,6 +1212,7 @@ module eislock_tb;
     divide_during_trim;
     reset_during_search;
     feedback_stops;
+    write_without_feedback;
     band_override;
     trim_override;
     bypass_and_registers;
@@ -817,6 +1222,22 @@ module eislock_tb;
     held_off("held_fast_0p4pct", 0.004);
     drift_into_rail;
     first_write_after_reset;
+    mean_modulus("mean_i12_f0", 12, 0);
+    mean_modulus("mean_i12_f1_2", 12, 32768);
+    mean_modulus("mean_i12_f1_4", 12, 16384);
+    mean_modulus("mean_i12_f1_8", 12, 8192);
+    mean_modulus("mean_i12_f0p01", 12, 655);
+    mean_modulus("mean_i12_f0p99", 12, 64881);
+    mean_modulus("mean_10p0", 10, 0);
+    mean_modulus("mean_16p0", 16, 0);
+    fractional_cold_start("fractional_tt_12p3", "tt", 12, 19661);
+    fractional_cold_start("fractional_ss_10p01", "ss", 10, 655);
+    fractional_cold_start("fractional_ff_15p99", "ff", 15, 64881);
+    fractional_switch;
+    fractional_write_during_search;
+    fractional_out_of_band("fractional_beyond_highest_band", 1'b1, 10, 32768);
+    fractional_out_of_band("fractional_beyond_lowest_band", 1'b0, 15, 32768);
+    reset_in_fractional;
     $display("logic: SUMMARY cases = %0d failures = %0d reset_unknowns = %0d", cases, failures, reset_unknowns);
     $display("logic: COMPLETE");
     $finish;
