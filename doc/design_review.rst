@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. DR-28 to DR-32 come from a review of the plan's quieter loop and fractional mode by a reviewer who had no part in them, worked by hand from the fitted loops of the model bench and checked with a small model of the modulator through the same loop. They concern the fractional mode, which is not built yet, so all five are open. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. DR-28 to DR-32 come from a review of the plan's quieter loop and fractional mode by a reviewer who had no part in them, worked by hand from the fitted loops of the model bench and checked with a small model of the modulator through the same loop. They concern the fractional mode. Its first part is built. The logic has the modulator and its registers, and the fractional divider is drawn on transistors with its own bench. The divider is not yet in eislock_pll and no loop has run in fractional mode, so all five are still open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -180,28 +180,28 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - A random least significant bit every cycle from a seeded LFSR, which left no line above about −53 dBc (1-1) or −56 dBc (1-1-1) at F of 1/4, 1/2, 1/8, 0.01 and 1/3 in the reviewer's check. Third order preferred.
      - phase-domain bench fed by the RTL's own modulus sequence at those fractions, fractional spur row
-     - Open. The fractional mode is not built.
+     - Open. The dither is built. A 23-bit LFSR, reseeded at every load of a setting, gives one random bit every fb cycle as the carry into the first accumulator of a MASH 1-1. Its mean adds a sixteenth of F's LSB. The eight mean-modulus cases hold the mean modulus over 2²⁰ cycles within 0.094 LSB of F of I + F at I = 12 with F of 0, 1/2, 1/4, 1/8, about 0.01 and about 0.99, and at 10.0 and 16.0, with every modulus among its four values (logic bench at tt on the tree of commit 2806fea, RTL in Icarus). The planted carry fault gives 3441 LSB on a scratch copy of the same RTL. The phase-domain bench and the fractional spur row have not run, so there is no spur figure. We kept the 1-1 against the preferred third order (Fractional modulator order and step, in the design notes).
    * - DR-29
      - The 1% slope match of the pump holds only for nominal devices. The 32-seed mismatch run gives 12 to 18% up/down mismatch at 3σ. At I + F = 15.01 the modulator's phase swing is rectified by it into a 4 MHz in-band line of −26.6, −28.4 and −24.8 dBc at tt, ss and ff, and about half of all parts miss −40 dBc. More fins do not cure it.
      - misses a row
      - Linearise the pump in fractional mode, by a fixed offset current sized at I + F = 10 that keeps every comparison on one side of zero over the phase swing, or by an up/down trim per part, so that the slopes match within 1% at the 3σ seed.
      - fractional spur at F = 0.01 with the 3σ mismatch seed, pump bench slope match over the phase swing
-     - Open. The fractional mode is not built.
+     - Open. Neither the offset current nor a trim is built, and no pump bench run covers the phase swing.
    * - DR-30
      - Quantisation jitter was given at its best case. The modulator's noise is fixed in oscillator cycles, so at I + F near 10 one-cycle steps give 5.2 ps at tt, 4.65 ps at ss and 5.7 ps at ff, and 4.76 ps at ss with a 1 ps random part, over the 4 ps row. The top of the bandwidth spread adds a factor of about 1.28.
      - misses a row
      - Half-cycle steps (about 2.3 ps at ss and I + F = 10) or the ring's six phases (about 0.8 ps). State the row at I + F = 10 and at the top of the bandwidth spread.
      - noise bench in fractional mode at I + F = 10 and 16, ss, with the trim's 3σ high gain
-     - Open. The fractional mode is not built. The random part it starts from is the noise bench's jitter_ps at ss.
+     - Open. Half-cycle steps are chosen and built. The modulator works in half oscillator cycles, and eislock_divf puts each feedback edge on a rising or the next falling vco edge. The div bench counts every half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling. Its worst half-step error is 1.784, 0.856 and 3.364 ps near 4.0 GHz, mostly the ring's duty cycle, and 0.184, 0.293 and 0.435 ps at the ceiling (div bench, schematic, on the wt-div tree with the same eislock_divf, Fractional feedback divider in the design notes). That error becomes a periodic step error. The noise bench has no fractional mode yet, so the quantisation jitter is still the plan's hand figure of about 2.3 ps at ss and I + F = 10, and the half-step error's effect on the output is not computed. The random part that row starts from is the noise bench's jitter_ps at ss.
    * - DR-31
      - A down-spread takes I + F below I and below 10. At 10.0 with 0.5% the target reaches 9.95, whose integer part MODE cannot hold, and the modulator needs modulus 8. Clipped at 10.0 the spread is zero. Subtracted inside the 16-bit F, I = 12 with F = 0.01 wraps to 0.96 and the target jumps by fref (+8.4%) for part of every profile, about 36 mV of lock point against the 2 mV budgeted.
      - misses a row
      - Carry centre and spread as one signed fixed-point value with the depth scaled by I + F. Bench the divider from the modulator's lowest modulus at every corner up to the ring's ceiling.
      - logic bench cases at I + F = 10.0 and F = 0.01 with 0.5% spread, checking the mean modulus over a profile, divider bench at every modulus
-     - Open. The fractional mode is not built.
+     - Open. The modulator adds a signed offset to 2(I + F) as one 24-bit value in half oscillator cycles, so a down-spread borrows from the whole part. The offset input is held at zero, since the spread generator and the depth scaled by I + F are not built, and the MODE spread bits do nothing yet. By its split the modulator asks for counts of 9 to 17 with a half step, also at 9.95. The div bench steps eislock_divf through every N from 8 to 19, h every cycle at N = 8 and N = 8 against 19, with no miscount at tt, ss and ff near 4.0 GHz and at the ring's ceiling of 20.11, 12.96 and 31.04 GHz (div bench, schematic, on the wt-div tree with the same eislock_divf). The logic bench holds the mean modulus at 10.0 and 16.0 and locks its behavioural plant on the ss tables at 10.01 (logic bench at tt on the tree of commit 2806fea). The spread cases with the mean modulus over a profile come later.
    * - DR-32
      - The loop bench cannot judge a fractional run. The modulator moves each feedback edge by up to a cycle (±156 ps at 6.4 GHz), so the two-window rule and the 100 ppm test never pass and the run goes on to its 600 ns cap (about 33 minutes of one thread). The 20-cycle static error carries about 3 ps rms of modulator residue, and about 3 mV of control ripple prints about −25 dBc through the specification's spur formula. ss and ff have no transistor run with the modulator acting.
      - misses a row
      - Subtract each cycle's known modulator phase, from the run's own modulus sequence, before every figure. Print the fractional ripple as its own figure. Ten reference cycles on transistors at ss and ff, started in lock with the modulator acting.
      - loop bench in fractional mode, settling at tt and ten cycles at ss and ff, CI time recorded
-     - Open. The fractional mode is not built.
+     - Open. eislock_pll does not have the fractional divider yet, and the loop bench has no fractional mode.

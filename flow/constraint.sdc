@@ -4,8 +4,10 @@
 set period 2500
 create_clock -name clk -period $period [get_ports clk]
 # fb runs at the reference rate once locked, but a count window sees up to 1.79 GHz
-# (band 0 at the high preset level, fast devices at 0.735 V and 125 C, N = 10) and the
-# ring's ceiling with vctrl at the rail gives 2.04 GHz. We time fb 9% past the ceiling.
+# (band 0 at the high preset level, fast devices at 0.735 V and 125 C, N = 10), and up to
+# 2.1 GHz on the shortest fractional period of 8.5 cycles. We time fb past those windows.
+# The ring's ceiling with vctrl at the rail is faster, 31.0 GHz at ff (osc bench), so fb
+# there reaches 3.1 GHz at N = 10 and 3.9 GHz at N = 8, which this clock does not cover.
 create_clock -name fb -period 450 [get_ports fb]
 
 # Setup takes 20 ps of reference period jitter and 30 ps for skew that the placement

@@ -63,9 +63,11 @@ The figures below come from two runs of `signoff run signoff/eislock.toml` by `.
 | Logic detailed-route violations | flow | 0 | | | 0 |
 | Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2387, 292.9, 0.221 | | | |
 
-The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 30 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries.
+The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench at tt on the tree of commit 2806fea passes 47 cases, 16 of them in fractional mode, with no failure and no unknown output after reset (behavioural plant from the model's tables, Control logic, Results). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps with a 5% derate at the kit's slow and fast libraries. 450 ps covers every count window, at most 1.79 GHz, but not fb with vctrl at the rail at ff, where the ring's ceiling of 31.05 GHz (osc bench in the signoff run of commit 7e7bb4c) gives 3.1 GHz at N = 10 (Control logic, Layout).
 
 For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. signoff/pending holds the open items: jitter_target (1.0 ps at ss) after three recorded attempts, jitter_every_corner at ff, where the noise bench's check of its charge kicks fails as it did on the earlier cells, and the wire-load and crossing sweeps, not yet run on the new cells. The pump bench at ff and the drift bench at ss were run alone on the last commit, with the gmin stepping kept to the operating points that needed it. doc/datasheet.md is still the one generated from the run of commit ea113fd, on the earlier cells. Its generator now adds a table of the project's own rows, and it waits for a whole run that ends without an error. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges, on the earlier cells.
+
+The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, on the wt-div tree with the same eislock_divf, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 9.6 ps of setup slack at slow, 3527 cells and 0.635 mW (Control logic, Layout results), where the table above gives the logic of commit ea113fd. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
 
 ## Use
 
@@ -84,6 +86,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make loop STEP=60` | The loop bench from a 60 ps phase step in place of 30 ps, with the model's step on its reference so that any step compares |
 | `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
 | `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
+| `make divider CORNER=ss` | The div bench runs eislock_divf on the ring with its output buffer and spine repeater, near 4.0 GHz and at the ring's ceiling. It steps through every N from 8 to 19 with h held, then toggles h every cycle at N = 8, then alternates N = 8, h = 0 with N = 19, h = 1. It prints the miscounts, each N's period, the half-step error, the skew of the edge-select clocks and the vco duty cycle. About 7 minutes of one thread at each corner (Fractional feedback divider, Bench, in the design notes) |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source at every N as estimates. It then holds the transistor loop near lock at N = 16, prints the PLL's supply power there (pll_power_mw) and the figure of merit fom_db = 10 log10(σ²/1 s² · P/1 mW) from the jitter at N = 16 and that power, and the time error of a 5 mV supply ripple from the bench's own supply pushing (ripple_jitter_ps) |
@@ -99,11 +102,11 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 
 | Path | Contents |
 |---|---|
-| cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, and the top eislock_pll |
-| rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet and the package eislock_pkg (doc/logic.md) |
-| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, drift.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
+| cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, the fractional divider eislock_divf (not yet in the top), and the top eislock_pll |
+| rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet, the fractional modulator eislock_mod and the package eislock_pkg (doc/logic.md) |
+| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, drift.tcl, div.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
 | flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the fractional divider's runs and counts (divider.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
 | sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings` |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -20,7 +20,7 @@ Every timing figure is the flow's own OpenSTA timing of the routed layout with i
 - The fb tree is balanced. Every fb flop sees 66.9 to 67.7 ps of latency at slow, so launch and capture differ by less than 1 ps before the derate.
 - The fb reset's tighter side is removal at fast, with 17.8 ps to fb_gray[5]. The hold repair put the buffer after the release flop for this check.
 - The fb group's worst setup path is the counter's, from the second group's step flag to binary bit 7, with 57.5 ps at slow.
-- fb is timed at 450 ps in the constraints. The ring's ceiling with vctrl at the rail is 2.04 GHz, or 490 ps, and fb is timed 9% past it.
+- fb is timed at 450 ps in the constraints, past the count windows at the preset levels (up to 1.79 GHz at N = 10). The constraints also said the ring's ceiling with vctrl at the rail gives 2.04 GHz, but the osc bench at ff reads that ceiling at 31.0 GHz, so fb there reaches 3.1 GHz at N = 10, which 450 ps does not cover.
 
 ## The tight path
 
