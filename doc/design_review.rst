@@ -192,13 +192,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a row
      - Half-cycle steps (about 2.3 ps at ss and I + F = 10) or the ring's six phases (about 0.8 ps). State the row at I + F = 10 and at the top of the bandwidth spread.
      - noise bench in fractional mode at I + F = 10 and 16, ss, with the trim's 3σ high gain
-     - Open. Half-cycle steps are chosen and built. The modulator works in half oscillator cycles, and eislock_divf puts each feedback edge on a rising or the next falling vco edge. The div bench counts every half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling. Its worst half-step error is 1.784, 0.856 and 3.364 ps near 4.0 GHz, mostly the ring's duty cycle, and 0.184, 0.293 and 0.435 ps at the ceiling (div bench, schematic, on the wt-div tree with the same eislock_divf, Fractional feedback divider in the design notes). That error becomes a periodic step error. The noise bench has no fractional mode yet, so the quantisation jitter is still the plan's hand figure of about 2.3 ps at ss and I + F = 10, and the half-step error's effect on the output is not computed. The random part that row starts from is the noise bench's jitter_ps at ss.
+     - Open. Half-cycle steps are chosen and built. The modulator works in half oscillator cycles, and eislock_divf puts each feedback edge on a rising or the next falling vco edge. The div bench counts every half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling. Its worst half-step error is 1.784, 0.856 and 3.364 ps near 4.0 GHz, mostly the ring's duty cycle, and 0.184, 0.293 and 0.435 ps at the ceiling (div bench, schematic, with the eislock_divf of commit 2806fea, Fractional feedback divider in the design notes). That error becomes a periodic step error. The noise bench has no fractional mode yet, so the quantisation jitter is still the plan's hand figure of about 2.3 ps at ss and I + F = 10, and the half-step error's effect on the output is not computed. The random part that row starts from is the noise bench's jitter_ps at ss.
    * - DR-31
      - A down-spread takes I + F below I and below 10. At 10.0 with 0.5% the target reaches 9.95, whose integer part MODE cannot hold, and the modulator needs modulus 8. Clipped at 10.0 the spread is zero. Subtracted inside the 16-bit F, I = 12 with F = 0.01 wraps to 0.96 and the target jumps by fref (+8.4%) for part of every profile, about 36 mV of lock point against the 2 mV budgeted.
      - misses a row
      - Carry centre and spread as one signed fixed-point value with the depth scaled by I + F. Bench the divider from the modulator's lowest modulus at every corner up to the ring's ceiling.
      - logic bench cases at I + F = 10.0 and F = 0.01 with 0.5% spread, checking the mean modulus over a profile, divider bench at every modulus
-     - Open. The modulator adds a signed offset to 2(I + F) as one 24-bit value in half oscillator cycles, so a down-spread borrows from the whole part. The offset input is held at zero, since the spread generator and the depth scaled by I + F are not built, and the MODE spread bits do nothing yet. By its split the modulator asks for counts of 9 to 17 with a half step, also at 9.95. The div bench steps eislock_divf through every N from 8 to 19, h every cycle at N = 8 and N = 8 against 19, with no miscount at tt, ss and ff near 4.0 GHz and at the ring's ceiling of 20.11, 12.96 and 31.04 GHz (div bench, schematic, on the wt-div tree with the same eislock_divf). The logic bench holds the mean modulus at 10.0 and 16.0 and locks its behavioural plant on the ss tables at 10.01 (logic bench at tt on the tree of commit 2806fea). The spread cases with the mean modulus over a profile come later.
+     - Open. The modulator adds a signed offset to 2(I + F) as one 24-bit value in half oscillator cycles, so a down-spread borrows from the whole part. The offset input is held at zero, since the spread generator and the depth scaled by I + F are not built, and the MODE spread bits do nothing yet. By its split the modulator asks for counts of 9 to 17 with a half step, also at 9.95. The div bench steps eislock_divf through every N from 8 to 19, h every cycle at N = 8 and N = 8 against 19, with no miscount at tt, ss and ff near 4.0 GHz and at the ring's ceiling of 20.11, 12.96 and 31.04 GHz (div bench, schematic, with the eislock_divf of commit 2806fea). The logic bench holds the mean modulus at 10.0 and 16.0 and locks its behavioural plant on the ss tables at 10.01 (logic bench at tt on the tree of commit 2806fea). The spread cases with the mean modulus over a profile come later.
    * - DR-32
      - The loop bench cannot judge a fractional run. The modulator moves each feedback edge by up to a cycle (±156 ps at 6.4 GHz), so the two-window rule and the 100 ppm test never pass and the run goes on to its 600 ns cap (about 33 minutes of one thread). The 20-cycle static error carries about 3 ps rms of modulator residue, and about 3 mV of control ripple prints about −25 dBc through the specification's spur formula. ss and ff have no transistor run with the modulator acting.
      - misses a row

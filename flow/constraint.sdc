@@ -42,3 +42,12 @@ set_input_delay {*}$outside -max 1000 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max 1000 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
+
+# DIVIDER CODE
+# mp, ms and mh leave fb flops for the fractional divider, which samples them N - 3
+# oscillator cycles after the rising fb edge. At the shortest count, N = 8, and the fastest
+# count window, 17.9 GHz, that is 279 ps. They may change at any time after the edge.
+set codes [get_ports {mp[*] ms mh}]
+set from_fb [at_mean_arrival fb]
+set_output_delay {*}$from_fb -max [expr {450 - 279}] $codes
+set_output_delay {*}$from_fb -min 0 $codes

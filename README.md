@@ -67,7 +67,7 @@ The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends,
 
 For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. signoff/pending holds the open items: jitter_target (1.0 ps at ss) after three recorded attempts, jitter_every_corner at ff, where the noise bench's check of its charge kicks fails as it did on the earlier cells, and the wire-load and crossing sweeps, not yet run on the new cells. The pump bench at ff and the drift bench at ss were run alone on the last commit, with the gmin stepping kept to the operating points that needed it. doc/datasheet.md is still the one generated from the run of commit ea113fd, on the earlier cells. Its generator now adds a table of the project's own rows, and it waits for a whole run that ends without an error. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges, on the earlier cells.
 
-The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, on the wt-div tree with the same eislock_divf, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 9.6 ps of setup slack at slow, 3527 cells and 0.635 mW (Control logic, Layout results), where the table above gives the logic of commit ea113fd. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
+The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, the eislock_divf of commit 2806fea, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 9.6 ps of setup slack at slow, 3527 cells and 0.635 mW (Control logic, Layout results), where the table above gives the logic before the modulator. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
 
 ## Use
 

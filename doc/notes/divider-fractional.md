@@ -42,7 +42,7 @@ At ff a 2 ps step limit stopped the run near 4.0 GHz with a time step too small,
 
 ## Figures
 
-div bench at tt, ss and ff, schematic, on the worktree wt-div with the pass gate into flop B (Fractional divider half step lost at the ceiling), not committed.
+div bench at tt, ss and ff, schematic, with the pass gate into flop B (Fractional divider half step lost at the ceiling), the eislock_divf of commit 2806fea.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

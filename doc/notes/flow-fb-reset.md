@@ -6,8 +6,8 @@ The flow bench met timing with 13.2 ps of setup slack at the slow libraries, and
 
 | Run | Tree | Command |
 |---|---|---|
-| base | wt-flow at commit 9c98f1c | `signoff sim signoff/eislock.toml flow` |
-| margin | the same tree with a setup repair margin of 50 ps in the flow configuration, not yet committed | `signoff sim signoff/eislock.toml flow` |
+| base | commit 9c98f1c | `signoff sim signoff/eislock.toml flow` |
+| margin | the same tree with a setup repair margin of 50 ps in the flow configuration, committed with the fractional mode in 2806fea | `signoff sim signoff/eislock.toml flow` |
 | logic | the same tree as margin | `signoff sim signoff/eislock.toml logic` |
 
 Every timing figure is the flow's own OpenSTA timing of the routed layout with its extracted parasitics, at the slow (SS) and fast (FF) libraries. Cells, area and power are at the typical libraries, with power at 400 MHz on both clocks.
