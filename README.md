@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-The figures below come from two runs of `signoff run signoff/eislock.toml` by `.ci/run` on clean clones, of commits 681d265 and df4ff61, whose cells are the same. Neither ended SIGNOFF PASS. The run of 681d265 lost the drift bench at ss, whose pump current run found no operating point, and the run of df4ff61, which starts that run by gmin stepping, lost the pump bench at ff, whose DC sweep then found none. Drift figures at ss are from df4ff61, the rest from 681d265. The flow and logic figures are of commit ea113fd, whose logic is the same. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 7e7f921 with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the four planted faults. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -53,10 +53,10 @@ The figures below come from two runs of `signoff run signoff/eislock.toml` by `.
 | Control ripple, half peak to peak (mV) | loop | 0.110 | 0.080 | 0.123 |  |
 | Reference spur (dBc) | loop | −52.7 | −54.5 | −51.1 | ≤ −32 |
 | Supply power at 6.4 GHz with buffer (mW) | loop | 7.61 | 5.46 | 9.34 | ≤ 20 at tt |
-| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | not measured | ≤ 4 at ss, ≤ 1.0 at ss (own row, open) |
-| Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | | |
-| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.22 | −230.84, 5.85 | | |
-| Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 2.49 (4.0 MHz) | 6.89 (3.5 MHz) | | |
+| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | 0.94 (N = 10) | ≤ 4 at ss, ≤ 4 at every corner and ≤ 1.0 at ss (own rows, the last open) |
+| Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | 0.53, 0.74, 0.10, 0.21, 0.08 | |
+| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.22 | −230.84, 5.85 | −231.66, 10.31 | |
+| Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 2.49 (4.0 MHz) | 6.89 (3.5 MHz) | 0.62 (4.9 MHz) | |
 | Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −104.4, −103.2 | | |
 | Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
 | Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.017 | | | ≥ 0 |
@@ -65,7 +65,7 @@ The figures below come from two runs of `signoff run signoff/eislock.toml` by `.
 
 The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench passes 30 cases with no failure and no unknown output after reset (logic bench, behavioural plant from the model's tables, doc/logic.md). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps, past the ring's ceiling at N = 10, with a 5% derate at the kit's slow and fast libraries.
 
-For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. signoff/pending holds the open items: jitter_target (1.0 ps at ss) after three recorded attempts, jitter_every_corner at ff, where the noise bench's check of its charge kicks fails as it did on the earlier cells, and the wire-load and crossing sweeps, not yet run on the new cells. The pump bench at ff and the drift bench at ss were run alone on the last commit, with the gmin stepping kept to the operating points that needed it. doc/datasheet.md is still the one generated from the run of commit ea113fd, on the earlier cells. Its generator now adds a table of the project's own rows, and it waits for a whole run that ends without an error. doc/notes/wireload.md and doc/notes/crossings.md keep the rows with doubled wire loads and at the crossings of the specification's ranges, on the earlier cells.
+For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. The noise bench now runs at ff too, since its check of kick linearity compares each doubled kick with a single kick at the same phase. signoff/pending holds jitter_target (1.0 ps at ss) after three recorded attempts. doc/datasheet.md is generated from the run above.
 
 ## Use
 
