@@ -28,7 +28,7 @@
 
 - The run of commit 681d265 on a clean clone with an empty HOME took 1907 s in its spec step, against 1748 s at ea113fd, with the noise bench now at tt, ss and ff (about 10 minutes each alone) and the osc bench about 2 minutes longer at each corner for its supply pushing. It ended the spec step with errors (the drift bench at ss, and the attempt records of jitter_target given as text where signoff reads files), and its faults step failed when we removed its clone for the next run.
 - The run of commit df4ff61 was stopped after 27 minutes, once its pump bench at ff had failed.
-- The run of commit 7e7f921 on a clean clone with an empty HOME ended SIGNOFF OPEN (jitter_target open) with 586 unit tests passed. Its spec step took 2743 s and its faults step 1023 s, and the whole `.ci/run` 64.6 minutes. It ran beside `make crossings` (three jobs), from its 49th minute `make wireload` (three jobs), and up to four single-thread ngspice runs and two flow runs of other work, so it is no measure of CI alone. The noise bench took 14 to 19 minutes a corner there (bench_s).
+- The run of commit 7e7f921 on a clean clone with an empty HOME ended SIGNOFF OPEN (jitter_target open) with 585 unit tests passed and the signoff run counted as the 586th. Its spec step took 2743 s and its faults step 1023 s, and the whole `.ci/run` 64.6 minutes. It ran beside `make crossings` (three jobs), from its 49th minute `make wireload` (three jobs), and up to four single-thread ngspice runs and two flow runs of other work, so it is no measure of CI alone. The noise bench took 14 to 19 minutes a corner there (bench_s).
 - The run of commit 9c98f1c took 2916 s in its spec step, with a sweep of `make crossings` (three jobs) and three single-thread ngspice runs beside it. The model bench at ss and the drift bench at ff passed their 15 minute time-outs there (the model bench at tt took 11.7 minutes and the drift bench at tt 14.8), and the noise bench at ss took 20.3 minutes against its 30. The time-outs of the osc, model, drift, noise and flow benches are now about twice their times in that run (30, 30, 30, 45 and 25 minutes).
 
 ## Earlier runs
