@@ -67,7 +67,7 @@ The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends,
 
 For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. The noise bench now runs at ff too, since its check of kick linearity compares each doubled kick with a single kick at the same phase. signoff/pending holds jitter_target (1.0 ps at ss) after three recorded attempts. doc/datasheet.md is generated from the run above.
 
-The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, the eislock_divf of commit 2806fea, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 9.6 ps of setup slack at slow, 3527 cells and 0.635 mW (Control logic, Layout results), where the table above gives the logic before the modulator. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
+The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, the eislock_divf of commit 2806fea, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 11.4 ps of setup slack at slow, 3537 cells and 0.627 mW (Control logic, Layout results), where the table above gives the logic before the modulator. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
 
 ## Use
 

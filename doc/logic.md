@@ -242,38 +242,38 @@ We time fb at 450 ps (2.22 GHz). That covers every count window and every feedba
 - The lock detector counts with the loop closed, where vctrl can reach the rail. The osc bench reads the ring's ceiling, band 0 with vctrl at vdd, at 20.12, 12.96 and 31.05 GHz at tt, ss and ff (signoff run of `.ci/run` on commit 7e7bb4c, schematic), and the div bench at 20.11, 12.96 and 31.04 GHz. At ff, fast devices at 0.735 V and −40 °C, fb then runs at 3.1 GHz at N = 10 (322 ps) and 3.9 GHz at the divider's shortest count of 8 (258 ps).
 - 450 ps covers the ceiling at ss for every count, at tt for counts of 10 and more, and at ff only for counts of 14 and more. The flow therefore does not time fb at every rate the ring can make. The ceiling of 20.39 GHz (2.04 GHz at N = 10) that the constraints' comment still gives is not what the osc bench reads on the present cells. We have not judged what the fb counter and the modulator do past 2.22 GHz, and the fb period is unchanged.
 - The fast libraries give the fb paths 229.5 ps of setup slack, about 4.5 GHz with the uncertainty and the derate (Layout results). They are at 0.77 V and 0 °C, not at the ff corner's 0.735 V and −40 °C, so this does not time the ceiling either.
-- The codes mp, ms and mh leave fb flops, and the output delays of the constraints count from clk. With the clocks in asynchronous groups the flow does not time these outputs against the divider's code window (Modulator).
+- The codes mp, ms and mh leave fb flops for the divider, which samples them N − 3 oscillator cycles after the rising fb edge (Modulator). Their output delays count from fb, so that they settle within 279 ps of the edge, five cycles at 17.9 GHz, the fastest count window at the shortest count of 8. They may change any time after the edge.
 
 flow/report.tcl reads the final database with the flow's parasitics and our SDC, and writes the worst path of each path group at the slow and fast corners and the cells, area and power at the typical libraries (TT, 0.7 V, 25 °C). Setup slack includes recovery and hold slack includes removal. Fill, decap and tap cells are not counted. Power is at 400 MHz on both clocks, the locked rate, with an input activity of 0.1, so the script sets fb to 2500 ps before the power. The route violations are the detailed router's last count, which must agree with the entries of its report.
 
 ## Layout results
 
-`signoff sim signoff/eislock.toml flow` on the tree of commit 2806fea, with the modulator (routed layout):
+`signoff sim signoff/eislock.toml flow` on the tree of commit 3be3c06, with the modulator and its code ports timed on fb (routed layout):
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|
-| Setup slack (ns) | 0.0096 | 0.1135 | 0.0096 | ≥ 0 |
-| Hold slack (ns) | 0.0704 | 0.0134 | 0.0134 | ≥ 0 |
+| Setup slack (ns) | 0.0114 | 0.1155 | 0.0114 | ≥ 0 |
+| Hold slack (ns) | 0.0652 | 0.0130 | 0.0130 | ≥ 0 |
 | Route violations | | | 0 | 0 |
 
 | Figure at tt | Value |
 |---|---|
-| Cells | 3527 |
-| Cell area (µm²) | 457.99 |
-| Power (mW) | 0.635 |
+| Cells | 3537 |
+| Cell area (µm²) | 457.2 |
+| Power (mW) | 0.627 |
 
 The worst path of each group in the same run, slack in ps:
 
 | Group | Setup, slow | Setup, fast | Hold, slow | Hold, fast |
 |---|---|---|---|---|
-| clk | 9.6, hold_late to the hold port | 113.5, the same path | 74.2 | 16.2 |
-| fb | 23.4, modulator value bit 21 to the first accumulator | 229.5 | 70.4 | 18.0 |
-| asynchronous | 127.6, recovery of the modulator's fb reset | 281.4 | 87.7 | 13.4, removal from the synchronised reset to the trim division |
+| clk | 11.4, hold_late to the hold port | 115.5, the same path | 73.3 | 16.1 |
+| fb | 21.0, within the modulator's first accumulator | 149.1, the code port mp[2] | 65.2 | 13.0 |
+| asynchronous | 97.1, recovery of the modulator's fb reset | 267.2 | 86.1 | 16.2, removal from the synchronised reset to a MODE flop |
 
-- The worst setup path at slow is the half-period path from hold_late, on the falling clk edge, to the hold port, with 9.6 ps. hold_late now has no reset and maps to a falling-edge DFFLQx4 with no clock inverter. This did not gain slack. The new flop takes 122.4 ps from clock to Q at slow, where the rising-edge flop with its set took 90.1 ps to QN behind a clock inverter of 14.2 ps, and the path had 13.2 ps, or 20.1 ps with the same setup margin (fb reset release and the tightest setup path, in the design notes). Placement differs between the runs too.
-- The fb group's worst path is now the modulator's, 23.4 ps at slow, through one segment's add into the first accumulator. With the 50 ps uncertainty and the derate the fb paths keep up with fb to about 2.3 GHz at slow and 4.5 GHz at fast.
-- The modulator's reset release is the asynchronous group's worst recovery check, with 127.6 ps. The worst hold path at fast is a removal check from the synchronised reset to a flop of the trim division.
-- Against the run of commit 400817e below, the logic has 1156 more cells and 167.4 µm² more cell area, and its power at 400 MHz rises from 0.220 to 0.635 mW. We have not split the power by module.
+- The worst setup path at slow is the half-period path from hold_late, on the falling clk edge, to the hold port, with 11.4 ps. hold_late now has no reset and maps to a falling-edge DFFLQx4 with no clock inverter. This did not gain slack. The new flop takes 122.4 ps from clock to Q at slow, where the rising-edge flop with its set took 90.1 ps to QN behind a clock inverter of 14.2 ps, and the path had 13.2 ps before the modulator, or 20.1 ps with the same setup margin, and 9.6 ps in a first run with the modulator whose code ports were not yet timed on fb (fb reset release and the tightest setup path, in the design notes). Placement differs between the runs too.
+- The fb group's worst path is now the modulator's, 21.0 ps at slow, within its first accumulator. With the 50 ps uncertainty and the derate the fb paths keep up with fb to about 2.3 GHz at slow and 4.5 GHz at fast.
+- The modulator's reset release is the asynchronous group's worst recovery check, with 97.1 ps. The worst hold path at fast is in the fb group, 13.0 ps, inside the modulator.
+- Against the run of commit 400817e below, the logic has 1166 more cells and 166.6 µm² more cell area, and its power at 400 MHz rises from 0.220 to 0.627 mW. We have not split the power by module.
 
 Earlier runs, before the modulator:
 

@@ -42,7 +42,7 @@ y runs from floor(2(I + F)) − 1 to floor(2(I + F)) + 2. The divider's counts o
 | Moduli outside their four values | 0 | the same run |
 | Miscounts of eislock_divf, N = 8 to 19 and half steps, near 4.0 GHz and at the ceiling | 0 at tt, ss and ff | div bench, schematic, with the eislock_divf of commit 2806fea |
 | Worst half-step error near 4.0 GHz, at the ceiling (ps) | 1.784 and 0.184 at tt, 0.856 and 0.293 at ss, 3.364 and 0.435 at ff | the same runs |
-| Setup slack of the modulator's fb paths at slow | 23.4 ps at 450 ps | flow bench on the tree of commit 2806fea, routed layout |
+| Setup slack of the modulator's fb paths at slow | 21.0 ps at 450 ps | flow bench on the tree of commit 3be3c06, routed layout |
 
 ## Still to measure
 
