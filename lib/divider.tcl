@@ -119,27 +119,9 @@ Acode [p2_d p1_d p0_d s_d h_d] [mp2 mp1 mp0 ms mh] codedac
 
 # MEASUREMENT
 
-# Index of the last time at or before t, by bisection.
-proc divider::index_at {times t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t lies outside the waveform"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
-
 # The code on the pins at time t, each pin read against half the supply.
 proc divider::code_at {times pins t vdd} {
-    set i [index_at $times $t]
+    set i [measure::index_at $times $t]
     set bits {}
     foreach values $pins {
         set v [measure::number [lindex $values $i] "code pin"]

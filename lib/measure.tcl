@@ -31,6 +31,24 @@ proc measure::waveform {times values} {
 
 # EDGES
 
+# Index of the last time at or before t in sorted times, by halves.
+proc measure::index_at {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 0 || $t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
 # Linear interpolation between the two points that straddle the level.
 proc measure::crossings {times values level edge {after -Inf}} {
     waveform $times $values

@@ -297,4 +297,17 @@ test counts-order {marks that go backwards fail} -body {
     measure::counts_between {0.1 0.2} {1.0 0.5}
 } -returnCodes error -match glob -result {*do not rise*}
 
+test index-at-known {the last time at or before t, inside, on a point and at the end} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    list [measure::index_at $times 2.5e-9] [measure::index_at $times 1e-9] [measure::index_at $times 4e-9] [measure::index_at $times 0]
+} -result {2 1 3 0}
+
+test index-at-outside {a time outside the waveform fails} -body {
+    measure::index_at {0 1e-9 2e-9} 2.5e-9
+} -returnCodes error -result {time 2.5e-9 lies outside the waveform}
+
+test index-at-empty {an empty waveform fails} -body {
+    measure::index_at {} 0
+} -returnCodes error -result {time 0 lies outside the waveform}
+
 cleanupTests

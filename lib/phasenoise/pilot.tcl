@@ -49,20 +49,12 @@ proc phasenoise::transient_head {title band vctrl} {
 
 # WAVEFORMS
 
-# Value at time t by linear interpolation, searching the sorted times by halves.
+# Value at time t by linear interpolation.
 proc phasenoise::sample {times values t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$t < [lindex $times $low] || $t > [lindex $times $high]} {
-        error "time $t lies outside the waveform"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    set low [measure::index_at $times $t]
+    set high [expr {min($low + 1, [llength $times] - 1)}]
+    if {$high == $low} {
+        return [lindex $values $low]
     }
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
