@@ -24,6 +24,32 @@
 - The model bench now runs a fine step run from each cold start's close, four a corner, until two 20-cycle windows agree. These runs took 6 to 10 s each at tt and ff and 13 to 21 s at ss in the run of 5a3e38d (from their folders' times). Alone at tt the bench took 239 s at 5a3e38d and 185 s at 51956d0, and the oscillator sweeps of the same bench varied by 20% between two runs alone.
 - CI aims at 30 minutes on 8 cores. It took 33.3 minutes at 5a3e38d and 42.2 at ea113fd. The ss loop job sets the spec step, and the faults step follows it.
 
+## Runs with the fractional divider and modulator
+
+The run of commit e3c2990 (the quieter loop with the fractional mode's first part: the div bench at tt, ss and ff, the modulator in the logic and flow, and a fifth planted fault) on a clean clone with an empty HOME ended SIGNOFF OPEN with jitter_target the one open item, 625 unit tests passed and all five faults caught. Only a diagnosis of one thread at nice 10 ran beside it for its first 35 minutes.
+
+| Bench | tt, ss, ff at e3c2990 (min) |
+|---|---|
+| osc | 9.9, 9.3, 10.0 |
+| pump | 4.0, 2.5, 4.3 |
+| model | 6.7, 10.0, 7.9 |
+| loop | 32.1, 26.8, 28.4 |
+| noise | 14.0, 13.8, 13.1 |
+| drift | 11.6, 10.3, 11.9 |
+| div | 8.6, 8.6, 8.4 |
+| logic | 2.4 (no corner) |
+| flow | 7.9 (no corner) |
+
+| Step | e3c2990 |
+|---|---|
+| spec check, set by the tt loop | 2209 s (36.8 min) |
+| planted faults, each caught | 1392 s (5 faults) |
+| whole `.ci/run`, wall time | 62.4 min |
+
+- Twenty-three bench jobs share 8 cores, against twenty before the div bench, and the noise bench runs at every corner. The tt loop job, which also holds the loop for its power by block, sets the spec step.
+- The faults step grew from 1023 s (run of 7e7f921) to 1392 s with the fifth fault.
+- CI aims at 30 minutes on 8 cores and now takes about twice that. The spec step alone is over 30 minutes, so the aim needs the benches themselves to shrink (the noise bench's kick decks and the loop's power run are the largest parts), not only more cores.
+
 ## Runs on the quieter loop
 
 - The run of commit 681d265 on a clean clone with an empty HOME took 1907 s in its spec step, against 1748 s at ea113fd, with the noise bench now at tt, ss and ff (about 10 minutes each alone) and the osc bench about 2 minutes longer at each corner for its supply pushing. It ended the spec step with errors (the drift bench at ss, and the attempt records of jitter_target given as text where signoff reads files), and its faults step failed when we removed its clone for the next run.
