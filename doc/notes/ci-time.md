@@ -48,7 +48,7 @@ The run of commit e3c2990 (the quieter loop with the fractional mode's first par
 
 - Twenty-three bench jobs share 8 cores, against twenty before the div bench, and the noise bench runs at every corner. The tt loop job, which also holds the loop for its power by block, sets the spec step.
 - The faults step grew from 1023 s (run of 7e7f921) to 1392 s with the fifth fault.
-- CI aims at 30 minutes on 8 cores and now takes about twice that. The spec step alone is over 30 minutes, so the aim needs the benches themselves to shrink (the noise bench's kick decks and the loop's power run are the largest parts), not only more cores.
+- CI aims at 30 minutes on 8 cores and now takes about twice that. The spec step alone is over 30 minutes, so the aim needs the longest benches themselves to shrink, not only more cores. We have not yet split their time by run.
 
 ## Runs on the quieter loop
 
