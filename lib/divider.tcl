@@ -75,27 +75,10 @@ proc divider::state_file {codes} {
 # pins driven by the digital source a fixed delay after each rising fb edge.
 proc divider::deck {band vctrl vdd delay stop step} {
     variable ramp
-    set b [ngspice::bits $band 4]
-    set lines [list "fractional divider" [ngspice::preamble]]
-    lappend lines "Vdd vdd 0 pwl(0 0 50p {vdd})" "Vctrl vctrl 0 $vctrl"
-    foreach name {Vb3 Vb2 Vb1 Vb0} node {band3 band2 band1 band0} bit $b {
-        lappend lines "$name $node 0 [expr {$bit * $vdd}]"
-    }
+    set levels [lmap bit [ngspice::bits $band 4] {expr {$bit * $vdd}}]
+    set lines [list "fractional divider" [ngspice::preamble] [oscillator::ring $vctrl $levels] \
+        [oscillator::spine] "Xdiv vco mp2 mp1 mp0 ms mh fb vdd 0 eislock_divf" [oscillator::fb_load]]
     lappend lines {
-Vref ref 0 0
-Vbypass bypass 0 0
-Xvco vctrl band3 band2 band1 band0 vco vdd 0 eislock_vco
-Xbuf vco ref bypass clkout vdd 0 eislock_buf
-Cspine clkout 0 4f
-Nrepp spine clkout vdd vdd pmos_lvt nfin=108
-Nrepn spine clkout 0 0 nmos_lvt nfin=108
-Cspineout spine 0 2f
-Xdiv vco mp2 mp1 mp0 ms mh fb vdd 0 eislock_divf
-Nfbp1 fbin fb vdd vdd pmos_lvt nfin=3
-Nfbn1 fbin fb 0 0 nmos_lvt nfin=2
-Nfbp2 fbin2 fb vdd vdd pmos_lvt nfin=3
-Nfbn2 fbin2 fb 0 0 nmos_lvt nfin=2
-
 * CODE SOURCE
 * The state machine steps on each rising fb edge and sets the code after the window delay.
 Vzero zero 0 0
@@ -303,6 +286,15 @@ proc divider::worst {values} {
     return [measure::largest [lmap v $values {expr {abs([measure::number $v value])}}]]
 }
 
+# The code source's state file in the run's folder, where the deck reads it
+proc divider::write_sequence {dir name codes} {
+    set folder [file join $dir $name]
+    file mkdir $folder
+    set out [open [file join $folder sequence.txt] w]
+    puts $out [state_file $codes]
+    close $out
+}
+
 # RUN
 # One run at {band vctrl}: the run's stop time covers the sequence at the frequency given.
 # Returns the judged dict with clock skew and duty added.
@@ -320,11 +312,7 @@ proc divider::run {dir name band vctrl frequency step} {
     }
     set stop [expr {$settle + ($cycles + 40) * $tvco}]
     set delay [expr {$window * $tvco}]
-    set folder [file join $dir $name]
-    file mkdir $folder
-    set out [open [file join $folder sequence.txt] w]
-    puts $out [state_file $codes]
-    close $out
+    write_sequence $dir $name $codes
     # ASAP7 at fast devices and -40 C can stop with a time step too small at a longer step
     # limit, so such a run is repeated once at 1 ps.
     if {[catch {ngspice::run $dir $name [deck $band $vctrl $vdd $delay $stop $step] 20} folder options]} {
@@ -332,11 +320,7 @@ proc divider::run {dir name band vctrl frequency step} {
             return -options $options $folder
         }
         set name ${name}_1p
-        set folder [file join $dir $name]
-        file mkdir $folder
-        set out [open [file join $folder sequence.txt] w]
-        puts $out [state_file $codes]
-        close $out
+        write_sequence $dir $name $codes
         set folder [ngspice::run $dir $name [deck $band $vctrl $vdd $delay $stop 1p] 20]
     }
     lassign [read_run [file join $folder run.txt] $stop] times vco fb p2 p1 p0 s h clk clkb

@@ -10,41 +10,42 @@ namespace eval oscillator {
     variable short 3.5e-9
 }
 
-# The oscillator with its two loads, the divide-by-two and the output buffer driving
-# the spine repeater. The repeater is its two-device equivalent (108 fins each). With
-# feedback, the divide-by-5-to-8 follows the divide-by-two and drives two inverters that
-# stand for the detector's input.
-proc oscillator::bench {feedback} {
-    set text {
-* BENCH
-* The supply ramps up so that the ring starts from a defined state.
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Vctrl vctrl 0 0.35
-Vb3 band3 0 0
-Vb2 band2 0 0
-Vb1 band1 0 0
-Vb0 band0 0 0
-Vref ref 0 0
-Vbypass bypass 0 0
-Xvco vctrl band3 band2 band1 band0 vco vdd 0 eislock_vco
-Xdiv2 vco half halfb vdd 0 eislock_div2
-Xbuf vco ref bypass clkout vdd 0 eislock_buf
+# The ring with its supply, control and band sources. The levels are those of band3 to
+# band0.
+proc oscillator::ring {{vctrl 0.35} {levels {0 0 0 0}}} {
+    set lines [list "* BENCH" "* The supply ramps up so that the ring starts from a defined state." \
+        "Vdd vdd 0 pwl(0 0 50p {vdd})" "Vctrl vctrl 0 $vctrl"]
+    foreach name {Vb3 Vb2 Vb1 Vb0} node {band3 band2 band1 band0} level $levels {
+        lappend lines "$name $node 0 $level"
+    }
+    lappend lines "Vref ref 0 0" "Vbypass bypass 0 0" "Xvco vctrl band3 band2 band1 band0 vco vdd 0 eislock_vco"
+    return [join $lines \n]
+}
+
+# The output buffer driving the spine repeater, its two-device equivalent (108 fins each)
+proc oscillator::spine {} {
+    return {Xbuf vco ref bypass clkout vdd 0 eislock_buf
 Cspine clkout 0 4f
 Nrepp spine clkout vdd vdd pmos_lvt nfin=108
 Nrepn spine clkout 0 0 nmos_lvt nfin=108
-Cspineout spine 0 2f
+Cspineout spine 0 2f}
 }
-    if {$feedback} {
-        append text {
-* FEEDBACK
-Vnsel1 nsel1 0 0
-Vnsel0 nsel0 0 0
-Xdiv58 half nsel1 nsel0 fb vdd 0 eislock_div58
-Nfbp1 fbin fb vdd vdd pmos_lvt nfin=3
+
+# Two inverters on fb that stand for the detector's input
+proc oscillator::fb_load {} {
+    return {Nfbp1 fbin fb vdd vdd pmos_lvt nfin=3
 Nfbn1 fbin fb 0 0 nmos_lvt nfin=2
 Nfbp2 fbin2 fb vdd vdd pmos_lvt nfin=3
-Nfbn2 fbin2 fb 0 0 nmos_lvt nfin=2
+Nfbn2 fbin2 fb 0 0 nmos_lvt nfin=2}
 }
+
+# The oscillator with its two loads, the divide-by-two and the output buffer driving
+# the spine repeater. With feedback, the divide-by-5-to-8 follows the divide-by-two and
+# drives the detector's input.
+proc oscillator::bench {feedback} {
+    set text "\n[ring]\nXdiv2 vco half halfb vdd 0 eislock_div2\n[spine]\n"
+    if {$feedback} {
+        append text "\n* FEEDBACK\nVnsel1 nsel1 0 0\nVnsel0 nsel0 0 0\nXdiv58 half nsel1 nsel0 fb vdd 0 eislock_div58\n[fb_load]\n"
     }
     return "$text.option method=trap"
 }
