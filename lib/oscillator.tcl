@@ -50,13 +50,28 @@ proc oscillator::bench {feedback} {
     return "$text.option method=trap"
 }
 
-proc oscillator::deck {points vdd stop step} {
-    set lines [list "oscillator sweep" [ngspice::preamble] [bench 0] ".control"]
+# One run a point. A point is {band vctrl} at the deck's supply, or {band vctrl supply} with
+# the supply ramp and the band bits moved to that supply, as the logic that drives the bits
+# shares it.
+proc oscillator::deck {points vdd stop step {title "oscillator sweep"}} {
+    set lines [list $title [ngspice::preamble] [bench 0] ".control"]
     set index 0
     foreach point $points {
-        lassign $point band vctrl
+        if {[llength $point] == 3} {
+            lassign $point band vctrl supply
+            set level [format %g $supply]
+            lappend lines "alter @Vdd\[pwl\] = \[ 0 0 50p $level \]"
+            set vctrl [format %.6g $vctrl]
+        } else {
+            lassign $point band vctrl
+            set level $vdd
+        }
         foreach bit [ngspice::bits $band 4] name {Vb3 Vb2 Vb1 Vb0} {
-            lappend lines "alter $name dc = [expr {$bit * $vdd}]"
+            set bit_level [expr {$bit * $level}]
+            if {[llength $point] == 3} {
+                set bit_level [format %g $bit_level]
+            }
+            lappend lines "alter $name dc = $bit_level"
         }
         lappend lines "alter Vctrl dc = $vctrl"
         lappend lines "tran 0.5p [format %g $stop] 0 $step"

@@ -13,30 +13,18 @@ namespace eval pushing {
 # The oscillator bench at each {band vctrl supply} point. The band bits follow the point's
 # supply, as the logic that drives them shares it.
 proc pushing::deck {points stop step} {
-    set lines [list "supply pushing" [ngspice::preamble] [oscillator::bench 0] ".control"]
-    set index 0
+    set checked {}
     foreach point $points {
         if {[llength $point] != 3} {
             error "pushing point '$point' is not {band vctrl supply}"
         }
         lassign $point band vctrl supply
-        set vctrl [measure::number $vctrl control]
-        set supply [measure::number $supply supply]
         if {![string is integer -strict $band] || $band < 0 || $band > 15} {
             error "band '$band' is not a code from 0 to 15"
         }
-        lappend lines "alter @Vdd\[pwl\] = \[ 0 0 50p [format %g $supply] \]"
-        foreach bit [ngspice::bits $band 4] name {Vb3 Vb2 Vb1 Vb0} {
-            lappend lines "alter $name dc = [format %g [expr {$bit * $supply}]]"
-        }
-        lappend lines "alter Vctrl dc = [format %.6g $vctrl]"
-        lappend lines "tran 0.5p [format %g $stop] 0 $step"
-        lappend lines "wrdata point$index.txt v(vco)"
-        lappend lines "destroy all"
-        incr index
+        lappend checked [list $band [measure::number $vctrl control] [measure::number $supply supply]]
     }
-    lappend lines "echo RUN COMPLETE" ".endc" ".end"
-    return [join $lines \n]
+    return [oscillator::deck $checked "" $stop $step "supply pushing"]
 }
 
 # Frequency at each {band vctrl supply} point, in the same order, with edges read at half
