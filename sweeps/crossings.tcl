@@ -26,7 +26,9 @@ proc runs {bench} {
     return [list $bench {}]
 }
 dict with options {}
-set rows [sweep::limits [file join $sweep::root signoff eislock.limits.toml]]
+# The specification's rows and the project's own, supply pushing among them
+set rows [concat [sweep::limits [file join $sweep::root signoff eislock.limits.toml]] \
+    [sweep::limits [file join $sweep::root signoff eislock.toml]]]
 set out [file normalize $out]
 
 # RUNS
