@@ -17,22 +17,19 @@ Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single devi
 * Ncas holds Npref's drain at ring_feed, so the 1:1 copy no longer follows the supply. The pair
 * compares the two drains and takes its tail from a resistor, not from a copy on amp_out: a copy
 * there gave a second stable state with amp_out near 0 V and the pair in triode.
-* At ss, -40 C and 0.45 V sense sits near 0.40 V and Ncas cannot pass the reference current
-* with its gate at vdd. Npref's drain then rises to vdd, amp_out falls and Npout runs at twice
-* the reference. Nbypass, a pmos with its gate at vss, carries the part Ncas cannot, so the cell
-* falls back towards the old behaviour there. Any larger and it takes over from Ncas at ss, 125 C.
-* Nguard is a small copy on amp_out into hold_gate. It lifts hold_gate when amp_out falls, and its
-* normal current trims the residual supply share of the pair's finite gain.
+* Nguard is a small copy on amp_out into hold_gate. When ring_feed nears vdd and Npref runs out
+* of drain voltage, amp_out falls and Nguard lifts hold_gate, which gives Npref back its drain
+* voltage and returns the cell to the old behaviour. Its normal current trims the residual supply
+* share of the pair's finite gain.
 Ncas ref_drain hold_gate sense vss nmos_lvt nfin=12800             $ under 0.2 V drop at 5 mA
-Nauxa aux_mirror ref_drain aux_tail vss nmos_lvt nfin=32           $ weak inversion, sets the loop gm
+Nauxa aux_mirror ref_drain aux_tail vss nmos_lvt nfin=32           $ weak inversion, gm for 700 MHz
 Nauxb hold_gate ring_feed aux_tail vss nmos_lvt nfin=32            $ gate only on ring_feed
-Rauxtail aux_tail vss {5k*rscale}                                  $ 30 to 75 uA, no amp_out copy
+Rauxtail aux_tail vss {5k*rscale}                                  $ 30 to 100 uA
 Nauxpa1 aux_pa aux_mirror vdd vdd pmos_lvt nfin=128                $ stacked, low output conductance
 Nauxpa2 aux_mirror aux_mirror aux_pa vdd pmos_lvt nfin=128         $ stacked, low output conductance
 Nauxpb1 aux_pb aux_mirror vdd vdd pmos_lvt nfin=128                $ matches Nauxpa1
 Nauxpb2 hold_gate aux_mirror aux_pb vdd pmos_lvt nfin=128          $ matches Nauxpa2
 Nguard hold_gate amp_out vdd vdd pmos_lvt nfin=8                   $ 1/800 of Npref
-Nbypass sense vss ref_drain vdd pmos_lvt nfin=400                  $ 600 fins loses the hold at 125 C
 
 * BAND CURRENT
 * Each band bit also takes a binary share of the reference conductance away, so the band steps
