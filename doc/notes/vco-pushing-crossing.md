@@ -94,3 +94,7 @@ The ss figures of cd636e5 are those of the quieter loop's signoff run (VCO suppl
 - The change is not in the product. The cell still has 6400 fins on Npref and Npout.
 - Taking it needs the osc bench at tt, ss and ff, the drift bench at every corner, the noise bench for the converter's share of the ring's noise and the ripple jitter, the loop benches for the bandwidth and phase margin with the new Kvco, and make crossings and make wireload. We ran none of these with it except the osc bench at ss and at the crossing.
 - The amplifier now drives twice the gate capacitance on amp_out. The oscillator bench reads edges from 2 ns on the amplifier's settling at slow devices, −40 C and 0.25 V, which needs checking again.
+
+## Replaced by the held-drain mirror
+
+The wider mirror of try 1 is replaced. The note VCO feed mirror with held drains holds Npref's drain at ring_feed instead and takes the crossing to 0.071 GHz/V on the osc bench. That cell is not yet ready to take, for the reasons given in its section Not done.
