@@ -20,7 +20,7 @@ Npref's drain moves from sense to a new node ref_drain. Npout stays one device f
 
 Two forms we tried and dropped:
 
-- A tail biased from a copy on amp_out. In the converter DC deck the pair's tail then grew with the converter current. The deck found a second state with amp_out at 0.03 V, the pair in triode and Npout at 20 times the reference. The resistor tail has no path from amp_out to the pair.
+- A tail biased from a copy on amp_out. In the converter DC deck the pair's tail then grew with the converter current. The deck found a second state with amp_out at 0.03 V, the pair in triode and Npout at 75 times the reference. The resistor tail has no path from amp_out to the pair.
 - A pmos of 400 fins from ref_drain to sense with its gate at vss, beside Ncas (commit c91c168). It fixed the failure at ss, -40 C, 0.45 V below. It also made the converter oscillate at ff and ss, -40 C, band 15, 0.25 V, and the osc bench at ff stopped with a lock error. Commit c0b213a takes it out again, so the cell is the same as at commit 167cc43.
 
 ## Runs
@@ -51,12 +51,13 @@ Before is the cell of commit f921ffb, with figures from VCO supply pushing at sl
 | range_top_ghz | 11.99 | 11.79 | 8.727 | 8.630 | 16.88 | 16.61 | 13.78 | 14.48 |
 | band_overlap_pct | 74.0 | 71.6 | 71.4 | 70.1 | 77.2 | 73.8 | 73.3 | 73.4 |
 
-- The worst pushing case is now the 6.4 GHz lock point at tt and ff and the 4.0 GHz point at ss. Every static pushing figure is negative (frequency falls with supply), where the old ones were positive.
-- The crossing falls from 1.119 to 0.071 GHz/V. tt and ff keep 0.21 and 0.24 GHz/V, above the 0.15 we aimed for. We have not traced that remainder. The converter DC run puts the converter's share at tt at -2.3%/V, so most of it is likely the ring's own share.
+- The worst pushing case is now the 6.4 GHz lock point at tt, ff and the crossing and the 4.0 GHz point at ss. Every static pushing figure of osc A is negative (frequency falls with supply), where the old crossing figures were positive.
+- The crossing falls from 1.119 to 0.071 GHz/V and ss from 0.649 to 0.074 GHz/V. tt falls from 0.344 to 0.208 GHz/V.
+- ff rises from 0.120 to 0.236 GHz/V. tt and ff stay above the 0.15 GHz/V we aimed for. The converter DC run gives -2.3%/V at tt and -3.3%/V at ff against +2.4%/V at the crossing, so the converter's remaining share has the sign of the bench figure there. We have not split the figure further.
 - Kvco falls 6% at ss, 11% at tt and the crossing, and 15% at ff. The old mirror's ratio rose with control (0.87 at 0.25 V to 0.95 at 0.45 V, tt, band 6, ring tran), which added about a tenth to the slope. With that ratio held near 1, one resistor scale cannot keep both the lock currents and the slope.
-- Range bottom at ff rises 7% and range top at the crossing 5%. The other band figures stay within 3%.
+- Range bottom at ff rises 7% and range top at the crossing 5%. The other range figures stay within 3%. Band overlap falls by up to 3.4 points (ff).
 
-osc B, with the bypass, for comparison. tt 0.237, ss 0.082 and the crossing 0.057 GHz/V, with Kvco and band figures within 1% of osc A. At ff the bench stopped with a lock error.
+osc B, with the bypass, for comparison. tt 0.237, ss 0.082 and the crossing 0.057 GHz/V, with Kvco and range figures within 1.5% of osc A. At ff the bench stopped with a lock error.
 
 ## Converter figures
 
@@ -81,8 +82,8 @@ conv AC, ring_feed to ref_drain. The closed-loop -3 dB frequency of the drain ho
 | ff, -40 C, band 15, 0.45 V | 119 | 2.1 |
 
 - At ff, -40 C, band 15, 0.45 V, ring_feed (0.42 V) lies close to sense. The hold gives up there and the cell runs as before.
-- The peaks at -40 C sit at 3 to 4 GHz, where the converter's own loop already peaks 7.8 times in the old cell.
-- vctrl to Npout's current stays within 0.7 to 1.8% of its DC value at 100 MHz, with 3 to 6 degrees of phase, at all six points (0.1 to 0.2% and 1 to 3 degrees in the old cell). Above that it rises 5 to 12% by 300 MHz. The loop's 10 to 12 MHz is far below.
+- The peaks at -40 C sit at 3 to 4 GHz, where the converter's own loop already peaks up to 7.8 times in the old cell.
+- vctrl to Npout's current stays within 0.7 to 1.8% of its DC value at 100 MHz, with 3 to 6 degrees of phase, at five of the six points (0 to 0.2% and 1 to 3 degrees in the old cell). At ff, -40 C, band 15, 0.45 V it is 12.7% and 8 degrees. By 300 MHz it rises 5 to 12%, and 24% at that point. The PLL's 10 to 12 MHz is far below.
 
 conv step, ringing left 0.5 ns and 7 ns after a 2 mV step, as a share of the step.
 
@@ -98,13 +99,13 @@ The cold low-current ringing was there before. The hold slows its decay a little
 
 ring tran, supply ramped in 50 ps and in 3 ns, bands 0 and 15, control 0.25 and 0.45 V, at tt 25 C, ss 125 C, ss -40 C and ff -40 C.
 
-- Both ramps reach the same state at every point, within 0.7% of Npout's current.
-- At tt, ss 125 C and ff -40 C Npout over Npref lies between 0.990 and 1.008.
+- Both ramps reach the same state at every point, within 0.7% of Npout's current, and 1.5% at ss, -40 C, band 15, 0.25 V, where the converter still rings at 5 ns.
+- At tt, ss 125 C and ff -40 C Npout over Npref lies between 0.991 and 1.008.
 - At ss, -40 C, 0.45 V it does not. Sense sits at 0.40 V, Ncas cannot pass the reference with its gate at 0.665 V, ref_drain rises to 0.656 V and Npout carries 2.2 times (band 0) and 3.0 times (band 15) the reference. The reference current itself holds at 4.9 and 3.5 mA.
 - At ss, -40 C, 0.25 V the hold works (band 0 and 15, ratio 0.997 and 0.998).
 - The osc bench runs ss at 125 C only, so none of its figures shows this.
 
-With ring_feed swept by a source from 0.1 V to vdd (conv DC), the reference current holds within 0.1% at tt, the crossing and ff -40 C. Where ring_feed falls below sense the copy returns to the old ratio. At ss, -40 C, 0.45 V the copy stays above 5 times the reference over the whole sweep.
+With ring_feed swept by a source from 0.1 V to vdd (conv DC), the reference current holds within 1.3% at tt, the crossing and ff -40 C. Where ring_feed falls below sense the copy returns to the old ratio within 0.5%. At ss, -40 C, band 0, 0.45 V the copy stays above 5 times the reference for ring_feed up to 0.6 V.
 
 ## Not done
 
