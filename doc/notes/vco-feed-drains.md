@@ -105,7 +105,7 @@ ring tran, supply ramped in 50 ps and in 3 ns, bands 0 and 15, control 0.25 and 
 - At ss, -40 C, 0.25 V the hold works (band 0 and 15, ratio 0.997 and 0.998).
 - The osc bench runs ss at 125 C only, so none of its figures shows this.
 
-With ring_feed swept by a source from 0.1 V to vdd (conv DC), the reference current holds within 1.3% at tt, the crossing and ff -40 C. Where ring_feed falls below sense the copy returns to the old ratio within 0.5%. At ss, -40 C, band 0, 0.45 V the copy stays above 5 times the reference for ring_feed up to 0.6 V.
+With ring_feed swept by a source from 0.1 V to vdd (conv DC), the reference current holds within 1.3% at tt, the crossing and ff -40 C. Where ring_feed falls below sense the copy returns to the old ratio within 1%. At ss, -40 C, band 0, 0.45 V the copy stays above 5 times the reference for ring_feed up to 0.6 V.
 
 ## Not done
 
