@@ -14,22 +14,24 @@ Npref ref_drain amp_out vdd vdd pmos_lvt nfin=6400                 $ 1:1 with Np
 Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
 
 * DRAIN HOLD
-* Ncas holds Npref's drain at ring_feed, so the 1:1 copy no longer follows the supply. The pair
+* Npcas holds Npref's drain at ring_feed, so the 1:1 copy no longer follows the supply. Its gate
+* drive is ref_drain less hold_gate, so it can pass the reference at every corner. The pair
 * compares the two drains and takes its tail from a resistor, not from a copy on amp_out: a copy
 * there gave a second stable state with amp_out near 0 V and the pair in triode.
-* Nguard is a small copy on amp_out into hold_gate. When ring_feed nears vdd and Npref runs out
-* of drain voltage, amp_out falls and Nguard lifts hold_gate, which gives Npref back its drain
-* voltage and returns the cell to the old behaviour. Its normal current trims the residual supply
-* share of the pair's finite gain.
-Ncas ref_drain hold_gate sense vss nmos_lvt nfin=12800             $ under 0.2 V drop at 5 mA
-Nauxa aux_mirror ref_drain aux_tail vss nmos_lvt nfin=32           $ weak inversion, gm for 700 MHz
-Nauxb hold_gate ring_feed aux_tail vss nmos_lvt nfin=32            $ gate only on ring_feed
-Rauxtail aux_tail vss {5k*rscale}                                  $ 30 to 100 uA
+* When ring_feed falls to sense the pair pulls hold_gate low, Npcas turns fully on and the cell
+* runs as before, with Npref's drain just above sense.
+* Nguard stops a latch at ss, -40 C, high control. Without it ring_feed and ref_drain rise
+* together towards vdd, Npref loses its drain voltage and Npout runs 2 to 3 times the reference.
+* Nguard clamps hold_gate to a threshold above amp_out, so a falling amp_out turns Npcas on.
+Npcas sense hold_gate ref_drain vdd pmos_lvt nfin=25600            $ small Vsg at 5.4 mA
+Nauxa aux_mirror ring_feed aux_tail vss nmos_lvt nfin=32           $ gate only on ring_feed
+Nauxb hold_gate ref_drain aux_tail vss nmos_lvt nfin=32            $ falls as ref_drain rises
+Rauxtail aux_tail vss {1k*rscale}                                  $ 90 to 200 uA
 Nauxpa1 aux_pa aux_mirror vdd vdd pmos_lvt nfin=128                $ stacked, low output conductance
 Nauxpa2 aux_mirror aux_mirror aux_pa vdd pmos_lvt nfin=128         $ stacked, low output conductance
 Nauxpb1 aux_pb aux_mirror vdd vdd pmos_lvt nfin=128                $ matches Nauxpa1
 Nauxpb2 hold_gate aux_mirror aux_pb vdd pmos_lvt nfin=128          $ matches Nauxpa2
-Nguard hold_gate amp_out vdd vdd pmos_lvt nfin=8                   $ 1/800 of Npref
+Nguard vss amp_out hold_gate vdd pmos_lvt nfin=16                  $ off in normal operation
 
 * BAND CURRENT
 * Each band bit also takes a binary share of the reference conductance away, so the band steps
