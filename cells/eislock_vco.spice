@@ -23,10 +23,12 @@ Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single devi
 * Nguard stops a latch at ss, -40 C, high control. Without it ring_feed and ref_drain rise
 * together towards vdd, Npref loses its drain voltage and Npout runs 2 to 3 times the reference.
 * Nguard clamps hold_gate to a threshold above amp_out, so a falling amp_out turns Npcas on.
-Npcas sense hold_gate ref_drain vdd pmos_lvt nfin=25600            $ small Vsg at 5.4 mA
-Nauxa aux_mirror ring_feed aux_tail vss nmos_lvt nfin=32           $ gate only on ring_feed
-Nauxb hold_gate ref_drain aux_tail vss nmos_lvt nfin=32            $ falls as ref_drain rises
-Rauxtail aux_tail vss {1k*rscale}                                  $ 90 to 200 uA
+* Npcas's size also damps the converter's own 3 GHz ringing at -40 C and low current. At 12800
+* fins the converter oscillates there, at 25600 fins its ringing decays slower than before.
+Npcas sense hold_gate ref_drain vdd pmos_lvt nfin=51200            $ small Vsg, damps cold ringing
+Nauxa aux_mirror ring_feed aux_tail vss nmos_lvt nfin=64           $ gate only on ring_feed
+Nauxb hold_gate ref_drain aux_tail vss nmos_lvt nfin=64            $ falls as ref_drain rises
+Rauxtail aux_tail vss {500*rscale}                                 $ 180 to 350 uA, fast hold
 Nauxpa1 aux_pa aux_mirror vdd vdd pmos_lvt nfin=128                $ stacked, low output conductance
 Nauxpa2 aux_mirror aux_mirror aux_pa vdd pmos_lvt nfin=128         $ stacked, low output conductance
 Nauxpb1 aux_pb aux_mirror vdd vdd pmos_lvt nfin=128                $ matches Nauxpa1
