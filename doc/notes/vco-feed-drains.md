@@ -83,7 +83,7 @@ Before is the cell of commit f921ffb (figures from VCO supply pushing at slow wi
 
 - Pushing falls at tt (0.208 to 0.070 GHz/V), ss (0.074 to 0.054) and ff (0.236 to 0.147) against the nmos form (osc A against osc C). All three now sit below the 0.15 GHz/V we aimed for.
 - At the crossing it rises from 0.071 to 0.326 GHz/V, still well below the old cell's 1.119 GHz/V. The cause is under Open.
-- The cold run (ss, -40 C) reads 0.109 GHz/V and locks in every band. The nmos form was not run there, and its converter copied 2 to 3 times the reference at high control (ring tran, nmos form).
+- The cold run (ss, -40 C) reads 0.109 GHz/V and completes with no divider miscounts. The nmos form was not run there, and its converter copied 2 to 3 times the reference at high control (ring tran, nmos form).
 - Kvco against the old cell falls 11% at tt, 6% at ss, 14% at ff and 12% at the crossing, within 0.3 GHz/V of the nmos form everywhere.
 - Range, band overlap and ceiling stay close to the nmos form. Range bottom at ss moves from 1.384 to 1.397 GHz and range top at the crossing from 14.48 to 14.09 GHz. No run miscounts the divider.
 
