@@ -140,3 +140,7 @@ ring tran, supply ramped in 50 ps and in 3 ns, bands 0 and 15, control 0.25 and 
 - Kvco is 5 to 14% below the old cell (osc C), inside the 15% we accept for now.
 - The copy runs up to 1.7% high at ff from the pair's offset (ring tran).
 - We did not run the drift, noise, loop, crossings or wireload benches with this cell, nor the osc bench at other temperatures than 125 C and the cold ss run.
+
+## Status
+
+The drain hold is not in the product yet. cells/eislock_vco.spice keeps the old mirror until the drift, noise, model and loop benches and a whole signoff run have been made with the held drains (cell of commit ac6c38b).
