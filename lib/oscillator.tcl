@@ -57,7 +57,8 @@ proc oscillator::deck {points vdd stop step {title "oscillator sweep"}} {
     set lines [list $title [ngspice::preamble] [bench 0] ".control"]
     set index 0
     foreach point $points {
-        if {[llength $point] == 3} {
+        set own_supply [expr {[llength $point] == 3}]
+        if {$own_supply} {
             lassign $point band vctrl supply
             set level [format %g $supply]
             lappend lines "alter @Vdd\[pwl\] = \[ 0 0 50p $level \]"
@@ -68,7 +69,7 @@ proc oscillator::deck {points vdd stop step {title "oscillator sweep"}} {
         }
         foreach bit [ngspice::bits $band 4] name {Vb3 Vb2 Vb1 Vb0} {
             set bit_level [expr {$bit * $level}]
-            if {[llength $point] == 3} {
+            if {$own_supply} {
                 set bit_level [format %g $bit_level]
             }
             lappend lines "alter $name dc = $bit_level"
