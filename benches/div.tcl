@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib divider.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 
@@ -69,3 +70,4 @@ puts "divider_moduli_counted = [measure::smallest $counted]"
 puts [format "divider_half_step_error_ps = %.3f" [expr {$half_worst * 1e12}]]
 puts "divider_miscounts = $miscounts"
 puts [format "divider_bench_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+cputime::report

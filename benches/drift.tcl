@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib drift.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
@@ -209,3 +210,4 @@ set judged [drift::summary $cases]
 figure drift_cases [dict get $judged cases] %d
 figure drift_failed_cases [dict get $judged failed] %d
 figure drift_bench_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+cputime::report

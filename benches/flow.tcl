@@ -3,6 +3,7 @@ namespace eval flowbench {
     variable design asap7/eislock_ctrl/base
 }
 source [file join $flowbench::root lib flow.tcl]
+source [file join $flowbench::root lib cputime.tcl]
 
 proc flowbench::text {path} {
     if {![file isfile $path]} {
@@ -88,4 +89,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "flow bench: $message"
         exit 1
     }
+    cputime::report
 }

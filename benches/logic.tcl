@@ -13,6 +13,7 @@ namespace eval logicbench {
         tests/logic/eislock_tb.sv
     }
 }
+source [file join $logicbench::root lib cputime.tcl]
 
 # OUTPUT OF THE TESTBENCH
 # Every line of the run is either the testbench's own (prefix "logic: ") or the simulator's
@@ -196,4 +197,5 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "logic bench: $message"
         exit 1
     }
+    cputime::report
 }

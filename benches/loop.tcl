@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
@@ -409,3 +410,4 @@ if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
     puts [format "power_held_wall_s = %.1f" [expr {([clock milliseconds] - $power_started) / 1000.0}]]
 }
 puts [format "job_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+cputime::report

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib model.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 source [file join [file dirname [info script]] .. lib mismatch.tcl]
@@ -201,3 +202,4 @@ figure phase_margin_3sigma_low_deg [measure::smallest $low_margin] %.2f
 figure bandwidth_3sigma_high_mhz [expr {[measure::largest $high_bandwidth] / 1e6}] %.3f
 figure phase_margin_3sigma_high_deg [measure::smallest $high_margin] %.2f
 figure bench_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+cputime::report

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
@@ -229,3 +230,4 @@ figure ripple_jitter_ps [dict get $budgets $ripple_worst ripple_jitter_ps] %.4f
 figure ripple_worst_n $ripple_worst %d
 figure ripple_worst_mhz [expr {[dict get $budgets $ripple_worst ripple_worst_hz] / 1e6}] %.3f
 figure bench_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+cputime::report

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
 source [file join [file dirname [info script]] .. lib pushing.tcl]
@@ -159,3 +160,4 @@ puts [format "supply_pushing_50mhz_ghz_per_v = %.4f" [expr {$dynamic / 1e9}]]
 puts [format "supply_pushing_50mhz_phase_deg = %.1f" [dict get $modulation phase]]
 puts [format "supply_pushing_50mhz_ratio = %.3f" [expr {$dynamic / abs($corner_slope)}]]
 puts [format "supply_pushing_bench_s = %.1f" [expr {([clock milliseconds] - $pushing_started) / 1000.0}]]
+cputime::report

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 source [file join [file dirname [info script]] .. lib measure.tcl]
 source [file join [file dirname [info script]] .. lib mismatch.tcl]
@@ -205,3 +206,4 @@ if {$compare > 0} {
         puts [format "compare_seed%d_full_ps = %.3f" $seed $full]
     }
 }
+cputime::report
