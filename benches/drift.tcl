@@ -35,7 +35,7 @@ foreach supply $supplies {
         drift::enter $folder $supply $temp
         set levels($supply,$temp) [bias::levels $folder]
         set middle [lindex $levels($supply,$temp) 1]
-        set middles($supply,$temp) [drift::sweep $folder bands [lmap band [bands] {list $band $middle}]]
+        set middles($supply,$temp) [model::sweep $folder bands [lmap band [bands] {list $band $middle}]]
     }
 }
 
@@ -72,7 +72,7 @@ foreach supply $supplies {
                 lappend points [list $band $vctrl]
             }
         }
-        set frequencies [drift::sweep $folder curves $points]
+        set frequencies [model::sweep $folder curves $points]
         foreach band $picked($supply) {
             set swept [lrange $frequencies 0 3]
             set frequencies [lrange $frequencies 4 end]

@@ -16,6 +16,7 @@ set fref 400e6
 set period [expr {1.0 / $fref}]
 set target [expr {$divide * $fref}]
 set started [clock milliseconds]
+set step_limit [pll::step $divide]
 
 # An acquisition run starts the held loop fstep percent above N fref, as the sequencer
 # closes it from a preset level, and applies no phase step. Without it the bench runs the
@@ -38,7 +39,8 @@ if {$acquisition && [info exists ::env(SIGNOFF_STEP)] && $::env(SIGNOFF_STEP) ne
 # As the logic does, the band is chosen at the middle preset level and the trim is set
 # from the feedback counts at the low and high levels of the bias cell at this corner.
 lassign [bias::levels $dir] low middle high
-set middle_sweep [oscillator::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+# The sweep at the middle level only picks the band, so the model's short runs serve.
+set middle_sweep [model::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
 # A closing run may name the band, since where two bands count within one count of the
 # window the logic's search may end on either.
 set band [ngspice::env SIGNOFF_BAND nearest]
@@ -102,7 +104,7 @@ for {set attempt 1} {1} {incr attempt} {
     set first -1
     set pause 10e-9
     ngspice::send $run "stop when time > [format %g $pause]"
-    ngspice::send $run "tran 2p [format %g $held_limit] 0 2p"
+    ngspice::send $run "tran $step_limit [format %g $held_limit] 0 $step_limit"
     while {1} {
         ngspice::send $run "wrdata align.txt v(fb) $boosters"
         lassign [ngspice::columns [file join $dir $name align.txt] 3] times values sink source
@@ -182,7 +184,7 @@ if {$acquisition} {
     append vectors " v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)"
 }
 ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
-ngspice::send $run "tran 2p [format %.6g $stop] 0 2p"
+ngspice::send $run "tran $step_limit [format %.6g $stop] 0 $step_limit"
 set index 0
 while {1} {
     ngspice::send $run "wrdata loop.txt $vectors"
@@ -401,7 +403,7 @@ if {$acquisition} {
 if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
     set held [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves]
     set power_started [clock milliseconds]
-    set power [pll::power $dir power $held $vdd [expr {$release + 4 * $period}] $steady_cycles]
+    set power [pll::power $dir power $held $vdd [expr {$release + 4 * $period}] $steady_cycles $step_limit]
     puts [format "power_held_mw = %.4f" [expr {[dict get $power total_w] * 1e3}]]
     dict for {block value} [dict get $power blocks] {
         puts [format "power_held_%s_mw = %.4f" $block [expr {$value * 1e3}]]

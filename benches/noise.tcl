@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib oscillator.tcl]
 source [file join [file dirname [info script]] .. lib bias.tcl]
 source [file join [file dirname [info script]] .. lib loopdesign.tcl]
-source [file join [file dirname [info script]] .. lib model.tcl]
+source [file join [file dirname [info script]] .. lib loopfit.tcl]
 source [file join [file dirname [info script]] .. lib phasenoise isf.tcl]
 source [file join [file dirname [info script]] .. lib phasenoise sources.tcl]
 source [file join [file dirname [info script]] .. lib phasenoise feed.tcl]
@@ -28,24 +28,13 @@ proc figure {name value {format %.4g}} {
 
 # FITTED LOOP
 # As in the loop bench, the band is chosen at the middle preset level and the trim from
-# the counts at the low and high levels, at this corner.
-lassign [bias::levels $dir] low middle high
-# The short sweeps of the model serve here, since the budget needs Kvco to a few percent.
-set middles [model::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+# the counts at the low and high levels, at this corner. The short sweeps of the model serve
+# here, since the budget needs Kvco to a few percent.
+set levels [bias::levels $dir]
+lassign $levels low middle high
 set filter [model::filter $dir]
 set reset [model::reset_width $dir $middle]
-set loops {}
-foreach divide $divides {
-    set target [expr {$divide * $fref}]
-    set band [loopdesign::nearest_band $middles $target]
-    lassign [model::sweep $dir trim$divide [list [list $band $low] [list $band $high]]] f_low f_high
-    set trim [loopdesign::trim $f_low $f_high $divide $fref]
-    set voltages {0.25 0.29 0.33 0.37 0.41 0.45}
-    set curve [lmap v $voltages f [model::sweep $dir fine$divide [lmap v $voltages {list $band $v}]] {list $v $f}]
-    set vlock [measure::solve $curve $target]
-    dict set loops $divide [dict create band $band trim $trim vlock $vlock \
-        kvco [measure::slope $curve $vlock] icp [lindex [model::icp $dir [list $trim] $middle] 0]]
-}
+set loops [loopfit::loops $dir $divides $fref $levels]
 
 # SUPPLY PUSHING
 # This bench's own pushing at each N's band and lock control, with the corner's supply
@@ -182,7 +171,7 @@ set held_stop 80e-9
 set power_started [clock milliseconds]
 set held [pll::deck $vdd [dict get $loops 16 band] [dict get $loops 16 trim] 16 \
     [dict get $loops 16 vlock] 1e-6 1e-6 {v(fb)}]
-set power [pll::power $dir power $held $vdd $held_stop 8]
+set power [pll::power $dir power $held $vdd $held_stop 8 [pll::step 16]]
 # The preset comes from the model's short sweeps, so the held loop runs near lock, not at it.
 set held_error [expr {100.0 * (1.0 / ([dict get $power period_s] * $fref) - 1)}]
 if {abs($held_error) > 1.0} {

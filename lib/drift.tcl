@@ -276,30 +276,3 @@ proc drift::closing_order {cases} {
     return [lmap item [lsort -real -decreasing -index 0 $keyed] {lindex $item 1}]
 }
 
-# OSCILLATOR SWEEP
-# Band frequencies at {band vctrl} points from the short runs of model::sweep. A point too
-# slow to show three edges in the short run is run again at full length, alone, so one
-# slow band does not send the whole batch to the long run.
-proc drift::sweep {dir name points} {
-    set vdd [ngspice::env SIGNOFF_VDD]
-    set stop $oscillator::short
-    set folder [ngspice::run $dir $name [oscillator::deck $points $vdd $stop 2p]]
-    set result {}
-    set slow {}
-    for {set index 0} {$index < [llength $points]} {incr index} {
-        set edges [oscillator::edges $folder $index $stop $vdd]
-        if {[llength $edges] < 3} {
-            lappend slow $index
-            lappend result ""
-        } else {
-            lappend result [measure::frequency $edges]
-        }
-    }
-    if {[llength $slow]} {
-        set again [oscillator::sweep $dir ${name}_long [lmap index $slow {lindex $points $index}]]
-        foreach index $slow frequency $again {
-            lset result $index $frequency
-        }
-    }
-    return $result
-}

@@ -153,14 +153,30 @@ proc mismatch::trim_sources {vdd} {
     return $lines
 }
 
-# Operating points: pump current with up on at codes 16 and 15 and with down on at the
-# middle level, then the low and high preset levels. Each value is echoed as "name = value".
-proc mismatch::dc_deck {netlist middle} {
+# The bias cell feeding the pump with up on at code 16, into the middle level.
+proc mismatch::dc_circuit {netlist middle {operating_points 1}} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set lines [head "pump mismatch currents" $netlist]
-    lappend lines [bias::pump_fixture 1]
+    lappend lines [bias::pump_fixture $operating_points]
     lappend lines "Vout out 0 $middle" "Vup up 0 $vdd" "Vupb upb 0 0" "Vdn dn 0 0" "Vdnb dnb 0 $vdd"
-    lappend lines {*}[trim_sources $vdd] ".control"
+    lappend lines {*}[trim_sources $vdd]
+    return $lines
+}
+
+# Operating points: pump current with up on at codes 16 and 15 and with down on at the
+# middle level, then the low and high preset levels. Each value is echoed as "name = value".
+# Given the nominal operating point as a .nodeset, every operating point starts from it by
+# plain Newton iteration in place of gmin stepping from zero.
+proc mismatch::dc_deck {netlist middle {start ""}} {
+    set vdd [ngspice::env SIGNOFF_VDD]
+    if {$start ne "" && ![string match ".nodeset *" $start]} {
+        error "the start of the currents deck must be a .nodeset line"
+    }
+    set lines [dc_circuit $netlist $middle [expr {$start eq ""}]]
+    if {$start ne ""} {
+        lappend lines $start
+    }
+    lappend lines ".control"
     lappend lines "op" "let value = i(Vout)" "echo \"iup = \$&value\"" "destroy all"
     foreach bit [ngspice::bits 15 5] k {4 3 2 1 0} {
         lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
@@ -222,53 +238,23 @@ proc mismatch::detector_deck {netlist middle stop operating_point} {
 # fails on about one seed in a hundred at ss, 0.665 V and -40 C. Each seed therefore starts
 # from the nominal operating point and converges from there without stepping.
 
+# The nominal operating point of the currents deck at its first setting, by gmin stepping,
+# as a .nodeset line.
+proc mismatch::dc_operating_point {dir netlist middle} {
+    set lines [dc_circuit $netlist $middle]
+    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    set folder [ngspice::run $dir dc_operating_point [join $lines \n]]
+    return [ngspice::nodeset [file join $folder dc_operating_point.log]]
+}
+
 # The nominal operating point of the detector deck as a .nodeset line.
 proc mismatch::operating_point {dir netlist middle} {
     set lines [detector_circuit $netlist $middle]
     lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
         "echo RUN COMPLETE" ".endc" ".end"
     set folder [ngspice::run $dir operating_point [join $lines \n]]
-    return [nodeset [file join $folder operating_point.log]]
-}
-
-# A .nodeset line from the node voltages that a log prints between NODES BEGIN and NODES
-# END, one "name = value" a line. Branch currents and device-internal nodes carry a # in
-# their names and are left out.
-proc mismatch::nodeset {path} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {![regexp {\nNODES BEGIN\n(.*)\nNODES END\n} $text -> block]} {
-        error "$path has no block of node voltages"
-    }
-    set values [dict create]
-    foreach line [split $block \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^(\S+) = (\S+)\s*$} $line -> name value]} {
-            error "$path: unparsed line in the node voltages: '$line'"
-        }
-        set value [measure::number $value "voltage of $name"]
-        if {[string first # $name] >= 0} {
-            continue
-        }
-        if {[dict exists $values $name]} {
-            error "$path gives $name more than once"
-        }
-        dict set values $name $value
-    }
-    if {[dict size $values] == 0} {
-        error "$path gives no node voltages"
-    }
-    set pairs {}
-    dict for {name value} $values {
-        lappend pairs [format "v(%s)=%.9e" $name $value]
-    }
-    return ".nodeset [join $pairs]"
+    return [ngspice::nodeset [file join $folder operating_point.log]]
 }
 
 # READERS
@@ -291,13 +277,13 @@ proc mismatch::width {times values start} {
 # Currents, levels and pulses of one seed under dir. Each part returns its own keys. The
 # net output charge of the first pulse pair, until the steering nodes have recovered, is
 # the charge of a steady cycle at zero phase error. The detector part starts from the
-# nominal operating point.
-proc mismatch::sample {dir seed parts middle {operating_point ""}} {
+# nominal operating point, and so do the currents and levels where dc_start gives it.
+proc mismatch::sample {dir seed parts middle {operating_point ""} {dc_start ""}} {
     variable edge
     set netlist [netlist $dir $seed]
     set result {}
     if {"currents" in $parts || "levels" in $parts} {
-        set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle]]
+        set folder [ngspice::run $dir dc_seed$seed [dc_deck $netlist $middle $dc_start]]
         set values [ngspice::echoed [file join $folder dc_seed$seed.log] {iup iup15 idown low high}]
         set result [dict merge $result $values]
     }
@@ -346,7 +332,8 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
     }
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
-    set nominal [sample $dir 0 {currents levels} $middle]
+    set dc_start [dc_operating_point $dir [netlist $dir 0] $middle]
+    set nominal [sample $dir 0 {currents levels} $middle "" $dc_start]
     set operating_point ""
     if {"detector" in $parts} {
         set operating_point [operating_point $dir [netlist $dir 0] $middle]
@@ -359,7 +346,7 @@ proc mismatch::run {dir count {parts {currents detector levels}}} {
         dict set result $key {}
     }
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set values [sample $dir $seed $parts $middle $operating_point]
+        set values [sample $dir $seed $parts $middle $operating_point $dc_start]
         dict for {key value} [derive $values $icp_nominal $span_nominal] {
             dict lappend result $key $value
         }
@@ -374,9 +361,10 @@ proc mismatch::compare {dir count} {
     file mkdir $dir
     set middle [lindex [bias::levels $dir] 1]
     set operating_point [operating_point $dir [netlist $dir 0] $middle]
+    set dc_start [dc_operating_point $dir [netlist $dir 0] $middle]
     set rows {}
     for {set seed 0} {$seed <= $count} {incr seed} {
-        set values [sample $dir $seed {currents detector} $middle $operating_point]
+        set values [sample $dir $seed {currents detector} $middle $operating_point $dc_start]
         set icp [expr {([dict get $values iup] + [dict get $values idown]) / 2.0}]
         set offset [dict get [derive $values $icp 1.0] offset_ps]
         set full [expr {-[charge $dir $seed $middle 2 $operating_point] / $icp * 1e12}]

@@ -618,43 +618,58 @@ proc model::step {dir name params} {
 # Band frequencies at {band vctrl} points, from the oscillator bench cut to
 # 3.5 ns at a 2 ps step limit, which reads each band within about 0.1% in under half the time.
 # A band under about 1.3 GHz shows fewer than three edges after the settling time in the
-# short run, as at slow devices and -40 C, so then the sweep is run again at full length.
+# short run, as at slow devices and -40 C. Such a point is run again at full length, alone,
+# so that one slow band does not send the whole batch to the long run.
 proc model::sweep {dir name points} {
-    if {[catch {oscillator::sweep $dir $name $points $oscillator::short 2p} result options]} {
-        if {![string match "frequency needs at least three edges*" $result]} {
-            return -options $options $result
+    set vdd [ngspice::env SIGNOFF_VDD]
+    set stop $oscillator::short
+    set folder [ngspice::run $dir $name [oscillator::deck $points $vdd $stop 2p]]
+    set result {}
+    set slow {}
+    for {set index 0} {$index < [llength $points]} {incr index} {
+        set edges [oscillator::edges $folder $index $stop $vdd]
+        if {[llength $edges] < 3} {
+            lappend slow $index
+            lappend result ""
+        } else {
+            lappend result [measure::frequency $edges]
         }
-        return [oscillator::sweep $dir ${name}_long $points]
+    }
+    if {[llength $slow]} {
+        set again [oscillator::sweep $dir ${name}_long [lmap index $slow {lindex $points $index}]]
+        foreach index $slow frequency $again {
+            lset result $index $frequency
+        }
     }
     return $result
 }
 
 # Pump current for each trim code, the mean of the up and down currents into the middle
-# preset level, from operating points of eislock_bias feeding eislock_cp.
+# preset level, from operating points of eislock_bias feeding eislock_cp. The first code's
+# up side is found by gmin stepping from zero, and every operating point of the sweep starts
+# from it as a .nodeset by plain Newton iteration.
 proc model::icp {dir codes {level ""}} {
     set vdd [ngspice::env SIGNOFF_VDD]
     if {$level eq ""} {
         set level [lindex [bias::levels $dir] 1]
     }
-    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture 1] {
-Rup upsrc up 100
-Rupb upbsrc upb 100
-Rdn dnsrc dn 100
-Rdnb dnbsrc dnb 100
-Vup upsrc 0 0
-Vupb upbsrc 0 {vdd}
-Vdn dnsrc 0 0
-Vdnb dnbsrc 0 {vdd}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-} "Vout out 0 [format_value $level]" ".control"]
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 31} {
             error "trim code must be 0 to 31, not '$code'"
         }
+    }
+    set first {}
+    foreach bit [ngspice::bits [lindex $codes 0] 5] k {4 3 2 1 0} {
+        lappend first "alter Vtrim$k dc = [expr {$bit * $vdd}]"
+    }
+    lappend first "alter Vup dc = $vdd" "alter Vupb dc = 0" "alter Vdn dc = 0" "alter Vdnb dc = $vdd"
+    set lines [list {*}[icp_circuit $level 1] {*}$first "op" "echo NODES BEGIN" "print all" \
+        "echo NODES END" "echo RUN COMPLETE" ".endc" ".end"]
+    set folder [ngspice::run $dir icp_start [join $lines \n]]
+    set start [ngspice::nodeset [file join $folder icp_start.log]]
+
+    set lines [icp_circuit $level 0 $start]
+    foreach code $codes {
         foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
             lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
         }
@@ -683,6 +698,31 @@ Vtrim0 trim0 0 0
         lappend currents [expr {($up + $down) / 2.0}]
     }
     return $currents
+}
+
+# The pump current deck up to its .control line, with gmin stepping from zero or with a
+# .nodeset start.
+proc model::icp_circuit {level operating_points {start ""}} {
+    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture $operating_points] {
+Rup upsrc up 100
+Rupb upbsrc upb 100
+Rdn dnsrc dn 100
+Rdnb dnbsrc dnb 100
+Vup upsrc 0 0
+Vupb upbsrc 0 {vdd}
+Vdn dnsrc 0 0
+Vdnb dnbsrc 0 {vdd}
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+} "Vout out 0 [format_value $level]"]
+    if {$start ne ""} {
+        lappend lines $start
+    }
+    lappend lines ".control"
+    return $lines
 }
 
 # R1, C1 and C2 from Z(s) = (1 + s R1 C1)/(s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))). With

@@ -113,6 +113,48 @@ proc ngspice::supply_sense {text supply} {
     return [list [join $result \n] $names]
 }
 
+# OPERATING POINTS
+
+# A .nodeset line from the node voltages that a log prints between NODES BEGIN and NODES
+# END, one "name = value" a line. Branch currents and device-internal nodes carry a # in
+# their names and are left out.
+proc ngspice::nodeset {path} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {![regexp {\nNODES BEGIN\n(.*)\nNODES END\n} $text -> block]} {
+        error "$path has no block of node voltages"
+    }
+    set values [dict create]
+    foreach line [split $block \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)\s*$} $line -> name value]} {
+            error "$path: unparsed line in the node voltages: '$line'"
+        }
+        set value [measure::number $value "voltage of $name"]
+        if {[string first # $name] >= 0} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$path gives $name more than once"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path gives no node voltages"
+    }
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs [format "v(%s)=%.9e" $name $value]
+    }
+    return ".nodeset [join $pairs]"
+}
+
 # RUNS
 
 # A run folder of its own with the deck and a .spiceinit that loads BSIM-CMG and any

@@ -6,6 +6,17 @@ namespace eval pll {
     variable fref 400e6
 }
 
+# TIME STEP
+# The loop runs read edge times, frequency and averages, never jitter, so they take 50 time
+# points a vco cycle at N fref: 3.125 ps at 6.4 GHz.
+proc pll::step {divide} {
+    variable fref
+    if {![string is integer -strict $divide] || $divide < 1} {
+        error "N must be a positive integer, not '$divide'"
+    }
+    return [format %.4gp [expr {1e12 / (50.0 * $divide * $fref)}]]
+}
+
 # LOOP DECK
 # The whole eislock_pll with the spine load at one band, trim and N, vctrl and the filter
 # preset to vpreset, the detector held until release and the reference's first edge at
@@ -69,7 +80,7 @@ Cspineout spine 0 2f
 
 # The deck with the sensed copy of eislock_pll in place of the cell, saving vectors and
 # running to stop in its control block.
-proc pll::sensed_deck {deck cell vectors stop} {
+proc pll::sensed_deck {deck cell vectors stop step} {
     set include ".include [ngspice::cell eislock_pll.spice]"
     if {[string first $include $deck] < 0} {
         error "the deck does not include eislock_pll.spice"
@@ -78,7 +89,7 @@ proc pll::sensed_deck {deck cell vectors stop} {
     if {![regsub -line {^\.save .*$} $held ".save [join $vectors]" held]} {
         error "the deck has no .save line"
     }
-    set control [join [list .control "tran 2p [format %.6g $stop] 0 2p" \
+    set control [join [list .control "tran $step [format %.6g $stop] 0 $step" \
         "wrdata power.txt [join $vectors]" "echo RUN COMPLETE" .endc .end] \n]
     if {![regsub -line {^\.end$} $held $control held]} {
         error "the deck has no .end line"
@@ -112,10 +123,11 @@ proc pll::average_power {times fb supply currents vdd count} {
     return [dict create total_w $total blocks_w $blocks rest_w $rest period_s [expr {($stop - $start) / $count}]]
 }
 
-# Power of a held deck by block, run in the folder name under dir to stop. Returns total_w,
+# Power of a held deck by block, run in the folder name under dir to stop at the step limit
+# given. Returns total_w,
 # blocks (a dict of block to W, in the cell's order), repeater_w, the rest of the total,
 # since the spine repeater is the bench's only other load, and period_s of fb.
-proc pll::power {dir name deck vdd stop count} {
+proc pll::power {dir name deck vdd stop count step} {
     set in [open [ngspice::cell eislock_pll.spice]]
     lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
     close $in
@@ -126,7 +138,7 @@ proc pll::power {dir name deck vdd stop count} {
     puts $out $sensed
     close $out
     set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
-    ngspice::run $dir $name [sensed_deck $deck $cell $vectors $stop]
+    ngspice::run $dir $name [sensed_deck $deck $cell $vectors $stop $step]
     set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
     set times [lindex $columns 0]
     ngspice::reached $times $stop

@@ -162,15 +162,15 @@ test netlist-missing {a netlist that cannot be read fails} -setup {
 # OPERATING POINT
 
 test nodeset-known {node voltages become a nodeset, without branches or device-internal nodes} -body {
-    mismatch::nodeset [file join $cases mismatch_op_known.log]
+    ngspice::nodeset [file join $cases mismatch_op_known.log]
 } -result {.nodeset v(dn)=1.753323000e-08 v(en)=6.650000000e-01 v(xbias.tap86)=5.719624000e-01}
 
 test nodeset-nan {a voltage that is not a number fails} -body {
-    mismatch::nodeset [file join $cases mismatch_op_nan.log]
+    ngspice::nodeset [file join $cases mismatch_op_nan.log]
 } -returnCodes error -match glob -result {*xbias.tap86 is not a finite number*}
 
 test nodeset-cut {a log whose block of voltages does not end fails} -body {
-    mismatch::nodeset [file join $cases mismatch_op_cut.log]
+    ngspice::nodeset [file join $cases mismatch_op_cut.log]
 } -returnCodes error -match glob -result {*no block of node voltages*}
 
 test detector-deck-start {the detector deck starts from the nodeset it is given, and fails without one} -setup {
@@ -185,5 +185,21 @@ test detector-deck-start {the detector deck starts from the nodeset it is given,
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_VDD)
     array set ::env $saved
 } -result {{.nodeset v(dn)=0 v(en)=0.7} 1 {the detector deck needs the nominal operating point as a .nodeset line}}
+
+test dc-deck-start {the currents deck takes plain Newton from a nodeset, gmin stepping without one, and fails on another line} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $cases mismatch_known.spice]
+    set ::env(SIGNOFF_VDD) 0.7
+} -body {
+    set started [split [mismatch::dc_deck cells.spice 0.35 {.nodeset v(dn)=0 v(en)=0.7}] \n]
+    set at [lsearch -exact $started .control]
+    set plain [split [mismatch::dc_deck cells.spice 0.35] \n]
+    list [lindex $started [expr {$at - 1}]] [llength [lsearch -all $started ".option noopiter"]] \
+        [llength [lsearch -all $plain ".option noopiter"]] [llength [lsearch -all -glob $plain ".nodeset*"]] \
+        [catch {mismatch::dc_deck cells.spice 0.35 {.ic v(dn)=0}} message] $message
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+} -result {{.nodeset v(dn)=0 v(en)=0.7} 0 1 0 1 {the start of the currents deck must be a .nodeset line}}
 
 cleanupTests

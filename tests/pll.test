@@ -23,25 +23,35 @@ test deck-codes {band, trim and N reach their pins most significant bit first} -
     array set ::env $saved
 } -result {{{Vband3 band3 0 0.0} {Vband2 band2 0 0.7} {Vband1 band1 0 0.0} {Vband0 band0 0 0.7}} {{Vtrim4 trim4 0 0.7} {Vtrim3 trim3 0 0.0} {Vtrim2 trim2 0 0.0} {Vtrim1 trim1 0 0.7} {Vtrim0 trim0 0 0.0}} {{Vnsel1 nsel1 0 0.7} {Vnsel0 nsel0 0 0.0}} {Vhold hold 0 pwl(0 0.7 2e-07 0.7 2.0002e-07 0)} {.save v(fb) i(vdd)}}
 
+# TIME STEP
+
+test step-known {fifty points a vco cycle at N fref} -body {
+    list [pll::step 16] [pll::step 10]
+} -result {3.125p 5p}
+
+test step-garbled {an N that is not a positive integer fails} -body {
+    pll::step 1.5
+} -returnCodes error -result {N must be a positive integer, not '1.5'}
+
 # POWER BY BLOCK
 
 set include ".include [ngspice::cell eislock_pll.spice]"
 
 test sensed-known {the sensed cell, the vectors and the control block replace the deck's own} -body {
-    set deck [pll::sensed_deck "title\n$include\nR1 a 0 1k\n.save v(a)\n.end" sensed.spice {v(fb) vdd#branch} 6.75e-8]
+    set deck [pll::sensed_deck "title\n$include\nR1 a 0 1k\n.save v(a)\n.end" sensed.spice {v(fb) vdd#branch} 6.75e-8 3.125p]
     split $deck \n
-} -result {title {.include sensed.spice} {R1 a 0 1k} {.save v(fb) vdd#branch} .control {tran 2p 6.75e-08 0 2p} {wrdata power.txt v(fb) vdd#branch} {echo RUN COMPLETE} .endc .end}
+} -result {title {.include sensed.spice} {R1 a 0 1k} {.save v(fb) vdd#branch} .control {tran 3.125p 6.75e-08 0 3.125p} {wrdata power.txt v(fb) vdd#branch} {echo RUN COMPLETE} .endc .end}
 
 test sensed-no-cell {a deck without the cell fails} -body {
-    pll::sensed_deck "title\n.save v(a)\n.end" sensed.spice {v(fb)} 1e-8
+    pll::sensed_deck "title\n.save v(a)\n.end" sensed.spice {v(fb)} 1e-8 2p
 } -returnCodes error -result {the deck does not include eislock_pll.spice}
 
 test sensed-no-save {a deck without a .save line fails} -body {
-    pll::sensed_deck "title\n$include\n.end" sensed.spice {v(fb)} 1e-8
+    pll::sensed_deck "title\n$include\n.end" sensed.spice {v(fb)} 1e-8 2p
 } -returnCodes error -result {the deck has no .save line}
 
 test sensed-no-end {a deck without its .end line fails} -body {
-    pll::sensed_deck "title\n$include\n.save v(a)\n.endc" sensed.spice {v(fb)} 1e-8
+    pll::sensed_deck "title\n$include\n.save v(a)\n.endc" sensed.spice {v(fb)} 1e-8 2p
 } -returnCodes error -result {the deck has no .end line}
 
 # A held run of 60 ns at 10 ps: fb at 400 MHz, and 3 mA more from the supply and 1 mA more
