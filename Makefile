@@ -69,10 +69,10 @@ arguments: corner
 	  vdd=*|temp=*) ;; \
 	  *) echo "AT takes vdd=VOLTS and temp=DEGREES (got '$$setting')" >&2; exit 2;; esac; done
 
-# The pump bench at tt with five mismatch seeds run again as full transients of detector
-# and pump, against the short runs that the mismatch figures use.
+# The mismatch bench at tt with five seeds run again as full transients of detector and
+# pump, against the short runs that the mismatch figures use.
 mismatch-compare:
-	signoff sim $(CONFIG) pump --corner tt --at compare=5
+	signoff sim $(CONFIG) mismatch --corner tt --at compare=5
 
 # The datasheet and its plots from the figures of a signoff run. RUNNAME names the run, for
 # example RUNNAME="the signoff run of .ci/run on a clean clone of commit abc1234", because

@@ -108,15 +108,34 @@ proc oscillator::sweep {dir name points {stop ""} {step 1p}} {
     return $result
 }
 
-# Frequency over 0.25 to 0.45 V in one band, as {vctrl frequency} points.
-proc oscillator::fine {dir name band} {
+# Frequency over 0.25 to 0.45 V in one band, as {vctrl frequency} points, from the runs of
+# the sweep command given. known holds {vctrl frequency} points of this band that a sweep of
+# the same runs already gave, and those are not run again.
+proc oscillator::fine {dir name band {known {}} {runner oscillator::sweep}} {
+    set have [dict create]
+    foreach point $known {
+        lassign $point vctrl frequency
+        dict set have [format %.3f $vctrl] $frequency
+    }
+    set voltages {}
     set points {}
     for {set k 0} {$k <= 10} {incr k} {
-        lappend points [list $band [expr {0.25 + 0.02 * $k}]]
+        set vctrl [expr {0.25 + 0.02 * $k}]
+        lappend voltages $vctrl
+        if {![dict exists $have [format %.3f $vctrl]]} {
+            lappend points [list $band $vctrl]
+        }
+    }
+    set swept [dict create]
+    if {[llength $points]} {
+        foreach point $points frequency [$runner $dir $name $points] {
+            dict set swept [format %.3f [lindex $point 1]] $frequency
+        }
     }
     set sweep {}
-    foreach point $points frequency [sweep $dir $name $points] {
-        lappend sweep [list [lindex $point 1] $frequency]
+    foreach vctrl $voltages {
+        set key [format %.3f $vctrl]
+        lappend sweep [list $vctrl [expr {[dict exists $swept $key] ? [dict get $swept $key] : [dict get $have $key]}]]
     }
     return $sweep
 }

@@ -88,7 +88,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
 | `make divider CORNER=ss` | The div bench runs eislock_divf on the ring with its output buffer and spine repeater, near 4.0 GHz and at the ring's ceiling. It steps through every N from 8 to 19 with h held, then toggles h every cycle at N = 8, then alternates N = 8, h = 0 with N = 19, h = 1. It prints the miscounts, each N's period, the half-step error, the skew of the edge-select clocks and the vco duty cycle. About 7 minutes of one thread at each corner (Fractional feedback divider, Bench, in the design notes) |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
-| `make mismatch-compare` | The pump bench at tt with five mismatch seeds also run as full transients of detector and pump |
+| `make mismatch-compare` | The mismatch bench at tt with five seeds also run as full transients of detector and pump |
 | `make budget` | The noise bench at ss (or `CORNER=`): the fitted loop, the ring's impulse sensitivity from charge kicks, .noise of ring, feed, pump and bias, timing jitter of detector and dividers, and the Python noise budget (model/noise_budget.py), which prints jitter and phase noise by source at every N as estimates. It then holds the transistor loop near lock at N = 16, prints the PLL's supply power there (pll_power_mw) and the figure of merit fom_db = 10 log10(σ²/1 s² · P/1 mW) from the jitter at N = 16 and that power, and the time error of a 5 mV supply ripple from the bench's own supply pushing (ripple_jitter_ps) |
 | `make wireload` | Every bench behind a row at its corners with cwire doubled to 0.30 fF, with a table of each row's margin before and after (`BASE=build/signoff/eislock` takes the figures as they stand from the last `make test`, doc/notes/wireload.md) |
 | `make crossings` | The osc, pump, model and transistor loop benches at the five crossings of the specification's ranges, the loop at N = 10 and 16, with a table of every row there (doc/notes/crossings.md) |
