@@ -15,42 +15,77 @@ proc figure {name value {format %.4f}} {
     puts [format "%s = $format" $name $value]
 }
 
-proc bands {} {
-    set bands {}
-    for {set band 0} {$band < 16} {incr band} {
-        lappend bands $band
-    }
-    return $bands
-}
-
 # FILTER AT THE CORNER
 set filter [model::filter $dir]
 
-# LEVELS AND BANDS AT EACH CONDITION
-# Every band at the middle level, which is all the search counts.
+# LEVELS AT EACH CONDITION
 foreach supply $supplies {
     foreach temp $temperatures {
         set folder [drift::condition_folder $dir $header $supply $temp]
         set folders($supply,$temp) $folder
         drift::enter $folder $supply $temp
         set levels($supply,$temp) [bias::levels $folder]
-        set middle [lindex $levels($supply,$temp) 1]
-        set middles($supply,$temp) [model::sweep $folder bands [lmap band [bands] {list $band $middle}]]
+        set middles($supply,$temp) [lrepeat 16 ""]
+        set batches($supply,$temp) 0
+    }
+}
+
+# Bands at the middle level of one condition, which is all the search counts, in one batch.
+proc run_bands {supply temp bands} {
+    global folders levels middles batches
+    set folder $folders($supply,$temp)
+    drift::enter $folder $supply $temp
+    set middle [lindex $levels($supply,$temp) 1]
+    set name [expr {[incr batches($supply,$temp)] == 1 ? "bands" : "bands$batches($supply,$temp)"}]
+    foreach band $bands frequency [model::sweep $folder $name [lmap band $bands {list $band $middle}]] {
+        lset middles($supply,$temp) $band $frequency
     }
 }
 
 # BAND PICKS AT EACH CALIBRATION TEMPERATURE
+# The search reaches five or six bands for each N, so only the bands that some search
+# reaches are run, a batch for each condition and step of the searches.
 foreach supply $supplies {
+    while {1} {
+        set needs [dict create]
+        foreach divide $divides {
+            foreach calibration $temperatures {
+                set counts [lmap f $middles($supply,$calibration) {
+                    expr {$f eq "" ? "" : [drift::count $f $divide $fref]}
+                }]
+                lassign [drift::pick $counts] kind value
+                if {$kind eq "need"} {
+                    dict lappend needs $calibration $value
+                } else {
+                    set picks($supply,$divide,$calibration) $value
+                }
+            }
+        }
+        if {![dict size $needs]} {
+            break
+        }
+        dict for {temp bands} $needs {
+            run_bands $supply $temp [lsort -integer -unique $bands]
+        }
+    }
     set picked($supply) {}
     foreach divide $divides {
         foreach calibration $temperatures {
-            set counts [drift::counts $middles($supply,$calibration) $divide $fref]
-            set picks($supply,$divide,$calibration) [drift::candidates $counts]
             foreach band $picks($supply,$divide,$calibration) {
                 if {$band ni $picked($supply)} {
                     lappend picked($supply) $band
                 }
             }
+        }
+    }
+    # Each picked band's middle point at every temperature, for its tuning curve
+    foreach temp $temperatures {
+        set missing [lmap band $picked($supply) {
+            if {[lindex $middles($supply,$temp) $band] ne ""} continue
+            set band
+        }]
+        if {[llength $missing]} {
+            run_bands $supply $temp [lsort -integer $missing]
         }
     }
 }

@@ -171,7 +171,9 @@ set held_stop 80e-9
 set power_started [clock milliseconds]
 set held [pll::deck $vdd [dict get $loops 16 band] [dict get $loops 16 trim] 16 \
     [dict get $loops 16 vlock] 1e-6 1e-6 {v(fb)}]
-set power [pll::power $dir power $held $vdd $held_stop 8 [pll::step 16]]
+# At 50 points a cycle the held period moved by over 100 ppm in the last eight periods at
+# tt, so this run keeps its 2 ps step.
+set power [pll::power $dir power $held $vdd $held_stop 8 2p]
 # The preset comes from the model's short sweeps, so the held loop runs near lock, not at it.
 set held_error [expr {100.0 * (1.0 / ([dict get $power period_s] * $fref) - 1)}]
 if {abs($held_error) > 1.0} {

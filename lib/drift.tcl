@@ -74,46 +74,54 @@ proc drift::enter {folder vdd temp} {
 
 # BAND SEARCH
 # Band counts of the feedback clock, count = W f / (N fref), for W reference cycles.
-proc drift::counts {frequencies divide fref} {
+proc drift::count {frequency divide fref} {
     variable window
     set divide [measure::number $divide N]
     set fref [measure::number $fref fref]
     if {$divide <= 0 || $fref <= 0} {
         error "N and fref must be positive"
     }
+    set f [measure::number $frequency "band frequency"]
+    if {$f <= 0} {
+        error "band frequency must be positive, got $f"
+    }
+    return [expr {$window * $f / ($divide * $fref)}]
+}
+
+proc drift::counts {frequencies divide fref} {
     if {[llength $frequencies] != 16} {
         error "a band search needs sixteen band frequencies, got [llength $frequencies]"
     }
-    return [lmap f $frequencies {
-        set f [measure::number $f "band frequency"]
-        if {$f <= 0} {
-            error "band frequency must be positive, got $f"
-        }
-        expr {$window * $f / ($divide * $fref)}
-    }]
+    return [lmap f $frequencies {count $f $divide $fref}]
 }
 
-# The two bands at which the logic's search ends, {last trial}, as eislock_band steps:
-# four binary steps from band 8, keeping a trial bit while the band counts above the
-# window, then the neighbour of the last trial.
-proc drift::search {counts} {
+# The logic's search as eislock_band steps it: four binary steps from band 8, keeping a
+# trial bit while the band counts above the window, then the neighbour of the last trial.
+# A count left empty has not been run. Returns {need BAND} at the first empty count the
+# search reaches, or {pair LAST TRIAL} for the two bands at which it ends.
+proc drift::walk {counts} {
     variable window
     if {[llength $counts] != 16} {
         error "a band search needs sixteen counts, got [llength $counts]"
     }
-    set counts [lmap count $counts {measure::number $count count}]
+    set counts [lmap count $counts {
+        expr {$count eq "" ? "" : [measure::number $count count]}
+    }]
     set code 0
     set bit 8
     set trial 8
     while {1} {
+        if {[lindex $counts $trial] eq ""} {
+            return [list need $trial]
+        }
         set fast [expr {[lindex $counts $trial] > $window}]
         if {$bit == 1} {
             if {!$fast} {
-                return [list $trial [expr {$trial - 1}]]
+                return [list pair $trial [expr {$trial - 1}]]
             } elseif {$trial == 15} {
-                return [list 15 14]
+                return [list pair 15 14]
             }
-            return [list $trial [expr {$trial + 1}]]
+            return [list pair $trial [expr {$trial + 1}]]
         }
         if {$fast} {
             set code $trial
@@ -123,17 +131,46 @@ proc drift::search {counts} {
     }
 }
 
+# The two bands at which the search ends, {last trial}, from all sixteen counts.
+proc drift::search {counts} {
+    set walked [walk $counts]
+    if {[lindex $walked 0] eq "need"} {
+        error "the band search reached band [lindex $walked 1], which has no count"
+    }
+    return [lrange $walked 1 2]
+}
+
 # Bands to judge: the one whose count lies nearer the window, or both where their
 # distances differ by one count or less, since the count's quantisation may pick either.
-proc drift::candidates {counts} {
+proc drift::choose {counts last trial} {
     variable window
-    lassign [search $counts] last trial
     set last_distance [expr {abs([lindex $counts $last] - $window)}]
     set trial_distance [expr {abs([lindex $counts $trial] - $window)}]
     if {abs($last_distance - $trial_distance) <= 1} {
         return [lsort -integer [list $last $trial]]
     }
     return [expr {$trial_distance < $last_distance ? $trial : $last}]
+}
+
+proc drift::candidates {counts} {
+    lassign [search $counts] last trial
+    return [choose $counts $last $trial]
+}
+
+# The bands to judge from counts that may still be empty, so that only the bands the search
+# reaches are run. Returns {need BAND} for the next band to run, or {bands LIST}.
+proc drift::pick {counts} {
+    set walked [walk $counts]
+    if {[lindex $walked 0] eq "need"} {
+        return $walked
+    }
+    lassign $walked kind last trial
+    foreach band [list $last $trial] {
+        if {[lindex $counts $band] eq ""} {
+            return [list need $band]
+        }
+    }
+    return [list bands [choose $counts $last $trial]]
 }
 
 # LOCK POINT

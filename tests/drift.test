@@ -125,6 +125,26 @@ test pick-tie-upper {within one count, both bands are judged, search ending on b
     list [drift::candidates $counts] [drift::candidates $apart]
 } -result {{6 7} 7}
 
+test pick-lazy {a search on empty counts asks for the bands it reaches, one at a time, and ends as on full counts} -body {
+    set full [counts_at 70 60]
+    set known [lrepeat 16 ""]
+    set asked {}
+    while {[lindex [set picked [drift::pick $known]] 0] eq "need"} {
+        set band [lindex $picked 1]
+        lappend asked $band
+        lset known $band [lindex $full $band]
+    }
+    list $asked [lindex $picked 1] [drift::candidates $full]
+} -result {{8 4 6 5} 6 6}
+
+test pick-empty {no count at all asks for band 8} -body {
+    drift::pick [lrepeat 16 ""]
+} -result {need 8}
+
+test search-empty {a full search that reaches an empty count fails} -body {
+    drift::search [lreplace [counts_at 70 60] 8 8 ""]
+} -returnCodes error -match glob -result {*reached band 8, which has no count*}
+
 test search-garbled {a garbled count fails} -body {
     drift::search [linsert [lrepeat 15 60] 8 nan]
 } -returnCodes error -match glob -result {*not a finite number*}
