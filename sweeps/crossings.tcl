@@ -12,9 +12,9 @@ set cases {
 }
 
 set options [sweep::options $argv {
-    jobs 4 run 1 benches {osc pump model loop} out build/crossings
+    jobs 4 run 1 benches {osc pump mismatch model loop} out build/crossings
     record {osc.ceiling_ghz osc.divider_miscounts osc.kvco_ghz_per_v pump.detector_offset_ps
-        pump.pulse_up_ps pump.offset_3sigma_ps model.gain_error_3sigma_pct model.preset_tau_ns
+        pump.pulse_up_ps mismatch.offset_3sigma_ps model.gain_error_3sigma_pct model.preset_tau_ns
         loop.band loop.trim loop.kvco_ghz_per_v loop.settle_ns loop.model_settle_ns}
 }]
 
