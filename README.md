@@ -104,10 +104,10 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 |---|---|
 | cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, the fractional divider eislock_divf (not yet in the top), and the top eislock_pll |
 | rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet, the fractional modulator eislock_mod and the package eislock_pkg (doc/logic.md) |
-| benches/ | osc.tcl, pump.tcl, model.tcl, loop.tcl, noise.tcl, drift.tcl, div.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml |
+| benches/ | osc.tcl, pump.tcl, mismatch.tcl, model.tcl, fit.tcl, loop.tcl, noise.tcl, drift.tcl, div.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml. Each prints bench_cpu_s, its own CPU time with that of the runs it waited for |
 | flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the fractional divider's runs and counts (divider.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
-| sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings` |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the loop fitted from them at each N (loopfit.tcl), the CPU time of a bench (cputime.tcl), the fractional divider's runs and counts (divider.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
+| sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings`, and the table of two runs' row figures side by side (rowchange.tcl) |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The configuration, the specification's limits (a locked copy) and the pending list |
