@@ -99,11 +99,6 @@ set saves [list v(ref) v(fb) v(xpll.vctrl) i(vdd) {*}$boosters]
 if {$acquisition} {
     lappend saves v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)
 }
-# The attempt that finds the preset within 100 ppm goes on as the settling run, with its
-# reference and release placed ahead of the pause where it found the steady cycles, so the
-# held loop is not run again.
-set compared 100
-set settle_length [expr {$acquisition ? 1600e-9 : 600e-9}]
 # ASAP7 at fast devices and -40 C stops the held run with a time step too small at 50 points
 # a cycle, so such a run is made again, from the first attempt, at the 2 ps of before.
 set vpreset_first $vpreset
@@ -111,53 +106,51 @@ foreach step_limit [list $step_limit 2p] {
     set vpreset $vpreset_first
     set run ""
     set status [catch {
-        for {set attempt 1} {1} {incr attempt} {
-            set name align$attempt
-            # A closing run covers 1.6 us and may take two hours beside other runs.
-            set run [ngspice::session $dir $name [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves] \
-                [expr {$acquisition ? 150 : 60}]]
-            set first -1
-            set pause 10e-9
-            ngspice::send $run "stop when time > [format %g $pause]"
-            ngspice::send $run "tran $step_limit [format %g [expr {$held_limit + $settle_length + 10e-9}]] 0 $step_limit"
-            while {1} {
-                ngspice::send $run "wrdata align.txt v(fb) $boosters"
-                lassign [ngspice::columns [file join $dir $name align.txt] 3] times values sink source
-                ngspice::reached $times $pause
-                set edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
-                # Every other edge, the last one too as soon as it is crossed, so that the steady
-                # cycles are found while the release after their last edge still lies ahead.
-                set pairs [lmap {edge next} $edges {set edge}]
-                set first [loopdesign::steady_quiet $pairs [expr {$steady_cycles / 2}] 50e-6 $times \
-                    [list $sink $source] 10e-3]
-                if {$first >= 0} {
-                    set first [expr {2 * $first}]
-                }
-                if {$first >= 0 || $pause >= $held_limit - 1e-12} {
-                    break
-                }
-                # Every nanosecond, so that the release half a period after the last steady edge
-                # still lies ahead when the steady cycles are found.
-                set pause [expr {$pause + 1e-9}]
-                ngspice::send $run "delete all"
-                ngspice::send $run "stop when time > [format %g $pause]"
-                ngspice::send $run "resume"
+    for {set attempt 1} {1} {incr attempt} {
+        set name align$attempt
+        set run [ngspice::session $dir $name [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves]]
+        set first -1
+        set pause 10e-9
+        ngspice::send $run "stop when time > [format %g $pause]"
+        ngspice::send $run "tran $step_limit [format %g $held_limit] 0 $step_limit"
+        while {1} {
+            ngspice::send $run "wrdata align.txt v(fb) $boosters"
+            lassign [ngspice::columns [file join $dir $name align.txt] 3] times values sink source
+            ngspice::reached $times $pause
+            set edges [measure::crossings $times $values [expr {$vdd / 2}] rise]
+            set pairs [lmap {edge next} [lrange $edges 0 end-1] {set edge}]
+            set first [loopdesign::steady_quiet $pairs [expr {$steady_cycles / 2}] 50e-6 $times \
+                [list $sink $source] 10e-3]
+            if {$first >= 0} {
+                set first [expr {2 * $first}]
             }
-            if {$first < 0} {
-                ngspice::finish $run
-                error "the held feedback period did not stay within 50 ppm of its mean, with the boosters still, over $steady_cycles cycles by [format %g $held_limit] s"
-            }
-            set window [lrange $edges $first [expr {$first + $steady_cycles}]]
-            set start [expr {[measure::frequency $window] * $divide}]
-            set preset_ppm [expr {1e6 * ($start / $start_target - 1)}]
-            if {abs($preset_ppm) <= 100 || $attempt == 3} {
+            if {$first >= 0 || $pause >= $held_limit - 1e-12} {
                 break
             }
-            ngspice::finish $run
-            set vpreset [expr {$vpreset + ($start_target - $start) / [measure::slope $sweep $vpreset]}]
+            set pause [expr {$pause + 5e-9}]
+            ngspice::send $run "delete all"
+            ngspice::send $run "stop when time > [format %g $pause]"
+            ngspice::send $run "resume"
         }
-        set paused [lindex $times end]
-        set last_steady [expr {$first + $steady_cycles}]
+        ngspice::finish $run
+        if {$first < 0} {
+            error "the held feedback period did not stay within 50 ppm of its mean, with the boosters still, over $steady_cycles cycles by [format %g $held_limit] s"
+        }
+        set window [lrange $edges $first [expr {$first + $steady_cycles}]]
+        set start [expr {[measure::frequency $window] * $divide}]
+        set preset_ppm [expr {1e6 * ($start / $start_target - 1)}]
+        if {abs($preset_ppm) <= 100 || $attempt == 3} {
+            break
+        }
+        set vpreset [expr {$vpreset + ($start_target - $start) / [measure::slope $sweep $vpreset]}]
+    }
+    set last_steady [expr {$first + $steady_cycles}]
+    set next_edge [lindex $edges [expr {$last_steady + 1}]]
+    if {!$acquisition} {
+        set release [expr {[lindex $edges $last_steady] + $period / 2}]
+        set compare [expr {$next_edge - $step}]
+        set delay [expr {$compare - 10e-12}]
+    } else {
         # CLOSING PHASE
         # The sequencer drops hold about 50 ps after a falling reference edge, half a period
         # before the next rising edge. A fast start is placed with a feedback edge 100 ps after
@@ -165,47 +158,55 @@ foreach step_limit [list $step_limit 2p] {
         # feedback edge 50 ps before the release, unseen, so the rising edge leads the next
         # feedback edge by half a period and the start's own period excess. Each is the worst
         # that the sequencer can give on its side.
-        set mode [expr {!$acquisition ? "step" : ($fstep > 0 ? "fast" : "slow")}]
-        set placed [loopdesign::placement $edges $last_steady $mode $step $period $paused 50e-12]
-        dict with placed {}
-        set held_cycles [expr {$index - $last_steady}]
+        if {$fstep > 0} {
+            set compare [expr {$next_edge - 150e-12 + $period / 2}]
+            set release [expr {$next_edge - 100e-12}]
+        } else {
+            set compare [expr {$next_edge + $period / 2}]
+            set release [expr {$next_edge + 50e-12}]
+        }
+        set delay [expr {$compare - $period - 10e-12}]
+    }
 
-        # SETTLING RUN
-        # The model comparison reads the first 100 cycles after the step, so the first judgement
-        # waits for them.
-        set stop [expr {$compare + $settle_length}]
-        set high [expr {$period / 2 - 20e-12}]
-        ngspice::send $run "alter @vref\[pulse\] = \[ 0 $vdd [format %.12g $delay] 20p 20p [format %.6g $high] [format %.6g $period] \]"
-        ngspice::send $run "alter @vhold\[pwl\] = \[ 0 $vdd [format %.12g $release] $vdd [format %.12g [expr {$release + 20e-12}]] 0 \]"
-        # An acquisition run is judged every 40 cycles, since its record is long to read.
-        set pauses {}
-        set between [expr {($acquisition ? 40 : 10) * $period}]
-        for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + $between}]} {
-            lappend pauses $t
+    # SETTLING RUN
+    # The model comparison reads the first 100 cycles after the step, so the first judgement
+    # waits for them.
+    set compared 100
+    set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
+    # A closing run covers 1.6 us and may take two hours beside other runs.
+    set run [ngspice::session $dir loop [pll::deck $vdd $band $trim $divide $vpreset $delay $release $saves] \
+        [expr {$acquisition ? 150 : 60}]]
+    # An acquisition run is judged every 40 cycles, since its record is long to read.
+    set pauses {}
+    set between [expr {($acquisition ? 40 : 10) * $period}]
+    for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + $between}]} {
+        lappend pauses $t
+    }
+    set window 20
+    set vectors "v(ref) v(fb) v(xpll.vctrl) i(vdd)"
+    if {$acquisition} {
+        append vectors " v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)"
+    }
+    ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
+    ngspice::send $run "tran $step_limit [format %.6g $stop] 0 $step_limit"
+    set index 0
+    while {1} {
+        ngspice::send $run "wrdata loop.txt $vectors"
+        set columns [ngspice::columns [file join $dir loop loop.txt] [llength $vectors]]
+        lassign $columns times ref fb vctrl supply dump up dn
+        set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window $release]
+        if {([dict get $result settled] && [llength [dict get $result errors]] > $compared) || $index == [llength $pauses]} {
+            break
         }
-        lappend pauses $stop
-        set window 20
-        set vectors "v(ref) v(fb) v(xpll.vctrl) i(vdd)"
-        if {$acquisition} {
-            append vectors " v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)"
-        }
-        set folder [dict get $run folder]
-        set index 0
-        while {1} {
-            ngspice::send $run "delete all"
+        incr index
+        ngspice::send $run "delete all"
+        if {$index < [llength $pauses]} {
             ngspice::send $run "stop when time > [format %.6g [lindex $pauses $index]]"
-            ngspice::send $run "resume"
-            ngspice::send $run "wrdata loop.txt $vectors"
-            set columns [ngspice::columns [file join $folder loop.txt] [llength $vectors]]
-            lassign $columns times ref fb vctrl supply dump up dn
-            set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window $release]
-            incr index
-            if {([dict get $result settled] && [llength [dict get $result errors]] > $compared) || $index == [llength $pauses]} {
-                break
-            }
         }
-        set usage [ngspice::send $run "rusage all"]
-        ngspice::finish $run
+        ngspice::send $run "resume"
+    }
+    set usage [ngspice::send $run "rusage all"]
+    ngspice::finish $run
     } message options]
     if {!$status} {
         break
@@ -223,7 +224,6 @@ puts [format "vctrl_preset_v = %.5f" $vpreset]
 puts [format "preset_error_ppm = %.1f" $preset_ppm]
 puts [format "release_ns = %.3f" [expr {$release * 1e9}]]
 puts "align_attempts = $attempt"
-puts "held_cycles_past_steady = $held_cycles"
 if {![dict get $result settled]} {
     ngspice::reached $times $stop
 }

@@ -127,67 +127,6 @@ proc loopdesign::steady_quiet {edges count tolerance times nodes swing} {
     return -1
 }
 
-# RELEASE IN THE HELD RUN
-# The settling run goes on from the held run that found the steady cycles, so its release
-# and first reference edge must lie ahead of the time where that run paused. A feedback edge
-# past the last one simulated is placed from the last two-cycle period, since the held
-# period alternates slightly from one cycle to the next.
-proc loopdesign::edge_at {edges index} {
-    set last [expr {[llength $edges] - 1}]
-    if {$last < 2} {
-        error "placing an edge needs at least three simulated edges, not [llength $edges]"
-    }
-    if {$index <= $last} {
-        return [measure::number [lindex $edges $index] edge]
-    }
-    set pair [expr {[lindex $edges $last] - [lindex $edges [expr {$last - 2}]]}]
-    if {$pair <= 0} {
-        error "the last edges do not rise in time"
-    }
-    set ahead [expr {$index - $last}]
-    if {$ahead % 2 == 0} {
-        return [expr {[lindex $edges $last] + $ahead / 2 * $pair}]
-    }
-    return [expr {[lindex $edges [expr {$last - 1}]] + ($ahead + 1) / 2 * $pair}]
-}
-
-# The release, the compared reference edge and the reference source's delay for a run that
-# continues from a pause at now, from the first steady edge at or after index from whose
-# release and delay both lie margin or more ahead of now. mode is step (a phase step of step
-# seconds, released half a period after the steady edge), fast or slow (a closing run,
-# placed against the next feedback edge as the sequencer can give it). Returns a dict of
-# index, next_edge, release, compare and delay.
-proc loopdesign::placement {edges from mode step period now margin} {
-    if {$mode ni {step fast slow}} {
-        error "placement mode must be step, fast or slow, not '$mode'"
-    }
-    for {set index $from} {$index < $from + 1000} {incr index} {
-        set edge [edge_at $edges $index]
-        set next [edge_at $edges [expr {$index + 1}]]
-        switch $mode {
-            step {
-                set release [expr {$edge + $period / 2}]
-                set compare [expr {$next - $step}]
-                set delay [expr {$compare - 10e-12}]
-            }
-            fast {
-                set compare [expr {$next - 150e-12 + $period / 2}]
-                set release [expr {$next - 100e-12}]
-                set delay [expr {$compare - $period - 10e-12}]
-            }
-            slow {
-                set compare [expr {$next + $period / 2}]
-                set release [expr {$next + 50e-12}]
-                set delay [expr {$compare - $period - 10e-12}]
-            }
-        }
-        if {min($release, $delay) >= $now + $margin} {
-            return [dict create index $index next_edge $next release $release compare $compare delay $delay]
-        }
-    }
-    error "no steady edge places the release ahead of [format %g $now] s"
-}
-
 # SETTLING
 # First index from which two consecutive windows each lie within tolerance peak to peak
 # and their means agree within agreement, or -1. One window alone passes on the flat

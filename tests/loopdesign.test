@@ -468,39 +468,4 @@ test package-missing {a missing package file fails} -body {
     loopdesign::package_constant TrimConstant [file join [file dirname [info script]] cases no_such.sv]
 } -returnCodes error -match glob -result {*cannot read*}
 
-# RELEASE IN THE HELD RUN
-
-test edge-at-known {simulated edges are returned and later ones keep the alternating period} -body {
-    set edges {0.0 1.0 2.1 3.0 4.1}
-    lmap index {3 5 6 7} {format %.3f [loopdesign::edge_at $edges $index]}
-} -result {3.000 5.000 6.100 7.000}
-
-test edge-at-short {fewer than three simulated edges fail} -body {
-    loopdesign::edge_at {0.0 1.0} 4
-} -returnCodes error -match glob -result {*at least three simulated edges*}
-
-test placement-step-known {a phase step is released half a period after the first steady edge ahead of the pause} -body {
-    set edges {0 2.5e-9 5e-9 7.5e-9 10e-9}
-    set placed [loopdesign::placement $edges 1 step 30e-12 2.5e-9 9e-9 50e-12]
-    list [dict get $placed index] [format %.4g [dict get $placed release]] [format %.5g [dict get $placed compare]] \
-        [format %.5g [dict get $placed delay]]
-} -result {4 1.125e-08 1.247e-08 1.246e-08}
-
-test placement-step-in-time {an edge whose release still lies ahead is kept} -body {
-    set edges {0 2.5e-9 5e-9 7.5e-9 10e-9}
-    dict get [loopdesign::placement $edges 3 step 30e-12 2.5e-9 8.0e-9 50e-12] index
-} -result 3
-
-test placement-closing {a fast and a slow close sit against the next edge} -body {
-    set edges {0 2.5e-9 5e-9 7.5e-9 10e-9}
-    set fast [loopdesign::placement $edges 4 fast 0 2.5e-9 10e-9 50e-12]
-    set slow [loopdesign::placement $edges 4 slow 0 2.5e-9 10e-9 50e-12]
-    list [format %.4g [dict get $fast release]] [format %.5g [dict get $fast compare]] \
-        [format %.4g [dict get $slow release]] [format %.5g [dict get $slow compare]]
-} -result {1.24e-08 1.36e-08 1.255e-08 1.375e-08}
-
-test placement-mode {an unknown mode fails} -body {
-    loopdesign::placement {0 1 2 3} 0 lead 0 1 0 0
-} -returnCodes error -match glob -result {placement mode must be*}
-
 cleanupTests
