@@ -75,7 +75,7 @@ Two commands do all set-up and use on a machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop and the pump's boosters are steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. About 30 minutes at tt. |
+| `make loop` | Runs the transistor loop at `CORNER=tt` and `N=16` (the defaults; CORNER is tt, ss or ff and N is 10, 12, 14 or 16). It takes the preset levels from the bias cell, picks the band at the middle level and the trim from the counts at the low and high levels, presets vctrl, releases the detector once the held loop and the pump's boosters are steady, applies a 30 ps phase error and prints lock, static phase error with the 3σ mismatch term, control ripple, spur, power and the agreement with the model. Its held and settling runs take 50 points a vco cycle, and 2 ps where that stops with a time step too small, as at ff. About 18 minutes of one thread at tt. |
 | `make test` | Runs the unit tests of every measurement in lib/ and benches/ and then `signoff run signoff/eislock.toml`, whole. `.ci/run` calls it and installs what it uses. |
 
 Other targets, each a `signoff sim` of one bench:
