@@ -28,6 +28,18 @@ Xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 iu vbn vbp out vdd 0 eislock_cp
     return $text
 }
 
+# The pump's steering gates driven through 100 ohm from sources that start with the pump idle.
+proc bias::pump_drive {} {
+    return {Rup upsrc up 100
+Rupb upbsrc upb 100
+Rdn dnsrc dn 100
+Rdnb dnbsrc dnb 100
+Vup upsrc 0 0
+Vupb upbsrc 0 {vdd}
+Vdn dnsrc 0 0
+Vdnb dnbsrc 0 {vdd}}
+}
+
 # The three preset levels of the bias cell at this corner, low first, from one operating
 # point for each select code. The cell drives the filter's input capacitance alone, which
 # does not change a DC level.

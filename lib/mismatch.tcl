@@ -241,20 +241,12 @@ proc mismatch::detector_deck {netlist middle stop operating_point} {
 # The nominal operating point of the currents deck at its first setting, by gmin stepping,
 # as a .nodeset line.
 proc mismatch::dc_operating_point {dir netlist middle} {
-    set lines [dc_circuit $netlist $middle]
-    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
-        "echo RUN COMPLETE" ".endc" ".end"
-    set folder [ngspice::run $dir dc_operating_point [join $lines \n]]
-    return [ngspice::nodeset [file join $folder dc_operating_point.log]]
+    return [ngspice::operating_point $dir dc_operating_point [dc_circuit $netlist $middle]]
 }
 
 # The nominal operating point of the detector deck as a .nodeset line.
 proc mismatch::operating_point {dir netlist middle} {
-    set lines [detector_circuit $netlist $middle]
-    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
-        "echo RUN COMPLETE" ".endc" ".end"
-    set folder [ngspice::run $dir operating_point [join $lines \n]]
-    return [ngspice::nodeset [file join $folder operating_point.log]]
+    return [ngspice::operating_point $dir operating_point [detector_circuit $netlist $middle]]
 }
 
 # READERS

@@ -703,15 +703,7 @@ proc model::icp {dir codes {level ""}} {
 # The pump current deck up to its .control line, with gmin stepping from zero or with a
 # .nodeset start.
 proc model::icp_circuit {level operating_points {start ""}} {
-    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture $operating_points] {
-Rup upsrc up 100
-Rupb upbsrc upb 100
-Rdn dnsrc dn 100
-Rdnb dnbsrc dnb 100
-Vup upsrc 0 0
-Vupb upbsrc 0 {vdd}
-Vdn dnsrc 0 0
-Vdnb dnbsrc 0 {vdd}
+    set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture $operating_points] [bias::pump_drive] {
 Vtrim4 trim4 0 0
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 0

@@ -115,6 +115,15 @@ proc ngspice::supply_sense {text supply} {
 
 # OPERATING POINTS
 
+# The operating point of a deck, given as its lines up to the end of its circuit, run in the
+# folder name under dir and returned as a .nodeset line.
+proc ngspice::operating_point {dir name lines} {
+    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
+        "echo RUN COMPLETE" ".endc" ".end"
+    set folder [run $dir $name [join $lines \n]]
+    return [nodeset [file join $folder $name.log]]
+}
+
 # A .nodeset line from the node voltages that a log prints between NODES BEGIN and NODES
 # END, one "name = value" a line. Branch currents and device-internal nodes carry a # in
 # their names and are left out.

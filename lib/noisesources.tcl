@@ -514,15 +514,7 @@ proc noisesources::pump_deck {trim middle} {
     }
     set vdd [ngspice::env SIGNOFF_VDD]
     set middle [measure::number $middle "lock level"]
-    set lines [list "pump noise at lock" [ngspice::preamble] [bias::pump_fixture] {
-Rup upsrc up 100
-Rupb upbsrc upb 100
-Rdn dnsrc dn 100
-Rdnb dnbsrc dnb 100
-Vup upsrc 0 0
-Vupb upbsrc 0 {vdd}
-Vdn dnsrc 0 0
-Vdnb dnbsrc 0 {vdd}
+    set lines [list "pump noise at lock" [ngspice::preamble] [bias::pump_fixture] [bias::pump_drive] {
 * The sense current drives a unit transresistance, so the noise of v(sense) is the
 * output current noise in A/sqrt(Hz).
 Vsense out hold 0

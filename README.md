@@ -19,40 +19,41 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 7e7f921 with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the four planted faults. The osc, pump, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model figures come from the behavioural loop, fitted at each corner to schematic runs of the blocks (doc/model.md). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 63db640 with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the five planted faults. The osc, pump, mismatch, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model and fit figures come from the behavioural loop and its equations, fitted at each corner to schematic runs of the blocks (doc/model.md). The loop's held and settling runs take 50 points a vco cycle at tt and ss and 2 ps at ff, and the osc bench reads its bands from short runs, which moved some figures against the run of 7e7f921 (doc/notes/ci-time.md, CPU time of the whole run). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Lowest band at 0.25 V (GHz) | osc | 1.891 | 1.384 | 2.761 | ≤ 4.0 |
-| Highest band at 0.45 V (GHz) | osc | 11.987 | 8.727 | 16.877 | ≥ 6.4 |
+| Highest band at 0.45 V (GHz) | osc | 11.976 | 8.722 | 16.853 | ≥ 6.4 |
 | Least band overlap (% of span) | osc | 74.0 | 71.4 | 77.2 | ≥ 20 |
-| Least band span, top step (% of centre) | osc | 54.2, 13.0 | 50.6, 13.8 | 56.7, 11.7 | |
-| Kvco near 6.4 GHz (GHz/V) | osc | 17.02 | 15.56 | 19.40 |  |
-| Supply pushing at the 4.0 and 6.4 GHz lock points, worst of 0.665 and 0.735 V ±10 mV (GHz/V) | osc | 0.344 | 0.649 | 0.120 | ≤ 1.0 (own row) |
-| Supply pushing at 50 MHz, 6.4 GHz lock point (GHz/V) | osc | 0.202 | 0.606 | 0.060 |  |
+| Least band span, top step (% of centre) | osc | 54.1, 13.0 | 50.6, 13.8 | 56.6, 11.7 | |
+| Kvco near 6.4 GHz (GHz/V) | osc | 17.00 | 15.56 | 19.39 |  |
+| Supply pushing at the 4.0 and 6.4 GHz lock points, worst of 0.665 and 0.735 V ±10 mV (GHz/V) | osc | 0.344 | 0.649 | 0.117 | ≤ 1.0 (own row) |
+| Supply pushing at 50 MHz, 6.4 GHz lock point (GHz/V) | osc | 0.203 | 0.606 | 0.061 |  |
 | Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.07 | 0.25 | 0.04 | ≤ 3 |
 | Net charge with the detector at zero phase error (pump time, ps) | pump | 1.19 | 1.64 | 0.73 |  |
 | Detector reset pulse, up (ps) | pump | 28.6 | 37.7 | 22.7 |  |
-| Pump and detector offset, 3σ of 32 seeds (ps) | pump | 3.18 | 4.23 | 2.65 |  |
-| Loop gain error, 3σ of 32 seeds (%) | pump | 9.9 | 9.0 | 10.5 |  |
+| Pump and detector offset, 3σ of 32 seeds (ps) | mismatch | 3.18 | 4.23 | 2.65 | ≤ 15 (own row) |
+| Loop gain error, 3σ of 32 seeds (%) | mismatch | 9.9 | 9.0 | 10.5 |  |
 | Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4272 | 0.2535, 0.3329, 0.4057 | 0.2787, 0.3673, 0.4484 | 0.25 to 0.45 |
-| Trim code at N = 10 to 16 | model | 5, 6, 6, 7 | 8, 8, 7, 7 | 3, 4, 5, 5 |  |
-| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.62 to 10.78 | 10.92 to 11.72 | 11.23 to 11.44 | 8 to 14 |
-| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.4 to 67.6 | 61.5 to 61.7 | ≥ 55 |
-| Bandwidth at the 3σ low and high gain (MHz) | model | 9.578, 11.872 | 9.860, 12.917 | 10.178, 12.542 |  |
+| Trim code at N = 10 to 16 | model | 5, 6, 6, 7 | 8, 8, 9, 7 | 3, 4, 5, 5 |  |
+| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.62 to 10.77 | 10.61 to 11.47 | 11.22 to 11.44 | 8 to 14 |
+| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.5 to 67.7 | 61.5 to 61.7 | ≥ 55 |
+| Least phase margin and bandwidth of the loop fitted by the count rules, N = 10 to 16 (deg, MHz) | fit | 66.1, 10.62 to 10.78 | 67.5, 10.62 to 11.47 | 61.5, 11.23 to 11.43 | ≥ 55, 8 to 14 (own rows) |
+| Bandwidth at the 3σ low and high gain (MHz) | model | 9.578, 11.870 | 9.583, 12.643 | 10.178, 12.542 |  |
 | Cold start, reset to locked and settled, N = 10 to 16 (µs) | model | 3.895 | 3.895 | 3.895 | ≤ 5 |
-| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 266 to 469 | 586 to 806 | 229 to 346 | |
+| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 266 to 469 | 531 to 764 | 229 to 346 | |
 | Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 61.2 | 60.6 | 59.3 | ≥ 20 |
 | Bandwidth at the drifted lock points (MHz) | drift | 10.08 to 11.68 | 9.71 to 12.12 | 10.76 to 12.55 | 8 to 14 |
 | Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.3 | 61.0 | ≥ 55 |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes |  |
-| Settling, two 20-cycle windows (ns) | loop | 247.5 | 255.0 | 217.5 |  |
-| Static phase error, nominal devices (ps) | loop | 2.35 | 0.37 | 4.25 |  |
-| Static phase error with 3σ mismatch (ps) | loop | 5.53 | 4.60 | 6.90 | ≤ 15 |
-| Model against transistors on the step (%) | loop | 3.42 | 8.68 | 5.81 | ≤ 20 |
-| Control ripple, half peak to peak (mV) | loop | 0.110 | 0.080 | 0.123 |  |
-| Reference spur (dBc) | loop | −52.7 | −54.5 | −51.1 | ≤ −32 |
-| Supply power at 6.4 GHz with buffer (mW) | loop | 7.61 | 5.46 | 9.34 | ≤ 20 at tt |
+| Settling, two 20-cycle windows (ns) | loop | 257.5 | 245.0 | 217.5 |  |
+| Static phase error, nominal devices (ps) | loop | 2.20 | 0.17 | 4.25 |  |
+| Static phase error with 3σ mismatch (ps) | loop | 5.39 | 4.41 | 6.90 | ≤ 15 |
+| Model against transistors on the step (%) | loop | 5.33 | 4.01 | 5.80 | ≤ 20 |
+| Control ripple, half peak to peak (mV) | loop | 0.106 | 0.082 | 0.122 |  |
+| Reference spur (dBc) | loop | −53.0 | −54.4 | −51.2 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 7.60 | 5.47 | 9.35 | ≤ 20 at tt |
 | Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | 0.94 (N = 10) | ≤ 4 at ss, ≤ 4 at every corner and ≤ 1.0 at ss (own rows, the last open) |
 | Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | 0.53, 0.74, 0.10, 0.21, 0.08 | |
 | Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.22 | −230.84, 5.85 | −231.66, 10.31 | |
