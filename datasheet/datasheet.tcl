@@ -14,6 +14,9 @@ namespace eval datasheet {
         logic {RTL on the behavioural plant}
         flow {routed layout}
         drift {model fitted to the schematic}
+        mismatch schematic
+        fit {model fitted to the schematic}
+        div schematic
     }
 }
 

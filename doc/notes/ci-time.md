@@ -1,5 +1,80 @@
 # CI time by bench
 
+## CPU time of the whole run
+
+`.ci/run` prints its wall time and the CPU time, user and system, of everything it ran (the shell's `times`). Every bench prints bench_cpu_s, its own CPU time with that of the runs it waited for. The run before the changes is of commit fcf0c27, which only added these prints to the benches of f921ffb and later. The run after is of commit 63db640. Both ran by `.ci/run` on a clean clone with an empty HOME and nothing else on the machine.
+
+| Bench | CPU tt, ss, ff at fcf0c27 (s) | CPU tt, ss, ff at 63db640 (s) | Sum before, after (min) |
+|---|---|---|---|
+| osc | 551, 486, 566 | 284, 273, 302 | 26.7, 14.3 |
+| pump | 225, 144, 218 | 44, 48, 50 | 9.8, 2.4 |
+| mismatch | not a bench | 68, 48, 67 | 0, 3.1 |
+| model | 379, 519, 384 | 236, 227, 229 | 21.4, 11.5 |
+| fit | not a bench | 87, 98, 118 | 0, 5.0 |
+| loop | 1574, 1279, 1366 | 992, 785, 1141 | 70.3, 48.6 |
+| noise | 648, 610, 695 | 669, 607, 717 | 32.6, 33.2 |
+| drift | 471, 413, 511 | 403, 329, 430 | 23.2, 19.4 |
+| div | 457, 469, 489 | 493, 467, 512 | 23.6, 24.5 |
+| logic | 138 (no corner) | 128 (no corner) | 2.3, 2.1 |
+| flow | 766 (no corner) | 755 (no corner) | 12.8, 12.6 |
+
+| Step | fcf0c27 | 63db640 |
+|---|---|---|
+| spec check, wall | 1922 s (32.0 min) | 1555 s (25.9 min) |
+| spec check, CPU of the benches | 222.7 min | 176.8 min |
+| planted faults, wall | 1278 s (21.3 min, 5 faults) | 280 s (4.7 min, 5 faults) |
+| planted faults, CPU of the benches | 45.6 min (model 21.4, flow 11.7, pump 8.2, logic 4.4) | 22.6 min (flow 11.4, fit 4.6, logic 4.4, pump 2.1) |
+| whole `.ci/run`, wall | 55.4 min | 32.8 min |
+| whole `.ci/run`, CPU | 270.7 min | 201.8 min |
+| result | 635 passed, 0 failed, SIGNOFF OPEN | 648 passed, 0 failed, SIGNOFF OPEN |
+
+- The budget is 180 CPU-minutes with a goal of 150. The run of 63db640 took 201.8, so the budget is still missed and stands in signoff/pending with this figure. The loop (48.6 min), the noise bench (33.2), the div bench (24.5), the flow with its fault (24.0) and the drift bench (19.4) are now most of it.
+- No job takes over 30 minutes of one thread. The faults step runs its five faults side by side and each fault's corners one after another, and now takes 4.7 minutes on eight cores.
+- CPU time depends on what else runs. The pump bench at tt took 225 s in the whole run of fcf0c27 and 164 s beside two other benches, with every figure the same. Only whole runs are compared here.
+
+### What changed
+
+| Lever | Where | Effect on the figures |
+|---|---|---|
+| Operating points from the nominal one as a `.nodeset`, by plain Newton in place of gmin stepping from zero | the 32 seeds' currents and levels (`mismatch::run`), the pump current sweep (`model::icp`) | in the fourth digit, inside the solver's tolerance |
+| The 32 seeds in a bench of their own (`mismatch`, with its own row since signoff runs only the benches that a row reads), so the pump fault reruns the pump's own rows | pump bench | none |
+| A bench `fit` with the loop equations at the band and trim of the count rules, and the C1 fault aimed at its phase margin row | model fault | the model bench keeps its rows |
+| A short sweep point too slow for three edges is run long alone, not the whole batch | `model::sweep`, at ss in the model bench | the ss band curves come from the same runs as at tt and ff |
+| Band sweeps on the model's short runs (3.5 ns at 2 ps) | osc bench (48 points and the fine sweep), loop bench (16 points and the fine sweep) | see below |
+| The fine sweep takes its 0.25, 0.35 and 0.45 V points from the band sweep | osc bench | none, the same runs |
+| Only the bands that the band searches reach | drift bench, 54 of 96 band points at tt | none |
+| 50 points a vco cycle, 3.125 ps at 6.4 GHz, in the held and settling runs, and 2 ps again where a run stops with a time step too small | loop bench, 3.125 ps at tt and ss, 2 ps at ff | see below |
+
+Tried and not kept:
+
+- 50 points a cycle in the oscillator sweeps. At a 4 to 10 ps step limit the ring decks stopped with a time step too small during the supply ramp (tt and ss, bands 8 and 15), so the sweeps keep 1 and 2 ps.
+- The noise bench's held PLL at 3.125 ps. Its period moved by over 100 ppm in the last eight cycles at tt, so its power run keeps 2 ps.
+- The settling run going on from the held run that found its steady cycles, which saved one held run a corner. A source altered in a paused run keeps its old breakpoints (ngspice sources altered in a paused run, design notes).
+- The flow at one thread. It took 777 s of CPU against 766 s at four threads.
+
+### Figures
+
+Every row before and after, at every corner, is in ci-time-rows.md. The old osc, pump and model benches run again at tt on fcf0c27 gave every figure to the printed digit, so any move is a change of measurement. The noise, div, pump, logic and flow figures did not move. The drift bench's figures moved by 0.002 MHz at most, from its pump currents' new start, and the seeds' figures, now in the mismatch bench, in the fourth digit.
+
+- osc. The band sweep now reads the short runs that the model bench uses. range_top fell by 0.09%, 0.06% and 0.14% at tt, ss and ff, band_overlap rose by 0.01 to 0.04%, and Kvco near 6.4 GHz fell by 0.15% at tt. The 6.4 GHz lock control moved by 0.02 mV at ff, and supply_pushing there by 2.2% (0.1197 to 0.1171 GHz/V), since a 10 mV step moves that clock by about 1.2 MHz in 6.4 GHz. We keep the short runs. They are the plan's lever and the rows hold far inside their limits.
+- model. At ss the band curves now come from the short runs too. The cold start at N = 14 then ends its search on band 2 with trim 9, in place of band 1 with trim 7, and its bandwidth is 10.61 MHz in place of 11.72. Elsewhere the pump current moved in the fifth digit and the bandwidth and phase margin by 0.01 at most.
+- loop. The step of the held and settling runs and the short fine sweep moved the figures at tt and ss. At ff the run falls back to 2 ps, releases 5 ns earlier from the new preset, and moved by 0.08 dB in spur and 0.01 in the other rows. Against a run at 1 ps (tt, the loop bench of commit 008ac6b with its step set to 1 ps, whose band, trim and mismatch offset equal the old bench's), the static phase error is not converged in the step.
+
+| Loop at tt, N = 16 | 1 ps | 2 ps (before) | 3.125 ps (after) |
+|---|---|---|---|
+| static_phase_error_nominal_ps | 2.041 | 2.348 | 2.203 |
+| static_phase_error_ps (row, max 15) | 5.224 | 5.531 | 5.386 |
+| agreement_pct (row, max 20) | 3.03 | 3.43 | 5.33 |
+| settle_ns | 230.0 | 247.5 | 257.5 |
+| ripple_mv | 0.1193 | 0.1096 | 0.1057 |
+| spur_dbc | −51.91 | −52.65 | −52.98 |
+| power_mw | 7.630 | 7.612 | 7.604 |
+| analysis time of the settling run (s) | 1492 | 813 | 624 |
+
+The step of 3.125 ps reads the static phase error nearer the 1 ps run than 2 ps did, and the agreement and ripple further from it. We keep it. Each row stays far inside its limit at each step, and the 2 ps run was not converged either. At ss the nominal static phase error moved from 0.369 to 0.173 ps and the agreement from 8.68 to 4.01%, with the release two cycles later (44.47 to 49.46 ns), since the preset from the short fine sweep found its steady cycles later.
+
+## Earlier runs by wall time
+
 `.ci/run` runs `signoff run signoff/eislock.toml` with its eighteen bench jobs side by side on 8 cores, then the four planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit ea113fd (the 512-cycle lock detector, the model's step on its reference and the fine run from each cold start's close) on a clean clone with an empty HOME and nothing else running. The middle column is the run of commit 5a3e38d, the same but for the cold start reading its close from probe waveforms, with two closing runs of the loop bench (ss and ff, one thread each, outside CI) beside it for its whole length.
 
 | Bench | tt, ss, ff at ea113fd (min) | tt, ss, ff at 5a3e38d (min) | tt, ss, ff at 400817e (min) |
