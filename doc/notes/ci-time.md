@@ -30,6 +30,7 @@
 
 - The budget is 180 CPU-minutes with a goal of 150. The run of 63db640 took 201.8, so the budget is still missed and stands in signoff/pending with this figure. The loop (48.6 min), the noise bench (33.2), the div bench (24.5), the flow with its fault (24.0) and the drift bench (19.4) are now most of it.
 - No job takes over 30 minutes of one thread. The faults step runs its five faults side by side and each fault's corners one after another, and now takes 4.7 minutes on eight cores.
+- The run of commit 5410e3a, the same benches with two procedures shared and notes added, gave every row's figure the same and took 216.6 CPU-minutes and 34.5 minutes of wall time, so whole runs of the same work differ by about 7% in CPU time.
 - CPU time depends on what else runs. The pump bench at tt took 225 s in the whole run of fcf0c27 and 164 s beside two other benches, with every figure the same. Only whole runs are compared here.
 
 ### What changed
