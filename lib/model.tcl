@@ -663,12 +663,10 @@ proc model::icp {dir codes {level ""}} {
         lappend first "alter Vtrim$k dc = [expr {$bit * $vdd}]"
     }
     lappend first "alter Vup dc = $vdd" "alter Vupb dc = 0" "alter Vdn dc = 0" "alter Vdnb dc = $vdd"
-    set lines [list {*}[icp_circuit $level 1] {*}$first "op" "echo NODES BEGIN" "print all" \
-        "echo NODES END" "echo RUN COMPLETE" ".endc" ".end"]
-    set folder [ngspice::run $dir icp_start [join $lines \n]]
-    set start [ngspice::nodeset [file join $folder icp_start.log]]
+    set start [ngspice::operating_point $dir icp_start [icp_circuit $level 1] $first]
 
     set lines [icp_circuit $level 0 $start]
+    lappend lines ".control"
     foreach code $codes {
         foreach bit [ngspice::bits $code 5] k {4 3 2 1 0} {
             lappend lines "alter Vtrim$k dc = [expr {$bit * $vdd}]"
@@ -700,8 +698,8 @@ proc model::icp {dir codes {level ""}} {
     return $currents
 }
 
-# The pump current deck up to its .control line, with gmin stepping from zero or with a
-# .nodeset start.
+# The pump current deck up to the end of its circuit, with gmin stepping from zero or with
+# a .nodeset start.
 proc model::icp_circuit {level operating_points {start ""}} {
     set lines [list "pump current for each trim code" [ngspice::preamble] [bias::pump_fixture $operating_points] [bias::pump_drive] {
 Vtrim4 trim4 0 0
@@ -713,7 +711,6 @@ Vtrim0 trim0 0 0
     if {$start ne ""} {
         lappend lines $start
     }
-    lappend lines ".control"
     return $lines
 }
 

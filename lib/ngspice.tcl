@@ -115,10 +115,11 @@ proc ngspice::supply_sense {text supply} {
 
 # OPERATING POINTS
 
-# The operating point of a deck, given as its lines up to the end of its circuit, run in the
-# folder name under dir and returned as a .nodeset line.
-proc ngspice::operating_point {dir name lines} {
-    lappend lines ".control" "op" "echo NODES BEGIN" "print all" "echo NODES END" \
+# The operating point of a deck, given as its lines up to the end of its circuit and any
+# control lines to run before it, run in the folder name under dir and returned as a
+# .nodeset line.
+proc ngspice::operating_point {dir name lines {setup {}}} {
+    lappend lines ".control" {*}$setup "op" "echo NODES BEGIN" "print all" "echo NODES END" \
         "echo RUN COMPLETE" ".endc" ".end"
     set folder [run $dir $name [join $lines \n]]
     return [nodeset [file join $folder $name.log]]

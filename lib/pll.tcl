@@ -124,9 +124,9 @@ proc pll::average_power {times fb supply currents vdd count} {
 }
 
 # Power of a held deck by block, run in the folder name under dir to stop at the step limit
-# given. Returns total_w,
-# blocks (a dict of block to W, in the cell's order), repeater_w, the rest of the total,
-# since the spine repeater is the bench's only other load, and period_s of fb.
+# given. Returns total_w, blocks (a dict of block to W, in the cell's order), repeater_w, the
+# rest of the total, since the spine repeater is the bench's only other load, and period_s
+# of fb.
 proc pll::power {dir name deck vdd stop count step} {
     set in [open [ngspice::cell eislock_pll.spice]]
     lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
