@@ -1,24 +1,20 @@
 source [file join [file dirname [info script]] .. lib cputime.tcl]
 source [file join [file dirname [info script]] .. lib divider.tcl]
-source [file join [file dirname [info script]] .. lib loopdesign.tcl]
+source [file join [file dirname [info script]] .. lib model.tcl]
 
 set dir [ngspice::env SIGNOFF_DIR]
 set vdd [measure::number [ngspice::env SIGNOFF_VDD] supply]
 set started [clock milliseconds]
 
 # POINTS
-# Near 4.0 GHz, the lowest fractional output: the band nearest at 0.35 V and the control
-# that gives 4.0 GHz there, from short runs of the ring with its integer loads. The ceiling
-# is band 0 with the control at the supply, as in the oscillator bench.
+# Near 4.0 GHz, the lowest fractional output: the band nearest at 0.35 V, by a binary search
+# of the bands, and the control that gives 4.0 GHz there, from short runs of the ring with
+# its integer loads. The ceiling is band 0 with the control at the supply, as in the
+# oscillator bench.
 set target 4.0e9
-set points {}
-for {set band 0} {$band < 16} {incr band} {
-    lappend points [list $band 0.35]
-}
-lappend points [list 0 $vdd]
-set frequencies [oscillator::sweep $dir bands $points $oscillator::short 2p]
-set low_band [loopdesign::nearest_band [lrange $frequencies 0 15] $target]
-set ceiling_guess [lindex $frequencies end]
+lassign [loopdesign::band_search [list $target] [list model::band_batch $dir bands 0.35]] nearest
+set low_band [lindex $nearest 0]
+set ceiling_guess [lindex [oscillator::sweep $dir ceiling_guess [list [list 0 $vdd]] $oscillator::short 2p] 0]
 set voltages {0.25 0.30 0.35 0.40 0.45}
 set curve [lmap v $voltages f [oscillator::sweep $dir curve [lmap v $voltages {list $low_band $v}] $oscillator::short 2p] {list $v $f}]
 set low_vctrl [measure::solve $curve $target]

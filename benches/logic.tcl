@@ -1,6 +1,6 @@
 namespace eval logicbench {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
-    variable sources {
+    variable rtl {
         rtl/eislock_pkg.sv
         rtl/eislock_count.sv
         rtl/eislock_band.sv
@@ -9,17 +9,20 @@ namespace eval logicbench {
         rtl/eislock_seq.sv
         rtl/eislock_mod.sv
         rtl/eislock_ctrl.sv
-        tests/logic/eislock_plant.sv
-        tests/logic/eislock_tb.sv
     }
+    variable sources [concat $rtl tests/logic/eislock_plant.sv tests/logic/eislock_tb.sv]
+    # The mean-modulus cases, 2^20 feedback cycles each, run from a Verilator build of the
+    # same logic.
+    variable mean_sources [concat $rtl tests/logic/eislock_mean_tb.sv]
 }
 source [file join $logicbench::root lib cputime.tcl]
 
 # OUTPUT OF THE TESTBENCH
 # Every line of the run is either the testbench's own (prefix "logic: ") or the simulator's
-# note that $finish was called. The summary must agree with the case lines before it. A
-# fractional case names itself in a FRACTIONAL line before its case line, and a MEAN line
-# inside it gives the sum of y over its cycles, in half oscillator cycles.
+# note that $finish was called, in Icarus's words or Verilator's. The summary must agree
+# with the case lines before it. A fractional case names itself in a FRACTIONAL line before
+# its case line, and a MEAN line inside it gives the sum of y over its cycles, in half
+# oscillator cycles.
 proc logicbench::parse {text} {
     set cases 0
     set failures 0
@@ -41,7 +44,7 @@ proc logicbench::parse {text} {
             continue
         }
         if {$complete} {
-            if {[regexp {^\S+:\d+: \$finish called at } $line]} {
+            if {[regexp {^\S+:\d+: \$finish called at } $line] || [regexp {^- \S+:\d+: Verilog \$finish$} $line]} {
                 continue
             }
             error "line $number follows the end of the run: $line"
@@ -130,6 +133,28 @@ proc logicbench::parse {text} {
         fractional_cases $fractional means $means]
 }
 
+# Two parsed runs as one: cases, failures, unknowns and fractional cases add up, and misses,
+# notes and means follow each other in order.
+proc logicbench::combine {first second} {
+    set counts {cases failures reset_unknowns fractional_cases}
+    set lists {misses notes means}
+    foreach name [concat $counts $lists] {
+        foreach run [list $first $second] {
+            if {![dict exists $run $name]} {
+                error "a parsed run has no $name"
+            }
+        }
+    }
+    set result [dict create]
+    foreach name $counts {
+        dict set result $name [expr {[dict get $first $name] + [dict get $second $name]}]
+    }
+    foreach name $lists {
+        dict set result $name [concat [dict get $first $name] [dict get $second $name]]
+    }
+    return $result
+}
+
 # MEAN MODULUS
 # mean - (I + F) in LSBs of F, with the mean y / 2 over the cycles and F in 1/65536.
 proc logicbench::mean_error {whole fraction cycles half} {
@@ -155,6 +180,7 @@ proc logicbench::worst_mean {means} {
 proc logicbench::main {} {
     variable root
     variable sources
+    variable mean_sources
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set dir $::env(SIGNOFF_DIR)
     } else {
@@ -175,7 +201,23 @@ proc logicbench::main {} {
     puts $out $output
     close $out
 
-    set result [parse $output]
+    # MEAN MODULUS RUN
+    # One compile job, and the build's own report left out
+    set build [file join $dir mean]
+    file delete -force $build
+    set mean_paths [lmap source $mean_sources {file join $root $source}]
+    if {[catch {exec verilator --binary --timing -j 1 --Mdir $build --top-module eislock_mean_tb \
+            {*}$mean_paths 2>@1} built]} {
+        error "verilator failed: $built"
+    }
+    if {[catch {exec [file join $build Veislock_mean_tb] +verilator+quiet 2>@1} mean_output]} {
+        error "the mean-modulus run failed: $mean_output"
+    }
+    set out [open [file join $dir mean.log] w]
+    puts $out $mean_output
+    close $out
+
+    set result [combine [parse $output] [parse $mean_output]]
     foreach note [dict get $result notes] {
         puts "note: $note"
     }

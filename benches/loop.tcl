@@ -39,13 +39,13 @@ if {$acquisition && [info exists ::env(SIGNOFF_STEP)] && $::env(SIGNOFF_STEP) ne
 # As the logic does, the band is chosen at the middle preset level and the trim is set
 # from the feedback counts at the low and high levels of the bias cell at this corner.
 lassign [bias::levels $dir] low middle high
-# The sweep at the middle level only picks the band, so the model's short runs serve.
-set middle_sweep [model::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+# The search at the middle level only picks the band, so the model's short runs serve.
 # A closing run may name the band, since where two bands count within one count of the
 # window the logic's search may end on either.
 set band [ngspice::env SIGNOFF_BAND nearest]
 if {$band eq "nearest"} {
-    set band [loopdesign::nearest_band $middle_sweep $target]
+    lassign [loopdesign::band_search [list $target] [list model::band_batch $dir bands $middle]] nearest
+    set band [lindex $nearest 0]
 } else {
     set chosen [measure::number $band band]
     if {$chosen != round($chosen) || $chosen < 0 || $chosen > 15} {
@@ -415,16 +415,18 @@ if {$acquisition} {
 }
 
 # POWER BY BLOCK
-# The held loop of the alignment runs again to four cycles past its release, with a 0 V
-# source in the supply of each block, and is averaged over its last feedback periods. A run
-# of its own keeps the loop's figures as they are, since the extra sources move the solution
-# within the solver's tolerances. The detector is held and the reference is still, so the
-# detector's share in lock is not in these figures. It runs at tt alone, where the power row
-# sits, to keep the longer loop jobs of the other corners as they are.
+# The held loop of the alignment runs again, with a 0 V source in the supply of each block,
+# until its last feedback periods are steady with the boosters still, as at the release, and
+# is averaged over them. A run of its own keeps the loop's figures as they are, since the
+# extra sources move the solution within the solver's tolerances. The detector is held and
+# the reference is still, so the detector's share in lock is not in these figures. It runs
+# at tt alone, where the power row sits, to keep the longer loop jobs of the other corners
+# as they are.
 if {!$acquisition && [ngspice::env SIGNOFF_CORNER] eq "tt"} {
     set held [pll::deck $vdd $band $trim $divide $vpreset $quiet $quiet $saves]
     set power_started [clock milliseconds]
-    set power [pll::power $dir power $held $vdd [expr {$release + 4 * $period}] $steady_cycles $step_limit]
+    set power [pll::power $dir power $held $vdd $steady_cycles [list $step_limit] $boosters]
+    puts [format "power_held_stop_ns = %.1f" [expr {[dict get $power stop_s] * 1e9}]]
     puts [format "power_held_mw = %.4f" [expr {[dict get $power total_w] * 1e3}]]
     dict for {block value} [dict get $power blocks] {
         puts [format "power_held_%s_mw = %.4f" $block [expr {$value * 1e3}]]

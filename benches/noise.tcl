@@ -161,19 +161,18 @@ figure jitter_worst_n $worst %d
 
 # POWER AND FIGURE OF MERIT AT N = 16
 # The loop bench's deck of the whole PLL and its spine load, held at N = 16 with this
-# corner's band, trim and lock control, the detector held and the reference still, and
-# averaged over its last eight feedback periods. In the run of commit 400817e the loop
-# bench's held loops were steady, with the pump's boosters still, by 57.4, 54.5 and 63.8 ns
-# at tt, ss and ff (CI time by bench, Earlier runs), so this run averages from about 60 to
-# 80 ns. The PLL's power is the sum of its blocks, without the bench's spine repeater.
+# corner's band, trim and lock control, the detector held and the reference still. It runs
+# until its last eight feedback periods lie within 100 ppm with the pump's boosters still
+# within 10 mV, the loop bench's rule for its release, and is averaged over them. The PLL's
+# power is the sum of its blocks, without the bench's spine repeater. ASAP7 at fast devices
+# and -40 C stops this deck with a time step too small at 50 points a cycle, so such a run
+# is made again at 2 ps.
 set vdd [ngspice::env SIGNOFF_VDD]
-set held_stop 80e-9
 set power_started [clock milliseconds]
+set boosters {v(xpll.xcp.ncascode_gate) v(xpll.xcp.pcascode_gate)}
 set held [pll::deck $vdd [dict get $loops 16 band] [dict get $loops 16 trim] 16 \
-    [dict get $loops 16 vlock] 1e-6 1e-6 {v(fb)}]
-# At 50 points a cycle the held period moved by over 100 ppm in the last eight periods at
-# tt, so this run keeps its 2 ps step.
-set power [pll::power $dir power $held $vdd $held_stop 8 2p]
+    [dict get $loops 16 vlock] 1e-6 1e-6 [list v(fb) {*}$boosters]]
+set power [pll::power $dir power $held $vdd 8 [list [pll::step 16] 2p] $boosters]
 # The preset comes from the model's short sweeps, so the held loop runs near lock, not at it.
 set held_error [expr {100.0 * (1.0 / ([dict get $power period_s] * $fref) - 1)}]
 if {abs($held_error) > 1.0} {
@@ -183,6 +182,8 @@ set pll_power [expr {[dict get $power total_w] - [dict get $power repeater_w]}]
 figure pll_power_mw [expr {$pll_power * 1e3}] %.4f
 figure pll_power_repeater_mw [expr {[dict get $power repeater_w] * 1e3}] %.4f
 figure pll_power_error_pct $held_error %.3f
+figure pll_power_stop_ns [expr {[dict get $power stop_s] * 1e9}] %.1f
+figure pll_power_step_ps [string trimright [dict get $power step] p] %s
 figure pll_power_wall_s [expr {([clock milliseconds] - $power_started) / 1000.0}] %.1f
 figure fom_db [pll::fom_db [expr {[dict get $budgets 16 jitter_ps] * 1e-12}] $pll_power] %.2f
 

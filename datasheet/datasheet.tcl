@@ -13,6 +13,7 @@ namespace eval datasheet {
         noise {estimate, model fitted to the schematic}
         logic {RTL on the behavioural plant}
         flow {routed layout}
+        placed {placed layout after the clock tree}
         drift {model fitted to the schematic}
         mismatch schematic
         fit {model fitted to the schematic}

@@ -1,7 +1,13 @@
 # LIBRARIES AND LAYOUT
-# The flow's `make run` sets RESULTS_DIR, REPORTS_DIR and the library lists.
+# The flow's `make run` sets RESULTS_DIR, REPORTS_DIR and the library lists. EISLOCK_LAYOUT
+# is routed, for the final database with the router's parasitics, or placed, for the
+# database after the clock tree with parasitics estimated from placement as its repair saw.
 set figures [file join $::env(REPORTS_DIR) eislock_figures.rpt]
 file delete $figures
+set layout $::env(EISLOCK_LAYOUT)
+if {$layout ni {routed placed}} {
+    error "EISLOCK_LAYOUT is '$layout', not routed or placed"
+}
 
 define_corners slow fast typical
 foreach corner {slow fast typical} key {SLOW_LIB_FILES FAST_LIB_FILES TC_NLDM_LIB_FILES} {
@@ -9,10 +15,19 @@ foreach corner {slow fast typical} key {SLOW_LIB_FILES FAST_LIB_FILES TC_NLDM_LI
         read_liberty -corner $corner $library
     }
 }
-read_db [file join $::env(RESULTS_DIR) 6_final.odb]
+if {$layout eq "routed"} {
+    read_db [file join $::env(RESULTS_DIR) 6_final.odb]
+} else {
+    read_db [file join $::env(RESULTS_DIR) 4_cts.odb]
+}
 set ::clock_tree_built 1
 read_sdc $::env(EISLOCK_CTRL_SDC)
-read_spef [file join $::env(RESULTS_DIR) 6_final.spef]
+if {$layout eq "routed"} {
+    read_spef [file join $::env(RESULTS_DIR) 6_final.spef]
+} else {
+    source [file join $::env(PLATFORM_DIR) setRC.tcl]
+    estimate_parasitics -placement
+}
 
 # LOGIC CELLS
 # Fill, decap and tap cells are left out.

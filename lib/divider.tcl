@@ -94,7 +94,8 @@ Acode [p2_d p1_d p0_d s_d h_d] [mp2 mp1 mp0 ms mh] codedac
     lappend lines [format ".model codedac dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g)" \
         $vdd [expr {$vdd / 2}] $ramp $ramp]
     lappend lines ".option method=trap" ".control"
-    lappend lines "tran 0.5p [format %g $stop] 0 $step"
+    # Ten digits, so the run's end meets the stop time that read_run checks to 1 ppm
+    lappend lines "tran 0.5p [format %.10g $stop] 0 $step"
     lappend lines "wrdata run.txt v(vco) v(fb) v(mp2) v(mp1) v(mp0) v(ms) v(mh) v(xdiv.clk) v(xdiv.clkb)"
     lappend lines "echo RUN COMPLETE" ".endc" ".end"
     return [join $lines \n]
@@ -304,13 +305,16 @@ proc divider::run {dir name band vctrl frequency step} {
     set vdd [ngspice::env SIGNOFF_VDD]
     set tvco [expr {1.0 / $frequency}]
     set settle $oscillator::settle
-    # Warm-up codes cover the settling time at N = 8, then the judged ones
-    set codes [sequence [expr {int(ceil($settle / (8 * $tvco))) + $skip + 4}]]
+    # Warm-up codes cover the settling time and the periods not judged at N = 8, with two
+    # to spare, then the judged ones. The run ends two N = 8 periods after the sequence. The
+    # vco runs faster than the short runs that give its frequency here, so the sequence ends
+    # early, not late.
+    set codes [sequence [expr {int(ceil($settle / (8 * $tvco))) + $skip + 2}]]
     set cycles 0
     foreach code $codes {
         incr cycles [modulus $code]
     }
-    set stop [expr {$settle + ($cycles + 40) * $tvco}]
+    set stop [expr {$settle + ($cycles + 16) * $tvco}]
     set delay [expr {$window * $tvco}]
     write_sequence $dir $name $codes
     # ASAP7 at fast devices and -40 C can stop with a time step too small at a longer step

@@ -2,9 +2,63 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval flow {
     namespace export *
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable design asap7/eislock_ctrl/base
     # Corners of the flow and the library unit names we accept
     variable corners {slow fast}
     variable time_units {fs 1e-6 ps 1e-3 ns 1.0 us 1e3}
+}
+
+# STOCK FLOW
+# Every run starts from an empty work folder, so no figure comes from an earlier run.
+# Returns the run folder, the flow's work folder in it and the log.
+proc flow::start {name} {
+    variable root
+    if {![info exists ::env(FLOW_HOME)] || ![file isfile [file join $::env(FLOW_HOME) Makefile]]} {
+        error "FLOW_HOME does not hold OpenROAD-flow-scripts"
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir [file normalize $::env(SIGNOFF_DIR)]
+    } else {
+        set dir [file join $root build $name]
+    }
+    set work [file join $dir orfs]
+    file delete -force $work
+    file mkdir $work
+    set log [file join $dir $name.log]
+    file delete $log
+    # yosys-abc hangs with a long TMPDIR
+    set ::env(TMPDIR) /tmp
+    return [list $dir $work $log]
+}
+
+proc flow::make {what work log args} {
+    variable root
+    set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work {*}$args]
+    if {[catch {exec {*}$command >>& $log} message]} {
+        error "$what failed, see $log: $message"
+    }
+}
+
+# Runs flow/report.tcl on the routed layout or on the placed one after the clock tree, and
+# reads its figures.
+proc flow::report {layout work log} {
+    variable root
+    variable design
+    make "the report of the $layout layout" $work $log run RUN_SCRIPT=[file join $root flow report.tcl] \
+        RUN_LOG_NAME_STEM=eislock_figures EISLOCK_LAYOUT=$layout
+    return [figures [text [file join $work reports $design eislock_figures.rpt]]]
+}
+
+proc flow::text {path} {
+    if {![file isfile $path]} {
+        error "no report $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
 }
 
 # NUMBERS
@@ -182,6 +236,24 @@ proc flow::worst {slack side} {
         error "no corner has $side slack"
     }
     return $worst
+}
+
+# SLACK LINES
+# The figure lines of setup and hold slack at each corner, then the worst of each side.
+proc flow::slack_lines {slack} {
+    set lines {}
+    dict for {corner sides} $slack {
+        dict for {side value} $sides {
+            set value [measure::number $value "$side slack at $corner"]
+            lappend lines [format "%s_slack_%s_ns = %.4f" $side $corner $value]
+        }
+    }
+    foreach side {setup hold} {
+        lassign [worst $slack $side] value corner
+        lappend lines "note: worst $side slack at $corner"
+        lappend lines [format "%s_slack_ns = %.4f" $side $value]
+    }
+    return $lines
 }
 
 # DETAILED ROUTING

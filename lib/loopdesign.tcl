@@ -53,6 +53,89 @@ proc loopdesign::nearest_band {frequencies target} {
     return $band
 }
 
+# BAND SEARCH
+# The band nearest each target from a few bands, not all 16. Frequency falls as the band
+# code rises, so a binary search finds the first band at or below each target, and the
+# nearest is that band or the one before it, both of which the search has run. The searches
+# of all targets step together, and each step's bands go to runner in one batch, a command
+# that takes a list of bands and returns their frequencies in order. Returns {nearest known}:
+# the nearest band of each target in order, and a dict of band to frequency of the bands run.
+# For falling frequencies the nearest equals nearest_band over all 16, the lower band on a tie.
+proc loopdesign::band_search {targets runner {bands 16}} {
+    if {![llength $targets]} {
+        error "no band targets"
+    }
+    set ranges {}
+    foreach target $targets {
+        measure::number $target target
+        lappend ranges [list 0 $bands]
+    }
+    set known [dict create]
+    while {1} {
+        set needs {}
+        foreach range $ranges {
+            lassign $range low high
+            if {$low < $high} {
+                set middle [expr {($low + $high) / 2}]
+                if {![dict exists $known $middle] && $middle ni $needs} {
+                    lappend needs $middle
+                }
+            }
+        }
+        if {![llength $needs]} {
+            break
+        }
+        set needs [lsort -integer $needs]
+        set frequencies [{*}$runner $needs]
+        if {[llength $frequencies] != [llength $needs]} {
+            error "the band runner gave [llength $frequencies] frequencies for [llength $needs] bands"
+        }
+        foreach band $needs frequency $frequencies {
+            dict set known $band [measure::number $frequency frequency]
+        }
+        # Falling with the code, among every band run so far
+        set previous ""
+        foreach band [lsort -integer [dict keys $known]] {
+            set frequency [dict get $known $band]
+            if {$previous ne "" && $frequency >= $previous} {
+                error "band $band runs at $frequency Hz, not below the band before it at $previous Hz"
+            }
+            set previous $frequency
+        }
+        set next {}
+        foreach range $ranges target $targets {
+            lassign $range low high
+            if {$low < $high} {
+                set middle [expr {($low + $high) / 2}]
+                if {[dict get $known $middle] <= $target} {
+                    set high $middle
+                } else {
+                    set low [expr {$middle + 1}]
+                }
+            }
+            lappend next [list $low $high]
+        }
+        set ranges $next
+    }
+    set nearest {}
+    foreach range $ranges target $targets {
+        set first [lindex $range 0]
+        set candidates [lmap band [list [expr {$first - 1}] $first] {
+            expr {$band >= 0 && $band < $bands ? $band : [continue]}
+        }]
+        set best ""
+        foreach band $candidates {
+            set distance [expr {abs([dict get $known $band] - $target)}]
+            if {$best eq "" || $distance < $best} {
+                set best $distance
+                set choice $band
+            }
+        }
+        lappend nearest $choice
+    }
+    return [list $nearest $known]
+}
+
 # Feedback count difference between the low and high preset levels, and the pump code
 # it gives.
 proc loopdesign::count_difference {low high divide fref} {

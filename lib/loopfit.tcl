@@ -4,17 +4,17 @@ namespace eval loopfit {}
 
 # FITTED LOOP
 # The loop at each N from the blocks at this corner, with the band and trim that the
-# calibration's count rules give: the band nearest N fref at the middle preset level, and
-# the trim from the counts at the low and high levels. Kvco comes from six short runs over
-# 0.25 to 0.45 V in that band and Icp from the pump at that trim into the middle level.
-# Returns a dict of N to {band trim vlock kvco icp}.
+# calibration's count rules give: the band nearest N fref at the middle preset level, found
+# by a binary search of the bands there, and the trim from the counts at the low and high
+# levels. Kvco comes from six short runs over 0.25 to 0.45 V in that band and Icp from the
+# pump at that trim into the middle level. Returns a dict of N to {band trim vlock kvco icp}.
 proc loopfit::loops {dir divides fref levels} {
     lassign $levels low middle high
-    set middles [model::sweep $dir bands [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list $band $middle}]]
+    set targets [lmap divide $divides {expr {$divide * $fref}}]
+    lassign [loopdesign::band_search $targets [list model::band_batch $dir bands $middle]] nearest
     set loops {}
-    foreach divide $divides {
+    foreach divide $divides band $nearest {
         set target [expr {$divide * $fref}]
-        set band [loopdesign::nearest_band $middles $target]
         lassign [model::sweep $dir trim$divide [list [list $band $low] [list $band $high]]] f_low f_high
         set trim [loopdesign::trim $f_low $f_high $divide $fref]
         set voltages {0.25 0.29 0.33 0.37 0.41 0.45}

@@ -644,6 +644,16 @@ proc model::sweep {dir name points} {
     return $result
 }
 
+# One batch of a band search: the bands at one control level on the short runs, each batch
+# in a folder of its own, name then name2, name3 and on.
+proc model::band_batch {dir name level bands} {
+    variable batches
+    set key [file join $dir $name]
+    set count [incr batches($key)]
+    set folder [expr {$count == 1 ? $name : "$name$count"}]
+    return [sweep $dir $folder [lmap band $bands {list $band $level}]]
+}
+
 # Pump current for each trim code, the mean of the up and down currents into the middle
 # preset level, from operating points of eislock_bias feeding eislock_cp. The first code's
 # up side is found by gmin stepping from zero, and every operating point of the sweep starts

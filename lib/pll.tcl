@@ -78,9 +78,20 @@ Cspineout spine 0 2f
 # over its last feedback periods. The run's own extra sources move the solution within the
 # solver's tolerances, so it is a run of its own.
 
-# The deck with the sensed copy of eislock_pll in place of the cell, saving vectors and
-# running to stop in its control block.
-proc pll::sensed_deck {deck cell vectors stop step} {
+namespace eval pll {
+    # The held run is read every 5 ns from 20 ns, and must be steady by 400 ns.
+    variable first_look 20e-9
+    variable look_every 5e-9
+    variable held_limit 400e-9
+    # Steady: the last periods within 100 ppm of their mean, the nodes given still within
+    # 10 mV over them
+    variable steady_tolerance 100e-6
+    variable still 10e-3
+}
+
+# The deck with the sensed copy of eislock_pll in place of the cell, saving the vectors
+# given. It has no control block, since it runs as a session.
+proc pll::sensed_deck {deck cell vectors} {
     set include ".include [ngspice::cell eislock_pll.spice]"
     if {[string first $include $deck] < 0} {
         error "the deck does not include eislock_pll.spice"
@@ -89,12 +100,23 @@ proc pll::sensed_deck {deck cell vectors stop step} {
     if {![regsub -line {^\.save .*$} $held ".save [join $vectors]" held]} {
         error "the deck has no .save line"
     }
-    set control [join [list .control "tran $step [format %.6g $stop] 0 $step" \
-        "wrdata power.txt [join $vectors]" "echo RUN COMPLETE" .endc .end] \n]
-    if {![regsub -line {^\.end$} $held $control held]} {
+    if {![regexp -line {^\.end$} $held]} {
         error "the deck has no .end line"
     }
     return $held
+}
+
+# 1 when the last count feedback periods of a held run are steady and each node is still
+# over them, else 0. nodes is a list of value lists at times.
+proc pll::held_steady {times fb nodes vdd count} {
+    variable steady_tolerance
+    variable still
+    set edges [measure::crossings $times $fb [expr {$vdd / 2}] rise]
+    if {[llength $edges] < $count + 1} {
+        return 0
+    }
+    set last [lrange $edges end-$count end]
+    return [expr {[loopdesign::steady_quiet $last $count $steady_tolerance $times $nodes $still] == 0}]
 }
 
 # Supply power over the last count feedback periods, which must be steady within 100 ppm.
@@ -123,11 +145,16 @@ proc pll::average_power {times fb supply currents vdd count} {
     return [dict create total_w $total blocks_w $blocks rest_w $rest period_s [expr {($stop - $start) / $count}]]
 }
 
-# Power of a held deck by block, run in the folder name under dir to stop at the step limit
-# given. Returns total_w, blocks (a dict of block to W, in the cell's order), repeater_w, the
-# rest of the total, since the spine repeater is the bench's only other load, and period_s
-# of fb.
-proc pll::power {dir name deck vdd stop count step} {
+# Power of a held deck by block, run in the folder name under dir until its last count
+# feedback periods are steady with the nodes given still, at the first step limit of steps
+# that ngspice can take. A step limit that stops with a time step too small is taken again at
+# the next. Returns total_w, blocks (a dict of block to W, in the cell's order), repeater_w,
+# the rest of the total, since the spine repeater is the bench's only other load, period_s
+# of fb, stop_s, where the rule was met, and step, the step limit that ran.
+proc pll::power {dir name deck vdd count steps {nodes {}}} {
+    variable first_look
+    variable look_every
+    variable held_limit
     set in [open [ngspice::cell eislock_pll.spice]]
     lassign [ngspice::supply_sense [read $in] vdd] sensed blocks
     close $in
@@ -138,17 +165,56 @@ proc pll::power {dir name deck vdd stop count step} {
     puts $out $sensed
     close $out
     set vectors [list v(fb) vdd#branch {*}[lmap block $blocks {string cat v.xpll.vsense_ $block #branch}]]
-    ngspice::run $dir $name [sensed_deck $deck $cell $vectors $stop $step]
-    set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
-    set times [lindex $columns 0]
-    ngspice::reached $times $stop
-    set average [average_power $times [lindex $columns 1] [lindex $columns 2] [lrange $columns 3 end] $vdd $count]
+    set watched [list v(fb) {*}$nodes]
+    set held [sensed_deck $deck $cell [concat $vectors $nodes]]
+    foreach step $steps {
+        set run ""
+        set status [catch {
+            set run [ngspice::session $dir $name $held]
+            set pause $first_look
+            ngspice::send $run "stop when time > [format %g $pause]"
+            ngspice::send $run "tran $step [format %g $held_limit] 0 $step"
+            # Each look reads fb and the nodes alone, and the currents are read once at the end.
+            while {1} {
+                ngspice::send $run "wrdata steady.txt [join $watched]"
+                set columns [ngspice::columns [file join $folder steady.txt] [llength $watched]]
+                set times [lindex $columns 0]
+                ngspice::reached $times $pause
+                if {[held_steady $times [lindex $columns 1] [lrange $columns 2 end] $vdd $count]} {
+                    ngspice::send $run "wrdata power.txt [join $vectors]"
+                    set columns [ngspice::columns [file join $folder power.txt] [llength $vectors]]
+                    set times [lindex $columns 0]
+                    set fb [lindex $columns 1]
+                    break
+                }
+                if {$pause >= $held_limit - 1e-12} {
+                    error "the held run with sensed supplies was not steady by [format %g $held_limit] s"
+                }
+                set pause [expr {min($pause + $look_every, $held_limit)}]
+                ngspice::send $run "delete all"
+                ngspice::send $run "stop when time > [format %g $pause]"
+                ngspice::send $run "resume"
+            }
+            ngspice::finish $run
+        } message options]
+        if {!$status} {
+            break
+        }
+        if {$run ne ""} {
+            catch {ngspice::finish $run}
+        }
+        if {$step eq [lindex $steps end] || ![string match "*Timestep too small*" $message]} {
+            return -options $options $message
+        }
+    }
+    set average [average_power $times $fb [lindex $columns 2] [lrange $columns 3 end] $vdd $count]
     set by_block [dict create]
     foreach block $blocks power [dict get $average blocks_w] {
         dict set by_block $block $power
     }
     return [dict create total_w [dict get $average total_w] blocks $by_block \
-        repeater_w [dict get $average rest_w] period_s [dict get $average period_s]]
+        repeater_w [dict get $average rest_w] period_s [dict get $average period_s] \
+        stop_s [lindex $times end] step $step]
 }
 
 # FIGURE OF MERIT

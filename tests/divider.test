@@ -205,4 +205,20 @@ test read-known {a whole run file gives ten columns} -body {
     llength [divider::read_run [file join $cases divider_run_cut.txt] 2e-12]
 } -result 10
 
+test deck-stop {the deck's stop time is the run's own to ten digits, so a run that reaches it passes the 1 ppm check} -setup {
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $cases pll_header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $cases pll_header.spice]
+} -body {
+    set stop 1.6124932933669405e-8
+    set deck [split [divider::deck 0 0.7 0.7 1.25e-9 $stop 1p] \n]
+    set line [lsearch -inline $deck {tran *}]
+    set written [lindex $line 2]
+    list $line [catch {ngspice::reached [list 0 $written] $stop}]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{tran 0.5p 1.612493293e-08 0 1p} 0}
+
 cleanupTests

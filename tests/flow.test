@@ -2,9 +2,10 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches flow.tcl]
+source [file join $here .. benches placed.tcl]
 
 proc case_text {name} {
-    return [flowbench::text [file join $::here cases flow $name]]
+    return [flow::text [file join $::here cases flow $name]]
 }
 
 proc rounded {values} {
@@ -77,6 +78,38 @@ test figures-empty {an empty report fails} -body {
 test figures-missing {a missing report fails} -body {
     case_text figures_absent.rpt
 } -returnCodes error -match glob -result {no report *figures_absent.rpt}
+
+# PLACED LAYOUT
+test figures-placed {the report of the placed layout after the clock tree} -body {
+    set slack [dict get [flow::figures [case_text figures_placed.rpt]] slack]
+    rounded [list [dict get $slack slow setup] [dict get $slack slow hold] \
+        [dict get $slack fast setup] [dict get $slack fast hold]]
+} -result {0.010301 0.068984 0.113920 0.020013}
+
+# SLACK LINES
+test slack-lines-known {each corner's slack, then the worst of each side} -body {
+    flow::slack_lines [dict get [flow::figures [case_text figures_placed.rpt]] slack]
+} -result {{setup_slack_slow_ns = 0.0103} {hold_slack_slow_ns = 0.0690} {setup_slack_fast_ns = 0.1139} {hold_slack_fast_ns = 0.0200} {note: worst setup slack at slow} {setup_slack_ns = 0.0103} {note: worst hold slack at fast} {hold_slack_ns = 0.0200}}
+
+test slack-lines-swapped {setup worst at fast and hold worst at slow} -body {
+    lrange [flow::slack_lines {slow {setup 0.3 hold -0.01} fast {setup 0.2 hold 0.05}}] 4 end
+} -result {{note: worst setup slack at fast} {setup_slack_ns = 0.2000} {note: worst hold slack at slow} {hold_slack_ns = -0.0100}}
+
+test slack-lines-order {the worst does not depend on the order of the corners} -body {
+    lrange [flow::slack_lines {fast {setup 0.2 hold 0.05} slow {setup 0.3 hold -0.01}}] 4 end
+} -result {{note: worst setup slack at fast} {setup_slack_ns = 0.2000} {note: worst hold slack at slow} {hold_slack_ns = -0.0100}}
+
+test slack-lines-nohold {a corner without hold slack fails} -body {
+    flow::slack_lines {slow {setup 0.3 hold 0.02} fast {setup 0.2}}
+} -returnCodes error -result {no hold slack at corner fast}
+
+test slack-lines-garbled {a slack that is not a number fails} -body {
+    flow::slack_lines {slow {setup 0.3 hold 0.02} fast {setup 0.2 hold 0.0l}}
+} -returnCodes error -result {hold slack at fast is not a finite number: '0.0l'}
+
+test slack-lines-empty {no corner fails} -body {
+    flow::slack_lines {}
+} -returnCodes error -result {no corner has setup slack}
 
 # DETAILED ROUTING
 test route-clean {the last count of a completed route, with an empty report} -body {

@@ -85,6 +85,35 @@ test fractional-zero-cycles {a mean over no cycles fails} -body {
     logicbench::mean_error 12 0 0 0
 } -returnCodes error -result {a mean of 0 cycles at fraction 0}
 
+test mean-verilator {a Verilator run ends with its own finish line and gives its means} -body {
+    set result [logicbench::parse [case_text run_mean_verilator.log]]
+    list [dict get $result cases] [dict get $result failures] [dict get $result fractional_cases] \
+        [dict get $result misses] [dict get $result means]
+} -result {2 1 2 mean_10p0 {mean_i12_f0 0.0625 mean_10p0 3.0}}
+
+test mean-verilator-before {a Verilator finish line before the end of the run fails} -body {
+    logicbench::parse "- tests/logic/eislock_mean_tb.sv:176: Verilog \$finish\n[case_text run_mean_verilator.log]"
+} -returnCodes error -match glob -result {line 1 is not testbench output*}
+
+# TWO RUNS
+test combine-known {two runs add their counts and join their misses and means in order} -body {
+    set result [logicbench::combine [logicbench::parse [case_text run_fractional.log]] \
+        [logicbench::parse [case_text run_mean_verilator.log]]]
+    list [dict get $result cases] [dict get $result failures] [dict get $result fractional_cases] \
+        [dict get $result reset_unknowns] [dict get $result misses] [logicbench::worst_mean [dict get $result means]]
+} -result {6 2 5 0 {mean_16p0 mean_10p0} 3.0}
+
+test combine-unknowns {unknowns of the first run are kept, in either order} -body {
+    set first [logicbench::parse [case_text run_known.log]]
+    set second [logicbench::parse [case_text run_mean_verilator.log]]
+    list [dict get [logicbench::combine $first $second] reset_unknowns] [dict get [logicbench::combine $second $first] reset_unknowns]
+} -result {4 4}
+
+test combine-missing {a run without a count fails} -body {
+    logicbench::combine [dict create cases 1 failures 0 fractional_cases 0 misses {} notes {} means {}] \
+        [logicbench::parse [case_text run_mean_verilator.log]]
+} -returnCodes error -result {a parsed run has no reset_unknowns}
+
 # PLANT TABLES
 test table-model {the model bench's levels and band frequencies in order} -body {
     lassign [plant::from_model [plant::figures [case_text model_known.log]]] levels bands

@@ -55,6 +55,54 @@ test band-garbled {a garbled frequency fails} -body {
     loopdesign::nearest_band {7.1e9 abc} 6.4e9
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# Sixteen bands falling by 9% a step from 12 GHz, and a runner that records what it ran
+proc falling_bands {} {
+    lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {12e9 * 0.91 ** $band}}
+}
+proc table_runner {table bands} {
+    lappend ::ran {*}$bands
+    lmap band $bands {lindex $table $band}
+}
+
+test search-known {6.4 and 4.0 GHz find bands 7 and 12 of the falling table in few runs} -body {
+    set ::ran {}
+    lassign [loopdesign::band_search {6.4e9 4.0e9} [list table_runner [falling_bands]]] nearest known
+    list $nearest [expr {[llength $::ran] < 12}] [expr {[dict size $known] == [llength $::ran]}]
+} -result {{7 12} 1 1}
+
+test search-matches-all {at every target, ends and midpoints included, the search gives nearest_band's band} -body {
+    set table [falling_bands]
+    set misses {}
+    foreach target {20e9 12e9 11.5e9 10.92e9 9e9 6.4e9 5.6e9 4.8e9 4.0e9 3.1e9 2.9e9 1e9} {
+        set ::ran {}
+        lassign [loopdesign::band_search [list $target] [list table_runner $table]] nearest
+        if {$nearest != [loopdesign::nearest_band $table $target]} {
+            lappend misses $target
+        }
+    }
+    set misses
+} -result {}
+
+test search-tie {a target halfway between two bands takes the lower band, as nearest_band does} -body {
+    set table {8e9 7e9 6e9 5e9}
+    lassign [loopdesign::band_search {6.5e9} [list table_runner $table] 4] nearest
+    list $nearest [loopdesign::nearest_band $table 6.5e9]
+} -result {1 1}
+
+test search-rising {a band faster than the band before it fails} -body {
+    set table [falling_bands]
+    lset table 12 13e9
+    loopdesign::band_search {4.0e9} [list table_runner $table]
+} -returnCodes error -match glob -result {*not below the band before it*}
+
+test search-short {a runner that returns too few frequencies fails} -body {
+    loopdesign::band_search {6.4e9} {apply {{bands} {return {}}}}
+} -returnCodes error -match glob -result {*gave 0 frequencies for 1 bands*}
+
+test search-garbled {a garbled frequency from the runner fails} -body {
+    loopdesign::band_search {6.4e9} {apply {{bands} {lmap b $bands {string cat abc}}}}
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test count-known {a 1.28 GHz tuning span at N = 16 counts 51 in 256 cycles} -body {
     loopdesign::count_difference 5.76e9 7.04e9 16 400e6
 } -result 51

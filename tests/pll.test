@@ -37,21 +37,21 @@ test step-garbled {an N that is not a positive integer fails} -body {
 
 set include ".include [ngspice::cell eislock_pll.spice]"
 
-test sensed-known {the sensed cell, the vectors and the control block replace the deck's own} -body {
-    set deck [pll::sensed_deck "title\n$include\nR1 a 0 1k\n.save v(a)\n.end" sensed.spice {v(fb) vdd#branch} 6.75e-8 3.125p]
+test sensed-known {the sensed cell and the vectors replace the deck's own, and no control block is added} -body {
+    set deck [pll::sensed_deck "title\n$include\nR1 a 0 1k\n.save v(a)\n.end" sensed.spice {v(fb) vdd#branch}]
     split $deck \n
-} -result {title {.include sensed.spice} {R1 a 0 1k} {.save v(fb) vdd#branch} .control {tran 3.125p 6.75e-08 0 3.125p} {wrdata power.txt v(fb) vdd#branch} {echo RUN COMPLETE} .endc .end}
+} -result {title {.include sensed.spice} {R1 a 0 1k} {.save v(fb) vdd#branch} .end}
 
 test sensed-no-cell {a deck without the cell fails} -body {
-    pll::sensed_deck "title\n.save v(a)\n.end" sensed.spice {v(fb)} 1e-8 2p
+    pll::sensed_deck "title\n.save v(a)\n.end" sensed.spice {v(fb)}
 } -returnCodes error -result {the deck does not include eislock_pll.spice}
 
 test sensed-no-save {a deck without a .save line fails} -body {
-    pll::sensed_deck "title\n$include\n.end" sensed.spice {v(fb)} 1e-8 2p
+    pll::sensed_deck "title\n$include\n.end" sensed.spice {v(fb)}
 } -returnCodes error -result {the deck has no .save line}
 
 test sensed-no-end {a deck without its .end line fails} -body {
-    pll::sensed_deck "title\n$include\n.save v(a)\n.endc" sensed.spice {v(fb)} 1e-8 2p
+    pll::sensed_deck "title\n$include\n.save v(a)\n.endc" sensed.spice {v(fb)}
 } -returnCodes error -result {the deck has no .end line}
 
 # A held run of 60 ns at 10 ps: fb at 400 MHz, and 3 mA more from the supply and 1 mA more
@@ -76,6 +76,41 @@ proc held {{stretch 0}} {
     }
     return [list $times $fb $supply [list $first $second]]
 }
+
+# A node that creeps by rate volts a second, as a booster still recovering
+proc creeping {times rate} {
+    lmap t $times {expr {0.3 + $rate * $t}}
+}
+
+test held-steady-known {a steady fb with a still node is steady, and with fewer periods asked too} -body {
+    lassign [held] times fb
+    list [pll::held_steady $times $fb [list [creeping $times 0]] 0.7 8] \
+        [pll::held_steady $times $fb {} 0.7 4]
+} -result {1 1}
+
+test held-steady-stretch {a last period 0.1% long is not steady} -body {
+    lassign [held 1e-3] times fb
+    pll::held_steady $times $fb {} 0.7 8
+} -result 0
+
+test held-steady-node {a node moving 12 mV over the last eight periods is not still, 8 mV is} -body {
+    lassign [held] times fb
+    list [pll::held_steady $times $fb [list [creeping $times 0.6e6]] 0.7 8] \
+        [pll::held_steady $times $fb [list [creeping $times 0.4e6] [creeping $times 0]] 0.7 8] \
+        [pll::held_steady $times $fb [list [creeping $times 0] [creeping $times 0.6e6]] 0.7 8]
+} -result {0 1 0}
+
+test held-steady-short {fewer edges than the periods asked for are not steady} -body {
+    lassign [held] times fb
+    pll::held_steady $times $fb {} 0.7 30
+} -result 0
+
+test held-steady-garbled {a garbled node value fails} -body {
+    lassign [held] times fb
+    set node [creeping $times 0]
+    lset node 5990 abc
+    pll::held_steady $times $fb [list $node] 0.7 8
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test average-known {1 mA at 0.7 V is 0.7 mW, shared 0.21 and 0.35 mW with 0.14 mW left} -body {
     lassign [held] times fb supply currents

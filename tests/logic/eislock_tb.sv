@@ -66,55 +66,6 @@ module eislock_tb;
     .fb         (fb)
   );
 
-  // MEAN MODULUS DUT
-  // A second copy of the logic on a plain fb, whose codes are summed over 2^20 feedback
-  // cycles. Icarus spends its time on events, not on simulated time, so fb runs at 10 GHz
-  // and the reference sees few edges meanwhile.
-  localparam integer MeanCycles = 1 << 20;
-
-  logic       mean_rst_n;
-  logic       mean_fb;
-  logic       mean_running;
-  logic       mean_we;
-  logic [2:0] mean_addr;
-  logic [7:0] mean_wdata;
-  logic [7:0] mean_rdata;
-  logic       mean_fractional;
-  logic [2:0] mean_mp;
-  logic       mean_ms;
-  logic       mean_mh;
-  logic       mean_summing;
-  logic       mean_last_h;
-  longint     mean_half_cycles;
-  integer     mean_cycles;
-  integer     mean_low;
-  integer     mean_high;
-  integer     mean_outside;
-
-  eislock_ctrl mean_dut (
-    .clk        (clk),
-    .rst_n      (mean_rst_n),
-    .fb         (mean_fb),
-    .reg_we     (mean_we),
-    .reg_addr   (mean_addr),
-    .reg_wdata  (mean_wdata),
-    .reg_rdata  (mean_rdata),
-    .en         (),
-    .hold       (),
-    .preset     (),
-    .bypass     (),
-    .vpreset_sel(),
-    .band       (),
-    .trim       (),
-    .nsel       (),
-    .fractional (mean_fractional),
-    .mp         (mean_mp),
-    .ms         (mean_ms),
-    .mh         (mean_mh),
-    .locked     (),
-    .cal_fail   ()
-  );
-
   localparam logic [2:0] AddressDivide = 3'd0;
   localparam logic [2:0] AddressBand = 3'd1;
   localparam logic [2:0] AddressTrim = 3'd2;
@@ -166,33 +117,6 @@ module eislock_tb;
     reg_we = 1'b0;
     reg_addr = AddressStatus;
     reg_wdata = 8'd0;
-    mean_rst_n = 1'b0;
-    mean_fb = 1'b0;
-    mean_running = 1'b0;
-    mean_we = 1'b0;
-    mean_addr = AddressStatus;
-    mean_wdata = 8'd0;
-    mean_summing = 1'b0;
-    mean_last_h = 1'b0;
-  end
-
-  always begin
-    wait (mean_running);
-    #(0.05) mean_fb = ~mean_fb;
-  end
-
-  // One y a feedback cycle from the code on the pins: y = 2 N + h - h before, N = 2 P + S.
-  always @(posedge mean_fb) begin
-    integer y;
-    if (mean_summing && mean_cycles < MeanCycles) begin
-      y = 2 * (2 * (mean_mp + 4) + mean_ms) + mean_mh - mean_last_h;
-      if ((^{mean_mp, mean_ms, mean_mh}) === 1'bx || y < mean_low || y > mean_high) begin
-        mean_outside = mean_outside + 1;
-      end
-      mean_half_cycles = mean_half_cycles + y;
-      mean_cycles = mean_cycles + 1;
-    end
-    mean_last_h = mean_mh;
   end
 
   // EVERY EDGE
@@ -950,56 +874,6 @@ module eislock_tb;
     write_register(AddressMode, mode_value(whole));
   endtask
 
-  task automatic mean_write(input logic [2:0] address, input logic [7:0] data);
-    @(negedge clk);
-    mean_we = 1'b1;
-    mean_addr = address;
-    mean_wdata = data;
-    @(negedge clk);
-    mean_we = 1'b0;
-    mean_addr = AddressStatus;
-  endtask
-
-  // The mean of y / 2 over 2^20 cycles against I + F, in LSBs of F. Each y must lie from
-  // floor(2 (I + F)) - 1 to floor(2 (I + F)) + 2 half cycles.
-  task automatic mean_modulus(input string name, input integer whole, input integer fraction);
-    logic ok;
-    real error;
-    begin_fractional(name, "tt", 0.4, ok);
-    mean_rst_n = 1'b0;
-    wait_cycles(2);
-    @(negedge clk);
-    mean_rst_n = 1'b1;
-    wait_cycles(3);
-    mean_write(AddressFractionLow, 8'(fraction));
-    mean_write(AddressFractionHigh, 8'(fraction >> 8));
-    mean_write(AddressMode, mode_value(whole));
-    mean_running = 1'b1;
-    wait_cycles(2);
-    while (mean_dut.modulator.busy || mean_dut.modulator.pending) begin
-      @(posedge clk);
-    end
-    repeat (64) @(posedge mean_fb);
-    check(mean_fractional && mean_dut.modulator.active && (&mean_dut.modulator.valid), "the modulator runs the setting");
-    mean_low = 2 * whole + (fraction >= 32768 ? 1 : 0) - 1;
-    mean_high = mean_low + 3;
-    mean_half_cycles = 0;
-    mean_cycles = 0;
-    mean_outside = 0;
-    @(negedge mean_fb);
-    mean_summing = 1'b1;
-    wait (mean_cycles == MeanCycles);
-    mean_summing = 1'b0;
-    mean_running = 1'b0;
-    error = (mean_half_cycles * 32768.0 - real'(mean_cycles) * (whole * 65536.0 + fraction)) / mean_cycles;
-    $display("logic: MEAN %s whole = %0d fraction = %0d cycles = %0d half_cycles = %0d", name, whole, fraction,
-             mean_cycles, mean_half_cycles);
-    check(error <= 1.0 && error >= -1.0,
-          $sformatf("mean modulus within one LSB of F of %.6f (%.4f LSB)", modulus_of(whole, fraction), error));
-    check(mean_outside == 0, $sformatf("every y from %0d to %0d half cycles (%0d outside)", mean_low, mean_high, mean_outside));
-    end_case;
-  endtask
-
   // Lock that holds for 512 more cycles with the oscillator's mean at the modulus times
   // fref. The oscillator phase at each reference edge less the modulus a cycle is averaged
   // over the first and the last 64 edges, so the modulator's steps average out.
@@ -1222,14 +1096,6 @@ module eislock_tb;
     held_off("held_fast_0p4pct", 0.004);
     drift_into_rail;
     first_write_after_reset;
-    mean_modulus("mean_i12_f0", 12, 0);
-    mean_modulus("mean_i12_f1_2", 12, 32768);
-    mean_modulus("mean_i12_f1_4", 12, 16384);
-    mean_modulus("mean_i12_f1_8", 12, 8192);
-    mean_modulus("mean_i12_f0p01", 12, 655);
-    mean_modulus("mean_i12_f0p99", 12, 64881);
-    mean_modulus("mean_10p0", 10, 0);
-    mean_modulus("mean_16p0", 16, 0);
     fractional_cold_start("fractional_tt_12p3", "tt", 12, 19661);
     fractional_cold_start("fractional_ss_10p01", "ss", 10, 655);
     fractional_cold_start("fractional_ff_15p99", "ff", 15, 64881);

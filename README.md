@@ -19,7 +19,7 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 63db640 with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the five planted faults. The osc, pump, mismatch, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model and fit figures come from the behavioural loop and its equations, fitted at each corner to schematic runs of the blocks (doc/model.md). The loop's held and settling runs take 50 points a vco cycle at tt and ss and 2 ps at ff, and the osc bench reads its bands from short runs, which moved some figures against the run of 7e7f921 (doc/notes/ci-time.md, CPU time of the whole run). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 06ffe8a with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the five planted faults. Against the run of commit 63db640 only the held PLL's power moved, since its run now ends when the held loop is steady with the pump's boosters still (doc/notes/ci-time.md, Second round of changes). The osc, pump, mismatch, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model and fit figures come from the behavioural loop and its equations, fitted at each corner to schematic runs of the blocks (doc/model.md). The loop's held and settling runs take 50 points a vco cycle at tt and ss and 2 ps at ff, and the osc bench reads its bands from short runs, which moved some figures against the run of 7e7f921 (doc/notes/ci-time.md, CPU time of the whole run). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures below come from the run of `signoff run signoff/eislock.toml` by `.c
 | Supply power at 6.4 GHz with buffer (mW) | loop | 7.60 | 5.47 | 9.35 | ≤ 20 at tt |
 | Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | 0.94 (N = 10) | ≤ 4 at ss, ≤ 4 at every corner and ≤ 1.0 at ss (own rows, the last open) |
 | Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | 0.53, 0.74, 0.10, 0.21, 0.08 | |
-| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.22 | −230.84, 5.85 | −231.66, 10.31 | |
+| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.23 | −230.85, 5.84 | −231.63, 10.37 | |
 | Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 2.49 (4.0 MHz) | 6.89 (3.5 MHz) | 0.62 (4.9 MHz) | |
 | Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −104.4, −103.2 | | |
 | Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
@@ -65,6 +65,8 @@ The figures below come from the run of `signoff run signoff/eislock.toml` by `.c
 | Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2387, 292.9, 0.221 | | | |
 
 The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench at tt on the tree of commit 2806fea passes 47 cases, 16 of them in fractional mode, with no failure and no unknown output after reset (behavioural plant from the model's tables, Control logic, Results). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps with a 5% derate at the kit's slow and fast libraries. 450 ps covers every count window, at most 1.79 GHz, but not fb with vctrl at the rail at ff, where the ring's ceiling of 31.05 GHz (osc bench in the signoff run of commit 7e7bb4c) gives 3.1 GHz at N = 10 (Control logic, Layout).
+
+The placed bench runs the same flow only through the clock tree and its repair, and times that layout at the slow and fast libraries with parasitics estimated from placement (Control logic, Layout). In the run of `signoff sim signoff/eislock.toml placed` on commit d8913c2 it gave 0.0103 ns of setup slack at slow and 0.0200 ns of hold slack at fast, in 135.6 CPU-s, for its own rows logic_setup_slack_placed and logic_hold_slack_placed (≥ 0). The planted flow fault is aimed at logic_hold_slack_placed. On a scratch copy with the fault the bench gave −0.0105 ns in 86.8 CPU-s, so the fault no longer reruns detailed route (doc/notes/ci-time.md, The flow fault on the placed bench).
 
 For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. The noise bench now runs at ff too, since its check of kick linearity compares each doubled kick with a single kick at the same phase. signoff/pending holds jitter_target (1.0 ps at ss) after three recorded attempts. doc/datasheet.md is generated from the run above.
 
@@ -85,7 +87,7 @@ Other targets, each a `signoff sim` of one bench:
 |---|---|
 | `make model CORNER=ff` | Measures the blocks at the corner, fits the behavioural loop, runs the cold start with the RTL at every N, then a fine run from each close judged by the loop bench's settling rule, and prints band, trim, loop values, the close, the lock flag, the lock time (the later of the flag and the settled phase), bandwidth and phase margin |
 | `make loop STEP=60` | The loop bench from a 60 ps phase step in place of 30 ps, with the model's step on its reference so that any step compares |
-| `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
+| `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant and its mean-modulus cases from a Verilator build, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
 | `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
 | `make divider CORNER=ss` | The div bench runs eislock_divf on the ring with its output buffer and spine repeater, near 4.0 GHz and at the ring's ceiling. It steps through every N from 8 to 19 with h held, then toggles h every cycle at N = 8, then alternates N = 8, h = 0 with N = 19, h = 1. It prints the miscounts, each N's period, the half-step error, the skew of the edge-select clocks and the vco duty cycle. About 7 minutes of one thread at each corner (Fractional feedback divider, Bench, in the design notes) |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
@@ -97,7 +99,7 @@ Other targets, each a `signoff sim` of one bench:
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure to the specification's limits. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
 
-Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, KLayout's Python module in `$PYTHON_EXE`, tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, Python 3.11 with numpy 2.4.6 for the noise budget, and matplotlib 3.11.2 for the datasheet's plots (`.ci/run` installs both).
+Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Verilog 13, Verilator 5 with g++ for the logic's mean-modulus cases, the ASAP7 kit under `$PDK_ROOT` (default /opt/pdk), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, KLayout's Python module in `$PYTHON_EXE`, tclsh 8.6 with tcltest and tcllib, openvaf for the behavioural loop, Python 3.11 with numpy 2.4.6 for the noise budget, and matplotlib 3.11.2 for the datasheet's plots (`.ci/run` installs both).
 
 ## Layout
 
@@ -105,9 +107,9 @@ Also needed: ngspice 45 with OSDI and its Icarus bridge for d_cosim, Icarus Veri
 |---|---|
 | cells/ | One subcircuit a file: eislock_bias, eislock_pfd, eislock_cp, eislock_lf, eislock_vco, eislock_div2, eislock_div58, eislock_buf, the fractional divider eislock_divf (not yet in the top), and the top eislock_pll |
 | rtl/ | The control logic in SystemVerilog: eislock_ctrl (top and registers), eislock_seq, eislock_count, eislock_band, eislock_trim, eislock_lockdet, the fractional modulator eislock_mod and the package eislock_pkg (doc/logic.md) |
-| benches/ | osc.tcl, pump.tcl, mismatch.tcl, model.tcl, fit.tcl, loop.tcl, noise.tcl, drift.tcl, div.tcl, logic.tcl and flow.tcl, the command benches of signoff/eislock.toml. Each prints bench_cpu_s, its own CPU time with that of the runs it waited for |
-| flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
-| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the loop fitted from them at each N (loopfit.tcl), the CPU time of a bench (cputime.tcl), the fractional divider's runs and counts (divider.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
+| benches/ | osc.tcl, pump.tcl, mismatch.tcl, model.tcl, fit.tcl, loop.tcl, noise.tcl, drift.tcl, div.tcl, logic.tcl, flow.tcl and placed.tcl, the command benches of signoff/eislock.toml. Each prints bench_cpu_s, its own CPU time with that of the runs it waited for |
+| flow/ | The logic's stock OpenROAD flow on ASAP7: config.mk, constraint.sdc, the repair after the clock tree (post_cts.tcl), the report of the routed layout or of the placed one after the clock tree (report.tcl) and its picture (layout_png.py) (doc/logic.md) |
+| lib/ | Tcl measurement code (measure.tcl, loopdesign.tcl, mismatch.tcl), the flow's runs and report readers (flow.tcl), the ngspice runner (ngspice.tcl), the block runs (oscillator.tcl, bias.tcl, model.tcl), the loop fitted from them at each N (loopfit.tcl), the CPU time of a bench (cputime.tcl), the fractional divider's runs and counts (divider.tcl), the drift cases (drift.tcl), the ring's noise sources (phasenoise/, one file for each measurement: the cell's text, the pilot, the ISF, the ring's device noise, the feed, the fitted densities and the free-running estimate), the other blocks' noise sources (noisesources.tcl), the deck of the whole PLL with its power by block and the figure of merit (pll.tcl), the supply pushing (pushing.tcl) and the sweep tables (sweep.tcl) |
 | sweeps/ | The wire-load and crossing sweeps behind `make wireload` and `make crossings`, and the table of two runs' row figures side by side (rowchange.tcl) |
 | model/ | The behavioural loop: Verilog-A oscillator, pump and filter, the d_cosim wrapper of the logic, its command line (doc/model.md), and the Python noise budget |
 | tests/ | Unit tests, the logic testbench and plant (tests/logic/), inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -74,6 +74,126 @@ Every row before and after, at every corner, is in ci-time-rows.md. The old osc,
 
 The step of 3.125 ps reads the static phase error nearer the 1 ps run than 2 ps did, and the agreement and ripple further from it. We keep it. Each row stays far inside its limit at each step, and the 2 ps run was not converged either. At ss the nominal static phase error moved from 0.369 to 0.173 ps and the agreement from 8.68 to 4.01%, with the release two cycles later (44.47 to 49.46 ns), since the preset from the short fine sweep found its steady cycles later.
 
+## Second round of changes
+
+The run of commit ae031dd, by `.ci/run` on a clean clone with an empty HOME and nothing else on the machine, ended SIGNOFF OPEN (jitter_target) with 671 passed and 0 failed, and caught the five planted faults. It took 200.4 CPU-minutes (user 197.0, system 3.4) and 34 min 57 s of wall time, the spec step 1648 s and the faults step 309 s. The budget of 180 CPU-minutes is still missed.
+
+| Bench | CPU tt, ss, ff at 63db640 (s) | CPU tt, ss, ff at ae031dd (s) | Sum before, after (min) |
+|---|---|---|---|
+| osc | 284, 273, 302 | 314, 293, 308 | 14.3, 15.3 |
+| pump | 44, 48, 50 | 53, 47, 62 | 2.4, 2.7 |
+| mismatch | 68, 48, 67 | 82, 63, 90 | 3.1, 3.9 |
+| model | 236, 227, 229 | 234, 236, 268 | 11.5, 12.3 |
+| fit | 87, 98, 118 | 105, 81, 86 | 5.0, 4.5 |
+| loop | 992, 785, 1141 | 1051, 794, 1268 | 48.6, 51.9 |
+| noise | 669, 607, 717 | 698, 541, 800 | 33.2, 34.0 |
+| drift | 403, 329, 430 | 401, 324, 467 | 19.4, 19.9 |
+| div | 493, 467, 512 | 496, 535, 527 | 24.5, 26.0 |
+| logic | 128 (no corner) | 20 (no corner) | 2.1, 0.3 |
+| flow | 755 (no corner) | 832 (no corner) | 12.6, 13.9 |
+| placed | not a bench | 166 (no corner) | 0, 2.8 |
+
+| Step | 63db640 | ae031dd |
+|---|---|---|
+| spec check, wall | 1555 s | 1648 s |
+| spec check, CPU of the benches | 176.8 min | 187.4 min |
+| planted faults, wall | 280 s (5 faults) | 309 s (5 faults) |
+| planted faults, CPU of the benches | 22.6 min (flow 11.4, fit 4.6, logic 4.4, pump 2.1) | 10.3 min (fit 5.1, pump 2.6, placed 1.8, logic 0.9) |
+| whole `.ci/run`, wall | 32.8 min | 35.0 min |
+| whole `.ci/run`, CPU | 201.8 min | 200.4 min |
+
+- The benches that did not change (osc, pump, mismatch, model, drift, flow) gave every figure the same and took 68.0 CPU-minutes against 63.3, 7.4% more. The machine ran slower in this hour, as in the run of 5410e3a. Scaled by that factor, the run of ae031dd would have taken about 187 CPU-minutes at the speed of the run of 63db640. This is an estimate, since the slowdown need not be the same for every bench.
+- Most of the gain is in the faults step. The flow fault no longer reruns detailed route, and the two logic faults no longer run the mean-modulus cases in Icarus.
+- The fit fault is now the longest fault, three corners of the fit bench one after another, and sets the faults step's wall time.
+
+### What changed
+
+| Lever | Where | Effect on the figures |
+|---|---|---|
+| The flow through the clock tree alone, timed with placement parasitics at slow and fast, as a bench `placed` with rows logic_hold_slack_placed and logic_setup_slack_placed, and the flow fault aimed at its hold row | new placed bench, flow fault | none on the flow's rows |
+| The eight mean-modulus cases, 2²⁰ feedback cycles each, in a testbench of their own built by Verilator, in place of a second copy of the logic in the Icarus testbench | logic bench and its two faults | none, the eight sums equal to the cycle |
+| A binary search of the bands at the middle level, in lockstep for the four N, in place of a sweep of all 16 (`loopdesign::band_search`) | loop, div, fit and noise benches | none, the same bands |
+| The held power runs end when their last eight feedback periods lie within 100 ppm with the pump's boosters still within 10 mV, the loop bench's rule for its release, read every 5 ns from 20 ns (`pll::power`), in place of a fixed 80 ns (noise) or four cycles past the release (loop) | noise bench, loop bench at tt | see below |
+| The noise bench's held power run at 50 points a vco cycle, 3.125 ps, again at 2 ps where ngspice stops with a time step too small | noise bench | see below |
+
+Tried and not kept, each on a scratch deck of the run of 5410e3a:
+
+- The whole PLL deck from its operating point at full supply, so that the held loop starts near steady and the release comes sooner. The operating point did not converge at tt, with or without a ring node held by `.ic`, with gmin stepping, source stepping, `rshunt` or a nodeset on the ring. The oscillator alone converged, but from its operating point it settled no sooner than from the supply ramp, about 1.2 ns at tt, and the operating point cost 1.3 s of CPU against 1.7 s for the whole 3.5 ns run from the ramp.
+- The settling run restarted from the held run's node voltages (`wrnodev` at 60 ns, then `uic`). ngspice writes the circuit's nodes but not the devices' internal nodes, and the restart threw the pump's sinking booster from 0.34 V to 0.09 V within 25 ns, so the restart is not the held loop.
+- Shorter oscillator runs. At ss, −40 °C and 0.665 V the window from 2 to 3.5 ns already reads band 0 and band 5 at 0.25 V about 0.1% from the end of a 6 ns run, and windows from 1 or 1.5 ns read up to 0.6% off, so the settling time stays at 2 ns.
+- The loop at ff at 50 points a cycle. At 2.5, 3, 3.1, 3.125 and 3.2 ps the held run stops with a time step too small within its first 7 ns (trouble at ref, or at a node of the bias cell with ref driven directly), also with gear integration, `itl4` of 40 or 100, `rshunt`, `gmin` of 1e-10 or `xmu` of 0.4. It keeps 2 ps.
+- One held run in place of two. The first run's preset error (800 to 1450 ppm in the run of 5410e3a) is the start-up's charge on the filter (0.46 mV at tt, about 1200 ppm) less the step's own share: a ring run at 3.125 ps runs 490 ppm slower than at 2 ps and 720 ppm slower than at 1 ps (tt, band 4, 0.364 V). Neither is known before a held run, and the held period still drifts by up to 100 ppm at ss while the boosters settle, so the second run stays.
+
+### The flow fault on the placed bench
+
+The planted fault tests/faults/flow_slow_corner_only.patch failed logic_hold_slack, so it reran the whole flow through detailed route. It now fails logic_hold_slack_placed of the placed bench, which runs the flow only through the clock tree and its repair and times that layout at the slow and fast libraries with parasitics estimated from placement (Control logic, Layout). The flow bench still runs the whole flow and keeps its three rows.
+
+The runs below are `signoff sim signoff/eislock.toml` of one bench on commit d8913c2, one at a time with NUM_CORES = 4, while other work shared the machine. The fault ran on a scratch copy with the patch applied.
+
+| Run | Setup slack, worst (ns) | Hold slack, worst (ns) | CPU (s) | Wall (min) |
+|---|---|---|---|---|
+| placed | 0.0103, slow | 0.0200, fast | 135.6 | 1.9 |
+| placed with the fault | 0.0067, slow | −0.0105, fast | 86.8 | 1.2 |
+| flow | 0.0114, slow | 0.0130, fast | 707.0 | 5.2 |
+
+- In the run of ae031dd the placed bench took 166 CPU-s in the spec step and 108 CPU-s with the fault, where the flow fault took 683 CPU-s in the run of 5410e3a.
+- With the fault the repair works at the slow corner alone, which we take to be why that run needs less CPU than the unpatched one. We have not timed the repair by corner.
+
+### Figures
+
+Every row at every corner in the run of ae031dd equals the run of 63db640 (ci-time-rows.md), and the two new rows are met. Of all printed figures only those of the held power runs moved:
+
+| Figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| noise pll_power_mw | 8.2223, 8.2287 | 5.8521, 5.8355 | 10.3061, 10.3690 |
+| noise fom_db | −231.54, −231.54 | −230.84, −230.85 | −231.66, −231.63 |
+| noise pll_power_stop_ns (new) | 75.0 | 40.0 | 60.0 (at 2 ps) |
+| loop power_held_mw | 8.2451, 8.2475 | | |
+| loop power_held_bias_mw | 1.2094, 1.2343 | | |
+| loop power_held_cp_mw | 0.4134, 0.3907 | | |
+| loop power_held_stop_ns (new) | 65.0 | | |
+
+- The held power is now read where the loop bench would release the loop, not at a fixed time. The boosters still move a little after that, so the pump's and the bias's shares of the held power moved by 5.5% and 2.1% at tt while the total moved by 0.03%. The power row comes from the settling run and did not move.
+- At ff the noise bench's held run stops with a time step too small at 3.125 ps within its first 2 ns and runs again at 2 ps, as the loop bench's runs do.
+- At every look the held power runs of ae031dd wrote and read every vector from the start of the run. At ff the noise bench's power run took 168 s of wall time against 159 s before, so the looks cost more than the shorter run saved there (Third round of changes).
+
+## Third round of changes
+
+- The held power runs read fb and the boosters at every look and every current only once, when the rule is met. In `signoff sim` alone at tt the loop bench's power run took 94 s of wall time against 126 s in the run of ae031dd, and at ff the noise bench's 126 s against 168 s, with the same figures.
+- The div bench's runs end two N = 8 periods after their code sequence, not five, and carry two warm-up codes beyond the periods not judged, not four. Its runs are 8 to 9% shorter. The same moduli and half steps are judged, 29 and 34 periods near 4.0 GHz and at the ceiling in place of 34 and 39 at tt. Periods moved by up to 0.04 ps and the half-step error by 0.002 ps at tt, and the half-step error at the ceiling by 0.003 ps at ff (`signoff sim` at tt and ff against the run of ae031dd).
+- The run of commit 2bc8509 by `.ci/run` on a clean clone failed. Its div bench at ff stopped, since the deck wrote the new stop time to six digits and the run's end fell 2 ppm short of the unrounded stop, where the check allows 1 ppm. The deck now writes ten digits, and a test checks it. That run took 188.8 CPU-minutes and 31.9 minutes of wall time, with the div bench at ff stopped after its first run. Its faults step caught all five faults in 237 s.
+
+The run of commit 06ffe8a, which carries these changes and the ten-digit stop, by `.ci/run` on a clean clone with an empty HOME and nothing else on the machine, ended SIGNOFF OPEN (jitter_target) with 672 passed and 0 failed and caught the five planted faults. Every row at every corner equals the run of ae031dd, and the README's results table comes from it.
+
+| Bench | CPU tt, ss, ff at 06ffe8a (s) | Sum (min) |
+|---|---|---|
+| osc | 357, 346, 356 | 17.7 |
+| pump | 55, 44, 49 | 2.5 |
+| mismatch | 61, 48, 69 | 3.0 |
+| model | 283, 286, 234 | 13.4 |
+| fit | 82, 77, 87 | 4.1 |
+| loop | 1041, 811, 1188 | 50.6 |
+| noise | 626, 499, 655 | 29.7 |
+| drift | 403, 349, 452 | 20.1 |
+| div | 390, 396, 414 | 20.0 |
+| logic | 19 (no corner) | 0.3 |
+| flow | 760 (no corner) | 12.7 |
+| placed | 144 (no corner) | 2.4 |
+
+| Step | 06ffe8a |
+|---|---|
+| spec check, wall | 1532 s |
+| spec check, CPU of the benches | 176.3 min |
+| planted faults, wall | 263 s (5 faults) |
+| planted faults, CPU of the benches | 9.2 min (fit 4.4, pump 2.3, placed 1.6, logic 0.9) |
+| whole `.ci/run`, wall | 32.1 min |
+| whole `.ci/run`, CPU | 188.0 min (user 184.7, system 3.3) |
+
+- The budget of 180 CPU-minutes is still missed, after three recorded rounds (201.8 at 63db640, 200.4 at ae031dd, 188.0 at 06ffe8a), and stays in signoff/pending with this figure.
+- The benches that did not change since 63db640 (osc, pump, mismatch, model, drift, flow) took 69.4 CPU-minutes against 63.3 there, 9.6% more with every figure the same. The osc bench alone took 17.7 against 14.3. Scaled by that factor the run would have taken about 172 CPU-minutes at the speed of the run of 63db640. This is an estimate, and the budget is judged on the measured figure.
+- No job takes over 30 minutes of one thread (the longest, the loop bench at ff, 19.8 minutes), and the faults step takes 4.4 minutes of wall time.
+- What is left is mostly transistor time that the rows need: the loop's settling runs and its two held runs, the noise bench's impulse sensitivity at four N, the div bench's sequences, the drift bench's 168 short runs a corner and the flow's detailed route.
+
 ## Earlier runs by wall time
 
 `.ci/run` runs `signoff run signoff/eislock.toml` with its eighteen bench jobs side by side on 8 cores, then the four planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit ea113fd (the 512-cycle lock detector, the model's step on its reference and the fine run from each cold start's close) on a clean clone with an empty HOME and nothing else running. The middle column is the run of commit 5a3e38d, the same but for the cold start reading its close from probe waveforms, with two closing runs of the loop bench (ss and ff, one thread each, outside CI) beside it for its whole length.
