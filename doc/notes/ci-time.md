@@ -76,6 +76,8 @@ The step of 3.125 ps reads the static phase error nearer the 1 ps run than 2 ps 
 
 ## Second round of changes
 
+The commits d8913c2, ae031dd, 2bc8509 and 06ffe8a named below, and 848afa9 after them, were made on a machine that was shut down before they landed, so they are not in this history. Their work landed as one commit, af0ffb7, whose tree is that of 848afa9. Against 06ffe8a it changes only when the held power runs read their nodes and how the logic bench joins its results, which gave the same figures in the noise bench at ss and the logic bench (`signoff sim`, one bench at a time). The whole run of af0ffb7 has not been made.
+
 The run of commit ae031dd, by `.ci/run` on a clean clone with an empty HOME and nothing else on the machine, ended SIGNOFF OPEN (jitter_target) with 671 passed and 0 failed, and caught the five planted faults. It took 200.4 CPU-minutes (user 197.0, system 3.4) and 34 min 57 s of wall time, the spec step 1648 s and the faults step 309 s. The budget of 180 CPU-minutes is still missed.
 
 | Bench | CPU tt, ss, ff at 63db640 (s) | CPU tt, ss, ff at ae031dd (s) | Sum before, after (min) |
