@@ -17,25 +17,65 @@ proc pll::step {divide} {
     return [format %.4gp [expr {1e12 / (50.0 * $divide * $fref)}]]
 }
 
+# SUPPLY DISTURBANCE
+# The supply source of the loop deck. Without a disturbance it is the ramp alone. A
+# disturbance is a dict of at, its start in s, and either step, in V, which the ramp's
+# source takes in 20 ps, or ripple, in V peak, and frequency, in Hz, a sinusoid of phase 0
+# from at in series with the ramp's source. The current of Vdd stays the supply current.
+proc pll::supply {{disturbance {}}} {
+    set ramp "pwl(0 0 50p {vdd})"
+    if {![dict size $disturbance]} {
+        return "Vdd vdd 0 $ramp"
+    }
+    set keys [lsort [dict keys $disturbance]]
+    if {$keys ni {{at step} {at frequency ripple}}} {
+        error "a supply disturbance is at with step, or at with ripple and frequency, not {$keys}"
+    }
+    set at [measure::number [dict get $disturbance at] "disturbance start"]
+    if {$at <= 50e-12} {
+        error "the supply disturbance must start after the ramp, not at $at s"
+    }
+    if {[dict exists $disturbance step]} {
+        set step [measure::number [dict get $disturbance step] "supply step"]
+        if {$step == 0 || abs($step) > 0.05} {
+            error "the supply step must be non-zero and within 50 mV, not $step V"
+        }
+        set sign [expr {$step > 0 ? "+" : "-"}]
+        return [format "Vdd vdd 0 pwl(0 0 50p {vdd} %.12g {vdd} %.12g {vdd%s%.6g})" \
+            $at [expr {$at + 20e-12}] $sign [expr {abs($step)}]]
+    }
+    set ripple [measure::number [dict get $disturbance ripple] "supply ripple"]
+    set frequency [measure::number [dict get $disturbance frequency] "ripple frequency"]
+    if {$ripple <= 0 || $ripple > 0.05} {
+        error "the supply ripple must be positive and within 50 mV peak, not $ripple V"
+    }
+    if {$frequency <= 0} {
+        error "the ripple frequency must be positive, not $frequency Hz"
+    }
+    return [join [list "Vdd vddramp 0 $ramp" \
+        [format "Vripple vdd vddramp sin(0 %.6g %.9g %.12g 0 0)" $ripple $frequency $at]] \n]
+}
+
 # LOOP DECK
 # The whole eislock_pll with the spine load at one band, trim and N, vctrl and the filter
 # preset to vpreset, the detector held until release and the reference's first edge at
-# delay. saves lists the vectors of the .save line.
-proc pll::deck {vdd band trim divide vpreset delay release saves} {
+# delay. saves lists the vectors of the .save line. A supply disturbance, as pll::supply
+# takes it, is outside CI.
+proc pll::deck {vdd band trim divide vpreset delay release saves {disturbance {}}} {
     variable fref
     set period [expr {1.0 / $fref}]
     set nsel [expr {$divide / 2 - 5}]
     set lines [list "eislock loop" [ngspice::preamble] ".include [ngspice::cell eislock_pll.spice]"]
-    lappend lines {
+    lappend lines "
 * SUPPLY AND CONTROLS
 * The supply ramps up so that the bias loops and the ring start from a defined state.
-Vdd vdd 0 pwl(0 0 50p {vdd})
+[supply $disturbance]
 Ven en 0 {vdd}
 Vpreset preset 0 0
 Vsel1 vsel1 0 0
 Vsel0 vsel0 0 {vdd}
 Vbypass bypass 0 0
-}
+"
     foreach bit [ngspice::bits $band 4] k {3 2 1 0} {
         lappend lines "Vband$k band$k 0 [expr {$bit * $vdd}]"
     }

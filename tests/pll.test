@@ -23,6 +23,58 @@ test deck-codes {band, trim and N reach their pins most significant bit first} -
     array set ::env $saved
 } -result {{{Vband3 band3 0 0.0} {Vband2 band2 0 0.7} {Vband1 band1 0 0.0} {Vband0 band0 0 0.7}} {{Vtrim4 trim4 0 0.7} {Vtrim3 trim3 0 0.0} {Vtrim2 trim2 0 0.0} {Vtrim1 trim1 0 0.7} {Vtrim0 trim0 0 0.0}} {{Vnsel1 nsel1 0 0.7} {Vnsel0 nsel0 0 0.0}} {Vhold hold 0 pwl(0 0.7 2e-07 0.7 2.0002e-07 0)} {.save v(fb) i(vdd)}}
 
+# SUPPLY DISTURBANCE
+# The CI decks must not move, so the deck without a disturbance keeps its supply lines
+# byte for byte.
+proc supply_block {deck} {
+    set lines [split $deck \n]
+    set first [lsearch -exact $lines "* SUPPLY AND CONTROLS"]
+    set last [lsearch -exact $lines "Vbypass bypass 0 0"]
+    return [lrange $lines $first $last]
+}
+
+test deck-undisturbed {without a disturbance, or with an empty one, the supply is the ramp alone} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $cases pll_header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $cases pll_header.spice]
+} -body {
+    set deck [pll::deck 0.7 5 18 14 0.35 1e-6 2e-7 {v(fb) i(vdd)}]
+    list [supply_block $deck] [string equal $deck [pll::deck 0.7 5 18 14 0.35 1e-6 2e-7 {v(fb) i(vdd)} {}]] \
+        [string first Vripple $deck]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{{* SUPPLY AND CONTROLS} {* The supply ramps up so that the bias loops and the ring start from a defined state.} {Vdd vdd 0 pwl(0 0 50p {vdd})} {Ven en 0 {vdd}} {Vpreset preset 0 0} {Vsel1 vsel1 0 0} {Vsel0 vsel0 0 {vdd}} {Vbypass bypass 0 0}} 1 -1}
+
+test deck-step {a step is two more points of the ramp's source, 20 ps apart} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $cases pll_header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $cases pll_header.spice]
+} -body {
+    set deck [pll::deck 0.7 5 18 14 0.35 1e-6 2e-7 {v(fb)} [dict create at 1.40125e-6 step 0.01]]
+    list [lsearch -all -inline [split $deck \n] {V*vdd*pwl*}] \
+        [pll::supply [dict create step -0.01 at 1e-7]]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{{Vdd vdd 0 pwl(0 0 50p {vdd} 1.40125e-06 {vdd} 1.40127e-06 {vdd+0.01})}} {Vdd vdd 0 pwl(0 0 50p {vdd} 1e-07 {vdd} 1.0002e-07 {vdd-0.01})}}
+
+test deck-ripple {a ripple is a sinusoid from its start, in series with the ramp} -body {
+    split [pll::supply [dict create at 1.40125e-6 ripple 0.005 frequency 3.98e6]] \n
+} -result {{Vdd vddramp 0 pwl(0 0 50p {vdd})} {Vripple vdd vddramp sin(0 0.005 3980000 1.40125e-06 0 0)}}
+
+test deck-disturbance-keys {a step with a ripple, or a ripple without its frequency, fails} -body {
+    list [catch {pll::supply [dict create at 1e-7 step 0.01 ripple 0.005 frequency 4e6]} message] $message \
+        [catch {pll::supply [dict create at 1e-7 ripple 0.005]}]
+} -result {1 {a supply disturbance is at with step, or at with ripple and frequency, not {at frequency ripple step}} 1}
+
+test deck-disturbance-garbled {a garbled or out of range disturbance fails} -body {
+    list [catch {pll::supply [dict create at 1e-7 step 10mV]} message] $message \
+        [catch {pll::supply [dict create at 1e-7 step 0.1]}] \
+        [catch {pll::supply [dict create at 1e-7 ripple 0.005 frequency 0]}] \
+        [catch {pll::supply [dict create at 0 step 0.01]}]
+} -result {1 {supply step is not a finite number: '10mV'} 1 1 1}
+
 # TIME STEP
 
 test step-known {fifty points a vco cycle at N fref} -body {
