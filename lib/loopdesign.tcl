@@ -359,6 +359,65 @@ proc loopdesign::acquisition_agreement_pct {first first_final second second_fina
     return [agreement_pct $first $first_final $second $second_final $peak [llength $first]]
 }
 
+# SUPPLY DISTURBANCE
+# Time error that a supply disturbance causes, from the detector's pairs of the edges given
+# (feedback less reference, so negative where feedback leads). Both lists count from a time
+# at which the detector is idle. The mean over the locked cycles, those whose reference edge
+# lies from locked up to onset, is removed from every cycle. The window holds the cycles
+# from from up to until, and the edges must reach until. Returns mean, peak (the deviation
+# largest in magnitude, with its sign), rms, cycles and locked_cycles, and the window's
+# reference edges and deviations as times and deviations, all in s. A slip fails, since
+# the pairs after it are not the loop's own.
+proc loopdesign::supply_error {ref_edges fb_edges locked onset from until} {
+    foreach name {locked onset from until} {
+        set $name [measure::number [set $name] "$name time"]
+    }
+    if {!($locked < $onset && $onset <= $from && $from < $until)} {
+        error "the times must follow locked < onset <= from < until, not $locked, $onset, $from, $until"
+    }
+    set pairs [measure::detector_pairs $ref_edges $fb_edges]
+    if {[dict get $pairs slips]} {
+        error "the loop slipped [dict get $pairs slips] cycles, so its time error is not the supply's"
+    }
+    set refs [dict get $pairs refs]
+    set before {}
+    set times {}
+    set window {}
+    foreach edge $refs error [dict get $pairs errors] {
+        if {$edge >= $locked && $edge < $onset} {
+            lappend before $error
+        } elseif {$edge >= $from && $edge < $until} {
+            lappend times $edge
+            lappend window $error
+        }
+    }
+    if {[llength $before] < 2} {
+        error "[llength $before] locked cycles before the onset, fewer than two"
+    }
+    if {[llength $window] < 2} {
+        error "[llength $window] cycles in the window, fewer than two"
+    }
+    # The paired edges must run to the window's end, or the record was cut short.
+    set spacing [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
+    if {[lindex $times end] + 1.5 * $spacing < $until} {
+        error "the paired edges end at [lindex $times end] s, short of the window's end at $until s"
+    }
+    set mean [measure::mean $before]
+    set deviations {}
+    set peak 0.0
+    set squares 0.0
+    foreach error $window {
+        set deviation [expr {$error - $mean}]
+        lappend deviations $deviation
+        if {abs($deviation) > abs($peak)} {
+            set peak $deviation
+        }
+        set squares [expr {$squares + $deviation ** 2}]
+    }
+    return [dict create mean $mean peak $peak rms [expr {sqrt($squares / [llength $window])}] \
+        cycles [llength $window] locked_cycles [llength $before] times $times deviations $deviations]
+}
+
 # LOOP EQUATIONS
 # A loop is a dict of icp, kvco in Hz/V, ndiv, r1, c1, c2 and fref, with r1, c1 and c2
 # already scaled for the corner. The open loop is

@@ -469,6 +469,98 @@ test acquisition-flat {a pull-in with no phase error fails} -body {
     loopdesign::acquisition_agreement_pct [lrepeat 200 0.0] 0.0 [lrepeat 200 0.0] 0.0
 } -returnCodes error -match glob -result {*no phase error*}
 
+# SUPPLY DISTURBANCE
+# Reference edges every 2.5 ns from 1 ns and feedback edges late by error(k) ps: 1 and
+# 3 ps in turn up to cycle 99, then 2 ps and the supply's share, from cycle 100.
+proc disturbed {cycles share} {
+    set refs {}
+    set fbs {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set ref [expr {1e-9 + $k * 2.5e-9}]
+        if {$k < 100} {
+            set error [expr {$k % 2 ? 3.0 : 1.0}]
+        } else {
+            set error [expr {2.0 + [{*}$share [expr {$k - 100}]]}]
+        }
+        lappend refs $ref
+        lappend fbs [expr {$ref + $error * 1e-12}]
+    }
+    return [list $refs $fbs]
+}
+
+# -6, 2, 2, 2 ps over and over, an rms of sqrt(12) ps
+proc pattern {k} {
+    expr {$k % 4 ? 2.0 : -6.0}
+}
+
+# A sinusoid of 3 ps peak and 100 cycles
+proc sinusoid {k} {
+    expr {3.0 * sin(2 * acos(-1) * $k / 100.0)}
+}
+
+proc edge {k} {
+    expr {1e-9 + $k * 2.5e-9}
+}
+
+proc ps {value} {
+    format %.4f [expr {$value * 1e12}]
+}
+
+test supply-known {the locked mean is removed, and the peak keeps its sign} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    set result [loopdesign::supply_error $refs $fbs [edge 20] [expr {[edge 100] - 1.25e-9}] \
+        [expr {[edge 100] - 1.25e-9}] [expr {[edge 299] + 1.25e-9}]]
+    list [ps [dict get $result mean]] [ps [dict get $result peak]] [ps [dict get $result rms]] \
+        [dict get $result cycles] [dict get $result locked_cycles] [ps [lindex [dict get $result deviations] 1]] \
+        [expr {[lindex [dict get $result times] 0] == [edge 100]}]
+} -result {2.0000 -6.0000 3.4641 200 80 2.0000 1}
+
+test supply-swapped {reference and feedback swapped turn the peak and the mean over} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    set result [loopdesign::supply_error $fbs $refs [expr {[edge 20] - 1.25e-9}] [expr {[edge 100] - 1.25e-9}] \
+        [expr {[edge 100] - 1.25e-9}] [expr {[edge 299] + 1.25e-9}]]
+    list [ps [dict get $result mean]] [ps [dict get $result peak]] [ps [dict get $result rms]]
+} -result {-2.0000 6.0000 3.4641}
+
+test supply-sinusoid {three whole periods after one of start-up give the peak over the root of two} -body {
+    lassign [disturbed 400 sinusoid] refs fbs
+    set result [loopdesign::supply_error $refs $fbs [edge 20] [expr {[edge 100] - 1.25e-9}] \
+        [expr {[edge 200] - 1.25e-9}] [expr {[edge 399] + 1.25e-9}]]
+    list [ps [expr {abs([dict get $result peak])}]] [ps [dict get $result rms]] [dict get $result cycles]
+} -result {3.0000 2.1213 200}
+
+test supply-short {a window that runs past the last edges fails} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    loopdesign::supply_error $refs $fbs [edge 20] [edge 100] [edge 100] [edge 320]
+} -returnCodes error -match glob -result {*short of the window's end*}
+
+test supply-slip {a feedback edge too many is a slip and fails} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    set fbs [lsort -real [linsert $fbs 150 [expr {[edge 150] + 1.2e-9}]]]
+    loopdesign::supply_error $refs $fbs [edge 20] [edge 100] [edge 100] [edge 299]
+} -returnCodes error -match glob -result {the loop slipped 1 cycles*}
+
+test supply-no-feedback {no feedback edges fail} -body {
+    lassign [disturbed 300 pattern] refs
+    loopdesign::supply_error $refs {} [edge 20] [edge 100] [edge 100] [edge 299]
+} -returnCodes error -match glob -result {pairing needs reference and feedback edges*}
+
+test supply-garbled {a garbled edge fails} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    lset fbs 40 1.0e-7x
+    loopdesign::supply_error $refs $fbs [edge 20] [edge 100] [edge 100] [edge 299]
+} -returnCodes error -match glob -result {fb edge is not a finite number*}
+
+test supply-order {a window before the onset fails} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    loopdesign::supply_error $refs $fbs [edge 20] [edge 100] [edge 90] [edge 299]
+} -returnCodes error -match glob -result {the times must follow*}
+
+test supply-not-locked {no locked cycles before the onset fail} -body {
+    lassign [disturbed 300 pattern] refs fbs
+    loopdesign::supply_error $refs $fbs [expr {[edge 100] + 0.5e-9}] [expr {[edge 100] + 1e-9}] [edge 110] [edge 299]
+} -returnCodes error -match glob -result {0 locked cycles before the onset*}
+
 # LOOP EQUATIONS
 
 set loop {icp 30.5e-6 kvco 10.69e9 ndiv 16 r1 2.2e3 c1 30e-12 c2 0.85e-12 fref 400e6}
