@@ -35,6 +35,33 @@ if {$acquisition && [info exists ::env(SIGNOFF_STEP)] && $::env(SIGNOFF_STEP) ne
     error "an acquisition run takes no phase step"
 }
 
+# SUPPLY DISTURBANCE
+# Outside CI, a run after the phase step may step the supply by supply_step mV, or add a
+# sinusoid of ripple mV peak at ripple_mhz, once the loop has locked. Such a run goes on
+# to its own stop rather than to the settled rule, and prints the time error it causes.
+set supply_step [measure::number [ngspice::env SIGNOFF_SUPPLY_STEP 0] "supply step in mV"]
+set ripple [measure::number [ngspice::env SIGNOFF_RIPPLE 0] "supply ripple in mV peak"]
+set ripple_mhz [measure::number [ngspice::env SIGNOFF_RIPPLE_MHZ 0] "ripple frequency in MHz"]
+set disturbed [expr {$supply_step != 0 || $ripple != 0}]
+if {$supply_step != 0 && $ripple != 0} {
+    error "a run takes a supply step or a ripple, not both"
+}
+if {abs($supply_step) > 50} {
+    error "the supply step must lie within 50 mV, not $supply_step mV"
+}
+if {$ripple < 0 || $ripple > 50} {
+    error "the ripple must lie between 0 and 50 mV peak, not $ripple mV"
+}
+if {($ripple != 0) != ($ripple_mhz != 0)} {
+    error "a ripple needs both ripple and ripple_mhz, not $ripple mV at $ripple_mhz MHz"
+}
+if {$ripple_mhz != 0 && ($ripple_mhz < 1 || $ripple_mhz > 100)} {
+    error "the ripple frequency must lie from 1 to 100 MHz, not $ripple_mhz MHz"
+}
+if {$disturbed && $acquisition} {
+    error "an acquisition run takes no supply disturbance"
+}
+
 # BAND, TRIM AND PRESET
 # As the logic does, the band is chosen at the middle preset level and the trim is set
 # from the feedback counts at the low and high levels of the bias cell at this corner.
@@ -173,13 +200,35 @@ foreach step_limit [list $step_limit 2p] {
     # waits for them.
     set compared 100
     set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
-    # A closing run covers 1.6 us and may take two hours beside other runs.
-    set run [ngspice::session $dir loop [pll::deck $vdd $band $trim $divide $vpreset $delay $release $saves] \
-        [expr {$acquisition ? 150 : 60}]]
-    # An acquisition run is judged every 40 cycles, since its record is long to read.
+    # The CI run settles within about 360 ns of the step at every corner, two windows
+    # included, so a disturbance starts 160.5 cycles after it, midway between reference
+    # edges. A step's window is the 500 ns after it. A ripple's first period is start-up,
+    # and its window is the three whole periods after that. The run goes two cycles past
+    # the window, so that its last cycles have their feedback edges.
+    set disturbance {}
+    if {$disturbed} {
+        set onset [expr {$compare + 160.5 * $period}]
+        if {$supply_step != 0} {
+            set from $onset
+            set until [expr {$onset + 500e-9}]
+            lappend disturbance [dict create at $onset step [expr {$supply_step * 1e-3}]]
+        } else {
+            set ripple_period [expr {1.0 / ($ripple_mhz * 1e6)}]
+            set from [expr {$onset + $ripple_period}]
+            set until [expr {$onset + 4 * $ripple_period}]
+            lappend disturbance [dict create at $onset ripple [expr {$ripple * 1e-3}] frequency [expr {$ripple_mhz * 1e6}]]
+        }
+        set stop [expr {$until + 2 * $period}]
+    }
+    # A closing run covers 1.6 us and may take two hours beside other runs, and so may a
+    # disturbance run.
+    set run [ngspice::session $dir loop [pll::deck $vdd $band $trim $divide $vpreset $delay $release $saves {*}$disturbance] \
+        [expr {$acquisition || $disturbed ? 150 : 60}]]
+    # An acquisition run is judged every 40 cycles, since its record is long to read. A
+    # disturbance run is read once, at its stop.
     set pauses {}
     set between [expr {($acquisition ? 40 : 10) * $period}]
-    for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12} {set t [expr {$t + $between}]} {
+    for {set t [expr {$compare + ($compared + 2) * $period}]} {$t < $stop - 1e-12 && !$disturbed} {set t [expr {$t + $between}]} {
         lappend pauses $t
     }
     set window 20
@@ -187,13 +236,21 @@ foreach step_limit [list $step_limit 2p] {
     if {$acquisition} {
         append vectors " v(xpll.xcp.dump) v(xpll.up) v(xpll.dn)"
     }
-    ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
+    if {[llength $pauses]} {
+        ngspice::send $run "stop when time > [format %.6g [lindex $pauses 0]]"
+    }
     ngspice::send $run "tran $step_limit [format %.6g $stop] 0 $step_limit"
     set index 0
     while {1} {
         ngspice::send $run "wrdata loop.txt $vectors"
         set columns [ngspice::columns [file join $dir loop loop.txt] [llength $vectors]]
         lassign $columns times ref fb vctrl supply dump up dn
+        # A disturbance run is judged on its record before the onset, and keeps the whole.
+        if {$disturbed} {
+            set record [lrange $columns 0 3]
+            set cut [lsearch -sorted -real -bisect $times $onset]
+            lassign [lmap column [lrange $columns 0 4] {lrange $column 0 $cut}] times ref fb vctrl supply
+        }
         set result [loopdesign::judge $times $ref $fb $vctrl $supply $vdd $compare $period $window $release]
         if {([dict get $result settled] && [llength [dict get $result errors]] > $compared) || $index == [llength $pauses]} {
             break
@@ -224,7 +281,12 @@ puts [format "vctrl_preset_v = %.5f" $vpreset]
 puts [format "preset_error_ppm = %.1f" $preset_ppm]
 puts [format "release_ns = %.3f" [expr {$release * 1e9}]]
 puts "align_attempts = $attempt"
-if {![dict get $result settled]} {
+if {$disturbed} {
+    ngspice::reached [lindex $record 0] $stop
+    if {![dict get $result settled]} {
+        error "the loop had not settled by the supply disturbance at [format %.3f [expr {$onset * 1e9}]] ns"
+    }
+} elseif {![dict get $result settled]} {
     ngspice::reached $times $stop
 }
 
@@ -252,6 +314,44 @@ foreach line $usage {
     if {[regexp {^Accepted timepoints = (\S+)} $line -> points]} {
         puts "loop_timepoints = $points"
     }
+}
+
+# SUPPLY DISTURBANCE
+# The detector's time error per reference cycle over the whole record, paired from the
+# release as the judgement pairs it, less its mean over the locked cycles from the start
+# of the settled windows to the onset. The edges are read at half the nominal supply,
+# which a 10 mV step moves by about 0.1 ps on the feedback's 20 ps edges.
+if {$disturbed} {
+    lassign $record all_times all_ref all_fb all_vctrl
+    set threshold [expr {$vdd / 2.0}]
+    set ref_edges [lmap edge [measure::crossings $all_times $all_ref $threshold rise $release] {
+        expr {$edge < [lindex $all_times end] - $period / 2 ? $edge : [continue]}
+    }]
+    set fb_edges [measure::crossings $all_times $all_fb $threshold rise $release]
+    set locked_at [expr {$compare + [dict get $result settle]}]
+    set effect [loopdesign::supply_error $ref_edges $fb_edges $locked_at $onset $from $until]
+    set deviations [dict get $effect deviations]
+    puts [format "supply_onset_ns = %.3f" [expr {($onset - $compare) * 1e9}]]
+    puts [format "supply_window_from_ns = %.3f" [expr {($from - $onset) * 1e9}]]
+    puts [format "supply_window_until_ns = %.3f" [expr {($until - $onset) * 1e9}]]
+    puts "supply_locked_cycles = [dict get $effect locked_cycles]"
+    puts "supply_window_cycles = [dict get $effect cycles]"
+    puts [format "supply_locked_mean_ps = %.3f" [expr {[dict get $effect mean] * 1e12}]]
+    puts [format "supply_error_peak_ps = %.3f" [expr {[dict get $effect peak] * 1e12}]]
+    puts [format "supply_error_rms_ps = %.3f" [expr {[dict get $effect rms] * 1e12}]]
+    puts [format "supply_error_last20_ps = %.3f" [expr {[measure::mean [lrange $deviations end-19 end]] * 1e12}]]
+    # One row a cycle of the window, with the mean control voltage over it
+    set window_edges [dict get $effect times]
+    set means [measure::cycle_means $all_times $all_vctrl [concat $window_edges \
+        [list [expr {[lindex $window_edges end] + $period}]]]]
+    set out [open [file join $dir supply.txt] w]
+    puts $out "cycle time_ns deviation_ps vctrl_v"
+    set row -1
+    foreach edge $window_edges deviation $deviations mean $means {
+        puts $out [format "%d %.4f %.4f %.6f" [incr row] [expr {($edge - $onset) * 1e9}] \
+            [expr {$deviation * 1e12}] $mean]
+    }
+    close $out
 }
 
 # MODEL AGREEMENT
