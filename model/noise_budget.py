@@ -316,6 +316,64 @@ def worst_ripple(loop, fout, pushing, ripple):
     return float(jitter[index]), float(f[index])
 
 
+# SUPPLY STEP
+# A supply step of V volts moves the free ring's frequency by Kpush V from its onset, so
+# its output phase ramps at 2 pi Kpush V, which the loop high-passes by 1/(1 + G). The
+# response is the inverse transform of 2 pi Kpush V from_vco / s^2, taken by FFT over a
+# span far longer than the loop settles in. It is the detector's time error, feedback less
+# reference, so negative where a faster ring makes the output lead.
+STEP_SPAN_S = 32.768e-6
+STEP_SAMPLE_S = 31.25e-12
+
+
+def supply_step_error_s(loop, fout, pushing, step, times):
+    """Time error in s at the times given, in s from the step's onset."""
+    for name, value in (("fout", fout), ("pushing", pushing), ("step", step)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BudgetError(f"the supply step's {name} is not a finite number: {value!r}")
+    if pushing == 0 or step == 0 or fout <= 0:
+        raise BudgetError(f"a supply step needs non-zero pushing and step and a positive fout, "
+                          f"not {pushing!r} Hz/V, {step!r} V and {fout!r} Hz")
+    try:
+        times = np.asarray(times, dtype=float)
+    except (TypeError, ValueError):
+        raise BudgetError("the times of a supply step are not numbers") from None
+    if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)):
+        raise BudgetError("the times of a supply step must be a list of finite numbers")
+    if np.any(times < 0) or np.any(times > STEP_SPAN_S / 4):
+        raise BudgetError(f"the times of a supply step must lie from 0 to {STEP_SPAN_S / 4:g} s")
+    count = int(round(STEP_SPAN_S / STEP_SAMPLE_S))
+    f = np.fft.rfftfreq(count, STEP_SAMPLE_S)
+    shift = 2 * np.pi * pushing * step
+    transform = np.empty(len(f), dtype=complex)
+    # At f = 0, from_vco / s^2 tends to 1 over the loop's gain
+    transform[0] = shift / loop.gain
+    s = 2j * np.pi * f[1:]
+    transform[1:] = shift * loop.from_vco(f[1:]) / s ** 2
+    phase = np.fft.irfft(transform, count) / STEP_SAMPLE_S
+    grid = np.arange(count) * STEP_SAMPLE_S
+    error = -np.interp(times, grid, phase) / (2 * np.pi * fout)
+    if not np.all(np.isfinite(error)):
+        raise BudgetError("the supply step's response is not finite")
+    return error
+
+
+def supply_step_figures(loop, fout, pushing, step, window):
+    """Signed peak and rms time error in s over the reference edges of the window.
+
+    The step comes midway between reference edges, as in the loop bench, so the edges lie
+    at (k + 1/2) Tref from it.
+    """
+    if not math.isfinite(window) or window <= 0:
+        raise BudgetError(f"the window of a supply step must be positive, not {window!r} s")
+    edges = (np.arange(int(math.floor(window * loop.fref))) + 0.5) / loop.fref
+    if len(edges) < 2:
+        raise BudgetError(f"the window of {window:g} s holds fewer than two reference cycles")
+    error = supply_step_error_s(loop, fout, pushing, step, edges)
+    peak = float(error[int(np.argmax(np.abs(error)))])
+    return peak, float(np.sqrt(np.mean(error ** 2)))
+
+
 def read_supply(data):
     supply = section(data, "supply", "input")
     pushing = number(supply, "pushing_hz_per_v", "supply")
@@ -447,11 +505,63 @@ class Budget:
                 out.write(f"{frequency:.6e} " + " ".join(f"{level[index]:.3f}" for level in levels) + "\n")
 
 
+# SUPPLY ESTIMATES
+# Outside CI: the estimates for a supply step or sinusoid on the transistor loop, from the
+# input's fitted loop and pushing alone. They leave out the supply's paths through the
+# pump, filter, dividers and detector.
+def supply_estimates(data, step, window, ripple_at):
+    fout = positive(data, "fout_hz", "input")
+    loop = Loop.read(data)
+    if abs(fout - loop.ndiv * loop.fref) > 1e-6 * fout:
+        raise BudgetError(f"fout_hz {fout!r} is not ndiv times fref_hz")
+    if "supply" not in data:
+        raise BudgetError("the input has no supply pushing")
+    pushing, ripple = read_supply(data)
+    figures = {"supply_pushing_hz_per_v": pushing}
+    worst, worst_hz = worst_ripple(loop, fout, pushing, ripple)
+    figures["ripple_v"] = ripple
+    figures["ripple_worst_hz"] = worst_hz
+    figures["ripple_worst_rms_ps"] = worst
+    if step is not None:
+        peak, rms = supply_step_figures(loop, fout, pushing, step, window)
+        figures["supply_step_v"] = step
+        figures["supply_step_window_ns"] = window * 1e9
+        figures["supply_step_peak_ps"] = peak * 1e12
+        figures["supply_step_rms_ps"] = rms * 1e12
+    if ripple_at is not None:
+        if not math.isfinite(ripple_at) or ripple_at <= 0:
+            raise BudgetError(f"the ripple frequency must be positive, not {ripple_at!r} Hz")
+        rms = float(ripple_jitter_ps(loop, fout, pushing, ripple, ripple_at))
+        figures["ripple_at_hz"] = ripple_at
+        figures["ripple_at_rms_ps"] = rms
+        figures["ripple_at_peak_ps"] = rms * math.sqrt(2)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop phase noise and jitter budget of the PLL.")
     parser.add_argument("input", help="budget input JSON")
     parser.add_argument("--table", help="write each source's output phase noise against frequency here")
+    parser.add_argument("--supply-step", type=float, metavar="VOLTS",
+                        help="print only the supply estimates, with the time error of a supply step of this size")
+    parser.add_argument("--step-window", type=float, default=500e-9, metavar="SECONDS",
+                        help="window of the step's peak and rms, from its onset (default 500e-9)")
+    parser.add_argument("--ripple-at", type=float, metavar="HZ",
+                        help="print only the supply estimates, with the time error of the input's ripple at this frequency")
     arguments = parser.parse_args(argv)
+    if arguments.supply_step is not None or arguments.ripple_at is not None:
+        if arguments.table:
+            parser.error("--table goes with the budget, not with the supply estimates")
+        try:
+            figures = supply_estimates(read_json(arguments.input), arguments.supply_step,
+                                       arguments.step_window, arguments.ripple_at)
+        except BudgetError as error:
+            print(f"noise_budget: {error}", file=sys.stderr)
+            return 1
+        print("Supply estimates from the fitted loop and the ring's pushing alone (model).")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     try:
         budget = Budget(read_json(arguments.input))
         figures = budget.figures()

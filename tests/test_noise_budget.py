@@ -397,6 +397,171 @@ class Ripple(unittest.TestCase):
         BadInput.assert_fails(self, *run_inside(data))
 
 
+# SUPPLY STEP
+def integrate_step(loop, fout, pushing, step, stop, h=5e-12):
+    """Time error of the loop's equations in time, by Heun's method with the delay held
+    as a whole number of steps: the ring's phase, the pump's average current from the
+    phase error one delay earlier, and the filter's two capacitors."""
+    delay = int(round(loop.delay / h))
+    count = int(round(stop / h))
+    shift = 2 * math.pi * pushing * step
+    theta = np.zeros(count + 1)
+    v = vc1 = 0.0
+
+    def rates(phase_then, v, vc1):
+        current = -loop.icp / (2 * math.pi) * phase_then / loop.ndiv
+        through = (v - vc1) / loop.r1
+        return 2 * math.pi * loop.kvco * v + shift, (current - through) / loop.c2, through / loop.c1
+
+    for n in range(count):
+        now = theta[n - delay] if n >= delay else 0.0
+        later = theta[n + 1 - delay] if n + 1 >= delay else 0.0
+        d_theta, d_v, d_vc1 = rates(now, v, vc1)
+        # The delayed phase one step on is known unless the delay is under one step.
+        if delay == 0:
+            later = theta[n] + h * d_theta
+        e_theta, e_v, e_vc1 = rates(later, v + h * d_v, vc1 + h * d_vc1)
+        theta[n + 1] = theta[n] + h / 2 * (d_theta + e_theta)
+        v += h / 2 * (d_v + e_v)
+        vc1 += h / 2 * (d_vc1 + e_vc1)
+    return np.arange(count + 1) * h, -theta / (2 * math.pi * fout)
+
+
+class SupplyStep(unittest.TestCase):
+    # 0.3 GHz/V and 10 mV at 6.4 GHz
+    pushing, step, fout = 0.3e9, 0.01, 6.4e9
+
+    def test_second_order_known_answer(self):
+        # Without the delay and C2 the error is -(dw / wd) exp(-a t) sin(wd t) / (2 pi fout),
+        # with a = K tau2 / 2 and wd^2 = K - a^2. R1 puts the damping at 0.5.
+        values = dict(TT16, c2=1e-25)
+        gain = values["icp"] * values["kvco"] / (values["ndiv"] * values["c1"])
+        values["r1"] = 1 / math.sqrt(gain) / values["c1"]
+        loop = budget.Loop(**values, delay=0.0)
+        decay = gain * loop.tau2 / 2
+        ringing = math.sqrt(gain - decay ** 2)
+        self.assertAlmostEqual(decay / math.sqrt(gain), 0.5, places=6)
+        times = np.linspace(0, 400e-9, 81)
+        expected = (-2 * math.pi * self.pushing * self.step / ringing * np.exp(-decay * times)
+                    * np.sin(ringing * times) / (2 * math.pi * self.fout))
+        found = budget.supply_step_error_s(loop, self.fout, self.pushing, self.step, times)
+        peak = float(np.max(np.abs(expected)))
+        self.assertGreater(peak, 5e-12)
+        np.testing.assert_allclose(found, expected, rtol=0, atol=2e-3 * peak)
+
+    def test_against_the_equations_in_time(self):
+        loop = budget.Loop(**TT16)
+        times, expected = integrate_step(loop, self.fout, self.pushing, self.step, 600e-9)
+        pick = slice(0, None, 400)
+        found = budget.supply_step_error_s(loop, self.fout, self.pushing, self.step, times[pick])
+        peak = float(np.max(np.abs(expected)))
+        np.testing.assert_allclose(found, expected[pick], rtol=0, atol=5e-3 * peak)
+
+    def test_a_faster_ring_makes_the_feedback_lead(self):
+        loop = budget.Loop(**TT16)
+        peak, rms = budget.supply_step_figures(loop, self.fout, self.pushing, self.step, 500e-9)
+        self.assertLess(peak, 0)
+        for pushing, step, sign in ((-self.pushing, self.step, -1), (self.pushing, -self.step, -1),
+                                    (self.pushing, 2 * self.step, 2)):
+            with self.subTest(pushing=pushing, step=step):
+                other_peak, other_rms = budget.supply_step_figures(loop, self.fout, pushing, step, 500e-9)
+                self.assertAlmostEqual(other_peak / peak, sign, places=9)
+                self.assertAlmostEqual(other_rms / rms, abs(sign), places=9)
+
+    def test_figures_are_of_the_reference_edges(self):
+        loop = budget.Loop(**TT16)
+        peak, rms = budget.supply_step_figures(loop, self.fout, self.pushing, self.step, 500e-9)
+        edges = (np.arange(200) + 0.5) / 4e8
+        errors = budget.supply_step_error_s(loop, self.fout, self.pushing, self.step, edges)
+        self.assertEqual(peak, float(errors[np.argmax(np.abs(errors))]))
+        self.assertAlmostEqual(rms / math.sqrt(float(np.mean(errors ** 2))), 1, places=12)
+
+    def test_garbled_step_fails(self):
+        loop = budget.Loop(**TT16)
+        cases = {
+            "nan step": (self.pushing, float("nan"), [0, 1e-7]),
+            "zero pushing": (0.0, self.step, [0, 1e-7]),
+            "text step": (self.pushing, "0.01", [0, 1e-7]),
+            "negative time": (self.pushing, self.step, [-1e-9, 1e-7]),
+            "text time": (self.pushing, self.step, ["a", 1e-7]),
+            "no times": (self.pushing, self.step, []),
+            "beyond the span": (self.pushing, self.step, [0, 1e-4]),
+        }
+        for name, (pushing, step, times) in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaises(budget.BudgetError):
+                    budget.supply_step_error_s(loop, self.fout, pushing, step, times)
+        with self.assertRaises(budget.BudgetError):
+            budget.supply_step_figures(loop, self.fout, self.pushing, self.step, 2e-9)
+
+
+class SupplyEstimates(unittest.TestCase):
+    def write(self, folder, data):
+        path = os.path.join(folder, "supply16.json")
+        with open(path, "w") as out:
+            json.dump(data, out)
+        return path
+
+    def supply_only(self):
+        data = nominal()
+        return {"corner": "tt", "fout_hz": data["fout_hz"], "loop": data["loop"],
+                "supply": {"pushing_hz_per_v": 0.3e9, "ripple_v": 0.005}}
+
+    def test_prints_the_estimates_of_the_loop_and_pushing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run([self.write(folder, self.supply_only()), "--supply-step", "0.01", "--ripple-at", "4e6"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertIn("model", lines[0])
+        values = figures("\n".join(lines[1:]))
+        loop = budget.Loop(**dict(TT16), delay=1.25e-9)
+        peak, rms = budget.supply_step_figures(loop, 6.4e9, 0.3e9, 0.01, 500e-9)
+        self.assertAlmostEqual(values["supply_step_peak_ps"] / (peak * 1e12), 1, places=5)
+        self.assertAlmostEqual(values["supply_step_rms_ps"] / (rms * 1e12), 1, places=5)
+        ripple = float(budget.ripple_jitter_ps(loop, 6.4e9, 0.3e9, 0.005, 4e6))
+        self.assertAlmostEqual(values["ripple_at_rms_ps"] / ripple, 1, places=5)
+        self.assertAlmostEqual(values["ripple_at_peak_ps"] / (ripple * math.sqrt(2)), 1, places=5)
+        jitter, frequency = budget.worst_ripple(loop, 6.4e9, 0.3e9, 0.005)
+        self.assertAlmostEqual(values["ripple_worst_hz"] / frequency, 1, places=5)
+        self.assertEqual(values["supply_step_window_ns"], 500)
+
+    def test_the_whole_budget_input_serves(self):
+        data = nominal()
+        data["supply"] = {"pushing_hz_per_v": 0.3e9, "ripple_v": 0.005}
+        with tempfile.TemporaryDirectory() as folder:
+            whole = run([self.write(folder, data), "--supply-step", "0.01"])
+            alone = run([self.write(folder, self.supply_only()), "--supply-step", "0.01"])
+        self.assertEqual(whole.returncode, 0, whole.stderr)
+        self.assertEqual(whole.stdout, alone.stdout)
+
+    def test_no_pushing_fails(self):
+        data = self.supply_only()
+        del data["supply"]
+        with tempfile.TemporaryDirectory() as folder:
+            result = run([self.write(folder, data), "--ripple-at", "4e6"])
+        BadInput.assert_fails(self, result.returncode, result.stdout, result.stderr)
+
+    def test_garbled_options_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, self.supply_only())
+            # The parser's own refusals name the script, the rest the budget
+            for arguments in (["--supply-step", "ten"], ["--ripple-at=-4e6"], ["--ripple-at", "nan"],
+                              ["--supply-step", "0"], ["--supply-step", "0.01", "--step-window", "0"],
+                              ["--supply-step", "0.01", "--table", os.path.join(folder, "table.txt")]):
+                with self.subTest(arguments=arguments):
+                    result = run([path] + arguments)
+                    self.assertNotEqual(result.returncode, 0)
+                    self.assertEqual(result.stdout, "")
+                    self.assertRegex(result.stderr, r"noise_budget(\.py)?: ")
+
+    def test_garbled_loop_fails(self):
+        data = self.supply_only()
+        data["loop"]["c1_f"] = "45p"
+        with tempfile.TemporaryDirectory() as folder:
+            result = run([self.write(folder, data), "--supply-step", "0.01"])
+        BadInput.assert_fails(self, result.returncode, result.stdout, result.stderr)
+
+
 # WHOLE BUDGET
 class Nominal(unittest.TestCase):
     def test_prints_every_figure_once_in_order(self):
