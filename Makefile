@@ -11,13 +11,18 @@ FSTEP ?=
 AT ?=
 # A band chosen for a closing run in place of the nearest, for example BAND=4
 BAND ?=
+# A supply disturbance after lock outside CI: SUPPLY_STEP in mV, for example SUPPLY_STEP=10,
+# or RIPPLE in mV peak at RIPPLE_MHZ, for example RIPPLE=5 RIPPLE_MHZ=4.0557
+SUPPLY_STEP ?=
+RIPPLE ?=
+RIPPLE_MHZ ?=
 
 .PHONY: loop model drift divider budget logic wireload crossings test unit arguments corner mismatch-compare datasheet
 # Parallel signoff runs of the wire-load and crossing sweeps
 JOBS ?= 4
 
 loop: arguments
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(STEP), --at step=$(STEP))$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))$(if $(BAND), --at band=$(BAND))
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)$(if $(STEP), --at step=$(STEP))$(if $(FSTEP), --at fstep=$(FSTEP))$(foreach setting,$(AT), --at $(setting))$(if $(BAND), --at band=$(BAND))$(if $(SUPPLY_STEP), --at supply_step=$(SUPPLY_STEP))$(if $(RIPPLE), --at ripple=$(RIPPLE) --at ripple_mhz=$(RIPPLE_MHZ))
 
 model: corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -64,6 +69,16 @@ arguments: corner
 	  echo "STEP and FSTEP do not go together: an acquisition run has no phase step" >&2; exit 2; fi
 	@case "$(BAND)" in ""|[0-9]|1[0-5]) ;; *) \
 	  echo "BAND must be a band from 0 to 15 (got '$(BAND)')" >&2; exit 2;; esac
+	@case "$(SUPPLY_STEP)" in *[!0-9.-]*) \
+	  echo "SUPPLY_STEP must be a number of mV (got '$(SUPPLY_STEP)')" >&2; exit 2;; esac
+	@case "$(RIPPLE)$(RIPPLE_MHZ)" in *[!0-9.]*) \
+	  echo "RIPPLE and RIPPLE_MHZ must be mV peak and MHz (got '$(RIPPLE)' and '$(RIPPLE_MHZ)')" >&2; exit 2;; esac
+	@if [ -n "$(RIPPLE)$(RIPPLE_MHZ)" ] && { [ -z "$(RIPPLE)" ] || [ -z "$(RIPPLE_MHZ)" ]; }; then \
+	  echo "RIPPLE and RIPPLE_MHZ go together" >&2; exit 2; fi
+	@if [ -n "$(SUPPLY_STEP)$(RIPPLE)" ] && [ -n "$(FSTEP)" ]; then \
+	  echo "SUPPLY_STEP and RIPPLE follow the phase step, so they do not go with FSTEP" >&2; exit 2; fi
+	@if [ -n "$(SUPPLY_STEP)" ] && [ -n "$(RIPPLE)" ]; then \
+	  echo "SUPPLY_STEP and RIPPLE do not go together" >&2; exit 2; fi
 	@for setting in $(AT); do case "$$setting" in \
 	  vdd=*[!0-9.]*|temp=*[!0-9.-]*|vdd=|temp=) echo "AT takes vdd=VOLTS and temp=DEGREES (got '$$setting')" >&2; exit 2;; \
 	  vdd=*|temp=*) ;; \
