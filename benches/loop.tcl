@@ -200,14 +200,15 @@ foreach step_limit [list $step_limit 2p] {
     # waits for them.
     set compared 100
     set stop [expr {$compare + ($acquisition ? 1600e-9 : 600e-9)}]
-    # The CI run settles within about 360 ns of the step at every corner, two windows
-    # included, so a disturbance starts 160.5 cycles after it, midway between reference
-    # edges. A step's window is the 500 ns after it. A ripple's first period is start-up,
+    # With the held feed mirror the loop at tt creeps by about 2.5 ps from 160 to 350 ns
+    # after the step, and its two windows settle by about 425 ns. A disturbance starts
+    # 240.5 cycles, about 600 ns, after the step, midway between reference edges, and the
+    # bench fails if the loop has not settled by then. A step's window is the 500 ns after it. A ripple's first period is start-up,
     # and its window is the three whole periods after that. The run goes two cycles past
     # the window, so that its last cycles have their feedback edges.
     set disturbance {}
     if {$disturbed} {
-        set onset [expr {$compare + 160.5 * $period}]
+        set onset [expr {$compare + 240.5 * $period}]
         if {$supply_step != 0} {
             set from $onset
             set until [expr {$onset + 500e-9}]
