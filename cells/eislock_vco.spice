@@ -10,17 +10,39 @@ Ninb amp_diode sense tail vss nmos_lvt nfin=19200                  $ 8x Nina, of
 Npa amp_out amp_diode vdd vdd pmos_lvt nfin=400                    $ density near Npref's, low systematic offset
 Npb amp_diode amp_diode vdd vdd pmos_lvt nfin=400                  $ matches Npa
 Rtail tail vss {125*rscale}                                        $ 0.2 to 2.7 mA, input noise falls with the current
-Npref sense amp_out vdd vdd pmos_lvt nfin=6400                     $ 1:1 with Npout, its noise reaches the ring once
+Npref ref_drain amp_out vdd vdd pmos_lvt nfin=6400                 $ 1:1 with Npout, its noise reaches the ring once
 Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single device, headroom at 0.665 V
+
+* DRAIN HOLD
+* Npcas holds Npref's drain at ring_feed, so the 1:1 copy no longer follows the supply. Its gate
+* drive is ref_drain less hold_gate, so it can pass the reference at every corner. The pair
+* compares the two drains and takes its tail from a resistor, not from a copy on amp_out: a copy
+* there gave a second stable state with amp_out near 0 V and the pair in triode.
+* When ring_feed falls to sense the pair pulls hold_gate low, Npcas turns fully on and the cell
+* runs as before, with Npref's drain just above sense.
+* Nguard stops a latch at ss, -40 C, high control. Without it ring_feed and ref_drain rise
+* together towards vdd, Npref loses its drain voltage and Npout runs 2 to 3 times the reference.
+* Nguard clamps hold_gate to a threshold above amp_out, so a falling amp_out turns Npcas on.
+* Npcas's size also damps the converter's own 3 GHz ringing at -40 C and low current. At 12800
+* fins the converter oscillates there, at 25600 fins its ringing decays slower than before.
+Npcas sense hold_gate ref_drain vdd pmos_lvt nfin=51200            $ small Vsg, damps cold ringing
+Nauxa aux_mirror ring_feed aux_tail vss nmos_lvt nfin=64           $ gate only on ring_feed
+Nauxb hold_gate ref_drain aux_tail vss nmos_lvt nfin=64            $ falls as ref_drain rises
+Rauxtail aux_tail vss {500*rscale}                                 $ 180 to 350 uA, fast hold
+Nauxpa1 aux_pa aux_mirror vdd vdd pmos_lvt nfin=128                $ stacked, low output conductance
+Nauxpa2 aux_mirror aux_mirror aux_pa vdd pmos_lvt nfin=128         $ stacked, low output conductance
+Nauxpb1 aux_pb aux_mirror vdd vdd pmos_lvt nfin=128                $ matches Nauxpa1
+Nauxpb2 hold_gate aux_mirror aux_pb vdd pmos_lvt nfin=128          $ matches Nauxpa2
+Nguard vss amp_out hold_gate vdd pmos_lvt nfin=16                  $ off in normal operation
 
 * BAND CURRENT
 * Each band bit also takes a binary share of the reference conductance away, so the band steps
 * shrink less towards band 0 than with the bank alone. Band 15 keeps 70% of band 0's current.
-Rbase sense vss {97.5*rscale}
-R0 sense dac0 {3.4125k*rscale}
-R1 sense dac1 {1.70625k*rscale}
-R2 sense dac2 {853.125*rscale}
-R3 sense dac3 {426.5625*rscale}
+Rbase sense vss {106.275*rscale}                                   $ 1.09 x, takes back the held copy's rise
+R0 sense dac0 {3.719625k*rscale}
+R1 sense dac1 {1.8598125k*rscale}
+R2 sense dac2 {929.90625*rscale}
+R3 sense dac3 {464.953125*rscale}
 Nsw0 dac0 bandn0 vss vss nmos_lvt nfin=600                         $ under 1% of its resistor
 Nsw1 dac1 bandn1 vss vss nmos_lvt nfin=1200                        $ scaled with its conductance
 Nsw2 dac2 bandn2 vss vss nmos_lvt nfin=2400                        $ scaled with its conductance
@@ -94,6 +116,12 @@ Cw_amp_out amp_out vss {cwire}
 Cw_amp_diode amp_diode vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_sense sense vss {cwire}
+Cw_ref_drain ref_drain vss {cwire}
+Cw_hold_gate hold_gate vss {cwire}
+Cw_aux_tail aux_tail vss {cwire}
+Cw_aux_mirror aux_mirror vss {cwire}
+Cw_aux_pa aux_pa vss {cwire}
+Cw_aux_pb aux_pb vss {cwire}
 Cw_dac0 dac0 vss {cwire}
 Cw_dac1 dac1 vss {cwire}
 Cw_dac2 dac2 vss {cwire}

@@ -685,10 +685,9 @@ proc datasheet::generate {options} {
     set cross_text [read_text $crossings]
     set cross_blocks [blocks [section $cross_text "# Crossings of the specification's ranges" $crossings]]
     set cross_tables [tables [section $cross_text "## Tables" $crossings]]
-    set loop_tables [tables [section $cross_text "## Transistor loop" $crossings]]
     set other_runs [lsearch -all -inline -glob [split [section $cross_text "## What the crossings found" $crossings] \n] {*`signoff sim*}]
-    if {[llength $cross_blocks] < 2 || ![llength $cross_tables] || ![llength $loop_tables]} {
-        error "$crossings has no introduction, case table, row table or loop table"
+    if {[llength $cross_blocks] < 2 || ![llength $cross_tables]} {
+        error "$crossings has no introduction, case table or row table"
     }
     lappend text "## Crossings of the specification's ranges" ""
     lappend text "Copied as they stand from Crossings of the specification's ranges in the design notes. These are not figures of $name."
@@ -696,8 +695,8 @@ proc datasheet::generate {options} {
     foreach line $other_runs {
         lappend text $line
     }
+    # The sweep writes one row table, the loop bench at N = 10 and 16 among its rows.
     lappend text "" [lindex $cross_tables 0] ""
-    lappend text "The transistor loop bench at each crossing at N = 10 and 16:" "" [lindex $loop_tables 0] ""
 
     # PINS AND REGISTERS
     lappend text "## Pins" ""

@@ -439,8 +439,10 @@ proc model::step_deck {params} {
         ".option method = trap"
     set netlist [join $lines \n]
     set control [list "save v(ref) v(fb) v(vctrl)" "tran 2p [format_value $stop] 0 2p uic"]
+    # The stop falls on a reference edge, where the solver's last steps can be 5e-20 s. Twelve
+    # digits printed two of them as one time at 0.4 us (loop bench at ff), so 15 are written.
     set deck [join [list $netlist ".control" [osdi_lines] {*}$control "rusage totiter" \
-        "set wr_singlescale" "set wr_vecnames" "option numdgt = 12" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt = 15" \
         "wrdata loop.dat v(ref) v(fb) v(vctrl)" "echo RUN COMPLETE" ".endc" ".end"] \n]
     return [dict create deck $deck netlist "$netlist\n.end" stop $stop vstart $vstart \
         release $release compare $compare period $period placed $placed]

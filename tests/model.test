@@ -365,6 +365,11 @@ test step-placed {a 30 ps step releases half a period after a feedback edge and 
     list [format %.3f [expr {[dict get $built release] * 1e9}]] [format %.3f [expr {[dict get $built compare] * 1e9}]]
 } -result {3.790 5.010}
 
+test step-digits {the step run prints times finely enough for the solver's last steps before its stop} -body {
+    set deck [dict get [model::step_deck [step_params step 30e-12]] deck]
+    list [regexp -all {option numdgt = 15\n} $deck] [regexp -all {numdgt = 12} $deck]
+} -result {1 0}
+
 test step-large {a 60 ps step and a -60 ps step lie on the reference} -body {
     set lead [model::step_deck [step_params step 60e-12]]
     set lag [model::step_deck [step_params step -60e-12]]

@@ -2,8 +2,10 @@ source [file join [file dirname [info script]] pilot.tcl]
 source [file join [file dirname [info script]] spectra.tcl]
 
 namespace eval phasenoise {
-    # The feed moves only the frequency, so its fit stops below the converter's own roll-off
-    variable feed_high 1e9
+    # The feed moves only the frequency, so its fit need hold only up to the top of the
+    # jitter band, 200 MHz as in the noise budget. The held drain's loop rolls its density off
+    # from about 100 MHz, 28% down in amplitude at 1 GHz at ss.
+    variable feed_high 2e8
 }
 
 # FEED CONVERTER
