@@ -26,8 +26,13 @@ Npout ring_feed amp_out vdd vdd pmos_lvt nfin=6400                 $ single devi
 * Npcas's size also damps the converter's own 3 GHz ringing at -40 C and low current. At 12800
 * fins the converter oscillates there, at 25600 fins its ringing decays slower than before.
 Npcas sense hold_gate ref_drain vdd pmos_lvt nfin=51200            $ small Vsg, damps cold ringing
-Nauxa aux_mirror ring_feed aux_tail vss nmos_lvt nfin=64           $ gate only on ring_feed
-Nauxb hold_gate ref_drain aux_tail vss nmos_lvt nfin=64            $ falls as ref_drain rises
+* The pair's cascodes keep its drains one cascode Vgs below ring_feed, so they no longer follow
+* the supply through the load. Without them the load passed the supply into the hold, 0.14 GHz/V
+* of pushing at ff near 6.4 GHz. They are wide so that the pair keeps its drain voltage.
+Ncasa aux_mirror ring_feed aux_da vss nmos_lvt nfin=1024           $ wide, low Vgs
+Ncasb hold_gate ring_feed aux_db vss nmos_lvt nfin=1024            $ matches Ncasa
+Nauxa aux_da ring_feed aux_tail vss nmos_lvt nfin=64               $ gate only on ring_feed
+Nauxb aux_db ref_drain aux_tail vss nmos_lvt nfin=64               $ falls as ref_drain rises
 Rauxtail aux_tail vss {500*rscale}                                 $ 180 to 350 uA, fast hold
 Nauxpa1 aux_pa aux_mirror vdd vdd pmos_lvt nfin=128                $ stacked, low output conductance
 Nauxpa2 aux_mirror aux_mirror aux_pa vdd pmos_lvt nfin=128         $ stacked, low output conductance
@@ -119,6 +124,8 @@ Cw_sense sense vss {cwire}
 Cw_ref_drain ref_drain vss {cwire}
 Cw_hold_gate hold_gate vss {cwire}
 Cw_aux_tail aux_tail vss {cwire}
+Cw_aux_da aux_da vss {cwire}
+Cw_aux_db aux_db vss {cwire}
 Cw_aux_mirror aux_mirror vss {cwire}
 Cw_aux_pa aux_pa vss {cwire}
 Cw_aux_pb aux_pb vss {cwire}
