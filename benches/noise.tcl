@@ -54,23 +54,6 @@ foreach divide $divides {low high} [pushing::sweep $dir pushing $points] {
         [list [expr {$supply + $pushing::step}] $high]]
 }
 
-# The fitted loop and pushing at each N go to a file of their own before the sources run,
-# for the estimates of a supply step or sinusoid on the transistor loop outside CI. They
-# are the same as in the budget input.
-foreach divide $divides {
-    dict with loops $divide {}
-    set out [open [file join $dir supply$divide.json] w]
-    puts $out [json::write object \
-        corner [json::write string $corner] \
-        temp_c $temp \
-        fout_hz [expr {$divide * $fref}] \
-        loop [json::write object ndiv $divide fref_hz $fref icp_a $icp kvco_hz_per_v $kvco \
-            r1_ohm [dict get $filter r1] c1_f [dict get $filter c1] c2_f [dict get $filter c2] \
-            delay_s [expr {0.5 / $fref}]] \
-        supply [json::write object pushing_hz_per_v $pushing ripple_v $ripple_v]]
-    close $out
-}
-
 # SOURCES AND BUDGET AT EACH N
 # The ring's impulse sensitivity and device noise are taken in the band and at the control
 # voltage where the loop locks, so each N has its own.
