@@ -219,7 +219,8 @@ foreach step_limit [list $step_limit 2p] {
             set until [expr {$onset + 4 * $ripple_period}]
             lappend disturbance [dict create at $onset ripple [expr {$ripple * 1e-3}] frequency [expr {$ripple_mhz * 1e6}]]
         }
-        set stop [expr {$until + 2 * $period}]
+        # The transient's stop is given to six digits, and the run must reach it.
+        set stop [format %.6g [expr {$until + 2 * $period}]]
     }
     # A closing run covers 1.6 us and may take two hours beside other runs, and so may a
     # disturbance run.
