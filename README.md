@@ -89,7 +89,7 @@ Other targets, each a `signoff sim` of one bench:
 | `make loop STEP=60` | The loop bench from a 60 ps phase step in place of 30 ps, with the model's step on its reference so that any step compares |
 | `make logic` | Runs the logic's self-checking bench in Icarus around its behavioural plant and its mean-modulus cases from a Verilator build, then the flow bench, which takes the logic through the stock OpenROAD flow on ASAP7 and prints slack, route violations, cells, area and power, and copies the routed layout's picture to doc/logic_layout.png |
 | `make loop CORNER=ss N=16 FSTEP=7.11 AT="temp=-40" BAND=0` | A closing run outside CI. It presets the held loop FSTEP percent from N·fref, in BAND if given (the band that the logic's search may end on), at the conditions in AT, and releases the detector as the sequencer does, with the first edges placed as far apart as the sequencer allows. It prints the peak phase error, cycle slips, the time to settle within 1 ps and the dump node's distance from vctrl (doc/notes/loop-closing-step.md). The model then runs from the same frequency error with its release and first edges placed alike, and acquisition_agreement_pct gives the largest difference of the two trajectories as a share of the transistor run's peak phase error (doc/notes/loop-model-agreement.md). The bench exits 0 once it has printed them, but signoff then reports the step run's rows static_phase_error and model_agreement as not measured, so make exits 1. |
-| `make loop SUPPLY_STEP=10` or `make loop RIPPLE=5 RIPPLE_MHZ=4.0557` | A supply disturbance run outside CI, after the CI run's phase step. 240.5 reference cycles after the step the supply steps by SUPPLY_STEP mV, or a sinusoid of RIPPLE mV peak at RIPPLE_MHZ starts in series with it. The run goes on to 500 ns after the step or four ripple periods after the onset and prints the peak and rms of the detector's time error per reference cycle, less its locked mean, over those 500 ns or the last three periods (Supply disturbance of the transistor loop, in the design notes). One to two hours of one thread at tt |
+| `make loop SUPPLY_STEP=10` or `make loop RIPPLE=5 RIPPLE_MHZ=4.0557` | A supply disturbance run outside CI, after the CI run's phase step. 240.5 reference cycles after the step the supply steps by SUPPLY_STEP mV, or a sinusoid of RIPPLE mV peak at RIPPLE_MHZ starts in series with it. The run goes on to 500 ns after the step or four ripple periods after the onset and prints the peak and rms of the detector's time error per reference cycle, less its locked mean, over those 500 ns or the last three periods (Supply disturbance of the transistor loop, in the design notes). About 35 and 50 minutes of one thread at tt |
 | `make divider CORNER=ss` | The div bench runs eislock_divf on the ring with its output buffer and spine repeater, near 4.0 GHz and at the ring's ceiling. It steps through every N from 8 to 19 with h held, then toggles h every cycle at N = 8, then alternates N = 8, h = 0 with N = 19, h = 1. It prints the miscounts, each N's period, the half-step error, the skew of the edge-select clocks and the vco duty cycle. About 7 minutes of one thread at each corner (Fractional feedback divider, Bench, in the design notes) |
 | `make drift CORNER=ss` | At both supply ends, picks band and trim at −40, 25 and 125 °C as the logic would and prints each case's lock point, bandwidth and phase margin at all three temperatures, and drift_margin_mv, the least distance of any lock point from 0.25 or 0.45 V |
 | `make mismatch-compare` | The mismatch bench at tt with five seeds also run as full transients of detector and pump |
