@@ -203,9 +203,10 @@ foreach step_limit [list $step_limit 2p] {
     # With the held feed mirror the loop at tt creeps by about 2.5 ps from 160 to 350 ns
     # after the step, and its two windows settle by about 425 ns. A disturbance starts
     # 240.5 cycles, about 600 ns, after the step, midway between reference edges, and the
-    # bench fails if the loop has not settled by then. A step's window is the 500 ns after it. A ripple's first period is start-up,
-    # and its window is the three whole periods after that. The run goes two cycles past
-    # the window, so that its last cycles have their feedback edges.
+    # bench fails if the loop has not settled by then. A step's window is the 500 ns after
+    # it. A ripple's first period is start-up, and its window is the three whole periods
+    # after that. The run goes two cycles past the window, so that its last cycles have
+    # their feedback edges.
     set disturbance {}
     if {$disturbed} {
         set onset [expr {$compare + 240.5 * $period}]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. DR-28 to DR-32 come from a review of the plan's quieter loop and fractional mode by a reviewer who had no part in them, worked by hand from the fitted loops of the model bench and checked with a small model of the modulator through the same loop. They concern the fractional mode. Its first part is built. The logic has the modulator and its registers, and the fractional divider is drawn on transistors with its own bench. The divider is not yet in eislock_pll and no loop has run in fractional mode, so all five are still open. The status column says what has been run so far, and each figure names the bench that made it.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. DR-1 to DR-12 are the faults they showed, each with a failing case worked by hand, and the plan was fixed before the blocks were drawn. DR-13 was found on the behavioural loop during bring-up and changed the plan's filter; it has not had an independent review. DR-14 to DR-21 come from a review of the first locked loop by a reviewer who had no part in it, worked by hand against the loop equations and the first CI run's waveforms. DR-22 to DR-27 come from a review of the calibrated loop at every corner by a reviewer who had no part in it, checked against a clean-clone CI run, the osc bench at tt at −40 and 125 °C and transistor loop runs outside CI. The repairs of DR-22 to DR-27 are built. DR-28 to DR-32 come from a review of the plan's quieter loop and fractional mode by a reviewer who had no part in them, worked by hand from the fitted loops of the model bench and checked with a small model of the modulator through the same loop. DR-37 comes from a review of the plan's updated sections by a reviewer who had no part in them, worked by hand from the landed results. It concerns supply rejection and is built. DR-28 to DR-32 concern the fractional mode. Its first part is built. The logic has the modulator and its registers, and the fractional divider is drawn on transistors with its own bench. The divider is not yet in eislock_pll and no loop has run in fractional mode, so all five are still open. The status column says what has been run so far, and each figure names the bench that made it.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Subtract each cycle's known modulator phase, from the run's own modulus sequence, before every figure. Print the fractional ripple as its own figure. Ten reference cycles on transistors at ss and ff, started in lock with the modulator acting.
      - loop bench in fractional mode, settling at tt and ten cycles at ss and ff, CI time recorded
      - Open. eislock_pll does not have the fractional divider yet, and the loop bench has no fractional mode.
+   * - DR-37
+     - None of the plan's supply-rejection levers reaches 0.15 GHz/V at the slow crossing (1.119 GHz/V). A booster on the feed's output device needs about 0.2 V where the lock point leaves 0.209 V, so it drops out during the trim count. A supply-referred cancelling current cannot match slopes from 0.12 to 1.12 GHz/V across corners.
+     - misses a goal
+     - Hold the reference device's drain at ring_feed, so that the 1:1 copy does not depend on the supply, and take the 8 to 12% current rise back in the sense resistors. No headroom is taken from the output device.
+     - osc bench pushing at tt, ss and ff, make crossings at both supply ends, drift bench, noise bench ripple_jitter
+     - CROSSING_STATUS
