@@ -210,4 +210,4 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - misses a goal
      - Hold the reference device's drain at ring_feed, so that the 1:1 copy does not depend on the supply, and take the 8 to 12% current rise back in the sense resistors. No headroom is taken from the output device.
      - osc bench pushing at tt, ss and ff, make crossings at both supply ends, drift bench, noise bench ripple_jitter
-     - CROSSING_STATUS
+     - Built, with cascodes on the hold amplifier's pair, whose pmos load otherwise passed the supply into the hold (doc/notes/vco-feed-drains.md). Supply pushing is 0.0155, 0.0306 and 0.0724 GHz/V at tt, ss and ff against the 0.15 GHz/V target, and the ripple's time error 0.17, 0.61 and 1.05 ps against 1.5 (estimate), where it was 2.49, 6.89 and 0.62 (osc and noise benches of `signoff sim` on commit 0d1414c). At the crossings it is 0.026 to 0.195 GHz/V, the largest at slow with passives at 0.8 and the low supply stepping down, where the old cell gave 1.119 (make crossings on 0d1414c, doc/notes/crossings.md). The drift bench holds all 72 cases at each corner with at least 51.9 mV of margin. The random jitter at ss rose from 1.19 to 1.23 ps (estimate), since the held copy passes its devices' noise in full. On transistors at tt and N = 16 a 10 mV supply step gives a peak time error of −1.52 ps and a 5 mV sinusoid at 4.06 MHz 0.51 ps rms, 30 to 45 times the estimate from the ring's pushing alone (doc/notes/loop-supply-disturbance.md).
