@@ -461,7 +461,7 @@ proc datasheet::register_table {logic rtl} {
     }
     set addresses {}
     foreach {-> name value} [regexp -all -inline {localparam\s+logic\s+\[2:0\]\s+Address([A-Za-z]+)\s*=\s*3'd(\d+)\s*;} [read_text $rtl]] {
-        dict set addresses [string toupper $name] $value
+        dict set addresses $name $value
     }
     set rows [table_rows $table]
     if {[llength $rows] != [dict size $addresses]} {
@@ -469,11 +469,33 @@ proc datasheet::register_table {logic rtl} {
     }
     foreach row $rows {
         lassign $row address name
-        if {![dict exists $addresses $name] || [dict get $addresses $name] != $address} {
+        set found 0
+        dict for {constant value} $addresses {
+            if {[register_name $name $constant] && $value == $address} {
+                set found 1
+            }
+        }
+        if {!$found} {
             error "$logic puts $name at address $address, which $rtl does not"
         }
     }
     return $table
+}
+
+# A register's name against the RTL's constant: FRAC_LO names AddressFractionLow, since each
+# word of the name begins its word of the constant.
+proc datasheet::register_name {name constant} {
+    set words [split [string toupper $name] _]
+    set parts [lmap part [regexp -all -inline {[A-Z][a-z0-9]*} $constant] {string toupper $part}]
+    if {[llength $words] != [llength $parts]} {
+        return 0
+    }
+    foreach word $words part $parts {
+        if {$word eq "" || [string first $word $part] != 0} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # LOGIC FLOW

@@ -177,6 +177,19 @@ test registers-moved {a register at another address in the RTL fails} -body {
     datasheet::register_table [file join $cases registers.md] [file join $cases registers_moved.sv]
 } -returnCodes error -match glob -result {*puts BAND at address 1*}
 
+test registers-short {a shortened name matches the words of its RTL constant} -body {
+    lindex [split [datasheet::register_table [file join $cases registers_short.md] [file join $cases registers_short.sv]] \n] end
+} -result {| 1 | FRAC_HI | [7:0] F[15:8] | 0 |}
+
+test registers-short-swapped {low and high at each other's addresses fail} -body {
+    datasheet::register_table [file join $cases registers_short.md] [file join $cases registers_short_swapped.sv]
+} -returnCodes error -match glob -result {*puts FRAC_LO at address 0*}
+
+test registers-name {a word that does not begin its part, or a missing word, does not match} -body {
+    list [datasheet::register_name FRAC_LO FractionLow] [datasheet::register_name FRAC_HI FractionLow] \
+        [datasheet::register_name FRAC FractionLow] [datasheet::register_name DIVIDE Divide] [datasheet::register_name _LO FractionLow]
+} -result {1 0 0 1 0}
+
 # LOGIC FLOW
 
 test flow-known {the routed layout's figures from the flow bench's one run} -body {

@@ -19,58 +19,60 @@ The pump is a gain-boosting charge pump: a single-transistor booster holds the d
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 06ffe8a with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the five planted faults. Against the run of commit 63db640 only the held PLL's power moved, since its run now ends when the held loop is steady with the pump's boosters still (doc/notes/ci-time.md, Second round of changes). The osc, pump, mismatch, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model and fit figures come from the behavioural loop and its equations, fitted at each corner to schematic runs of the blocks (doc/model.md). The loop's held and settling runs take 50 points a vco cycle at tt and ss and 2 ps at ff, and the osc bench reads its bands from short runs, which moved some figures against the run of 7e7f921 (doc/notes/ci-time.md, CPU time of the whole run). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
+The figures below come from the run of `signoff run signoff/eislock.toml` by `.ci/run` on a clean clone of commit 512de9f with an empty HOME. It ended SIGNOFF OPEN, with jitter_target the one item open, and caught the five planted faults. The oscillator's feed mirror now holds its drains equal, which moved every figure that rests on the oscillator (VCO feed mirror with held drains, in the design notes). The osc, pump, mismatch, drift and loop figures come from the schematic, and the flow figures from the routed layout of the control logic. The model and fit figures come from the behavioural loop and its equations, fitted at each corner to schematic runs of the blocks (doc/model.md). The loop's held and settling runs take 50 points a vco cycle at tt and ss and 2 ps at ff, and the osc bench reads its bands from short runs, which moved some figures against the run of 7e7f921 (doc/notes/ci-time.md, CPU time of the whole run). Random jitter and phase noise are estimates from the noise bench, from simulated impulse sensitivity and .noise of the blocks shaped by the fitted loop (doc/notes/noise-budget.md).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lowest band at 0.25 V (GHz) | osc | 1.891 | 1.384 | 2.761 | ≤ 4.0 |
-| Highest band at 0.45 V (GHz) | osc | 11.976 | 8.722 | 16.853 | ≥ 6.4 |
-| Least band overlap (% of span) | osc | 74.0 | 71.4 | 77.2 | ≥ 20 |
-| Least band span, top step (% of centre) | osc | 54.1, 13.0 | 50.6, 13.8 | 56.6, 11.7 | |
-| Kvco near 6.4 GHz (GHz/V) | osc | 17.00 | 15.56 | 19.39 |  |
-| Supply pushing at the 4.0 and 6.4 GHz lock points, worst of 0.665 and 0.735 V ±10 mV (GHz/V) | osc | 0.344 | 0.649 | 0.117 | ≤ 1.0 (own row) |
-| Supply pushing at 50 MHz, 6.4 GHz lock point (GHz/V) | osc | 0.203 | 0.606 | 0.061 |  |
+| Lowest band at 0.25 V (GHz) | osc | 1.964 | 1.394 | 2.996 | ≤ 4.0 |
+| Highest band at 0.45 V (GHz) | osc | 11.818 | 8.639 | 16.704 | ≥ 6.4 |
+| Least band overlap (% of span) | osc | 71.3 | 69.9 | 73.6 | ≥ 20 |
+| Least band span, top step (% of centre) | osc | 48.4, 13.1 | 48.3, 13.9 | 47.5, 11.7 | |
+| Kvco near 6.4 GHz (GHz/V) | osc | 15.14 | 14.72 | 16.65 |  |
+| Supply pushing at the 4.0 and 6.4 GHz lock points, worst of 0.665 and 0.735 V ±10 mV (GHz/V) | osc | 0.016 | 0.031 | 0.072 | ≤ 1.0 and ≤ 0.15 (own rows) |
+| Supply pushing at 50 MHz, 6.4 GHz lock point (GHz/V) | osc | 0.035 | 0.055 | 0.093 |  |
 | Pump up/down mismatch, trim 0, 16, 31 (%) | pump | 0.07 | 0.25 | 0.04 | ≤ 3 |
 | Net charge with the detector at zero phase error (pump time, ps) | pump | 1.19 | 1.64 | 0.73 |  |
 | Detector reset pulse, up (ps) | pump | 28.6 | 37.7 | 22.7 |  |
 | Pump and detector offset, 3σ of 32 seeds (ps) | mismatch | 3.18 | 4.23 | 2.65 | ≤ 15 (own row) |
 | Loop gain error, 3σ of 32 seeds (%) | mismatch | 9.9 | 9.0 | 10.5 |  |
 | Preset levels low, middle, high (V) | model | 0.2657, 0.3500, 0.4272 | 0.2535, 0.3329, 0.4057 | 0.2787, 0.3673, 0.4484 | 0.25 to 0.45 |
-| Trim code at N = 10 to 16 | model | 5, 6, 6, 7 | 8, 8, 9, 7 | 3, 4, 5, 5 |  |
-| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.62 to 10.77 | 10.61 to 11.47 | 11.22 to 11.44 | 8 to 14 |
-| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.5 to 67.7 | 61.5 to 61.7 | ≥ 55 |
-| Least phase margin and bandwidth of the loop fitted by the count rules, N = 10 to 16 (deg, MHz) | fit | 66.1, 10.62 to 10.78 | 67.5, 10.62 to 11.47 | 61.5, 11.23 to 11.43 | ≥ 55, 8 to 14 (own rows) |
-| Bandwidth at the 3σ low and high gain (MHz) | model | 9.578, 11.870 | 9.583, 12.643 | 10.178, 12.542 |  |
+| Trim code at N = 10 to 16 | model | 8, 9, 8, 10 | 9, 9, 8, 11 | 7, 8, 9, 9 |  |
+| Bandwidth after trim, N = 10 to 16 (MHz) | model | 10.53 to 10.82 | 10.44 to 11.70 | 11.18 to 11.64 | 8 to 14 |
+| Phase margin after trim, N = 10 to 16 (deg) | model | 66.1 to 66.2 | 67.4 to 67.7 | 61.4 to 61.9 | ≥ 55 |
+| Least phase margin and bandwidth of the loop fitted by the count rules, N = 10 to 16 (deg, MHz) | fit | 66.1, 10.54 to 10.82 | 67.5, 10.39 to 11.51 | 61.4, 11.20 to 11.65 | ≥ 55, 8 to 14 (own rows) |
+| Bandwidth at the 3σ low and high gain (MHz) | model | 9.506, 11.922 | 9.432, 12.900 | 10.141, 12.775 |  |
 | Cold start, reset to locked and settled, N = 10 to 16 (µs) | model | 3.895 | 3.895 | 3.895 | ≤ 5 |
-| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 266 to 469 | 531 to 764 | 229 to 346 | |
-| Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 61.2 | 60.6 | 59.3 | ≥ 20 |
-| Bandwidth at the drifted lock points (MHz) | drift | 10.08 to 11.68 | 9.71 to 12.12 | 10.76 to 12.55 | 8 to 14 |
-| Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.3 | 61.0 | ≥ 55 |
+| Settled after the close at 2.614 µs, N = 10 to 16 (ns) | model | 329 to 456 | 606 to 801 | 239 to 339 | |
+| Least distance of a drifted lock point from 0.25 or 0.45 V (mV) | drift | 63.0 | 51.9 | 59.2 | ≥ 20 |
+| Bandwidth at the drifted lock points (MHz) | drift | 10.15 to 11.56 | 9.96 to 11.70 | 11.01 to 12.24 | 8 to 14 |
+| Least phase margin at the drifted lock points (deg) | drift | 65.9 | 67.4 | 61.2 | ≥ 55 |
 | Lock from a 30 ps step, N = 16 | loop | yes | yes | yes |  |
-| Settling, two 20-cycle windows (ns) | loop | 257.5 | 245.0 | 217.5 |  |
-| Static phase error, nominal devices (ps) | loop | 2.20 | 0.17 | 4.25 |  |
-| Static phase error with 3σ mismatch (ps) | loop | 5.39 | 4.41 | 6.90 | ≤ 15 |
-| Model against transistors on the step (%) | loop | 5.33 | 4.01 | 5.80 | ≤ 20 |
-| Control ripple, half peak to peak (mV) | loop | 0.106 | 0.082 | 0.122 |  |
-| Reference spur (dBc) | loop | −53.0 | −54.4 | −51.2 | ≤ −32 |
-| Supply power at 6.4 GHz with buffer (mW) | loop | 7.60 | 5.47 | 9.35 | ≤ 20 at tt |
-| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.03 (N = 10) | 1.19 (N = 16) | 0.94 (N = 10) | ≤ 4 at ss, ≤ 4 at every corner and ≤ 1.0 at ss (own rows, the last open) |
-| Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.62, 0.77, 0.13, 0.24, 0.07 | 0.76, 0.81, 0.19, 0.35, 0.07 | 0.53, 0.74, 0.10, 0.21, 0.08 | |
-| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.54, 8.23 | −230.85, 5.84 | −231.63, 10.37 | |
-| Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 2.49 (4.0 MHz) | 6.89 (3.5 MHz) | 0.62 (4.9 MHz) | |
-| Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −104.4, −103.2 | | |
-| Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
-| Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.017 | | | ≥ 0 |
+| Settling, two 20-cycle windows (ns) | loop | 332.5 | 260.0 | 187.5 |  |
+| Static phase error, nominal devices (ps) | loop | 1.80 | 0.01 | 2.30 |  |
+| Static phase error with 3σ mismatch (ps) | loop | 4.98 | 4.24 | 4.94 | ≤ 15 |
+| Model against transistors on the step (%) | loop | 6.24 | 5.00 | 4.25 | ≤ 20 |
+| Control ripple, half peak to peak (mV) | loop | 0.104 | 0.084 | 0.130 |  |
+| Reference spur (dBc) | loop | −54.1 | −54.5 | −52.2 | ≤ −32 |
+| Supply power at 6.4 GHz with buffer (mW) | loop | 7.52 | 5.44 | 9.36 | ≤ 20 at tt |
+| Random jitter, 100 kHz to 200 MHz, worst N (ps, estimate) | noise | 1.05 (N = 10) | 1.23 (N = 16) | 0.97 (N = 10) | ≤ 4 at ss, ≤ 4 at every corner and ≤ 1.0 at ss (own rows, the last open) |
+| Jitter by source at the worst N: R1, feed, pump, ring devices, reference (ps) | noise | 0.55, 0.85, 0.12, 0.24, 0.07 | 0.73, 0.90, 0.18, 0.35, 0.07 | 0.44, 0.83, 0.09, 0.20, 0.08 | |
+| Figure of merit from the jitter and the held PLL's power at N = 16 (dB, mW) | noise | −231.33, 8.22 | −230.58, 5.82 | −231.34, 10.32 | |
+| Time error of a 5 mV supply ripple at its worst frequency (ps rms, estimate) | noise | 0.17 (4.1 MHz) | 0.61 (3.5 MHz) | 1.05 (5.0 MHz) | ≤ 1.5 (own row) |
+| Phase noise at 1 MHz and 10 MHz offset (dBc/Hz, estimate) | noise | | −104.2, −102.9 | | |
+| Logic setup slack, worst of slow and fast libraries (ns) | flow | 0.011 | | | ≥ 0 |
+| Logic hold slack, worst of slow and fast libraries (ns) | flow | 0.013 | | | ≥ 0 |
 | Logic detailed-route violations | flow | 0 | | | 0 |
-| Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 2387, 292.9, 0.221 | | | |
+| Logic cells, area (µm²) and power at 400 MHz (mW) | flow | 3537, 457.2, 0.627 | | | |
 
 The drift bench calibrates every N at −40, 25 and 125 °C at both supply ends, 0.665 and 0.735 V, and holds all 72 cases at each corner (doc/notes/vco-temperature-drift.md). The logic bench at tt on the tree of commit 2806fea passes 47 cases, 16 of them in fractional mode, with no failure and no unknown output after reset (behavioural plant from the model's tables, Control logic, Results). Lock needs 512 reference cycles within ±1 of one base, so a steady frequency error of 0.4% or more never raises locked, and the cold start is the later of the lock flag and the settled phase of a fine model run from the close. The flow times clk at 2500 ps and fb at 450 ps with a 5% derate at the kit's slow and fast libraries. 450 ps covers every count window, at most 1.79 GHz, but not fb with vctrl at the rail at ff, where the ring's ceiling of 31.05 GHz (osc bench in the signoff run of commit 7e7bb4c) gives 3.1 GHz at N = 10 (Control logic, Layout).
 
 The placed bench runs the same flow only through the clock tree and its repair, and times that layout at the slow and fast libraries with parasitics estimated from placement (Control logic, Layout). In the run of `signoff sim signoff/eislock.toml placed` on commit d8913c2 it gave 0.0103 ns of setup slack at slow and 0.0200 ns of hold slack at fast, in 135.6 CPU-s, for its own rows logic_setup_slack_placed and logic_hold_slack_placed (≥ 0). The planted flow fault is aimed at logic_hold_slack_placed. On a scratch copy with the fault the bench gave −0.0105 ns in 86.8 CPU-s, so the fault no longer reruns detailed route (doc/notes/ci-time.md, The flow fault on the placed bench).
 
-For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. The noise bench now runs at ff too, since its check of kick linearity compares each doubled kick with a single kick at the same phase. signoff/pending holds jitter_target (1.0 ps at ss) after three recorded attempts. doc/datasheet.md is generated from the run above.
+For a quieter loop the feed converter's reference mirror is 1:1 with its amplifier at four times the current, and the filter and pump are at four times their current and capacitance (doc/notes/noise-quieter-loop.md). The random jitter at ss fell from 2.13 to 1.19 ps. The noise bench now runs at ff too, since its check of kick linearity compares each doubled kick with a single kick at the same phase. signoff/pending holds jitter_target (1.0 ps at ss) after three recorded attempts.
 
-The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, the eislock_divf of commit 2806fea, see Fractional feedback divider in the design notes). With the modulator the flow bench gives 11.4 ps of setup slack at slow, 3537 cells and 0.627 mW (Control logic, Layout results), where the table above gives the logic before the modulator. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
+For supply rejection the feed mirror's reference device has its drain held at ring_feed by a wide pmos series device and a small amplifier with cascodes on its pair, so the 1:1 copy no longer follows the supply, and the sense resistors are 1.09 times larger to take back the copy's rise (VCO feed mirror with held drains, in the design notes). Supply pushing fell from 0.344, 0.649 and 0.120 GHz/V at tt, ss and ff to the figures above, and from 1.119 to 0.195 GHz/V at the worst crossing (Crossings of the specification's ranges). The time error of a 5 mV ripple at ss fell from 6.89 to 0.61 ps (estimate). The held copy passes its devices' noise in full, so the random jitter at ss rose from 1.19 to 1.23 ps (estimate). On transistors a 10 mV supply step moves the locked loop by 1.52 ps at its peak, through paths that the estimate from the ring's pushing leaves out (Supply disturbance of the transistor loop, in the design notes). doc/datasheet.md is generated from the run above.
+
+The fractional mode is built in part. The logic has the FRAC_LO, FRAC_HI and MODE registers and a MASH 1-1 modulator in half oscillator cycles with a random least significant bit (Control logic, Modulator). eislock_divf counts 8 to 19 oscillator cycles and puts each feedback edge on a rising or falling vco edge. The div bench counts every modulus and half step right at tt, ss and ff near 4.0 GHz and at the ring's ceiling (div bench, schematic, the eislock_divf of commit 2806fea, see Fractional feedback divider in the design notes). The table's flow figures are of the logic with the modulator. Still to come are eislock_divf in eislock_pll, the pump's linearity in fractional mode (DR-29), the model and noise budget in fractional mode (DR-30), and the spread (DR-31).
 
 ## Use
 

@@ -196,6 +196,38 @@ The run of commit 06ffe8a, which carries these changes and the ten-digit stop, b
 - No job takes over 30 minutes of one thread (the longest, the loop bench at ff, 19.8 minutes), and the faults step takes 4.4 minutes of wall time.
 - What is left is mostly transistor time that the rows need: the loop's settling runs and its two held runs, the noise bench's impulse sensitivity at four N, the div bench's sequences, the drift bench's 168 short runs a corner and the flow's detailed route.
 
+## The held-drain feed mirror
+
+The run of commit 512de9f, by `.ci/run` on a clean clone with an empty HOME and nothing else on the machine, ended SIGNOFF OPEN (jitter_target) with 697 passed and 0 failed and caught the five planted faults. Its oscillator has the held-drain feed mirror, 12 devices more than at 06ffe8a, and the loop bench has the options of the supply disturbance runs, which CI does not use.
+
+| Bench | CPU tt, ss, ff at 06ffe8a (s) | CPU tt, ss, ff at 512de9f (s) | Sum before, after (min) |
+|---|---|---|---|
+| osc | 357, 346, 356 | 312, 290, 308 | 17.7, 15.2 |
+| pump | 55, 44, 49 | 40, 35, 42 | 2.5, 1.9 |
+| mismatch | 61, 48, 69 | 59, 46, 63 | 3.0, 2.8 |
+| model | 283, 286, 234 | 229, 249, 245 | 13.4, 12.0 |
+| fit | 82, 77, 87 | 90, 83, 84 | 4.1, 4.3 |
+| loop | 1041, 811, 1188 | 1123, 781, 1078 | 50.6, 49.7 |
+| noise | 626, 499, 655 | 672, 553, 742 | 29.7, 32.8 |
+| drift | 403, 349, 452 | 386, 374, 412 | 20.1, 19.5 |
+| div | 390, 396, 414 | 415, 413, 413 | 20.0, 20.7 |
+| logic | 19 (no corner) | 19 (no corner) | 0.3, 0.3 |
+| flow | 760 (no corner) | 738 (no corner) | 12.7, 12.3 |
+| placed | 144 (no corner) | 168 (no corner) | 2.4, 2.8 |
+
+| Step | 06ffe8a | 512de9f |
+|---|---|---|
+| spec check, wall | 1532 s | 1583 s |
+| spec check, CPU of the benches | 176.3 min | 174.4 min |
+| planted faults, wall | 263 s (5 faults) | 310 s (5 faults) |
+| planted faults, CPU of the benches | 9.2 min | 10.4 min (fit 5.1, pump 2.5, placed 1.9, logic 0.9) |
+| whole `.ci/run`, wall | 32.1 min | 33.5 min |
+| whole `.ci/run`, CPU | 188.0 min (user 184.7, system 3.3) | 187.1 min (user 184.0, system 3.1) |
+
+- The noise bench took 3.1 CPU-minutes more, most of it at ff, since its feed and ring runs carry the new devices. The osc, pump and model benches took less, though the osc and model decks carry the new devices too, so part of the change is the machine's speed between runs (about ±10% in the runs above).
+- The budget of 180 CPU-minutes is still missed at 187.1 and stays in signoff/pending. No job takes over 30 minutes of one thread (the longest, the loop bench at tt, 18.7 minutes), and the faults step takes 5.2 minutes of wall time.
+- The supply disturbance runs of the transistor loop stay outside CI. The step run took 1982 CPU-s and the ripple run 2825 CPU-s (Supply disturbance of the transistor loop, in the design notes).
+
 ## Earlier runs by wall time
 
 `.ci/run` runs `signoff run signoff/eislock.toml` with its eighteen bench jobs side by side on 8 cores, then the four planted faults. Each time below runs from the bench's command line to the last line of its log, both written by signoff. The latest run is of commit ea113fd (the 512-cycle lock detector, the model's step on its reference and the fine run from each cold start's close) on a clean clone with an empty HOME and nothing else running. The middle column is the run of commit 5a3e38d, the same but for the cold start reading its close from probe waveforms, with two closing runs of the loop bench (ss and ff, one thread each, outside CI) beside it for its whole length.

@@ -97,4 +97,4 @@ The ss figures of cd636e5 are those of the quieter loop's signoff run (VCO suppl
 
 ## Replaced by the held-drain mirror
 
-The wider mirror of try 1 is replaced. The note VCO feed mirror with held drains holds Npref's drain at ring_feed instead and takes the crossing to 0.071 GHz/V on the osc bench. That cell is not yet ready to take, for the reasons given in its section Not done.
+The wider mirror of try 1 is replaced. The note VCO feed mirror with held drains holds Npref's drain at ring_feed instead, with cascodes on its amplifier's pair. That cell is in the product since commit 0d1414c, and make crossings on it reads 0.195 GHz/V at this crossing (Crossings of the specification's ranges).
