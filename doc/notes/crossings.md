@@ -15,6 +15,7 @@
 On the cells with the held-drain feed mirror (VCO feed mirror with held drains, in these notes):
 
 - Every row of the specification holds at every crossing but model_agreement at fast with passives at 1.2, 67.79 and 59.66% at N = 10 and 16 against 20. There the transistor loop settles in 100 and 95 ns and the model in 275 and 272.5 ns. In the first cycles after the release the pump moved vctrl by 0.03 mV where it moves it by 0.5 mV at tt. Both runs released the detector at 38 to 40 ns, with the sinking booster still rising by 0.43 mV/ns, 8.6 mV over the 8 cycles that the release rule allows 10 mV in. That is the mechanism of the cold release (doc/notes/loop-cold-release.md). The held loop on the new converter steadies sooner, so the release comes earlier. The oscillator there answers a 2 mV step on vctrl within the first cycle, with the cascodes and without (hand deck). The loop bench at the CI corners releases with 6.3 to 8.1 mV of sinking-booster movement over those cycles and agrees within 6.3%. signoff/pending lists the crossing.
+- On scratch copies of commit bbc180f whose release rule allows 4 mV in place of 10, the loop bench (`signoff sim`, four runs side by side) gave at that crossing at N = 10 a release at 108.3 ns and model_agreement 9.93%, and at tt, ss and ff releases at 77.4, 79.5 and 83.5 ns and 6.10, 1.44 and 3.42% (6.24, 5.00 and 4.25% in the CI run of 512de9f). The static phase error with 3σ mismatch stayed within 0.01 ps of that run. Those three runs took 1283, 1001 and 1320 CPU-s against 1123, 781 and 1078 in CI, beside each other rather than in a whole run. The product keeps the 10 mV rule until a whole CI run has been made with the new one.
 - supply_pushing is 0.026 to 0.195 GHz/V at every crossing, against 1.119 GHz/V on the old mirror. The largest is at slow with passives at 0.8, at 6.4 GHz with the low supply stepping down (0.122 stepping up), and it is over the plan's 0.15 GHz/V goal there, which the project's row supply_pushing_target sets at tt, ss and ff only. signoff/pending lists it.
 - The least band overlap is 68.66% at slow cold. The ceiling is 14.35 GHz at slow cold and 27.8 GHz at fast hot high, and the dividers count it with no miscount.
 
