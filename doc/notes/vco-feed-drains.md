@@ -140,6 +140,7 @@ benches D, noise and drift, schematic. Jitter and ripple are estimates.
 The before column is the README's table from the clean-clone run of commit 06ffe8a. The loop bench with the cell of ac6c38b locked at tt, ss and ff with every row met (benches C). Its static phase error with 3σ mismatch was 4.98, 4.24 and 4.94 ps and its model agreement 6.25, 4.78 and 4.57%. At ff its first run stopped in the model comparison (Model step run printed two times as one, in these notes).
 
 - Pushing falls below 0.08 GHz/V at every corner, and the ripple's time error at ss falls from 6.89 to 0.61 ps.
+- The noise bench at ss first stopped with the cell of ac6c38b, since the feed's density departed from white plus flicker by 0.64 of itself against the check's 0.25. The hold loop rolls the density off from about 100 MHz, 28% down in amplitude at 1 GHz, and the fit ran to 1 GHz. The fit now runs to 200 MHz, the top of the jitter band that the budget integrates. noise old gives 1.188 ps with that fit, as the old bench gave 1.187 ps with its own.
 - The drift margin at ss falls from 60.6 to 51.9 mV, still far inside its 20 mV.
 - The random jitter at ss rises from 1.19 to 1.23 ps (estimate). noise old gave 1.188 ps with the same feed fit, so the rise is the cell's. The feed term at ss rose from 0.815 to 0.898 ps. In the feed deck of the noise bench at ss and N = 16, run again by hand with its noise by device (cell of ac6c38b against the old mirror), the converter's output current noise with ring_feed held rose only 2% at 20 MHz, while the white density referred to vctrl that the bench fits rose 14%. Npref's share rose 6% and Npout's did not move. The hold pair adds about 2% of the noise power. The old mirror's low output resistance shunted part of its own noise, as it passed part of the supply. The held copy passes both its devices' noise in full, so supply rejection and this share of the feed noise go together.
 
